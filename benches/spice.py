@@ -1,0 +1,158 @@
+"""ngspice runs for the command benches, under signoff or from make."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "quollsynth.limits.toml"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
+LEAF_CELLS = ["qs_bias", "qs_vco", "qs_buffer", "qs_prescaler", "qs_div23", "qs_resync",
+              "qs_pfd", "qs_sampler", "qs_pump", "qs_filter"]
+
+# Lines that void a run. ngspice keeps a failed .meas's old value and can exit 0 after an
+# aborted ASAP7 transient, so the log is read rather than the exit code alone.
+FATAL = [
+    re.compile(r"^\s*error", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"simulation interrupted", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"\bfailed\b", re.IGNORECASE),
+    re.compile(r"aborted", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"unable to find definition", re.IGNORECASE),
+]
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner of this run: signoff's environment, else QS_CORNER and the limits file."""
+    if "SIGNOFF_CORNER" in os.environ:
+        env = os.environ
+        return {
+            "name": env["SIGNOFF_CORNER"],
+            "process": env["SIGNOFF_PROCESS"],
+            "vdd": float(env["SIGNOFF_VDD"]),
+            "temp": float(env["SIGNOFF_TEMP"]),
+            "rscale": float(env["SIGNOFF_RSCALE"]),
+            "cscale": float(env["SIGNOFF_CSCALE"]),
+            "cwire": float(env["SIGNOFF_CWIRE"]),
+            "seed": env.get("SIGNOFF_SEED", ""),
+        }
+    name = os.environ.get("QS_CORNER", "tt")
+    with open(LIMITS, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    for entry in corners:
+        if entry["name"] == name:
+            result = {"name": name, "process": entry["process"], "vdd": float(entry["vdd"]),
+                      "temp": float(entry["temp"]), "seed": ""}
+            result.update({key: float(value) for key, value in entry["params"].items()})
+            for key in ("QS_TEMP", "QS_VDD", "QS_CWIRE"):
+                if key in os.environ:
+                    result[key[3:].lower()] = float(os.environ[key])
+            return result
+    raise SimError(f"no corner named {name} in {LIMITS}")
+
+
+def header(entry):
+    """Model include and corner parameters, as signoff's header gives them."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    card = MODELS / "ngspice" / f"7nm_{entry['process'].upper()}.pm"
+    if not card.exists():
+        raise SimError(f"missing model card {card}")
+    return (f"* {entry['name']}\n.include {card}\n.temp {entry['temp']}\n"
+            f".param vdd={entry['vdd']}\n.param rscale={entry['rscale']}\n"
+            f".param cscale={entry['cscale']}\n.param cwire={entry['cwire']}\n")
+
+
+def netlist(cells=LEAF_CELLS):
+    """Leaf cells: signoff's netlist, else the circuits folder."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    parts = []
+    for cell in cells:
+        path = ROOT / "circuits" / f"{cell}.sp"
+        if not path.exists():
+            raise SimError(f"missing cell {path}")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def workdir(default):
+    """The run folder: signoff's, else the one given under build/."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / default))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def spiceinit(folder):
+    osdi = MODELS / "osdi" / "bsimcmg.osdi"
+    if not osdi.exists():
+        raise SimError(f"missing {osdi}")
+    (Path(folder) / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+        f"osdi {osdi}\n")
+
+
+def run(body, folder, name, cells=LEAF_CELLS, title=None, include_cells=True):
+    """Write folder/name.sp (title, header, cells, body), run ngspice, check the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    entry = corner()
+    deck = [title or f"quollsynth {name} at {entry['name']}", header(entry)]
+    if include_cells:
+        deck.append(netlist(cells))
+    deck.append(body)
+    if not body.rstrip().lower().endswith(".end"):
+        deck.append(".end")
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                            text=True)
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    check(text, log)
+    if result.returncode != 0:
+        raise SimError(f"ngspice exited {result.returncode}, see {log}")
+    return text
+
+
+def check(text, where="log"):
+    for pattern in FATAL:
+        found = pattern.search(text)
+        if found:
+            line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
+            raise SimError(f"{where}: {line.strip()}")
+    if "control" in text and not text.strip():
+        raise SimError(f"{where}: empty log")
+
+
+def read(path):
+    """Columns of a wrdata file. Each vector comes as a pair (scale, value)."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimError(f"missing or empty {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if not np.all(np.isfinite(data)):
+        raise SimError(f"non-finite values in {path}")
+    return [data[:, column] for column in range(data.shape[1])]
+
+
+def measures(text, names):
+    """Values of `name = number` lines in a log; a missing one is an error."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+        if not found:
+            raise SimError(f"no value for {name}")
+        values[name] = float(found[-1])
+    return values
