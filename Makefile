@@ -2,9 +2,10 @@
 PYTHON ?= python3
 CORNER ?= tt
 RATIO ?= 24
+STEP_CYCLES ?= 12
 CONFIG := signoff/quollsynth.toml
 
-.PHONY: deps check all tables loop vco divider pump test rtl-test cosim signoff model budget wireload datasheet clean
+.PHONY: deps check all tables loop vco divider pump vco-drift test rtl-test cosim signoff model budget wireload datasheet clean
 
 all: tables cosim test
 
@@ -26,10 +27,14 @@ tables:
 
 # transistor loop at one corner, integer mode
 loop: deps cosim
-	QS_CORNER=$(CORNER) QS_RATIO=$(RATIO) $(PYTHON) benches/loop.py
+	QS_CORNER=$(CORNER) QS_RATIO=$(RATIO) QS_STEP_CYCLES=$(STEP_CYCLES) $(PYTHON) benches/loop.py
 
 vco divider pump:
 	QS_CORNER=$(CORNER) $(PYTHON) benches/$@.py
+
+# ring frequency at a fixed code over temperature and supply
+vco-drift:
+	$(PYTHON) benches/vco.py drift
 
 cosim:
 	$(PYTHON) benches/cosim.py --build build/cosim

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Divider bench: every word at 8 GHz, the modulator's sequence, highest input and power."""
 
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -366,9 +365,7 @@ def main():
     toggling = np.concatenate((early_delays[-(len(modulator) + 1):], late_delays[1:]))
     edge_pp = peak_to_peak(toggling) * 1e12
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+    cpu = spice.cpu_seconds()
 
     print(f"errors = {errors}")
     print(f"edge_pp_ps = {edge_pp:.3f}")

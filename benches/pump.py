@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Detector, sampler and pump bench: currents over the window, reset pulse, charge against phase."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -29,12 +28,6 @@ MAX_STEP = "1p"
 
 FIN = {n: "asej={a:.3g} adej={a:.3g} psej={p:.3g} pdej={p:.3g}".format(
     a=n * 9.18e-16, p=2 * (n * 27e-9 + 34e-9)) for n in (2, 4)}
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # measurements
@@ -339,7 +332,7 @@ def phase_run(folder, code, vdd):
 def main():
     entry = spice.corner()
     folder = spice.workdir(f"pump/{entry['name']}")
-    start = cpu_seconds()
+    start = spice.cpu_seconds()
     figures = {}
     mid_current = {}
     for code in CODES:
@@ -366,7 +359,7 @@ def main():
     figures["preset_v"], figures["preset_ohm"] = thevenin(columns[0], columns[1])
 
     figures.update(phase_run(folder, OPERATING_CODE, entry["vdd"]))
-    figures["cpu_s"] = cpu_seconds() - start
+    figures["cpu_s"] = spice.cpu_seconds() - start
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

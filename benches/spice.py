@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -29,6 +30,13 @@ FATAL = [
 
 class SimError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    """CPU time of this process and the simulators it has run."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def corner():

@@ -3,7 +3,6 @@
 
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -25,12 +24,6 @@ STOP = 3.2e-9
 MAX_STEP = "1.5p"
 DRIFT_BAND = int(os.environ.get("QS_DRIFT_BAND", "4"))
 DRIFT_VCTRL = float(os.environ.get("QS_DRIFT_VCTRL", "0.35"))
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def window_points(count=POINTS, window=WINDOW):
@@ -108,6 +101,38 @@ def least_overlap_pct(bands):
         narrower = min(high_a - low_a, high_b - low_b)
         share = 100.0 * (high_a - low_b) / narrower
         worst = share if worst is None else min(worst, share)
+    return worst
+
+
+def hold_margin_pct(bands, lowest=4.0e9, highest=7.0e9):
+    """Least distance from a target to the ends of the band that keeps it, in percent.
+
+    Band search keeps the band whose mid-window frequency is nearest the target, so band i
+    serves the targets between the midpoints of its mid and its neighbours' mids. Only
+    targets from lowest to highest count. The margin is how far the ring may drift at a fixed
+    code before that target leaves the band's window.
+    """
+    entries = []
+    for low, mid, high in bands:
+        low, mid, high = float(low), float(mid), float(high)
+        if not all(math.isfinite(x) for x in (low, mid, high)) or not low < mid < high:
+            raise ValueError(f"band ({low}, {mid}, {high}) is not ordered")
+        entries.append((mid, low, high))
+    if len(entries) < 2:
+        raise ValueError("hold margin needs two bands or more")
+    entries.sort()
+    mids = [entry[0] for entry in entries]
+    worst = None
+    for index, (mid, low, high) in enumerate(entries):
+        first = (mids[index - 1] + mid) / 2 if index > 0 else -math.inf
+        last = (mid + mids[index + 1]) / 2 if index + 1 < len(mids) else math.inf
+        first, last = max(first, lowest), min(last, highest)
+        if first > last:
+            continue
+        margin = 100.0 * min(high / last - 1.0, 1.0 - low / first)
+        worst = margin if worst is None else min(worst, margin)
+    if worst is None:
+        raise ValueError("no band serves the target range")
     return worst
 
 
@@ -223,7 +248,7 @@ def run_band(folder, band, voltages, name):
 # figures
 
 def sweep():
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     folder = spice.workdir("vco")
     voltages = window_points()
     table, power = {}, {}
@@ -237,6 +262,8 @@ def sweep():
     print(f"high_ghz = {max(f['high'] for f in figures.values()) / 1e9:.4f}")
     overlap = least_overlap_pct([(f["low"], f["high"]) for f in figures.values()])
     print(f"overlap_pct = {overlap:.2f}")
+    margin = hold_margin_pct([(f["low"], f["mid"], f["high"]) for f in figures.values()])
+    print(f"hold_margin_pct = {margin:.2f}")
     for band in range(BANDS):
         f = figures[band]
         print(f"band{band}_low_ghz = {f['low'] / 1e9:.4f}")
@@ -254,12 +281,12 @@ def sweep():
     print(f"freq_6g_ghz = {freq / 1e9:.4f}")
     print(f"kvco_6g_ghz_per_v = {local_gain(volts, freqs, index) / 1e9:.3f}")
     print(f"power_mw = {power[band][index] * 1e3:.4f}")
-    print(f"cpu_s = {cpu_seconds() - started:.0f}")
+    print(f"cpu_s = {spice.cpu_seconds() - started:.0f}")
 
 
 def drift():
     """One band at one control voltage, typical models, over temperature and supply."""
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     os.environ.setdefault("QS_CORNER", "tt")
     folder = spice.workdir("vco/drift")
     results = {}
@@ -278,7 +305,7 @@ def drift():
     print(f"drift_low_pct = {100 * (values.min() / nominal - 1):.2f}")
     print(f"drift_high_pct = {100 * (values.max() / nominal - 1):.2f}")
     print(f"drift_spread_pct = {100 * (values.max() - values.min()) / nominal:.2f}")
-    print(f"cpu_s = {cpu_seconds() - started:.0f}")
+    print(f"cpu_s = {spice.cpu_seconds() - started:.0f}")
 
 
 def main():

@@ -143,10 +143,13 @@ will carry it when that part is built. A later review of the plan added Q1 and Q
        across their range, because the ring drifts at a fixed code and the chosen band can sit
        a few percent from its edge.
      - serious
-     - Bands spaced so the chosen one holds the target over the drift, measured at a fixed
-       code over temperature and supply.
-     - Not built yet: the ring's drift is measured on the vco bench's cell, and the model case
-       that calibrates at one extreme and moves to the other comes with the model.
+     - Bands spaced so that every target keeps a margin to the ends of the band that band
+       search keeps for it, larger than the ring's drift at a fixed code.
+     - vco bench prints hold_margin_pct at every corner (the least distance, over 4.0 to
+       7.0 GHz, from a target to the ends of its nearest-mid band), and its drift run
+       (``python3 benches/vco.py drift``) gives the drift at a fixed code over -40 to 125 C and
+       0.665 to 0.735 V. The model case that calibrates at one end and moves to the other is
+       not built yet.
    * - Q2
      - Trim starts before C1 has settled, so at ss and 7.0 GHz a residual phase error of some
        90 ps adds to the first probe and gives no crossing or a late one.

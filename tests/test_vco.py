@@ -165,3 +165,29 @@ def test_nearest_point_picks_the_closest_in_either_direction():
     assert vco.nearest_point(table, 6.0e9) == (0, 2, 5.99e9)
     with pytest.raises(ValueError):
         vco.nearest_point({}, 6.0e9)
+
+
+def test_hold_margin_of_known_bands():
+    # mids 5 and 6 split at 5.5 GHz: band A keeps 4.0 to 5.5 (top 6.05 is 10% above 5.5),
+    # band B keeps 5.5 to 7.0 (floor 5.17 is 6% below 5.5, top 7.35 is 5% above 7.0)
+    bands = [(3.6e9, 5.0e9, 6.05e9), (5.17e9, 6.0e9, 7.35e9)]
+    assert vco.hold_margin_pct(bands) == pytest.approx(5.0)
+    assert vco.hold_margin_pct(bands[::-1]) == pytest.approx(5.0)
+
+
+def test_hold_margin_finds_the_tight_side():
+    bands = [(3.6e9, 5.0e9, 5.6e9), (5.17e9, 6.0e9, 7.7e9)]
+    # band A's top is only 1.8% above the 5.5 GHz split
+    assert vco.hold_margin_pct(bands) == pytest.approx(100 * (5.6 / 5.5 - 1))
+
+
+def test_hold_margin_negative_when_a_target_is_outside():
+    bands = [(4.2e9, 5.0e9, 6.0e9), (5.17e9, 6.0e9, 7.35e9)]
+    assert vco.hold_margin_pct(bands) < 0
+
+
+@pytest.mark.parametrize("bands", [[(4e9, 5e9, 6e9)], [(4e9, 6e9, 5e9), (5e9, 6e9, 7e9)],
+                                   [(float("nan"), 5e9, 6e9), (5e9, 6e9, 7e9)]])
+def test_hold_margin_garbled_fails(bands):
+    with pytest.raises(ValueError):
+        vco.hold_margin_pct(bands)

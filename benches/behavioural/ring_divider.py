@@ -1,30 +1,34 @@
 """Behavioural ring and divider for the settling run, fitted to the transistor benches."""
 
 
-def subckt(table, f_nominal, ratio, delay=0.0, phase=0.0, edge_gain=40.0, name="bring_div"):
-    """A ring whose frequency follows table (vctrl in V, frequency in Hz) and a divide-by-ratio.
+def subckt(table, ratio, vdd, delay=0.0, phase_deg=0.0, name="bring_div"):
+    """A ring whose frequency follows table (vctrl in V, frequency in Hz), divided by ratio.
 
-    The ring's phase is kept as a time offset tau (in ns, on a 1 nF integrator) against a ring
-    at f_nominal, so the node stays a few ns at most and the solver's relative tolerance does
-    not eat the phase. div rises where the divided phase crosses a whole cycle.
+    An XSPICE controlled oscillator runs at the divided rate, so its phase is integrated in
+    double precision and its edges land as digital events. delay is the divider's latency
+    from a ring edge to div.
     """
     if len(table) < 2:
         raise ValueError("the tuning table needs two points at least")
     points = sorted(table)
     if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
         raise ValueError("tuning table voltages must be distinct")
-    pairs = ", ".join(f"{v:.6g}, {f / f_nominal:.9g}" for v, f in points)
-    omega = 2.0 * 3.141592653589793 * f_nominal / ratio
+    if any(f <= 0 for _, f in points):
+        raise ValueError("tuning table frequencies must be positive")
+    if ratio <= 0:
+        raise ValueError("ratio must be positive")
+    volts = " ".join(f"{v:.6g}" for v, _ in points)
+    divided = " ".join(f"{f / ratio:.12g}" for _, f in points)
+    edge_delay = max(delay, 1e-12)
     return f"""\
 .subckt {name} vctrl div vdd vss
-* relative frequency f / f_nominal
-Brel rel vss V = pwl(V(vctrl, vss), {pairs})
-* tau in ns: d tau / dt = f / f_nominal - 1
-Btau vss tau I = V(rel, vss) - 1
-Ctau tau vss 1n
-* divided phase to a square wave with finite edges; delay is the divider's own latency
-Bdiv divi vss V = V(vdd, vss) * 0.5 * (1 + tanh({edge_gain} * sin({omega:.12g} * (time - {delay:.6g} + V(tau, vss) * 1e-9) + {phase:.9g})))
-Rdiv divi div 500
-.ic V(tau) = 0
+Aosc vctrl divd {name}_osc
+.model {name}_osc d_osc(cntl_array=[{volts}] freq_array=[{divided}] duty_cycle=0.5
++ init_phase={phase_deg % 360:.6g} rise_delay={edge_delay:.6g} fall_delay={edge_delay:.6g})
+Aout [divd] [divo] {name}_dac
+.model {name}_dac dac_bridge(out_low=0 out_high={vdd:.6g} t_rise=20e-12 t_fall=20e-12)
+* output flop's drive and its drain and wire load
+Rdiv divo div 500
+Cdiv div vss 1f
 .ends {name}
 """
