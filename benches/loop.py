@@ -194,9 +194,11 @@ xpump vdd 0 up upb dn dnb nbias pbias t0 t1 t2 t3 t4 en preset cp c1 qs_pump
 xfil cp vctrl c1 0 qs_filter
 xring vctrl div vdd 0 bring_div
 {start_conditions("", vlock, bias, vdd)}
-.options method=trap reltol=1e-4
+* chgtol well under the charge of one node, so the step control sees every edge; at the
+* default 1e-14 C steps span whole edges and the detector's BSIM-CMG iterates run away to NaN
+.options method=trap reltol=1e-4 chgtol=1e-15
 .control
-tran 5p {SETTLE_NS}n 0 10p uic
+tran 5p {SETTLE_NS}n 0 50p uic
 wrdata settle.txt v(ref) v(div) v(vctrl)
 .endc
 """
@@ -237,7 +239,7 @@ xcore vdd 0 ref pd en preset t0 t1 t2 t3 t4 b0 b1 b2 k0 k1 k2 div early clk_out 
 Cload clk_out 0 20f
 {cosim.netlist(so_path, "div", ["k0", "k1", "k2"], k_int, 0, 0, supply="vlogic", ground="0")}
 {start_conditions("xcore.", vlock, bias, vdd, ("vdd", "vbench", "vlogic"))}
-.options method=trap
+.options method=trap chgtol=1e-15
 .control
 tran 1p {stop_ns:.6g}n 0 3p uic
 wrdata {name}.txt v(ref) v(div) v(xcore.osc) v(xcore.c1) v(xcore.cp) v(xcore.vctrl) i(Vdd)

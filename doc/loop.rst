@@ -59,14 +59,14 @@ The behavioural blocks live in ``benches/behavioural`` and are never part of a p
 netlist. The loop was first closed on the behavioural detector and pump of ``pfd_pump.sp``
 with the fitted ring, then with the transistor detector, sampler, pump, filter and bias, and
 then on transistors alone. The design failures met on the way have their own notes among the
-design failures ("Behavioural divider stalls the settling run" and "Settling run needs a 10 ps
-step limit").
+design failures ("Behavioural divider stalls the settling run" and "Settling run stops at a
+detector edge").
 
 Known limits
 ------------
 
-- The settling run needs a 10 ps step limit, because the transistor detector does not
-  converge with longer steps.
+- Both runs set ngspice's ``chgtol`` to 1e-15 C. At the default the step control misses the
+  detector's edges and the run stops (note "Settling run stops at a detector edge").
 - The 60-cycle run is not part of sign-off until the loop model it is compared with exists,
   because it takes about half an hour of CPU a corner.
 - The fitted ring carries the divider's latency as zero. A fixed latency only moves the

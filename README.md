@@ -58,39 +58,42 @@ is still open. The loop model, jitter, spur and logic rows are not built yet.
 | band_ceiling (GHz) | at least 7.0 | 10.83 | 7.72 | 15.51 | vco bench |
 | band_overlap (%) | at least 20 | 51.5 | 39.6 | 56.8 | vco bench |
 | divide_ratio (wrong periods) | 0 | 0 | 0 | 0 | divider bench, 8.0 GHz input |
-| divider_edge (ps p-p) | at most 2 | 0.07 | 0.13 | 0.05 | divider bench, modulator sequence |
-| lock phase (ps p-p, last 16 cycles) | at most 5 | 0.89 | 1.08 | aborted | loop bench, settling run |
-| lock frequency (ppm) | at most 100 | 6.3 | 17.4 | aborted | loop bench, settling run |
-| lock count (wrong periods) | 0 | STEP_TT_COUNT | STEP_SS_COUNT | not run | loop bench, transistor run |
-| lock correction (wrong cycles) | 0 | STEP_TT_WRONG | STEP_SS_WRONG | not run | loop bench, transistor run |
-| power (mW) | at most 12 | STEP_TT_POWER | | | loop bench, transistor run |
+| divider_edge (ps p-p) | at most 2 | 0.065 | 0.126 | 0.049 | divider bench, modulator sequence |
+| lock phase (ps p-p, last 16 cycles) | at most 5 | 1.39 | 2.02 | 0.25 | loop bench, settling run |
+| lock frequency (ppm) | at most 100 | 21.7 | 32.0 | 3.9 | loop bench, settling run |
+| lock count (wrong periods) | 0 | 0 | 0 | 0 | loop bench, transistor run |
+| lock correction (wrong cycles) | 0 | 0 | 0 | 0 | loop bench, transistor run |
+| power (mW) | at most 12 | 1.53 | 1.15 | 2.02 | loop bench, transistor run |
 
-The vco and divider figures come from `signoff sim signoff/quollsynth.toml vco --corner X`
-(and `divider`). The loop figures come from `make loop CORNER=X`. At ff the settling run
-stopped with a convergence failure in the detector (see the note "Settling run needs a 10 ps
-step limit" among the design failures), so the ff loop rows are open. The settling run holds
-the ring and divider as an XSPICE oscillator fitted to the transistor ring at that corner, and
-the transistor run has the whole loop on transistors with the modulator in d_cosim (see
-doc/loop.rst).
+The vco and divider figures come from the CI run of `signoff run signoff/quollsynth.toml` on
+this revision's circuits. The loop figures come from `make loop CORNER=X` on this revision
+(the CI run before it had the settling run's old solver options and stopped at ff). The
+settling run holds the ring and divider as an XSPICE oscillator fitted to the transistor ring
+at that corner, and the transistor run has the whole loop on transistors with the modulator in
+d_cosim (doc/loop.rst). Power is taken at the operating point of each corner, and only the
+typical one is a row of the specification.
 
 Other block figures at tt: the ring and buffer draw 1.41 mW near 6 GHz (vco bench), the whole
 divider 0.017 mW at 6 GHz (divider bench), and the bias, detector, sampler and pump 0.058 mW
 (pump bench). Kvco near 6 GHz is 7.3 GHz/V at tt, 5.9 at ss and 7.9 at ff, above the plan's
-5 GHz/V. The ring drifts 3.8% at a fixed code over -40 to 125 C and 0.665 to 0.735 V
-(`make vco-drift`, tt models, band 4 at 0.35 V).
+5 GHz/V. The ring drifts by -1.3 to +2.5% at a fixed code over -40 to 125 C and 0.665 to
+0.735 V (`make vco-drift`, tt models, band 4 at 0.35 V). Every target from 4.0 to 7.0 GHz sits
+at least 7.4% (tt), 4.3% (ss) and 9.2% (ff) inside the ends of the band that band search keeps
+for it (`hold_margin_pct` of the vco bench).
 
 CPU time a corner, measured on this machine with one ngspice thread a run:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 383 s | 372 s | 269 s |
-| divider (two runs in parallel) | 556 s | 465 s | 529 s |
+| vco | 246 s | 238 s | 255 s |
+| divider (two runs in parallel) | 528 s | 517 s | 532 s |
 | pump (`make pump`, not in sign-off) | 663 s | 681 s | 541 s |
-| loop: band search and fit | 43 s | 39 s | 42 s |
-| loop: settling run (1.6 us, 10 ps step) | 900 s | 859 s | aborted |
-| loop: transistor run | STEP_TT_CPU | STEP_SS_CPU | not run |
+| loop: band search and fit | 55 s | 51 s | 51 s |
+| loop: settling run (1.6 us) | 989 s | 944 s | 1086 s |
+| loop: transistor run (12 cycles) | 453 s | 401 s | 514 s |
 
-CI_TIME_LINE
+The whole of CI (`.ci/run` on a clean clone: install, tables, modulator build, unit tests and
+`signoff run`) took 1539 s on this 8-core machine, with signoff running two benches at a time.
 
 ## Layout of the repository
 
