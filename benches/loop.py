@@ -275,11 +275,16 @@ def transistor_run(folder, band, vlock, bias, ratio, vdd, so_path):
     cscale = spice.corner()["cscale"]
     judged_ref = ref_edges[1:JUDGED_CYCLES + 2]
     times, errors = lm.phase_errors(judged_ref, div_edges, T_REF)
+    if len(times) != JUDGED_CYCLES + 1:
+        raise spice.SimError(f"{len(times)} of {JUDGED_CYCLES + 1} judged reference edges have "
+                             "a divider edge within half a period")
     charges = lm.cycle_charges(t, times, [(FILTER["c1"] * cscale, c1),
                                           (FILTER["c2"] * cscale, cp),
                                           (FILTER["c3"] * cscale, vctrl)])
     wrong = lm.wrong_corrections(errors[:-1], charges)
     judged_div = div_edges[div_edges > judged_ref[0] - T_REF / 2][:JUDGED_CYCLES + 1]
+    if len(judged_div) != JUDGED_CYCLES + 1:
+        raise spice.SimError(f"{len(judged_div)} divider edges in the judged cycles")
     count, counts = lm.count_errors(osc_edges, judged_div, ratio)
     power = lm.average_power(t, supply, vdd, ref_edges[1], ref_edges[-1])
     _, all_errors = lm.phase_errors(ref_edges[1:], div_edges, T_REF)

@@ -62,8 +62,10 @@ will carry it when that part is built. A later review of the plan added Q1 and Q
      - serious
      - qs_sampler, a transistor flop on the detector's own nets. Each trim measurement averages
        a lengthening and a shortening probe, and lock is judged by counts.
-     - qs_sampler is in the transistor loop. The spur bench that prints its offset at every
-       corner and seed is not built yet.
+     - qs_sampler is in the transistor loop. The pump bench (``make pump``, outside sign-off)
+       prints its offset from the pump's zero-charge point: -5.3 ps at tt, -9.0 ps at ss and
+       -1.1 ps at ff. The spur bench that prints it at every corner and mismatch seed is not
+       built yet.
    * - R7
      - Counts over 64 cycles resolve 1.56%, so a railed loop 1.25% off never locked and never
        raised cal_error, and a 0.5% shortfall was declared locked.
