@@ -33,8 +33,11 @@ CORNER=...``) gives it, on the schematics.
 
 The settling run starts with the filter at the fitted lock voltage and the reference one
 prescaler period ahead of the divider (333 ps at 6.0 GHz). The pump is enabled at 20 ns, once
-the bias and the pump's dump buffer are up. The run lasts 1.6 us, which is four to five times
-the time the loop needs to bring that step under 5 ps peak to peak on the behavioural blocks.
+the bias is up. At that moment vctrl dips by about 50 mV at tt, because the pump's inner bias
+and switch nodes start discharged under ``uic``, so the loop in fact pulls in a phase error
+that grows to about 1.3 ns before it turns. The run lasts 1.6 us, and at every corner the last
+16 cycles are well inside 5 ps peak to peak.
+
 Cold start from the preset's mid-window voltage, with band search and trim, is the model's
 job and is not run on transistors.
 
@@ -43,8 +46,7 @@ no reference and finds the divider's third edge. The second pass puts the first 
 on that divider edge and every later one a prescaler period early, so the divider is late by
 333 ps from the second cycle on. It runs 12 reference cycles in sign-off, and 60 with
 ``make loop STEP_CYCLES=60``, the length the comparison with the loop model will need. For
-each of the first ten
-cycles the bench counts ring edges between divider edges (every period must hold exactly N)
+each of the first ten cycles the bench counts ring edges between divider edges (every period must hold exactly N)
 and takes the net charge into the filter as the sum of C dV over C1, C2 and C3 between
 reference edges. A late divider needs positive charge, and any cycle with the opposite sign
 counts as a wrong correction. Power is the mean of the main supply over the stepped part of
