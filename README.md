@@ -93,7 +93,7 @@ CPU time a corner, measured on this machine with one ngspice thread a run:
 | loop: transistor run (12 cycles) | 453 s | 401 s | 514 s |
 
 The whole of CI (`.ci/run` on a clean clone: install, tables, modulator build, unit tests and
-`signoff run`) took 1539 s on this 8-core machine, with signoff running two benches at a time.
+`signoff run`) took 2180 s on this 8-core machine (SIGNOFF OPEN, 14 of 27 rows met).
 
 ## Layout of the repository
 
