@@ -1,7 +1,9 @@
 // Pump trim from the loop's own response to one-cycle phase steps.
 // Four probes go out 150 reference cycles apart (lengthen, shorten, lengthen, shorten, or all
 // lengthening at k_trim = 0). Each count runs from the request until the synchronised early,
-// having shown the probe's own sign, first shows the other one. The first pair sums to S1 at code
+// having shown the probe's own sign, first shows the other one. Early is not read for the first
+// ten cycles, which the step needs to reach the detector and come back through the sampler's
+// synchroniser, so a residual of the last probe near the sampler's switch point can't stop it. The first pair sums to S1 at code
 // 16 and gives code1 = round((FIXED_UNITS + 16) S1 / S_T) - FIXED_UNITS, the second pair gives
 // code2 the same way from code1, held within one code of it.
 
@@ -33,6 +35,7 @@ module qs_trim #(
     localparam logic [WIDTH-1:0] UNITS       = WIDTH'(FIXED_UNITS);
     localparam logic [4:0]       MIDDLE_CODE = 5'd16;
     localparam logic [8:0]       SPACING     = 9'd150;
+    localparam logic [8:0]       BLANK       = 9'd10;
 
     // time-out at 3 S_T / 2
     logic [9:0] target_triple;
@@ -180,7 +183,7 @@ module qs_trim #(
                             active <= 1'b0;
                             error  <= 1'b1;
                         end
-                    end else if (early == shorten) begin
+                    end else if (early == shorten && count_next >= BLANK) begin
                         armed <= 1'b1;
                     end
                 end

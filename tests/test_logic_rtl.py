@@ -27,7 +27,8 @@ TESTBENCHES = {
                          "write_restarts_band_search", "other_writes_do_not_restart"},
     "qs_logic_search_tb": {"search_picks_nearest_band", "search_steps_in_time"},
     "qs_logic_trim_tb": {"probe_changes_one_divide_cycle", "trim_codes_from_counts",
-                         "count_waits_for_own_sign", "probe_time_out"},
+                         "count_waits_for_own_sign", "count_ignores_early_blips",
+                         "probe_time_out"},
     "qs_logic_lock_tb": {"lock_after_steady_count", "lock_after_slips", "no_lock_when_off",
                          "loss_of_lock", "retry_once", "dead_ring_ends_in_cal_error"},
 }

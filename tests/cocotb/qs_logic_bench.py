@@ -60,8 +60,10 @@ class EarlyPlan:
     """How the early stand-in answers each probe, in request order (repeats included).
 
     An entry is the cycle, counted from the request, at which early turns to the opposite
-    sign (count = entry + EARLY_LATENCY), None for a probe that never turns back, or a pair
-    (lead, turn) where early keeps its level from before the request until `lead`.
+    sign (count = entry + EARLY_LATENCY), None for a probe that never turns back, a pair
+    (lead, turn) where early keeps its level from before the request until `lead`, or a triple
+    (lead, turn, blips) where early shows the probe's own sign before `lead` except at the
+    cycles in blips, where it shows the opposite one.
     """
 
     answers: list = field(default_factory=list)
@@ -261,6 +263,11 @@ class Bench:
         answer = self._answer
         if answer is None:
             return own
+        if isinstance(answer, tuple) and len(answer) == 3:
+            lead, turn, blips = answer
+            if self._since < lead:
+                return 1 - own if self._since in blips else own
+            return own if self._since < turn else 1 - own
         lead, turn = answer if isinstance(answer, tuple) else (0, answer)
         if self._since < lead:
             return self._before

@@ -166,6 +166,16 @@ async def count_waits_for_own_sign(dut):
 
 
 @cocotb.test()
+async def count_ignores_early_blips(dut):
+    """A residual near the switch point that flips early just after a request stops no count."""
+    bench = await new_bench(dut)
+    blip = (8, 22, {2, 3})
+    await calibrate(bench, 3, 0x3232, [22, blip, 22, blip])
+    expected = 22 + EARLY_LATENCY
+    assert await bench.read(COUNTS) == (2 * expected << 8) | 2 * expected
+
+
+@cocotb.test()
 async def probe_time_out(dut):
     """No stop within 3 S_T / 2 repeats the probe once, 150 cycles on; a second raises cal_error."""
     bench = await new_bench(dut)
