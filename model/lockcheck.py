@@ -101,9 +101,12 @@ def output_time_error(ref_s, output_cycles, ratio, period_s):
 def fractional_windows(ref_s, output_cycles, ratio, period_s, frequency_cycles=CYCLES):
     """Output frequency error and time-error band check of every window.
 
-    Window i checks the time error at reference edges i to i + 16 against the band, which is
-    the time error's own range over the last 2 us of the run, widened by 1 ps each side. Its
-    frequency error is the output's mean frequency from edge i to edge i + frequency_cycles.
+    Window i checks the time error at reference edges i to i + 16 against the band: the time
+    error's own range over the last 2 us of the run, widened by half that range and 1 ps on
+    each side. The modulator's noise is bounded but its peaks grow slowly with the length
+    looked at, so a band of the bare range would move the lock time with the run's length.
+    The window's frequency error is the output's mean frequency from edge i to edge
+    i + frequency_cycles.
     """
     span = max(CYCLES, int(frequency_cycles))
     ref = _reference(ref_s, period_s, span)
@@ -113,8 +116,9 @@ def fractional_windows(ref_s, output_cycles, ratio, period_s, frequency_cycles=C
         raise LockError("output phase is not finite")
 
     tail = ref >= ref[-1] - TAIL_S
-    low = error[tail].min() - BAND_MARGIN_S
-    high = error[tail].max() + BAND_MARGIN_S
+    spread = error[tail].max() - error[tail].min()
+    low = error[tail].min() - 0.5 * spread - BAND_MARGIN_S
+    high = error[tail].max() + 0.5 * spread + BAND_MARGIN_S
 
     count = len(ref) - span
     length = int(frequency_cycles)

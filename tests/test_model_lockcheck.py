@@ -153,10 +153,11 @@ def test_fractional_lock_time_of_a_step():
 def test_fractional_band_either_way(sign):
     k = np.arange(900)
     time_error = 1e-12 * (-1.0) ** k
-    time_error[300] = sign * 2.5e-12
+    time_error[300] = sign * 3.5e-12
     ppm, inside, (low, high) = lc.fractional_windows(
         T * (k + 1), fractional_trace(time_error).output_cycles, 22.5, T)
-    assert low == pytest.approx(-2e-12) and high == pytest.approx(2e-12)
+    # a steady range of 2 ps, widened by half of it and 1 ps each side
+    assert low == pytest.approx(-3e-12) and high == pytest.approx(3e-12)
     assert not np.any(inside[284:301]) and inside[283] and inside[301]
     assert lc.fractional_lock(fractional_trace(time_error), 22.5).lock_time_s == pytest.approx(
         302 * T)
