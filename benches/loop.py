@@ -12,17 +12,19 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE / "behavioural"))
 sys.path.insert(0, str(HERE.parent))
 
+import blocks  # noqa: E402
 import cosim  # noqa: E402
 import loopmeasure as lm  # noqa: E402
 import ring_divider  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
+from model.blocks import BandCurve  # noqa: E402
+from model.smallsignal import LoopGain, bandwidth_hz  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
 WINDOW = (0.20, 0.50)
-TRIM_CODE = int(os.environ.get("QS_TRIM", "6"))
-FILTER = {"c1": 180e-12, "c2": 3.7e-12, "c3": 1.4e-12}
+TARGET_BANDWIDTH = 4.2e6
 SETTLE_NS = 1600
 ENABLE_NS = 20
 FREE_NS = 14
@@ -59,9 +61,9 @@ N{name}n2 {out} {name}_b 0 0 nmos_rvt l=20n {large}
 """
 
 
-def controls(band, enable_ns, vdd):
+def controls(band, code, enable_ns, vdd):
     """Band and trim codes, bias on, preset off, and the pump enabled at enable_ns."""
-    levels = dict(zip([f"t{i}" for i in range(5)], bits(TRIM_CODE, 5)))
+    levels = dict(zip([f"t{i}" for i in range(5)], bits(code, 5)))
     levels.update(dict(zip(["b0", "b1", "b2"], bits(band, 3))))
     levels["pd"] = 0
     levels["preset"] = 0
@@ -113,8 +115,8 @@ Vdd vdd 0 {{vdd}}
 {logic_sources(levels)}
 .param vc=0.35
 Vc vc_src 0 {{vc}}
-Rc vc_src vctrl 2.4k
-Cc vctrl 0 1.4p
+Rc vc_src vctrl 1.0k
+Cc vctrl 0 2.4p
 xbias vdd 0 pd nbias pbias qs_bias
 xvco vdd 0 vctrl b0 b1 b2 nbias osc qs_vco
 xbuf vdd 0 osc clk_out qs_buffer
@@ -171,9 +173,33 @@ def lock_voltage(table, target):
     return float(np.interp(target, freqs, volts))
 
 
+# trim code
+
+def trim_code(table, grid, up, dn, filters, ratio, target=TARGET_BANDWIDTH):
+    """Code whose small-signal closed-loop bandwidth at the lock point is nearest the target.
+
+    table is the band's fit (vctrl, frequency), and up and dn are the pump's currents at each
+    code over the voltage grid. Returns the code and the bandwidth of every code.
+    """
+    volts, freqs = zip(*sorted(table))
+    curve = BandCurve(volts, freqs)
+    vlock = curve.voltage(ratio * F_REF)
+    kvco = curve.slope(vlock)
+    if not kvco > 0:
+        raise spice.SimError(f"the fitted band has no gain at {vlock:.3f} V")
+    widths = []
+    for up_row, dn_row in zip(up, dn):
+        icp = 0.5 * (np.interp(vlock, grid, up_row) + np.interp(vlock, grid, dn_row))
+        gain = LoopGain(float(icp), kvco, ratio, filters["r1_ohm"], filters["c1_f"],
+                        filters["c2_f"], filters["r3_ohm"], filters["c3_f"])
+        widths.append(bandwidth_hz(gain))
+    code = int(np.argmin(np.abs(np.array(widths) - target)))
+    return code, widths
+
+
 # settling run
 
-def settle(folder, band, table, vlock, bias, ratio, vdd):
+def settle(folder, band, code, table, vlock, bias, ratio, vdd):
     """Behavioural ring and divider, transistor detector, sampler, pump, filter and bias.
 
     The filter starts at the fitted lock voltage and the reference leads the divider by one
@@ -184,7 +210,7 @@ def settle(folder, band, table, vlock, bias, ratio, vdd):
     body = f"""
 {ring_divider.subckt(table, ratio, vdd, phase_deg=180)}
 Vdd vdd 0 {{vdd}}
-{controls(band, ENABLE_NS + 0.3, vdd)}
+{controls(band, code, ENABLE_NS + 0.3, vdd)}
 Vref ref_src 0 pulse(0 {vdd} {first_ref:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})
 {clock_driver("dref", "ref_src", "ref")}
 xbias vdd 0 pd nbias pbias qs_bias
@@ -215,7 +241,7 @@ wrdata settle.txt v(ref) v(div) v(vctrl)
 
 # transistor run
 
-def transistor_deck(band, vlock, bias, ratio, vdd, so_path, ref_edges, enable_ns, stop_ns,
+def transistor_deck(band, code, vlock, bias, ratio, vdd, so_path, ref_edges, enable_ns, stop_ns,
                     name):
     k_int = (ratio - 16) // 2
     if ref_edges is None:
@@ -232,7 +258,7 @@ def transistor_deck(band, vlock, bias, ratio, vdd, so_path, ref_edges, enable_ns
 {core}
 Vdd vdd 0 {{vdd}}
 Vlogic vlogic 0 {{vdd}}
-{controls(band, enable_ns, vdd)}
+{controls(band, code, enable_ns, vdd)}
 {reference}
 {clock_driver("dref", "ref_src", "ref")}
 xcore vdd 0 ref pd en preset t0 t1 t2 t3 t4 b0 b1 b2 k0 k1 k2 div early clk_out qs_core
@@ -247,10 +273,10 @@ wrdata {name}.txt v(ref) v(div) v(xcore.osc) v(xcore.c1) v(xcore.cp) v(xcore.vct
 """
 
 
-def transistor_run(folder, band, vlock, bias, ratio, vdd, so_path):
+def transistor_run(folder, band, code, filters, vlock, bias, ratio, vdd, so_path):
     """Started in lock: reference aligned to the divider, then stepped by one prescaler period."""
     prescaler_period = 2 / (ratio * F_REF)
-    spice.run(transistor_deck(band, vlock, bias, ratio, vdd, so_path, None, 1e6, FREE_NS,
+    spice.run(transistor_deck(band, code, vlock, bias, ratio, vdd, so_path, None, 1e6, FREE_NS,
                               "free"), folder, "free")
     t, _, _, div, *_ = spice.read(Path(folder) / "free.txt")
     free_edges = waveform.crossings(t, div, vdd / 2)
@@ -263,7 +289,7 @@ def transistor_run(folder, band, vlock, bias, ratio, vdd, so_path):
     edges = [align] + [align + n * T_REF - prescaler_period for n in range(1, STEP_CYCLES + 1)]
     enable_ns = (align + 0.3e-9) * 1e9
     stop_ns = (edges[-1] + 0.5e-9) * 1e9
-    spice.run(transistor_deck(band, vlock, bias, ratio, vdd, so_path, edges, enable_ns, stop_ns,
+    spice.run(transistor_deck(band, code, vlock, bias, ratio, vdd, so_path, edges, enable_ns, stop_ns,
                               "step"), folder, "step")
     t, ref, _, div, _, osc, _, c1, _, cp, _, vctrl, _, supply = spice.read(
         Path(folder) / "step.txt")
@@ -272,15 +298,13 @@ def transistor_run(folder, band, vlock, bias, ratio, vdd, so_path):
     div_edges = waveform.crossings(t, div, level)
     osc_edges = waveform.crossings(t, osc, level)
 
-    cscale = spice.corner()["cscale"]
     judged_ref = ref_edges[1:JUDGED_CYCLES + 2]
     times, errors = lm.phase_errors(judged_ref, div_edges, T_REF)
     if len(times) != JUDGED_CYCLES + 1:
         raise spice.SimError(f"{len(times)} of {JUDGED_CYCLES + 1} judged reference edges have "
                              "a divider edge within half a period")
-    charges = lm.cycle_charges(t, times, [(FILTER["c1"] * cscale, c1),
-                                          (FILTER["c2"] * cscale, cp),
-                                          (FILTER["c3"] * cscale, vctrl)])
+    charges = lm.cycle_charges(t, times, [(filters["c1_f"], c1), (filters["c2_f"], cp),
+                                          (filters["c3_f"], vctrl)])
     wrong = lm.wrong_corrections(errors[:-1], charges)
     judged_div = div_edges[div_edges > judged_ref[0] - T_REF / 2][:JUDGED_CYCLES + 1]
     if len(judged_div) != JUDGED_CYCLES + 1:
@@ -307,8 +331,18 @@ def main():
     print(f"fit_vlock_v = {vlock:.4f}")
     print(f"cpu_fit_s = {spice.cpu_seconds() - started:.0f}")
 
+    trim_started = spice.cpu_seconds()
+    filters = blocks.filter_values(spice.netlist(["qs_filter"]), entry)
+    currents = {mode: blocks.pump_sweep(folder, mode, vdd) for mode in ("up", "dn")}
+    code, widths = trim_code(table, blocks.pump_grid(), currents["up"], currents["dn"], filters,
+                             ratio)
+    print(f"trim_code = {code}")
+    print(f"trim_bandwidth_mhz = {widths[code] / 1e6:.3f}")
+    print(f"cpu_trim_s = {spice.cpu_seconds() - trim_started:.0f}")
+
     settle_started = spice.cpu_seconds()
-    phase, ppm, vctrl_end, settle_errors = settle(folder, band, table, vlock, bias, ratio, vdd)
+    phase, ppm, vctrl_end, settle_errors = settle(folder, band, code, table, vlock, bias, ratio,
+                                                  vdd)
     print("run of phase_pp_ps and freq_error_ppm: settling run, behavioural ring and divider "
           "fitted at this corner, transistor bias, detector, sampler, pump and filter, schematic")
     print(f"phase_pp_ps = {phase * 1e12:.3f}")
@@ -321,7 +355,7 @@ def main():
     step_started = spice.cpu_seconds()
     so_path = cosim.build(Path(folder) / "cosim")
     count, counts, wrong, power, step_errors = transistor_run(
-        folder, band, vctrl_end, bias, ratio, vdd, so_path)
+        folder, band, code, filters, vctrl_end, bias, ratio, vdd, so_path)
     print("run of count_errors, wrong_corrections and power_mw: transistor loop started in "
           "lock with a one-prescaler-period step, modulator in d_cosim, schematic")
     print(f"count_errors = {count}")

@@ -198,8 +198,8 @@ Vbench vbench 0 {{vdd}}
 * control voltage through the filter's series resistor and last capacitor
 .param vc={voltages[0]:.4f}
 Vc vc_src 0 {{vc}}
-Rc vc_src vctrl {{2.4k*rscale}}
-Cc vctrl 0 {{1.4p*cscale}}
+Rc vc_src vctrl {{1.0k*rscale}}
+Cc vctrl 0 {{2.4p*cscale}}
 
 xbias vbiasd 0 pd nbias pbias qs_bias
 xvco vring 0 vctrl b0 b1 b2 nbias osc qs_vco
