@@ -1,0 +1,409 @@
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
+import pump  # noqa: E402
+import vco  # noqa: E402
+
+FILTER = (ROOT / "circuits" / "qs_filter.sp").read_text()
+TYPICAL = {"name": "tt", "process": "tt", "vdd": 0.70, "temp": 25.0,
+           "rscale": 1.0, "cscale": 1.0, "cwire": 0.15e-15}
+SLOW = {"name": "ss", "process": "ss", "vdd": 0.665, "temp": 125.0,
+        "rscale": 1.2, "cscale": 1.2, "cwire": 0.15e-15}
+
+
+# values
+
+@pytest.mark.parametrize("text, value", [
+    ("2.4k", 2400.0), ("180p", 180e-12), ("1meg", 1e6), ("1M", 1e-3), ("3.7e-12", 3.7e-12),
+    ("{2.4k*rscale}", 2880.0), ("{(1+1)*3p}", 6e-12), ("{-2*cwire}", -0.3e-15),
+    ("'1.4p*cscale'", 1.68e-12), ("{1p/2}", 0.5e-12),
+])
+def test_values_and_expressions(text, value):
+    assert blocks.evaluate(text, {"rscale": 1.2, "cscale": 1.2, "cwire": 0.15e-15}) == \
+        pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", [
+    "{2.4k*foo}", "{sqrt(2)}", "2.4kohm", "{2.4k**2}", "{rscale.real}", "{1/0}", "{}", "x1",
+])
+def test_unreadable_values_are_refused(text):
+    with pytest.raises(ValueError):
+        blocks.evaluate(text, {"rscale": 1.0})
+
+
+# filter
+
+REFERENCE = """* third-order filter as sized once, with wire load
+.subckt qs_filter in out c1 vss
+R1 in c1 {2.4k*rscale}
+C1 c1 vss {180p*cscale}
+C2 in vss {3.7p*cscale}
+R3 in out {2.4k*rscale}
+C3 out vss {1.4p*cscale}
+
+Cin in vss {cwire}
+Cc1 c1 vss {cwire}
+Cout out vss {cwire}
+.ends qs_filter
+"""
+
+
+def test_filter_of_known_text_at_two_corners():
+    values = blocks.filter_values(REFERENCE, TYPICAL)
+    assert values["r1_ohm"] == pytest.approx(2.4e3)
+    assert values["r3_ohm"] == pytest.approx(2.4e3)
+    # each node's wire load joins its filter capacitor
+    assert values["c1_f"] == pytest.approx(180e-12 + 0.15e-15, rel=1e-12)
+    assert values["c2_f"] == pytest.approx(3.7e-12 + 0.15e-15, rel=1e-12)
+    assert values["c3_f"] == pytest.approx(1.4e-12 + 0.15e-15, rel=1e-12)
+
+    values = blocks.filter_values(REFERENCE, {**SLOW, "rscale": 0.8, "cscale": 1.2})
+    assert values["r1_ohm"] == pytest.approx(1.92e3)
+    assert values["c1_f"] == pytest.approx(216e-12 + 0.15e-15, rel=1e-12)
+    assert values["c3_f"] == pytest.approx(1.68e-12 + 0.15e-15, rel=1e-12)
+
+
+def test_filter_of_the_circuit_follows_the_corner():
+    bare = blocks.filter_values(FILTER, {**TYPICAL, "cwire": 0.0})
+    assert all(value > 0 for value in bare.values())
+    assert blocks.filter_values(FILTER, TYPICAL) == pytest.approx(
+        {key: value + (0.15e-15 if key.startswith("c") else 0.0) for key, value in bare.items()},
+        rel=1e-12)
+    scaled = blocks.filter_values(FILTER, {**SLOW, "rscale": 1.2, "cscale": 0.8, "cwire": 0.0})
+    for key, value in bare.items():
+        factor = 1.2 if key.startswith("r") else 0.8
+        assert scaled[key] == pytest.approx(value * factor, rel=1e-12)
+
+
+def test_filter_found_among_other_cells():
+    text = "* other cell\n.subckt qs_other a b\nR1 a b 1k\n.ends\n" + FILTER
+    assert blocks.filter_values(text, TYPICAL) == blocks.filter_values(FILTER, TYPICAL)
+
+
+def test_filter_in_another_layout_of_the_same_netlist():
+    text = """* same filter, reordered, other port names, continuations and comments
+.SUBCKT qs_filter a b n vss
+C3 b vss {1.4p*cscale}
+R3 a b
++ {2.4k*rscale}
+R1 n a {2.4k*rscale} $ series resistor
+C1 n vss {180p*cscale}
+C2 vss a 3.7p
+.ENDS qs_filter
+"""
+    values = blocks.filter_values(text, TYPICAL)
+    assert values == pytest.approx({"r1_ohm": 2.4e3, "c1_f": 180e-12, "c2_f": 3.7e-12,
+                                    "r3_ohm": 2.4e3, "c3_f": 1.4e-12})
+
+
+def garble(pattern, replacement, text=FILTER):
+    """The circuit's filter with one line pattern changed; the pattern must be there."""
+    changed, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+    if count == 0:
+        raise AssertionError(f"{pattern!r} is not in the filter")
+    return changed
+
+
+@pytest.mark.parametrize("make", [
+    lambda: garble(r"^R3 .*\n", ""),                                     # no R3
+    lambda: garble(r"^C\w* c1 vss .*\n", ""),                            # nothing on c1
+    lambda: garble(r"^R1 in c1", "R1 in out"),                           # R1 in R3's place
+    lambda: garble(r"^R1 in c1", "R1 in mid"),                           # internal node
+    lambda: garble(r"^C2 in vss", "C2 in out"),                          # floating capacitor
+    lambda: garble(r"^(C3 out vss \{[^}]*)\}", r"\1*k}"),                # unknown parameter
+    lambda: garble(r"^(C3 out vss \{[^}]*\})", r"\1 m=2"),               # extra parameter
+    lambda: garble(r"^C3 out vss", "L3 out vss"),                        # an inductor
+    lambda: garble(r"^(R1 in c1 \{)", r"\1-"),                           # negative value
+    lambda: garble(r"^(R1 in c1 .*)$", "\\1\nR1b in c1 10k"),             # parallel resistor
+    lambda: garble(r"^\.ends.*$", ""),
+    lambda: garble(r"^(\.subckt qs_filter in out c1) vss", r"\1"),
+    lambda: garble(r"^(\.subckt qs_filter in out c1 vss)", r"\1 r=1"),
+    lambda: garble(r"^(C1 c1 vss)", ".param x=1\n\\1"),
+    lambda: garble(r"^(R1 in c1 )\S+", r"\g<1>0"),                       # a short
+    lambda: garble(r"^C1 c1 vss .*\n", "", REFERENCE.replace("{cwire}", "0")),
+    lambda: FILTER + FILTER,
+    lambda: FILTER.replace("qs_filter", "qs_lowpass"),
+    lambda: "",
+])
+def test_garbled_filters_are_refused(make):
+    with pytest.raises(ValueError):
+        blocks.filter_values(make(), TYPICAL)
+
+
+# ring frequency
+
+def ring_edges(period, start=0.05e-9, stop=2.2e-9, creep=0.0, tau=0.4e-9, alternate=0.0):
+    """Rising edges of a ring whose period creeps up to its final value and alternates."""
+    edges = [start]
+    while True:
+        k = len(edges)
+        step = period * (1 - creep * math.exp(-edges[-1] / tau)) + alternate * (-1) ** k
+        if edges[-1] + step > stop:
+            return np.array(edges)
+        edges.append(edges[-1] + step)
+
+
+def test_settled_frequency_of_an_alternating_ring():
+    edges = ring_edges(100e-12, alternate=3e-12)
+    assert blocks.settled_frequency(edges, 1.0e-9) == pytest.approx(10e9, rel=1e-9)
+    # an odd count of periods would read 3% off
+    use = edges[edges >= 1.0e-9]
+    odd = use[:len(use) - 1 + (len(use) - 1) % 2]
+    assert (len(odd) - 1) % 2 == 1
+    assert abs((len(odd) - 1) / (odd[-1] - odd[0]) / 10e9 - 1) > 1e-3
+
+
+def test_settled_frequency_ignores_the_start():
+    edges = ring_edges(100e-12, creep=0.2, tau=0.2e-9)
+    settled = blocks.settled_frequency(edges, 1.0e-9)
+    assert settled == pytest.approx(10e9, rel=3e-3)
+    assert blocks.settled_frequency(edges, 0.0) > 10.1e9
+
+
+def test_settled_frequency_needs_two_periods():
+    edges = ring_edges(600e-12)
+    with pytest.raises(ValueError):
+        blocks.settled_frequency(edges, 1.0e-9)
+    with pytest.raises(ValueError):
+        blocks.settled_frequency(edges[::-1], 0.0)
+
+
+@pytest.mark.parametrize("period", [450e-12, 600e-12, 800e-12])
+def test_longer_stop_gives_two_periods_at_any_phase(period):
+    stop = blocks.longer_stop(ring_edges(period))
+    assert stop < blocks.RING_SETTLE + 3.5 * period
+    for start in np.linspace(0.01e-9, period, 13):
+        edges = ring_edges(period, start=start, stop=stop)
+        assert blocks.settled_frequency(edges, blocks.RING_SETTLE) == \
+            pytest.approx(1 / period, rel=1e-9)
+
+
+def test_longer_stop_needs_a_period():
+    with pytest.raises(ValueError):
+        blocks.longer_stop([0.3e-9])
+
+
+# detector pulses
+
+def pulse(t, rise, fall, vdd=0.7, edge=5e-12):
+    return vdd * np.clip(np.minimum((t - rise) / edge + 0.5, (fall - t) / edge + 0.5), 0, 1)
+
+
+def test_overlap_is_from_the_later_rise_to_the_earlier_fall():
+    t = np.arange(0, 3e-9, 0.5e-12)
+    up = pulse(t, 1.000e-9, 1.050e-9) + pulse(t, 2.000e-9, 2.030e-9)
+    dn = pulse(t, 1.012e-9, 1.047e-9) + pulse(t, 2.000e-9, 2.030e-9)
+    assert blocks.overlap_width(t, up, dn, 0.35) == pytest.approx(35e-12, abs=0.2e-12)
+    assert blocks.overlap_width(t, dn, up, 0.35) == pytest.approx(35e-12, abs=0.2e-12)
+    assert blocks.overlap_width(t, up, dn, 0.35, after=1.5e-9) == \
+        pytest.approx(30e-12, abs=0.2e-12)
+
+
+def test_pulses_that_never_overlap_have_no_reset():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    with pytest.raises(ValueError):
+        blocks.overlap_width(t, pulse(t, 0.5e-9, 0.6e-9), pulse(t, 0.7e-9, 0.8e-9), 0.35)
+
+
+# divider latency
+
+T_IN = 1 / 6e9
+
+
+def divider_edges(counts, delay=49e-12, prescaler_delay=20e-12, first_delay=None):
+    clock = 1e-9 + T_IN * np.arange(sum(counts) + 40)
+    prescaler = clock[::2] + prescaler_delay
+    launch = np.concatenate(([8], 8 + np.cumsum(counts)))
+    div = clock[launch] + delay
+    if first_delay is not None:
+        div[0] = clock[launch[0]] + first_delay
+    return clock, prescaler, div
+
+
+def test_latency_of_known_edges():
+    clock, prescaler, div = divider_edges([24, 24], first_delay=60e-12)
+    # the start-up edge is left out
+    assert blocks.latency(clock, prescaler, div, 24) == pytest.approx(49e-12, abs=1e-16)
+    clock, prescaler, div = divider_edges([24], delay=120e-12)
+    assert blocks.latency(clock, prescaler, div, 24) == pytest.approx(120e-12, abs=1e-16)
+
+
+def test_latency_refuses_a_wrong_ratio_or_a_moving_edge():
+    clock, prescaler, div = divider_edges([24, 22])
+    with pytest.raises(ValueError):
+        blocks.latency(clock, prescaler, div, 24)
+    clock, prescaler, div = divider_edges([24, 24, 24])
+    div[2] += 3e-12
+    with pytest.raises(ValueError):
+        blocks.latency(clock, prescaler, div, 24)
+    with pytest.raises(ValueError):
+        blocks.latency(clock, prescaler, div[:1], 24)
+
+
+# decks
+
+def test_trim_levels_are_binary_lsb_first():
+    assert blocks.trim_levels(0, 0.7) == [0.0] * 5
+    assert blocks.trim_levels(1, 0.7) == [0.7, 0.0, 0.0, 0.0, 0.0]
+    assert blocks.trim_levels(16, 0.7) == [0.0, 0.0, 0.0, 0.0, 0.7]
+    assert blocks.trim_levels(22, 0.7) == [0.0, 0.7, 0.7, 0.0, 0.7]
+    for code in (-1, 32):
+        with pytest.raises(ValueError):
+            blocks.trim_levels(code, 0.7)
+
+
+def test_circuit_part_of_the_bench_decks():
+    for deck in (vco.deck(3, [0.1, 0.2], "x"), pump.dc_deck(0, True, False)):
+        circuit = blocks.before_control(deck)
+        assert ".control" not in circuit.lower() and ".endc" not in circuit.lower()
+        assert circuit.strip() and deck.startswith(circuit)
+    with pytest.raises(ValueError):
+        blocks.before_control("V1 a 0 1\n")
+    with pytest.raises(ValueError):
+        blocks.before_control(".control\nop\n.endc\n.control\nop\n.endc\n")
+
+
+def test_ring_deck_gives_each_point_its_own_length():
+    deck = blocks.ring_deck(5, [0.1, 0.4], [2.2e-9, 3.1e-9], "band5")
+    control = deck[deck.lower().index(".control"):]
+    assert re.findall(r"alterparam vc = (\S+)", control) == ["0.1000", "0.4000"]
+    assert re.findall(r"tran \S+ (\S+)", control) == ["2.2000e-09", "3.1000e-09"]
+    assert re.findall(r"wrdata (\S+)", control) == ["band5_0.txt", "band5_1.txt"]
+    # band 5 drives b0 and b2 high
+    assert re.search(r"^Vin_b0 \S+ 0 \{0\*vdd\}", deck, re.MULTILINE)
+    assert re.search(r"^Vin_b1 \S+ 0 \{1\*vdd\}", deck, re.MULTILINE)
+    with pytest.raises(ValueError):
+        blocks.ring_deck(5, [0.1, 0.4], [2.2e-9], "band5")
+
+
+def test_pump_deck_steps_every_code():
+    deck = blocks.pump_deck("dn", 0.7)
+    control = deck[deck.lower().index(".control"):]
+    sweeps = control.split("dc Vo")
+    assert len(sweeps) == 33
+    for code, block in enumerate(sweeps[:-1]):
+        levels = dict(re.findall(r"alter vt(\d) dc = (\S+)", block))
+        assert levels == {str(bit): f"{0.7 if code >> bit & 1 else 0.0:.4f}" for bit in range(5)}
+    assert "wrdata dn_code31.dat" in control
+    # dn on and up off in the circuit
+    assert re.search(r"^Vd dn 0 \{vdd\}", deck, re.MULTILINE)
+    assert re.search(r"^Vu up 0 \{0\}", deck, re.MULTILINE)
+    with pytest.raises(ValueError):
+        blocks.pump_deck("both", 0.7)
+
+
+@pytest.mark.parametrize("window, ends", [
+    ((0.104, 0.575), (0.10, 0.60)),
+    ((0.084, 0.640), (0.05, 0.65)),
+    ((0.120, 0.620), (0.10, 0.65)),
+    ((0.070, 0.500), (0.05, 0.60)),
+])
+def test_ring_voltages_span_the_pump_window(window, ends):
+    voltages = blocks.ring_voltages(window)
+    assert (voltages[0], voltages[-1]) == pytest.approx(ends)
+    assert voltages[0] <= window[0] and voltages[-1] >= window[1]
+    assert np.all(np.diff(voltages) > 0)
+    assert set(blocks.RING_VOLTAGES) <= set(voltages)
+    assert len(voltages) == 6 + (ends[0] < 0.1) + (ends[1] > 0.6)
+
+
+def test_pump_grid():
+    grid = blocks.pump_grid()
+    assert len(grid) == 61
+    assert grid[0] == pytest.approx(0.05) and grid[-1] == pytest.approx(0.65)
+    assert np.allclose(np.diff(grid), 0.01)
+
+
+# assembly
+
+def made_up():
+    grid = blocks.pump_grid()
+    vctrl = list(blocks.RING_VOLTAGES)
+    bands = [{"vctrl_v": vctrl, "freq_hz": [(2e9 + 0.5e9 * b) * (1 + v) for v in vctrl]}
+             for b in range(8)]
+    up = [[2.5e-6 * (8 + code)] * len(grid) for code in range(32)]
+    dn = [[2.4e-6 * (8 + code)] * len(grid) for code in range(32)]
+    return dict(generator="benches/blocks.py at tt: test figures", entry=TYPICAL,
+                filters={"r1_ohm": 2.4e3, "c1_f": 180e-12, "c2_f": 3.7e-12, "r3_ohm": 2.4e3,
+                         "c3_f": 1.4e-12},
+                bands=bands, pump_grid_v=list(grid), up=up, dn=dn, window=(0.15, 0.55),
+                detector={"reset_pulse_s": 38e-12, "zero_charge_s": 2e-12, "switch_s": -5e-12},
+                divider_latency=49e-12, preset={"voltage_v": 0.35, "resistance_ohm": 180.0})
+
+
+def test_assembly_of_known_figures():
+    figures = blocks.assemble(**made_up())
+    assert list(figures)[0] == "generator"
+    assert figures["corner"] == "tt"
+    assert figures["vdd_v"] == 0.70 and figures["temp_c"] == 25.0
+    assert figures["rscale"] == 1.0 and figures["cscale"] == 1.0
+    assert figures["fref_hz"] == 250e6
+    assert figures["filter"]["c1_f"] == 180e-12
+    assert len(figures["bands"]) == 8
+    assert figures["bands"][7]["freq_hz"][0] == pytest.approx(5.5e9 * 1.1)
+    assert len(figures["pump"]["up_a"]) == 32
+    assert figures["pump"]["up_a"][16][0] == pytest.approx(60e-6)
+    assert figures["pump"]["dn_a"][31][-1] == pytest.approx(93.6e-6)
+    assert figures["window_v"] == [0.15, 0.55]
+    assert figures["reset_pulse_s"] == 38e-12
+    # switch point minus zero-charge point, not the other way round
+    assert figures["sampler_offset_s"] == pytest.approx(-7e-12)
+    assert figures["sampler_code"] == 16
+    assert figures["sampler_vctrl_v"] == 0.35
+    assert figures["divider_latency_s"] == 49e-12
+    assert figures["preset"] == {"voltage_v": 0.35, "resistance_ohm": 180.0}
+    assert "drift" not in figures
+    assert json.loads(json.dumps(figures)) == figures
+
+
+def broken(change):
+    parts = made_up()
+    change(parts)
+    return parts
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.update(generator=""),
+    lambda p: p["filters"].pop("c3_f"),
+    lambda p: p["filters"].update(r1_ohm=float("nan")),
+    lambda p: p["filters"].update(c2_f=0.0),
+    lambda p: p["bands"].pop(),
+    lambda p: p["bands"][3].update(vctrl_v=p["bands"][3]["vctrl_v"][:3],
+                                   freq_hz=p["bands"][3]["freq_hz"][:3]),
+    lambda p: p["bands"][2].update(freq_hz=p["bands"][2]["freq_hz"][:-1]),
+    lambda p: p["bands"][1].update(vctrl_v=p["bands"][1]["vctrl_v"][::-1]),
+    lambda p: p["bands"][5]["freq_hz"].__setitem__(2, float("inf")),
+    lambda p: p["bands"][5].pop("freq_hz"),
+    lambda p: p["bands"][0].update(vctrl_v=[0.2, 0.3, 0.4, 0.5, 0.6, 0.7]),
+    lambda p: p.update(pump_grid_v=p["pump_grid_v"][::-1]),
+    lambda p: p["up"].pop(),
+    lambda p: p["dn"][16].pop(),
+    lambda p: p["dn"][4].__setitem__(0, float("nan")),
+    lambda p: p.update(window=(0.55, 0.15)),
+    lambda p: p.update(window=(0.15,)),
+    lambda p: p["detector"].pop("switch_s"),
+    lambda p: p["detector"].update(reset_pulse_s=0.0),
+    lambda p: p.update(divider_latency=None),
+    lambda p: p.update(divider_latency=-1e-12),
+    lambda p: p["preset"].pop("voltage_v"),
+    lambda p: p["preset"].update(resistance_ohm=-5.0),
+    lambda p: p.update(entry={k: v for k, v in TYPICAL.items() if k != "temp"}),
+])
+def test_missing_or_bad_pieces_fail(change):
+    with pytest.raises(ValueError):
+        blocks.assemble(**broken(change))
+
+
+def test_description_names_the_script_and_corner():
+    text = blocks.description(SLOW)
+    assert text.startswith("benches/blocks.py at ss")
+    assert "0.665 V" in text and "125 C" in text
