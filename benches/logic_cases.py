@@ -1,0 +1,667 @@
+"""Cases of the logic bench: qs_logic on Icarus around the plant, each with its own check."""
+
+import json
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+from closedloop import (ACQUIRE, COUNTS, FAILED, FREQ, SEARCH, SETTLE, SETTLING, STATUS, TRIM,
+                        TRIM_TARGET, ClosedLoop, entries, slips, start_writes, summary, word_for)
+from model.blocks import BANDS, Blocks
+from model.loop import Plant
+
+LOCK_LIMIT_S = 10e-6
+LOCK_TAIL_S = 2.5e-6
+LIMIT_S = 30e-6
+TARGET_BANDWIDTH_HZ = 4.2e6
+BANDWIDTH_TOLERANCE = 0.15
+OFFSET_TOLERANCE = 0.05
+PHASE_LIMIT_S = 5e-12
+HOP_LIMIT_HZ = 250e6
+LOSS_CYCLES = 2000
+FIRST_WAIT = 48
+DRIFT_DEFAULT = (-0.013, 0.025)
+DRIFT_RAMP_CYCLES = 500
+SLOWDOWN = 0.99
+SLOW_START = 0.90
+
+
+# plant and record
+
+def plant_file(corner):
+    path = os.environ.get(f"QS_PLANT_{corner.upper()}")
+    if not path or not Path(path).is_file():
+        raise FileNotFoundError(f"no plant file at {corner} ({path})")
+    return Path(path)
+
+
+def load(corner="tt"):
+    return Blocks.load(plant_file(corner))
+
+
+class Verdict:
+    """Checks and figures of one case, written where the bench reads them."""
+
+    def __init__(self, name):
+        self.name = name
+        self.figures = {}
+        self.problems = []
+
+    def figure(self, key, value):
+        self.figures[key] = value
+
+    def check(self, ok, message):
+        if not ok:
+            self.problems.append(message)
+        return ok
+
+    def finish(self):
+        folder = Path(os.environ.get("QS_CASE_FOLDER", "."))
+        record = {"case": self.name, "passed": not self.problems,
+                  "reason": "; ".join(self.problems), "figures": self.figures}
+        (folder / "case.json").write_text(json.dumps(record, indent=1))
+        assert not self.problems, "; ".join(self.problems)
+
+
+def us(seconds):
+    return None if seconds is None else round(seconds * 1e6, 4)
+
+
+def mhz(hertz):
+    return None if hertz is None else round(hertz / 1e6, 4)
+
+
+# runs
+
+def stop_rule(until, after_lock_s, at_least_s):
+    """Action that stops the run at lock (after a tail), cal_error, a state, or never."""
+    def check(loop):
+        word = loop.word
+        if word is None:
+            return
+        if word.cal_error:
+            loop.stop(0.0)
+        elif until == "lock" and word.lock:
+            loop.stop(max(after_lock_s, at_least_s - loop.ref_time))
+        elif until == "switch" and word.state == ACQUIRE:
+            loop.stop(0.0)
+        elif until == "trim" and word.state == TRIM:
+            loop.stop(8 * loop.tref)
+        elif until == "close" and word.state == SETTLING:
+            loop.stop(8 * loop.tref)
+    return check
+
+
+class Run:
+    """One cold start and what came of it."""
+
+    def __init__(self, loop, result, blocks):
+        self.loop = loop
+        self.result = result
+        self.blocks = blocks
+        self.trace = loop.plant.trace
+        self.status = loop.status
+
+    def locked_ever(self):
+        return any(word.lock for word in self.status)
+
+    def state_entries(self, state):
+        return [word.time_s for word in entries(self.status, state)]
+
+
+async def cold_start(dut, blocks, freq_hz, fractional=False, *, until="lock",
+                     after_lock_s=LOCK_TAIL_S, at_least_s=LOCK_LIMIT_S + LOCK_TAIL_S,
+                     limit_s=LIMIT_S, sampler_offset_s=None, ring_scale=1.0, vctrl0=None,
+                     every=(), at=(), name="run"):
+    k_int, frac = word_for(freq_hz, blocks.fref_hz, fractional)
+    plant = Plant(blocks, sampler_offset_s=sampler_offset_s, ring_scale=ring_scale,
+                  vctrl0=vctrl0)
+    loop = ClosedLoop(dut, plant)
+    for addr, data in start_writes(k_int, frac, fractional):
+        loop.write(addr, data)
+    for action in every:
+        loop.every_ref(action)
+    for time_s, action in at:
+        loop.at_time(time_s, action)
+    if until is not None:
+        loop.every_ref(stop_rule(until, after_lock_s, at_least_s))
+    await loop.run(limit_s)
+    result = summary(name, loop, blocks, k_int, frac, fractional)
+    dut._log.info("%s: %s", name, ", ".join(f"{state} {t * 1e6:.3f} us"
+                                            for t, state in result["states"]))
+    return Run(loop, result, blocks)
+
+
+def check_lock(verdict, run, label, limit_s=LOCK_LIMIT_S):
+    """Lock flag and the lock rows' criteria, both within limit_s of reset."""
+    result = run.result
+    flag, rows = result["lock_flag_s"], result["lock_time_s"]
+    verdict.figure(f"{label}lock_flag_us", us(flag))
+    verdict.figure(f"{label}lock_time_us", us(rows))
+    if not verdict.check(flag is not None, f"{label}no lock flag"):
+        return False
+    if not verdict.check(rows is not None, f"{label}lock rows not met ({result['lock_reason']})"):
+        return False
+    if limit_s is None:
+        return True
+    ok = verdict.check(flag <= limit_s, f"{label}lock flag at {us(flag)} us")
+    return verdict.check(rows <= limit_s, f"{label}lock rows met at {us(rows)} us") and ok
+
+
+def band_centre(blocks, band):
+    return blocks.band_curve(band).at(0.5 * (blocks.window_v[0] + blocks.window_v[1]))
+
+
+# cold starts
+
+async def cold_start_case(dut, name, freq_hz, fractional=False):
+    verdict = Verdict(name)
+    run = await cold_start(dut, load(), freq_hz, fractional, name=name)
+    result = run.result
+    check_lock(verdict, run, "")
+    for key in ("band", "trim", "k_trim"):
+        verdict.figure(key, result[key])
+    verdict.figure("bandwidth_mhz", mhz(result["bandwidth_hz"]))
+    verdict.check(result["cal_error_s"] is None, f"cal_error at {us(result['cal_error_s'])} us")
+    verdict.finish()
+
+
+@cocotb.test()
+async def cold_start_4g0(dut):
+    await cold_start_case(dut, "cold_start_4g0", 4.0e9)
+
+
+@cocotb.test()
+async def cold_start_6g0(dut):
+    await cold_start_case(dut, "cold_start_6g0", 6.0e9)
+
+
+@cocotb.test()
+async def cold_start_7g0(dut):
+    await cold_start_case(dut, "cold_start_7g0", 7.0e9)
+
+
+@cocotb.test()
+async def cold_start_5g3_frac(dut):
+    await cold_start_case(dut, "cold_start_5g3_frac", 5.3e9, True)
+
+
+@cocotb.test()
+async def cold_start_5g6_frac(dut):
+    await cold_start_case(dut, "cold_start_5g6_frac", 5.6e9, True)
+
+
+# a ring that can't reach
+
+@cocotb.test()
+async def cal_impossible(dut):
+    verdict = Verdict("cal_impossible")
+    blocks = load()
+    target = 7.0e9
+    top = blocks.band_curve(BANDS - 1).at(blocks.vdd_v)
+    scale = 0.97 * target / top
+    verdict.figure("ring_scale", round(scale, 5))
+    run = await cold_start(dut, blocks, target, ring_scale=scale, until="lock",
+                           name="cal_impossible")
+    result = run.result
+    verdict.figure("cal_error_us", us(result["cal_error_s"]))
+    verdict.figure("states", [name for _, name in result["states"]])
+    verdict.check(result["cal_error_s"] is not None, "no cal_error")
+    verdict.check(not run.locked_ever(), f"lock asserted at {us(result['lock_flag_s'])} us")
+    verdict.finish()
+
+
+# writes during calibration
+
+@cocotb.test()
+async def write_restarts(dut):
+    verdict = Verdict("write_restarts")
+    blocks = load()
+    plans = [("settle", SETTLING, 100, 5.0e9), ("trim", TRIM, 180, 6.5e9)]
+    for label, state, delay, new_freq in plans:
+        k_new, _ = word_for(new_freq, blocks.fref_hz)
+        written = {}
+
+        def write_in_state(loop, state=state, delay=delay, k_new=k_new, written=written):
+            word = loop.word
+            if written or word is None or word.state != state:
+                return
+            entered = entries(loop.status, state)[-1].ref
+            if loop.ref - entered >= delay:
+                loop.write(FREQ, k_new)
+                written["ref"] = loop.ref + 1
+                written["time_s"] = loop.ref_time + loop.tref
+
+        run = await cold_start(dut, blocks, 6.0e9, every=[write_in_state],
+                               at_least_s=0.0, name=f"write_restarts_{label}")
+        result = run.result
+        prefix = f"{label}_"
+        if not verdict.check(bool(written), f"{label}: state never reached for the write"):
+            continue
+        after = [word for word in run.status if word.ref >= written["ref"]]
+        restart = after[0] if after else None
+        verdict.figure(prefix + "write_us", us(written["time_s"]))
+        verdict.check(restart is not None and restart.state == SEARCH
+                      and restart.ref == written["ref"],
+                      f"{label}: no restart from band search at the write "
+                      f"({restart.state if restart else 'nothing'} at ref "
+                      f"{restart.ref if restart else '-'})")
+        first_band = [w.band for w in run.status if w.ref <= written["ref"] + 2][-1]
+        verdict.check(first_band == 4, f"{label}: band search began at band {first_band}")
+        verdict.check(not any(word.state == FAILED for word in after),
+                      f"{label}: cal_error after the restart")
+        verdict.check(result["k_trim"] == k_new, f"{label}: k_trim {result['k_trim']}, not {k_new}")
+        flag = result["lock_flag_s"]
+        verdict.check(flag is not None and flag > written["time_s"],
+                      f"{label}: no lock after the write")
+        verdict.figure(prefix + "lock_flag_us", us(flag))
+        verdict.figure(prefix + "lock_time_us", us(result["lock_time_s"]))
+        rows = result["lock_time_s"]
+        verdict.check(rows is not None and rows > written["time_s"],
+                      f"{label}: lock rows not met at the new target ({result['lock_reason']})")
+    verdict.finish()
+
+
+REFUSED = [
+    ("freq_k7_integer", FREQ, 0x0007),
+    ("freq_k0_fractional", FREQ, 0x0008),
+    ("freq_k6_fractional", FREQ, 0x000E),
+    ("freq_k7_fractional", FREQ, 0x000F),
+    ("freq_mode2", FREQ, 0x0014),
+    ("freq_mode3", FREQ, 0x001C),
+    ("unknown_address", 9, 0x1234),
+    ("status_read_only", STATUS, 0x0000),
+    ("counts_read_only", COUNTS, 0xFFFF),
+    ("target_zero", TRIM_TARGET, 0x0000),
+    ("target_low_zero", TRIM_TARGET, 0x3200),
+    ("target_high_zero", TRIM_TARGET, 0x0032),
+    ("settle_zero", SETTLE, 0x0000),
+    ("settle_bits_zero", SETTLE, 0xF000),
+]
+
+
+def observable(run):
+    """Band, trim, k and lock of a run, with times, for an exact comparison."""
+    words = [(w.time_s, w.state, w.band, w.trim, w.lock, w.loss, w.cal_error)
+             for w in run.status]
+    changed = [w for i, w in enumerate(words) if i == 0 or w[1:] != words[i - 1][1:]]
+    return changed, list(run.trace.div_time_s), list(run.trace.div_ratio)
+
+
+@cocotb.test()
+async def bad_writes(dut):
+    verdict = Verdict("bad_writes")
+    blocks = load()
+    freq = 6.0e9
+    reference = await cold_start(dut, blocks, freq, at_least_s=0.0, after_lock_s=1e-6,
+                                 name="bad_writes_reference")
+    end_s = reference.loop.stopped_s
+    if not verdict.check(reference.result["lock_flag_s"] is not None, "reference run did not lock"):
+        verdict.finish()
+
+    # write times spread over search, settle, trim, acquire and locked
+    marks = [reference.state_entries(state)[0] for state in (SEARCH, SETTLING, TRIM, ACQUIRE)]
+    marks.append(reference.result["lock_flag_s"])
+    times = [marks[i % len(marks)] + (20 + 30 * (i // len(marks))) * blocks.tref_s
+             for i in range(len(REFUSED))]
+    base = observable(reference)
+    for (label, addr, data), when in zip(REFUSED, times):
+        def refuse(loop, addr=addr, data=data):
+            loop.write(addr, data)
+
+        run = await cold_start(dut, blocks, freq, until=None, limit_s=end_s,
+                               at=[(when, refuse)], name=f"bad_writes_{label}")
+        write = [w for w in run.loop.writes if w[2] == addr and w[3] == data and w[0] > 50e-9]
+        if not verdict.check(len(write) == 1, f"{label}: the write was not made"):
+            continue
+        taken_ref = write[0][1]
+        flagged = [w for w in run.status if w.ref >= taken_ref]
+        set_now = bool(flagged) and flagged[0].ref == taken_ref and flagged[0].refused == 1
+        stays = all(w.refused for w in flagged)
+        verdict.check(set_now and stays, f"{label}: refused bit not set and held")
+        same = observable(run) == base
+        verdict.check(same, f"{label}: band, trim, k or lock differ from the run without it")
+    verdict.figure("writes", [label for label, _, _ in REFUSED])
+    verdict.figure("write_times_us", [us(t) for t in times])
+    verdict.figure("end_us", us(end_s))
+    verdict.finish()
+
+
+# review findings
+
+@cocotb.test()
+async def r4_hop(dut):
+    verdict = Verdict("r4_hop")
+    blocks = load()
+    run = await cold_start(dut, blocks, 5.6e9, True, name="r4_hop")
+    result = run.result
+    hop = None
+    if result["k_trim"] is not None:
+        hop = abs(result["target_ratio"] - (16 + 2 * result["k_trim"])) * blocks.fref_hz
+    verdict.figure("k_trim", result["k_trim"])
+    verdict.figure("hop_mhz", mhz(hop))
+    verdict.check(result["k_trim"] == 3, f"k_trim {result['k_trim']}, not 3")
+    verdict.check(hop is not None and hop <= HOP_LIMIT_HZ, f"hop {mhz(hop)} MHz")
+    if result["switch_s"] is not None:
+        count, _ = slips(run.trace, result["switch_s"])
+        verdict.figure("slips_after_switch", count)
+        verdict.check(count == 0, f"{count} divider cycles slipped after the switch")
+    check_lock(verdict, run, "", limit_s=None)
+    verdict.finish()
+
+
+@cocotb.test()
+async def r5_top(dut):
+    verdict = Verdict("r5_top")
+    blocks = load()
+    # one band scaled to a centre of 7.45 GHz, which band search must then choose
+    centres = [band_centre(blocks, band) for band in range(BANDS)]
+    band = min(range(BANDS), key=lambda b: abs(centres[b] - 7.45e9))
+    scale = 7.45e9 / centres[band]
+    run = await cold_start(dut, blocks, 7.0e9, ring_scale=scale, name="r5_top")
+    result = run.result
+    chosen = result["band"]
+    centre = centres[chosen] * scale if chosen is not None else None
+    verdict.figure("ring_scale", round(scale, 5))
+    verdict.figure("band", chosen)
+    verdict.figure("band_centre_ghz", None if centre is None else round(centre / 1e9, 4))
+    verdict.figure("k_trim", result["k_trim"])
+    where = "nowhere" if centre is None else f"at {centre / 1e9:.3f} GHz"
+    verdict.check(centre is not None and 7.3e9 <= centre <= 7.6e9,
+                  f"chosen band {chosen} is centred {where}, not at 7.3 to 7.6 GHz")
+    verdict.check(result["k_trim"] is not None and result["k_trim"] <= 6,
+                  f"k_trim {result['k_trim']}")
+    check_lock(verdict, run, "", limit_s=None)
+    verdict.finish()
+
+
+@cocotb.test()
+async def r6_offset(dut):
+    verdict = Verdict("r6_offset")
+    blocks = load()
+    widths = {}
+    for label, offset in (("none", 0.0), ("plus", 10e-12), ("minus", -10e-12)):
+        run = await cold_start(dut, blocks, 6.0e9, until="switch", sampler_offset_s=offset,
+                               name=f"r6_offset_{label}")
+        widths[label] = run.result["bandwidth_hz"]
+        verdict.figure(f"{label}_sums", [run.result["s1"], run.result["s2"]])
+        verdict.figure(f"{label}_trim", run.result["trim"])
+        verdict.figure(f"{label}_bandwidth_mhz", mhz(widths[label]))
+    if verdict.check(widths["none"] is not None, "no bandwidth without offset"):
+        for label in ("plus", "minus"):
+            if verdict.check(widths[label] is not None, f"no bandwidth with the {label} offset"):
+                change = widths[label] / widths["none"] - 1
+                verdict.figure(f"{label}_change_percent", round(100 * change, 2))
+                verdict.check(abs(change) <= OFFSET_TOLERANCE,
+                              f"{label} 10 ps moves the bandwidth {100 * change:.1f} %")
+    verdict.finish()
+
+
+async def floor_case(dut, name, above):
+    verdict = Verdict(name)
+    blocks = load()
+    target = 4.0e9
+    floor = blocks.band_curve(0).at(0.0)
+    scale = target * (1 + above) / floor
+    run = await cold_start(dut, blocks, target, ring_scale=scale, name=name)
+    result = run.result
+    verdict.figure("ring_scale", round(scale, 5))
+    verdict.figure("cal_error_us", us(result["cal_error_s"]))
+    verdict.figure("states", [state for _, state in result["states"]])
+    verdict.check(result["cal_error_s"] is not None, "no cal_error")
+    verdict.check(not run.locked_ever(), f"lock asserted at {us(result['lock_flag_s'])} us")
+    verdict.finish()
+
+
+@cocotb.test()
+async def r7_floor_0p5(dut):
+    await floor_case(dut, "r7_floor_0p5", 0.005)
+
+
+@cocotb.test()
+async def r7_floor_1p25(dut):
+    await floor_case(dut, "r7_floor_1p25", 0.0125)
+
+
+def ceiling_blocks(blocks, band, ceiling_hz):
+    """The same figures with one band ending flat at ceiling_hz, a ring that can go no faster."""
+    d = blocks.to_dict()
+    curve = blocks.band_curve(band)
+    top_v = curve.voltage(ceiling_hz)
+    table = d["bands"][band]
+    points = [(v, f) for v, f in zip(table["vctrl_v"], table["freq_hz"]) if v < top_v - 0.01]
+    points += [(top_v - 0.003, curve.at(top_v - 0.003)), (top_v, ceiling_hz)]
+    points += [(v, ceiling_hz) for v in (top_v + 0.05, max(top_v + 0.1, blocks.vdd_v))]
+    d["bands"][band] = {"vctrl_v": [v for v, _ in points], "freq_hz": [f for _, f in points]}
+    return Blocks.from_dict(d)
+
+
+@cocotb.test()
+async def r7_slowdown(dut):
+    verdict = Verdict("r7_slowdown")
+    plant = load()
+    target = 7.0e9
+    band = BANDS - 1
+
+    # Band search sees the top band 1.5 % below the target, and the band ends 0.5 % above it,
+    # so the loop locks 0.5 % under the ring's ceiling and can't follow a 1 % slowdown.
+    scale = 0.985 * target / plant.band_curve(band).at(plant.preset.voltage_v)
+    blocks = ceiling_blocks(plant, band, target / 0.995 / scale)
+    moved = {}
+
+    def slow_down(loop):
+        word = loop.word
+        if not moved and word is not None and word.lock:
+            moved["from_ref"] = loop.ref
+        if moved and "ref" not in moved and loop.ref >= moved["from_ref"] + 250:
+            loop.plant.ring_scale = scale * SLOWDOWN
+            moved["ref"] = loop.ref
+            moved["time_s"] = loop.ref_time
+        if word is not None and word.cal_error:
+            loop.stop(0.0)
+        if "ref" in moved and (not word.lock or word.loss):
+            moved.setdefault("lost_ref", loop.ref)
+            loop.stop(1e-6)
+        elif "ref" in moved and loop.ref > moved["ref"] + LOSS_CYCLES + 100:
+            loop.stop(0.0)
+
+    run = await cold_start(dut, blocks, target, ring_scale=scale, until=None,
+                           every=[slow_down], name="r7_slowdown")
+    verdict.figure("ring_scale", round(scale, 5))
+    verdict.figure("band", run.result["band"])
+    verdict.figure("lock_flag_us", us(run.result["lock_flag_s"]))
+    if verdict.check("ref" in moved, "no lock before the slowdown"):
+        verdict.figure("slowdown_us", us(moved["time_s"]))
+        lost = moved.get("lost_ref")
+        cycles = None if lost is None else lost - moved["ref"]
+        verdict.figure("cycles_to_loss", cycles)
+        seen = "never seen" if cycles is None else f"after {cycles} cycles"
+        verdict.check(cycles is not None and cycles <= LOSS_CYCLES, f"loss of lock {seen}")
+    verdict.finish()
+
+
+@cocotb.test()
+async def r8_measurements(dut):
+    verdict = Verdict("r8_measurements")
+    run = await cold_start(dut, load(), 6.0e9, until="switch", name="r8_measurements")
+    found = {m["measurement"]: m for m in run.result["measurements"]}
+    for number in (1, 2):
+        m = found.get(number)
+        width = m["bandwidth_hz"] if m else None
+        verdict.figure(f"sum{number}", m["sum"] if m else None)
+        verdict.figure(f"trim{number}", m["trim"] if m else None)
+        verdict.figure(f"bandwidth{number}_mhz", mhz(width))
+        verdict.check(width is not None, f"no bandwidth after measurement {number}")
+    second = found.get(2, {}).get("bandwidth_hz")
+    if second is not None:
+        error = second / TARGET_BANDWIDTH_HZ - 1
+        verdict.figure("error_percent", round(100 * error, 2))
+        verdict.check(abs(error) <= BANDWIDTH_TOLERANCE,
+                      f"bandwidth after the second measurement {mhz(second)} MHz")
+    verdict.finish()
+
+
+@cocotb.test()
+async def r9_one_cycle(dut):
+    verdict = Verdict("r9_one_cycle")
+    blocks = load()
+    for freq in (6.0e9, 4.0e9):
+        label = f"{freq / 1e9:.1f}GHz"
+        run = await cold_start(dut, blocks, freq, until="switch", name=f"r9_{label}")
+        k_trim = run.result["k_trim"]
+        trims = run.state_entries(TRIM)
+        switches = run.state_entries(ACQUIRE)
+        if not verdict.check(bool(trims) and bool(switches) and k_trim is not None,
+                             f"{label}: trim did not run to the switch"):
+            continue
+        start, end = trims[-1], switches[-1]
+        requests = [m.time_s for m in run.loop.requests if start <= m.time_s <= end]
+        div = np.asarray(run.trace.div_time_s)
+        ratios = np.asarray(run.trace.div_ratio)
+        inside = (div >= start) & (div <= end)
+        lengthen = [True] * 4 if k_trim == 0 else [True, False, True, False]
+        changed_per_request = []
+        for index, request in enumerate(requests):
+            upto = requests[index + 1] if index + 1 < len(requests) else end
+            window = inside & (div >= request) & (div < upto)
+            changed = ratios[window & (ratios != 16 + 2 * k_trim)]
+            changed_per_request.append([int(r) for r in changed])
+        before = inside & (div < requests[0]) if requests else inside
+        verdict.figure(f"{label}_requests", len(requests))
+        verdict.figure(f"{label}_changed_ratios", changed_per_request)
+        verdict.check(len(requests) == 4, f"{label}: {len(requests)} requests, not 4")
+        verdict.check(not np.any(ratios[before] != 16 + 2 * k_trim),
+                      f"{label}: changed cycle before the first request")
+        for index, changed in enumerate(changed_per_request[:4]):
+            expected = 16 + 2 * (k_trim + (1 if lengthen[index] else -1))
+            verdict.check(changed == [expected],
+                          f"{label}: request {index + 1} changed {changed}, not [{expected}]")
+    verdict.finish()
+
+
+@cocotb.test()
+async def r12_preset(dut):
+    verdict = Verdict("r12_preset")
+    blocks = load()
+    first_count = {}
+
+    def watch_count(loop):
+        if "ref" not in first_count and loop.state == SEARCH:
+            if loop.dut.search.state.value.to_unsigned() == 2:
+                first_count["ref"] = loop.ref
+                first_count["vctrl_v"] = loop.plant.vctrl
+
+    run = await cold_start(dut, blocks, 6.0e9, until="close", vctrl0=0.0,
+                           every=[watch_count], name="r12_preset")
+    closes = entries(run.status, SETTLING)
+    searches = entries(run.status, SEARCH)
+    if not verdict.check(bool(closes) and bool(searches), "the loop never closed"):
+        verdict.finish()
+    close = closes[0]
+    preset = [(t, value) for t, name, value in run.trace.controls if name == "preset"]
+    verdict.figure("preset_changes_us", [[us(t), bool(v)] for t, v in preset])
+    verdict.check(preset[0] == (0.0, True) and len(preset) == 2 and not preset[1][1]
+                  and abs(preset[1][0] - close.time_s) < 1e-12,
+                  "preset not closed from reset until the loop closes")
+    if verdict.check("ref" in first_count, "no band search count seen"):
+        wait = first_count["ref"] - searches[0].ref
+        verdict.figure("first_count_after_bias_cycles", wait)
+        verdict.figure("vctrl_at_first_count_v", round(first_count["vctrl_v"], 5))
+        verdict.figure("preset_v", round(blocks.preset.voltage_v, 5))
+        verdict.check(wait >= FIRST_WAIT, f"first count {wait} cycles after bias wait")
+    verdict.finish()
+
+
+@cocotb.test()
+async def q1_drift(dut):
+    verdict = Verdict("q1_drift")
+    blocks = load()
+    low, high = (blocks.drift.low, blocks.drift.high) if blocks.drift else DRIFT_DEFAULT
+    verdict.figure("drift", [low, high])
+    # Drift over temperature and supply is slow, so the ring moves in a ramp over 2 us.
+    for freq in (4.0e9, 7.0e9):
+        for start, end in ((low, high), (high, low)):
+            label = f"{freq / 1e9:.1f}GHz_{'up' if end > start else 'down'}"
+            move = {}
+
+            def ramp(loop, start=start, end=end, move=move):
+                word = loop.word
+                if word is not None and word.cal_error:
+                    loop.stop(0.0)
+                if "from" not in move:
+                    if word is not None and word.lock:
+                        move["from"] = loop.ref
+                        move["vctrl_from_v"] = loop.plant.vctrl
+                    return
+                step = loop.ref - move["from"]
+                if step <= DRIFT_RAMP_CYCLES:
+                    loop.plant.ring_scale = 1 + start + (end - start) * step / DRIFT_RAMP_CYCLES
+                move["vctrl_to_v"] = loop.plant.vctrl
+                if not word.lock or word.loss or word.cal_error:
+                    move.setdefault("lost_s", loop.ref_time)
+                if step == DRIFT_RAMP_CYCLES:
+                    loop.stop(LOCK_TAIL_S)
+
+            run = await cold_start(dut, blocks, freq, ring_scale=1 + start, until=None,
+                                   every=[ramp], name=f"q1_{label}")
+            verdict.figure(f"{label}_lock_flag_us", us(run.result["lock_flag_s"]))
+            if not verdict.check("from" in move, f"{label}: no lock before the move"):
+                continue
+            verdict.figure(f"{label}_band", run.result["band"])
+            verdict.figure(f"{label}_vctrl_v", [round(move["vctrl_from_v"], 4),
+                                                round(move["vctrl_to_v"], 4)])
+            verdict.check("lost_s" not in move,
+                          f"{label}: lock lost at {us(move.get('lost_s'))} us")
+    verdict.finish()
+
+
+@cocotb.test()
+async def q2_settle(dut):
+    verdict = Verdict("q2_settle")
+    for corner in ("tt", "ss"):
+        try:
+            blocks = load(corner)
+        except (FileNotFoundError, ValueError) as error:
+            verdict.check(False, f"{corner}: {error}")
+            continue
+        run = await cold_start(dut, blocks, 7.0e9, until="trim", name=f"q2_{corner}")
+        error = run.result["trim_start_error_s"]
+        verdict.figure(f"{corner}_phase_error_ps",
+                       None if error is None else round(error * 1e12, 3))
+        verdict.check(error is not None and error < PHASE_LIMIT_S,
+                      f"{corner}: phase error before the first probe "
+                      + ("unknown" if error is None else f"{error * 1e12:.2f} ps"))
+    verdict.finish()
+
+
+@cocotb.test()
+async def s3_slips(dut):
+    verdict = Verdict("s3_slips")
+    blocks = load()
+    target = 6.0e9
+    step = {}
+
+    # The ring is made 10 % slow on the target at the edge where the loop closes.
+    def slow_start(loop):
+        word = loop.word
+        if not step and word is not None and word.state == SETTLING:
+            plant = loop.plant
+            now = plant.frequency_hz()
+            plant.ring_scale *= SLOW_START * target / now
+            step["scale"] = plant.ring_scale
+            step["from_hz"] = now
+
+    run = await cold_start(dut, blocks, target, every=[slow_start],
+                           name="s3_slips")
+    result = run.result
+    verdict.figure("ring_scale", None if not step else round(step["scale"], 5))
+    verdict.figure("band", result["band"])
+    verdict.figure("slips", result["slips"])
+    verdict.figure("slips_net", result["slips_net"])
+    verdict.check(bool(step), "the loop never closed")
+    verdict.check(result["slips"] is not None and result["slips"] >= 4,
+                  f"first acquisition slipped {result['slips']} cycles, fewer than 4")
+    check_lock(verdict, run, "", limit_s=None)
+    verdict.finish()

@@ -1,0 +1,260 @@
+"""Tests of the closed-loop harness, the cold-start runner and the logic bench's count."""
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+# The simulator's Python takes its path from ours. The root goes first, so that model is
+# the package and not benches/model.py.
+for folder in (ROOT / "benches", ROOT):
+    if str(folder) in sys.path:
+        sys.path.remove(str(folder))
+    sys.path.insert(0, str(folder))
+
+import closedloop  # noqa: E402
+import coldstart  # noqa: E402
+from closedloop import (ACQUIRE, SEARCH, TRIM, Mark, StatusChange, measurements,  # noqa: E402
+                        phase_error_before, slips, word_for)
+from logic_reset import logic_sources  # noqa: E402
+
+SYNTHETIC = ROOT / "tests" / "cases" / "model" / "linear.json"
+LOGIC_BENCH = ROOT / "benches" / "logic.py"
+TREF = 4e-9
+
+
+def need_simulator():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} must be on PATH")
+
+
+def copy_rtl(folder: Path) -> Path:
+    rtl = folder / "rtl"
+    rtl.mkdir(parents=True)
+    for path in logic_sources():
+        shutil.copy(path, rtl / path.name)
+    return rtl
+
+
+# figures of a trace, on edges with known answers
+
+def edges(count, offsets):
+    """Reference edges 4 ns apart, and divider edge i at reference edge i plus its offset."""
+    ref = [TREF * (i + 1) for i in range(count)]
+    div = [TREF * (i + 1) + offsets(i) for i in range(count + 4)]
+    return SimpleNamespace(ref_time_s=ref, div_time_s=div, period_s=TREF,
+                           end_s=ref[-1] + TREF, div_ratio=[24] * len(div))
+
+
+def test_slips_counts_lost_and_gained_cycles():
+    steady = edges(100, lambda i: 0.3e-9)
+    assert slips(steady, 0.0) == (0, 0)
+
+    # a divider that runs slow, then fast, for 20 cycles, so it loses or gains one cycle
+    def drift(sign):
+        return lambda i: 0.3e-9 + sign * 4e-9 * min(max((i - 40) / 20, 0.0), 1.0)
+    assert slips(edges(100, drift(1)), 0.0) == (1, -1)
+    assert slips(edges(100, drift(-1)), 0.0) == (1, 1)
+
+    # two behind, then one back: three single slips, one net
+    wander = edges(100, lambda i: [0.1e-9, 4.1e-9, 8.1e-9, 4.1e-9][min(i // 20, 3)])
+    assert slips(wander, 0.0) == (3, -1)
+
+    # a phase near half a period counts nothing while it stays on one side
+    near = edges(100, lambda i: 1.9e-9)
+    assert slips(near, 0.0) == (0, 0)
+
+    # counting starts at start_s and ends at end_s
+    behind = edges(100, drift(1))
+    assert slips(behind, 70 * TREF) == (0, 0)
+    assert slips(behind, 0.0, 35 * TREF) == (0, 0)
+
+
+def test_phase_error_before_takes_the_largest_of_sixteen():
+    errors = np.zeros(60)
+    errors[20] = -3e-12
+    errors[25] = 2e-12
+    errors[26] = 9e-12
+    trace = SimpleNamespace(phase_error_s=errors)
+    assert phase_error_before(trace, 25) == pytest.approx(3e-12)
+    assert phase_error_before(trace, 26) == pytest.approx(9e-12)
+    assert phase_error_before(trace, 41) == pytest.approx(9e-12)
+    assert phase_error_before(trace, 42) == 0.0
+
+    # too few cycles, or a missing divider edge, gives no figure
+    assert phase_error_before(trace, 10) is None
+    errors[50] = np.nan
+    assert phase_error_before(trace, 52) is None
+
+
+def test_status_word_fields():
+    word = (6 << 12) | (25 << 7) | (5 << 4) | (1 << 3) | (1 << 2) | 1
+    status = StatusChange.decode(1e-6, 250, word)
+    assert (status.state, status.trim, status.band) == (6, 25, 5)
+    assert (status.lock, status.loss, status.cal_error, status.refused) == (1, 0, 1, 1)
+    status = StatusChange.decode(0.0, 0, (3 << 12) | (1 << 1))
+    assert (status.state, status.loss, status.lock, status.trim, status.band) == (3, 1, 0, 0, 0)
+
+
+def test_words_of_frequencies():
+    assert word_for(5.3e9, fractional=True) == (2, 39322)
+    assert word_for(5.6e9, fractional=True) == (3, 13107)
+    assert word_for(7.0e9) == (6, 0)
+    assert word_for(4.0e9) == (0, 0)
+    assert closedloop.ratio_of(2, 39322, True) == pytest.approx(21.2, abs=1e-4)
+    with pytest.raises(ValueError):
+        word_for(5.3e9)
+
+
+def test_measurements_take_each_pair_and_the_code_it_gave(monkeypatch):
+    def word(ref, state, trim, band=5):
+        return StatusChange(ref * TREF, ref, state, band, trim, 0, 0, 0, 0)
+
+    # an earlier pass left 0x2020, the last one gives S1 = 30 + 27 and S2 = 26 + 21
+    status = [word(0, SEARCH, 16), word(100, TRIM, 16), word(400, ACQUIRE, 20),
+              word(500, SEARCH, 16), word(600, TRIM, 16), word(770, TRIM, 23),
+              word(1070, TRIM, 24), word(1215, ACQUIRE, 24)]
+    counts = [Mark(600 * TREF, 600, 0x2020), Mark(601 * TREF, 601, 0),
+              Mark(634 * TREF, 634, 30), Mark(778 * TREF, 778, 57),
+              Mark(934 * TREF, 934, 26 << 8 | 57), Mark(1078 * TREF, 1078, 47 << 8 | 57)]
+    requests = [Mark(r * TREF, r, 0) for r in (601, 751, 901, 1051)]
+    blocks = SimpleNamespace()
+    loop = SimpleNamespace(status=status, counts=counts, requests=requests)
+    monkeypatch.setattr(closedloop, "small_signal",
+                        lambda blocks, band, trim, ratio, scale: (1e6 * trim, 60.0, None))
+    found = measurements(loop, blocks, 24, 1.0)
+    assert [m["sum"] for m in found] == [57, 47]
+    assert [m["trim"] for m in found] == [23, 24]
+    assert [m["ref"] for m in found] == [778, 1078]
+    assert [m["bandwidth_hz"] for m in found] == [23e6, 24e6]
+
+
+# one cold start on the synthetic plant
+
+@pytest.fixture(scope="module")
+def cold_start(tmp_path_factory):
+    need_simulator()
+    folder = tmp_path_factory.mktemp("coldstart")
+    job = coldstart.Job(name="integer_6g0", plant=str(SYNTHETIC), k_int=4, after_lock_s=2.2e-6)
+    result, = coldstart.run_jobs([job], folder)
+    return result
+
+
+def test_cold_start_result_is_complete_and_sane(cold_start):
+    r = cold_start
+    assert r["name"] == "integer_6g0"
+    assert r["target_ratio"] == 24 and r["k_trim"] == 4
+    assert 0 <= r["band"] <= 7 and 1 <= r["trim"] <= 30
+    assert [name for _, name in r["states"]] == ["reset", "bias", "search", "settle", "trim",
+                                                 "acquire", "locked"]
+    times = [t for t, _ in r["states"]]
+    assert times == sorted(times)
+
+    # the sequence's own timing, in reference cycles from reset
+    cycles = {name: round(t / TREF) for t, name in r["states"]}
+    assert cycles["bias"] == 7 and cycles["search"] - cycles["bias"] == 50
+    assert round((r["lock_flag_s"] - r["switch_s"]) / TREF) == 257
+    assert r["switch_s"] == pytest.approx(cycles["acquire"] * TREF) and r["cal_error_s"] is None
+
+    # four probes at k_trim + 1 and - 1, two sums, and the code each gave
+    assert [k for _, k in r["probes"]] == [5, 3, 5, 3]
+    assert [m["measurement"] for m in r["measurements"]] == [1, 2]
+    assert r["s1"] == r["measurements"][0]["sum"] and r["s2"] == r["measurements"][1]["sum"]
+    assert 20 < r["s1"] < 200 and 20 < r["s2"] < 200
+    assert r["measurements"][1]["trim"] == r["trim"]
+    assert abs(r["measurements"][1]["trim"] - r["measurements"][0]["trim"]) <= 1
+    assert all(m["bandwidth_hz"] > 1e6 for m in r["measurements"])
+
+    assert r["trim_start_error_s"] is not None and 0 <= r["trim_start_error_s"] < 50e-12
+    assert r["lock_time_s"] is not None and r["lock_reason"] is None
+    assert r["lock_time_s"] < r["lock_flag_s"]
+    assert r["slips"] is not None and r["slips"] >= abs(r["slips_net"])
+    assert 1e6 < r["bandwidth_hz"] < 20e6 and 30 < r["phase_margin_deg"] < 90
+    assert r["end_s"] == pytest.approx(r["lock_flag_s"] + 2.2e-6, abs=2 * TREF)
+
+    trace = np.load(Path(r["folder"]) / "trace.npz")
+    ratios = trace["div_ratio"]
+    assert set(np.unique(ratios)) == {16, 22, 24, 26}
+    assert math.isclose(float(trace["ref_time_s"][0]), TREF)
+
+
+# failures of the runner
+
+def test_runner_fails_on_missing_plant(tmp_path):
+    job = coldstart.Job(name="missing", plant=str(tmp_path / "nowhere.json"), k_int=4)
+    with pytest.raises(coldstart.ColdStartError, match="no plant file"):
+        coldstart.run_jobs([job], tmp_path / "run")
+
+
+def test_runner_fails_on_garbled_plant_with_the_log(tmp_path):
+    need_simulator()
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(SYNTHETIC.read_text()[:-200])
+    job = coldstart.Job(name="garbled", plant=str(garbled), k_int=4)
+    with pytest.raises(coldstart.ColdStartError, match="not JSON"):
+        coldstart.run_jobs([job], tmp_path / "run")
+
+
+def test_runner_fails_on_broken_build(tmp_path):
+    need_simulator()
+    rtl = copy_rtl(tmp_path)
+    source = rtl / "qs_trim.sv"
+    source.write_text(source.read_text().replace("endmodule", "", 1))
+    job = coldstart.Job(name="broken", plant=str(SYNTHETIC), k_int=4)
+    with pytest.raises(coldstart.ColdStartError, match="build failed"):
+        coldstart.run_jobs([job], tmp_path / "run", rtl=rtl)
+
+    (rtl / "qs_lockdet.sv").unlink()
+    with pytest.raises(coldstart.ColdStartError, match="missing RTL"):
+        coldstart.run_jobs([job], tmp_path / "run", rtl=rtl)
+
+
+# the logic bench's count of failures
+
+def test_logic_bench_counts_a_failed_case(tmp_path):
+    need_simulator()
+
+    # a band search that starts its first count after 40 cycles instead of 48
+    rtl = copy_rtl(tmp_path)
+    source = rtl / "qs_bandsearch.sv"
+    text = source.read_text()
+    line = "localparam logic [5:0] FIRST_WAIT = 6'd48;"
+    assert text.count(line) == 1
+    source.write_text(text.replace(line, "localparam logic [5:0] FIRST_WAIT = 6'd40;"))
+
+    run = subprocess.run([sys.executable, str(LOGIC_BENCH), "--rtl", str(rtl), "--build",
+                          str(tmp_path / "bench"), "--cases", "r12_preset", "r9_one_cycle"],
+                         capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+    lines = run.stdout.splitlines()
+    assert "unknown_outputs = 0" in lines
+    assert "case r12_preset failed: first count 41 cycles after bias wait" in lines
+    assert "case r9_one_cycle passed" in lines
+    assert re.findall(r"^failures = (\d+)$", run.stdout, flags=re.MULTILINE) == ["1"]
+
+
+def test_logic_bench_case_that_cannot_run_fails(tmp_path):
+    need_simulator()
+    import logic
+
+    image = coldstart.build(tmp_path / "image")
+    ok, reason, figures = logic.run_case(image, tmp_path / "cases", "no_such_case")
+    assert not ok and reason.startswith("could not run") and figures == {}
+
+
+def test_logic_bench_without_rtl_does_not_run(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    (rtl / "qs_regs.sv").unlink()
+    run = subprocess.run([sys.executable, str(LOGIC_BENCH), "--rtl", str(rtl), "--build",
+                          str(tmp_path / "bench"), "--cases", "r12_preset"],
+                         capture_output=True, text=True, timeout=600)
+    assert run.returncode != 0
+    assert "failures =" not in run.stdout and "unknown_outputs" not in run.stdout
