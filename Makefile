@@ -3,9 +3,10 @@ PYTHON ?= python3
 CORNER ?= tt
 RATIO ?= 24
 STEP_CYCLES ?= 12
+FREQ ?= 5.3e9
 CONFIG := signoff/quollsynth.toml
 
-.PHONY: deps check all tables loop vco divider pump vco-drift test rtl-test cosim signoff model budget wireload datasheet clean
+.PHONY: deps check all tables loop vco divider pump vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget wireload datasheet clean
 
 all: tables cosim test
 
@@ -48,7 +49,33 @@ rtl-test:
 signoff: cosim
 	signoff run $(CONFIG)
 
-model budget wireload datasheet:
+# the loop model with the logic, one cold start at FREQ at tt (fractional), from the committed tt plant
+model: deps
+	$(PYTHON) benches/coldstart.py --plant tests/cases/plant_tt.json --freq $(FREQ) --frac
+
+# the model bench as sign-off runs it, block runs included, at CORNER
+model-bench:
+	QS_CORNER=$(CORNER) $(PYTHON) benches/model_bench.py
+
+# block figures of the loop model at each corner, into tests/cases (committed with this run)
+plant:
+	for corner in tt ss ff; do \
+	  QS_CORNER=$$corner SIGNOFF_DIR=$(CURDIR)/build/plant/$$corner \
+	    $(PYTHON) benches/blocks.py --out tests/cases/plant_$$corner.json || exit 1; done
+
+# trim targets and settling wait of the logic from cold starts at every corner
+calibrate:
+	$(PYTHON) benches/calibrate.py
+
+# cold starts from 4.5 to 7.0 GHz in 50 MHz steps at every corner, into doc/coldstart.rst
+coldstart:
+	$(PYTHON) benches/coldstart_sweep.py
+
+# the logic bench (reset test and cases around the model's plant at tt)
+logic:
+	$(PYTHON) benches/logic.py
+
+budget wireload datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@false
 
