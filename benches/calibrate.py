@@ -17,9 +17,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 for folder in (ROOT / "benches", ROOT):
-    if str(folder) in sys.path:
-        sys.path.remove(str(folder))
-    sys.path.insert(0, str(folder))
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
 
 import coldstart  # noqa: E402
 from closedloop import small_signal  # noqa: E402

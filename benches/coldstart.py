@@ -14,12 +14,10 @@ from xml.etree import ElementTree
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 
-# The simulator's Python takes its path from ours. The root goes first, so that model is
-# the package and not benches/model.py.
+# the simulator's Python takes its path from ours
 for folder in (BENCHES, ROOT):
-    if str(folder) in sys.path:
-        sys.path.remove(str(folder))
-    sys.path.insert(0, str(folder))
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
 
 from closedloop import word_for  # noqa: E402
 from logic_reset import ResetRunError, logic_sources  # noqa: E402

@@ -10,9 +10,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 for folder in (ROOT / "benches", ROOT):
-    if str(folder) in sys.path:
-        sys.path.remove(str(folder))
-    sys.path.insert(0, str(folder))
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
 
 import coldstart  # noqa: E402
 from closedloop import slips  # noqa: E402
@@ -55,10 +54,19 @@ def verdict(result):
     if len(result["switches_s"]) > 1:
         reasons.append("retried")
     if result["switch_s"] is not None:
-        slipped, _ = slips(trace_of(result), result["switch_s"])
-        if slipped:
-            reasons.append(f"{slipped} slips after the switch")
+        _, net = slips(trace_of(result), result["switch_s"])
+        if net:
+            reasons.append(f"{abs(net)} cycles slipped after the switch")
     return reasons
+
+
+def hop_peak(result):
+    """Largest detector phase error after the switch, in s (None before a switch)."""
+    if result["switch_s"] is None:
+        return None
+    arrays = np.load(Path(result["folder"]) / "trace.npz")
+    after = arrays["ref_time_s"] >= result["switch_s"]
+    return float(np.nanmax(np.abs(arrays["phase_error_s"][after])))
 
 
 def trace_of(result):
@@ -70,9 +78,11 @@ def trace_of(result):
 def table(rows):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - corner", "     - target (GHz)", "     - band", "     - trim",
-             "     - bandwidth (MHz)", "     - margin (deg)", "     - lock (us)", "     - misses"]
+             "     - bandwidth (MHz)", "     - margin (deg)", "     - peak after switch (ns)",
+             "     - lock (us)", "     - misses"]
     for corner, result, reasons in rows:
         lock = result["lock_time_s"]
+        peak = hop_peak(result)
         width = result["bandwidth_hz"]
         margin = result["phase_margin_deg"]
         lines += [f"   * - {corner}",
@@ -81,6 +91,7 @@ def table(rows):
                   f"     - {result['trim']}",
                   f"     - {'' if width is None else f'{width / 1e6:.2f}'}",
                   f"     - {'' if margin is None else f'{margin:.1f}'}",
+                  f"     - {'' if peak is None else f'{peak * 1e9:.2f}'}",
                   f"     - {'' if lock is None else f'{lock * 1e6:.2f}'}",
                   f"     - {', '.join(reasons) or 'none'}"]
     return lines
@@ -102,7 +113,10 @@ def write(path, rows):
         "committed plant files of each corner (tests/cases), which come from schematic "
         "transistor runs. A run misses when it ends in cal_error, does not lock, locks after "
         f"{COLD_START_LIMIT_S * 1e6:.0f} us, hops more than {HOP_LIMIT_HZ / 1e6:.0f} MHz at the "
-        "switch, slips a cycle after the switch, or needs its retry.",
+        "switch, gains or loses a divider cycle on the reference after the switch, or needs its "
+        "retry. The peak is the largest detector phase error after the switch, where the hop's "
+        "transient and the modulator's steps add; a tri-state detector slips only past a whole "
+        "period (4 ns).",
         "",
         f"{len(rows)} runs, {len(misses)} missed. The longest lock was "
         f"{worst['lock_time_s'] * 1e6:.2f} us ({worst_corner}, "

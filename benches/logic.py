@@ -13,12 +13,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-# The simulator's Python takes its path from ours. The root goes first, so that model is
-# the package and not benches/model.py.
+# the simulator's Python takes its path from ours
 for folder in (BENCHES, ROOT):
-    if str(folder) in sys.path:
-        sys.path.remove(str(folder))
-    sys.path.insert(0, str(folder))
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
 
 import coldstart  # noqa: E402
 import logic_reset  # noqa: E402

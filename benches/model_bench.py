@@ -88,6 +88,41 @@ BANDWIDTH_RUNS = ("integer_", "fractional_")
 LOCK_RUNS = ("integer_4.0", "fractional_5.3", "integer_6.0", "integer_7.0", "worst_")
 
 
+def search_visits(centres, target):
+    """Bands that band search visits for a target, with the logic's rule: binary from band 4,
+    up while the band's frequency is below the target."""
+    low, high = 0, BANDS - 1
+    visited = []
+    while low <= high:
+        band = (low + high + 1) // 2
+        visited.append(band)
+        if centres[band] < target:
+            low = band + 1
+        else:
+            high = band - 1
+    return visited
+
+
+def highest_search_frequency(plant, low=4.0e9, high=7.0e9, step=WORST_GRID_HZ):
+    """The fastest band frequency at the preset voltage that band search visits for any
+    target in the range, which the divider must count at N = 16 (R15)."""
+    preset = plant.preset.voltage_v
+    centres = [plant.band_curve(band).at(preset) for band in range(BANDS)]
+    count = int(round((high - low) / step))
+    return max(centres[band] for index in range(count + 1)
+               for band in search_visits(centres, low + index * step))
+
+
+def margin_with_code_step(plant, result):
+    """Least margin with the final trim code moved by one either way (R2)."""
+    margins = []
+    for code in (result["trim"] - 1, result["trim"] + 1):
+        if 0 <= code <= 31:
+            gain = smallsignal.open_loop(plant, result["band"], code, result["target_ratio"])
+            margins.append(smallsignal.phase_margin_deg(gain))
+    return min(margins)
+
+
 def is_lock_run(name):
     return name in LOCK_RUNS or any(name.startswith(p) for p in LOCK_RUNS if p.endswith("_"))
 
@@ -102,7 +137,7 @@ def ideal_code(plant, band, ratio):
 def report(plant, results):
     """Per-run lines and the rows. A row whose runs did not all calibrate, or lock, gets no
     figure, so it fails rather than pass on the runs that did."""
-    widths, margins, lock_times = [], [], []
+    widths, margins, stepped_margins, lock_times = [], [], [], []
     uncalibrated, unlocked = [], []
     for result in results:
         name = result["name"]
@@ -119,8 +154,11 @@ def report(plant, results):
                             + " MHz")
             line.append(f"bandwidth {result['bandwidth_hz'] / 1e6:.3f} MHz")
             line.append(f"margin {result['phase_margin_deg']:.1f} deg")
+            stepped = margin_with_code_step(plant, result)
+            line.append(f"margin with the code moved by one {stepped:.1f} deg")
             widths.append(result["bandwidth_hz"])
             margins.append(result["phase_margin_deg"])
+            stepped_margins.append(stepped)
         else:
             uncalibrated.append(name)
             line.append("calibration failed")
@@ -141,6 +179,7 @@ def report(plant, results):
         print(f"bw_min_mhz = {min(widths) / 1e6:.3f}")
         print(f"bw_max_mhz = {max(widths) / 1e6:.3f}")
         print(f"pm_min_deg = {min(margins):.2f}")
+        print(f"pm_min_code_step_deg = {min(stepped_margins):.2f}")
     if unlocked:
         print("cold start row has no figure: " + ", ".join(unlocked) + " did not lock")
     elif lock_times:
@@ -158,6 +197,8 @@ def main():
     plant = Blocks.from_dict(figures)
     print(f"cpu_blocks_s = {spice.cpu_seconds() - started:.0f}")
 
+    print(f"search_max_ghz = {highest_search_frequency(plant) / 1e9:.3f}")
+
     model_started = spice.cpu_seconds()
     runs = jobs(plant_path, plant)
     results = coldstart.run_jobs(runs, folder / "coldstart", workers=WORKERS)
@@ -165,7 +206,7 @@ def main():
           "logic's RTL in Icarus, block figures from schematic transistor runs at this corner")
     report(plant, results)
     print(f"cpu_model_s = {spice.cpu_seconds() - model_started:.0f}")
-    print(f"cpu_s = {spice.cpu_seconds() - started:.0f}")
+    print(f"cpu_bench_s = {spice.cpu_seconds() - started:.0f}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,9 @@ Design review findings
 The plan was reviewed before design by reviewers who saw only the requirements and the plan.
 Each finding below came with a failing case, and the plan was changed before any circuit was
 drawn. The last column names the test or run that now covers the finding, or says which part
-will carry it when that part is built. A later review of the plan added Q1 and Q2.
+will carry it when that part is built. A later review of the plan added Q1 and Q2, and a review
+of the remaining plan after the first loop added S1 to S5. L1 is the repair of the loop gain
+that the measured ring needed.
 
 .. list-table::
    :header-rows: 1
@@ -22,17 +24,20 @@ will carry it when that part is built. A later review of the plan added Q1 and Q
      - Bandwidth is the closed-loop -3 dB point of reference phase to output phase. Target
        4.2 MHz (crossover near 2.7 MHz), filter R1 = R3 = 2.4 kohm, C1 = 180 pF, C2 = 3.7 pF,
        C3 = 1.4 pF.
-     - Not built yet: the loop model, with a unit test on a second-order loop of damping 0.707
-       whose -3 dB point (2.06 wn) and crossover (1.55 wn) differ. The filter values are in
-       qs_filter.
+     - ``tests/test_model_smallsignal.py`` checks the bandwidth (2.06 wn) and the crossover
+       (1.55 wn) of a second-order loop of damping 0.707 through the same functions, and that
+       they differ. The model bench gives bandwidth_low and bandwidth_high at every corner. The
+       filter was rescaled since (L1).
    * - R2
      - At ss both R and C move +20%, so time constants move 1.44x while trim only restores
        gain. The first filter kept 47 to 52 deg, below the 50 deg limit.
      - serious
      - Filter re-spaced (zero near fc/7, pole near 7 fc, third pole near 18 fc), 61 to 67 deg
        after trim over the passives' spread.
-     - Not built yet: model sweep of every band and ratio at ss and ff with the trim code moved
-       by one, and a unit test of the margin against an analytic third-order loop.
+     - ``tests/test_model_smallsignal.py`` checks the margin against an analytic third-order
+       loop (atan(b) - atan(1/b)) within 0.2 deg. The model bench gives phase_margin at every
+       corner over every band search result and ratio, and prints ``pm_min_code_step_deg``, the
+       least margin with each final code moved by one.
    * - R3
      - The first band table reached only 4.05 GHz at ff and 7.02 GHz at ss, and its binary
        bank overlapped by 9.8%.
@@ -47,14 +52,16 @@ will carry it when that part is built. A later review of the plan added Q1 and Q
      - serious
      - Trim at the integer ratio nearest the target (a hop of 250 MHz at most). Lock is judged
        only once the modulator is in.
-     - Not built yet: model cold start from 4.5 to 7.0 GHz in 50 MHz steps at each corner, and
-       the logic bench case at 5.6 GHz.
+     - ``make coldstart`` (doc/coldstart.rst): every 50 MHz from 4.5 to 7.0 GHz at tt, ss and ff,
+       checking the hop, slips after the switch and lock within 10 us. Logic bench case
+       ``r4_hop`` (5.6 GHz trims at k_trim 3, a 100 MHz hop, no slip).
    * - R5
      - A 7.0 GHz target could trim at k = 7, whose lengthening probe needs k = 8, and a wrapped
        k = 0 steps the phase the wrong way.
      - serious
      - Trim at the target's own ratio, k_trim at most 6.
-     - divider bench runs a 6, 7, 6 sequence at 8.0 GHz. The logic bench case is not built yet.
+     - divider bench runs a 6, 7, 6 sequence at 8.0 GHz. Logic bench case ``r5_top`` (band
+       centred at 7.45 GHz, 7.0 GHz target, trims at k_trim 6).
    * - R6
      - A sampler in synthesised logic sees ref and div tens of ps apart, which trimmed the
        bandwidth to 2.4 MHz or ended in cal_error. A settled loop never toggles a sampler, so a
@@ -62,30 +69,38 @@ will carry it when that part is built. A later review of the plan added Q1 and Q
      - serious
      - qs_sampler, a transistor flop on the detector's own nets. Each trim measurement averages
        a lengthening and a shortening probe, and lock is judged by counts.
-     - qs_sampler is in the transistor loop. The pump bench (``make pump``, outside sign-off)
-       prints its offset from the pump's zero-charge point: -5.3 ps at tt, -9.0 ps at ss and
-       -1.1 ps at ff. The spur bench that prints it at every corner and mismatch seed is not
-       built yet.
+     - qs_sampler is in the transistor loop, and the model bench measures its offset from the
+       pump's zero-charge point at every corner (-5.0 ps at tt, -9.0 ps at ss, -1.4 ps at ff,
+       ``make plant``) and uses it in the plant. Logic bench case ``r6_offset`` (+10 and -10 ps
+       leave the trimmed bandwidth within 5 %). The spur bench that prints the offset at every
+       mismatch seed is not built yet; it comes with the corners work.
    * - R7
      - Counts over 64 cycles resolve 1.56%, so a railed loop 1.25% off never locked and never
        raised cal_error, and a 0.5% shortfall was declared locked.
      - serious
      - Running count difference from the loop's closing, lock after 256 cycles within one count,
        loss of lock at two, a retry and then cal_error.
-     - Not built yet: logic bench cases with the band floor 0.5% and 1.25% above a 4.0 GHz
-       target, and a 1% slowdown after lock.
+     - Logic bench cases ``r7_floor_0p5`` and ``r7_floor_1p25`` (cal_error, lock never
+       asserted) and ``r7_slowdown`` (loss of lock within 2000 cycles); cocotb unit cases for
+       0.5 %, 1.25 % and 0.1 %. R7's "cal_error within 10 us" is superseded by S3: with the
+       time-out counted from the switch and one retry, a loop that fails at lock reaches
+       cal_error after two attempts, at 17.6 us in ``r7_floor_0p5``.
    * - R8
      - Probes 80 cycles apart let one step's tail move the next crossing by 5% of bandwidth.
      - serious
      - Probes 150 cycles apart, four probes in all.
-     - Not built yet: model cold start printing the bandwidth error after each measurement.
+     - The model bench prints the bandwidth after each of the two measurements of every cold
+       start; logic bench case ``r8_measurements``.
    * - R9
      - In lock the ref and div edges coincide, so a ref-wide request could change zero, one or
        two divide cycles.
      - serious
      - Toggle synchroniser into the divider domain, one changed cycle per request, the target
        count from the model running the RTL's sequence.
-     - Not built yet: logic bench assertion of exactly one changed cycle per request.
+     - Logic bench case ``r9_one_cycle`` (from the plant's divide ratios) and the cocotb unit
+       case ``probe_changes_one_divide_cycle`` with clk_div aligned to clk_ref, 1 ps off and
+       one step short of a period. The target count is fitted on the RTL's own sequence
+       (``make calibrate``).
    * - R10
      - A control device driven straight from vctrl put each band's mid-window frequency only
        1.09 to 1.22x above its floor, and the gain moved 0.4 to 2.1x across the window.
@@ -100,40 +115,47 @@ will carry it when that part is built. A later review of the plan added Q1 and Q
      - A 60-cycle transistor run after a one-prescaler-period step, compared on the first
        zero-crossing time and the undershoot.
      - The loop bench's transistor run is started in lock with that step. The comparison with
-       the model and its unit tests (twice the loop gain, a swapped sign) are not built yet.
+       the model and its unit tests (twice the loop gain, a swapped sign) are not built yet; they
+       come with the corners work. The model's own step response is checked against the
+       small-signal loop, with twice the gain and a swapped sign failing
+       (``tests/test_model_loop.py``).
    * - R12
      - A weak preset left vctrl about 11% low at the first count and flipped the first band
        decision.
      - moderate
      - Preset of 200 ohm or less on the C1 node, and a first wait of 48 cycles.
-     - The preset switch in qs_pump reaches the C1 node through the filter's c1 port. The model
-       and logic bench cold starts are not built yet.
+     - The preset switch in qs_pump reaches the C1 node through the filter's c1 port; the model
+       bench measures its Thevenin source (124 ohm at tt, 163 ohm at ss). Logic bench case
+       ``r12_preset`` (preset closed until the loop closes, first count 49 cycles after the
+       bias wait, vctrl at the preset voltage then).
    * - R13
      - The timing of k from the logic to the divider's strobe was checked nowhere.
      - moderate
      - The flow times k against the divider clock, and the divider bench drives k at the
        logic's earliest and latest output times.
      - divider bench (modulator sequence with k at the earliest and latest times). The flow's
-       slack rows are not built yet.
+       slack rows are not built yet; they come with the logic's flow.
    * - R14
      - The divider clock runs near 560 MHz during band search at ff, and counts reach 146.
      - minor
      - Divider clock constrained at 1.25 ns, counters of 8 bits or more.
-     - Not built yet: the flow's slack rows.
+     - The logic's counters are 8 bits. Not built yet: the flow's slack rows, which come with
+       the logic's flow.
    * - R15
      - Band search visits up to about 9 GHz at ff, beyond the 8.0 GHz divider bench.
      - minor
      - Binary search from the middle code, and the divider bench finds its highest working
        input.
-     - divider bench prints max_input_ghz at every corner. The band-search side is not built
-       yet.
+     - divider bench prints max_input_ghz at every corner, and the model bench prints
+       ``search_max_ghz``, the fastest band that band search visits for any target from 4.0 to
+       7.0 GHz.
    * - R16
      - The first filter's figures and the quantization and filter noise budgets were restated
        wrongly. No row failed.
      - minor
      - Budgets restated (3.2 ps integer, 6 ps fractional).
      - Not built yet: unit test of the jitter budget against a white quantization input of
-       known integral.
+       known integral, which comes with the jitter budget.
    * - R17
      - A full transistor settling run would take about 47 minutes a corner.
      - moderate
@@ -150,12 +172,66 @@ will carry it when that part is built. A later review of the plan added Q1 and Q
      - vco bench prints hold_margin_pct at every corner (the least distance, over 4.0 to
        7.0 GHz, from a target to the ends of its nearest-mid band), and its drift run
        (``python3 benches/vco.py drift``) gives the drift at a fixed code over -40 to 125 C and
-       0.665 to 0.735 V. The model case that calibrates at one end and moves to the other is
-       not built yet.
+       0.665 to 0.735 V. Logic bench case ``q1_drift`` calibrates with the ring at one end of
+       that drift (-1.3 % or +2.5 %), moves it to the other after lock at 4.0 and 7.0 GHz, and
+       lock holds.
    * - Q2
      - Trim starts before C1 has settled, so at ss and 7.0 GHz a residual phase error of some
        90 ps adds to the first probe and gives no crossing or a late one.
      - serious
      - Settle before trim until the remaining phase error is under about 5 ps, and run cold
        start at ss and 7.0 GHz.
-     - Not built yet: the sequencer and the model's cold start.
+     - The settling wait is 800 cycles: 1.25 times the longest settling to 5 ps over cold starts
+       at tt, ss and ff (627 cycles, ss fractional 5.3 GHz, ``make calibrate``). The model bench
+       prints the phase error before the first probe of every cold start; logic bench case
+       ``q2_settle`` at 7.0 GHz at tt and ss.
+
+   * - S1
+     - A transistor run accepted as in lock on a loose check carries a frequency residual, and at
+       3e-4 a perfect model misses the undershoot by 37 %.
+     - serious
+     - The start voltage is found on the transistor loop by short free-running passes until the
+       divider is within 20 ppm.
+     - Not built yet: the loop bench's residual check and the 60-cycle comparison with the model,
+       which come with the corners work.
+   * - S2
+     - At ss a target 9 % from its band's middle needed 4.2 us to settle to 5 ps before trim,
+       and the sampler gives only a sign.
+     - serious
+     - A counted settling wait from the model's worst corner and offset, and a faster tail.
+     - The zero moved to fc/4 (L1). The wait comes from ``make calibrate`` (Q2). The model bench
+       runs each corner's worst-offset target among its cold starts; ``make coldstart``.
+   * - S3
+     - A time-out from the loop's closing made every cold start time out, and counting slips
+       from closing read the first acquisition's slips as loss of lock.
+     - serious
+     - The count difference starts at zero and the time-out starts when the modulator is
+       switched in.
+     - Logic bench case ``s3_slips`` (five slips in the first acquisition, then lock) and the
+       cocotb unit case ``lock_after_slips``.
+   * - S4
+     - The planned CI benches summed to about 285 CPU-minutes.
+     - serious
+     - A CPU table a bench, pump currents by .dc, sweeps that no row needs as make targets,
+       faults aimed at short benches.
+     - README's CPU table a bench and corner, and CI's wall and CPU time. The model bench takes
+       pump currents from .dc sweeps. The loop bench's settling and transistor runs do not run
+       side by side yet; that comes with the corners work.
+   * - S5
+     - At k_trim 0 both probes lengthen, so offsets add, and one target count trimmed 4.0 GHz
+       to 3.05 to 3.25 MHz at ff with a 10 ps offset.
+     - moderate
+     - A target count of its own for k_trim 0.
+     - TRIM_TARGET[15:8] is fitted on the k_trim 0 runs alone (``make calibrate``). The model
+       bench's bandwidth rows include 4.0 GHz with the sampler +10 and -10 ps off at every
+       corner.
+   * - L1
+     - With the measured ring gain the first filter gave about 6.5 MHz at trim code 6, and 4.2
+       MHz needed code 0.3 to 3.7 of 0 to 31.
+     - serious
+     - Filter scaled down in impedance, zero raised to fc/4 and pole moved out: R1 = R3 = 1.0
+       kohm, C1 = 240 pF, C2 = 8 pF, C3 = 2.4 pF; the pump keeps 8 fixed units (design failure
+       "Loop gain of the first filter with the measured ring").
+     - The model bench prints the small-signal code for 4.2 MHz of every cold start (10 to 21
+       over the corners), and its bandwidth, margin and cold-start rows. The loop bench settles
+       at the small-signal code for 6.0 GHz from its own ring fit and pump sweep.

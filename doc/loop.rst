@@ -21,6 +21,10 @@ CORNER=...``) gives it, on the schematics.
      - bias, ring, buffer and prescaler load
      - the band that band search would keep (binary search from code 4 on the mid-window
        frequency) and the tuning curve of that band at six points from 0.10 to 0.60 V
+   * - trim code
+     - pump, bias (.dc at every trim code)
+     - the code whose small-signal closed-loop bandwidth at the fitted lock point is nearest
+       4.2 MHz, from the ring fit, the pump sweep and the filter read from the netlist
    * - settling run
      - bias, detector, sampler, pump and filter, with the fitted ring and an exact
        divide-by-N as an XSPICE oscillator in the bench
@@ -30,6 +34,12 @@ CORNER=...``) gives it, on the schematics.
        resynchronized divider), with the MASH 1-1 modulator in d_cosim driving k
      - ``count_errors`` and ``wrong_corrections`` over its first ten reference cycles, and
        ``power_mw`` over the whole run
+
+Both later runs hold the pump at that trim code. It is the loop model's small-signal code, not
+the code that the logic's trim reaches from a cold start. The model bench prints both for each
+of its cold starts; over the committed plant files they differ by up to three codes at tt, four
+at ss and five at ff, because the trim holds the time to the first zero crossing after a step
+rather than the bandwidth (doc/model.rst).
 
 The settling run starts with the filter at the fitted lock voltage and the reference one
 prescaler period ahead of the divider (333 ps at 6.0 GHz). The pump is enabled at 20 ns, once

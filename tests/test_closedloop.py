@@ -12,12 +12,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-# The simulator's Python takes its path from ours. The root goes first, so that model is
-# the package and not benches/model.py.
+# the simulator's Python takes its path from ours
 for folder in (ROOT / "benches", ROOT):
-    if str(folder) in sys.path:
-        sys.path.remove(str(folder))
-    sys.path.insert(0, str(folder))
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
 
 import closedloop  # noqa: E402
 import coldstart  # noqa: E402

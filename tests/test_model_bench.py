@@ -7,9 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 for folder in (ROOT / "benches", ROOT, ROOT / "tests" / "cases" / "model"):
-    if str(folder) in sys.path:
-        sys.path.remove(str(folder))
-    sys.path.insert(0, str(folder))
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
 
 import calibrate  # noqa: E402
 import coldstart_sweep  # noqa: E402
@@ -161,3 +160,27 @@ def test_sweep_targets():
     targets = coldstart_sweep.targets()
     assert len(targets) == 51
     assert targets[0] == 4.5e9 and math.isclose(targets[-1], 7.0e9)
+
+
+# band search
+
+@pytest.mark.parametrize("target, visits", [
+    (6.3e9, [4, 2, 3]),       # between bands 2 and 3
+    (4.9e9, [4, 2, 1, 0]),    # below band 0's 5.0 GHz
+    (9.0e9, [4, 6, 7]),
+    (5.0e9, [4, 2, 1, 0]),    # equal counts as reached, so the search goes on down
+])
+def test_search_visits(target, visits):
+    centres = [5.0e9 + 0.5e9 * band for band in range(8)]
+    assert model_bench.search_visits(centres, target) == visits
+
+
+def test_highest_search_frequency():
+    d = linear_blocks()
+    preset = d["preset"]["voltage_v"]
+    for band, entry in enumerate(d["bands"]):
+        centre = 3.0e9 + 0.8e9 * band      # 3.0 to 8.6 GHz
+        entry["freq_hz"] = [centre + 7e9 * (v - preset) for v in entry["vctrl_v"]]
+    # 7.0 GHz lies between bands 5 (7.0) and 6 (7.8): the search visits 4, 6, 5
+    found = model_bench.highest_search_frequency(Blocks.from_dict(d), 4.0e9, 7.0e9, 10e6)
+    assert found == pytest.approx(7.8e9, rel=1e-6)
