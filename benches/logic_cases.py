@@ -168,6 +168,16 @@ async def cold_start_case(dut, name, freq_hz, fractional=False):
     verdict.finish()
 
 
+def ends_in_cal_error(verdict, run):
+    """A run that must end in cal_error and never assert lock."""
+    result = run.result
+    verdict.figure("cal_error_us", us(result["cal_error_s"]))
+    verdict.figure("states", [state for _, state in result["states"]])
+    verdict.check(result["cal_error_s"] is not None, "no cal_error")
+    verdict.check(not run.locked_ever(), f"lock asserted at {us(result['lock_flag_s'])} us")
+    verdict.finish()
+
+
 @cocotb.test()
 async def cold_start_4g0(dut):
     await cold_start_case(dut, "cold_start_4g0", 4.0e9)
@@ -205,12 +215,7 @@ async def cal_impossible(dut):
     verdict.figure("ring_scale", round(scale, 5))
     run = await cold_start(dut, blocks, target, ring_scale=scale, until="lock",
                            name="cal_impossible")
-    result = run.result
-    verdict.figure("cal_error_us", us(result["cal_error_s"]))
-    verdict.figure("states", [name for _, name in result["states"]])
-    verdict.check(result["cal_error_s"] is not None, "no cal_error")
-    verdict.check(not run.locked_ever(), f"lock asserted at {us(result['lock_flag_s'])} us")
-    verdict.finish()
+    ends_in_cal_error(verdict, run)
 
 
 # writes during calibration
@@ -406,13 +411,8 @@ async def floor_case(dut, name, above):
     floor = blocks.band_curve(0).at(0.0)
     scale = target * (1 + above) / floor
     run = await cold_start(dut, blocks, target, ring_scale=scale, name=name)
-    result = run.result
     verdict.figure("ring_scale", round(scale, 5))
-    verdict.figure("cal_error_us", us(result["cal_error_s"]))
-    verdict.figure("states", [state for _, state in result["states"]])
-    verdict.check(result["cal_error_s"] is not None, "no cal_error")
-    verdict.check(not run.locked_ever(), f"lock asserted at {us(result['lock_flag_s'])} us")
-    verdict.finish()
+    ends_in_cal_error(verdict, run)
 
 
 @cocotb.test()
