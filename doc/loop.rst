@@ -37,8 +37,8 @@ CORNER=...``) gives it, on the schematics.
 
 Both later runs hold the pump at that trim code. It is the loop model's small-signal code, not
 the code that the logic's trim reaches from a cold start. The model bench prints both for each
-of its cold starts; over the committed plant files they differ by up to three codes at tt, four
-at ss and five at ff, because the trim holds the time to the first zero crossing after a step
+of its cold starts; in the CI run of the revision that added the model they differ by up to
+three codes at tt, four at ss and five at ff, because the trim holds the time to the first zero crossing after a step
 rather than the bandwidth (doc/model.rst).
 
 The settling run starts with the filter at the fitted lock voltage and the reference one

@@ -6,7 +6,6 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
-from xml.etree import ElementTree
 
 import pytest
 
@@ -21,6 +20,7 @@ for folder in (BENCHES, ROOT / "benches", ROOT):
         sys.path.insert(0, str(folder))
 
 from logic_reset import logic_sources  # noqa: E402
+from results import results  # noqa: E402
 
 TESTBENCHES = {
     "qs_logic_regs_tb": {"reset_values_and_writes", "refused_writes_change_nothing",
@@ -60,20 +60,6 @@ def need(*tools: str) -> None:
     for tool in tools:
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} must be on PATH")
-
-
-def results(path: Path) -> dict[str, str]:
-    """Outcome of each testcase in a cocotb results file."""
-    if not path.is_file():
-        pytest.fail(f"no results file at {path}, the simulation did not finish")
-    outcomes = {}
-    for case in ElementTree.parse(path).getroot().iter("testcase"):
-        outcome = "passed"
-        for tag in ("failure", "error", "skipped"):
-            if case.find(tag) is not None:
-                outcome = tag
-        outcomes[case.get("name")] = outcome
-    return outcomes
 
 
 # lint and synthesis

@@ -4,7 +4,6 @@ import os
 import shutil
 import sys
 from pathlib import Path
-from xml.etree import ElementTree
 
 import pytest
 
@@ -18,26 +17,14 @@ for folder in (HERE, ROOT):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
+from results import results  # noqa: E402
+
 EXPECTED = {
     "reset_gives_known_word",
     "integer_mode_holds_word",
     "fractional_mean_is_exact",
     "word_ends_and_mode_changes",
 }
-
-
-def results(path: Path) -> dict[str, str]:
-    """Outcome of each testcase in a cocotb results file."""
-    if not path.is_file():
-        pytest.fail(f"no results file at {path}, the simulation did not finish")
-    outcomes = {}
-    for case in ElementTree.parse(path).getroot().iter("testcase"):
-        outcome = "passed"
-        for tag in ("failure", "error", "skipped"):
-            if case.find(tag) is not None:
-                outcome = tag
-        outcomes[case.get("name")] = outcome
-    return outcomes
 
 
 def test_qs_mash_on_icarus():
