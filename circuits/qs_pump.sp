@@ -56,31 +56,129 @@ Nh4n pbe t4 pb4 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e
 Nh4p pbe t4b pb4 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ gate line only
 Nh4o pb4 t4 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ holds the group off
 
-* sink and source units
-Nsfl nsf nbias vss vss nmos_rvt l=40n nfin=24 asej=2.2e-14 adej=2.2e-14 psej=1.36e-06 pdej=1.36e-06 $ 8 units of 3 fins, always on
-Nsfu ns nbe nsf vss nmos_rvt l=40n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=3.52e-06 pdej=3.52e-06 $ 8 units of 8 fins, self-cascode with the device below
-Ncfl psf pbias vdd vdd pmos_rvt l=40n nfin=24 asej=2.2e-14 adej=2.2e-14 psej=1.36e-06 pdej=1.36e-06 $ 8 units of 3 fins, always on
-Ncfu ps pbe psf vdd pmos_rvt l=40n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=3.52e-06 pdej=3.52e-06 $ 8 units of 8 fins, self-cascode with the device above
-Ns0l ns0 nbias vss vss nmos_rvt l=40n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 $ 1 unit of 3 fins, always on
-Ns0u ns nb0 ns0 vss nmos_rvt l=40n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 $ 1 unit of 8 fins, self-cascode with the device below
-Nc0l ps0 pbias vdd vdd pmos_rvt l=40n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 $ 1 unit of 3 fins, always on
-Nc0u ps pb0 ps0 vdd pmos_rvt l=40n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 $ 1 unit of 8 fins, self-cascode with the device above
-Ns1l ns1 nbias vss vss nmos_rvt l=40n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=3.92e-07 pdej=3.92e-07 $ 2 units of 3 fins, always on
-Ns1u ns nb1 ns1 vss nmos_rvt l=40n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9.32e-07 pdej=9.32e-07 $ 2 units of 8 fins, self-cascode with the device below
-Nc1l ps1 pbias vdd vdd pmos_rvt l=40n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=3.92e-07 pdej=3.92e-07 $ 2 units of 3 fins, always on
-Nc1u ps pb1 ps1 vdd pmos_rvt l=40n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9.32e-07 pdej=9.32e-07 $ 2 units of 8 fins, self-cascode with the device above
-Ns2l ns2 nbias vss vss nmos_rvt l=40n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=7.16e-07 pdej=7.16e-07 $ 4 units of 3 fins, always on
-Ns2u ns nb2 ns2 vss nmos_rvt l=40n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=1.8e-06 pdej=1.8e-06 $ 4 units of 8 fins, self-cascode with the device below
-Nc2l ps2 pbias vdd vdd pmos_rvt l=40n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=7.16e-07 pdej=7.16e-07 $ 4 units of 3 fins, always on
-Nc2u ps pb2 ps2 vdd pmos_rvt l=40n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=1.8e-06 pdej=1.8e-06 $ 4 units of 8 fins, self-cascode with the device above
-Ns3l ns3 nbias vss vss nmos_rvt l=40n nfin=24 asej=2.2e-14 adej=2.2e-14 psej=1.36e-06 pdej=1.36e-06 $ 8 units of 3 fins, always on
-Ns3u ns nb3 ns3 vss nmos_rvt l=40n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=3.52e-06 pdej=3.52e-06 $ 8 units of 8 fins, self-cascode with the device below
-Nc3l ps3 pbias vdd vdd pmos_rvt l=40n nfin=24 asej=2.2e-14 adej=2.2e-14 psej=1.36e-06 pdej=1.36e-06 $ 8 units of 3 fins, always on
-Nc3u ps pb3 ps3 vdd pmos_rvt l=40n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=3.52e-06 pdej=3.52e-06 $ 8 units of 8 fins, self-cascode with the device above
-Ns4l ns4 nbias vss vss nmos_rvt l=40n nfin=48 asej=4.41e-14 adej=4.41e-14 psej=2.66e-06 pdej=2.66e-06 $ 16 units of 3 fins, always on
-Ns4u ns nb4 ns4 vss nmos_rvt l=40n nfin=128 asej=1.18e-13 adej=1.18e-13 psej=6.98e-06 pdej=6.98e-06 $ 16 units of 8 fins, self-cascode with the device below
-Nc4l ps4 pbias vdd vdd pmos_rvt l=40n nfin=48 asej=4.41e-14 adej=4.41e-14 psej=2.66e-06 pdej=2.66e-06 $ 16 units of 3 fins, always on
-Nc4u ps pb4 ps4 vdd pmos_rvt l=40n nfin=128 asej=1.18e-13 adej=1.18e-13 psej=6.98e-06 pdej=6.98e-06 $ 16 units of 8 fins, self-cascode with the device above
+* sink and source units, x3 stacks of one or two units each
+* The top device of each stack is also its trim switch.
+* stack inner nodes are shared diffusion and carry no wire load
+Nsf1a nsf_1a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ fixed 8 units, nmos_lvt l=40n x3 stack at 2.5 uA/fin: 10.4 /V (tt table)
+Nsf1b nsf_1b nbias nsf_1a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nsf1c ns nbe nsf_1b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nsf2a nsf_2a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nsf2b nsf_2b nbias nsf_2a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nsf2c ns nbe nsf_2b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nsf3a nsf_3a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nsf3b nsf_3b nbias nsf_3a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nsf3c ns nbe nsf_3b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nsf4a nsf_4a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nsf4b nsf_4b nbias nsf_4a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nsf4c ns nbe nsf_4b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ncf1a psf_1a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ fixed 8 units, pmos_rvt l=40n x3 stack at 1.25 uA/fin: 10.7 /V (tt table)
+Ncf1b psf_1b pbias psf_1a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ncf1c ps pbe psf_1b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ncf2a psf_2a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ncf2b psf_2b pbias psf_2a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ncf2c ps pbe psf_2b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ncf3a psf_3a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ncf3b psf_3b pbias psf_3a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ncf3c ps pbe psf_3b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ncf4a psf_4a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ncf4b psf_4b pbias psf_4a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ncf4c ps pbe psf_4b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ns01a ns0_1a nbias vss vss nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ t0 with 1 unit, nmos_lvt l=40n x3 stack at 2.5 uA/fin: 10.4 /V (tt table)
+Ns01b ns0_1b nbias ns0_1a vss nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ns01c ns nb0 ns0_1b vss nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nc01a ps0_1a pbias vdd vdd pmos_rvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ t0 with 1 unit, pmos_rvt l=40n x3 stack at 1.25 uA/fin: 10.7 /V (tt table)
+Nc01b ps0_1b pbias ps0_1a vdd pmos_rvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nc01c ps pb0 ps0_1b vdd pmos_rvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns11a ns1_1a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ t1 with 2 units, nmos_lvt l=40n x3 stack at 2.5 uA/fin: 10.4 /V (tt table)
+Ns11b ns1_1b nbias ns1_1a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns11c ns nb1 ns1_1b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nc11a ps1_1a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ t1 with 2 units, pmos_rvt l=40n x3 stack at 1.25 uA/fin: 10.7 /V (tt table)
+Nc11b ps1_1b pbias ps1_1a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc11c ps pb1 ps1_1b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ns21a ns2_1a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ t2 with 4 units, nmos_lvt l=40n x3 stack at 2.5 uA/fin: 10.4 /V (tt table)
+Ns21b ns2_1b nbias ns2_1a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns21c ns nb2 ns2_1b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns22a ns2_2a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns22b ns2_2b nbias ns2_2a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns22c ns nb2 ns2_2b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nc21a ps2_1a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ t2 with 4 units, pmos_rvt l=40n x3 stack at 1.25 uA/fin: 10.7 /V (tt table)
+Nc21b ps2_1b pbias ps2_1a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc21c ps pb2 ps2_1b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc22a ps2_2a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc22b ps2_2b pbias ps2_2a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc22c ps pb2 ps2_2b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ns31a ns3_1a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ t3 with 8 units, nmos_lvt l=40n x3 stack at 2.5 uA/fin: 10.4 /V (tt table)
+Ns31b ns3_1b nbias ns3_1a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns31c ns nb3 ns3_1b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns32a ns3_2a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns32b ns3_2b nbias ns3_2a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns32c ns nb3 ns3_2b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns33a ns3_3a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns33b ns3_3b nbias ns3_3a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns33c ns nb3 ns3_3b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns34a ns3_4a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns34b ns3_4b nbias ns3_4a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns34c ns nb3 ns3_4b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nc31a ps3_1a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ t3 with 8 units, pmos_rvt l=40n x3 stack at 1.25 uA/fin: 10.7 /V (tt table)
+Nc31b ps3_1b pbias ps3_1a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc31c ps pb3 ps3_1b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc32a ps3_2a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc32b ps3_2b pbias ps3_2a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc32c ps pb3 ps3_2b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc33a ps3_3a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc33b ps3_3b pbias ps3_3a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc33c ps pb3 ps3_3b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc34a ps3_4a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc34b ps3_4b pbias ps3_4a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc34c ps pb3 ps3_4b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ns41a ns4_1a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ t4 with 16 units, nmos_lvt l=40n x3 stack at 2.5 uA/fin: 10.4 /V (tt table)
+Ns41b ns4_1b nbias ns4_1a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns41c ns nb4 ns4_1b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns42a ns4_2a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns42b ns4_2b nbias ns4_2a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns42c ns nb4 ns4_2b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns43a ns4_3a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns43b ns4_3b nbias ns4_3a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns43c ns nb4 ns4_3b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns44a ns4_4a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns44b ns4_4b nbias ns4_4a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns44c ns nb4 ns4_4b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns45a ns4_5a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns45b ns4_5b nbias ns4_5a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns45c ns nb4 ns4_5b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns46a ns4_6a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns46b ns4_6b nbias ns4_6a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns46c ns nb4 ns4_6b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns47a ns4_7a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns47b ns4_7b nbias ns4_7a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns47c ns nb4 ns4_7b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns48a ns4_8a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns48b ns4_8b nbias ns4_8a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns48c ns nb4 ns4_8b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nc41a ps4_1a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ t4 with 16 units, pmos_rvt l=40n x3 stack at 1.25 uA/fin: 10.7 /V (tt table)
+Nc41b ps4_1b pbias ps4_1a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc41c ps pb4 ps4_1b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc42a ps4_2a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc42b ps4_2b pbias ps4_2a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc42c ps pb4 ps4_2b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc43a ps4_3a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc43b ps4_3b pbias ps4_3a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc43c ps pb4 ps4_3b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc44a ps4_4a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc44b ps4_4b pbias ps4_4a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc44c ps pb4 ps4_4b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc45a ps4_5a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc45b ps4_5b pbias ps4_5a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc45c ps pb4 ps4_5b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc46a ps4_6a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc46b ps4_6b pbias ps4_6a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc46c ps pb4 ps4_6b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc47a ps4_7a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc47b ps4_7b pbias ps4_7a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc47c ps pb4 ps4_7b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc48a ps4_8a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc48b ps4_8b pbias ps4_8a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc48c ps pb4 ps4_8b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
 
 * steering
 Nwu out upb ps vdd pmos_slvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9.32e-07 pdej=9.32e-07 $ 16 fins keep the window edge within 10 mV of the bare source
@@ -89,22 +187,34 @@ Nwd out dn ns vss nmos_slvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9.32e
 Nwdd dump dnb ns vss nmos_slvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9.32e-07 pdej=9.32e-07 $ matches the output switch
 
 * dump buffer, n and p input followers in parallel
-Nant ant nbias vss vss nmos_rvt l=40n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 $ 10 uA tail, covers the up-down mismatch at code 31
-Nana ana out ant vss nmos_slvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ slvt for the lowest common mode, 40n for gain
-Nanb dump dump ant vss nmos_slvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ pair of the device above
-Nanl ana ana vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ mirror load, 40n for gain
-Nanm dump ana vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ mirror load, 40n for gain
-Napt apt pbias vdd vdd pmos_rvt l=40n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 $ 10 uA tail, covers the up-down mismatch at code 31
-Napa apa out apt vdd pmos_slvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ slvt for the highest common mode, 40n for gain
-Napb dump dump apt vdd pmos_slvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ pair of the device above
-Napl apa apa vss vss nmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ mirror load, 40n for gain
-Napm dump apa vss vss nmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ mirror load, 40n for gain
+* Each tail is one x3 stack of 32 units (80 uA), so that dump still follows out
+* while acquisition or a trim probe holds one side on at the highest trimmed code (21).
+Nant1a ant_1a nbias vss vss nmos_lvt l=40n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=1.8e-06 pdej=1.8e-06 $ nmos_lvt l=40n x3 stack at 2.5 uA/fin: 10.4 /V (tt table)
+Nant1b ant_1b nbias ant_1a vss nmos_lvt l=40n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=1.8e-06 pdej=1.8e-06
+Nant1c ant nbias ant_1b vss nmos_lvt l=40n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=1.8e-06 pdej=1.8e-06
+Nana ana out ant vss nmos_slvt l=40n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=1.8e-06 pdej=1.8e-06 $ slvt for the lowest common mode, 40n for gain
+Nanb dump dump ant vss nmos_slvt l=40n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=1.8e-06 pdej=1.8e-06 $ pair of the device above
+Nanl ana ana vdd vdd pmos_rvt l=40n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=1.8e-06 pdej=1.8e-06 $ mirror load, 40n for gain
+Nanm dump ana vdd vdd pmos_rvt l=40n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=1.8e-06 pdej=1.8e-06 $ mirror load, 40n for gain
+Napt1a apt_1a pbias vdd vdd pmos_rvt l=40n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=3.52e-06 pdej=3.52e-06 $ pmos_rvt l=40n x3 stack at 1.25 uA/fin: 10.7 /V (tt table)
+Napt1b apt_1b pbias apt_1a vdd pmos_rvt l=40n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=3.52e-06 pdej=3.52e-06
+Napt1c apt pbias apt_1b vdd pmos_rvt l=40n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=3.52e-06 pdej=3.52e-06
+Napa apa out apt vdd pmos_slvt l=40n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=1.8e-06 pdej=1.8e-06 $ slvt for the highest common mode, 40n for gain
+Napb dump dump apt vdd pmos_slvt l=40n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=1.8e-06 pdej=1.8e-06 $ pair of the device above
+Napl apa apa vss vss nmos_rvt l=40n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=1.8e-06 pdej=1.8e-06 $ mirror load, 40n for gain
+Napm dump apa vss vss nmos_rvt l=40n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=1.8e-06 pdej=1.8e-06 $ mirror load, 40n for gain
 * The hold capacitor takes the full current of one side while the other is switched to out.
 Chold dump vss {1p*cscale}
 
 * preset divider
-Npru prt presetb vdd vdd pmos_rvt l=20n nfin=128 asej=1.18e-13 adej=1.18e-13 psej=6.98e-06 pdej=6.98e-06 $ rvt for low leakage when off, 128 fins keep the preset under 200 ohm at ss
-Nprd prb preset vss vss nmos_rvt l=20n nfin=128 asej=1.18e-13 adej=1.18e-13 psej=6.98e-06 pdej=6.98e-06 $ rvt for low leakage when off, 128 fins keep the preset under 200 ohm at ss
+* Each switch is a stack of two whose middle is held at dump while the preset is off, so
+* the device next to c1 sees only the few mV between dump and c1 and hardly leaks.
+Npru1 prtm presetb vdd vdd pmos_rvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=1.39e-05 pdej=1.39e-05 $ rvt for low leakage when off
+Npru2 prt presetb prtm vdd pmos_rvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=1.39e-05 pdej=1.39e-05
+Nprd1 prbm preset vss vss nmos_rvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=1.39e-05 pdej=1.39e-05 $ rvt for low leakage when off
+Nprd2 prb preset prbm vss nmos_rvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=1.39e-05 pdej=1.39e-05
+Ngdt prtm presetb dump vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ guard, takes the outer device's leakage
+Ngdb prbm presetb dump vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ guard, takes the outer device's leakage
 Rpt prt c1 {180*rscale}
 Rpb c1 prb {180*rscale}
 
@@ -121,12 +231,6 @@ Cnb3 nb3 vss {cwire}
 Cnb4 nb4 vss {cwire}
 Cnbe nbe vss {cwire}
 Cns ns vss {cwire}
-Cns0 ns0 vss {cwire}
-Cns1 ns1 vss {cwire}
-Cns2 ns2 vss {cwire}
-Cns3 ns3 vss {cwire}
-Cns4 ns4 vss {cwire}
-Cnsf nsf vss {cwire}
 Cout out vss {cwire}
 Cpb0 pb0 vss {cwire}
 Cpb1 pb1 vss {cwire}
@@ -138,15 +242,11 @@ Cprb prb vss {cwire}
 Cpresetb presetb vss {cwire}
 Cprt prt vss {cwire}
 Cps ps vss {cwire}
-Cps0 ps0 vss {cwire}
-Cps1 ps1 vss {cwire}
-Cps2 ps2 vss {cwire}
-Cps3 ps3 vss {cwire}
-Cps4 ps4 vss {cwire}
-Cpsf psf vss {cwire}
 Ct0b t0b vss {cwire}
 Ct1b t1b vss {cwire}
 Ct2b t2b vss {cwire}
 Ct3b t3b vss {cwire}
 Ct4b t4b vss {cwire}
+Cprtm prtm vss {cwire}
+Cprbm prbm vss {cwire}
 .ends qs_pump

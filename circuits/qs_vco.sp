@@ -1,18 +1,68 @@
 * quollsynth ring oscillator, three current-starved stages and a thermometer-coded band bank
-.subckt qs_vco vdd vss vctrl b0 b1 b2 nbias osc
+.subckt qs_vco vdd vss vctrl b0 b1 b2 rbias osc
 
-* control current: a fixed share from nbias plus a degenerated control device.
-* The fixed share is copied by slvt devices from the rvt reference diode on purpose. The
-* reference current is nearly PTAT (1.95 to 3.43 uA from -40 to 125 C at tt), and a like
-* copy moved the ring 38 % over temperature at a fixed vctrl. At the same gate voltage the
-* slvt copy falls 10 % from -40 to 125 C, which offsets the rise of the ring itself and of
-* the control device near the bottom of the window.
-Nctrl pg vctrl sdeg vss nmos_slvt l=40n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06 $ lowest threshold and 32 fins, so it still conducts about 10 uA at vctrl = 0.2 V
-Rdeg sdeg vss {2.3k*rscale} $ about 0.28 mA/V over the window, so the gain follows R rather than the threshold
-Nbias pg nbias vss vss nmos_slvt l=40n nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1.040e-06 pdej=1.040e-06 $ 18 slvt fins at the reference gate voltage give 160 uA, the floor of each band
-Npsum pg pg vdd vdd pmos_slvt l=40n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06 $ sums 170 to 260 uA near 4 uA a fin, leaving the control device 0.2 V of drain headroom at ss
-Npcopy ng pg vdd vdd pmos_slvt l=40n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06 $ copies the sum to the nmos side
-Nnsum ng ng vss vss nmos_lvt l=40n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06 $ gate of the nmos tails
+* control current: a fixed share from rbias plus a degenerated control device.
+* The fixed share is copied by slvt devices from the rvt diode of qs_ringbias on purpose. The
+* reference current rises with temperature, and a like copy once moved the ring 38 % over
+* temperature at a fixed vctrl. At the same gate voltage the slvt copy falls as the die warms,
+* which offsets the rise of the reference, of the ring itself and of the control device near
+* the bottom of the window.
+* The fixed share, the sum and the copy are each drawn as parallel instances of equal size,
+* so that their threshold offsets average as the fingers of a common-centroid array do.
+Nctrl1 pg vctrl sdeg vss nmos_slvt l=40n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ lowest threshold and 32 fins in all, so it still conducts about 10 uA at vctrl = 0.2 V
+Nctrl2 pg vctrl sdeg vss nmos_slvt l=40n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ as Nctrl1
+Nctrl3 pg vctrl sdeg vss nmos_slvt l=40n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ as Nctrl1
+Nctrl4 pg vctrl sdeg vss nmos_slvt l=40n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ as Nctrl1
+Rdeg sdeg vss {1.9k*rscale} $ about 0.33 mA/V over the window, so the gain follows R rather than the threshold
+Nbias1 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ 160 uA in all, the floor of each band. nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
+Nbias2 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
+Nbias3 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
+Nbias4 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
+Nbias5 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
+Nbias6 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
+Nbias7 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
+Nbias8 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
+Nbias9 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
+Npsum1 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ about 215 uA in all mid-window. pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npsum2 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npsum3 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npsum4 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npsum5 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npsum6 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npsum7 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npsum8 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npsum9 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npsum10 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npsum11 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npsum12 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npsum13 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npsum14 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npcopy1 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ copies the sum to the nmos side. pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npcopy2 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npcopy3 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npcopy4 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npcopy5 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npcopy6 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npcopy7 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npcopy8 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npcopy9 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npcopy10 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npcopy11 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npcopy12 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npcopy13 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npcopy14 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Nnsum1 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ gate of the nmos tails. nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
+Nnsum2 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
+Nnsum3 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
+Nnsum4 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
+Nnsum5 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
+Nnsum6 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
+Nnsum7 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
+Nnsum8 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
+Nnsum9 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
+Nnsum10 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
+Nnsum11 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
+Nnsum12 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
 
 * band decoder: g<k> is high, and cap group k is connected, while the code is below k.
 * Its devices are slvt because at -40 C the leakage of rvt stacks is too small for ngspice
@@ -60,67 +110,67 @@ Ndec7e g7 h7 vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1
 Ndec7f g7 b0 vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ static, two fins
 
 * stage 1, osc to n1
-Nptail1 sp1 pg vdd vdd pmos_slvt l=40n nfin=384 asej=3.525e-13 adej=3.525e-13 psej=2.080e-05 pdej=2.080e-05 $ six times the control sum, twice minimum length for flicker noise
+Nptail1 sp1 pg vdd vdd pmos_slvt l=40n nfin=336 asej=3.084e-13 adej=3.084e-13 psej=1.821e-05 pdej=1.821e-05 $ six times the control sum, twice minimum length for flicker noise
 Npinv1 n1 osc sp1 vdd pmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.980e-06 pdej=6.980e-06 $ strong enough that the tail, not the switch, sets the current
 Nninv1 n1 osc sn1 vss nmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.980e-06 pdej=6.980e-06 $ as the pmos
-Nntail1 sn1 ng vss vss nmos_lvt l=40n nfin=384 asej=3.525e-13 adej=3.525e-13 psej=2.080e-05 pdej=2.080e-05 $ as the pmos tail
-Cfix1 n1 vss {33f*cscale} $ with about 35 fF of device load, puts the top band near 7.7 GHz at ss
-Cbank11 n1 x11 {36.1f*cscale}
-Nbank11 x11 g1 vss vss nmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=2.012e-06 pdej=2.012e-06 $ one fin a fF keeps the switch near 5 ps of RC
-Cbank12 n1 x12 {30.6f*cscale}
-Nbank12 x12 g2 vss vss nmos_lvt l=20n nfin=31 asej=2.846e-14 adej=2.846e-14 psej=1.742e-06 pdej=1.742e-06 $ one fin a fF
-Cbank13 n1 x13 {25.9f*cscale}
-Nbank13 x13 g3 vss vss nmos_lvt l=20n nfin=26 asej=2.387e-14 adej=2.387e-14 psej=1.472e-06 pdej=1.472e-06 $ one fin a fF
-Cbank14 n1 x14 {21.9f*cscale}
-Nbank14 x14 g4 vss vss nmos_lvt l=20n nfin=22 asej=2.020e-14 adej=2.020e-14 psej=1.256e-06 pdej=1.256e-06 $ one fin a fF
-Cbank15 n1 x15 {18.6f*cscale}
-Nbank15 x15 g5 vss vss nmos_lvt l=20n nfin=19 asej=1.744e-14 adej=1.744e-14 psej=1.094e-06 pdej=1.094e-06 $ one fin a fF
-Cbank16 n1 x16 {15.7f*cscale}
-Nbank16 x16 g6 vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.320e-07 pdej=9.320e-07 $ one fin a fF
-Cbank17 n1 x17 {13.3f*cscale}
-Nbank17 x17 g7 vss vss nmos_lvt l=20n nfin=13 asej=1.193e-14 adej=1.193e-14 psej=7.700e-07 pdej=7.700e-07 $ one fin a fF
+Nntail1 sn1 ng vss vss nmos_lvt l=40n nfin=216 asej=1.983e-13 adej=1.983e-13 psej=1.173e-05 pdej=1.173e-05 $ six times Nnsum, so it carries the pmos tail's current
+Cfix1 n1 vss {28f*cscale} $ with about 36 fF of device load, puts the top band near 7.9 GHz at ss
+Cbank11 n1 x11 {39.0f*cscale}
+Nbank11 x11 g1 vss vss nmos_lvt l=20n nfin=39 asej=3.580e-14 adej=3.580e-14 psej=2.174e-06 pdej=2.174e-06 $ one fin a fF keeps the switch near 5 ps of RC
+Cbank12 n1 x12 {33.0f*cscale}
+Nbank12 x12 g2 vss vss nmos_lvt l=20n nfin=33 asej=3.029e-14 adej=3.029e-14 psej=1.850e-06 pdej=1.850e-06 $ one fin a fF
+Cbank13 n1 x13 {28.0f*cscale}
+Nbank13 x13 g3 vss vss nmos_lvt l=20n nfin=28 asej=2.570e-14 adej=2.570e-14 psej=1.580e-06 pdej=1.580e-06 $ one fin a fF
+Cbank14 n1 x14 {23.7f*cscale}
+Nbank14 x14 g4 vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.364e-06 pdej=1.364e-06 $ one fin a fF
+Cbank15 n1 x15 {20.1f*cscale}
+Nbank15 x15 g5 vss vss nmos_lvt l=20n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=1.148e-06 pdej=1.148e-06 $ one fin a fF
+Cbank16 n1 x16 {17.0f*cscale}
+Nbank16 x16 g6 vss vss nmos_lvt l=20n nfin=17 asej=1.561e-14 adej=1.561e-14 psej=9.860e-07 pdej=9.860e-07 $ one fin a fF
+Cbank17 n1 x17 {14.4f*cscale}
+Nbank17 x17 g7 vss vss nmos_lvt l=20n nfin=14 asej=1.285e-14 adej=1.285e-14 psej=8.240e-07 pdej=8.240e-07 $ one fin a fF
 
 * stage 2, n1 to n2
-Nptail2 sp2 pg vdd vdd pmos_slvt l=40n nfin=384 asej=3.525e-13 adej=3.525e-13 psej=2.080e-05 pdej=2.080e-05 $ as stage 1
+Nptail2 sp2 pg vdd vdd pmos_slvt l=40n nfin=336 asej=3.084e-13 adej=3.084e-13 psej=1.821e-05 pdej=1.821e-05 $ as stage 1
 Npinv2 n2 n1 sp2 vdd pmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.980e-06 pdej=6.980e-06 $ as stage 1
 Nninv2 n2 n1 sn2 vss nmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.980e-06 pdej=6.980e-06 $ as stage 1
-Nntail2 sn2 ng vss vss nmos_lvt l=40n nfin=384 asej=3.525e-13 adej=3.525e-13 psej=2.080e-05 pdej=2.080e-05 $ as stage 1
-Cfix2 n2 vss {33f*cscale}
-Cbank21 n2 x21 {36.1f*cscale}
-Nbank21 x21 g1 vss vss nmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=2.012e-06 pdej=2.012e-06 $ one fin a fF
-Cbank22 n2 x22 {30.6f*cscale}
-Nbank22 x22 g2 vss vss nmos_lvt l=20n nfin=31 asej=2.846e-14 adej=2.846e-14 psej=1.742e-06 pdej=1.742e-06 $ one fin a fF
-Cbank23 n2 x23 {25.9f*cscale}
-Nbank23 x23 g3 vss vss nmos_lvt l=20n nfin=26 asej=2.387e-14 adej=2.387e-14 psej=1.472e-06 pdej=1.472e-06 $ one fin a fF
-Cbank24 n2 x24 {21.9f*cscale}
-Nbank24 x24 g4 vss vss nmos_lvt l=20n nfin=22 asej=2.020e-14 adej=2.020e-14 psej=1.256e-06 pdej=1.256e-06 $ one fin a fF
-Cbank25 n2 x25 {18.6f*cscale}
-Nbank25 x25 g5 vss vss nmos_lvt l=20n nfin=19 asej=1.744e-14 adej=1.744e-14 psej=1.094e-06 pdej=1.094e-06 $ one fin a fF
-Cbank26 n2 x26 {15.7f*cscale}
-Nbank26 x26 g6 vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.320e-07 pdej=9.320e-07 $ one fin a fF
-Cbank27 n2 x27 {13.3f*cscale}
-Nbank27 x27 g7 vss vss nmos_lvt l=20n nfin=13 asej=1.193e-14 adej=1.193e-14 psej=7.700e-07 pdej=7.700e-07 $ one fin a fF
+Nntail2 sn2 ng vss vss nmos_lvt l=40n nfin=216 asej=1.983e-13 adej=1.983e-13 psej=1.173e-05 pdej=1.173e-05 $ as stage 1
+Cfix2 n2 vss {28f*cscale}
+Cbank21 n2 x21 {39.0f*cscale}
+Nbank21 x21 g1 vss vss nmos_lvt l=20n nfin=39 asej=3.580e-14 adej=3.580e-14 psej=2.174e-06 pdej=2.174e-06 $ one fin a fF
+Cbank22 n2 x22 {33.0f*cscale}
+Nbank22 x22 g2 vss vss nmos_lvt l=20n nfin=33 asej=3.029e-14 adej=3.029e-14 psej=1.850e-06 pdej=1.850e-06 $ one fin a fF
+Cbank23 n2 x23 {28.0f*cscale}
+Nbank23 x23 g3 vss vss nmos_lvt l=20n nfin=28 asej=2.570e-14 adej=2.570e-14 psej=1.580e-06 pdej=1.580e-06 $ one fin a fF
+Cbank24 n2 x24 {23.7f*cscale}
+Nbank24 x24 g4 vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.364e-06 pdej=1.364e-06 $ one fin a fF
+Cbank25 n2 x25 {20.1f*cscale}
+Nbank25 x25 g5 vss vss nmos_lvt l=20n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=1.148e-06 pdej=1.148e-06 $ one fin a fF
+Cbank26 n2 x26 {17.0f*cscale}
+Nbank26 x26 g6 vss vss nmos_lvt l=20n nfin=17 asej=1.561e-14 adej=1.561e-14 psej=9.860e-07 pdej=9.860e-07 $ one fin a fF
+Cbank27 n2 x27 {14.4f*cscale}
+Nbank27 x27 g7 vss vss nmos_lvt l=20n nfin=14 asej=1.285e-14 adej=1.285e-14 psej=8.240e-07 pdej=8.240e-07 $ one fin a fF
 
 * stage 3, n2 to osc
-Nptail3 sp3 pg vdd vdd pmos_slvt l=40n nfin=384 asej=3.525e-13 adej=3.525e-13 psej=2.080e-05 pdej=2.080e-05 $ as stage 1
+Nptail3 sp3 pg vdd vdd pmos_slvt l=40n nfin=336 asej=3.084e-13 adej=3.084e-13 psej=1.821e-05 pdej=1.821e-05 $ as stage 1
 Npinv3 osc n2 sp3 vdd pmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.980e-06 pdej=6.980e-06 $ as stage 1
 Nninv3 osc n2 sn3 vss nmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.980e-06 pdej=6.980e-06 $ as stage 1
-Nntail3 sn3 ng vss vss nmos_lvt l=40n nfin=384 asej=3.525e-13 adej=3.525e-13 psej=2.080e-05 pdej=2.080e-05 $ as stage 1
-Cfix3 osc vss {33f*cscale}
-Cbank31 osc x31 {36.1f*cscale}
-Nbank31 x31 g1 vss vss nmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=2.012e-06 pdej=2.012e-06 $ one fin a fF
-Cbank32 osc x32 {30.6f*cscale}
-Nbank32 x32 g2 vss vss nmos_lvt l=20n nfin=31 asej=2.846e-14 adej=2.846e-14 psej=1.742e-06 pdej=1.742e-06 $ one fin a fF
-Cbank33 osc x33 {25.9f*cscale}
-Nbank33 x33 g3 vss vss nmos_lvt l=20n nfin=26 asej=2.387e-14 adej=2.387e-14 psej=1.472e-06 pdej=1.472e-06 $ one fin a fF
-Cbank34 osc x34 {21.9f*cscale}
-Nbank34 x34 g4 vss vss nmos_lvt l=20n nfin=22 asej=2.020e-14 adej=2.020e-14 psej=1.256e-06 pdej=1.256e-06 $ one fin a fF
-Cbank35 osc x35 {18.6f*cscale}
-Nbank35 x35 g5 vss vss nmos_lvt l=20n nfin=19 asej=1.744e-14 adej=1.744e-14 psej=1.094e-06 pdej=1.094e-06 $ one fin a fF
-Cbank36 osc x36 {15.7f*cscale}
-Nbank36 x36 g6 vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.320e-07 pdej=9.320e-07 $ one fin a fF
-Cbank37 osc x37 {13.3f*cscale}
-Nbank37 x37 g7 vss vss nmos_lvt l=20n nfin=13 asej=1.193e-14 adej=1.193e-14 psej=7.700e-07 pdej=7.700e-07 $ one fin a fF
+Nntail3 sn3 ng vss vss nmos_lvt l=40n nfin=216 asej=1.983e-13 adej=1.983e-13 psej=1.173e-05 pdej=1.173e-05 $ as stage 1
+Cfix3 osc vss {28f*cscale}
+Cbank31 osc x31 {39.0f*cscale}
+Nbank31 x31 g1 vss vss nmos_lvt l=20n nfin=39 asej=3.580e-14 adej=3.580e-14 psej=2.174e-06 pdej=2.174e-06 $ one fin a fF
+Cbank32 osc x32 {33.0f*cscale}
+Nbank32 x32 g2 vss vss nmos_lvt l=20n nfin=33 asej=3.029e-14 adej=3.029e-14 psej=1.850e-06 pdej=1.850e-06 $ one fin a fF
+Cbank33 osc x33 {28.0f*cscale}
+Nbank33 x33 g3 vss vss nmos_lvt l=20n nfin=28 asej=2.570e-14 adej=2.570e-14 psej=1.580e-06 pdej=1.580e-06 $ one fin a fF
+Cbank34 osc x34 {23.7f*cscale}
+Nbank34 x34 g4 vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.364e-06 pdej=1.364e-06 $ one fin a fF
+Cbank35 osc x35 {20.1f*cscale}
+Nbank35 x35 g5 vss vss nmos_lvt l=20n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=1.148e-06 pdej=1.148e-06 $ one fin a fF
+Cbank36 osc x36 {17.0f*cscale}
+Nbank36 x36 g6 vss vss nmos_lvt l=20n nfin=17 asej=1.561e-14 adej=1.561e-14 psej=9.860e-07 pdej=9.860e-07 $ one fin a fF
+Cbank37 osc x37 {14.4f*cscale}
+Nbank37 x37 g7 vss vss nmos_lvt l=20n nfin=14 asej=1.285e-14 adej=1.285e-14 psej=8.240e-07 pdej=8.240e-07 $ one fin a fF
 
 * wire load
 Cpg pg vss {cwire}

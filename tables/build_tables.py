@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -18,15 +19,17 @@ import analysis  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "quollsynth.limits.toml"
-MODELS = Path("/opt/pdk/asap7/models/ngspice")
-OSDI = Path("/opt/pdk/asap7/models/osdi/bsimcmg.osdi")
 
 NFIN = 2
 FLAVOURS = ("rvt", "lvt", "slvt")
 LENGTHS_NM = (20, 40)
+STACKS = (2, 3, 4)
+STACK_LENGTH_NM = 40
 VGS_STEP = 0.005
 VDS_OFFSET = 0.010
 DENSITIES_UA = (1.0, 5.0, 20.0)
+STACK_DENSITIES_UA = (0.5, 1.0, 2.5, 5.0)
+STACK_VGS_FLOOR = 0.15
 CROSS_CHECK = 0.02
 
 INVERTER_FLAVOURS = ("rvt", "lvt")
@@ -42,6 +45,24 @@ LOG_FAULTS = re.compile(r"\berror\b|abort|timestep too small|singular matrix|no 
 DEVICE_COLUMNS = ["vgs_V", "id_A", "id_per_fin_uA", "gm_S", "gds_S", "gm_over_id_per_V",
                   "intrinsic_gain", "cgg_F", "ft_GHz"]
 INVERTER_COLUMNS = ["rise_delay_ps", "fall_delay_ps", "rise_slew_ps", "fall_slew_ps"]
+
+
+def pdk_models():
+    """Model card folder and BSIM-CMG library of the ASAP7 kit under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set; it must name the folder that holds asap7/")
+    models = Path(root) / "asap7" / "models"
+    cards, osdi = models / "ngspice", models / "osdi" / "bsimcmg.osdi"
+    for path in (cards, osdi):
+        if not path.exists():
+            raise RuntimeError(f"{path} does not exist (PDK_ROOT={root})")
+    return cards, osdi
+
+
+def spiceinit(rundir):
+    _, osdi = pdk_models()
+    (Path(rundir) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
 
 def junction(nfin):
@@ -63,7 +84,10 @@ def load_corners(names=None):
 
 def header(corner, title):
     params = corner["params"]
-    model = MODELS / f"7nm_{corner['process'].upper()}.pm"
+    cards, _ = pdk_models()
+    model = cards / f"7nm_{corner['process'].upper()}.pm"
+    if not model.is_file():
+        raise RuntimeError(f"missing model card {model}")
     return "\n".join([
         f"* {title}, corner {corner['name']}",
         f".include {model}",
@@ -74,58 +98,130 @@ def header(corner, title):
     ])
 
 
-def device_key(kind, flavour, length):
-    return f"{kind[0]}{flavour}{length}"
+def device_key(kind, flavour, length, stack=1):
+    return f"{kind[0]}{flavour}{length}" + (f"x{stack}" if stack > 1 else "")
 
 
-def devices():
+def device_name(kind, flavour, stack=1):
+    return f"{kind}_{flavour}" + (f"_x{stack}" if stack > 1 else "")
+
+
+def devices(stacked=False):
+    """Single devices at every length, or series stacks of l=40n devices with one gate."""
     for kind in ("nmos", "pmos"):
         for flavour in FLAVOURS:
-            for length in LENGTHS_NM:
-                yield kind, flavour, length
+            if stacked:
+                for stack in STACKS:
+                    yield kind, flavour, STACK_LENGTH_NM, stack
+            else:
+                for length in LENGTHS_NM:
+                    yield kind, flavour, length, 1
+
+
+def stack_small_signal(gm, gds, gmbs):
+    """Transconductance of a series stack with one gate, and how its nodes follow the gate.
+
+    Rows run from the source end to the drain end, columns over the sweep. Both ends are held
+    and every device carries the same channel current. Returns the stack's gm and, for each
+    node from the source end to the drain end, dV/dVG (zero at the two ends).
+    """
+    gm, gds, gmbs = (np.atleast_2d(np.asarray(value, dtype=float)) for value in (gm, gds, gmbs))
+    if not gm.shape == gds.shape == gmbs.shape:
+        raise ValueError("gm, gds and gmbs must have the same shape")
+    count, points = gm.shape
+    result = np.empty(points)
+    nodes = np.zeros((count + 1, points))
+    for point in range(points):
+        # unknowns: the current, then the count - 1 inner nodes, for a 1 V gate step
+        matrix = np.zeros((count, count))
+        rhs = np.zeros(count)
+        for k in range(count):
+            matrix[k, 0] = 1.0
+            if k > 0:
+                matrix[k, k] = gm[k, point] + gds[k, point] + gmbs[k, point]
+            if k < count - 1:
+                matrix[k, k + 1] = -gds[k, point]
+            rhs[k] = gm[k, point]
+        solution = np.linalg.solve(matrix, rhs)
+        result[point] = solution[0]
+        nodes[1:count, point] = solution[1:]
+    return result, nodes
+
+
+def stack_gm(gm, gds, gmbs):
+    return stack_small_signal(gm, gds, gmbs)[0]
+
+
+def stack_cgg(cgg, cgs, cgd, nodes):
+    """Gate capacitance of a stack whose inner nodes follow the gate by dV/dVG (nodes)."""
+    cgg, cgs, cgd = (np.atleast_2d(np.asarray(value, dtype=float)) for value in (cgg, cgs, cgd))
+    nodes = np.atleast_2d(np.asarray(nodes, dtype=float))
+    if not cgg.shape == cgs.shape == cgd.shape or nodes.shape != (cgg.shape[0] + 1, cgg.shape[1]):
+        raise ValueError("one row of capacitances a device and one row of nodes more")
+    return np.sum(cgg - cgs * nodes[:-1] - cgd * nodes[1:], axis=0)
 
 
 # Device deck
 
-def device_deck(corner):
+def device_deck(corner, stacked=False):
     vdd = corner["vdd"]
     drains = {"lo": vdd / 2 - VDS_OFFSET, "mid": vdd / 2, "hi": vdd / 2 + VDS_OFFSET}
-    lines = [header(corner, "quollsynth sizing tables, device sweep"), "Vg gn 0 0",
+    title = "stack sweep" if stacked else "device sweep"
+    lines = [header(corner, f"quollsynth sizing tables, {title}"), "Vg gn 0 0",
              "Egp gp 0 gn 0 -1"]
     saves, lets, names = [], [], []
 
     # The pmos sits with its source at ground and its gate and drain pulled negative, so
-    # one sweep source serves both types and every device sees VBS = 0.
-    for kind, flavour, length in devices():
-        key = device_key(kind, flavour, length)
+    # one sweep source serves both types and every device sees VBS = 0 at the source end.
+    for kind, flavour, length, stack in devices(stacked):
+        key = device_key(kind, flavour, length, stack)
         sign, gate = (1, "gn") if kind == "nmos" else (-1, "gp")
         for tag, vds in drains.items():
             lines.append(f"Vd_{key}_{tag} d_{key}_{tag} 0 {sign * vds:.6g}")
-            lines.append(f"N{key}_{tag} d_{key}_{tag} {gate} 0 0 {kind}_{flavour} l={length}n"
-                         f" nfin={NFIN} {junction(NFIN)}")
-            saves.append(f"@n{key}_{tag}[ids]")
-            lets.append(f"let i_{key}_{tag} = {sign}*@n{key}_{tag}[ids]")
+            nodes = ["0"] + [f"m_{key}_{tag}_{k}" for k in range(1, stack)] + [f"d_{key}_{tag}"]
+            for k in range(stack):
+                lines.append(f"{part_name(key, tag, k, stack)} {nodes[k + 1]} {gate} {nodes[k]} 0"
+                             f" {kind}_{flavour} l={length}n nfin={NFIN} {junction(NFIN)}")
+            bottom = part_name(key, tag, 0, stack).lower()
+            saves.append(f"@{bottom}[ids]")
+            lets.append(f"let i_{key}_{tag} = {sign}*@{bottom}[ids]")
             names.append(f"i_{key}_{tag}")
-        for quantity in ("cgg", "qg", "gm"):
-            scale = sign if quantity == "qg" else 1
-            saves.append(f"@n{key}_mid[{quantity}]")
-            lets.append(f"let {quantity}_{key} = {scale}*@n{key}_mid[{quantity}]")
-            names.append(f"{quantity}_{key}")
+        parts = [part_name(key, "mid", k, stack).lower() for k in range(stack)]
+        saves += [f"@{part}[qg]" for part in parts]
+        lets.append(f"let qg_{key} = {sign}*(" + " + ".join(f"@{part}[qg]" for part in parts) + ")")
+        names.append(f"qg_{key}")
+        quantities = ("cgg", "gm") if stack == 1 else ("cgg", "cgs", "cgd", "gm", "gds", "gmbs")
+        for quantity in quantities:
+            for k, part in enumerate(parts):
+                suffix = "" if stack == 1 else f"_{k}"
+                saves.append(f"@{part}[{quantity}]")
+                lets.append(f"let {quantity}_{key}{suffix} = @{part}[{quantity}]")
+                names.append(f"{quantity}_{key}{suffix}")
 
+    # Stacks are swept down from vdd and stop at STACK_VGS_FLOOR. Below about 0.1 V the inner
+    # nodes of an nmos x4 stack are set by leakage alone and Newton needs gmin or source
+    # stepping at almost every point.
+    top = VGS_STEP * math.floor(vdd / VGS_STEP + 0.5)
+    sweep = (f"dc Vg {top:.6g} {STACK_VGS_FLOOR:.6g} {-VGS_STEP}" if stacked
+             else f"dc Vg 0 {vdd + VGS_STEP / 2:.6g} {VGS_STEP}")
     lines += [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
         "save v(gn) " + " ".join(saves),
-        f"dc Vg 0 {vdd + VGS_STEP / 2:.6g} {VGS_STEP}",
+        sweep,
         *lets,
         "let vgs = v(gn)",
-        f"wrdata devices_{corner['name']}.dat vgs " + " ".join(names),
+        f"wrdata {title.split()[0]}s_{corner['name']}.dat vgs " + " ".join(names),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def part_name(key, tag, index, stack):
+    return f"N{key}_{tag}" + (f"_{index + 1}" if stack > 1 else "")
 
 
 def check_against_model(label, ours, model, mask):
@@ -135,14 +231,24 @@ def check_against_model(label, ours, model, mask):
         raise RuntimeError(f"{label}: numpy derivative is {error:.1%} off the model's value")
 
 
-def device_tables(corner, data, out):
+def device_tables(corner, data, out, stacked=False):
+    order = np.argsort(data["vgs"])
+    data = {name: column[order] for name, column in data.items()}
     vgs = data["vgs"]
     rows = []
-    for kind, flavour, length in devices():
-        key = device_key(kind, flavour, length)
-        label = f"{corner['name']} {kind}_{flavour} l={length}n"
+    for kind, flavour, length, stack in devices(stacked):
+        key = device_key(kind, flavour, length, stack)
+        name = device_name(kind, flavour, stack)
+        shape = f"l={length}n" + (f" x{stack} stack" if stack > 1 else "")
+        label = f"{corner['name']} {kind}_{flavour} {shape}"
         current = data[f"i_{key}_mid"]
-        cgg = data[f"cgg_{key}"]
+        if stack == 1:
+            model_gm, cgg = data[f"gm_{key}"], data[f"cgg_{key}"]
+        else:
+            terms = [[data[f"{quantity}_{key}_{k}"] for k in range(stack)]
+                     for quantity in ("gm", "gds", "gmbs", "cgg", "cgs", "cgd")]
+            model_gm, nodes = stack_small_signal(*terms[:3])
+            cgg = stack_cgg(*terms[3:], nodes)
         if np.any(current <= 0) or np.any(cgg <= 0):
             raise RuntimeError(f"{label}: non-positive current or Cgg in the sweep")
 
@@ -154,25 +260,26 @@ def device_tables(corner, data, out):
 
         on = density >= 0.1
         on[[0, -1]] = False
-        check_against_model(f"{label} gm", gm, data[f"gm_{key}"], on)
+        check_against_model(f"{label} gm", gm, model_gm, on)
         check_against_model(f"{label} Cgg", analysis.slope(vgs, data[f"qg_{key}"]), cgg, on)
 
         table = np.column_stack([vgs, current, density, gm, gds, gm_over_id, gm / gds, cgg,
                                  ft * 1e-9])
-        note = (f"corner {corner['name']}, {kind}_{flavour} l={length}n nfin={NFIN},"
+        note = (f"corner {corner['name']}, {kind}_{flavour} {shape} nfin={NFIN},"
                 f" |VDS|={corner['vdd'] / 2:g} V, ngspice schematic")
-        analysis.write_table(out / corner["name"] / f"{kind}_{flavour}_l{length}.csv",
+        suffix = f"_x{stack}" if stack > 1 else ""
+        analysis.write_table(out / corner["name"] / f"{kind}_{flavour}_l{length}{suffix}.csv",
                              DEVICE_COLUMNS, table, note)
 
         start = analysis.rising_tail(density)
-        for target in DENSITIES_UA:
+        for target in (DENSITIES_UA if stack == 1 else STACK_DENSITIES_UA):
             if not density[start] <= target <= density[-1]:
-                rows.append((corner["name"], f"{kind}_{flavour}", length, target, *[None] * 4))
+                rows.append((corner["name"], name, length, target, *[None] * 4))
                 continue
             point = [analysis.lookup_log(target, density[start:], vgs[start:])]
             point += [analysis.lookup_log(target, density[start:], column[start:], log_y=True)
                       for column in (gm_over_id, gm / gds, ft * 1e-9)]
-            rows.append((corner["name"], f"{kind}_{flavour}", length, target, *point))
+            rows.append((corner["name"], name, length, target, *point))
     return rows
 
 
@@ -337,11 +444,13 @@ def main():
     corners = load_corners(args.corner)
     rundir = args.out / "spice"
     rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    spiceinit(rundir)
 
     jobs = []
     for corner in corners:
         jobs.append((corner, "devices", device_deck(corner), device_tables))
+        jobs.append((corner, "stacks", device_deck(corner, stacked=True),
+                     lambda *args: device_tables(*args, stacked=True)))
         jobs.append((corner, "inverter", inverter_deck(corner), inverter_tables))
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -352,7 +461,7 @@ def main():
     device_rows, inverter_rows = [], []
     for (corner, kind, _, build), (data, seconds) in zip(jobs, results):
         rows = build(corner, data, args.out)
-        (device_rows if kind == "devices" else inverter_rows).extend(rows)
+        (inverter_rows if kind == "inverter" else device_rows).extend(rows)
         print(f"{kind} {corner['name']}: {seconds:.1f} s")
 
     write_summary_text(args.out / "summary.txt", device_rows, inverter_rows)
@@ -377,4 +486,7 @@ def write_summary_text(path, device_rows, inverter_rows):
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except RuntimeError as error:
+        sys.exit(f"build_tables: {error}")

@@ -208,9 +208,13 @@ def test_junction_geometry_matches_convention():
 
 def test_every_device_has_junction_geometry():
     corner = build_tables.load_corners(["tt"])[0]
-    decks = build_tables.device_deck(corner) + build_tables.inverter_deck(corner)
+    decks = (build_tables.device_deck(corner) + build_tables.device_deck(corner, stacked=True)
+             + build_tables.inverter_deck(corner))
     devices = [line for line in decks.splitlines() if line.startswith("N")]
-    assert len(devices) == 2 * 3 * 2 * 3 + 2 * 2
+    parts = sum(stack for stacked in (False, True)
+                for *_, stack in build_tables.devices(stacked))
+    assert parts == 2 * 3 * 2 + 2 * 3 * sum(build_tables.STACKS)
+    assert len(devices) == 3 * parts + 2 * 2
     assert all("asej=" in line and "pdej=" in line for line in devices)
 
 
@@ -220,8 +224,31 @@ def test_corners_come_from_limits():
     assert corners["ss"]["vdd"] < corners["tt"]["vdd"] < corners["ff"]["vdd"]
 
 
+def test_stack_deck_chains_the_devices():
+    corner = build_tables.load_corners(["tt"])[0]
+    deck = build_tables.device_deck(corner, stacked=True)
+    lines = [line.split() for line in deck.splitlines() if line.startswith("Nnrvt40x4_mid")]
+    assert [line[0] for line in lines] == [f"Nnrvt40x4_mid_{k}" for k in range(1, 5)]
+    assert [line[3] for line in lines] == ["0", "m_nrvt40x4_mid_1", "m_nrvt40x4_mid_2",
+                                           "m_nrvt40x4_mid_3"]
+    assert [line[1] for line in lines] == [line[3] for line in lines[1:]] + ["d_nrvt40x4_mid"]
+    assert all(line[2] == "gn" and "l=40n" in line for line in lines)
+    assert "dc Vg 0.7 0.15 -0.005" in deck
+
+
+def test_pdk_root_unset_or_wrong_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT"):
+        build_tables.pdk_models()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(RuntimeError, match="does not exist"):
+        build_tables.pdk_models()
+    with pytest.raises(RuntimeError):
+        build_tables.device_deck(build_tables.load_corners(["tt"])[0])
+
+
 def test_failed_simulation_raises(tmp_path):
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {build_tables.OSDI}\n")
+    build_tables.spiceinit(tmp_path)
     deck = "* broken deck\nVd d 0 0.35\nN1 d d 0 0 nokit_rvt l=20n nfin=2\n.op\n.end\n"
     with pytest.raises(RuntimeError):
         build_tables.run_ngspice(tmp_path, "broken", deck)
@@ -272,14 +299,24 @@ def synthetic_sweep(corner, n=1.4, model_gm_scale=1.0):
     slope = 1 / (n * THERMAL_VOLTAGE)
     current = 100e-6 * np.exp((vgs - corner["vdd"]) * slope)
     data = {"vgs": vgs}
-    for kind, flavour, length in build_tables.devices():
-        key = build_tables.device_key(kind, flavour, length)
+    for kind, flavour, length, stack in [*build_tables.devices(), *build_tables.devices(True)]:
+        key = build_tables.device_key(kind, flavour, length, stack)
         data[f"i_{key}_lo"] = current * 0.99
         data[f"i_{key}_mid"] = current
         data[f"i_{key}_hi"] = current * 1.01
         data[f"cgg_{key}"] = np.full_like(vgs, 1e-16)
         data[f"qg_{key}"] = 1e-16 * vgs
-        data[f"gm_{key}"] = model_gm_scale * slope * current
+        if stack == 1:
+            data[f"gm_{key}"] = model_gm_scale * slope * current
+            continue
+        # with no output or body conductance the bottom device alone sets the stack's gm
+        for k in range(stack):
+            data[f"gm_{key}_{k}"] = model_gm_scale * slope * current * (1 if k == 0 else 3)
+            data[f"gds_{key}_{k}"] = np.zeros_like(vgs)
+            data[f"gmbs_{key}_{k}"] = np.zeros_like(vgs)
+            data[f"cgg_{key}_{k}"] = np.full_like(vgs, 1e-16 / stack)
+            data[f"cgs_{key}_{k}"] = np.zeros_like(vgs)
+            data[f"cgd_{key}_{k}"] = np.zeros_like(vgs)
     return data, slope
 
 
@@ -298,6 +335,15 @@ def test_device_tables_from_known_sweep(tmp_path):
     assert ft == pytest.approx(slope * 2e-6 / (2 * math.pi * 1e-16) * 1e-9, rel=1e-6)
     assert vgs == pytest.approx(corner["vdd"] - math.log(100 / 2) / slope, rel=1e-4)
 
+    # the stack deck runs downwards, and the tables come out rising all the same
+    falling = {name: column[::-1] for name, column in data.items()}
+    rows = build_tables.device_tables(corner, falling, tmp_path, stacked=True)
+    stacked = analysis.read_table(tmp_path / "tt" / "nmos_rvt_l40_x4.csv")
+    assert stacked["vgs_V"] == pytest.approx(data["vgs"])
+    assert stacked["gm_over_id_per_V"] == pytest.approx(np.full(len(data["vgs"]), slope), rel=1e-5)
+    assert [row[1:4] for row in rows if row[1] == "pmos_slvt_x2"] == [
+        ("pmos_slvt_x2", 40, density) for density in build_tables.STACK_DENSITIES_UA]
+
 
 def test_device_tables_refuse_disagreeing_model(tmp_path):
     corner = build_tables.load_corners(["tt"])[0]
@@ -306,15 +352,65 @@ def test_device_tables_refuse_disagreeing_model(tmp_path):
         build_tables.device_tables(corner, data, tmp_path)
 
 
+def test_device_tables_refuse_disagreeing_stack(tmp_path):
+    corner = build_tables.load_corners(["tt"])[0]
+    data, _ = synthetic_sweep(corner)
+    build_tables.device_tables(corner, data, tmp_path, stacked=True)
+    data["gds_nrvt40x2_0"] = data["gm_nrvt40x2_0"].copy()
+    with pytest.raises(RuntimeError, match="x2 stack gm"):
+        build_tables.device_tables(corner, data, tmp_path, stacked=True)
+
+
+# Stack transconductance
+
+def test_stack_of_one_is_the_device():
+    assert build_tables.stack_gm([[2e-5]], [[1e-6]], [[0.0]]) == pytest.approx([2e-5])
+
+
+def test_stack_gm_of_two_devices_in_both_orders():
+    # a bottom device deep in triode under a saturated one, then the two swapped
+    assert build_tables.stack_gm([[1.0], [2.0]], [[4.0], [0.1]], [[0.0], [0.0]]) == pytest.approx(
+        [10.1 / 6.1], rel=1e-12)
+    assert build_tables.stack_gm([[2.0], [1.0]], [[0.1], [4.0]], [[0.0], [0.0]]) == pytest.approx(
+        [10.1 / 5.1], rel=1e-12)
+
+
+def test_stack_cgg_takes_the_moving_inner_node():
+    nodes = [[0.0], [0.6], [0.0]]
+    cgg = build_tables.stack_cgg([[1.0], [2.0]], [[0.5], [0.3]], [[0.2], [0.4]], nodes)
+    assert cgg == pytest.approx([1.0 - 0.2 * 0.6 + 2.0 - 0.3 * 0.6])
+    swapped = build_tables.stack_cgg([[2.0], [1.0]], [[0.3], [0.5]], [[0.4], [0.2]], nodes)
+    assert swapped == pytest.approx([2.0 - 0.4 * 0.6 + 1.0 - 0.5 * 0.6])
+    with pytest.raises(ValueError):
+        build_tables.stack_cgg([[1.0], [2.0]], [[0.5], [0.3]], [[0.2], [0.4]], nodes[:2])
+
+
+def test_stack_gm_body_term_and_shape():
+    # the upper device's body term loads the inner node like its own gm
+    with_body = build_tables.stack_gm([[1.0], [2.0]], [[4.0], [0.1]], [[0.0], [0.5]])
+    assert with_body == pytest.approx([(1.0 * 2.6 + 4.0 * 2.0) / (2.6 + 4.0)], rel=1e-12)
+    with pytest.raises(ValueError):
+        build_tables.stack_gm([[1.0], [2.0]], [[4.0]], [[0.0], [0.0]])
+
+
 def test_device_sweep_stays_below_thermal_limit(tmp_path):
     corner = build_tables.load_corners(["tt"])[0]
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {build_tables.OSDI}\n")
-    data, _ = build_tables.run_ngspice(tmp_path, "devices_tt", build_tables.device_deck(corner))
-    rows = build_tables.device_tables(corner, data, tmp_path)
+    build_tables.spiceinit(tmp_path)
+    rows = []
+    for stacked, name in ((False, "devices_tt"), (True, "stacks_tt")):
+        deck = build_tables.device_deck(corner, stacked)
+        data, _ = build_tables.run_ngspice(tmp_path, name, deck)
+        rows += build_tables.device_tables(corner, data, tmp_path, stacked)
 
     limit = 1.602176634e-19 / (1.380649e-23 * (corner["temp"] + 273.15))
-    for kind, flavour, length in build_tables.devices():
-        table = analysis.read_table(tmp_path / "tt" / f"{kind}_{flavour}_l{length}.csv")
+    for kind, flavour, length, stack in [*build_tables.devices(), *build_tables.devices(True)]:
+        suffix = f"_x{stack}" if stack > 1 else ""
+        table = analysis.read_table(tmp_path / "tt" / f"{kind}_{flavour}_l{length}{suffix}.csv")
         assert 0.5 * limit < table["gm_over_id_per_V"].max() <= limit
     nmos_rvt = [row for row in rows if row[1:4] == ("nmos_rvt", 20, 5.0)][0]
     assert 10 < nmos_rvt[5] < 20
+
+    # at one current per fin a longer stack is further into strong inversion
+    at_one = {row[1]: row[5] for row in rows if row[2:4] == (40, 1.0) and "rvt" in row[1]}
+    for kind in ("nmos", "pmos"):
+        assert at_one[f"{kind}_rvt"] > at_one[f"{kind}_rvt_x2"] > at_one[f"{kind}_rvt_x4"]
