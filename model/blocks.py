@@ -6,7 +6,7 @@ import json
 import math
 import numbers
 from bisect import bisect_right
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import cached_property
 from pathlib import Path
 
@@ -325,6 +325,33 @@ class Blocks:
             drift=Drift.from_dict(d["drift"]) if "drift" in d else None,
         )
         return blocks
+
+    @classmethod
+    def from_run(cls, generator, corner, fref_hz, filter_values, band, pump, reset_pulse_s,
+                 divider_latency_s, sampler_vctrl_v):
+        """Figures of the one band and one trim code a loop run locks at.
+
+        band is a dict (vctrl_v, freq_hz) and pump a dict (vctrl_v, up_a, dn_a) with one row
+        of currents. Both are repeated over every band and code, so the plant gives the same
+        ring and pump whatever band or code it is set to. A loop run measures no sampler and
+        no preset, so the sampler is placed at the zero-charge phase of sampler_vctrl_v, the
+        preset is left out and window_v is the span of the band.
+        """
+        table = BandTable.from_dict(band, "band")
+        rows = {side: [list(pump[side])] * CODES for side in ("up_a", "dn_a")}
+        # from_dict checks a preset too, so we give it a stand-in and then drop it.
+        blocks = cls.from_dict({
+            "generator": generator, "corner": corner["name"], "vdd_v": corner["vdd"],
+            "temp_c": corner["temp"], "rscale": corner["rscale"], "cscale": corner["cscale"],
+            "fref_hz": fref_hz, "filter": dict(filter_values),
+            "bands": [table.to_dict()] * BANDS,
+            "pump": {"vctrl_v": pump["vctrl_v"], **rows},
+            "window_v": [table.vctrl_v[0], table.vctrl_v[-1]],
+            "reset_pulse_s": reset_pulse_s, "sampler_offset_s": 0.0, "sampler_code": 0,
+            "sampler_vctrl_v": sampler_vctrl_v, "divider_latency_s": divider_latency_s,
+            "preset": {"voltage_v": sampler_vctrl_v, "resistance_ohm": 1.0},
+        })
+        return replace(blocks, preset=None)
 
     def to_dict(self):
         d = {

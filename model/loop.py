@@ -135,22 +135,23 @@ class Trace:
 class Plant:
     """The analog loop and the reference, stepped from one clock edge to the next."""
 
-    def __init__(self, blocks, *, sampler_offset_s=None, ring_scale=1.0, vctrl0=None):
+    def __init__(self, blocks, *, sampler_offset_s=None, ring_scale=1.0, vctrl0=None,
+                 start_nodes=None):
         self.blocks = blocks
         self.tref = blocks.tref_s
         self.time = 0.0
         self.trace = Trace(self.tref)
 
-        self._networks = {False: Network(blocks.filter),
-                          True: Network(blocks.filter, blocks.preset)}
-        start = blocks.preset.voltage_v if vctrl0 is None else float(vctrl0)
-        if not math.isfinite(start):
-            raise ValueError(f"vctrl0 is not finite ({vctrl0})")
-        self._network = self._networks[True]
-        self._modes = self._network.modes([start] * 3)
+        # Figures from a loop run have no preset, so the plant then starts with it open.
+        has_preset = blocks.preset is not None
+        self._networks = {False: Network(blocks.filter)}
+        if has_preset:
+            self._networks[True] = Network(blocks.filter, blocks.preset)
+        self._network = self._networks[has_preset]
+        self._modes = self._network.modes(_start(blocks, vctrl0, start_nodes))
 
         # controls
-        self._band, self._trim, self._en, self._preset, self._pd = 4, 16, False, True, True
+        self._band, self._trim, self._en, self._preset, self._pd = 4, 16, False, has_preset, True
         self._ring_scale = _scale(ring_scale)
         self._curve = blocks.band_curve(self._band)
         for name in ("band", "trim", "en", "preset", "pd", "ring_scale"):
@@ -240,6 +241,8 @@ class Plant:
     @preset.setter
     def preset(self, value):
         value = bool(value)
+        if value and self.blocks.preset is None:
+            raise ValueError("these block figures have no preset")
         if value != self._preset:
             nodes = self.nodes
             self._preset = value
@@ -485,6 +488,25 @@ class Plant:
         return False
 
 
+def _start(blocks, vctrl0, start_nodes):
+    """Filter voltages (in, c1, out) at time zero."""
+    if start_nodes is not None:
+        if vctrl0 is not None:
+            raise ValueError("give vctrl0 or start_nodes, not both")
+        nodes = [float(v) for v in start_nodes]
+        if len(nodes) != 3:
+            raise ValueError(f"start_nodes needs (in, c1, out), got {len(nodes)} voltages")
+    elif vctrl0 is not None:
+        nodes = [float(vctrl0)] * 3
+    elif blocks.preset is not None:
+        nodes = [blocks.preset.voltage_v] * 3
+    else:
+        raise ValueError("without a preset the plant needs its start voltages")
+    if not all(math.isfinite(v) for v in nodes):
+        raise ValueError(f"start voltages are not finite ({nodes})")
+    return nodes
+
+
 def _code(value, name, high, low=0):
     if isinstance(value, bool) or not isinstance(value, numbers.Integral):
         raise ValueError(f"{name} must be an integer, got {value!r}")
@@ -520,18 +542,19 @@ def _ratio_source(ratios):
 
 def simulate(blocks, band, trim, ratios, cycles, *, vctrl0=None, en=True, preset=False,
              phase_step_s=0.0, step_cycle=0, locked_start=False, sampler_offset_s=None,
-             ring_scale=1.0):
+             ring_scale=1.0, start_nodes=None):
     """Run the plant with fixed controls for `cycles` reference cycles and return its trace.
 
     ratios is one ratio, a sequence or a callable, giving the ratio of the divide cycle that
     starts at div edge i. With phase_step_s the reference edges from number step_cycle on come
     that much earlier, so the divider is late by it. locked_start aligns the first div edge
-    with the first reference edge.
+    with the first reference edge. start_nodes sets the filter voltages (in, c1, out) at time
+    zero one by one, where vctrl0 sets all three.
     """
     if isinstance(cycles, bool) or not isinstance(cycles, numbers.Integral) or cycles < 1:
         raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
     plant = Plant(blocks, sampler_offset_s=sampler_offset_s, ring_scale=ring_scale,
-                  vctrl0=vctrl0)
+                  vctrl0=vctrl0, start_nodes=start_nodes)
     plant.band = band
     plant.trim = trim
     plant.preset = preset

@@ -46,6 +46,26 @@ def test_garbled_file_is_refused(tmp_path):
         Blocks.load(path)
 
 
+
+def test_figures_of_one_band_and_code():
+    d = linear_blocks()
+    pump = {"vctrl_v": d["pump"]["vctrl_v"], "up_a": d["pump"]["up_a"][9],
+            "dn_a": [0.9 * i for i in d["pump"]["dn_a"][9]]}
+    corner = {"name": "ss", "vdd": 0.665, "temp": 125.0, "rscale": 1.2, "cscale": 1.2}
+    run = Blocks.from_run("tests", corner, 250e6, d["filter"], d["bands"][5], pump, 31e-12,
+                          42e-12, 0.33)
+    full = Blocks.from_dict(d)
+    for band in (0, 7):
+        assert run.band_curve(band).at(0.33) == full.band_curve(5).at(0.33)
+    for code in (0, 31):
+        assert run.up_current(code, 0.3) == full.up_current(9, 0.3)
+        assert run.dn_current(code, 0.3) == pytest.approx(0.9 * full.dn_current(9, 0.3))
+    assert run.filter == full.filter and run.preset is None
+    assert (run.corner, run.vdd_v, run.temp_c) == ("ss", 0.665, 125.0)
+    assert (run.reset_pulse_s, run.divider_latency_s, run.sampler_vctrl_v) == (31e-12, 42e-12,
+                                                                                0.33)
+
+
 # bad input
 
 def _broken(change):

@@ -157,7 +157,7 @@ def test_fractional_band_either_way(sign):
     ppm, inside, (low, high) = lc.fractional_windows(
         T * (k + 1), fractional_trace(time_error).output_cycles, 22.5, T)
     # a steady range of 2 ps, widened by half of it and 1 ps each side
-    assert low == pytest.approx(-3e-12) and high == pytest.approx(3e-12)
+    assert low == pytest.approx(-3e-12, abs=1e-18) and high == pytest.approx(3e-12, abs=1e-18)
     assert not np.any(inside[284:301]) and inside[283] and inside[301]
     assert lc.fractional_lock(fractional_trace(time_error), 22.5).lock_time_s == pytest.approx(
         302 * T)

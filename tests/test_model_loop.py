@@ -93,7 +93,7 @@ def test_step_matches_linear_model(trim):
     t, error = plant_step(trim)
     plant = step_features(t, error)
     linear = step_features(*linear_step(ss.open_loop(BLOCKS, BAND, trim, RATIO), t[-1]))
-    assert error[0] == pytest.approx(PRESCALER_S, rel=1e-3)
+    assert error[0] == pytest.approx(PRESCALER_S, rel=1e-3, abs=0)
     assert plant[1] > 0.05 * PRESCALER_S
     assert agrees(plant, linear)
 
@@ -127,7 +127,7 @@ def test_step_with_swapped_pump_fails_the_comparison():
     ref = np.asarray(plant.trace.ref_time_s)
     t, error = ref[STEP_CYCLE:] - ref[STEP_CYCLE], plant.trace.phase_error_s[STEP_CYCLE:]
     linear = step_features(*linear_step(ss.open_loop(BLOCKS, BAND, 16, RATIO), t[-1]))
-    assert error[0] == pytest.approx(PRESCALER_S, rel=1e-3)
+    assert error[0] == pytest.approx(PRESCALER_S, rel=1e-3, abs=0)
     assert not agrees(step_features(t, error), linear)
 
 
@@ -316,6 +316,35 @@ def test_ring_scale_moves_the_lock_voltage():
                                                for t, n, v in plant.trace.controls]
 
 
+
+def test_start_nodes_set_each_node():
+    plant = Plant(BLOCKS, start_nodes=(0.30, 0.32, 0.34))
+    assert plant.nodes == pytest.approx((0.30, 0.32, 0.34), abs=1e-12)
+    assert plant.vctrl == pytest.approx(0.34, abs=1e-12)
+    for options in ({"vctrl0": 0.3, "start_nodes": (0.3, 0.3, 0.3)},
+                    {"start_nodes": (0.3, 0.3)}, {"start_nodes": (0.3, math.nan, 0.3)}):
+        with pytest.raises(ValueError):
+            Plant(BLOCKS, **options)
+
+
+def test_figures_without_a_preset_start_with_it_open():
+    d = linear_blocks()
+    pump = {"vctrl_v": d["pump"]["vctrl_v"], "up_a": d["pump"]["up_a"][16],
+            "dn_a": d["pump"]["dn_a"][16]}
+    corner = {"name": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
+    blocks = Blocks.from_run("tests", corner, 250e6, d["filter"], d["bands"][BAND], pump,
+                             30e-12, 40e-12, 0.35)
+    with pytest.raises(ValueError):
+        Plant(blocks)
+    plant = Plant(blocks, vctrl0=0.1)
+    assert plant.preset is False
+    with pytest.raises(ValueError, match="no preset"):
+        plant.preset = True
+    while plant.ref_count < 20:
+        plant.advance()
+    assert plant.nodes == pytest.approx((0.1, 0.1, 0.1), abs=1e-12)
+
+
 # signs
 
 @pytest.mark.parametrize("direction", [1, -1])
@@ -323,7 +352,8 @@ def test_late_divider_raises_vctrl(direction):
     trace = locked(cycles=STEP_CYCLE + 3, phase_step_s=direction * PRESCALER_S,
                    step_cycle=STEP_CYCLE)
     before, after = trace.vctrl_v[STEP_CYCLE], trace.vctrl_v[STEP_CYCLE + 1]
-    assert trace.phase_error_s[STEP_CYCLE] == pytest.approx(direction * PRESCALER_S, rel=1e-3)
+    assert trace.phase_error_s[STEP_CYCLE] == pytest.approx(direction * PRESCALER_S, rel=1e-3,
+                                                            abs=0)
     assert np.sign(after - before) == direction
     assert abs(after - before) > 1e-4
     # the sampler reads a late divider as 0 and an early one as 1
@@ -334,7 +364,7 @@ def test_late_divider_raises_vctrl(direction):
 def test_lock_settles_at_the_zero_charge_phase(up, dn):
     blocks = with_pump(up, dn)
     expected = 30e-12 * (dn - up) / (up if dn > up else dn)
-    assert zero_charge_phase(blocks, 16, 0.35) == pytest.approx(expected, rel=1e-12)
+    assert zero_charge_phase(blocks, 16, 0.35) == pytest.approx(expected, rel=1e-12, abs=0)
     trace = locked(blocks, cycles=1500)
     assert trace.phase_error_s[-1] == pytest.approx(expected, abs=0.02e-12)
     assert np.sign(trace.phase_error_s[-1]) == np.sign(dn - up)
@@ -344,7 +374,8 @@ def test_lock_settles_at_the_zero_charge_phase(up, dn):
 def test_sampler_switch_point(offset, early):
     blocks = with_pump(MID_A, 1.15 * MID_A)
     plant = Plant(blocks, sampler_offset_s=offset)
-    assert plant.switch_point_s == pytest.approx(zero_charge_phase(blocks, 16, 0.35) + offset)
+    expected = zero_charge_phase(blocks, 16, 0.35) + offset
+    assert plant.switch_point_s == pytest.approx(expected, abs=1e-18)
     trace = locked(blocks, cycles=1500, sampler_offset_s=offset)
     assert trace.early[-200:] == [early] * 200
 
@@ -403,8 +434,8 @@ def test_phase_error_pairs_the_nearest_edge():
     trace.div_time_s = [4.1e-9, 7.0e-9]
     trace.end_s = 12.5e-9
     errors = trace.phase_error_s
-    assert errors[0] == pytest.approx(0.1e-9)
-    assert errors[1] == pytest.approx(-1.0e-9)
+    assert errors[0] == pytest.approx(0.1e-9, abs=1e-18)
+    assert errors[1] == pytest.approx(-1.0e-9, abs=1e-18)
     assert math.isnan(errors[2])
     trace.end_s = 17.5e-9
-    assert trace.phase_error_s[2] == pytest.approx(-5e-9)
+    assert trace.phase_error_s[2] == pytest.approx(-5e-9, abs=1e-18)
