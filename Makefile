@@ -2,11 +2,11 @@
 PYTHON ?= python3
 CORNER ?= tt
 RATIO ?= 24
-STEP_CYCLES ?= 12
+STEP_CYCLES ?= 60
 FREQ ?= 5.3e9
 CONFIG := signoff/quollsynth.toml
 
-.PHONY: deps check all tables loop vco divider pump vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget wireload datasheet clean
+.PHONY: deps check all tables loop vco divider pump spur divider-highest crossings vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget wireload datasheet clean
 
 all: tables cosim test
 
@@ -14,7 +14,7 @@ all: tables cosim test
 deps:
 	@for tool in ngspice iverilog verilator signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
-	$(PYTHON) -m pip install -q numpy scipy matplotlib cocotb==2.1.0 pytest
+	$(PYTHON) -m pip install -q numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 cocotb==2.1.0 pytest
 
 # the README's test command: build from source, unit tests, then sign-off
 check: deps
@@ -30,8 +30,16 @@ tables:
 loop: deps cosim
 	QS_CORNER=$(CORNER) QS_RATIO=$(RATIO) QS_STEP_CYCLES=$(STEP_CYCLES) $(PYTHON) benches/loop.py
 
-vco divider pump:
+vco divider pump spur:
 	QS_CORNER=$(CORNER) $(PYTHON) benches/$@.py
+
+# highest working divider input at CORNER (design review R15), outside CI
+divider-highest:
+	QS_CORNER=$(CORNER) $(PYTHON) benches/divider.py highest
+
+# each block's shortest bench at the crossings of the corners, into doc/crossings.rst
+crossings:
+	$(PYTHON) benches/crossings.py
 
 # ring frequency at a fixed code over temperature and supply
 vco-drift:

@@ -38,6 +38,14 @@ SAMPLER_CODE = MIDDLE_CODE
 SAMPLER_VCTRL = pump.MID_VCTRL
 SAMPLER_SETTLE = 2
 SAMPLER_FIRST = 2e-9
+SAMPLER_READ = 0.3e-9
+EDGE = 10e-12
+
+# The detector runs at 1.2 ns a cycle, not the reference's 4 ns. Every pump pulse and sampler
+# decision is over within 0.6 ns of the edge, and at tt the figures move by under 0.06 ps
+# against 4 ns cycles for a third of the CPU time.
+DETECTOR_PERIOD = 1.2e-9
+DETECTOR_VECTORS = ("i(Vsense)", "v(up)", "v(dn)", "v(early)", "v(ref)")
 
 LATENCY_INPUT = divider.F_POWER
 LATENCY_K = divider.K_POWER
@@ -324,7 +332,8 @@ def pump_deck(mode, vdd):
     for code in range(CODES):
         control += [f"alter vt{bit} dc = {level:.4f}"
                     for bit, level in enumerate(trim_levels(code, vdd))]
-        control += [f"dc Vo {start} {stop} {step}", "let iout = i(Vo)",
+        # downwards, as the pump bench sweeps, because at ff upward sweeps lose the first point
+        control += [f"dc Vo {stop} {start} {-step}", "let iout = i(Vo)",
                     f"wrdata {mode}_code{code}.dat iout"]
     control.append(".endc")
     circuit = before_control(pump.dc_deck(0, mode == "up", mode == "dn"))
@@ -340,6 +349,8 @@ def pump_sweep(folder, mode, vdd):
     currents = []
     for code in range(CODES):
         volts, current = spice.read(folder / f"{mode}_code{code}.dat")
+        order = np.argsort(volts)
+        volts, current = volts[order], current[order]
         if len(volts) != len(grid) or not np.allclose(volts, grid, atol=1e-6):
             raise spice.SimError(f"pump {mode} code {code}: sweep points differ from the grid")
         # current out of the pump into the held node, as the pump bench takes it
@@ -347,43 +358,91 @@ def pump_sweep(folder, mode, vdd):
     return currents
 
 
-def detector_run(folder, vdd):
-    """Detector, sampler, pump and filter through settling cycles and a fine phase sweep."""
-    folder = Path(folder) / "detector"
-    phases = [0.0] * SAMPLER_SETTLE + list(pump.FINE_PS)
-    spice.run(pump.transient_deck(SAMPLER_CODE, phases, SAMPLER_FIRST), folder, "phase",
-              cells=pump.CELLS)
-    columns = spice.read(folder / "phase.dat")
-    t = columns[0]
-    current, up, dn, early, ref = (columns[k] for k in (1, 3, 5, 7, 9))
-    level = vdd / 2
-    period = pump.PERIOD
+def edge_pwl(first, phases, high, period):
+    """PWL of one rising edge a cycle, shifted by each cycle's phase in ps."""
+    points = ["0 0"]
+    for index, phase in enumerate(phases):
+        rise = first + index * period + phase * 1e-12
+        points += [f"{rise - EDGE:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}",
+                   f"{rise + high - EDGE:.6e} {{vdd}}", f"{rise + high + EDGE:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
 
-    starts = SAMPLER_FIRST + np.arange(len(phases)) * period - period / 4
+
+def replace_source(circuit, name, value):
+    """The circuit with the value of one independent source replaced; it must be there once."""
+    pattern = re.compile(rf"^({re.escape(name)}\s+\S+\s+\S+\s+).*$",
+                         re.MULTILINE | re.IGNORECASE)
+    changed, count = pattern.subn(lambda found: found.group(1) + value, circuit)
+    if count != 1:
+        raise ValueError(f"{count} lines of source {name} in the deck, not one")
+    return changed
+
+
+def detector_deck(phases, first=SAMPLER_FIRST, period=DETECTOR_PERIOD):
+    """The pump bench's phase circuit at the detector's own cycle, saving only what is read."""
+    circuit = before_control(pump.transient_deck(SAMPLER_CODE, phases, first))
+    circuit = replace_source(circuit, "Vref", edge_pwl(first, [0.0] * len(phases), period / 2,
+                                                       period))
+    circuit = replace_source(circuit, "Vdiv", edge_pwl(first, phases, pump.DIV_HIGH, period))
+    stop = first + len(phases) * period
+    saved = ["vsense#branch" if vector == "i(Vsense)" else vector[2:-1]
+             for vector in DETECTOR_VECTORS]
+    control = [".control", "save " + " ".join(saved),
+               f"tran 0.5p {stop:.6e} 0 {pump.MAX_STEP}",
+               "wrdata phase.dat " + " ".join(DETECTOR_VECTORS), ".endc"]
+    return circuit + "\n".join(control) + "\n"
+
+
+def detector_figures(t, current, up, dn, early, ref, phases, vdd, settle=SAMPLER_SETTLE,
+                     first=SAMPLER_FIRST, period=DETECTOR_PERIOD):
+    """Reset pulse, zero-charge phase and sampler switch point from the detector run.
+
+    The first settle cycles run at zero phase, and the rest sweep the phase. Each cycle's
+    charge is taken from a quarter period before its reference edge."""
+    if settle < 1 or len(phases) <= settle:
+        raise ValueError("at least one settling cycle and one swept cycle are needed")
+    level = vdd / 2
+    starts = first + np.arange(len(phases)) * period - period / 4
     charge = pump.cycle_charge(t, current, starts, period)
-    swept = slice(SAMPLER_SETTLE, None)
+    swept = slice(settle, None)
     zero_ps, gain = pump.zero_charge(np.array(phases[swept]), charge[swept] * 1e15)
 
     # early is read just before the next reference edge, as the pump bench does
     ref_edges = waveform.crossings(t, ref, level, "rise")
-    if len(ref_edges) < len(phases):
+    if len(ref_edges) != len(phases):
         raise spice.SimError(f"{len(ref_edges)} reference edges for {len(phases)} cycles")
-    reads = np.array([np.interp(edge + period - 0.3e-9, t, early)
-                      for edge in ref_edges[:len(phases)]])
+    reads = np.interp(ref_edges + period - SAMPLER_READ, t, early)
     decision = (reads > level).astype(int)
     switch_ps = pump.switch_point(np.array(phases[swept]), decision[swept])
 
     # the last settling cycle has zero phase error
-    after = SAMPLER_FIRST + (SAMPLER_SETTLE - 1) * period - period / 4
+    after = first + (settle - 1) * period - period / 4
     reset = overlap_width(t, up, dn, level, after)
+    if reset > period / 2:
+        raise ValueError(f"the detector's reset pulse lasts {reset * 1e12:.1f} ps")
     return {"reset_pulse_s": reset, "zero_charge_s": zero_ps * 1e-12,
             "switch_s": switch_ps * 1e-12, "gain_fc_per_ps": gain,
             "decisions": [int(d) for d in decision[swept]]}
 
 
+def detector_run(folder, vdd):
+    """Detector, sampler, pump and filter through settling cycles and a fine phase sweep."""
+    folder = Path(folder) / "detector"
+    phases = [0.0] * SAMPLER_SETTLE + list(pump.FINE_PS)
+    spice.run(detector_deck(phases), folder, "phase", cells=pump.CELLS)
+    columns = spice.read(folder / "phase.dat")
+    if len(columns) != 2 * len(DETECTOR_VECTORS):
+        raise spice.SimError(f"phase.dat has {len(columns)} columns, "
+                             f"not {2 * len(DETECTOR_VECTORS)}")
+    t = columns[0]
+    current, up, dn, early, ref = (columns[k] for k in (1, 3, 5, 7, 9))
+    return detector_figures(t, current, up, dn, early, ref, phases, vdd)
+
+
 def divider_run(folder, entry):
     """Divider at about 6 GHz from power-up, driven as the divider bench drives it."""
     runner = divider.Runner(Path(folder) / "divider", entry)
+    runner.tail(LATENCY_INPUT)
     t, ck, pb, div = runner.constant("latency", LATENCY_INPUT, LATENCY_K, LATENCY_PERIODS)
     div_edges = runner.after_ramp(t, div, 1 / LATENCY_INPUT)
     if len(div_edges) < LATENCY_PERIODS + 1:
@@ -505,8 +564,8 @@ def description(entry):
             f"cscale {entry['cscale']:g}): filter read from {source}; schematic transistor runs "
             f"of every band from {RING_VOLTAGES[0]:g} to {RING_VOLTAGES[-1]:g} V and over the "
             f"pump window, the pump at every trim code, detector, sampler, pump and filter at "
-            f"code {SAMPLER_CODE}, the divider at {LATENCY_INPUT / 1e9:g} GHz with "
-            f"k = {LATENCY_K}, and the preset")
+            f"code {SAMPLER_CODE} in {DETECTOR_PERIOD * 1e9:g} ns cycles, the divider at "
+            f"{LATENCY_INPUT / 1e9:g} GHz with k = {LATENCY_K}, and the preset")
 
 
 # run

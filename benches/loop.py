@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
-"""Loop bench: a settling run on a fitted behavioural ring and divider, then a transistor run."""
+"""Loop bench: a settling run on a fitted behavioural ring and divider, and a transistor run
+started in lock and stepped by one prescaler period."""
 
 import os
+import re
+import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,10 +18,12 @@ sys.path.insert(0, str(HERE.parent))
 
 import blocks  # noqa: E402
 import cosim  # noqa: E402
+import divider  # noqa: E402
 import loopmeasure as lm  # noqa: E402
 import ring_divider  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
+from model import agreement  # noqa: E402
 from model.blocks import BandCurve  # noqa: E402
 from model.smallsignal import LoopGain, bandwidth_hz  # noqa: E402
 
@@ -25,13 +31,37 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 WINDOW = (0.20, 0.50)
 TARGET_BANDWIDTH = 4.2e6
-SETTLE_NS = 1600
-ENABLE_NS = 20
-FREE_NS = 14
-STEP_CYCLES = int(os.environ.get("QS_STEP_CYCLES", "12"))
-JUDGED_CYCLES = 10
-RING_CELLS = ["qs_bias", "qs_vco", "qs_buffer", "qs_prescaler"]
+RING_CELLS = ["qs_bias", "qs_ringbias", "qs_vco", "qs_buffer", "qs_prescaler"]
 SETTLE_CELLS = ["qs_bias", "qs_pfd", "qs_sampler", "qs_pump", "qs_filter"]
+CORE = HERE.parent / "circuits" / "qs_core.sp"
+
+# settling run
+SETTLE_NS = 800
+SETTLE_MORE_NS = 100
+SETTLE_LENGTHENINGS = 8
+SETTLE_ENABLE_NS = 1.0
+SETTLED_CYCLES = 16
+SETTLED_TOLERANCE = 1e-12
+
+# transistor run
+STEP_CYCLES = int(os.environ.get("QS_STEP_CYCLES", "60"))
+JUDGED_CYCLES = 10
+STEPS_PER_CYCLE = 50
+FREE_NS = 14.0
+FREE_SETTLE_NS = 2.0
+FREE_PASSES = 6
+ENABLE_DELAY_NS = 0.3
+FIRST_EDGE_LIMIT = 5e-12
+# An enable step dV on vctrl leaves dV (C2 + C3) / C1 on the filter, and 0.3 mV keeps that
+# under 20 ppm of ring frequency at the ring gains we see.
+ENABLE_STEP_LIMIT = 0.3e-3
+PRESCALER_NODE = "xcore.xdiv.pb"
+
+DETECTOR_CELLS = {"qs_pfd", "qs_sampler"}
+SUPPLIES = {"vdd", "vbench", "vlogic"}
+# nets the operating point ties off because their drivers are left out
+HELD_IN_OP = {"div", "k0", "k1", "k2"}
+RING_AND_DIVIDER = {"qs_ringbias", "qs_vco", "qs_buffer", "qs_divider"}
 
 
 def bits(value, width):
@@ -62,20 +92,25 @@ N{name}n2 {out} {name}_b 0 0 nmos_rvt l=20n {large}
 
 
 def controls(band, code, enable_ns, vdd):
-    """Band and trim codes, bias on, preset off, and the pump enabled at enable_ns."""
+    """Band and trim codes, bias on, preset off, and the pump enabled at enable_ns (never
+    with None)."""
     levels = dict(zip([f"t{i}" for i in range(5)], bits(code, 5)))
     levels.update(dict(zip(["b0", "b1", "b2"], bits(band, 3))))
     levels["pd"] = 0
     levels["preset"] = 0
-    edge = 20e-12
-    return "\n".join([
-        logic_sources(levels),
-        f"Ven en_src 0 pwl(0 0 {enable_ns:.6g}n 0 {enable_ns * 1e-9 + edge:.6e} {vdd})",
-        "Ren en_src en 1k"])
+    lines = [logic_sources(levels)]
+    if enable_ns is None:
+        lines.append("Ven en_src 0 0")
+    else:
+        edge = 20e-12
+        lines.append(f"Ven en_src 0 pwl(0 0 {enable_ns:.6g}n 0 "
+                     f"{enable_ns * 1e-9 + edge:.6e} {vdd})")
+    lines.append("Ren en_src en 1k")
+    return "\n".join(lines)
 
 
 def bias_point(folder):
-    """nbias and pbias at the operating point, so the runs start with the bias settled."""
+    """nbias and pbias at the operating point of qs_bias alone."""
     body = """
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
@@ -90,17 +125,222 @@ print v(nbias) v(pbias)
     return values["v(nbias)"], values["v(pbias)"]
 
 
-def start_conditions(prefix, vlock, bias, vdd, supplies=("vdd", "vbench")):
-    """Filter and dump node at the lock voltage, bias lines at their operating point.
+# qs_core and its copies
 
-    The supplies get initial conditions too: under uic a capacitor from a node to a supply
-    otherwise starts charged as if the supply were at 0 V, and kicks the node by vdd.
+CORE_PORTS = "vdd vss ref pd en preset t0 t1 t2 t3 t4 b0 b1 b2 k0 k1 k2 div early clk_out"
+
+
+def core_copy(name, drop, extra=""):
+    """qs_core renamed, without the instances of the cells in drop, with extra lines inside.
+
+    The copies keep qs_core's own instance and net names, so a node of a copy has the same
+    name as in the whole core and operating points carry over between decks.
     """
-    nodes = {f"{prefix}{name}": value for name, value in
-             {"c1": vlock, "cp": vlock, "vctrl": vlock, "xpump.dump": vlock,
-              "nbias": bias[0], "pbias": bias[1]}.items()}
-    nodes.update({supply: vdd for supply in supplies})
-    return ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items())
+    lines = CORE.read_text().splitlines()
+    header = [k for k, line in enumerate(lines) if line.lower().startswith(".subckt qs_core ")]
+    if len(header) != 1:
+        raise spice.SimError(f"{CORE} holds {len(header)} qs_core definitions")
+    ports = lines[header[0]].split()[2:]
+    if " ".join(ports).lower() != CORE_PORTS:
+        raise spice.SimError(f"qs_core ports changed: {' '.join(ports)}")
+    body, found = [], set()
+    for line in lines[header[0]:]:
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() in drop:
+            found.add(words[-1].lower())
+            continue
+        if words and words[0].lower() == ".ends":
+            body.append(extra)
+            body.append(f".ends {name}")
+            break
+        body.append(line)
+    else:
+        raise spice.SimError(f"{CORE} has no .ends")
+    missing = set(drop) - found
+    if missing:
+        raise spice.SimError(f"qs_core places no {', '.join(sorted(missing))}")
+    body[0] = f".subckt {name} {' '.join(ports)}"
+    return "\n".join(body) + "\n"
+
+
+def core_cells():
+    """Cells that qs_core places."""
+    cells = set()
+    inside = False
+    for line in CORE.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == "qs_core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower().startswith("x"):
+            cells.add(words[-1].lower())
+    return cells
+
+
+def core_instance(cell):
+    return f"xcore {CORE_PORTS.replace('vss', '0')} {cell}"
+
+
+def open_ports(nets):
+    """High-value loads on ports that a copy leaves undriven, so no node floats."""
+    return "\n".join(f"Ropen{net} {net} 0 1g" for net in nets)
+
+
+# operating points
+
+def read_raw(path):
+    """Node voltages at the last point of an ASCII rawfile, device-internal nodes left out."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimError(f"missing {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise spice.SimError(f"{path} is not an ASCII rawfile") from None
+    variables = [lines[start + k].split() for k in range(count)]
+    numbers = []
+    for line in lines[values_at:]:
+        numbers.extend(line.split())
+    if points < 1 or len(numbers) != points * (count + 1):
+        raise spice.SimError(f"{path} holds {len(numbers)} values for {points} points of "
+                             f"{count} variables")
+    last = numbers[-(count + 1):]
+    if int(last[0]) != points - 1:
+        raise spice.SimError(f"{path}: garbled point index {last[0]}")
+    result = {}
+    for (_, name, kind), text in zip(variables, last[1:]):
+        if kind != "voltage" or "#" in name:
+            continue
+        found = re.fullmatch(r"v\((.+)\)", name)
+        node = (found.group(1) if found else name).lower()
+        value = float(text)
+        if not np.isfinite(value):
+            raise spice.SimError(f"{path}: {node} is not finite")
+        result[node] = value
+    if not result:
+        raise spice.SimError(f"{path} holds no node voltage")
+    return result
+
+
+def operating_point(folder, name, band, code, start, drop, cells, held=()):
+    """Every node of a core copy at its operating point, pump disabled and the filter held at
+    the start voltage.
+
+    The detector, sampler and divider have no DC state that ngspice finds, so they are left
+    out and the detector's outputs are held idle; detector_state gives their nodes. held
+    names further nets of qs_core to hold, with their voltages.
+    """
+    # The bias core alone converges where the whole copy may not (the stacked core at ff),
+    # so its operating point seeds the whole one.
+    ties = f"""
+Vdd vdd 0 {{vdd}}
+{controls(band, code, None, 0)}
+Vref ref_src 0 0
+{clock_driver("dref", "ref_src", "ref")}
+Vdiv div 0 0
+{open_ports(["k0", "k1", "k2", "early", "clk_out"])}
+"""
+    body = f"""
+{core_copy("qs_core_bias", core_cells() - {"qs_bias"})}
+{ties}
+{core_instance("qs_core_bias")}
+{write_operating_point(f"{name}_bias")}
+"""
+    spice.run(body, folder, f"{name}_bias", cells=["qs_bias"])
+    seed = read_raw(Path(folder) / f"{name}_bias.raw")
+    nodeset = {node: value for node, value in seed.items() if node.startswith("xcore.")}
+
+    held = [("c1", start), ("cp", start), ("vctrl", start)] + list(held)
+    hold = "\n".join([
+        "Vidleup up vss 0", "Vidleupb upb vss {vdd}", "Vidledn dn vss 0",
+        "Vidlednb dnb vss {vdd}"] + [f"Vhold{net} {net} vss {volts:.6f}" for net, volts in held])
+    body = f"""
+{core_copy("qs_core_op", set(drop) | DETECTOR_CELLS, hold)}
+{ties}
+{core_instance("qs_core_op")}
+{node_lines(".nodeset", nodeset)}
+{write_operating_point(name)}
+"""
+    spice.run(body, folder, name, cells=cells)
+    return read_raw(Path(folder) / f"{name}.raw")
+
+
+def write_operating_point(name):
+    return f".control\nop\nset filetype=ascii\nwrite {name}.raw\n.endc"
+
+
+def node_lines(card, nodes):
+    items = [f"v({node})={value:.6f}" for node, value in sorted(nodes.items())]
+    return "\n".join(f"{card} " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
+
+
+def detector_state(folder, vdd):
+    """Detector and sampler nodes after a reference edge and a divider edge have cleared them,
+    and the delay of the reference driver from its source's edge to ref at half supply."""
+    ref_edge, div_edge, fall, stop = 0.3e-9, 0.5e-9, 1.3e-9, 2.5e-9
+    undriven = [port for port in CORE_PORTS.split() if port not in ("vdd", "vss", "ref", "div")]
+
+    def pulse(rise):
+        ramp = 20e-12
+        return (f"pwl(0 0 {rise:.4e} 0 {rise + ramp:.4e} {vdd} {fall:.4e} {vdd} "
+                f"{fall + ramp:.4e} 0)")
+
+    body = f"""
+{core_copy("qs_core_detector", core_cells() - DETECTOR_CELLS)}
+Vdd vdd 0 {{vdd}}
+Vref ref_src 0 {pulse(ref_edge)}
+{clock_driver("dref", "ref_src", "ref")}
+Vdiv div 0 {pulse(div_edge)}
+{open_ports(undriven)}
+{core_instance("qs_core_detector")}
+.options method=trap chgtol=1e-15
+.control
+tran 1p {stop:.4e} 0 2p uic
+wrdata detector.txt v(ref)
+set filetype=ascii
+write detector.raw
+.endc
+"""
+    spice.run(body, folder, "detector", cells=sorted(DETECTOR_CELLS))
+    t, ref = spice.read(Path(folder) / "detector.txt")
+    # under uic the driver's own nodes start at 0 and glitch ref at once
+    edges = waveform.crossings(t, ref, vdd / 2)
+    edges = edges[edges > ref_edge / 2]
+    if len(edges) != 1:
+        raise spice.SimError(f"the detector run gave {len(edges)} reference edges, not one")
+    nodes = read_raw(Path(folder) / "detector.raw")
+    for net in ("xcore.up", "xcore.dn"):
+        if net not in nodes:
+            raise spice.SimError(f"the detector run has no node {net}")
+        if nodes[net] > vdd / 4:
+            raise spice.SimError(f"{net} is {nodes[net]:.3f} V after the clearing edges")
+    return nodes, float(edges[0] - ref_edge)
+
+
+def initial_conditions(nodes):
+    """.ic lines that hold every node given while ngspice finds the transient's operating point.
+
+    We run without uic, because .ic cannot reach the devices' internal nodes. Under uic those
+    start at 0 V and their first step kicked vctrl by 0.14 mV.
+    """
+    return node_lines(".ic", nodes)
+
+
+def start_nodes(op, detector):
+    """Operating point and cleared detector in one map; the detector's nodes win."""
+    nodes = {node: value for node, value in op.items()
+             if not node.endswith("_src") and node not in SUPPLIES | HELD_IN_OP}
+    nodes.update({node: value for node, value in detector.items()
+                  if node.startswith(("xcore.xpfd.", "xcore.xsmp.", "xcore.up", "xcore.dn",
+                                      "early"))})
+    return nodes
 
 
 # ring fit
@@ -109,7 +349,10 @@ def ring_frequencies(folder, band, voltages, name):
     """Transistor ring at fixed vctrl points, loaded by buffer and prescaler."""
     levels = dict(zip(["b0", "b1", "b2"], bits(band, 3)))
     levels["pd"] = 0
+    levels["preset"] = 1
     points = " ".join(f"{v:.4f}" for v in voltages)
+    # the bias lines of qs_bias alone seed the operating point, which is fragile at some bands
+    nbias, pbias = bias_point(folder)
     body = f"""
 Vdd vdd 0 {{vdd}}
 {logic_sources(levels)}
@@ -118,11 +361,13 @@ Vc vc_src 0 {{vc}}
 Rc vc_src vctrl 1.0k
 Cc vctrl 0 2.4p
 xbias vdd 0 pd nbias pbias qs_bias
-xvco vdd 0 vctrl b0 b1 b2 nbias osc qs_vco
+xrb vdd 0 pd preset pbias rbias qs_ringbias
+xvco vdd 0 vctrl b0 b1 b2 rbias osc qs_vco
 xbuf vdd 0 osc clk_out qs_buffer
 Cload clk_out 0 20f
 xps vdd 0 osc psq psqb qs_prescaler
 .ic v(osc)=0
+.nodeset v(nbias)={nbias:.6f} v(pbias)={pbias:.6f} v(rbias)={nbias:.6f}
 .options method=trap
 .control
 let index = 0
@@ -197,52 +442,179 @@ def trim_code(table, grid, up, dn, filters, ratio, target=TARGET_BANDWIDTH):
     return code, widths
 
 
+# segmented transients
+
+PAUSE_LINES = re.compile(r"^.*(condition met: stop|pause requested|simulation interrupted).*$\n?",
+                         re.IGNORECASE | re.MULTILINE)
+
+
+def run_paused(body, folder, name, cells, pauses):
+    """spice.run for a deck that pauses at stop points, each pause checked and counted.
+
+    ngspice reports every planned pause as an interruption, so those lines are taken out
+    before the usual log check, and their count must match the pauses the deck plans.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.spiceinit(folder)
+    entry = spice.corner()
+    deck = [f"quollsynth {name} at {entry['name']}", spice.header(entry), spice.SOLVER,
+            spice.netlist(cells), body, ".end"]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                            text=True)
+    text = result.stdout + result.stderr
+    log = folder / f"{name}.log"
+    log.write_text(text)
+    met = len(re.findall(r"condition met: stop", text))
+    if met > pauses:
+        raise spice.SimError(f"{log}: {met} pauses, at most {pauses} planned")
+    spice.check(PAUSE_LINES.sub("", text), log)
+    if result.returncode != 0:
+        raise spice.SimError(f"ngspice exited {result.returncode}, see {log}")
+    return text
+
+
+def settle_check(first_ref, level):
+    """Control lines that set `shift` to the change of the mean phase error between the last
+    two 16-cycle windows that the run holds so far.
+
+    The reference source's edge times stand in for the reference edges, because a fixed
+    driver delay drops out of the difference.
+    """
+    window = SETTLED_CYCLES
+    return f"""\
+let tnow = time[length(time) - 1]
+let last = floor((tnow - {first_ref:.6e} - {T_REF / 2:.6e}) / {T_REF:.6e})
+let k = 0
+let older = 0
+let newer = 0
+while k < {2 * window}
+  let tfrom = {first_ref:.6e} + (last - {2 * window - 1} + k) * {T_REF:.6e} - {T_REF / 2:.6e}
+  meas tran tdiv when v(div)={level:.4f} rise=1 td=$&tfrom
+  let error = tdiv - tfrom - {T_REF / 2:.6e}
+  if k < {window}
+    let older = older + error
+  else
+    let newer = newer + error
+  end
+  let k = k + 1
+end
+let shift = abs(newer - older) / {window}
+echo settle_check $&tnow $&shift
+"""
+
+
+def settle_control(first_ref, level, probes):
+    """Run SETTLE_NS, then lengthen by SETTLE_MORE_NS while the criterion is not met."""
+    stop_ns = SETTLE_NS + SETTLE_LENGTHENINGS * SETTLE_MORE_NS
+    check = settle_check(first_ref, level)
+
+    # each lengthening nests inside the one before, so the run ends at the first settled check
+    inner = ""
+    for lengthening in range(SETTLE_LENGTHENINGS, 0, -1):
+        end = SETTLE_NS + lengthening * SETTLE_MORE_NS
+        stop = "" if end == stop_ns else f"stop when time > {end}n\n"
+        inner = (f"if shift > {SETTLED_TOLERANCE:.1e}\ndelete all\n{stop}resume\n"
+                 f"{check}{inner}end\n")
+    return (f".control\nstop when time > {SETTLE_NS}n\ntran 5p {stop_ns}n 0 50p\n"
+            f"{check}{inner}wrdata settle.txt {probes}\n.endc\n")
+
+
 # settling run
 
-def settle(folder, band, code, table, vlock, bias, ratio, vdd):
-    """Behavioural ring and divider, transistor detector, sampler, pump, filter and bias.
+def settle_deck(band, code, table, vstart, ratio, vdd, nodes, delay):
+    """Behavioural ring and divider in a copy of qs_core, with transistor bias, detector,
+    sampler, pump and filter.
 
-    The filter starts at the fitted lock voltage and the reference leads the divider by one
-    prescaler period, so the run shows the loop pulling in a phase error.
+    The ring starts low, so its first divider edge comes half a divided period in, and the
+    reference edge comes one prescaler period before it. The pump is enabled ahead of that
+    first reference edge.
     """
     prescaler_period = 2 / (ratio * F_REF)
-    first_ref = T_REF - prescaler_period
+    divided = float(np.interp(vstart, *zip(*sorted(table)))) / ratio
+    first_ref = 0.5 / divided - prescaler_period - delay
+    ring = "Xring vctrl div vdd vss bring_div"
     body = f"""
-{ring_divider.subckt(table, ratio, vdd, phase_deg=180)}
+{ring_divider.subckt(table, ratio, vdd, phase_deg=0)}
+{core_copy("qs_core_settle", RING_AND_DIVIDER, ring)}
 Vdd vdd 0 {{vdd}}
-{controls(band, code, ENABLE_NS + 0.3, vdd)}
+{controls(band, code, SETTLE_ENABLE_NS, vdd)}
 Vref ref_src 0 pulse(0 {vdd} {first_ref:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})
 {clock_driver("dref", "ref_src", "ref")}
-xbias vdd 0 pd nbias pbias qs_bias
-xpfd vdd 0 ref div up upb dn dnb qs_pfd
-xsmp vdd 0 ref div early qs_sampler
-xpump vdd 0 up upb dn dnb nbias pbias t0 t1 t2 t3 t4 en preset cp c1 qs_pump
-xfil cp vctrl c1 0 qs_filter
-xring vctrl div vdd 0 bring_div
-{start_conditions("", vlock, bias, vdd)}
+{open_ports(["k0", "k1", "k2", "clk_out"])}
+{core_instance("qs_core_settle")}
+{initial_conditions(nodes)}
 * chgtol well under the charge of one node, so the step control sees every edge; at the
 * default 1e-14 C steps span whole edges and the detector's BSIM-CMG iterates run away to NaN
 .options method=trap reltol=1e-4 chgtol=1e-15
-.control
-tran 5p {SETTLE_NS}n 0 50p uic
-wrdata settle.txt v(ref) v(div) v(vctrl)
-.endc
 """
-    spice.run(body, folder, "settle", cells=SETTLE_CELLS)
-    t, ref, _, div, _, vctrl = spice.read(Path(folder) / "settle.txt")
+    return body, first_ref
+
+
+def enable_step(t, vctrl, enable_s, first_ref_s):
+    """Change of vctrl from just before the enable to just before the first reference edge."""
+    if not t[0] < enable_s - 50e-12 < first_ref_s - 50e-12 < t[-1]:
+        raise ValueError("the enable and the first reference edge are not inside the run")
+    before = np.interp(enable_s - 50e-12, t, vctrl)
+    after = np.interp(first_ref_s - 50e-12, t, vctrl)
+    return float(after - before)
+
+
+def judge_settling(t, ref, div, period=T_REF):
+    """Phase and frequency figures and the settled criterion over the last reference edges
+    whose divider edge the run still holds."""
+    ref = ref[ref <= t[-1] - period / 2]
+    _, errors = lm.reference_cycles(ref, div, period, 2 * SETTLED_CYCLES)
+    shift = abs(errors[-SETTLED_CYCLES:].mean() - errors[:SETTLED_CYCLES].mean())
+    return {"phase": lm.phase_peak_to_peak(ref, div, period, SETTLED_CYCLES),
+            "ppm": lm.frequency_error_ppm(ref, div, period, SETTLED_CYCLES),
+            "settled": lm.settled(errors, SETTLED_CYCLES, SETTLED_TOLERANCE),
+            "shift": float(shift), "errors": errors}
+
+
+def settle(folder, band, code, table, vlock, ratio, vdd, detector, delay):
+    started = spice.cpu_seconds()
+    folder = Path(folder)
+    op = operating_point(folder, "settle_op", band, code, vlock, RING_AND_DIVIDER,
+                         SETTLE_CELLS)
+    body, first_ref = settle_deck(band, code, table, vlock, ratio, vdd,
+                                  start_nodes(op, detector), delay)
+    probes = "v(ref) v(div) v(xcore.vctrl) v(en)"
+    log = run_paused(body + settle_control(first_ref, vdd / 2, probes), folder, "settle",
+                     SETTLE_CELLS, SETTLE_LENGTHENINGS)
+    checks = [(float(a), float(b)) for a, b in
+              re.findall(r"^settle_check\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)]
+    if not checks:
+        raise spice.SimError("the settling run made no settled check")
+
+    t, ref, _, div, _, vctrl, _, en = spice.read(folder / "settle.txt")
     level = vdd / 2
     ref_edges = waveform.crossings(t, ref, level)
     div_edges = waveform.crossings(t, div, level)
-    phase = lm.phase_peak_to_peak(ref_edges, div_edges, T_REF)
-    ppm = lm.frequency_error_ppm(div_edges, T_REF)
-    _, errors = lm.phase_errors(ref_edges, div_edges, T_REF)
-    return phase, ppm, float(vctrl[-1]), errors
+    enable = waveform.crossings(t, en, level)
+    if len(enable) != 1:
+        raise spice.SimError(f"en rose {len(enable)} times in the settling run")
+    result = judge_settling(t, ref_edges, div_edges)
+    if not result["settled"]:
+        raise spice.SimError(
+            f"the settling run did not settle in {t[-1] * 1e9:.0f} ns: the mean phase error "
+            f"moved {result['shift'] * 1e12:.3f} ps between the last two "
+            f"{SETTLED_CYCLES}-cycle windows")
+    result.update({
+        "length_ns": float(t[-1] * 1e9), "checks": checks,
+        "enable_step": enable_step(t, vctrl, enable[0], ref_edges[0]),
+        "vctrl_end": float(vctrl[-1]), "cpu": spice.cpu_seconds() - started})
+    return result
 
 
 # transistor run
 
-def transistor_deck(band, code, vlock, bias, ratio, vdd, so_path, ref_edges, enable_ns, stop_ns,
-                    name):
+def transistor_deck(band, code, ratio, vdd, so_path, nodes, ref_edges, enable_ns, stop_ns,
+                    name, probes):
+    """The whole of qs_core with the modulator in d_cosim. ref_edges are the times at which
+    the reference source starts each rising edge (None: no reference)."""
     k_int = (ratio - 16) // 2
     if ref_edges is None:
         reference = "Vref ref_src 0 0"
@@ -254,6 +626,7 @@ def transistor_deck(band, code, vlock, bias, ratio, vdd, so_path, ref_edges, ena
         reference = "Vref ref_src 0 pwl(" + " ".join(points) + ")"
     core = "\n".join((HERE.parent / "circuits" / f"{cell}.sp").read_text()
                      for cell in ("qs_divider", "qs_core"))
+    max_step = 1 / (STEPS_PER_CYCLE * ratio * F_REF)
     return f"""
 {core}
 Vdd vdd 0 {{vdd}}
@@ -261,61 +634,218 @@ Vlogic vlogic 0 {{vdd}}
 {controls(band, code, enable_ns, vdd)}
 {reference}
 {clock_driver("dref", "ref_src", "ref")}
-xcore vdd 0 ref pd en preset t0 t1 t2 t3 t4 b0 b1 b2 k0 k1 k2 div early clk_out qs_core
+{core_instance("qs_core")}
 Cload clk_out 0 20f
 {cosim.netlist(so_path, "div", ["k0", "k1", "k2"], k_int, 0, 0, supply="vlogic", ground="0")}
-{start_conditions("xcore.", vlock, bias, vdd, ("vdd", "vbench", "vlogic"))}
+{initial_conditions(nodes)}
 .options method=trap chgtol=1e-15
 .control
-tran 1p {stop_ns:.6g}n 0 3p uic
-wrdata {name}.txt v(ref) v(div) v(xcore.osc) v(xcore.c1) v(xcore.cp) v(xcore.vctrl) i(Vdd)
+tran 1p {stop_ns:.6g}n 0 {max_step:.3e}
+wrdata {name}.txt {probes}
 .endc
 """
 
 
-def transistor_run(folder, band, code, filters, vlock, bias, ratio, vdd, so_path):
-    """Started in lock: reference aligned to the divider, then stepped by one prescaler period."""
-    prescaler_period = 2 / (ratio * F_REF)
-    spice.run(transistor_deck(band, code, vlock, bias, ratio, vdd, so_path, None, 1e6, FREE_NS,
-                              "free"), folder, "free")
-    t, _, _, div, *_ = spice.read(Path(folder) / "free.txt")
-    free_edges = waveform.crossings(t, div, vdd / 2)
-    if len(free_edges) < 3:
-        raise spice.SimError("the free-running transistor loop gave fewer than three div edges")
+def free_pass(folder, index, band, code, start, ratio, vdd, so_path, detector):
+    """The transistor loop with the pump disabled from a filter start voltage: the divider
+    edges after FREE_SETTLE_NS and their frequency residual."""
+    op = operating_point(folder, f"free{index}_op", band, code, start, {"qs_divider"},
+                         spice.LEAF_CELLS, [("osc", 0.0)])
+    nodes = start_nodes(op, detector)
+    deck = transistor_deck(band, code, ratio, vdd, so_path, nodes, None, None, FREE_NS,
+                           f"free{index}", "v(div)")
+    spice.run(deck, folder, f"free{index}")
+    t, div = spice.read(Path(folder) / f"free{index}.txt")
 
-    # The first reference edge meets the third divider edge, and every later one comes a
-    # prescaler period early, so the divider is that much late from the second cycle on.
-    align = free_edges[2]
-    edges = [align] + [align + n * T_REF - prescaler_period for n in range(1, STEP_CYCLES + 1)]
-    enable_ns = (align + 0.3e-9) * 1e9
-    stop_ns = (edges[-1] + 0.5e-9) * 1e9
-    spice.run(transistor_deck(band, code, vlock, bias, ratio, vdd, so_path, edges, enable_ns, stop_ns,
-                              "step"), folder, "step")
-    t, ref, _, div, _, osc, _, c1, _, cp, _, vctrl, _, supply = spice.read(
-        Path(folder) / "step.txt")
+    # The first divide cycle starts from the operating point, so it and anything before
+    # FREE_SETTLE_NS are left out.
+    edges = waveform.crossings(t, div, vdd / 2)[1:]
+    edges = edges[edges >= FREE_SETTLE_NS * 1e-9]
+    if len(edges) < 2:
+        raise spice.SimError(f"free pass {index} gave {len(edges)} settled divider edges")
+    return edges, lm.frequency_residual(edges[:3], ratio, T_REF), nodes
+
+
+def next_start(starts, residuals, target, kvco):
+    """Secant step on the start voltage toward zero residual; the first step takes the
+    fitted ring gain."""
+    if len(starts) == 1:
+        return starts[0] + residuals[0] * target / kvco
+    (v0, v1), (r0, r1) = starts[-2:], residuals[-2:]
+    if r1 == r0:
+        raise ValueError("two passes gave the same residual")
+    return v1 - r1 * (v1 - v0) / (r1 - r0)
+
+
+def find_start(folder, band, code, table, vlock, ratio, vdd, so_path, detector):
+    """Start voltage whose free-running divider is within the in-lock limit of N times the
+    reference, found on the transistor loop itself."""
+    target = ratio * F_REF
+    volts, freqs = zip(*sorted(table))
+    kvco = BandCurve(volts, freqs).slope(vlock)
+    starts, residuals = [vlock], []
+    for index in range(FREE_PASSES):
+        edges, residual, nodes = free_pass(folder, index, band, code, starts[-1], ratio, vdd,
+                                           so_path, detector)
+        residuals.append(residual)
+        print(f"free pass {index}: start {starts[-1]:.6f} V, residual "
+              f"{residual * 1e6:+.2f} ppm", flush=True)
+        if abs(residual) < agreement.IN_LOCK_LIMIT:
+            return starts[-1], residual, index + 1, edges, nodes
+        starts.append(next_start(starts, residuals, target, kvco))
+    agreement.require_in_lock(residuals[-1])
+    raise spice.SimError("the start search ended without a residual")
+
+
+def first_crossing_index(errors):
+    """Index of the first error whose sign differs from the first one (len when none)."""
+    errors = np.asarray(errors, dtype=float)
+    flipped = np.nonzero(np.sign(errors) != np.sign(errors[0]))[0]
+    return int(flipped[0]) if len(flipped) else len(errors)
+
+
+def divider_latency(osc, prescaler, div, ratio):
+    """Mean delay from the ring edge that ends each divide cycle to its div edge."""
+    counts, delays = divider.input_periods(osc, prescaler, div)
+    if np.any(counts != ratio):
+        raise ValueError(f"divide cycles of {[int(c) for c in counts]} ring periods, "
+                         f"not {ratio}")
+    return float(np.mean(delays[1:])), float(np.ptp(delays[1:]))
+
+
+def transistor_run(folder, band, code, table, filters, grid, up, dn, vlock, ratio, vdd,
+                   detector, delay):
+    """Start search, then the stepped run: the first reference edge on a divider edge of the
+    last free pass, and every later one a prescaler period early."""
+    folder = Path(folder)
+    started = spice.cpu_seconds()
+    so_path = cosim.build(folder / "cosim")
+    start, residual, passes, free_edges, nodes = find_start(
+        folder, band, code, table, vlock, ratio, vdd, so_path, detector)
+    cpu_start = spice.cpu_seconds() - started
+
+    step_started = spice.cpu_seconds()
+    prescaler_period = 2 / (ratio * F_REF)
+    align = free_edges[0]
+    intended = [align] + [align + n * T_REF - prescaler_period
+                          for n in range(1, STEP_CYCLES + 1)]
+    enable_ns = (align * 1e9) + ENABLE_DELAY_NS
+    stop_ns = (intended[-1] + T_REF / 2) * 1e9
+    probes = (f"v(ref) v(div) v(xcore.osc) v(xcore.c1) v(xcore.cp) v(xcore.vctrl) i(Vdd) "
+              f"v(xcore.up) v(xcore.dn) v({PRESCALER_NODE}) v(en)")
+    deck = transistor_deck(band, code, ratio, vdd, so_path, nodes,
+                           [edge - delay for edge in intended], enable_ns, stop_ns, "step",
+                           probes)
+    spice.run(deck, folder, "step")
+    columns = spice.read(folder / "step.txt")
+    t = columns[0]
+    ref, div, osc, c1, cp, vctrl, supply, up_node, dn_node, pb, en = columns[1::2]
     level = vdd / 2
     ref_edges = waveform.crossings(t, ref, level)
     div_edges = waveform.crossings(t, div, level)
     osc_edges = waveform.crossings(t, osc, level)
+    pb_edges = waveform.crossings(t, pb, level)
+    enable = waveform.crossings(t, en, level)
+    if len(ref_edges) != STEP_CYCLES + 1:
+        raise spice.SimError(f"{len(ref_edges)} reference edges in the stepped run, "
+                             f"{STEP_CYCLES + 1} planned")
+    if len(enable) != 1:
+        raise spice.SimError(f"en rose {len(enable)} times in the stepped run")
 
-    judged_ref = ref_edges[1:JUDGED_CYCLES + 2]
-    times, errors = lm.phase_errors(judged_ref, div_edges, T_REF)
-    if len(times) != JUDGED_CYCLES + 1:
-        raise spice.SimError(f"{len(times)} of {JUDGED_CYCLES + 1} judged reference edges have "
-                             "a divider edge within half a period")
+    # start in lock
+    _, first = lm.reference_cycles(ref_edges, div_edges, T_REF, 1, last=False)
+    first_error = float(first[0])
+    step = enable_step(t, vctrl, enable[0], ref_edges[1])
+    if abs(first_error) > FIRST_EDGE_LIMIT:
+        raise agreement.NotInLock(f"the first reference edge is {first_error * 1e12:.2f} ps "
+                                  "off its divider edge")
+    if abs(step) > ENABLE_STEP_LIMIT:
+        raise agreement.NotInLock(f"vctrl steps {step * 1e3:.3f} mV at the enable")
+
+    # first ten cycles after the step
+    times, errors = lm.reference_cycles(ref_edges[1:], div_edges, T_REF, JUDGED_CYCLES + 1,
+                                        last=False)
+    judged = min(first_crossing_index(errors), JUDGED_CYCLES)
     charges = lm.cycle_charges(t, times, [(filters["c1_f"], c1), (filters["c2_f"], cp),
                                           (filters["c3_f"], vctrl)])
-    wrong = lm.wrong_corrections(errors[:-1], charges)
-    judged_div = div_edges[div_edges > judged_ref[0] - T_REF / 2][:JUDGED_CYCLES + 1]
-    if len(judged_div) != JUDGED_CYCLES + 1:
-        raise spice.SimError(f"{len(judged_div)} divider edges in the judged cycles")
+    icp = 0.5 * (np.interp(vlock, grid, up[code]) + np.interp(vlock, grid, dn[code]))
+    wrong = lm.wrong_corrections(errors[:judged + 1], charges[:judged], icp)
+    judged_div = div_edges[div_edges > times[0] - T_REF / 2][:JUDGED_CYCLES + 1]
     count, counts = lm.count_errors(osc_edges, judged_div, ratio)
     power = lm.average_power(t, supply, vdd, ref_edges[1], ref_edges[-1])
-    _, all_errors = lm.phase_errors(ref_edges[1:], div_edges, T_REF)
-    return count, counts, wrong, power, all_errors
+
+    # block figures from this run
+    reset = blocks.overlap_width(t, up_node, dn_node, level, ref_edges[0] - T_REF / 4)
+    latency, latency_spread = divider_latency(
+        osc_edges, pb_edges, div_edges[(div_edges > ref_edges[0] - T_REF / 2)
+                                       & (div_edges < times[-1] + T_REF / 2)], ratio)
+
+    # model agreement over the stepped cycles
+    run = lm.reference_cycles(ref_edges[1:], div_edges, T_REF, STEP_CYCLES, last=False)
+    at_first = [float(np.interp(ref_edges[0], t, node)) for node in (c1, cp, vctrl)]
+    model = agreement.model_step(
+        table, grid, up[code], dn[code], filters, reset_pulse_s=reset,
+        divider_latency_s=latency, ratio=ratio, c1_v=at_first[0], cp_v=at_first[1],
+        vctrl_v=at_first[2], residual=residual, corner=spice.corner(), fref_hz=F_REF,
+        cycles=STEP_CYCLES)
+    return {
+        "start": start, "residual": residual, "passes": passes, "first_error": first_error,
+        "enable_step": step, "count": count, "counts": counts, "wrong": wrong,
+        "judged": judged, "icp": icp, "power": power, "reset": reset, "latency": latency,
+        "latency_spread": latency_spread, "run": run, "model": model,
+        "error_pct": agreement.step_error_pct(run, model),
+        "cpu_start": cpu_start, "cpu_step": spice.cpu_seconds() - step_started}
 
 
-def main():
+def report_settling(settled):
+    print("run of phase_pp_ps and freq_error_ppm: settling run, behavioural ring and divider "
+          "fitted at this corner, transistor bias, detector, sampler, pump and filter, schematic")
+    print(f"phase_pp_ps = {settled['phase'] * 1e12:.3f}")
+    print(f"freq_error_ppm = {settled['ppm']:.2f}")
+    print(f"settle_length_ns = {settled['length_ns']:.0f}")
+    print(f"settle_shift_ps = {settled['shift'] * 1e12:.4f}")
+    print("settle checks (ns, ps): " + ", ".join(f"{a * 1e9:.0f} {b * 1e12:.3f}"
+                                                  for a, b in settled["checks"]))
+    print(f"settle_enable_step_uv = {round(settled['enable_step'] * 1e6, 2) + 0.0:.2f}")
+    print(f"settle_vctrl_v = {settled['vctrl_end']:.4f}")
+    print("settle errors in ps, last 32 cycles: "
+          + " ".join(f"{e * 1e12:.2f}" for e in settled["errors"]))
+    print(f"cpu_settle_s = {settled['cpu']:.0f}")
+
+
+def report_step(step):
+    print("run of count_errors, wrong_corrections, power_mw and step_error_pct: transistor "
+          "loop started in lock with a one-prescaler-period step, modulator in d_cosim, "
+          "schematic")
+    print(f"start_vctrl_v = {step['start']:.6f}")
+    print(f"start_residual_ppm = {step['residual'] * 1e6:.2f}")
+    print(f"start_passes = {step['passes']}")
+    print(f"first_edge_error_ps = {step['first_error'] * 1e12:.3f}")
+    print(f"enable_step_uv = {round(step['enable_step'] * 1e6, 2) + 0.0:.2f}")
+    print(f"count_errors = {step['count']}")
+    print(f"wrong_corrections = {step['wrong']}")
+    print(f"judged_cycles = {step['judged']}")
+    print(f"icp_ua = {step['icp'] * 1e6:.2f}")
+    print(f"power_mw = {step['power'] * 1e3:.3f}")
+    print(f"reset_pulse_ps = {step['reset'] * 1e12:.2f}")
+    print(f"divider_latency_ps = {step['latency'] * 1e12:.2f}")
+    print(f"divider_latency_spread_ps = {step['latency_spread'] * 1e12:.3f}")
+    for name, (times, errors) in (("run", step["run"]), ("model", step["model"])):
+        print(f"{name}_zero_crossing_ns = "
+              f"{agreement.first_zero_crossing(times, errors) * 1e9:.3f}")
+        print(f"{name}_undershoot = {agreement.undershoot(times, errors):.4f}")
+        print(f"{name} errors in ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+    print(f"step_error_pct = {step['error_pct']:.2f}")
+    print("step counts: " + " ".join(str(c) for c in step["counts"]))
+    print(f"cpu_start_s = {step['cpu_start']:.0f}")
+    print(f"cpu_step_s = {step['cpu_step']:.0f}")
+
+
+def main(argv=()):
+    """The whole bench, or with "settle" the fit, trim and settling run alone."""
+    if list(argv) not in ([], ["settle"]):
+        raise ValueError(f"unknown arguments {' '.join(argv)}; the only one is settle")
+    settle_only = bool(argv)
     started = spice.cpu_seconds()
     entry = spice.corner()
     vdd = entry["vdd"]
@@ -326,49 +856,43 @@ def main():
     band = choose_band(folder, target)
     table = ring_frequencies(folder, band, np.linspace(0.10, 0.60, 6), "fit")
     vlock = lock_voltage(table, target)
-    bias = bias_point(folder)
     print(f"band = {band}")
     print(f"fit_vlock_v = {vlock:.4f}")
     print(f"cpu_fit_s = {spice.cpu_seconds() - started:.0f}")
 
     trim_started = spice.cpu_seconds()
     filters = blocks.filter_values(spice.netlist(["qs_filter"]), entry)
+    grid = blocks.pump_grid()
     currents = {mode: blocks.pump_sweep(folder, mode, vdd) for mode in ("up", "dn")}
-    code, widths = trim_code(table, blocks.pump_grid(), currents["up"], currents["dn"], filters,
-                             ratio)
+    code, widths = trim_code(table, grid, currents["up"], currents["dn"], filters, ratio)
+    detector, delay = detector_state(folder, vdd)
     print(f"trim_code = {code}")
     print(f"trim_bandwidth_mhz = {widths[code] / 1e6:.3f}")
-    print(f"cpu_trim_s = {spice.cpu_seconds() - trim_started:.0f}")
+    print(f"reference_driver_delay_ps = {delay * 1e12:.2f}")
+    print(f"cpu_trim_s = {spice.cpu_seconds() - trim_started:.0f}", flush=True)
 
-    settle_started = spice.cpu_seconds()
-    phase, ppm, vctrl_end, settle_errors = settle(folder, band, code, table, vlock, bias, ratio,
-                                                  vdd)
-    print("run of phase_pp_ps and freq_error_ppm: settling run, behavioural ring and divider "
-          "fitted at this corner, transistor bias, detector, sampler, pump and filter, schematic")
-    print(f"phase_pp_ps = {phase * 1e12:.3f}")
-    print(f"freq_error_ppm = {ppm:.2f}")
-    print(f"settle_vctrl_v = {vctrl_end:.4f}")
-    print("settle errors in ps, every tenth cycle: "
-          + " ".join(f"{e * 1e12:.1f}" for e in settle_errors[::10]))
-    print(f"cpu_settle_s = {spice.cpu_seconds() - settle_started:.0f}")
+    if settle_only:
+        report_settling(settle(folder / "settle", band, code, table, vlock, ratio, vdd,
+                               detector, delay))
+        print(f"cpu_loop_s = {spice.cpu_seconds() - started:.0f}")
+        return
 
-    step_started = spice.cpu_seconds()
-    so_path = cosim.build(Path(folder) / "cosim")
-    count, counts, wrong, power, step_errors = transistor_run(
-        folder, band, code, filters, vctrl_end, bias, ratio, vdd, so_path)
-    print("run of count_errors, wrong_corrections and power_mw: transistor loop started in "
-          "lock with a one-prescaler-period step, modulator in d_cosim, schematic")
-    print(f"count_errors = {count}")
-    print(f"wrong_corrections = {wrong}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print("step errors in ps: " + " ".join(f"{e * 1e12:.1f}" for e in step_errors))
-    print("step counts: " + " ".join(str(c) for c in counts))
-    print(f"cpu_step_s = {spice.cpu_seconds() - step_started:.0f}")
+    # the settling run and the transistor work side by side, each in its own folder
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settle, folder / "settle", band, code, table, vlock, ratio, vdd,
+                               detector, delay)
+        stepped = pool.submit(transistor_run, folder / "step", band, code, table, filters,
+                              grid, currents["up"], currents["dn"], vlock, ratio, vdd,
+                              detector, delay)
+        settled, step = settling.result(), stepped.result()
+    report_settling(settled)
+    report_step(step)
+    print(f"cpu_loop_s = {spice.cpu_seconds() - started:.0f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (spice.SimError, ValueError, cosim.BuildError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

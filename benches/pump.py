@@ -18,6 +18,11 @@ OPERATING_CODE = 6
 TARGET_UA = 35.0
 MID_VCTRL = 0.35
 SPAN = 0.10
+LOCK_REGION = (0.20, 0.50)
+SEEDS = range(1, 9)
+MISMATCH_CODE = 16
+DUMP_CODE = 21
+DUMP_SWEEP = (0.15, 0.55, 0.01)
 PERIOD = 4e-9
 DIV_HIGH = 0.5e-9
 SETTLE_CYCLES = 3
@@ -25,6 +30,10 @@ COARSE_PS = [float(x) for x in range(-50, 51, 10)]
 FINE_PS = [float(x) for x in range(-16, 17, 2)]
 LINEAR_PS = 20.0
 MAX_STEP = "1p"
+BIAS_WAIT = 200e-9
+PD_FALL = 20e-9
+SETTLE_BAND = 2e-3
+WAKE_LIMIT = 5e-3
 
 FIN = {n: "asej={a:.3g} adej={a:.3g} psej={p:.3g} pdej={p:.3g}".format(
     a=n * 9.18e-16, p=2 * (n * 27e-9 + 34e-9)) for n in (2, 4)}
@@ -65,6 +74,82 @@ def window(vctrl, i_up, i_dn, mid=MID_VCTRL, span=SPAN):
         a, b = error[k], error[k + step]
         edges.append(float(vctrl[k] + (vctrl[k + step] - vctrl[k]) * a / (a - b)))
     return edges[0], edges[1]
+
+
+def _region(voltage, values, low, high):
+    voltage = np.asarray(voltage, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if voltage.ndim != 1 or voltage.shape != values.shape:
+        raise ValueError("voltage and values must be 1-D and of equal length")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(values))):
+        raise ValueError("non-finite point")
+    inside = (voltage >= low - 1e-9) & (voltage <= high + 1e-9)
+    if voltage.min() > low + 1e-9 or voltage.max() < high - 1e-9 or np.count_nonzero(inside) < 2:
+        raise ValueError(f"the sweep does not cover {low:g} to {high:g} V")
+    return values[inside]
+
+
+def dump_offset(vctrl, dump, low=LOCK_REGION[0], high=LOCK_REGION[1]):
+    """Dump minus out with the largest magnitude between low and high, sign kept."""
+    difference = _region(vctrl, np.asarray(dump, dtype=float) - np.asarray(vctrl, dtype=float),
+                         low, high)
+    return float(difference[np.argmax(np.abs(difference))])
+
+
+def leakage(voltage, current, low=LOCK_REGION[0], high=LOCK_REGION[1]):
+    """Current with the largest magnitude between low and high, sign kept."""
+    inside = _region(voltage, current, low, high)
+    return float(inside[np.argmax(np.abs(inside))])
+
+
+def settling_time(t, v, start, band=SETTLE_BAND, tail=50e-9):
+    """Time from start until v stays within band of its final value (the mean of the last tail)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3:
+        raise ValueError("time and voltage must be 1-D and of equal length")
+    if np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise ValueError("time must rise and every voltage be finite")
+    if not t[0] <= start < t[-1] - tail:
+        raise ValueError("start outside the run or inside its final stretch")
+    end = t >= t[-1] - tail
+    final = float(np.mean(v[end]))
+    if np.ptp(v[end]) > band:
+        raise ValueError("not settled by the end of the run")
+    outside = np.nonzero((np.abs(v - final) > band) & (t >= start))[0]
+    if len(outside) == 0:
+        return 0.0
+    return float(t[min(outside[-1] + 1, len(t) - 1)] - start)
+
+
+def state_shift(op, woken):
+    """Largest difference between the lines at the operating point and after a start-up."""
+    op = np.asarray(op, dtype=float)
+    woken = np.asarray(woken, dtype=float)
+    if op.shape != woken.shape or op.size == 0:
+        raise ValueError("operating point and start-up must give the same lines")
+    if not (np.all(np.isfinite(op)) and np.all(np.isfinite(woken))):
+        raise ValueError("non-finite line voltage")
+    return float(np.max(np.abs(woken - op)))
+
+
+def up_down_mismatch(i_up, i_dn):
+    """(up - dn) over their mean, in %."""
+    i_up, i_dn = abs(float(i_up)), abs(float(i_dn))
+    if not (np.isfinite(i_up) and np.isfinite(i_dn)) or i_up + i_dn == 0:
+        raise ValueError("no current to compare")
+    return 200.0 * (i_up - i_dn) / (i_up + i_dn)
+
+
+def worst(figures):
+    """Key and value of the figure with the largest magnitude."""
+    if not figures:
+        raise ValueError("no figures")
+    values = {key: float(value) for key, value in figures.items()}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise ValueError("non-finite figure")
+    key = max(values, key=lambda name: abs(values[name]))
+    return key, values[key]
 
 
 def cycle_charge(t, current, starts, length):
@@ -162,8 +247,10 @@ def bits(code):
 
 def bias_lines():
     # Nodesets keep the beta multiplier out of its zero-current state in the operating point.
+    # They are plain numbers, because a seed's operating point failed with an expression.
+    vdd = spice.corner()["vdd"]
     return ("Vpd pd 0 0\nXbias vdd 0 pd nbias pbias qs_bias\n"
-            ".nodeset v(nbias)=0.36 v(pbias)={vdd-0.36}\n")
+            f".nodeset v(nbias)=0.41 v(pbias)={vdd - 0.46:.3f}\n")
 
 
 def dc_deck(code, up, dn):
@@ -181,13 +268,93 @@ Vo out 0 {MID_VCTRL}
 Vc1 c1 0 {MID_VCTRL}
 Xpump vdd 0 up upb dn dnb nbias pbias t0 t1 t2 t3 t4 en preset out c1 qs_pump
 * The held state starves the dump buffer, which stalls Newton at the cold corner; a 10 Gohm
-* shunt on every node moves the currents by well under 0.1 nA.
-.options rshunt=1e10
+* shunt on every node moves the currents by well under 0.1 nA. The stacked units need more
+* Newton iterations than the defaults. The sweep runs downwards, because at ff with dn held on
+* no method found the first point at the low end.
+.options rshunt=1e10 itl1=500 itl2=200
 .control
 op
-dc Vo 0.05 0.65 0.005
+print v(xbias.src) v(nbias) v(pbias)
+dc Vo 0.65 0.05 -0.005
 let iout = i(Vo)
-wrdata currents.dat iout
+wrdata currents.dat iout v(xpump.dump)
+.endc
+"""
+
+
+def seed_deck(vdd, source_stepping=False):
+    """Every sweep of one mismatch seed in one run: the pump at the mismatch code with up or dn
+    held on, then the dump node at the dump code with up, dn or neither on."""
+    low, high, step = DUMP_SWEEP
+    control = [".control", "op", "print v(xbias.src)"]
+    if source_stepping:
+        control.append("option gminsteps=0")
+    plan = [(MISMATCH_CODE, "up"), (MISMATCH_CODE, "dn"),
+            (DUMP_CODE, "up"), (DUMP_CODE, "dn"), (DUMP_CODE, "idle")]
+    for code, mode in plan:
+        up, dn = mode == "up", mode == "dn"
+        control += [f"alter Vt{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5)]
+        control += [f"alter Vu dc = {vdd if up else 0}", f"alter Vub dc = {0 if up else vdd}",
+                    f"alter Vd dc = {vdd if dn else 0}", f"alter Vdb dc = {0 if dn else vdd}"]
+        # Each sweep starts at the middle of the window and runs out to either end, because a
+        # one-sided operating point at an end of the window defeated every method at ff.
+        for half, end, sign in (("hi", high, 1), ("lo", low, -1)):
+            control += [f"dc Vo {MID_VCTRL} {end} {sign * step}", "let iout = i(Vo)",
+                        f"wrdata {mode}_code{code}_{half}.dat iout v(xpump.dump)"]
+    control.append(".endc")
+    # With mismatch at ff, a 10 Gohm shunt still left some one-sided points singular; 1 Gohm
+    # moves the currents by under 1 nA.
+    circuit = dc_deck(0, False, False).replace("rshunt=1e10", "rshunt=1e9")
+    return circuit[:circuit.index(".control")] + "\n".join(control) + "\n"
+
+
+def leak_deck():
+    """Preset off and the pump enabled and idle, c1 swept over the lock region."""
+    low, high = LOCK_REGION
+    return f"""
+Vdd vdd 0 {{vdd}}
+{bias_lines()}
+{bits(OPERATING_CODE)}
+Ven en 0 {{vdd}}
+Vpre preset 0 0
+Vu up 0 0
+Vub upb 0 {{vdd}}
+Vd dn 0 0
+Vdb dnb 0 {{vdd}}
+Vo out 0 {MID_VCTRL}
+Vc1 c1 0 {MID_VCTRL}
+Xpump vdd 0 up upb dn dnb nbias pbias t0 t1 t2 t3 t4 en preset out c1 qs_pump
+.control
+dc Vc1 {low - 0.05:.2f} {high + 0.05:.2f} 0.01
+let ic1 = i(Vc1)
+wrdata leak.dat ic1
+.endc
+"""
+
+
+def wake_deck():
+    """The bias and an idle pump from power-down, pd falling at PD_FALL."""
+    stop = PD_FALL + 2.5 * BIAS_WAIT
+    return f"""
+Vdd vdd 0 {{vdd}}
+Vpd pd 0 pwl(0 {{vdd}} {PD_FALL:.3e} {{vdd}} {PD_FALL + 20e-12:.4e} 0)
+Xbias vdd 0 pd nbias pbias qs_bias
+{bits(OPERATING_CODE)}
+Ven en 0 {{vdd}}
+Vpre preset 0 0
+Vu up 0 0
+Vub upb 0 {{vdd}}
+Vd dn 0 0
+Vdb dnb 0 {{vdd}}
+Vo out 0 {MID_VCTRL}
+Vc1 c1 0 {MID_VCTRL}
+Xpump vdd 0 up upb dn dnb nbias pbias t0 t1 t2 t3 t4 en preset out c1 qs_pump
+.options method=trap
+.control
+* Every stack is off in power-down and its inner nodes float, so there is no operating point
+* to start from; the run starts from zero and power-down sets the lines before pd falls.
+tran 0.1n {stop:.4e} 0 0.2n uic
+wrdata wake.dat v(nbias) v(pbias)
 .endc
 """
 
@@ -283,11 +450,47 @@ def currents(folder, code):
     result = {}
     for mode, (up, dn) in {"up": (1, 0), "dn": (0, 1)}.items():
         name = f"dc_code{code}_{mode}"
-        spice.run(dc_deck(code, up, dn), folder, name, cells=CELLS)
+        log = spice.run(dc_deck(code, up, dn), folder, name, cells=CELLS)
+        point = spice.measures(log, ["v(xbias.src)", "v(nbias)", "v(pbias)"])
+        result["core_v"] = point["v(xbias.src)"]
+        result["lines_v"] = (point["v(nbias)"], point["v(pbias)"])
         columns = spice.read(folder / "currents.dat")
-        result["vctrl"] = columns[0]
+        order = np.argsort(columns[0])
+        result["vctrl"] = columns[0][order]
         # current out of the pump into the held node
-        result[mode] = columns[1] if mode == "up" else -columns[1]
+        result[mode] = columns[1][order] if mode == "up" else -columns[1][order]
+    return result
+
+
+def seed_run(folder, seed, vdd):
+    """Up-down mismatch at the mismatch code and the dump offset at the dump code, one seed."""
+    folder = Path(folder) / f"seed{seed}"
+    netlist = spice.mismatch(spice.netlist(CELLS), seed)
+    # A one-sided start defeats gmin stepping for some seeds at tt and ss, and source stepping
+    # for others at ff, so a seed that fails one way is run again the other way.
+    try:
+        log = spice.run(netlist + seed_deck(vdd), folder, "seed", cells=CELLS,
+                        include_cells=False)
+    except spice.SimError:
+        log = spice.run(netlist + seed_deck(vdd, source_stepping=True), folder, "seed_again",
+                        cells=CELLS, include_cells=False)
+
+    def rising(name):
+        halves = [spice.read(folder / f"{name}_{half}.dat") for half in ("lo", "hi")]
+        volts, current, dump = (np.concatenate([columns[k] for columns in halves])
+                                for k in (0, 1, 3))
+        volts, keep = np.unique(np.round(volts, 9), return_index=True)
+        return volts, current[keep], dump[keep]
+
+    result = {"core_v": spice.measures(log, ["v(xbias.src)"])["v(xbias.src)"]}
+    volts, current, _ = rising(f"up_code{MISMATCH_CODE}")
+    i_up = np.interp(MID_VCTRL, volts, current)
+    volts, current, _ = rising(f"dn_code{MISMATCH_CODE}")
+    i_dn = -np.interp(MID_VCTRL, volts, current)
+    result["mismatch_pct"] = up_down_mismatch(i_up, i_dn)
+    for mode in ("up", "dn", "idle"):
+        volts, _, dump = rising(f"{mode}_code{DUMP_CODE}")
+        result[f"dump_{mode}_mv"] = 1e3 * dump_offset(volts, dump)
     return result
 
 
@@ -329,7 +532,7 @@ def phase_run(folder, code, vdd):
     }
 
 
-def main():
+def main(transient=True):
     entry = spice.corner()
     folder = spice.workdir(f"pump/{entry['name']}")
     start = spice.cpu_seconds()
@@ -337,6 +540,7 @@ def main():
     mid_current = {}
     for code in CODES:
         sweep = currents(folder, code)
+        core_v, lines_v = sweep["core_v"], sweep["lines_v"]
         low, high = window(sweep["vctrl"], sweep["up"], sweep["dn"])
         up_mid = float(np.interp(MID_VCTRL, sweep["vctrl"], sweep["up"]))
         dn_mid = float(np.interp(MID_VCTRL, sweep["vctrl"], sweep["dn"]))
@@ -357,16 +561,54 @@ def main():
     spice.run(preset_deck(), folder, "preset", cells=CELLS)
     columns = spice.read(folder / "preset.dat")
     figures["preset_v"], figures["preset_ohm"] = thevenin(columns[0], columns[1])
+    spice.run(leak_deck(), folder, "leak", cells=CELLS)
+    columns = spice.read(folder / "leak.dat")
+    figures["preset_leak_na"] = 1e9 * leakage(columns[0], columns[1])
 
-    figures.update(phase_run(folder, OPERATING_CODE, entry["vdd"]))
-    figures["cpu_s"] = spice.cpu_seconds() - start
+    spice.run(wake_deck(), folder, "wake", cells=CELLS)
+    t, nbias, _, pbias = spice.read(folder / "wake.dat")
+    figures["nbias_v"], figures["pbias_v"] = float(nbias[-1]), float(pbias[-1])
+    figures["wake_shift_mv"] = 1e3 * state_shift(lines_v, (nbias[-1], pbias[-1]))
+    if figures["wake_shift_mv"] > 1e3 * WAKE_LIMIT:
+        raise spice.SimError(f"the core woke {figures['wake_shift_mv']:.1f} mV away from its"
+                             " operating point")
+    figures["bias_settle_ns"] = 1e9 * max(settling_time(t, nbias, PD_FALL),
+                                          settling_time(t, pbias, PD_FALL))
+
+    # mismatch seeds
+    figures["core_drop_v"] = core_v
+    mismatch, dump, core = {}, {}, {}
+    for seed in SEEDS:
+        result = seed_run(folder, seed, entry["vdd"])
+        # the drop across the core resistor gives the core current
+        core[seed] = 100.0 * (result["core_v"] / core_v - 1)
+        figures[f"core_seed{seed}_pct"] = core[seed]
+        mismatch[seed] = result["mismatch_pct"]
+        figures[f"mismatch_seed{seed}_pct"] = result["mismatch_pct"]
+        for mode in ("up", "dn", "idle"):
+            dump[(seed, mode)] = result[f"dump_{mode}_mv"]
+            figures[f"dump_{mode}_seed{seed}_mv"] = result[f"dump_{mode}_mv"]
+    seed, figures["core_worst_pct"] = worst(core)
+    figures["core_worst_seed"] = seed
+    figures["core_spread_pct"] = max(core.values()) - min(core.values())
+    seed, figures["mismatch_worst_pct"] = worst(mismatch)
+    figures["mismatch_worst_seed"] = seed
+    figures["mismatch_spread_pct"] = max(mismatch.values()) - min(mismatch.values())
+    (seed, mode), figures["dump_worst_mv"] = worst(dump)
+    figures["dump_worst_seed"] = seed
+
+    if transient:
+        figures.update(phase_run(folder, OPERATING_CODE, entry["vdd"]))
+    figures["cpu_pump_s"] = spice.cpu_seconds() - start
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] not in ([], ["dc"]):
+        sys.exit("usage: pump.py [dc]   (dc: every figure but the detector transient)")
     try:
-        main()
+        main(transient=not sys.argv[1:])
     except (spice.SimError, ValueError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import tomllib
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "quollsynth.limits.toml"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
-LEAF_CELLS = ["qs_bias", "qs_vco", "qs_buffer", "qs_prescaler", "qs_div23", "qs_resync",
+LEAF_CELLS = ["qs_bias", "qs_ringbias", "qs_vco", "qs_buffer", "qs_prescaler", "qs_div23", "qs_resync",
               "qs_pfd", "qs_sampler", "qs_pump", "qs_filter"]
 
 # Lines that void a run. ngspice keeps a failed .meas's old value and can exit 0 after an
@@ -21,11 +22,20 @@ FATAL = [
     re.compile(r"^\s*error", re.IGNORECASE | re.MULTILINE),
     re.compile(r"simulation interrupted", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
-    re.compile(r"\bfailed\b", re.IGNORECASE),
+    # A stepping method that fails hands over to the next one; only the final failure counts,
+    # and ngspice reports that as an error and an abort, which the other patterns catch.
+    re.compile(r"^(?!.*\b(dynamic gmin|true gmin|gmin|source) stepping failed).*\bfailed\b",
+               re.IGNORECASE | re.MULTILINE),
     re.compile(r"aborted", re.IGNORECASE),
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"unable to find definition", re.IGNORECASE),
 ]
+
+
+# The stacked bias core has operating points at -40 C that plain Newton, gmin stepping and
+# source stepping miss (NaN on every node). A 10 Gohm shunt on every node and a smaller gmin
+# with more iterations find them; the shunt leaks 70 pA at most, far below any current here.
+SOLVER = ".options rshunt=1e10 gmin=1e-13 itl1=300 itl2=300"
 
 
 class SimError(RuntimeError):
@@ -61,7 +71,7 @@ def corner():
             result = {"name": name, "process": entry["process"], "vdd": float(entry["vdd"]),
                       "temp": float(entry["temp"]), "seed": ""}
             result.update({key: float(value) for key, value in entry["params"].items()})
-            for key in ("QS_TEMP", "QS_VDD", "QS_CWIRE"):
+            for key in ("QS_TEMP", "QS_VDD", "QS_CWIRE", "QS_RSCALE", "QS_CSCALE"):
                 if key in os.environ:
                     result[key[3:].lower()] = float(os.environ[key])
             return result
@@ -93,6 +103,46 @@ def netlist(cells=LEAF_CELLS):
     return "\n".join(parts)
 
 
+DEVICE = re.compile(r"^(N\S+)(\s.*)$", re.IGNORECASE)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
+
+
+def offset_volts(seed, cell, device, sigma=0.015):
+    """Threshold offset of one device for one seed, fixed by the seed and the device's name."""
+    key = zlib.crc32(f"{cell.lower()}.{device.lower()}".encode())
+    return float(np.random.default_rng([int(seed), key]).normal(0.0, sigma))
+
+
+def mismatch(text, seed, sigma=0.015):
+    """The netlist with delvtrand on every BSIM-CMG device, drawn for this seed.
+
+    Each offset depends only on the seed, the subcircuit and the device name, so adding a
+    device elsewhere leaves the others unchanged. A subcircuit placed twice gets the same
+    offsets in both places.
+    """
+    lines, cell, count = [], "", 0
+    for line in text.splitlines():
+        found = SUBCKT.match(line.strip())
+        if found:
+            cell = found.group(1)
+        device = DEVICE.match(line)
+        if device and not line.lstrip().startswith("*"):
+            if "delvtrand" in line.lower():
+                raise SimError(f"device already carries an offset: {line.strip()}")
+            name, rest = device.groups()
+            comment = ""
+            if "$" in rest:
+                rest, comment = rest.split("$", 1)
+                comment = " $" + comment
+            offset = offset_volts(seed, cell, name, sigma)
+            line = f"{name}{rest.rstrip()} delvtrand={offset:.6f}{comment}"
+            count += 1
+        lines.append(line)
+    if count == 0:
+        raise SimError("no device found for the mismatch")
+    return "\n".join(lines) + "\n"
+
+
 def workdir(default):
     """The run folder: signoff's, else the one given under build/."""
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / default))
@@ -106,7 +156,9 @@ def spiceinit(folder):
         raise SimError(f"missing {osdi}")
     (Path(folder) / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-        f"osdi {osdi}\n")
+        f"osdi {osdi}\n"
+        # pseudo-transient operating point when Newton, gmin and source stepping all fail
+        "optran 0 1 1 50p 300n 0\n")
 
 
 def run(body, folder, name, cells=LEAF_CELLS, title=None, include_cells=True):
@@ -115,7 +167,7 @@ def run(body, folder, name, cells=LEAF_CELLS, title=None, include_cells=True):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     entry = corner()
-    deck = [title or f"quollsynth {name} at {entry['name']}", header(entry)]
+    deck = [title or f"quollsynth {name} at {entry['name']}", header(entry), SOLVER]
     if include_cells:
         deck.append(netlist(cells))
     deck.append(body)

@@ -40,3 +40,23 @@ wrdata div.txt v(div)
 def test_bad_table_fails(table):
     with pytest.raises(ValueError):
         ring_divider.subckt(table, 24, 0.7)
+
+
+def test_phase_zero_starts_low_and_rises_half_a_period_in(tmp_path):
+    body = ring_divider.subckt(TABLE, 24, 0.7, phase_deg=0) + """
+Vc vctrl 0 0.3
+Vdd vdd 0 0.7
+xring vctrl div vdd 0 bring_div
+.options method=trap
+.control
+tran 5p 12n 0 10p uic
+wrdata div.txt v(div)
+.endc
+"""
+    spice.run(body, tmp_path, "ring", include_cells=False)
+    t, v = spice.read(tmp_path / "div.txt")
+    edges = waveform.crossings(t, v, 0.35)
+    assert v[0] < 0.1
+    period = 24 / 6.0e9
+    assert edges[0] == pytest.approx(period / 2, abs=30e-12)
+    assert np.diff(edges) == pytest.approx([period] * (len(edges) - 1), rel=1e-6)

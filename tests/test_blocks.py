@@ -214,6 +214,135 @@ def test_pulses_that_never_overlap_have_no_reset():
         blocks.overlap_width(t, pulse(t, 0.5e-9, 0.6e-9), pulse(t, 0.7e-9, 0.8e-9), 0.35)
 
 
+# detector run
+
+PHASES = [0.0, 0.0] + [float(x) for x in range(-16, 17, 2)]
+
+
+def detector_waves(phases, zero_ps=2.0, switch_ps=-3.0, reset=49e-12, icp=60e-6, delay=60e-12,
+                   period=blocks.DETECTOR_PERIOD, first=blocks.SAMPLER_FIRST, vdd=0.7):
+    """Ideal detector: up from the reference edge, dn from the div edge, both cleared a reset
+    after the later one. The pump current follows up minus dn, with a fixed charge each cycle
+    that puts the zero-charge point at zero_ps, and early holds the decision for the cycle."""
+    t = np.arange(0, first + len(phases) * period, 0.25e-12)
+    up, dn, early, ref = (np.zeros_like(t) for _ in range(4))
+    current = np.zeros_like(t)
+    for index, phase in enumerate(phases):
+        edge = first + index * period + delay
+        late = edge + phase * 1e-12
+        stop = max(edge, late) + reset
+        up += pulse(t, edge, stop, vdd, 1e-12)
+        dn += pulse(t, late, stop, vdd, 1e-12)
+        ref += pulse(t, edge, edge + period / 2, vdd, 1e-12)
+        if phase < switch_ps:
+            early += pulse(t, edge + 0.1e-9, edge + period - 0.1e-9, vdd, 1e-12)
+        # offset charge as a 100 ps pulse after the reset
+        offset = np.where((t >= stop) & (t < stop + 100e-12), -icp * zero_ps * 1e-12 / 100e-12, 0)
+        current += offset
+    current += icp * (up - dn) / vdd
+    return t, current, up, dn, early, ref
+
+
+def test_detector_figures_of_an_ideal_detector():
+    waves = detector_waves(PHASES)
+    result = blocks.detector_figures(*waves, PHASES, 0.7)
+    assert result["reset_pulse_s"] == pytest.approx(49e-12, abs=0.1e-12)
+    assert result["zero_charge_s"] == pytest.approx(2e-12, abs=0.05e-12)
+    assert result["switch_s"] == pytest.approx(-3e-12, abs=1e-16)
+    assert result["gain_fc_per_ps"] == pytest.approx(0.06, rel=0.01)
+    assert result["decisions"] == [1] * 7 + [0] * 10
+
+    waves = detector_waves(PHASES, zero_ps=-5.0, switch_ps=7.0, reset=30e-12, icp=120e-6)
+    result = blocks.detector_figures(*waves, PHASES, 0.7)
+    assert result["reset_pulse_s"] == pytest.approx(30e-12, abs=0.1e-12)
+    assert result["zero_charge_s"] == pytest.approx(-5e-12, abs=0.05e-12)
+    assert result["switch_s"] == pytest.approx(7e-12, abs=1e-16)
+    assert result["gain_fc_per_ps"] == pytest.approx(0.12, rel=0.01)
+
+
+def test_detector_gain_follows_the_sign_of_the_current():
+    t, current, up, dn, early, ref = detector_waves(PHASES, zero_ps=4.0)
+    result = blocks.detector_figures(t, -current, up, dn, early, ref, PHASES, 0.7)
+    assert result["zero_charge_s"] == pytest.approx(4e-12, abs=0.05e-12)
+    assert result["gain_fc_per_ps"] == pytest.approx(-0.06, rel=0.01)
+
+
+def test_detector_reset_is_taken_in_the_last_settling_cycle():
+    phases = [0.0, 0.0, 0.0] + PHASES[2:]
+    waves = detector_waves(phases)
+    result = blocks.detector_figures(*waves, phases, 0.7, settle=3)
+    assert result["reset_pulse_s"] == pytest.approx(49e-12, abs=0.1e-12)
+    assert len(result["decisions"]) == 17
+
+
+def test_detector_figures_refuse_a_broken_run():
+    t, current, up, dn, early, ref = detector_waves(PHASES)
+    # a missing reference edge
+    cut = t < blocks.SAMPLER_FIRST + 18 * blocks.DETECTOR_PERIOD - 0.2e-9
+    gap = ref.copy()
+    gap[~cut] = 0.0
+    with pytest.raises(RuntimeError):
+        blocks.detector_figures(t, current, up, dn, early, gap, PHASES, 0.7)
+    # a sampler that never decides early
+    with pytest.raises(ValueError):
+        blocks.detector_figures(t, current, up, dn, early * 0, ref, PHASES, 0.7)
+    # a pump that gives no charge
+    with pytest.raises(ValueError):
+        blocks.detector_figures(t, current * 0, up, dn, early, ref, PHASES, 0.7)
+    # dn never rises, so there is no reset
+    with pytest.raises(ValueError):
+        blocks.detector_figures(t, current, up, dn * 0, early, ref, PHASES, 0.7)
+    # a run shorter than its cycles
+    short = t < t[-1] / 2
+    with pytest.raises((ValueError, RuntimeError)):
+        blocks.detector_figures(t[short], current[short], up[short], dn[short], early[short],
+                                ref[short], PHASES, 0.7)
+    with pytest.raises(ValueError):
+        blocks.detector_figures(t, current, up, dn, early, ref, PHASES, 0.7, settle=0)
+
+
+def test_edge_pwl_places_each_cycle():
+    text = blocks.edge_pwl(2e-9, [0.0, -16.0, 4.0], 0.5e-9, 1.2e-9)
+    values = [float(x.replace("{vdd}", "1")) for x in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times[:2] == [0.0, pytest.approx(2e-9 - 10e-12)]
+    rises = [0.5 * (times[k] + times[k + 1]) for k in range(1, len(times), 4)]
+    assert rises == pytest.approx([2e-9, 3.2e-9 - 16e-12, 4.4e-9 + 4e-12], abs=1e-18)
+    falls = [0.5 * (times[k] + times[k + 1]) for k in range(3, len(times), 4)]
+    assert np.allclose(np.array(falls) - np.array(rises), 0.5e-9, atol=1e-18)
+    assert levels == [0.0] + [0.0, 1.0, 1.0, 0.0] * 3
+    assert np.all(np.diff(times) > 0)
+
+
+def test_detector_deck_runs_at_its_own_cycle():
+    phases = [0.0, 0.0, -2.0, 2.0]
+    deck = blocks.detector_deck(phases)
+    period = blocks.DETECTOR_PERIOD
+    assert deck.count(".control") == 1
+    ref = re.search(r"^Vref refs 0 (pwl\(.*\))$", deck, re.MULTILINE).group(1)
+    div = re.search(r"^Vdiv divs 0 (pwl\(.*\))$", deck, re.MULTILINE).group(1)
+    assert ref == blocks.edge_pwl(blocks.SAMPLER_FIRST, [0.0] * 4, period / 2, period)
+    assert div == blocks.edge_pwl(blocks.SAMPLER_FIRST, phases, pump.DIV_HIGH, period)
+    stop = float(re.search(r"^tran \S+ (\S+)", deck, re.MULTILINE).group(1))
+    assert stop == pytest.approx(blocks.SAMPLER_FIRST + 4 * period)
+    assert re.search(r"^save vsense#branch up dn early ref$", deck, re.MULTILINE)
+    assert re.search(r"^wrdata phase.dat i\(Vsense\) v\(up\) v\(dn\) v\(early\) v\(ref\)$",
+                     deck, re.MULTILINE)
+    # the pump bench's own circuit is kept
+    for line in ("Xpfd vdd 0 ref div up upb dn dnb qs_pfd", "Vsense out in 0"):
+        assert line in deck
+
+
+def test_a_source_is_replaced_once_or_not_at_all():
+    circuit = "V1 a 0 dc 1\nVref refs 0 pwl(0 0 1n 1)\nR1 a 0 1k\n"
+    changed = blocks.replace_source(circuit, "Vref", "pwl(0 1)")
+    assert changed == "V1 a 0 dc 1\nVref refs 0 pwl(0 1)\nR1 a 0 1k\n"
+    with pytest.raises(ValueError):
+        blocks.replace_source(circuit, "Vdiv", "pwl(0 1)")
+    with pytest.raises(ValueError):
+        blocks.replace_source(circuit + "vref x 0 1\n", "Vref", "pwl(0 1)")
+
+
 # divider latency
 
 T_IN = 1 / 6e9
@@ -294,11 +423,40 @@ def test_pump_deck_steps_every_code():
         levels = dict(re.findall(r"alter vt(\d) dc = (\S+)", block))
         assert levels == {str(bit): f"{0.7 if code >> bit & 1 else 0.0:.4f}" for bit in range(5)}
     assert "wrdata dn_code31.dat" in control
+    assert control.count("dc Vo 0.65 0.05 -0.01") == 32
     # dn on and up off in the circuit
     assert re.search(r"^Vd dn 0 \{vdd\}", deck, re.MULTILINE)
     assert re.search(r"^Vu up 0 \{0\}", deck, re.MULTILINE)
     with pytest.raises(ValueError):
         blocks.pump_deck("both", 0.7)
+
+
+def fake_sweeps(monkeypatch, tmp_path, mode, drop=None):
+    """pump_sweep on written files: downward sweeps, i(Vo) = -(code + 10 vctrl) uA."""
+    def run(deck, folder, name, cells):
+        folder.mkdir(parents=True, exist_ok=True)
+        volts = blocks.pump_grid()[::-1]
+        for code in range(32):
+            rows = [f"{v:.3f} {-(code + 10 * v) * 1e-6:.6e}" for v in volts]
+            if code == drop:
+                rows = rows[:-1]
+            (folder / f"{mode}_code{code}.dat").write_text("\n".join(rows) + "\n")
+    monkeypatch.setattr(blocks.spice, "run", run)
+    return blocks.pump_sweep(tmp_path, mode, 0.7)
+
+
+def test_pump_sweep_reads_downward_sweeps_onto_the_grid(monkeypatch, tmp_path):
+    up = fake_sweeps(monkeypatch, tmp_path, "up")
+    dn = fake_sweeps(monkeypatch, tmp_path, "dn")
+    assert len(up) == 32 and all(len(row) == 61 for row in up)
+    # the first point is at 0.05 V, and dn is counted out of the node
+    assert up[3][0] == pytest.approx(-3.5e-6) and up[3][-1] == pytest.approx(-9.5e-6)
+    assert dn[3][0] == pytest.approx(3.5e-6) and dn[31][-1] == pytest.approx(37.5e-6)
+
+
+def test_pump_sweep_refuses_a_short_sweep(monkeypatch, tmp_path):
+    with pytest.raises(RuntimeError):
+        fake_sweeps(monkeypatch, tmp_path, "up", drop=7)
 
 
 @pytest.mark.parametrize("window, ends", [

@@ -185,3 +185,113 @@ def test_thevenin_rejects_a_swapped_sign_and_bad_input():
         pump.thevenin(voltage, -(voltage - 0.35) / 150.0)
     with pytest.raises(ValueError):
         pump.thevenin(voltage, voltage[:-1])
+
+
+# dump offset and preset leakage over the lock region
+
+def test_dump_offset_keeps_sign_and_ignores_points_outside():
+    vctrl = np.round(np.arange(0.10, 0.6001, 0.01), 6)
+    dump = vctrl + 0.004
+    dump[vctrl < 0.2] -= 0.300
+    dump[np.isclose(vctrl, 0.30)] -= 0.013
+    assert pump.dump_offset(vctrl, dump) == pytest.approx(-0.009, abs=1e-9)
+    dump[np.isclose(vctrl, 0.45)] += 0.020
+    assert pump.dump_offset(vctrl, dump) == pytest.approx(0.024, abs=1e-9)
+    assert pump.dump_offset(vctrl[::-1], dump[::-1]) == pytest.approx(0.024, abs=1e-9)
+
+
+def test_leakage_picks_the_largest_in_either_order():
+    volts = np.round(np.arange(0.15, 0.5501, 0.01), 6)
+    current = np.where(volts < 0.35, 3e-9, -5e-9)
+    assert pump.leakage(volts, current) == pytest.approx(-5e-9)
+    assert pump.leakage(volts, -current) == pytest.approx(5e-9)
+    assert pump.leakage(volts[::-1], current[::-1]) == pytest.approx(-5e-9)
+
+
+def test_region_measures_refuse_bad_input():
+    volts = np.round(np.arange(0.15, 0.5501, 0.01), 6)
+    with pytest.raises(ValueError):
+        pump.leakage(volts[volts < 0.4], np.zeros(np.count_nonzero(volts < 0.4)))
+    with pytest.raises(ValueError):
+        pump.dump_offset(volts, volts[:-1])
+    broken = volts.copy()
+    broken[5] = np.nan
+    with pytest.raises(ValueError):
+        pump.dump_offset(volts, broken)
+
+
+# mismatch figures
+
+def test_up_down_mismatch_sign_and_size():
+    assert pump.up_down_mismatch(63e-6, 57e-6) == pytest.approx(10.0)
+    assert pump.up_down_mismatch(57e-6, -63e-6) == pytest.approx(-10.0)
+    with pytest.raises(ValueError):
+        pump.up_down_mismatch(0.0, 0.0)
+    with pytest.raises(ValueError):
+        pump.up_down_mismatch(float("nan"), 1e-6)
+
+
+def test_worst_takes_the_largest_magnitude_in_either_order():
+    assert pump.worst({1: 2.0, 2: -7.5, 3: 6.0}) == (2, -7.5)
+    assert pump.worst({3: 6.0, 2: -7.5, 1: 2.0}) == (2, -7.5)
+    assert pump.worst({1: -2.0, 2: 7.5, 3: -6.0}) == (2, 7.5)
+    with pytest.raises(ValueError):
+        pump.worst({})
+    with pytest.raises(ValueError):
+        pump.worst({1: float("nan")})
+
+
+# bias settling
+
+def test_settling_time_of_an_exponential():
+    t = np.arange(0, 500e-9, 0.1e-9)
+    start = 20e-9
+    v = np.where(t < start, 0.0, 0.48 * (1 - np.exp(-(t - start) / 20e-9)))
+    # within 2 mV once exp(-x / 20 ns) < 2 / 480
+    expected = 20e-9 * np.log(480 / 2)
+    assert pump.settling_time(t, v, start) == pytest.approx(expected, abs=0.2e-9)
+    falling = 0.7 - v
+    assert pump.settling_time(t, falling, start) == pytest.approx(expected, abs=0.2e-9)
+    assert pump.settling_time(t, v, start, band=20e-3) < pump.settling_time(t, v, start)
+
+
+def test_settling_time_refuses_an_unsettled_or_garbled_run():
+    t = np.arange(0, 300e-9, 0.1e-9)
+    with pytest.raises(ValueError):
+        pump.settling_time(t, 0.48 * t / t[-1], 20e-9)
+    with pytest.raises(ValueError):
+        pump.settling_time(t[::-1], np.zeros_like(t), 20e-9)
+    with pytest.raises(ValueError):
+        pump.settling_time(t, np.zeros_like(t), 280e-9)
+
+
+# decks
+
+def test_seed_deck_runs_every_sweep_out_from_the_middle():
+    deck = pump.seed_deck(0.7)
+    writes = [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata")]
+    assert writes == [f"{mode}_code{code}_{half}.dat"
+                      for code, mode in ((16, "up"), (16, "dn"), (21, "up"), (21, "dn"),
+                                         (21, "idle"))
+                      for half in ("hi", "lo")]
+    assert deck.count("dc Vo 0.35 0.55 0.01") == 5
+    assert deck.count("dc Vo 0.35 0.15 -0.01") == 5
+    assert ".control" in deck and deck.count(".control") == 1
+    assert "gminsteps" not in deck and "rshunt=1e9 " in deck
+    assert "option gminsteps=0" in pump.seed_deck(0.7, source_stepping=True)
+
+
+def test_leak_deck_holds_the_preset_off():
+    deck = pump.leak_deck()
+    assert "Vpre preset 0 0\n" in deck
+    assert "dc Vc1 0.15 0.55 0.01" in deck
+
+
+def test_state_shift_finds_a_core_in_another_state():
+    assert pump.state_shift((0.392, 0.285), (0.3916, 0.2848)) == pytest.approx(0.4e-3)
+    assert pump.state_shift((0.392, 0.285), (0.342, 0.321)) == pytest.approx(0.050)
+    assert pump.state_shift((0.342, 0.321), (0.392, 0.285)) == pytest.approx(0.050)
+    with pytest.raises(ValueError):
+        pump.state_shift((0.392, 0.285), (0.392,))
+    with pytest.raises(ValueError):
+        pump.state_shift((0.392, float("nan")), (0.392, 0.285))

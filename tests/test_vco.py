@@ -91,11 +91,14 @@ def test_band_figures_of_a_known_band():
     assert figures["gain_mid"] == pytest.approx(2e9 / 0.3, rel=1e-9)
 
 
-def test_local_gain_at_the_ends_and_inside():
+def test_gain_at_takes_the_segment_that_holds_the_voltage():
     freqs = [5e9, 5.3e9, 5.9e9, 6.2e9, 6.3e9]
-    assert vco.local_gain(VOLTS, freqs, 0) == pytest.approx(0.3e9 / 0.075)
-    assert vco.local_gain(VOLTS, freqs, 2) == pytest.approx(0.9e9 / 0.15)
-    assert vco.local_gain(VOLTS, freqs, 4) == pytest.approx(0.1e9 / 0.075)
+    assert vco.gain_at(VOLTS, freqs, 0.20) == pytest.approx(0.3e9 / 0.075)
+    assert vco.gain_at(VOLTS, freqs, 0.30) == pytest.approx(0.6e9 / 0.075)
+    assert vco.gain_at(VOLTS, freqs, 0.40) == pytest.approx(0.3e9 / 0.075)
+    assert vco.gain_at(VOLTS, freqs, 0.50) == pytest.approx(0.1e9 / 0.075)
+    with pytest.raises(ValueError):
+        vco.gain_at(VOLTS, freqs, 0.55)
 
 
 # overlap
@@ -142,7 +145,7 @@ def test_overlap_rejects_garbled_bands(bands):
         vco.least_overlap_pct(bands)
 
 
-# power and the 6 GHz point
+# power and hold margin
 
 def test_mean_power_of_a_known_current():
     t = np.linspace(0, 1e-9, 1001)
@@ -155,16 +158,6 @@ def test_mean_power_needs_edges():
     t = np.linspace(0, 1e-9, 101)
     with pytest.raises(ValueError):
         vco.mean_power(t, -np.ones_like(t), 0.7, np.array([0.5e-9]))
-
-
-def test_nearest_point_picks_the_closest_in_either_direction():
-    table = {0: (VOLTS, [5.0e9, 5.5e9, 5.97e9, 6.4e9, 6.9e9]),
-             1: (VOLTS, [5.6e9, 6.02e9, 6.5e9, 7.0e9, 7.4e9])}
-    assert vco.nearest_point(table, 6.0e9) == (1, 1, 6.02e9)
-    table[0][1][2] = 5.99e9
-    assert vco.nearest_point(table, 6.0e9) == (0, 2, 5.99e9)
-    with pytest.raises(ValueError):
-        vco.nearest_point({}, 6.0e9)
 
 
 def test_hold_margin_of_known_bands():
@@ -191,3 +184,260 @@ def test_hold_margin_negative_when_a_target_is_outside():
 def test_hold_margin_garbled_fails(bands):
     with pytest.raises(ValueError):
         vco.hold_margin_pct(bands)
+
+
+# lock voltages against the pump window
+
+def straight(low, high):
+    return (VOLTS, [low + (high - low) * (v - 0.2) / 0.3 for v in VOLTS])
+
+
+def test_lock_points_take_the_nearest_mid_and_interpolate():
+    # mids 5.0 and 6.0 GHz, so 5.4 GHz stays in band 0 and 5.6 GHz moves to band 1
+    bands = {0: straight(4.4e9, 5.6e9), 1: straight(5.4e9, 6.6e9)}
+    locks = vco.lock_points(bands, [5.4e9, 5.6e9])
+    assert [code for _, code, _ in locks] == [0, 1]
+    assert locks[0][2] == pytest.approx(0.2 + 0.3 * 1.0 / 1.2)
+    assert locks[1][2] == pytest.approx(0.2 + 0.3 * 0.2 / 1.2)
+
+
+def test_lock_point_beyond_the_curve_has_no_voltage():
+    bands = {0: straight(4.4e9, 5.6e9), 1: straight(5.4e9, 6.6e9)}
+    assert vco.lock_points(bands, [4.0e9, 7.0e9]) == [(4.0e9, 0, None), (7.0e9, 1, None)]
+
+
+def test_lock_points_refuse_a_falling_band():
+    bands = {0: straight(5.6e9, 4.4e9), 1: straight(5.4e9, 6.6e9)}
+    with pytest.raises(ValueError):
+        vco.lock_points(bands, [5.0e9])
+
+
+def test_outside_window_lists_every_miss():
+    locks = [(4.0e9, 0, 0.21), (5.0e9, 1, None), (6.0e9, 2, 0.35), (7.0e9, 3, 0.49)]
+    assert vco.outside_window(locks, (0.22, 0.48)) == [locks[0], locks[1], locks[3]]
+    assert vco.outside_window(locks, (0.20, 0.50)) == [locks[1]]
+
+
+@pytest.mark.parametrize("window", [(0.5, 0.2), (0.3, 0.3), (float("nan"), 0.5)])
+def test_outside_window_refuses_a_garbled_window(window):
+    with pytest.raises(ValueError):
+        vco.outside_window([(5e9, 0, 0.3)], window)
+
+
+# band order
+
+def test_band_order_of_rising_bands_has_no_fault():
+    bands = {code: straight(4e9 + 0.6e9 * code, 5e9 + 0.6e9 * code) for code in range(8)}
+    assert vco.band_order_faults(bands) == []
+
+
+def test_swapped_decoder_bit_is_caught():
+    # b0 and b1 swapped: code 1 gives band 2's curve and code 2 gives band 1's
+    bands = {code: straight(4e9 + 0.6e9 * code, 5e9 + 0.6e9 * code) for code in range(8)}
+    bands[1], bands[2] = bands[2], bands[1]
+    faults = vco.band_order_faults(bands)
+    assert {code for code, _ in faults} == {2}
+    assert len(faults) == len(VOLTS)
+
+
+def test_band_order_fault_at_one_point_only():
+    bands = {0: (VOLTS, [4.0e9, 4.2e9, 4.4e9, 4.6e9, 4.8e9]),
+             1: (VOLTS, [4.1e9, 4.3e9, 4.4e9, 4.7e9, 4.9e9])}
+    assert vco.band_order_faults(bands) == [(1, 0.35)]
+
+
+def test_band_order_refuses_unequal_voltages():
+    bands = {0: straight(4e9, 5e9), 1: ([0.2, 0.3, 0.35, 0.4, 0.5], [5e9, 5.2e9, 5.4e9, 5.6e9, 6e9])}
+    with pytest.raises(ValueError):
+        vco.band_order_faults(bands)
+
+
+# gain from the bias line
+
+def test_bias_gain_known_answer_and_sign():
+    assert vco.bias_gain(5.9e9, 6.2e9, 5e-3) == pytest.approx(30e9)
+    assert vco.bias_gain(6.2e9, 5.9e9, 5e-3) == pytest.approx(-30e9)
+
+
+@pytest.mark.parametrize("low, high, step", [(5.9e9, 6.2e9, 0.0), (5.9e9, 6.2e9, -5e-3),
+                                             (float("nan"), 6.2e9, 5e-3), (0.0, 6.2e9, 5e-3)])
+def test_bias_gain_refuses_garbled_input(low, high, step):
+    with pytest.raises(ValueError):
+        vco.bias_gain(low, high, step)
+
+
+# bias line transient
+
+def rising(tau=20e-9, final=0.36, start=10e-9, stop=400e-9):
+    t = np.linspace(0, stop, 40001)
+    v = np.where(t < start, 0.0, final * (1 - np.exp(-(t - start) / tau)))
+    return t, v
+
+
+def test_settle_time_of_an_exponential():
+    t, v = rising()
+    expected = 20e-9 * math.log(0.36 / 0.5e-3)
+    assert vco.settle_time(t, v, 10e-9, 0.36, 0.5e-3) == pytest.approx(expected, rel=1e-3)
+    assert vco.settle_time(t, v, 10e-9, 0.36, 5e-3) == pytest.approx(expected - 20e-9 * math.log(10),
+                                                                     rel=1e-3)
+
+
+def test_settle_time_counts_a_late_excursion():
+    t, v = rising()
+    v = v + np.where((t > 300e-9) & (t < 310e-9), 2e-3, 0.0)
+    assert vco.settle_time(t, v, 10e-9, 0.36, 0.5e-3) == pytest.approx(300e-9, abs=0.1e-9)
+
+
+def test_settle_time_is_zero_when_already_settled():
+    t = np.linspace(0, 1e-6, 101)
+    assert vco.settle_time(t, np.full_like(t, 0.36), 0.1e-6, 0.36, 0.5e-3) == 0.0
+
+
+def test_settle_time_fails_when_the_trace_ends_outside():
+    t, v = rising(tau=200e-9)
+    with pytest.raises(ValueError):
+        vco.settle_time(t, v, 10e-9, 0.36, 0.5e-3)
+
+
+@pytest.mark.parametrize("start", [-1e-9, 500e-9])
+def test_settle_time_refuses_a_start_outside_the_trace(start):
+    t, v = rising()
+    with pytest.raises(ValueError):
+        vco.settle_time(t, v, start, 0.36, 0.5e-3)
+
+
+def test_settle_time_refuses_a_garbled_trace():
+    t, v = rising()
+    v[100] = float("nan")
+    with pytest.raises(ValueError):
+        vco.settle_time(t, v, 10e-9, 0.36, 0.5e-3)
+    with pytest.raises(ValueError):
+        vco.settle_time(t[::-1], v, 10e-9, 0.36, 0.5e-3)
+
+
+def test_peak_step_keeps_the_sign_of_the_larger_excursion():
+    t = np.linspace(0, 100e-9, 1001)
+    up_first = 0.36 + np.where(t < 20e-9, 1e-3, 0) - np.where((t > 40e-9) & (t < 50e-9), 3e-3, 0)
+    down_first = 0.36 - np.where(t < 20e-9, 1e-3, 0) + np.where((t > 40e-9) & (t < 50e-9), 3e-3, 0)
+    assert vco.peak_step(t, up_first, 0, 100e-9, 0.36) == pytest.approx(-3e-3)
+    assert vco.peak_step(t, down_first, 0, 100e-9, 0.36) == pytest.approx(3e-3)
+    assert vco.peak_step(t, up_first, 0, 30e-9, 0.36) == pytest.approx(1e-3)
+    with pytest.raises(ValueError):
+        vco.peak_step(t, up_first, 200e-9, 300e-9, 0.36)
+
+
+def test_mean_between_of_a_ramp():
+    t = np.linspace(0, 1e-6, 1001)
+    assert vco.mean_between(t, 0.3 + 0.1 * t / 1e-6, 0.5e-6, 1e-6) == pytest.approx(0.375)
+
+
+# band ends with the seeds
+
+def test_worst_floor_and_ceiling_in_both_orders():
+    assert vco.worst_floor(3.6e9, [3.5e9, 3.9e9, 3.7e9]) == 3.9e9
+    assert vco.worst_floor(3.6e9, [3.7e9, 3.9e9, 3.5e9][::-1]) == 3.9e9
+    assert vco.worst_floor(4.1e9, [3.5e9, 3.9e9]) == 4.1e9
+    assert vco.worst_ceiling(7.7e9, [7.9e9, 7.2e9, 7.5e9]) == 7.2e9
+    assert vco.worst_ceiling(7.7e9, [7.5e9, 7.2e9, 7.9e9]) == 7.2e9
+    assert vco.worst_ceiling(6.9e9, [7.9e9, 7.2e9]) == 6.9e9
+
+
+@pytest.mark.parametrize("seeds", [[], [float("nan")], [0.0], [-3e9]])
+def test_worst_ends_refuse_garbled_seeds(seeds):
+    with pytest.raises(ValueError):
+        vco.worst_floor(3.6e9, seeds)
+    with pytest.raises(ValueError):
+        vco.worst_ceiling(7.7e9, seeds)
+
+
+# decks
+
+CELL = """.subckt qs_vco vdd vss vctrl b0 b1 b2 rbias osc
+Nctrl pg vctrl sdeg vss nmos_slvt l=40n nfin=32
+Nbias pg rbias vss vss nmos_slvt l=40n nfin=18 asej=1e-15 $ fixed share
+.ends qs_vco
+"""
+
+
+def test_fixed_share_load_copies_the_device():
+    expected = "Nload1 load rbias 0 0 nmos_slvt l=40n nfin=18 asej=1e-15 $ fixed share"
+    assert vco.fixed_share_load(CELL) == expected
+
+
+def test_fixed_share_load_copies_every_instance():
+    second = CELL.replace("Nbias pg", "Nbias2 pg").replace("nfin=18", "nfin=3")
+    cell = CELL.replace("Nbias pg", "Nbias1 pg") + second
+    assert vco.fixed_share_load(cell).splitlines() == [
+        "Nload1 load rbias 0 0 nmos_slvt l=40n nfin=18 asej=1e-15 $ fixed share",
+        "Nload2 load rbias 0 0 nmos_slvt l=40n nfin=3 asej=1e-15 $ fixed share"]
+
+
+@pytest.mark.parametrize("text", [CELL.replace("Nbias", "Nfixed"), CELL.replace("pg rbias", "pg nbias"),
+                                  CELL.replace("qs_vco", "qs_other")])
+def test_fixed_share_load_refuses_a_cell_without_it(text):
+    with pytest.raises(vco.spice.SimError):
+        vco.fixed_share_load(text)
+
+
+def test_ring_decks_hold_preset_high_or_hold_rbias():
+    normal = vco.deck(5, [0.2, 0.35], "band5")
+    assert "xrb vbiasd 0 pd preset pbias rbias qs_ringbias" in normal
+    assert "Vin_preset preset_in 0 {0*vdd}" in normal
+    assert "alterparam vc = $v" in normal
+    held = vco.held_deck(5, 0.35, [0.353, 0.363], "kbias")
+    assert "qs_ringbias" not in held
+    assert "Vrb rbias 0 {rb}" in held and ".param rb=0.353000" in held
+    assert "alterparam rb = $v" in held and ".param vc=0.3500" in held
+
+
+# reading the ring transients
+
+def write_ring(path, freq, stop=vco.STOP, vdd=0.7):
+    t = np.arange(0, stop, 1e-12)
+    v = 0.5 * vdd * (1 + np.sin(2 * np.pi * freq * t))
+    current = np.full_like(t, -1e-3)
+    np.savetxt(path, np.column_stack([t, v, current]))
+
+
+def test_read_points_gives_the_frequency_and_marks_a_slow_point(tmp_path, monkeypatch):
+    monkeypatch.setenv("QS_CORNER", "tt")
+    write_ring(tmp_path / "x_0.txt", 6.0e9)
+    write_ring(tmp_path / "x_1.txt", 1.5e9)
+    freqs, powers = vco.read_points(tmp_path, "x", 2, vco.STOP)
+    assert freqs[0] == pytest.approx(6.0e9, rel=1e-3)
+    assert powers[0] == pytest.approx(0.7e-3, rel=1e-3)
+    assert freqs[1] is None and powers[1] is None
+
+
+def test_read_points_fails_on_a_missing_or_garbled_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("QS_CORNER", "tt")
+    write_ring(tmp_path / "x_0.txt", 6.0e9)
+    with pytest.raises(vco.spice.SimError):
+        vco.read_points(tmp_path, "x", 2, vco.STOP)
+    (tmp_path / "x_1.txt").write_text("0 0.1 nan\n1e-12 0.2 0.3\n")
+    with pytest.raises(vco.spice.SimError):
+        vco.read_points(tmp_path, "x", 2, vco.STOP)
+
+
+def test_longer_stop_covers_the_slowest_point(tmp_path, monkeypatch):
+    monkeypatch.setenv("QS_CORNER", "tt")
+    write_ring(tmp_path / "x_0.txt", 1.5e9)
+    write_ring(tmp_path / "x_1.txt", 2.0e9)
+    expected = vco.SETTLE + (vco.EDGES + 0.5) * 1.1 / 1.5e9
+    stop = vco.longer_stop(tmp_path, "x", [1, 0])
+    assert expected <= stop < expected + 0.1e-9
+    assert vco.longer_stop(tmp_path, "x", [1]) < stop
+
+
+def test_longer_stop_falls_back_to_the_longest_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("QS_CORNER", "tt")
+    write_ring(tmp_path / "x_0.txt", 0.4e9)
+    assert vco.longer_stop(tmp_path, "x", [0]) == vco.LONG_STOP
+
+
+def test_stop_for_a_known_frequency():
+    assert vco.stop_for(1.5e9) == pytest.approx(vco.SETTLE + 4.5 * 1.1 / 1.5e9, abs=0.1e-9)
+    assert vco.stop_for(20e9) == vco.STOP
+    assert vco.stop_for(0.1e9) == vco.LONG_STOP
+    with pytest.raises(ValueError):
+        vco.stop_for(float("nan"))

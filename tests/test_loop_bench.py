@@ -1,0 +1,290 @@
+"""Tests of the loop bench's own steps: core copies, operating points, start search, settling."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+import spice  # noqa: E402
+
+T = loop.T_REF
+PS = 1e-12
+
+CORE = """\
+* test core
+.subckt qs_core vdd vss ref pd en preset t0 t1 t2 t3 t4 b0 b1 b2 k0 k1 k2 div early clk_out
+Xbias vdd vss pd nbias pbias qs_bias
+Xpfd vdd vss ref div up upb dn dnb qs_pfd
+Xpump vdd vss up upb dn dnb nbias pbias t0 t1 t2 t3 t4 en preset cp c1 qs_pump
+Xvco vdd vss vctrl b0 b1 b2 rbias osc qs_vco
+.ends qs_core
+"""
+
+
+@pytest.fixture
+def core(tmp_path, monkeypatch):
+    path = tmp_path / "qs_core.sp"
+    path.write_text(CORE)
+    monkeypatch.setattr(loop, "CORE", path)
+    return path
+
+
+# core copies
+
+def test_core_copy_drops_cells_and_keeps_names(core):
+    text = loop.core_copy("qs_core_op", {"qs_vco", "qs_pfd"}, "Vhold cp vss 0.3")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt qs_core_op " + loop.CORE_PORTS
+    assert lines[-1] == ".ends qs_core_op"
+    assert "Xbias vdd vss pd nbias pbias qs_bias" in lines
+    assert not any("qs_vco" in line or "qs_pfd" in line for line in lines)
+    assert lines[-2] == "Vhold cp vss 0.3"
+
+
+def test_core_cells_lists_what_the_core_places(core):
+    assert loop.core_cells() == {"qs_bias", "qs_pfd", "qs_pump", "qs_vco"}
+
+
+def test_node_lines_split_long_cards():
+    nodes = {f"n{k}": 0.25 for k in range(13)}
+    lines = loop.node_lines(".nodeset", nodes).splitlines()
+    assert len(lines) == 3
+    assert all(line.startswith(".nodeset v(") for line in lines)
+    assert sum(line.count("=0.250000") for line in lines) == 13
+
+
+def test_core_copy_of_a_missing_cell_fails(core):
+    with pytest.raises(spice.SimError, match="qs_sampler"):
+        loop.core_copy("qs_core_op", {"qs_sampler"})
+
+
+def test_core_copy_with_changed_ports_fails(core):
+    core.write_text(CORE.replace(" early clk_out", " clk_out"))
+    with pytest.raises(spice.SimError, match="ports"):
+        loop.core_copy("qs_core_op", set())
+
+
+def test_the_real_core_has_every_cell_the_bench_drops():
+    for drop in (loop.RING_AND_DIVIDER, loop.DETECTOR_CELLS):
+        loop.core_copy("qs_core_check", drop)
+
+
+# rawfiles
+
+RAW = """\
+Title: test
+Date: today
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(xcore.cp)\tvoltage
+\t1\tv(xcore.xpump.n1#di)\tvoltage
+\t2\tvdd\tvoltage
+\t3\ti(vdd)\tcurrent
+Values:
+ 0\t3.7e-01
+\t2.0e-01
+\t7.0e-01
+\t-1.0e-05
+"""
+
+
+def test_raw_gives_node_voltages_only(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    assert loop.read_raw(path) == {"xcore.cp": pytest.approx(0.37), "vdd": pytest.approx(0.7)}
+
+
+def test_raw_takes_the_last_point(tmp_path):
+    text = RAW.replace("No. Points: 1", "No. Points: 2") + " 1\t3.8e-01\n\t0\n\t0.7\n\t0\n"
+    path = tmp_path / "tran.raw"
+    path.write_text(text)
+    assert loop.read_raw(path)["xcore.cp"] == pytest.approx(0.38)
+
+
+@pytest.mark.parametrize("text", [
+    RAW.replace("\t-1.0e-05\n", ""),
+    RAW.replace("No. Variables: 4\n", ""),
+    RAW.replace("3.7e-01", "nan"),
+    RAW.replace(" 0\t3.7e-01", " 5\t3.7e-01"),
+    "",
+])
+def test_garbled_raw_fails(tmp_path, text):
+    path = tmp_path / "bad.raw"
+    path.write_text(text)
+    with pytest.raises(spice.SimError):
+        loop.read_raw(path)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(spice.SimError):
+        loop.read_raw(tmp_path / "none.raw")
+
+
+# start conditions
+
+def test_detector_nodes_win_and_sources_drop():
+    op = {"xcore.up": 0.0, "xcore.cp": 0.37, "t0_src": 0.7, "xcore.xpump.ns": 0.34, "vdd": 0.7,
+          "vbench": 0.7, "div": 0.0, "k2": 0.0}
+    detector = {"xcore.up": 0.01, "xcore.xpfd.qu": 0.7, "xcore.cp": 0.0, "early": 0.0}
+    nodes = loop.start_nodes(op, detector)
+    assert nodes == {"xcore.up": 0.01, "xcore.cp": 0.37, "xcore.xpump.ns": 0.34,
+                     "xcore.xpfd.qu": 0.7, "early": 0.0}
+
+
+def test_initial_conditions_name_every_node():
+    nodes = {f"n{k}": 0.1 * k for k in range(8)}
+    lines = loop.initial_conditions(nodes).splitlines()
+    assert all(line.startswith(".ic ") for line in lines)
+    assert " ".join(lines).count("v(") == 8
+    assert "v(n3)=0.300000" in lines[0]
+
+
+# start search
+
+def test_first_start_step_uses_the_fitted_gain():
+    # 100 ppm slow at 6 GHz with 6 GHz/V needs 0.1 mV more
+    assert loop.next_start([0.3], [100e-6], 6e9, 6e9) == pytest.approx(0.3001)
+    assert loop.next_start([0.3], [-100e-6], 6e9, 6e9) == pytest.approx(0.2999)
+
+
+def test_secant_finds_the_root_of_a_straight_line():
+    def residual(v):
+        return -2e-3 * (v - 0.3123)
+    starts = [0.30, 0.31]
+    found = loop.next_start(starts, [residual(v) for v in starts], 6e9, 6e9)
+    assert found == pytest.approx(0.3123, abs=1e-9)
+
+
+def test_secant_with_equal_residuals_fails():
+    with pytest.raises(ValueError):
+        loop.next_start([0.30, 0.31], [1e-4, 1e-4], 6e9, 6e9)
+
+
+# step run figures
+
+def test_first_crossing_index():
+    assert loop.first_crossing_index([3, 2, 1, -1, -2]) == 3
+    assert loop.first_crossing_index([-3, -2, 1]) == 2
+    assert loop.first_crossing_index([3, 2, 1]) == 3
+
+
+def test_enable_step_reads_across_the_enable():
+    t = np.linspace(0, 3e-9, 301)
+    vctrl = np.where(t < 1.2e-9, 0.300, 0.302)
+    assert loop.enable_step(t, vctrl, 1.0e-9, 2.0e-9) == pytest.approx(0.002)
+    assert loop.enable_step(t, vctrl[::-1], 1.0e-9, 2.0e-9) == pytest.approx(-0.002)
+    with pytest.raises(ValueError):
+        loop.enable_step(t, vctrl, 2.0e-9, 1.0e-9)
+    with pytest.raises(ValueError):
+        loop.enable_step(t, vctrl, 1.0e-9, 4.0e-9)
+
+
+def test_divider_latency_from_the_ring_edge_before_each_prescaler_edge():
+    ring = 1 / 6e9
+    osc = np.arange(200) * ring
+    prescaler = osc[::2] + 10 * PS
+    ends = osc[4::24][:6]
+    div = ends + 10 * PS + 30 * PS
+    latency, spread = loop.divider_latency(osc, prescaler, div, 24)
+    assert latency == pytest.approx(40 * PS, abs=1e-15)
+    assert spread == pytest.approx(0, abs=1e-15)
+    with pytest.raises(ValueError):
+        loop.divider_latency(osc, prescaler, div, 22)
+
+
+# settling
+
+def settling_edges(errors):
+    ref = (np.arange(len(errors)) + 1) * T
+    return ref, ref + np.asarray(errors)
+
+
+def test_settled_run_passes_with_its_figures():
+    errors = 10 * PS + 0.2 * PS * np.cos(np.arange(60))
+    ref, div = settling_edges(errors)
+    t = np.array([0, ref[-1] + T / 2])
+    result = loop.judge_settling(t, ref, div)
+    assert result["settled"]
+    assert result["phase"] == pytest.approx(0.4 * PS, rel=0.05)
+    assert result["ppm"] < 1
+
+
+def test_ramping_run_is_not_settled():
+    # 0.1 ps a cycle moves the window mean by 1.6 ps
+    errors = 10 * PS + 0.1 * PS * np.arange(60)
+    ref, div = settling_edges(errors)
+    result = loop.judge_settling(np.array([0, ref[-1] + T / 2]), ref, div)
+    assert not result["settled"]
+    assert result["shift"] == pytest.approx(1.6 * PS, rel=1e-6)
+    assert result["ppm"] == pytest.approx(0.1 * PS / T * 1e6, rel=1e-3)
+
+
+def test_reference_edge_too_close_to_the_end_is_left_out():
+    errors = np.full(60, 50 * PS)
+    ref, div = settling_edges(errors)
+    t = np.array([0, ref[-1] + 0.1 * T])
+    result = loop.judge_settling(t, ref, div[:-1])
+    assert result["settled"]
+
+
+def test_missing_divider_edge_in_the_window_fails():
+    ref, div = settling_edges(np.full(60, 20 * PS))
+    with pytest.raises(ValueError):
+        loop.judge_settling(np.array([0, ref[-1] + T / 2]), ref, np.delete(div, 50))
+
+
+def test_settle_control_nests_each_lengthening():
+    text = loop.settle_control(1e-9, 0.35, "v(div)")
+    assert text.count("stop when") == loop.SETTLE_LENGTHENINGS
+    assert text.count("resume") == loop.SETTLE_LENGTHENINGS
+    opened = sum(line.split()[0] in ("if", "while") for line in text.splitlines() if line.split())
+    closed = sum(line.strip() == "end" for line in text.splitlines())
+    assert opened == closed
+    total = loop.SETTLE_NS + loop.SETTLE_LENGTHENINGS * loop.SETTLE_MORE_NS
+    assert f"tran 5p {total}n" in text
+
+
+SOURCES = """\
+Vref ref 0 pulse(0 0.7 {first} 20p 20p 1.98n 4n)
+Vdiv div 0 pulse(0 0.7 {delay} 20p 20p 1.98n {period})
+Rref ref 0 1k
+Rdiv div 0 1k
+"""
+
+
+def run_settling(tmp_path, monkeypatch, period):
+    monkeypatch.setattr(loop, "SETTLE_NS", 200)
+    monkeypatch.setattr(loop, "SETTLE_MORE_NS", 40)
+    monkeypatch.setattr(loop, "SETTLE_LENGTHENINGS", 2)
+    first = 1e-9
+    body = SOURCES.format(first=first, delay=first + 50e-12 - 10e-12, period=period)
+    log = loop.run_paused(body + loop.settle_control(first, 0.35, "v(ref) v(div)"), tmp_path,
+                          "settle", [], loop.SETTLE_LENGTHENINGS)
+    return [(float(a), float(b)) for a, b in
+            (line.split()[1:] for line in log.splitlines() if line.startswith("settle_check"))]
+
+
+def test_steady_divider_stops_at_the_first_check(tmp_path, monkeypatch):
+    checks = run_settling(tmp_path, monkeypatch, 4e-9)
+    assert len(checks) == 1
+    assert checks[0][0] == pytest.approx(200e-9, rel=1e-3)
+    assert checks[0][1] < 1e-15
+
+
+def test_drifting_divider_runs_every_lengthening(tmp_path, monkeypatch):
+    # the divider period 0.1 ps long moves the window mean by 1.6 ps
+    checks = run_settling(tmp_path, monkeypatch, 4e-9 + 0.1e-12)
+    assert [round(a * 1e9) for a, _ in checks] == [200, 240, 280]
+    assert all(shift == pytest.approx(1.6e-12, rel=0.02) for _, shift in checks)
+
+
+def test_unknown_argument_fails_before_any_run():
+    with pytest.raises(ValueError, match="settle"):
+        loop.main(["transistor"])
