@@ -301,7 +301,10 @@ def band_curve(folder, band, voltages):
     Every point first runs for RING_STOP. A slow point that gives too few settled periods in
     that time runs again for just long enough, which costs less than a long run everywhere."""
     folder = Path(folder) / f"band{band}"
-    edges = ring_run(folder, band, voltages, [RING_STOP] * len(voltages), f"band{band}")
+    try:
+        edges = ring_run(folder, band, voltages, [RING_STOP] * len(voltages), f"band{band}")
+    except spice.SimError:
+        return band_curve_one_by_one(folder, band, voltages)
     short = [k for k, found in enumerate(edges)
              if np.count_nonzero(found >= RING_SETTLE) < RING_PERIODS + 1]
     if short:
@@ -315,6 +318,20 @@ def band_curve(folder, band, voltages):
             freqs.append(settled_frequency(found, RING_SETTLE))
         except ValueError as error:
             raise spice.SimError(f"band {band} at {volts:.2f} V: {error}") from None
+    return {"vctrl_v": [float(v) for v in voltages], "freq_hz": freqs}
+
+
+def band_curve_one_by_one(folder, band, voltages):
+    """The vco bench's single-point runs, for a band whose operating point did not converge.
+
+    Each point tries the operating point with and without a first guess and with a shunt, and
+    at last runs from the bias lines of a start-up transient as initial conditions."""
+    import vco
+
+    where = Path(folder) / "points"
+    own = lambda: vco.bias_line(where / "bias")["start"]  # noqa: E731
+    freqs = [float(vco.single_point(where, band, float(volts), f"point{index}", own=own))
+             for index, volts in enumerate(voltages)]
     return {"vctrl_v": [float(v) for v in voltages], "freq_hz": freqs}
 
 

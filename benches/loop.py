@@ -110,19 +110,21 @@ def controls(band, code, enable_ns, vdd):
 
 
 def bias_point(folder):
-    """nbias and pbias at the operating point of qs_bias alone."""
+    """nbias, pbias and rbias at the operating point of qs_bias and qs_ringbias, preset high."""
     body = """
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
+Vpreset preset 0 {vdd}
 xbias vdd 0 pd nbias pbias qs_bias
+xrb vdd 0 pd preset pbias rbias qs_ringbias
 .control
 op
-print v(nbias) v(pbias)
+print v(nbias) v(pbias) v(rbias)
 .endc
 """
-    log = spice.run(body, folder, "bias", cells=["qs_bias"])
-    values = spice.measures(log, ["v(nbias)", "v(pbias)"])
-    return values["v(nbias)"], values["v(pbias)"]
+    log = spice.run(body, folder, "bias", cells=["qs_bias", "qs_ringbias"])
+    values = spice.measures(log, ["v(nbias)", "v(pbias)", "v(rbias)"])
+    return values["v(nbias)"], values["v(pbias)"], values["v(rbias)"]
 
 
 # qs_core and its copies
@@ -352,7 +354,7 @@ def ring_frequencies(folder, band, voltages, name):
     levels["preset"] = 1
     points = " ".join(f"{v:.4f}" for v in voltages)
     # the bias lines of qs_bias alone seed the operating point, which is fragile at some bands
-    nbias, pbias = bias_point(folder)
+    nbias, pbias, rbias = bias_point(folder)
     body = f"""
 Vdd vdd 0 {{vdd}}
 {logic_sources(levels)}
@@ -367,7 +369,7 @@ xbuf vdd 0 osc clk_out qs_buffer
 Cload clk_out 0 20f
 xps vdd 0 osc psq psqb qs_prescaler
 .ic v(osc)=0
-.nodeset v(nbias)={nbias:.6f} v(pbias)={pbias:.6f} v(rbias)={nbias:.6f}
+.nodeset v(nbias)={nbias:.6f} v(pbias)={pbias:.6f} v(rbias)={rbias:.6f}
 .options method=trap
 .control
 let index = 0
@@ -380,13 +382,30 @@ foreach v {points}
 end
 .endc
 """
-    spice.run(body, folder, f"ring_{name}", cells=RING_CELLS)
+    try:
+        spice.run(body, folder, f"ring_{name}", cells=RING_CELLS)
+    except spice.SimError:
+        return ring_points_one_by_one(folder, band, voltages, name)
     level = spice.corner()["vdd"] / 2
     result = []
     for index, volts in enumerate(voltages):
         t, v = spice.read(Path(folder) / f"ring_{name}_{index}.txt")
         result.append((float(volts), waveform.frequency(t, v, level, 1.5e-9)))
     return result
+
+
+def ring_points_one_by_one(folder, band, voltages, name):
+    """The vco bench's single-point runs, for a sweep whose operating point did not converge.
+
+    Each point tries the operating point with and without a first guess and with a shunt, and
+    at last runs from the bias lines of a start-up transient as initial conditions."""
+    import vco
+
+    where = Path(folder) / f"ring_{name}_points"
+    own = lambda: vco.bias_line(where / "bias")["start"]  # noqa: E731
+    return [(float(volts), float(vco.single_point(where, band, float(volts), f"point{index}",
+                                                  own=own)))
+            for index, volts in enumerate(voltages)]
 
 
 def choose_band(folder, target):

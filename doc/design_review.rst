@@ -45,7 +45,10 @@ that the measured ring needed.
      - Bands planned from the corners: floor 3.8 GHz or less at ff, ceiling 7.35 GHz or more
        at ss, 25% least overlap, bank weights from the measured spread.
      - vco bench at tt, ss and ff (band_floor, band_ceiling, band_overlap, and each band's ends).
-       The crossings and the mismatch seeds on the end bands are not built yet.
+       The floor and ceiling rows take the worst of the nominal run and eight fixed mismatch
+       seeds (band 0 at the bottom of the window, band 7 at the top); the bench also fails when
+       a band is not faster than the one below or a lock voltage falls outside the pump's window
+       at that corner. The crossings are in ``make crossings``; its full run is still open.
    * - R4
      - Trimming at the ratio nearest the band centre gave hops of 600 to 900 MHz that slipped
        cycles, and band search repeated forever.
@@ -72,8 +75,9 @@ that the measured ring needed.
      - qs_sampler is in the transistor loop, and the model bench measures its offset from the
        pump's zero-charge point at every corner (-5.0 ps at tt, -9.0 ps at ss, -1.4 ps at ff,
        ``make plant``) and uses it in the plant. Logic bench case ``r6_offset`` (+10 and -10 ps
-       leave the trimmed bandwidth within 5 %). The spur bench that prints the offset at every
-       mismatch seed is not built yet; it comes with the corners work.
+       leave the trimmed bandwidth within 5 %). The spur bench prints the offset from the
+       zero-charge point at every corner and seed: seed 1 misses 10 ps at tt and ss (-12.4 and
+       -15.4 ps), so this stays open in the pending list.
    * - R7
      - Counts over 64 cycles resolve 1.56%, so a railed loop 1.25% off never locked and never
        raised cal_error, and a 0.5% shortfall was declared locked.
@@ -107,18 +111,18 @@ that the measured ring needed.
      - serious
      - Linearized control path. Each band's mid-window frequency within 5% of the geometric
        mean of its ends.
-     - vco bench prints each band's shape and its gain at three points across the window.
+     - vco bench prints each band's shape and its gain at three points across the window, and
+       its gain from the ring's own bias line beside its gain from vctrl.
    * - R11
      - Ten transistor cycles end before the first zero crossing, so a largest-gap comparison
        passed a model whose crossover was 30% off.
      - serious
      - A 60-cycle transistor run after a one-prescaler-period step, compared on the first
        zero-crossing time and the undershoot.
-     - The loop bench's transistor run is started in lock with that step. The comparison with
-       the model and its unit tests (twice the loop gain, a swapped sign) are not built yet; they
-       come with the corners work. The model's own step response is checked against the
-       small-signal loop, with twice the gain and a swapped sign failing
-       (``tests/test_model_loop.py``).
+     - The loop bench's step run (60 cycles, started within 20 ppm) against the loop model's
+       response to the same step gives model_agreement at every corner. ``tests/test_agreement.py``
+       fails twice and half the loop gain, a swapped sign, a missing zero crossing and a cycle
+       slip.
    * - R12
      - A weak preset left vctrl about 11% low at the first count and flipped the first band
        decision.
@@ -146,9 +150,10 @@ that the measured ring needed.
      - minor
      - Binary search from the middle code, and the divider bench finds its highest working
        input.
-     - divider bench prints max_input_ghz at every corner, and the model bench prints
+     - ``make divider-highest`` gives the divider's highest working input at a corner (at
+       least 12.0 GHz at tt, ss and ff, the top of its sweep), and the model bench prints
        ``search_max_ghz``, the fastest band that band search visits for any target from 4.0 to
-       7.0 GHz.
+       7.0 GHz. No row holds the divider above 8.0 GHz; this stays in the pending list.
    * - R16
      - The first filter's figures and the quantization and filter noise budgets were restated
        wrongly. No row failed.
@@ -161,7 +166,8 @@ that the measured ring needed.
      - moderate
      - The loop bench splits into a settling run on a fitted behavioural ring and divider and a
        transistor run started in lock.
-     - The loop bench runs split, and its CPU time a corner is recorded in the README.
+     - The loop bench runs split, its settling run and step run side by side, and its CPU time
+       a corner is recorded in the README.
    * - Q1
      - A band chosen at start-up may not hold the target after temperature or supply move
        across their range, because the ring drifts at a fixed code and the chosen band can sit
@@ -174,7 +180,8 @@ that the measured ring needed.
        (``python3 benches/vco.py drift``) gives the drift at a fixed code over -40 to 125 C and
        0.665 to 0.735 V. Logic bench case ``q1_drift`` calibrates with the ring at one end of
        that drift (-1.3 % or +2.5 %), moves it to the other after lock at 4.0 and 7.0 GHz, and
-       lock holds.
+       lock holds. With the resized bias core the drift grew to -2.81 to +3.07 %, which the case
+       does not cover yet (pending list).
    * - Q2
      - Trim starts before C1 has settled, so at ss and 7.0 GHz a residual phase error of some
        90 ps adds to the first probe and gives no crossing or a late one.
@@ -192,8 +199,11 @@ that the measured ring needed.
      - serious
      - The start voltage is found on the transistor loop by short free-running passes until the
        divider is within 20 ppm.
-     - Not built yet: the loop bench's residual check and the 60-cycle comparison with the model,
-       which come with the corners work.
+     - The loop bench's start search and its check of the residual, the first reference edge
+       (within 5 ps) and vctrl at the enable. ``tests/test_agreement.py`` rejects a residual of
+       3e-4 measured from synthetic free-running edges and passes 1.5e-5. In the model a 3e-4
+       residual moved the undershoot by 15 to 100 %, not the 37 % of the review, which the 20 ppm
+       limit still covers.
    * - S2
      - At ss a target 9 % from its band's middle needed 4.2 us to settle to 5 ps before trim,
        and the sampler gives only a sign.
@@ -215,8 +225,9 @@ that the measured ring needed.
      - A CPU table a bench, pump currents by .dc, sweeps that no row needs as make targets,
        faults aimed at short benches.
      - README's CPU table a bench and corner, and CI's wall and CPU time. The model bench takes
-       pump currents from .dc sweeps. The loop bench's settling and transistor runs do not run
-       side by side yet; that comes with the corners work.
+       pump currents from .dc sweeps and runs its detector transient in 1.2 ns cycles. The loop
+       bench runs its settling and step runs side by side. The divider's highest-input sweep is a
+       make target. CI is still above its CPU aim (pending list).
    * - S5
      - At k_trim 0 both probes lengthen, so offsets add, and one target count trimmed 4.0 GHz
        to 3.05 to 3.25 MHz at ff with a 10 ps offset.
@@ -235,3 +246,87 @@ that the measured ring needed.
      - The model bench prints the small-signal code for 4.2 MHz of every cold start (10 to 21
        over the corners), and its bandwidth, margin and cold-start rows. The loop bench settles
        at the small-signal code for 6.0 GHz from its own ring fit and pump sweep.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed once it had landed, with its own runs. These findings
+changed circuits and benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The ring's fixed current was copied from the shared, unfiltered nbias line, which the
+       pump's mirrors and trim switches also load. The ring moved 34.7 GHz/V from nbias against
+       7.4 GHz/V from vctrl, and the noise of nbias alone would have given about 18 ps rms.
+     - serious
+     - qs_ringbias: eight pbias units copied into the ring's own diode, a 500 kohm and 2 pF
+       filter (160 kHz), and a switch that bypasses the resistor while preset is high.
+     - vco bench: rbias settles 110, 163 and 70 ns after pd falls (tt, ss, ff), the ring's gain
+       from rbias is 30.9, 23.3 and 38.4 GHz/V beside 7.79, 7.01 and 8.51 GHz/V from vctrl,
+       and opening the bypass moves the ring by 0.22 MHz at most. The spur bench takes the
+       ripple on rbias with its own gain (design failure "Ring bias shared with the pump").
+   * - F2
+     - The beta multiplier dropped 36 to 62 mV across its resistor and the mirrors sat near
+       24/V of gm/ID, so 15 mV offsets moved the reference and pump currents by tens of percent
+       (up to 165 % between up and down at ff).
+     - serious
+     - Bias core, pump units and the ring's control copy sized from the tables at 12/V or less
+       at tt, as x3 stacks drawn as parallel instances so that offsets average.
+     - pump bench over eight seeds: core current -11.7 to +14.6 % (tt), up and down within
+       10.5 % (tt), 9.5 % (ss) and 12.2 % (ff, five seeds). vco bench: band floor and ceiling
+       from eight seeds at every corner.
+   * - F3
+     - The correction row judged only the pump's charge, so a ring whose frequency falls as
+       vctrl rises passed.
+     - serious
+     - The phase error must move toward zero in every judged cycle, and each cycle's charge must
+       follow the pump current times the error within a factor of two.
+     - ``tests/test_loopmeasure.py``: a wrong-sense ring on synthetic edges gives ten wrong
+       cycles, the right one none.
+   * - F4
+     - The settling run ended while the phase error still ramped, and took its window from
+       paired edges.
+     - moderate
+     - Start from an operating point, judge the last 16 reference edges by index, run until two
+       16-cycle windows agree within 1 ps.
+     - loop bench (settle_length_ns, settle_shift_ps) and ``tests/test_loop_bench.py``. The dip
+       at the enable came from the behavioural divider, not the pump (design failure "Settling
+       run pulls the wrong way at its start").
+   * - F5
+     - The transistor run was never shown to start in lock, and at ss it did not.
+     - serious
+     - Start search on the transistor loop itself (S1).
+     - See S1.
+   * - F6
+     - The vco bench's control window was a fixed 0.20 to 0.50 V, and nothing checked that
+       frequency rises with band code.
+     - moderate
+     - Window from the pump's .dc at code 16 at that corner, lock voltages checked inside it,
+       band order checked.
+     - vco bench exits non-zero on either, ``tests/test_vco.py``.
+   * - F7
+     - The dump buffer's 10 uA tails could not carry the worst seed's mismatch, and the preset
+       switch leaked about 71 nA into C1 at ss.
+     - moderate
+     - Tails of 80 uA, preset devices stacked with their middle node held at the dump voltage.
+     - pump bench: leakage 2.0 nA at ss, preset 159 ohm. The dump node still sits up to 146 mV
+       from the output with one side held on (pending list).
+   * - F8
+     - The divider bench drove its input with edges two to four times faster than the ring's.
+     - moderate
+     - A copy of ring stage 1 at its band load drives the prescaler.
+     - divider bench prints the copy's slew beside the ring's (within 10 %).
+   * - F9
+     - The peak-to-peak and ppm tests used monotonic ramps, and the cycle slicing was untested.
+     - moderate
+     - Sequences with their extremes mid-window, slicing with a missing divider edge.
+     - ``tests/test_loopmeasure.py``.
+

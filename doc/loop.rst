@@ -1,9 +1,10 @@
 Loop bench
 ==========
 
-The whole transistor loop has about 560 devices, and one time point costs about 10 to 15 ms
-of CPU at tt, so a settling run from preset on transistors would take well over an hour a
-corner. The loop bench therefore runs in the split form. Each figure it prints names its run.
+The whole transistor loop has about 800 devices since the bias core and the pump were drawn as
+parallel stacks, and one time point costs about 33 ms of CPU at tt, so a settling run from
+preset on transistors would take hours a corner. The loop bench therefore runs in the split
+form. Each figure it prints names its run.
 
 Runs
 ----
@@ -29,11 +30,16 @@ CORNER=...``) gives it, on the schematics.
      - bias, detector, sampler, pump and filter, with the fitted ring and an exact
        divide-by-N as an XSPICE oscillator in the bench
      - ``phase_pp_ps`` and ``freq_error_ppm`` over the last 16 of 400 reference cycles
-   * - transistor run
-     - the whole of ``qs_core`` (bias, detector, sampler, pump, filter, ring, buffer and the
-       resynchronized divider), with the MASH 1-1 modulator in d_cosim driving k
-     - ``count_errors`` and ``wrong_corrections`` over its first ten reference cycles, and
-       ``power_mw`` over the whole run
+   * - start search
+     - the whole of ``qs_core`` with the pump disabled
+     - the filter voltage at which the free-running divider is within 20 ppm of N times the
+       reference, by secant steps over 14 ns passes
+   * - step run
+     - the whole of ``qs_core`` (bias, ring bias line, detector, sampler, pump, filter, ring,
+       buffer and the resynchronized divider), with the MASH 1-1 modulator in d_cosim driving k
+     - ``count_errors`` and ``wrong_corrections`` over its first ten reference cycles,
+       ``power_mw`` over the stepped part, and ``step_error_pct`` against the loop model over
+       all 60 cycles
 
 Both later runs hold the pump at that trim code. It is the loop model's small-signal code, not
 the code that the logic's trim reaches from a cold start. The model bench prints both for each
@@ -42,30 +48,50 @@ three codes at tt, four at ss and five at ff, because the trim holds the time to
 rather than the bandwidth (doc/model.rst).
 
 The settling run starts with the filter at the fitted lock voltage and the reference one
-prescaler period ahead of the divider (333 ps at 6.0 GHz). The pump is enabled at 20 ns, once
-the bias is up. At that moment vctrl dips by about 50 mV at tt, because the pump's inner bias
-and switch nodes start discharged under ``uic``, so the loop in fact pulls in a phase error
-that grows to about 1.3 ns before it turns. The run lasts 1.6 us, and at every corner the last
-16 cycles are well inside 5 ps peak to peak.
+prescaler period ahead of the divider (333 ps at 6.0 GHz). The pump, bias and filter start from
+an operating point of a copy of ``qs_core`` with the filter held at that voltage, and the
+detector and sampler from the state that a reference edge followed by a divider edge leaves,
+so vctrl moves by less than 0.01 uV when the pump is enabled at 1 ns. The run stops at 800 ns
+and checks, inside ngspice, whether the mean phase error of the last 16 reference cycles agrees
+with that of the 16 before within 1 ps. It goes on in steps of 100 ns until it does, and fails
+after eight steps. ``phase_pp_ps`` and ``freq_error_ppm`` are then taken over the last 16
+reference edges by index, the frequency error as the slope of a straight line through their
+phase errors.
 
 Cold start from the preset's mid-window voltage, with band search and trim, is the model's
 job and is not run on transistors.
 
-The transistor run is made twice from the same initial state. The first pass runs 14 ns with
-no reference and finds the divider's third edge. The second pass puts the first reference edge
-on that divider edge and every later one a prescaler period early, so the divider is late by
-333 ps from the second cycle on. It runs 12 reference cycles in sign-off, and 60 with
-``make loop STEP_CYCLES=60``, the length the comparison with the loop model will need. For
-each of the first ten cycles the bench counts ring edges between divider edges (every period must hold exactly N)
-and takes the net charge into the filter as the sum of C dV over C1, C2 and C3 between
-reference edges. A late divider needs positive charge, and any cycle with the opposite sign
-counts as a wrong correction. Power is the mean of the main supply over the stepped part of
-the run. The reference drivers and the modulator's output drivers sit on their own supplies,
-so the figure holds the analog blocks and the buffer only.
+The step run must start in lock, or a frequency residual shows up as a ramp that the model
+comparison reads as a wrong loop (a residual of 3e-4 moves the model's own undershoot by 15 to
+100 %). The start search therefore runs the whole core with the pump disabled for 14 ns at a
+time and moves the filter's start voltage by secant steps until the divider's mean period is
+within 20 ppm of N times the reference, in at most six passes. The fitted lock voltage alone
+was 1212 ppm off at tt. The step run then starts from the operating point at that voltage, puts
+the first reference edge on a divider edge (checked within 5 ps, after the reference driver's
+own delay, which the bench measures), enables the pump 0.3 ns later (vctrl must not move by
+more than 0.3 mV), and brings every later reference edge a prescaler period early, so the
+divider is late by 333 ps from the second cycle on. It runs 60 reference cycles with the time
+step held to 50 points a ring cycle.
 
-Both runs start with ``uic`` because the divider's static flops have no DC operating point
-that ngspice finds. The bias lines start at their operating point from a separate ``.op`` of
-``qs_bias``.
+For each of the first ten cycles the bench counts ring edges between divider edges (every
+period must hold exactly N), and takes the net charge into the filter as the sum of C dV over
+C1, C2 and C3 between reference edges. A cycle counts as a wrong correction when the phase
+error does not move toward zero, or when its charge does not follow the pump current at that
+code times the error within a factor of two, with the same sign. Before the step's first zero
+crossing both must hold in a loop that corrects. A ring whose frequency falls as vctrl rises
+fails the first rule although its pump charge is right (``tests/test_loopmeasure.py``). Power
+is the mean of the main supply over the stepped part of the run. The reference drivers and the
+modulator's output drivers sit on their own supplies, so the figure holds the analog blocks and
+the buffer only.
+
+The whole 60-cycle response is compared with the loop model (``model/agreement.py``). The model
+is the edge-by-edge plant of doc/model.rst, built from figures that this bench measures itself:
+its own ring fit, the pump's .dc currents at the code, the filter read from the netlist, and
+the detector's reset pulse and the divider's latency read from the step run's own waveforms.
+It starts from the run's own C1, C2 and C3 voltages at the first reference edge and from the
+measured residual, and takes the same step. ``step_error_pct`` is the larger of the relative
+errors of the first zero-crossing time and of the undershoot (the largest excursion past zero
+after that crossing, as a share of the step), both against the model.
 
 The behavioural blocks live in ``benches/behavioural`` and are never part of a product
 netlist. The loop was first closed on the behavioural detector and pump of ``pfd_pump.sp``
@@ -79,7 +105,8 @@ Known limits
 
 - Both runs set ngspice's ``chgtol`` to 1e-15 C. At the default the step control misses the
   detector's edges and the run stops (note "Settling run stops at a detector edge").
-- The 60-cycle run is not part of sign-off until the loop model it is compared with exists,
-  because it takes about half an hour of CPU a corner.
-- The fitted ring carries the divider's latency as zero. A fixed latency only moves the
-  locked phase, not the settling.
+- At ff the stacked bias core has operating points that plain Newton, gmin stepping and source
+  stepping miss. Every deck therefore carries a 10 Gohm shunt on every node, a gmin of 1e-13
+  and more iterations, with a pseudo-transient operating point as the last resort, and the
+  ring sweeps fall back to the vco bench's single-point runs.
+- The step run costs about 2400 CPU-s a corner, the largest share of CI's CPU.

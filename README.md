@@ -18,7 +18,7 @@ the divider output moves the word for fractional ratios.
    │    [ qs_resync ] <── [ qs_div23 x3 ] <── [ qs_prescaler ÷2 ] <─────┘
    │         │ (clocked by the prescaler)    ^ k0..k2, loaded at the end of each divide cycle
    └──> [ qs_sampler ] ── early ──> [ qs_logic ] ──> band, trim, en, preset, k
-        [ qs_bias: beta multiplier ] ──> pump, oscillator
+        [ qs_bias: beta multiplier ] ──> pump; [ qs_ringbias: filtered copy ] ──> oscillator
 ```
 
 The divide ratio is N = 16 + 2k for k = 0 to 7. Integer mode uses k = 0 to 6 (4.0 to 7.0 GHz
@@ -54,7 +54,9 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make tables` | gm/ID and delay tables at each corner, into build/tables/ |
-| `make vco`, `make divider`, `make pump` | one block bench at `CORNER` |
+| `make vco`, `make divider`, `make pump`, `make spur` | one block bench at `CORNER` |
+| `make divider-highest` | the divider's highest working input at `CORNER` (not in sign-off) |
+| `make crossings` | each block's shortest bench at the crossings of the corners, into doc/crossings.rst |
 | `make model-bench` | the model bench at `CORNER`, block runs included |
 | `make logic` | the logic bench: reset test and the cases around the model's plant at tt |
 | `make plant` | block figures at tt, ss and ff into tests/cases (about 10 minutes of CPU a corner) |
