@@ -71,76 +71,100 @@ Other targets:
 Every figure below is from a schematic-level ngspice run of this revision on the ASAP7
 models, at the corner named (tt 0.70 V 25 C, ss 0.665 V 125 C with passives +20%, ff 0.735 V
 -40 C with passives -20%). Nothing is extracted, because no analog layout is drawn on ASAP7.
-None of it is signed off: `signoff run` ends in SIGNOFF OPEN, and `signoff/pending` lists what
-is still open. The jitter, spur, model agreement and flow rows are not built yet.
+None of it is signed off: `signoff run` ends in SIGNOFF FAIL on this revision, because
+bandwidth_high is missed at ss, and `signoff/pending` lists what else is still open. The jitter and flow rows are not built yet.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| band_floor (GHz) | at most 4.0 | 2.29 | 1.63 | 3.54 | vco bench |
-| band_ceiling (GHz) | at least 7.0 | 10.83 | 7.72 | 15.51 | vco bench |
-| band_overlap (%) | at least 20 | 51.5 | 39.6 | 56.8 | vco bench |
-| divide_ratio (wrong periods) | 0 | 0 | 0 | 0 | divider bench, 8.0 GHz input |
-| divider_edge (ps p-p) | at most 2 | 0.065 | 0.126 | 0.049 | divider bench, modulator sequence |
-| lock phase (ps p-p, last 16 cycles) | at most 5 | 0.131 | 0.912 | 0.001 | loop bench, settling run |
-| lock frequency (ppm) | at most 100 | 0.72 | 14.6 | 0.02 | loop bench, settling run |
-| lock count (wrong periods) | 0 | 0 | 0 | 0 | loop bench, transistor run |
-| lock correction (wrong cycles) | 0 | 0 | 0 | 0 | loop bench, transistor run |
-| power (mW) | at most 12 | 1.54 | 1.16 | 2.05 | loop bench, transistor run |
-| bandwidth_low (MHz) | at least 3.0 | 4.11 | 4.45 | 3.59 | model bench |
-| bandwidth_high (MHz) | at most 5.5 | 4.75 | 4.98 | 3.96 | model bench |
-| phase_margin (deg) | at least 50 | 64.3 | 62.3 | 60.2 | model bench |
-| cold_start (us) | at most 10 | 7.86 | 8.16 | 7.62 | model bench |
+| band_floor (GHz) | at most 4.0 | 2.3796 | 1.5521 | 3.8188 | vco bench, worst of nominal and eight seeds |
+| band_ceiling (GHz) | at least 7.0 | 10.6206 | 7.5584 | 14.5327 | vco bench, worst of nominal and eight seeds |
+| band_overlap (%) | at least 20 | 51.02 | 42.06 | 58.11 | vco bench |
+| divide_ratio (wrong periods) | 0 | 0 | 0 | 0 | divider bench, 8.0 GHz input from a ring stage copy |
+| divider_edge (ps p-p) | at most 2 | 0.064 | 0.122 | 0.047 | divider bench, modulator sequence |
+| reference_spur (dBc) | at most -35 | -107.50 | -109.34 | not in | spur bench, worst of eight seeds |
+| lock phase (ps p-p, last 16 cycles) | at most 5 | 0.528* | not in | not in | loop bench, settling run |
+| lock frequency (ppm) | at most 100 | 6.84* | not in | not in | loop bench, settling run |
+| lock count (wrong periods) | 0 | 0* | not in | not in | loop bench, step run |
+| lock correction (wrong cycles) | 0 | 0* | not in | not in | loop bench, step run |
+| power (mW) | at most 12 | 1.638* | not in | not in | loop bench, step run |
+| model_agreement (%) | at most 20 | 12.14* | not in | not in | loop bench, step run against the model |
+| bandwidth_low (MHz) | at least 3.0 | 4.122 | 4.361 | not in | model bench |
+| bandwidth_high (MHz) | at most 5.5 | 4.729 | 6.202 | not in | model bench |
+| phase_margin (deg) | at least 50 | 64.31 | 59.96 | not in | model bench |
+| cold_start (us) | at most 10 | 7.804 | 8.364 | not in | model bench |
 | logic_bench (failed cases) | 0 | 0 | | | logic bench, 20 cases |
 | logic_reset (unknown bits) | 0 | 0 | | | logic bench, reset test |
 
-Every figure in this table comes from the CI run of `signoff run signoff/quollsynth.toml`
-(.ci/run on a clean clone) of the revision that added the logic and the model; the commits
-after it changed documents only. The settling run holds the ring and divider as an
-XSPICE oscillator fitted to the transistor ring at that corner, and the transistor run has the
-whole loop on transistors with the modulator in d_cosim (doc/loop.rst); both hold the pump at
-the small-signal code for 4.2 MHz at 6.0 GHz (15 at tt, 13 at ss, 19 at ff). Power is taken at
-the operating point of each corner, and only the typical one is a row of the specification.
-The model rows come from cold starts of the logic's RTL around the loop model, whose block
-figures the model bench measures on transistors at that corner; they are schematic figures
-through the model. The logic bench runs at tt only, around the committed tt block figures.
+The vco, divider, spur, model and logic figures come from the CI run of `signoff run
+signoff/quollsynth.toml` (.ci/run on a clean clone of this revision, started at the end of its
+work). That run had not finished its loop bench when these notes were written, so the loop rows
+marked * come from the loop bench run at tt outside CI on the same circuits (before the solver
+options for ff were added), and ss and ff are not in yet. "not in" at ff for the spur means the
+bench stopped there on one mismatch seed (pending list). bandwidth_high is missed at ss: one of
+the model bench's cold starts (its ss worst-offset target, 5.22 GHz) trims to 6.20 MHz, a regression of this revision that CI reports
+as a failure (see the pending row coldstart_ss_band_edge for the cause).
+
+The settling run holds the ring and divider as an XSPICE oscillator fitted to the transistor
+ring at that corner, and the step run has the whole loop on transistors with the modulator in
+d_cosim (doc/loop.rst); both hold the pump at the small-signal code for 4.2 MHz at 6.0 GHz.
+Power is the mean of the main supply over the stepped part of the step run, and only the
+typical corner is a row of the specification. The model rows come from cold starts of the
+logic's RTL around the loop model, whose block figures the model bench measures on transistors
+at that corner; they are schematic figures through the model. The logic bench runs at tt only,
+around the committed tt block figures.
 
 Other figures:
 
-- The ring and buffer draw 1.41 mW near 6 GHz at tt (vco bench), the whole divider 0.017 mW at
-  6 GHz (divider bench), and the bias, detector, sampler and pump 0.058 mW (pump bench).
-- Kvco near 6 GHz is 7.3 GHz/V at tt, 5.9 at ss and 7.9 at ff. The ring drifts by -1.3 to
-  +2.5 % at a fixed code over -40 to 125 C and 0.665 to 0.735 V (`make vco-drift`, tt models,
-  band 4 at 0.35 V). Every target from 4.0 to 7.0 GHz sits at least 7.4 % (tt), 4.3 % (ss) and
-  9.2 % (ff) inside the ends of the band that band search keeps for it (vco bench).
-- Model bench, each corner: the margin with every final trim code moved by one stays at 64.2
-  (tt), 61.9 (ss) and 59.6 deg (ff); the fastest band that band search visits is 8.08, 6.65
-  and 8.65 GHz, against the divider's highest working input of 12.0 GHz at every corner
-  (divider bench).
-- `make coldstart` (committed plant files, RTL around the model): 153 cold starts from 4.5 to
-  7.0 GHz, none missed; the longest lock was 8.45 us (ss, 4.75 GHz) and the trimmed bandwidth
-  ran from 3.51 to 5.14 MHz (doc/coldstart.rst).
-- The trim holds the time to the first zero crossing after a phase step, so over the passives'
-  spread it settles about 10 % high in bandwidth at ss and 12 % low at ff (doc/model.rst).
+- The ring's gain near 6 GHz is 7.79 GHz/V from vctrl and 30.9 GHz/V from its own bias line at
+  tt (7.01 and 23.3 at ss, 8.51 and 38.4 at ff); the line settles 110, 163 and 70 ns after pd
+  falls (vco bench). The pump's window at code 16 is 0.168 to 0.523 V (tt), 0.199 to 0.445 V
+  (ss) and 0.138 to 0.598 V (ff), and every lock voltage from 4.0 to 7.0 GHz lies inside it.
+- The ring drifts by -2.81 to +3.07 % at a fixed code over -40 to 125 C and 0.665 to 0.735 V
+  (`make vco-drift`, tt models, band 4 at 0.35 V). Every target from 4.0 to 7.0 GHz sits at
+  least 7.11 % (tt), 4.25 % (ss) and 9.72 % (ff) inside the ends of the band that band search
+  keeps for it (vco bench).
+- Pump bench over eight seeds at code 16: the core current moves -11.7 to +14.6 % (tt), up and
+  down differ by 10.5 % at most (tt), 9.5 % (ss) and 12.2 % (ff, five seeds); the preset switch
+  leaks 2.0 nA into C1 at ss (was 72 nA).
+- The spur bench's sampler offset from the zero-charge point is -12.45 ps at worst at tt and
+  -15.40 ps at ss (seed 1), beyond the 10 ps of design review R6 (pending list).
+- The loop bench at tt (outside CI, this revision's circuits): the start search reached -3.33 ppm
+  in two passes from +1212 ppm at the fitted voltage, the first reference edge landed 0.08 ps
+  from its divider edge, and the settling run settled in 900 ns. The step run's first zero
+  crossing came at 106.2 ns against the model's 101.4 ns, and its undershoot was 0.141 of the
+  step against 0.161.
+- Model bench: the fastest band that band search visits is 8.34 GHz (tt) and 6.71 GHz (ss),
+  against the divider's highest working input of at least 12.0 GHz at every corner
+  (`make divider-highest`).
+- `make coldstart` (this revision's plant files, RTL around the model): 153 cold starts from 4.5
+  to 7.0 GHz, none missed; the longest lock was 8.45 us, and the trimmed bandwidth ran from 3.64
+  to 6.12 MHz, with two ss targets above 5.5 MHz (doc/coldstart.rst).
 
-CPU time a corner, measured in that CI run with one ngspice thread a run (sign-off runs the
-benches and corners side by side, so these include some waiting on a loaded machine):
+CPU time a corner, from the same CI run with one ngspice thread a run (sign-off runs every
+bench and corner side by side on a loaded machine, so these include waiting):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 197 s | 189 s | 212 s |
-| divider (two runs in parallel) | 485 s | 446 s | 491 s |
-| loop: band search and fit | 49 s | 47 s | 49 s |
-| loop: pump sweep for the trim code | 19 s | 20 s | 35 s |
-| loop: settling run (1.6 us) | 955 s | 927 s | 1004 s |
-| loop: transistor run (12 cycles) | 410 s | 358 s | 460 s |
-| model: block runs (two in parallel) | 669 s | 709 s | 751 s |
-| model: 13 cold starts of the RTL around the model | 49 s | 45 s | 43 s |
-| logic (no corners: 20 cases and the reset test) | 104 s | | |
-| pump (`make pump`, not in sign-off) | 663 s | 681 s | 541 s |
+| vco (nominal sweep, window, bias line, eight seeds on the end bands) | 427 s | 463 s | 743 s |
+| divider (two runs in parallel) | 395.7 s | 371.9 s | 419.8 s |
+| spur (ring fit and gains, pump sweep, eight seeds two at a time) | 1005 s | 886 s | not in |
+| loop: band search and fit | 134 s | 122 s | 296 s |
+| loop: pump sweep for the trim code | 161 s | 114 s | 236 s |
+| loop: settling run | not in | not in | not in |
+| loop: start search | not in | not in | not in |
+| loop: 60-cycle step run | not in | not in | not in |
+| loop: whole bench | not in | not in | not in |
+| model: block runs (two in parallel) | 823 s | 905 s | not in |
+| model: 13 cold starts of the RTL around the model | 47 s | 48 s | not in |
+| logic (no corners: 20 cases and the reset test) | 93 s | | |
 
-The whole of CI (`.ci/run` on a clean clone: install, tables, modulator build, 441 unit tests
-and `signoff run`) took 2081 s (35 minutes) of wall time and 149 minutes of CPU on this 8-core machine (SIGNOFF
-OPEN, 20 of 27 rows met; the seven open rows are all in signoff/pending).
+
+The loop bench at tt outside CI took 92 s for the fit, 185 s for the trim sweep, 807 s for the
+settling run, 281 s for the start search and 2409 s for the 60-cycle step run (3775 s in all).
+With the bias core and pump drawn as parallel stacks for matching, the loop's step run alone
+is about 40 CPU-minutes a corner, so CI is well above its aim of 200 CPU-minutes and, with the
+loop benches on the critical path, above 60 minutes of wall time (pending row ci_budget). The
+CI run of the previous revision took 35 minutes, already above the first plan's 30-minute aim.
 
 ## Layout of the repository
 
