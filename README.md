@@ -88,10 +88,10 @@ bandwidth_high is missed at ss, and `signoff/pending` lists what else is still o
 | lock correction (wrong cycles) | 0 | 0* | not in | not in | loop bench, step run |
 | power (mW) | at most 12 | 1.638* | not in | not in | loop bench, step run |
 | model_agreement (%) | at most 20 | 12.14* | not in | not in | loop bench, step run against the model |
-| bandwidth_low (MHz) | at least 3.0 | 4.122 | 4.361 | not in | model bench |
-| bandwidth_high (MHz) | at most 5.5 | 4.729 | 6.202 | not in | model bench |
-| phase_margin (deg) | at least 50 | 64.31 | 59.96 | not in | model bench |
-| cold_start (us) | at most 10 | 7.804 | 8.364 | not in | model bench |
+| bandwidth_low (MHz) | at least 3.0 | 4.122 | 4.361 | 3.762 | model bench |
+| bandwidth_high (MHz) | at most 5.5 | 4.729 | 6.202 | 4.271 | model bench |
+| phase_margin (deg) | at least 50 | 64.31 | 59.96 | 60.77 | model bench |
+| cold_start (us) | at most 10 | 7.804 | 8.364 | 7.620 | model bench |
 | logic_bench (failed cases) | 0 | 0 | | | logic bench, 20 cases |
 | logic_reset (unknown bits) | 0 | 0 | | | logic bench, reset test |
 
@@ -133,7 +133,7 @@ Other figures:
   from its divider edge, and the settling run settled in 900 ns. The step run's first zero
   crossing came at 106.2 ns against the model's 101.4 ns, and its undershoot was 0.141 of the
   step against 0.161.
-- Model bench: the fastest band that band search visits is 8.34 GHz (tt) and 6.71 GHz (ss),
+- Model bench: the fastest band that band search visits is 8.34 GHz (tt), 6.71 GHz (ss) and 8.67 GHz (ff),
   against the divider's highest working input of at least 12.0 GHz at every corner
   (`make divider-highest`).
 - `make coldstart` (this revision's plant files, RTL around the model): 153 cold starts from 4.5
@@ -154,8 +154,8 @@ bench and corner side by side on a loaded machine, so these include waiting):
 | loop: start search | not in | not in | not in |
 | loop: 60-cycle step run | not in | not in | not in |
 | loop: whole bench | not in | not in | not in |
-| model: block runs (two in parallel) | 823 s | 905 s | not in |
-| model: 13 cold starts of the RTL around the model | 47 s | 48 s | not in |
+| model: block runs (two in parallel) | 823 s | 905 s | 1599 s |
+| model: 13 cold starts of the RTL around the model | 47 s | 48 s | 41 s |
 | logic (no corners: 20 cases and the reset test) | 93 s | | |
 
 
