@@ -82,12 +82,12 @@ bandwidth_high is missed at ss, and `signoff/pending` lists what else is still o
 | divide_ratio (wrong periods) | 0 | 0 | 0 | 0 | divider bench, 8.0 GHz input from a ring stage copy |
 | divider_edge (ps p-p) | at most 2 | 0.064 | 0.122 | 0.047 | divider bench, modulator sequence |
 | reference_spur (dBc) | at most -35 | -107.50 | -109.34 | not in | spur bench, worst of eight seeds |
-| lock phase (ps p-p, last 16 cycles) | at most 5 | 0.528* | not in | not in | loop bench, settling run |
-| lock frequency (ppm) | at most 100 | 6.84* | not in | not in | loop bench, settling run |
-| lock count (wrong periods) | 0 | 0* | not in | not in | loop bench, step run |
-| lock correction (wrong cycles) | 0 | 0* | not in | not in | loop bench, step run |
-| power (mW) | at most 12 | 1.638* | not in | not in | loop bench, step run |
-| model_agreement (%) | at most 20 | 12.14* | not in | not in | loop bench, step run against the model |
+| lock phase (ps p-p, last 16 cycles) | at most 5 | 0.577 | not in | not in | loop bench, settling run |
+| lock frequency (ppm) | at most 100 | 7.99 | not in | not in | loop bench, settling run |
+| lock count (wrong periods) | 0 | 0 | not in | not in | loop bench, step run |
+| lock correction (wrong cycles) | 0 | 0 | not in | not in | loop bench, step run |
+| power (mW) | at most 12 | 1.638 | not in | not in | loop bench, step run |
+| model_agreement (%) | at most 20 | 12.89 | not in | not in | loop bench, step run against the model |
 | bandwidth_low (MHz) | at least 3.0 | 4.122 | 4.361 | 3.762 | model bench |
 | bandwidth_high (MHz) | at most 5.5 | 4.729 | 6.202 | 4.271 | model bench |
 | phase_margin (deg) | at least 50 | 64.31 | 59.96 | 60.77 | model bench |
@@ -97,9 +97,8 @@ bandwidth_high is missed at ss, and `signoff/pending` lists what else is still o
 
 The vco, divider, spur, model and logic figures come from the CI run of `signoff run
 signoff/quollsynth.toml` (.ci/run on a clean clone of this revision, started at the end of its
-work). That run had not finished its loop bench when these notes were written, so the loop rows
-marked * come from the loop bench run at tt outside CI on the same circuits (before the solver
-options for ff were added), and ss and ff are not in yet. "not in" at ff for the spur means the
+work). Its loop bench had finished at tt but not at ss and ff when these notes were written, so
+the loop rows at ss and ff are not in yet. "not in" at ff for the spur means the
 bench stopped there on one mismatch seed (pending list). bandwidth_high is missed at ss: one of
 the model bench's cold starts (its ss worst-offset target, 5.22 GHz) trims to 6.20 MHz, a regression of this revision that CI reports
 as a failure (see the pending row coldstart_ss_band_edge for the cause).
@@ -150,10 +149,10 @@ bench and corner side by side on a loaded machine, so these include waiting):
 | spur (ring fit and gains, pump sweep, eight seeds two at a time) | 1005 s | 886 s | not in |
 | loop: band search and fit | 134 s | 122 s | 296 s |
 | loop: pump sweep for the trim code | 161 s | 114 s | 236 s |
-| loop: settling run | not in | not in | not in |
-| loop: start search | not in | not in | not in |
-| loop: 60-cycle step run | not in | not in | not in |
-| loop: whole bench | not in | not in | not in |
+| loop: settling run | 945 s | not in | not in |
+| loop: start search | 429 s | not in | not in |
+| loop: 60-cycle step run | 2375 s | not in | not in |
+| loop: whole bench | 4044 s | not in | not in |
 | model: block runs (two in parallel) | 823 s | 905 s | 1599 s |
 | model: 13 cold starts of the RTL around the model | 47 s | 48 s | 41 s |
 | logic (no corners: 20 cases and the reset test) | 93 s | | |
