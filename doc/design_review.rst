@@ -280,7 +280,7 @@ changed circuits and benches.
      - serious
      - Bias core, pump units and the ring's control copy sized from the tables at 12/V or less
        at tt, as x3 stacks drawn as parallel instances so that offsets average.
-     - pump bench over eight seeds: core current -11.7 to +14.6 % (tt), up and down within
+     - pump bench (`make pump`, outside CI) over eight seeds: core current -11.7 to +14.6 % (tt), up and down within
        10.5 % (tt), 9.5 % (ss) and 12.2 % (ff, five seeds). vco bench: band floor and ceiling
        from eight seeds at every corner.
    * - F3

@@ -122,7 +122,7 @@ Other figures:
   (`make vco-drift`, tt models, band 4 at 0.35 V). Every target from 4.0 to 7.0 GHz sits at
   least 7.11 % (tt), 4.25 % (ss) and 9.72 % (ff) inside the ends of the band that band search
   keeps for it (vco bench).
-- Pump bench over eight seeds at code 16: the core current moves -11.7 to +14.6 % (tt), up and
+- Pump bench over eight seeds at code 16 (`make pump` at each corner outside CI, schematic): the core current moves -11.7 to +14.6 % (tt), up and
   down differ by 10.5 % at most (tt), 9.5 % (ss) and 12.2 % (ff, five seeds); the preset switch
   leaks 2.0 nA into C1 at ss (was 72 nA).
 - The spur bench's sampler offset from the zero-charge point is -12.45 ps at worst at tt and
