@@ -410,7 +410,8 @@ def ring_points_one_by_one(folder, band, voltages, name):
 
 def choose_band(folder, target):
     """Binary search from the middle code, keeping the visited band whose mid-window
-    frequency is nearest the target, as the start-up logic does."""
+    frequency is nearest the target, as the start-up logic does for an integer target (whose
+    trim point is the target itself)."""
     middle = sum(WINDOW) / 2
     visited = {}
     low, high = 0, 7

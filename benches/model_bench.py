@@ -46,17 +46,27 @@ def word(freq, fractional):
     return k_int, frac
 
 
+def trim_frequency(k_int, frac):
+    """Frequency at which trim measures: the integer ratio nearest the fractional word."""
+    return (16 + 2 * (k_int + (1 if frac >= FRACTION // 2 else 0))) * F_REF
+
+
 def worst_target(plant, low=4.5e9, high=7.0e9, step=WORST_GRID_HZ):
-    """The fractional target farthest, in ratio, from the frequency its band has at the preset
-    voltage, where band search measures it. Band search keeps the band nearest the target."""
+    """The fractional target whose band is farthest, in ratio, from it or from its trim point.
+
+    Band search measures each band at the preset voltage and keeps the band nearest the point
+    half way between the target and the trim frequency, so both the loop's first lock (at the
+    trim ratio) and its last (at the target) start from that distance."""
     preset = plant.preset.voltage_v
     centres = [plant.band_curve(band).at(preset) for band in range(BANDS)]
     worst = None
     count = int(round((high - low) / step))
     for index in range(count + 1):
         freq = low + index * step
-        band = min(range(BANDS), key=lambda b: abs(centres[b] - freq))
-        distance = abs(freq / centres[band] - 1)
+        trim = trim_frequency(*word(freq, True))
+        aim = 0.5 * (freq + trim)
+        band = min(range(BANDS), key=lambda b: abs(centres[b] - aim))
+        distance = max(abs(freq / centres[band] - 1), abs(trim / centres[band] - 1))
         if worst is None or distance > worst[1]:
             worst = (freq, distance, band)
     return worst

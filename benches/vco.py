@@ -124,13 +124,20 @@ def least_overlap_pct(bands):
     return worst
 
 
-def hold_margin_pct(bands, lowest=4.0e9, highest=7.0e9):
+def trim_point(target, f_ref=250e6):
+    """Frequency at which trim measures for a target: the integer ratio 16 + 2 k nearest it,
+    with k from 0 to 6 (a target half way between two goes up, as the logic rounds)."""
+    k = min(max(math.floor((target / f_ref - 16) / 2 + 0.5), 0), 6)
+    return (16 + 2 * k) * f_ref
+
+
+def hold_margin_pct(bands, lowest=4.0e9, highest=7.0e9, step=5e6):
     """Least distance from a target to the ends of the band that keeps it, in percent.
 
-    Band search keeps the band whose mid-window frequency is nearest the target, so band i
-    serves the targets between the midpoints of its mid and its neighbours' mids. Only
-    targets from lowest to highest count. The margin is how far the ring may drift at a fixed
-    code before that target leaves the band's window.
+    Band search keeps the band whose mid-window frequency is nearest the point half way
+    between the target and its trim point (trim_point), so that the band holds both. Targets
+    from lowest to highest in steps of step count. The margin is how far the ring may drift at
+    a fixed code before that target leaves the band's window.
     """
     entries = []
     for low, mid, high in bands:
@@ -140,19 +147,16 @@ def hold_margin_pct(bands, lowest=4.0e9, highest=7.0e9):
         entries.append((mid, low, high))
     if len(entries) < 2:
         raise ValueError("hold margin needs two bands or more")
-    entries.sort()
-    mids = [entry[0] for entry in entries]
+    if not (math.isfinite(lowest) and math.isfinite(highest) and 0 < lowest <= highest
+            and step > 0):
+        raise ValueError("the target range is not a span")
     worst = None
-    for index, (mid, low, high) in enumerate(entries):
-        first = (mids[index - 1] + mid) / 2 if index > 0 else -math.inf
-        last = (mid + mids[index + 1]) / 2 if index + 1 < len(mids) else math.inf
-        first, last = max(first, lowest), min(last, highest)
-        if first > last:
-            continue
-        margin = 100.0 * min(high / last - 1.0, 1.0 - low / first)
+    for index in range(int(math.floor((highest - lowest) / step + 1e-9)) + 1):
+        target = lowest + index * step
+        aim = 0.5 * (target + trim_point(target))
+        _, low, high = min(entries, key=lambda entry: abs(entry[0] - aim))
+        margin = 100.0 * min(high / target - 1.0, 1.0 - low / target)
         worst = margin if worst is None else min(worst, margin)
-    if worst is None:
-        raise ValueError("no band serves the target range")
     return worst
 
 
@@ -182,8 +186,9 @@ def lock_points(bands, targets=TARGETS):
     """Band that band search keeps for each target and the control voltage that gives it.
 
     bands maps each code to its (vctrl, frequency) curve. The kept band is the one whose
-    mid-window frequency is nearest the target, as in hold_margin_pct. A target beyond the
-    ends of the kept band's curve gets None for its voltage.
+    mid-window frequency is nearest the point half way between the target and its trim point,
+    as in hold_margin_pct. A target beyond the ends of the kept band's curve gets None for its
+    voltage.
     """
     if len(bands) < 2:
         raise ValueError("lock points need two bands or more")
@@ -194,7 +199,8 @@ def lock_points(bands, targets=TARGETS):
         target = float(target)
         if not (math.isfinite(target) and target > 0):
             raise ValueError(f"target {target} is not a frequency")
-        code = min(mids, key=lambda key: abs(mids[key] - target))
+        aim = 0.5 * (target + trim_point(target))
+        code = min(mids, key=lambda key: abs(mids[key] - aim))
         volts, freqs = curves[code]
         if np.any(np.diff(freqs) <= 0):
             raise ValueError(f"band {code} does not rise with vctrl")

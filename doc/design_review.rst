@@ -329,4 +329,16 @@ changed circuits and benches.
      - moderate
      - Sequences with their extremes mid-window, slicing with a missing divider edge.
      - ``tests/test_loopmeasure.py``.
+   * - F10
+     - Band search aimed at the target alone, so a target just above the boundary between two
+       bands kept the upper band while trim ran up to 5 % lower, at the integer ratio nearest
+       the target. At ss, with the resized pump's window starting at 0.199 V, 5.22 GHz kept
+       band 6 and trimmed at 5.0 GHz below that band's window: code 22, 6.20 MHz
+       (bandwidth_high failed in CI).
+     - serious
+     - Band search aims half way between the target and the trim ratio, so the kept band holds
+       both (qs_bandsearch).
+     - cocotb band search case where the target alone is nearer the other band; the model
+       bench's worst target follows the rule; ``make coldstart``: 153 runs, 0 missed,
+       3.66 to 4.83 MHz (design failure "Trim lands high at ss after the pump was resized").
 

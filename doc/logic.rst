@@ -172,8 +172,10 @@ Start-up sequence
    * - band search
      - 2
      - binary search from band 4 with the divider at N = 16; each step waits 48 cycles the first
-       time and 4 after, then counts divider edges over 64 cycles against 4 N_target (13
-       fractional bits); the visited band nearest the target is kept
+       time and 4 after, then counts divider edges over 64 cycles against an aim half way
+       between 4 N_target and the trim ratio's count 4 (16 + 2 k_trim) (14 fractional bits);
+       the visited band nearest the aim is kept, so that it holds both the trim point and the
+       target (design failure "Trim lands high at ss after the pump was resized")
      - 3 or 4 steps, 248 to 316 cycles
    * - settle
      - 3

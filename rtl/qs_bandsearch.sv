@@ -1,8 +1,12 @@
 // Band search: a binary search over the ring bands with the divider held at N = 16.
 // Each step sets a band, waits (48 cycles the first time, 4 after) and counts divider edges over
-// 64 reference cycles. The target is 4 N = 64 + 8 k_int + F / 8192, kept with 13 fractional
-// bits, and a count below it moves the search up. The visited band whose count came nearest
-// the target is left on band when done pulses, the first of two equally near.
+// 64 reference cycles. The aim is the point half way between the target, 4 N = 64 + 8 k_int +
+// F / 8192, and the trim ratio's count, 64 + 8 k_trim, so that the kept band holds both the
+// frequency that trim measures at and the target. Aimed at the target alone, a target just
+// above a band's lower boundary kept that band while its trim point lay up to 5 % lower, below
+// the band's window. In counts the aim is 64 + 8 k_int + F / 16384 + 4 F[15], kept with 14
+// fractional bits, and a count below it moves the search up. The visited band whose count came
+// nearest the aim is left on band when done pulses, the first of two equally near.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -27,18 +31,19 @@ module qs_bandsearch (
     localparam logic [5:0] STEP_WAIT  = 6'd4;
     localparam logic [5:0] WINDOW     = 6'd63;
 
-    // target and distance, 13 fractional bits
-    logic [20:0] target;
-    logic [20:0] measured;
-    logic [20:0] distance;
+    // aim and distance, 14 fractional bits
+    logic [21:0] aim;
+    logic [21:0] measured;
+    logic [21:0] distance;
     logic [7:0]  edges_first;
     logic [7:0]  window_edges;
 
-    assign target       = {1'b0, 7'd64 + {1'b0, k_int, 3'd0}, 13'd0}
-                          + {5'd0, fractional ? frac : 16'd0};
+    // half of F, and half of the trim ratio's step of 8 when F[15] rounds k_trim up
+    assign aim          = {1'b0, 7'd64 + {1'b0, k_int, 3'd0}, 14'd0}
+                          + (fractional ? {6'd0, frac} + {5'd0, frac[15], 16'd0} : 22'd0);
     assign window_edges = edges - edges_first;
-    assign measured     = {window_edges, 13'd0};
-    assign distance     = (measured >= target) ? measured - target : target - measured;
+    assign measured     = {window_edges, 14'd0};
+    assign distance     = (measured >= aim) ? measured - aim : aim - measured;
 
     // search bounds, band = (low + high + 1) / 2 with above = high + 1
     logic [1:0]  state;
@@ -50,12 +55,12 @@ module qs_bandsearch (
     logic [3:0]  above_next;
     logic [2:0]  middle_next;
     logic [2:0]  best_band;
-    logic [20:0] best_distance;
+    logic [21:0] best_distance;
     logic        nearer;
 
     assign nearer      = distance < best_distance;
-    assign low_next    = (measured < target) ? {1'b0, band} + 4'd1 : low;
-    assign above_next  = (measured < target) ? above : {1'b0, band};
+    assign low_next    = (measured < aim) ? {1'b0, band} + 4'd1 : low;
+    assign above_next  = (measured < aim) ? above : {1'b0, band};
     assign middle_next = 3'((low_next + above_next) >> 1);
 
     always_ff @(posedge clk or negedge rst_n) begin

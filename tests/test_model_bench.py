@@ -56,10 +56,26 @@ def test_worst_target_is_the_farthest_from_its_band():
     assert freq == pytest.approx(4.5e9)
     assert band == 0 and distance == pytest.approx(0.1)
 
-    # with the range above the lowest band, the worst is half way between bands 0 and 1
+    # with the range above the lowest band, the worst is the last target that still trims at
+    # 5.0 GHz: its aim, half way to the trim point, keeps band 0, 4.8 % below the target
     freq, distance, band = model_bench.worst_target(Blocks.from_dict(d), 5.0e9, 7.0e9, 10e6)
-    assert freq == pytest.approx(5.25e9) and band == 0
-    assert distance == pytest.approx(0.05)
+    assert freq == pytest.approx(5.24e9) and band == 0
+    assert distance == pytest.approx(0.048)
+
+
+def test_worst_target_keeps_the_band_that_holds_the_trim_point():
+    d = linear_blocks()
+    # bands 4.7 and 5.7 GHz at the preset voltage: 5.22 GHz is nearer band 1, but it trims at
+    # 5.0 GHz, 12 % below band 1, so band search keeps band 0
+    preset = d["preset"]["voltage_v"]
+    for band, entry in enumerate(d["bands"]):
+        centre = 4.7e9 + 1.0e9 * band
+        entry["freq_hz"] = [centre + 7e9 * (v - preset) for v in entry["vctrl_v"]]
+    freq, distance, band = model_bench.worst_target(Blocks.from_dict(d), 5.22e9, 5.22e9, 10e6)
+    assert freq == pytest.approx(5.22e9) and band == 0
+    assert distance == pytest.approx(5.22 / 4.7 - 1)
+    assert model_bench.trim_frequency(*model_bench.word(5.22e9, True)) == pytest.approx(5.0e9)
+    assert model_bench.trim_frequency(*model_bench.word(5.26e9, True)) == pytest.approx(5.5e9)
 
 
 def test_lock_runs():

@@ -174,6 +174,17 @@ def test_hold_margin_finds_the_tight_side():
     assert vco.hold_margin_pct(bands) == pytest.approx(100 * (5.6 / 5.5 - 1))
 
 
+def test_hold_margin_keeps_the_band_of_the_trim_point():
+    # mids 4.7 and 5.7 GHz: 5.21 GHz is nearer band B by mids, but it trims at 5.0 GHz, so
+    # band search keeps band A for it (10.9 % below A's top); B's tightest target is then
+    # 5.25 GHz, which trims at 5.5 GHz, 4.4 % above B's floor (5.21 GHz would be 3.6 %)
+    bands = [(4.1e9, 4.7e9, 5.78e9), (5.02e9, 5.7e9, 6.93e9)]
+    assert vco.hold_margin_pct(bands, 5.0e9, 6.0e9) == pytest.approx(100 * (1 - 5.02 / 5.25))
+    assert vco.trim_point(5.24e9) == pytest.approx(5.0e9)
+    assert vco.trim_point(5.25e9) == pytest.approx(5.5e9)
+    assert vco.trim_point(7.3e9) == pytest.approx(7.0e9)
+
+
 def test_hold_margin_negative_when_a_target_is_outside():
     bands = [(4.2e9, 5.0e9, 6.0e9), (5.17e9, 6.0e9, 7.35e9)]
     assert vco.hold_margin_pct(bands) < 0

@@ -22,6 +22,17 @@ slow response and raises the code.
 Fix
 ---
 
-Not made yet. The pump's ss window must reach lower again (fewer devices in the sink stacks or
-a lower-threshold flavour there), or band search must keep a band that holds both the target
-and its trim ratio inside the window. Until then bandwidth_high fails at ss in CI.
+Band search now aims at the point half way between the target and the trim ratio's count
+(qs_bandsearch), so the kept band holds the frequency that trim measures at as well as the
+target. Aimed at the target alone, a target just above the boundary between two bands kept the
+upper band while its trim point lay up to 5 % lower. On the committed plant files the target's
+own margin to its band's ends moves little (4.34 % to 4.08 % at ss, 11.3 % to 10.0 % at tt),
+while the trim point's worst margin rises from -0.8 % to 9.0 % at ss (band plan at the preset
+voltage, script run outside the project on tests/cases/plant_*.json). The sink's headroom was
+left as it is: raising its gm/ID past 12/V would undo F2.
+
+Shown by: the cocotb band search test (a case where the target alone is nearer the other
+band), ``tests/test_model_bench.py`` and ``tests/test_vco.py`` (the model bench's worst target
+and the vco bench's hold margin follow the same rule), and ``make coldstart`` on the same plant
+files: 153 runs, 0 missed, bandwidth 3.66 to 4.83 MHz, 5.2 GHz at ss now band 5, code 15,
+4.06 MHz (model with the logic's RTL, schematic block figures).

@@ -12,23 +12,31 @@ FIRST_STEP = 1 + 48 + 64
 NEXT_STEP = 4 + 64
 
 
-def search(counts: list[float], target: float) -> tuple[list[int], int]:
-    """Bands the binary search visits, and the visited band nearest the target."""
+def aim(k_int: int, fractional: bool, frac: int) -> float:
+    """The count that band search aims at: half way between the target, 64 + 8 k_int + F / 8192,
+    and the trim ratio's count, 64 + 8 k_trim."""
+    if not fractional:
+        return 64 + 8 * k_int
+    return 64 + 8 * k_int + frac / 16384 + 4 * (frac >> 15)
+
+
+def search(counts: list[float], aim: float) -> tuple[list[int], int]:
+    """Bands the binary search visits, and the visited band nearest the aim."""
     low, above = 0, 8
     visited = []
     while low < above:
         band = (low + above) // 2
         visited.append(band)
-        if counts[band] < target:
+        if counts[band] < aim:
             low = band + 1
         else:
             above = band
-    best = min(visited, key=lambda band: (abs(counts[band] - target), visited.index(band)))
+    best = min(visited, key=lambda band: (abs(counts[band] - aim), visited.index(band)))
 
     # a count read one off either way must not change the decisions
     for band in visited:
-        assert abs(counts[band] - target) >= 1, f"band {band} too close to the target"
-    distances = sorted(abs(counts[band] - target) for band in visited)
+        assert abs(counts[band] - aim) >= 1, f"band {band} too close to the aim"
+    distances = sorted(abs(counts[band] - aim) for band in visited)
     assert len(distances) == 1 or distances[1] - distances[0] >= 2, "two bands nearly as near"
     return visited, best
 
@@ -45,7 +53,7 @@ class Ring:
 
 @cocotb.test()
 async def search_picks_nearest_band(dut):
-    """Band search visits the bands of a binary search and keeps the visited one nearest."""
+    """Band search visits the bands of a binary search and keeps the visited one nearest its aim."""
     ring = Ring()
     bench = Bench(dut, DivClock(lambda b: ideal_ring(ring.ratios())(b), offset_ps=700))
     await bench.start()
@@ -58,17 +66,18 @@ async def search_picks_nearest_band(dut):
         (6, False, 0, 1.0),        # 112: band 7
         (6, False, 0, 0.85),       # every band below the target
         (0, False, 0, 1.35),       # every band above the target
-        (2, True, 0xD000, 1.0),    # 86.5: band 4, band 3 if F were ignored or halved
-        (2, True, 0x4000, 1.0),    # 82: band 3, and k_trim stays 2
+        (2, True, 0xD000, 1.0),    # 87.25: band 4, band 3 if F were ignored or the trim step
+        (2, True, 0x4000, 1.0),    # 81: band 3, and k_trim stays 2
+        (1, True, 0x6000, 1.0),    # 73.5: band 2, which holds the trim count 72; the target
+                                   # alone (75) is nearer band 3
         (2, False, 0xD000, 1.0),   # F unused in integer mode: 80, band 3
-        (4, True, 0x3000, 1.0),    # 97.5: up, down, up
+        (4, True, 0x6000, 1.0),    # 97.5: up, down, up
         (5, True, 0xFFFF, 1.0),    # just under 112: band 7 and k_trim 6
     ]
     for k_int, fractional, frac, scale in cases:
         ring.scale = scale
         counts = [count * scale for count in COUNTS]
-        target = 64 + 8 * k_int + (frac / 8192 if fractional else 0)
-        visited, best = search(counts, target)
+        visited, best = search(counts, aim(k_int, fractional, frac))
         what = f"k_int {k_int}, F {frac:#06x}, fractional {fractional}, scale {scale}"
 
         await bench.reset()
