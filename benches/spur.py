@@ -38,6 +38,8 @@ GAIN_SETTLE = 1.0e-9
 
 EDGE = 20e-12
 RELEASE = 0.2e-9
+# the ring bias's bypass opens here, after the operating point and before the first edge
+BYPASS_OPEN = 1.0e-9
 FIRST = 1.5e-9
 REF_HIGH = PERIOD / 2
 DIV_HIGH = 0.5e-9
@@ -45,7 +47,8 @@ READ_BEFORE = 0.3e-9
 MAX_STEP = "50p"
 
 SETTLE_CYCLES = 1
-SWEEP_PS = [-16.0, -8.0, -6.0, -4.0, -2.0, 0.0, 2.0, 4.0, 8.0, 16.0]
+# 2 ps apart within 12 ps of the edge, so the sampler's switch point is read to 1 ps
+SWEEP_PS = [-16.0] + [float(x) for x in range(-12, 13, 2)] + [16.0]
 FIT_PS = 10.0
 
 DWELL_CYCLES = (4, 3)
@@ -277,8 +280,16 @@ def stepped_edges(phases, vdd):
 
 
 def detector_deck(phases, vlock, code, vdd, bias, name):
-    """Detector, sampler, pump, filter and both bias lines, clocked from bench drivers, with
-    a source holding the pump output at vlock."""
+    """Detector, sampler, pump and both bias lines, clocked from bench drivers, with sources
+    holding the pump output and the filter's C1 node at vlock.
+
+    The filter's two nodes are held, not simulated: its ripple is taken from the current
+    through its transimpedance (ripple_at_zero), and the current into C1 is the preset
+    switches' leakage, which the loop integrates as it does the pump's. Left to the
+    operating point, C1 (about 0.4 us) and the ring bias's filter (1 us) were far from
+    settled whenever Newton failed and the pseudo-transient operating point, which stops at
+    300 ns, took over (one seed at ff). The ring bias's bypass is closed through the
+    operating point, as in the start-up sequence, and opens at BYPASS_OPEN."""
     levels = dict(zip([f"t{bit}" for bit in range(5)], loop.bits(code, 5)))
     levels.update({"pd": 0, "preset": 0, "en": 1})
     stop = FIRST + len(phases) * PERIOD
@@ -292,12 +303,13 @@ Vdd vdd 0 {{vdd}}
 {loop.clock_driver("dref", "ref_src", "ref")}
 {div_driver}
 xbias vdd 0 pd nbias pbias qs_bias
-xrb vdd 0 pd preset pbias rbias qs_ringbias
+Vbypass bypass 0 pwl(0 {vdd} {BYPASS_OPEN:.6e} {vdd} {BYPASS_OPEN + EDGE:.6e} 0)
+xrb vdd 0 pd bypass pbias rbias qs_ringbias
 xpfd vdd 0 ref div up upb dn dnb qs_pfd
 xsmp vdd 0 ref div early qs_sampler
 xpump vdd 0 up upb dn dnb nbias pbias t0 t1 t2 t3 t4 en preset cp c1 qs_pump
-xfil cp vctrl c1 0 qs_filter
 Vhold cp 0 {vlock:.5f}
+Vc1 c1 0 {vlock:.5f}
 * Both nodesets help the operating point: the bias lines' from the seed's own power-up,
 * and the detector's outputs at its cleared state, which some seeds do not find otherwise.
 .nodeset v(nbias)={nbias:.5f} v(pbias)={pbias:.5f} v(rbias)={rbias:.5f}
@@ -306,7 +318,8 @@ Vhold cp 0 {vlock:.5f}
 .options method=trap reltol=1e-4 chgtol=1e-15
 .control
 tran 1p {stop:.6e} 0 {MAX_STEP}
-wrdata {name}.txt i(Vhold) v(ref_src) v(early) v(rbias)
+let iloop = i(Vhold) + i(Vc1)
+wrdata {name}.txt iloop v(ref_src) v(early) v(rbias)
 .endc
 """
 
@@ -428,9 +441,9 @@ def ripple_at_zero(folder, text, start_ps, vlock, code, vdd, bias, kvco, kbias, 
 
     Two phases DWELL_STEP_PS apart around the estimate are each held until their cycles
     repeat, and the phasors are interpolated to zero net charge, which is where the locked
-    loop's integrator puts the divider. The filter is held by a source, and the vctrl ripple
-    is the current's through the filter's transimpedance, because the ripple is a few uV and
-    less on a node that ngspice solves to tens of uV. A run is made again, longer when the
+    loop's integrator puts the divider. The filter's nodes are held by sources, and the vctrl
+    ripple is the current's through the filter's transimpedance, because the ripple is a few
+    uV and less on a node that ngspice solves to tens of uV. A run is made again, longer when the
     cycles do not yet repeat, and around the new estimate when it lies further than
     EXTRAPOLATION steps outside the two phases."""
     impedance = transimpedance(filters, loop.F_REF)
