@@ -808,12 +808,18 @@ def transistor_run(folder, band, code, table, filters, grid, up, dn, vlock, rati
         divider_latency_s=latency, ratio=ratio, c1_v=at_first[0], cp_v=at_first[1],
         vctrl_v=at_first[2], residual=residual, corner=spice.corner(), fref_hz=F_REF,
         cycles=STEP_CYCLES)
+    # A response with no zero crossing or undershoot has no step_error_pct. The other rows of
+    # the run stand, and the missing line fails model_agreement in sign-off.
+    try:
+        error_pct, missing = agreement.step_error_pct(run, model), None
+    except ValueError as error:
+        error_pct, missing = None, str(error)
     return {
         "start": start, "residual": residual, "passes": passes, "first_error": first_error,
         "enable_step": step, "count": count, "counts": counts, "wrong": wrong,
         "judged": judged, "icp": icp, "power": power, "reset": reset, "latency": latency,
         "latency_spread": latency_spread, "run": run, "model": model,
-        "error_pct": agreement.step_error_pct(run, model),
+        "error_pct": error_pct, "missing": missing,
         "cpu_start": cpu_start, "cpu_step": spice.cpu_seconds() - step_started}
 
 
@@ -851,11 +857,19 @@ def report_step(step):
     print(f"divider_latency_ps = {step['latency'] * 1e12:.2f}")
     print(f"divider_latency_spread_ps = {step['latency_spread'] * 1e12:.3f}")
     for name, (times, errors) in (("run", step["run"]), ("model", step["model"])):
-        print(f"{name}_zero_crossing_ns = "
-              f"{agreement.first_zero_crossing(times, errors) * 1e9:.3f}")
-        print(f"{name}_undershoot = {agreement.undershoot(times, errors):.4f}")
+        try:
+            crossing = agreement.first_zero_crossing(times, errors)
+            print(f"{name}_zero_crossing_ns = {crossing * 1e9:.3f}")
+            print(f"{name}_undershoot = {agreement.undershoot(times, errors):.4f}")
+        except ValueError as error:
+            print(f"{name}: no zero crossing or undershoot ({error})")
         print(f"{name} errors in ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
-    print(f"step_error_pct = {step['error_pct']:.2f}")
+    if step["error_pct"] is None:
+        message = f"step_error_pct not measured: {step['missing']}"
+        print(message)
+        print(f"loop bench: {message}", file=sys.stderr)
+    else:
+        print(f"step_error_pct = {step['error_pct']:.2f}")
     print("step counts: " + " ".join(str(c) for c in step["counts"]))
     print(f"cpu_start_s = {step['cpu_start']:.0f}")
     print(f"cpu_step_s = {step['cpu_step']:.0f}")

@@ -288,3 +288,26 @@ def test_drifting_divider_runs_every_lengthening(tmp_path, monkeypatch):
 def test_unknown_argument_fails_before_any_run():
     with pytest.raises(ValueError, match="settle"):
         loop.main(["transistor"])
+
+
+def step_report(run_errors):
+    times = 4e-9 * np.arange(len(run_errors))
+    model_errors = 300e-12 * np.exp(-times / 40e-9) * np.cos(times / 40e-9)
+    return {"start": 0.35, "residual": 1e-6, "passes": 1, "first_error": 0.0,
+            "enable_step": 0.0, "count": 0, "counts": [24] * 3, "wrong": 0, "judged": 10,
+            "icp": 50e-6, "power": 1.6e-3, "reset": 40e-12, "latency": 60e-12,
+            "latency_spread": 0.0, "run": (times, np.asarray(run_errors)),
+            "model": (times, model_errors), "error_pct": None,
+            "missing": "the phase error never crosses zero", "cpu_start": 1, "cpu_step": 1}
+
+
+def test_step_report_without_a_crossing_prints_no_error_figure(capsys):
+    # a run that decays to an offset and never crosses zero: the other rows are printed,
+    # step_error_pct is not, so sign-off fails model_agreement on the missing line
+    loop.report_step(step_report(300e-12 * np.exp(-np.arange(60) / 10) + 13e-12))
+    out = capsys.readouterr()
+    assert "count_errors = 0" in out.out and "power_mw = 1.600" in out.out
+    assert "step_error_pct =" not in out.out
+    assert "step_error_pct not measured: the phase error never crosses zero" in out.out
+    assert "run: no zero crossing" in out.out and "model_zero_crossing_ns = " in out.out
+    assert "step_error_pct not measured" in out.err
