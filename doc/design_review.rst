@@ -340,5 +340,5 @@ changed circuits and benches.
        both (qs_bandsearch).
      - cocotb band search case where the target alone is nearer the other band; the model
        bench's worst target follows the rule; ``make coldstart``: 153 runs, 0 missed,
-       3.66 to 4.83 MHz (design failure "Trim lands high at ss after the pump was resized").
+       3.63 to 5.05 MHz on this revision's plant files (design failure "Trim lands high at ss after the pump was resized").
 

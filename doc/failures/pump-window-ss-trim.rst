@@ -35,4 +35,6 @@ Shown by: the cocotb band search test (a case where the target alone is nearer t
 band), ``tests/test_model_bench.py`` and ``tests/test_vco.py`` (the model bench's worst target
 and the vco bench's hold margin follow the same rule), and ``make coldstart`` on the same plant
 files: 153 runs, 0 missed, bandwidth 3.66 to 4.83 MHz, 5.2 GHz at ss now band 5, code 15,
-4.06 MHz (model with the logic's RTL, schematic block figures).
+4.06 MHz (model with the logic's RTL, schematic block figures). After the sampler was loaded
+(design review R6) and the plant files regenerated, ``make coldstart`` gives 153 runs, 0
+missed, 3.63 to 5.05 MHz.
