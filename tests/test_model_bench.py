@@ -43,14 +43,20 @@ def test_words_out_of_range_are_refused(freq, fractional):
         model_bench.word(freq, fractional)
 
 
-def test_worst_target_is_the_farthest_from_its_band():
+def evenly_spaced_bands(first_hz, step_hz):
+    """The linear blocks with band k at first_hz + k step_hz at the preset voltage."""
     d = linear_blocks()
-    # bands 5.0, 5.5, 6.0, ... GHz at the preset voltage: targets half way between two bands
-    # are the farthest, and the lowest such target is farthest in ratio
     preset = d["preset"]["voltage_v"]
     for band, entry in enumerate(d["bands"]):
-        centre = 5.0e9 + 0.5e9 * band
+        centre = first_hz + step_hz * band
         entry["freq_hz"] = [centre + 7e9 * (v - preset) for v in entry["vctrl_v"]]
+    return d
+
+
+def test_worst_target_is_the_farthest_from_its_band():
+    # bands 5.0, 5.5, 6.0, ... GHz at the preset voltage: targets half way between two bands
+    # are the farthest, and the lowest such target is farthest in ratio
+    d = evenly_spaced_bands(5.0e9, 0.5e9)
     freq, distance, band = model_bench.worst_target(Blocks.from_dict(d), 4.5e9, 7.0e9, 10e6)
     # 4.5 GHz lies 0.5 GHz below band 0, farther in ratio than 0.25 GHz between two bands
     assert freq == pytest.approx(4.5e9)
@@ -64,13 +70,9 @@ def test_worst_target_is_the_farthest_from_its_band():
 
 
 def test_worst_target_keeps_the_band_that_holds_the_trim_point():
-    d = linear_blocks()
     # bands 4.7 and 5.7 GHz at the preset voltage: 5.22 GHz is nearer band 1, but it trims at
     # 5.0 GHz, 12 % below band 1, so band search keeps band 0
-    preset = d["preset"]["voltage_v"]
-    for band, entry in enumerate(d["bands"]):
-        centre = 4.7e9 + 1.0e9 * band
-        entry["freq_hz"] = [centre + 7e9 * (v - preset) for v in entry["vctrl_v"]]
+    d = evenly_spaced_bands(4.7e9, 1.0e9)
     freq, distance, band = model_bench.worst_target(Blocks.from_dict(d), 5.22e9, 5.22e9, 10e6)
     assert freq == pytest.approx(5.22e9) and band == 0
     assert distance == pytest.approx(5.22 / 4.7 - 1)
