@@ -73,11 +73,15 @@ that the measured ring needed.
      - qs_sampler, a transistor flop on the detector's own nets. Each trim measurement averages
        a lengthening and a shortening probe, and lock is judged by counts.
      - qs_sampler is in the transistor loop, and the model bench measures its offset from the
-       pump's zero-charge point at every corner (-5.0 ps at tt, -9.0 ps at ss, -1.4 ps at ff,
-       ``make plant``) and uses it in the plant. Logic bench case ``r6_offset`` (+10 and -10 ps
-       leave the trimmed bandwidth within 5 %). The spur bench prints the offset from the
-       zero-charge point at every corner and seed: seed 1 misses 10 ps at tt and ss (-12.4 and
-       -15.4 ps), so this stays open in the pending list.
+       pump's zero-charge point at every corner (+0.4 ps at tt, -3.5 ps at ss, -1.0 ps at ff,
+       ``make plant`` on this revision) and uses it in the plant. Logic bench case ``r6_offset``
+       (+10 and -10 ps leave the trimmed bandwidth within 5 %). The spur bench prints the offset
+       from the zero-charge point at every corner and seed. It sat 4 to 9 ps early on average
+       (seed 1 at -12.4 ps at tt and -15.4 ps at ss); a gate load on the sampler's read clock
+       (fanout +3.5) moved its switch point about 5 ps later, and the eight seeds now lie within
+       -8.4 to +7.6 ps (tt), -9.4 to +7.9 ps (ss) and -7.3 to +9.5 ps (ff) (spur bench runs
+       outside CI on the revision that made the change, schematic). A first load of fanout +5
+       overshot (up to +8.4 ps at tt, and more expected at ss).
    * - R7
      - Counts over 64 cycles resolve 1.56%, so a railed loop 1.25% off never locked and never
        raised cal_error, and a 0.5% shortfall was declared locked.
@@ -203,7 +207,11 @@ that the measured ring needed.
        (within 5 ps) and vctrl at the enable. ``tests/test_agreement.py`` rejects a residual of
        3e-4 measured from synthetic free-running edges and passes 1.5e-5. In the model a 3e-4
        residual moved the undershoot by 15 to 100 %, not the 37 % of the review, which the 20 ppm
-       limit still covers.
+       limit still covers. Open at ss: the residual of the free passes holds only for their first
+       cycles, because the ring drifts from its operating-point start (+167 ppm at 4 to 8 ns,
+       -996 ppm at 56 ns and still falling at a held vctrl), so the step response decays to an
+       offset without crossing zero and step_error_pct is not measured there (pending list,
+       design failure "Ring drifts from its operating-point start at ss").
    * - S2
      - At ss a target 9 % from its band's middle needed 4.2 us to settle to 5 ps before trim,
        and the sampler gives only a sign.
