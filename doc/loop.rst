@@ -91,7 +91,12 @@ the detector's reset pulse and the divider's latency read from the step run's ow
 It starts from the run's own C1, C2 and C3 voltages at the first reference edge and from the
 measured residual, and takes the same step. ``step_error_pct`` is the larger of the relative
 errors of the first zero-crossing time and of the undershoot (the largest excursion past zero
-after that crossing, as a share of the step), both against the model.
+after that crossing, as a share of the step), both against the model. A response with no zero
+crossing has neither, so the bench then prints ``step_error_pct not measured`` with the reason
+and both responses, and leaves out the ``step_error_pct`` line: sign-off fails
+model_agreement on the missing line while the run's other rows still stand. This is what the
+ss run does on this revision (design failure "Ring drifts from its operating-point start at
+ss", pending list).
 
 The behavioural blocks live in ``benches/behavioural`` and are never part of a product
 netlist. The loop was first closed on the behavioural detector and pump of ``pfd_pump.sp``
