@@ -25,7 +25,8 @@ The divide ratio is N = 16 + 2k for k = 0 to 7. Integer mode uses k = 0 to 6 (4.
 in 500 MHz steps). In fractional mode the modulator adds -1 to +2 to an integer part of 1 to 5.
 
 The start-up logic (`qs_logic`, SystemVerilog, doc/logic.rst) picks the band by counting the
-divider against the reference, closes the loop, trims the pump current in closed loop for
+divider against the reference (aiming half way between the target and the integer ratio at
+which it trims, so that the band holds both), closes the loop, trims the pump current in closed loop for
 4.2 MHz of bandwidth from the loop's own response to one-cycle phase steps, switches the
 modulator in and watches lock. The edge-by-edge loop model (doc/model.rst) takes its figures
 from transistor runs of the blocks at each corner and runs with that RTL in Icarus.
