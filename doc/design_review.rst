@@ -73,7 +73,7 @@ that the measured ring needed.
      - qs_sampler, a transistor flop on the detector's own nets. Each trim measurement averages
        a lengthening and a shortening probe, and lock is judged by counts.
      - qs_sampler is in the transistor loop, and the model bench measures its offset from the
-       pump's zero-charge point at every corner (+0.4 ps at tt, -3.5 ps at ss, -1.0 ps at ff,
+       pump's zero-charge point at every corner (-1.0 ps at tt, -3.5 ps at ss, +0.4 ps at ff,
        ``make plant`` on this revision) and uses it in the plant. Logic bench case ``r6_offset``
        (+10 and -10 ps leave the trimmed bandwidth within 5 %). The spur bench prints the offset
        from the zero-charge point at every corner and seed. It sat 4 to 9 ps early on average
