@@ -16,8 +16,9 @@ Nrbn1 rbx0 vdd vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.
 Nk0p r1 rd2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum lvt delay step
 Nk0n r1 rd2 vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum lvt delay step
 * Gate load on r1: it moves the read and the clear about 5 ps later at tt, which centres the
-* switch point on the pump's zero-charge point over the spur bench's seeds (it sat 4 to 9 ps
-* early on average at tt and ss). Fanout +3.5 of a minimum inverter in the lvt fanout table.
+* switch point on the pump's zero-charge point over the spur bench's seeds (it sat 6 to 8 ps
+* early on average over the seeds at tt and ss). Fanout +3.5 of a minimum inverter in the lvt
+* fanout table.
 Nd1n vss r1 vss vss nmos_lvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=4.46e-07 pdej=4.46e-07 $ gate load, see above
 Nd1p vdd r1 vdd vdd pmos_lvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=4.46e-07 pdej=4.46e-07 $ gate load, see above
 Nk1p r2 r1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum lvt delay step

@@ -76,7 +76,7 @@ that the measured ring needed.
        pump's zero-charge point at every corner (-1.0 ps at tt, -3.5 ps at ss, +0.4 ps at ff,
        ``make plant`` on this revision) and uses it in the plant. Logic bench case ``r6_offset``
        (+10 and -10 ps leave the trimmed bandwidth within 5 %). The spur bench prints the offset
-       from the zero-charge point at every corner and seed. It sat 4 to 9 ps early on average
+       from the zero-charge point at every corner and seed. It sat 6 to 8 ps early on average over the seeds
        (seed 1 at -12.4 ps at tt and -15.4 ps at ss); a gate load on the sampler's read clock
        (fanout +3.5) moved its switch point about 5 ps later, and the eight seeds now lie within
        -8.4 to +7.6 ps (tt), -9.4 to +7.9 ps (ss) and -7.3 to +9.5 ps (ff) (spur bench runs
