@@ -69,11 +69,12 @@ Other targets:
 
 ## Results
 
-Every figure below is from a schematic-level ngspice run of this revision on the ASAP7
-models, at the corner named (tt 0.70 V 25 C, ss 0.665 V 125 C with passives +20%, ff 0.735 V
--40 C with passives -20%). Nothing is extracted, because no analog layout is drawn on ASAP7.
-None of it is signed off: `signoff run` ends in SIGNOFF FAIL on this revision, because
-bandwidth_high is missed at ss, and `signoff/pending` lists what else is still open. The jitter and flow rows are not built yet.
+Every figure below is from a schematic-level ngspice run on the ASAP7 models, at the corner
+named (tt 0.70 V 25 C, ss 0.665 V 125 C with passives +20%, ff 0.735 V -40 C with passives
+-20%). Nothing is extracted, because no analog layout is drawn on ASAP7. None of it is signed
+off: `signoff run` ends in SIGNOFF OPEN on this revision, because model_agreement is not
+measured at ss and the jitter and flow rows are not built yet; `signoff/pending` lists these
+and everything else still open.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -82,27 +83,27 @@ bandwidth_high is missed at ss, and `signoff/pending` lists what else is still o
 | band_overlap (%) | at least 20 | 51.02 | 42.06 | 58.11 | vco bench |
 | divide_ratio (wrong periods) | 0 | 0 | 0 | 0 | divider bench, 8.0 GHz input from a ring stage copy |
 | divider_edge (ps p-p) | at most 2 | 0.064 | 0.122 | 0.047 | divider bench, modulator sequence |
-| reference_spur (dBc) | at most -35 | -107.50 | -109.34 | not in | spur bench, worst of eight seeds |
-| lock phase (ps p-p, last 16 cycles) | at most 5 | 0.577 | not in | not in | loop bench, settling run |
-| lock frequency (ppm) | at most 100 | 7.99 | not in | not in | loop bench, settling run |
-| lock count (wrong periods) | 0 | 0 | not in | not in | loop bench, step run |
-| lock correction (wrong cycles) | 0 | 0 | not in | not in | loop bench, step run |
-| power (mW) | at most 12 | 1.638 | not in | not in | loop bench, step run |
-| model_agreement (%) | at most 20 | 12.89 | not in | not in | loop bench, step run against the model |
-| bandwidth_low (MHz) | at least 3.0 | 4.122 | 4.361 | 3.762 | model bench |
-| bandwidth_high (MHz) | at most 5.5 | 4.729 | 6.202 | 4.271 | model bench |
-| phase_margin (deg) | at least 50 | 64.31 | 59.96 | 60.77 | model bench |
-| cold_start (us) | at most 10 | 7.804 | 8.364 | 7.620 | model bench |
+| reference_spur (dBc) | at most -35 | -107.20 | -109.38 | -101.27 | spur bench, worst of eight seeds |
+| lock phase (ps p-p, last 16 cycles) | at most 5 | 0.547 | 0.670 | 0.193 | loop bench, settling run |
+| lock frequency (ppm) | at most 100 | 8.43 | 10.31 | 3.37 | loop bench, settling run |
+| lock count (wrong periods) | 0 | 0 | 0 | 0 | loop bench, step run |
+| lock correction (wrong cycles) | 0 | 0 | 0 | 0 | loop bench, step run |
+| power (mW) | at most 12 | 1.638 | 1.201 | 2.199 | loop bench, step run |
+| model_agreement (%) | at most 20 | 12.75 | not measured | 3.92 | loop bench, step run against the model |
+| bandwidth_low (MHz) | at least 3.0 | 4.122 | 4.088 | 3.664 | model bench |
+| bandwidth_high (MHz) | at most 5.5 | 4.729 | 4.820 | 4.271 | model bench |
+| phase_margin (deg) | at least 50 | 64.31 | 62.52 | 60.42 | model bench |
+| cold_start (us) | at most 10 | 7.868 | 8.364 | 7.864 | model bench |
 | logic_bench (failed cases) | 0 | 0 | | | logic bench, 20 cases |
 | logic_reset (unknown bits) | 0 | 0 | | | logic bench, reset test |
 
-The vco, divider, spur, model and logic figures come from the CI run of `signoff run
-signoff/quollsynth.toml` (.ci/run on a clean clone of this revision, started at the end of its
-work). Its loop bench had finished at tt but not at ss and ff when these notes were written, so
-the loop rows at ss and ff are not in yet. "not in" at ff for the spur means the
-bench stopped there on one mismatch seed (pending list). bandwidth_high is missed at ss: one of
-the model bench's cold starts (its ss worst-offset target, 5.22 GHz) trims to 6.20 MHz, a regression of this revision that CI reports
-as a failure (see the pending row coldstart_ss_band_edge for the cause).
+The table comes from the CI run of `signoff run signoff/quollsynth.toml` (.ci/run on a clean
+clone of 85b6164 with an empty HOME; the commits after it change comments and documentation
+only). At ss the step run's phase error decays to an offset and never crosses zero, so the loop
+bench prints no step_error_pct there and model_agreement fails: the ring drifts from its
+operating-point start, because the off band groups' switch nodes float (design failure "Ring
+drifts from its operating-point start at ss"; the repair is a weak pull-up on each, not made
+yet).
 
 The settling run holds the ring and divider as an XSPICE oscillator fitted to the transistor
 ring at that corner, and the step run has the whole loop on transistors with the modulator in
@@ -117,54 +118,56 @@ Other figures:
 
 - The ring's gain near 6 GHz is 7.79 GHz/V from vctrl and 30.9 GHz/V from its own bias line at
   tt (7.01 and 23.3 at ss, 8.51 and 38.4 at ff); the line settles 110, 163 and 70 ns after pd
-  falls (vco bench). The pump's window at code 16 is 0.168 to 0.523 V (tt), 0.199 to 0.445 V
-  (ss) and 0.138 to 0.598 V (ff), and every lock voltage from 4.0 to 7.0 GHz lies inside it.
+  falls (vco bench, CI). The pump's window at code 16 is 0.168 to 0.523 V (tt), 0.199 to
+  0.445 V (ss) and 0.138 to 0.598 V (ff), and every lock voltage from 4.0 to 7.0 GHz lies
+  inside it.
 - The ring drifts by -2.81 to +3.07 % at a fixed code over -40 to 125 C and 0.665 to 0.735 V
   (`make vco-drift`, tt models, band 4 at 0.35 V). Every target from 4.0 to 7.0 GHz sits at
-  least 7.11 % (tt), 4.25 % (ss) and 9.72 % (ff) inside the ends of the band that band search
-  keeps for it (vco bench).
-- Pump bench over eight seeds at code 16 (`make pump` at each corner outside CI, schematic): the core current moves -11.7 to +14.6 % (tt), up and
-  down differ by 10.5 % at most (tt), 9.5 % (ss) and 12.2 % (ff, five seeds); the preset switch
-  leaks 2.0 nA into C1 at ss (was 72 nA).
-- The spur bench's sampler offset from the zero-charge point is -12.45 ps at worst at tt and
-  -15.40 ps at ss (seed 1), beyond the 10 ps of design review R6 (pending list).
-- The loop bench at tt (outside CI, this revision's circuits): the start search reached -3.33 ppm
-  in two passes from +1212 ppm at the fitted voltage, the first reference edge landed 0.08 ps
-  from its divider edge, and the settling run settled in 900 ns. The step run's first zero
-  crossing came at 106.2 ns against the model's 101.4 ns, and its undershoot was 0.141 of the
-  step against 0.161.
-- Model bench: the fastest band that band search visits is 8.34 GHz (tt), 6.71 GHz (ss) and 8.67 GHz (ff),
-  against the divider's highest working input of at least 12.0 GHz at every corner
-  (`make divider-highest`).
+  least 8.19 % (tt), 4.31 % (ss) and 8.98 % (ff) inside the ends of the band that band search
+  keeps for it (vco bench, CI, with band search aiming half way to the trim ratio).
+- Pump bench over eight seeds at code 16 (`make pump` at each corner outside CI, schematic, on
+  the circuits before the sampler's load): the core current moves -11.7 to +14.6 % (tt), up and
+  down differ by 10.5 % at most (tt), 9.5 % (ss) and 12.2 % (ff, five seeds); the preset
+  switch leaks 2.0 nA into C1 at ss (was 72 nA).
+- The spur bench's sampler offset from the zero-charge point over eight seeds lies within
+  -8.45 to +7.55 ps (tt), -9.35 to +7.95 ps (ss) and -7.35 to +9.49 ps (ff), inside the 10 ps
+  of design review R6 (spur bench, CI). The spur's spread over the seeds is 15.4 dB (tt),
+  15.9 dB (ss) and 23.6 dB (ff).
+- Model bench: the fastest band that band search visits is 8.34 GHz (tt), 6.71 GHz (ss) and
+  8.67 GHz (ff), against the divider's highest working input of at least 12.0 GHz at every
+  corner (`make divider-highest`). The worst-offset target is 5.24 GHz at tt and ss (band 3,
+  code 15, 4.13 MHz; band 5, code 16, 4.09 MHz).
 - `make coldstart` (this revision's plant files, RTL around the model): 153 cold starts from 4.5
-  to 7.0 GHz, none missed; the longest lock was 8.45 us, and the trimmed bandwidth ran from 3.64
-  to 6.12 MHz, with two ss targets above 5.5 MHz (doc/coldstart.rst).
+  to 7.0 GHz, none missed; the longest lock was 8.45 us, and the trimmed bandwidth ran from 3.63
+  to 5.05 MHz (doc/coldstart.rst).
 
 CPU time a corner, from the same CI run with one ngspice thread a run (sign-off runs every
 bench and corner side by side on a loaded machine, so these include waiting):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| vco (nominal sweep, window, bias line, eight seeds on the end bands) | 427 s | 463 s | 743 s |
-| divider (two runs in parallel) | 395.7 s | 371.9 s | 419.8 s |
-| spur (ring fit and gains, pump sweep, eight seeds two at a time) | 1005 s | 886 s | not in |
-| loop: band search and fit | 134 s | 122 s | 296 s |
-| loop: pump sweep for the trim code | 161 s | 114 s | 236 s |
-| loop: settling run | 945 s | not in | not in |
-| loop: start search | 429 s | not in | not in |
-| loop: 60-cycle step run | 2375 s | not in | not in |
-| loop: whole bench | 4044 s | not in | not in |
-| model: block runs (two in parallel) | 823 s | 905 s | 1599 s |
-| model: 13 cold starts of the RTL around the model | 47 s | 48 s | 41 s |
-| logic (no corners: 20 cases and the reset test) | 93 s | | |
+| vco (nominal sweep, window, bias line, eight seeds on the end bands) | 449 s | 518 s | 866 s |
+| divider (two runs in parallel) | 411 s | 393 s | 422 s |
+| spur (ring fit and gains, pump sweep, eight seeds two at a time) | 1126 s | 1074 s | 1576 s |
+| loop: band search and fit | 126 s | 128 s | 357 s |
+| loop: pump sweep for the trim code | 217 s | 168 s | 313 s |
+| loop: settling run | 1080 s | 1116 s | 1010 s |
+| loop: start search | 707 s | 1676 s | 806 s |
+| loop: 60-cycle step run | 2188 s | 2063 s | 2399 s |
+| loop: whole bench | 4318 s | 5151 s | 4884 s |
+| model: block runs (two in parallel) | 1079 s | 1159 s | 1758 s |
+| model: 13 cold starts of the RTL around the model | 47 s | 34 s | 44 s |
+| logic (no corners: 20 cases and the reset test) | 120 s | | |
 
+The CI run of 85b6164 (.ci/run on a clean clone with an empty HOME, this machine, 8 cores)
+took 84 minutes of wall time (5016 s) and 425 CPU-minutes, with 675 unit tests and the sign-off
+above; it ended SIGNOFF OPEN with 21 of 27 rows met and the six others in the pending list. The
+loop bench is the long pole: its start search and 60-cycle step run on the whole transistor
+core take about 2800 to 3700 CPU-s a corner, with the bias core and pump drawn as parallel
+stacks for matching. CI is above its aim of 60 minutes and 200 CPU-minutes (pending row
+ci_budget), though inside the hard limit of 120 minutes on this machine. The CI run of the
+previous revision took 91 minutes with a spur bench that stopped on one seed.
 
-The loop bench at tt outside CI took 92 s for the fit, 185 s for the trim sweep, 807 s for the
-settling run, 281 s for the start search and 2409 s for the 60-cycle step run (3775 s in all).
-With the bias core and pump drawn as parallel stacks for matching, the loop's step run alone
-is about 40 CPU-minutes a corner, so CI is well above its aim of 200 CPU-minutes and, with the
-loop benches on the critical path, above 60 minutes of wall time (pending row ci_budget). The
-CI run of the previous revision took 35 minutes, already above the first plan's 30-minute aim.
 
 ## Layout of the repository
 
