@@ -195,7 +195,8 @@ def signoff_outcome(stdout, bench, folder, crossing):
     if not same:
         raise CrossingError(f"signoff sim ran {head}, not {crossing.name}")
 
-    if not re.fullmatch(r"[\w.+-]+=[^,\s]+(, [\w.+-]+=[^,\s]+)*", verdict):
+    # signoff shortens a long list of figures to its first ones and "and N more"
+    if not re.fullmatch(r"[\w.+-]+=[^,\s]+(, [\w.+-]+=[^,\s]+)*( and \d+ more)?", verdict):
         raise CrossingError(verdict or lines[0])
     logs = list((Path(folder) / "spec" / bench).glob("*/command.log"))
     if len(logs) != 1:

@@ -87,6 +87,10 @@ def test_signoff_outcome_reads_the_command_log(tmp_path):
               "Not a sign-off. Schematic of qs_bias; runs in somewhere\n")
     assert crossings.signoff_outcome(stdout, "vco", tmp_path, COLD) == {"low_ghz": 3.7915,
                                                                          "high_ghz": 7.4}
+    # a long list of figures ends in "and N more"
+    longer = "vco ss temp=-40.0: low_ghz=3.79, high_ghz=7.4 and 72 more\n"
+    assert crossings.signoff_outcome(longer, "vco", tmp_path, COLD) == {"low_ghz": 3.7915,
+                                                                         "high_ghz": 7.4}
     # a run at another corner or temperature is refused
     for other in ("vco ss temp=25.0: low_ghz=3.79", "vco ff temp=-40.0: low_ghz=3.79",
                   "vco ss: low_ghz=3.79"):

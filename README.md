@@ -137,6 +137,11 @@ Other figures:
   8.67 GHz (ff), against the divider's highest working input of at least 12.0 GHz at every
   corner (`make divider-highest`). The worst-offset target is 5.24 GHz at tt and ss (band 3,
   code 15, 4.13 MHz; band 5, code 16, 4.09 MHz).
+- Crossings (benches/crossings.py, block by block outside CI on this revision's circuits): at
+  ss -40 C and at ff 125 C 0.665 V every block met its rows (vco floor 1.69 and 3.48 GHz,
+  ceiling 8.07 and 13.51 GHz, overlap 41.9 and 50.5 %; divider 0 wrong periods; bias start-up
+  116 and 40 ns against the 200 ns wait; settling run 0.751 ps and 12.62 ppm, 0.307 ps and
+  4.64 ppm). The passive crossings did not run (pending row crossings).
 - `make coldstart` (this revision's plant files, RTL around the model): 153 cold starts from 4.5
   to 7.0 GHz, none missed; the longest lock was 8.45 us, and the trimmed bandwidth ran from 3.63
   to 5.05 MHz (doc/coldstart.rst).
