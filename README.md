@@ -98,8 +98,8 @@ and everything else still open.
 | logic_reset (unknown bits) | 0 | 0 | | | logic bench, reset test |
 
 The table comes from the CI run of `signoff run signoff/quollsynth.toml` (.ci/run on a clean
-clone of 85b6164 with an empty HOME; the commits after it change comments and documentation
-only). At ss the step run's phase error decays to an offset and never crosses zero, so the loop
+clone of 85b6164 with an empty HOME; the commits after it change comments, documentation,
+pending reasons and the parser of benches/crossings.py, whose unit tests pass). At ss the step run's phase error decays to an offset and never crosses zero, so the loop
 bench prints no step_error_pct there and model_agreement fails: the ring drifts from its
 operating-point start, because the off band groups' switch nodes float (design failure "Ring
 drifts from its operating-point start at ss"; the repair is a weak pull-up on each, not made
