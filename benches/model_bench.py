@@ -14,6 +14,7 @@ sys.path.insert(0, str(HERE.parent))
 import blocks  # noqa: E402
 import coldstart  # noqa: E402
 import spice  # noqa: E402
+import vco  # noqa: E402
 from model import smallsignal  # noqa: E402
 from model.blocks import BANDS, Blocks  # noqa: E402
 
@@ -46,11 +47,6 @@ def word(freq, fractional):
     return k_int, frac
 
 
-def trim_frequency(k_int, frac):
-    """Frequency at which trim measures: the integer ratio nearest the fractional word."""
-    return (16 + 2 * (k_int + (1 if frac >= FRACTION // 2 else 0))) * F_REF
-
-
 def worst_target(plant, low=4.5e9, high=7.0e9, step=WORST_GRID_HZ):
     """The fractional target whose band is farthest, in ratio, from it or from its trim point.
 
@@ -63,7 +59,7 @@ def worst_target(plant, low=4.5e9, high=7.0e9, step=WORST_GRID_HZ):
     count = int(round((high - low) / step))
     for index in range(count + 1):
         freq = low + index * step
-        trim = trim_frequency(*word(freq, True))
+        trim = vco.trim_point(freq)
         aim = 0.5 * (freq + trim)
         band = min(range(BANDS), key=lambda b: abs(centres[b] - aim))
         distance = max(abs(freq / centres[band] - 1), abs(trim / centres[band] - 1))

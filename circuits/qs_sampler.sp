@@ -19,8 +19,8 @@ Nk0n r1 rd2 vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e
 * switch point on the pump's zero-charge point over the spur bench's seeds (it sat 6 to 8 ps
 * early on average over the seeds at tt and ss). Fanout +3.5 of a minimum inverter in the lvt
 * fanout table.
-Nd1n vss r1 vss vss nmos_lvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=4.46e-07 pdej=4.46e-07 $ gate load, see above
-Nd1p vdd r1 vdd vdd pmos_lvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=4.46e-07 pdej=4.46e-07 $ gate load, see above
+Nd1n vss r1 vss vss nmos_lvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=4.46e-07 pdej=4.46e-07 $ 7 fins with its pair: fanout +3.5, about 5 ps more read delay at tt
+Nd1p vdd r1 vdd vdd pmos_lvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=4.46e-07 pdej=4.46e-07 $ 7 fins with its pair: fanout +3.5, about 5 ps more read delay at tt
 Nk1p r2 r1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum lvt delay step
 Nk1n r2 r1 vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum lvt delay step
 Nk2p r3 r2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum lvt delay step

@@ -76,8 +76,6 @@ def test_worst_target_keeps_the_band_that_holds_the_trim_point():
     freq, distance, band = model_bench.worst_target(Blocks.from_dict(d), 5.22e9, 5.22e9, 10e6)
     assert freq == pytest.approx(5.22e9) and band == 0
     assert distance == pytest.approx(5.22 / 4.7 - 1)
-    assert model_bench.trim_frequency(*model_bench.word(5.22e9, True)) == pytest.approx(5.0e9)
-    assert model_bench.trim_frequency(*model_bench.word(5.26e9, True)) == pytest.approx(5.5e9)
 
 
 def test_lock_runs():

@@ -99,7 +99,9 @@ and everything else still open.
 
 The table comes from the CI run of `signoff run signoff/quollsynth.toml` (.ci/run on a clean
 clone of 85b6164 with an empty HOME; the commits after it change comments, documentation,
-pending reasons and the parser of benches/crossings.py, whose unit tests pass). At ss the step run's phase error decays to an offset and never crosses zero, so the loop
+pending reasons, the parser of benches/crossings.py, and the model bench's worst target, which
+now takes the vco bench's trim point rule instead of its own copy and picks the same targets
+on the committed plant files; the unit tests pass on them, and CI was not run again). At ss the step run's phase error decays to an offset and never crosses zero, so the loop
 bench prints no step_error_pct there and model_agreement fails: the ring drifts from its
 operating-point start, because the off band groups' switch nodes float (design failure "Ring
 drifts from its operating-point start at ss"; the repair is a weak pull-up on each, not made
