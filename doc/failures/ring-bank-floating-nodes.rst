@@ -12,7 +12,7 @@ period in each reference cycle of the step run, set against vctrl, showed the ri
 +1510 ppm above its own later frequency-against-vctrl line in the first cycle and drifting
 down to it over about 30 cycles. At tt the same comparison stays within about 100 ppm.
 
-A free-running pass of the whole transistor core at ss, pump disabled and vctrl and rbias
+A free-running pass of the whole transistor core at ss (schematic), pump disabled and vctrl and rbias
 steady, lengthened from 14 to 60 ns, shows the ring alone drifting: +2248 ppm in its first
 4 ns, +167 ppm at 4 to 8 ns, then -198, -351, -451, ... -996 ppm at 56 ns and still falling.
 The start search reads its residual from the first divider cycles after 2 ns, so it sees a

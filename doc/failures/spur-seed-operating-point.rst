@@ -28,5 +28,5 @@ switches' leakage, which the loop integrates like the pump's). The ring bias's b
 closed through the operating point and opens 1 ns into the run, as in the start-up sequence,
 so rbias starts at its diode's voltage. The filter's ripple was already taken from the current
 through its transimpedance, so nothing the bench reports depends on the filter being
-simulated. The spur bench at ff (run outside CI on this revision's circuits) now gives all
+simulated. The spur bench at ff (schematic, run outside CI on this revision's circuits) now gives all
 eight seeds, worst -101.3 dBc (seed 1), zero-charge points -4.5 to 12.3 ps.
