@@ -468,14 +468,6 @@ def divider_run(folder, entry):
                    divider.ratio(LATENCY_K))
 
 
-def preset_run(folder):
-    folder = Path(folder) / "preset"
-    spice.run(pump.preset_deck(), folder, "preset", cells=pump.CELLS)
-    volts, current = spice.read(folder / "preset.dat")
-    voltage, resistance = pump.thevenin(volts, current)
-    return {"voltage_v": voltage, "resistance_ohm": resistance}
-
-
 # assembly
 
 def _number(value, what):
@@ -618,7 +610,7 @@ def measure(folder, workers=2):
                 "pump": [pool.submit(_timed, pump_sweep, folder, mode, entry["vdd"])
                          for mode in ("up", "dn")],
                 "divider": [pool.submit(_timed, divider_run, folder, entry)],
-                "preset": [pool.submit(_timed, preset_run, folder)]}
+                "preset": [pool.submit(_timed, pump.preset_source, folder)]}
         try:
             results["pump"], cpu["pump"] = _collect(jobs["pump"])
             up, dn = results["pump"]

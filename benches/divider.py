@@ -21,7 +21,8 @@ VCO = HERE.parent / "circuits" / "qs_vco.sp"
 
 # Stage 1 of the ring, copied by device name so that only these lines of the ring are relied on
 STAGE = (["Nptail1", "Npinv1", "Nninv1", "Nntail1", "Cfix1"]
-         + [f"Cbank1{k}" for k in range(1, 8)] + [f"Nbank1{k}" for k in range(1, 8)])
+         + [f"Cbank1{k}" for k in range(1, 8)] + [f"Nbank1{k}" for k in range(1, 8)]
+         + [f"Npu1{k}" for k in range(1, 8)] + [f"Rpu1{k}" for k in range(1, 8)])
 SWITCHES = " ".join(f"band{k}" for k in range(1, 8))
 
 F_IN = 8.0e9

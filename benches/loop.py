@@ -47,8 +47,11 @@ SETTLED_TOLERANCE = 1e-12
 STEP_CYCLES = int(os.environ.get("QS_STEP_CYCLES", "60"))
 JUDGED_CYCLES = 10
 STEPS_PER_CYCLE = 50
-FREE_NS = 14.0
-FREE_SETTLE_NS = 2.0
+# From the operating point the ring runs slow while its off band groups' nodes settle through
+# their pull-ups (at ss, 125 C: -8000 ppm in the first 4 ns, -1150 ppm at 4 to 8 ns, within
+# 41 ppm from 12 ns), so the residual is read after 16 ns and the step run starts there too.
+FREE_NS = 28.0
+FREE_SETTLE_NS = 16.0
 FREE_PASSES = 6
 ENABLE_DELAY_NS = 0.3
 FIRST_EDGE_LIMIT = 5e-12

@@ -395,6 +395,16 @@ def thevenin(voltage, current):
     return float(-offset / slope), float(1.0 / slope)
 
 
+def preset_source(folder):
+    """The preset's open-circuit voltage and resistance on the filter's C1 node, from a DC sweep
+    in folder/preset. Band search counts every band with vctrl held there."""
+    folder = Path(folder) / "preset"
+    spice.run(preset_deck(), folder, "preset", cells=CELLS)
+    volts, current = spice.read(folder / "preset.dat")
+    voltage, resistance = thevenin(volts, current)
+    return {"voltage_v": voltage, "resistance_ohm": resistance}
+
+
 def phase_plan():
     """Phase error of each cycle: settling cycles at zero, then the coarse and fine sweeps."""
     return [0.0] * SETTLE_CYCLES + COARSE_PS + FINE_PS
@@ -431,6 +441,7 @@ Vdiv divs 0 {edge_pwl(first, phases, DIV_HIGH)}
 {driver("dd", "divs", "div")}
 Xpfd vdd 0 ref div up upb dn dnb qs_pfd
 Xsmp vdd 0 ref div early qs_sampler
+{spice.LOGIC_INPUT}
 Xpump vdd 0 up upb dn dnb nbias pbias t0 t1 t2 t3 t4 en preset out c1 qs_pump
 Vsense out in 0
 Xfil in vctrl c1 0 qs_filter

@@ -36,6 +36,9 @@ FATAL = [
 # source stepping miss (NaN on every node). A 10 Gohm shunt on every node and a smaller gmin
 # with more iterations find them; the shunt leaks 70 pA at most, far below any current here.
 SOLVER = ".options rshunt=1e10 gmin=1e-13 itl1=300 itl2=300"
+# The sampler's output drives one flop of the logic: the D pin of DFFHQNx1_ASAP7_75t_R is
+# 0.56 fF (the flow's typical sequential library), which benches put on it.
+LOGIC_INPUT = "Cflop early 0 0.56f"
 
 
 class SimError(RuntimeError):

@@ -307,6 +307,7 @@ Vbypass bypass 0 pwl(0 {vdd} {BYPASS_OPEN:.6e} {vdd} {BYPASS_OPEN + EDGE:.6e} 0)
 xrb vdd 0 pd bypass pbias rbias qs_ringbias
 xpfd vdd 0 ref div up upb dn dnb qs_pfd
 xsmp vdd 0 ref div early qs_sampler
+{spice.LOGIC_INPUT}
 xpump vdd 0 up upb dn dnb nbias pbias t0 t1 t2 t3 t4 en preset cp c1 qs_pump
 Vhold cp 0 {vlock:.5f}
 Vc1 c1 0 {vlock:.5f}

@@ -134,10 +134,11 @@ def trim_point(target, f_ref=250e6):
 def hold_margin_pct(bands, lowest=4.0e9, highest=7.0e9, step=5e6):
     """Least distance from a target to the ends of the band that keeps it, in percent.
 
-    Band search keeps the band whose mid-window frequency is nearest the point half way
-    between the target and its trim point (trim_point), so that the band holds both. Targets
-    from lowest to highest in steps of step count. The margin is how far the ring may drift at
-    a fixed code before that target leaves the band's window.
+    bands holds each band's (lowest, centre, highest) frequency: its ends inside the pump's
+    window (window_ends) and its frequency at the preset voltage, where band search counts. Band search keeps the band whose centre is
+    nearest the point half way between the target and its trim point (trim_point), so that the
+    band holds both. Targets from lowest to highest in steps of step count. The margin is how far
+    the ring may drift at a fixed code before that target leaves the band's window.
     """
     entries = []
     for low, mid, high in bands:
@@ -182,18 +183,41 @@ def mean_power(t, current, vdd, edges):
     return -vdd * charge / (t[inside][-1] - t[inside][0])
 
 
-def lock_points(bands, targets=TARGETS):
+def band_centres(bands, preset_v):
+    """Each band's frequency at the preset voltage, where band search counts it."""
+    centres = {}
+    for code, curve in bands.items():
+        volts, freqs = _curve(*curve)
+        if not volts[0] <= preset_v <= volts[-1]:
+            raise ValueError(f"the preset's {preset_v} V is outside band {code}'s curve")
+        centres[code] = float(np.interp(preset_v, volts, freqs))
+    return centres
+
+
+def window_ends(vctrl, freq, window):
+    """A band's lowest and highest frequency with vctrl inside both the window and the curve."""
+    vctrl, freq = _curve(vctrl, freq)
+    low, high = (float(x) for x in window)
+    if not (math.isfinite(low) and math.isfinite(high)) or low >= high:
+        raise ValueError(f"window ({low}, {high}) is not a span")
+    low, high = max(low, vctrl[0]), min(high, vctrl[-1])
+    if low >= high:
+        raise ValueError("the window and the curve do not overlap")
+    return float(np.interp(low, vctrl, freq)), float(np.interp(high, vctrl, freq))
+
+
+def lock_points(bands, preset_v, targets=TARGETS):
     """Band that band search keeps for each target and the control voltage that gives it.
 
     bands maps each code to its (vctrl, frequency) curve. The kept band is the one whose
-    mid-window frequency is nearest the point half way between the target and its trim point,
-    as in hold_margin_pct. A target beyond the ends of the kept band's curve gets None for its
-    voltage.
+    frequency at the preset voltage is nearest the point half way between the target and its
+    trim point, as in hold_margin_pct. A target beyond the ends of the kept band's curve gets
+    None for its voltage.
     """
     if len(bands) < 2:
         raise ValueError("lock points need two bands or more")
     curves = {code: _curve(*curve) for code, curve in bands.items()}
-    mids = {code: band_figures(*curve)["mid"] for code, curve in curves.items()}
+    mids = band_centres(curves, preset_v)
     result = []
     for target in targets:
         target = float(target)
@@ -638,7 +662,16 @@ def sweep():
     low = min(f["low"] for f in figures.values())
     high = max(f["high"] for f in figures.values())
     overlap = least_overlap_pct([(f["low"], f["high"]) for f in figures.values()])
-    margin = hold_margin_pct([(f["low"], f["mid"], f["high"]) for f in figures.values()])
+    # Band search counts each band with vctrl held by the pump's preset, and the loop holds a
+    # band only inside the pump's window, so the hold margin takes each band's ends there.
+    import pump
+
+    preset_v = pump.preset_source(folder)["voltage_v"]
+    centres = band_centres(table, preset_v)
+    window = control_window(folder)
+    held = {band: window_ends(*table[band], window) for band in range(BANDS)}
+    margin = hold_margin_pct([(held[b][0], centres[b], held[b][1]) for b in range(BANDS)])
+    print(f"preset_v = {preset_v:.4f}")
     for band in range(BANDS):
         f = figures[band]
         print(f"band{band}_low_ghz = {f['low'] / 1e9:.4f}")
@@ -658,8 +691,7 @@ def sweep():
         faults.append(f"band {code} is not faster than band {code - 1} at {volts:.3f} V")
 
     # every lock voltage inside the pump's window
-    window = control_window(folder)
-    locks = lock_points(table)
+    locks = lock_points(table, preset_v)
     found = [volts for _, _, volts in locks if volts is not None]
     outside = outside_window(locks, window)
     print(f"window_low_v = {window[0]:.4f}")
@@ -674,7 +706,7 @@ def sweep():
                       f"window {window[0]:.3f} to {window[1]:.3f} V")
 
     # gains at the 6 GHz lock point, from vctrl and from the bias line
-    _, band, vlock = lock_points(table, [TARGET])[0]
+    _, band, vlock = lock_points(table, preset_v, [TARGET])[0]
     if vlock is None:
         raise ValueError(f"{TARGET / 1e9:.1f} GHz lies beyond band {band}")
     volts, freqs = table[band]

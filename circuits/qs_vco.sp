@@ -114,7 +114,7 @@ Nptail1 sp1 pg vdd vdd pmos_slvt l=40n nfin=336 asej=3.084e-13 adej=3.084e-13 ps
 Npinv1 n1 osc sp1 vdd pmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.980e-06 pdej=6.980e-06 $ strong enough that the tail, not the switch, sets the current
 Nninv1 n1 osc sn1 vss nmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.980e-06 pdej=6.980e-06 $ as the pmos
 Nntail1 sn1 ng vss vss nmos_lvt l=40n nfin=216 asej=1.983e-13 adej=1.983e-13 psej=1.173e-05 pdej=1.173e-05 $ six times Nnsum, so it carries the pmos tail's current
-Cfix1 n1 vss {28f*cscale} $ with about 36 fF of device load, puts the top band near 7.9 GHz at ss
+Cfix1 n1 vss {30f*cscale} $ with about 36 fF of device load, puts the top band near 7.7 GHz at ss and the bands where the 4.25 and 6.25 GHz targets keep their margin at ss
 Cbank11 n1 x11 {39.0f*cscale}
 Nbank11 x11 g1 vss vss nmos_lvt l=20n nfin=39 asej=3.580e-14 adej=3.580e-14 psej=2.174e-06 pdej=2.174e-06 $ one fin a fF keeps the switch near 5 ps of RC
 Cbank12 n1 x12 {33.0f*cscale}
@@ -129,13 +129,32 @@ Cbank16 n1 x16 {17.0f*cscale}
 Nbank16 x16 g6 vss vss nmos_lvt l=20n nfin=17 asej=1.561e-14 adej=1.561e-14 psej=9.860e-07 pdej=9.860e-07 $ one fin a fF
 Cbank17 n1 x17 {14.4f*cscale}
 Nbank17 x17 g7 vss vss nmos_lvt l=20n nfin=14 asej=1.285e-14 adej=1.285e-14 psej=8.240e-07 pdej=8.240e-07 $ one fin a fF
+* off groups' pull-ups: while group k is off its switch node would float and drift cycle by
+* cycle from its DC level, moving the ring by 0.1 % and more over tens of ns (design failure
+* "Ring drifts from its operating-point start at ss"). A minimum pmos held by the group's own
+* decoder line ties the node to vdd through a resistor while the group is off, and draws
+* nothing while it is on.
+Npu11 pu11 g1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ on only while group 1 is off; one fin, since it carries no more than the off switch's leakage
+Rpu11 pu11 x11 {50k*rscale} $ the off switch leaks more while its drain swings above vdd, so a weak pull-up lets the node sag: at 200 kohm the ring ran 1.9 % slower at ss and was still 1300 ppm off 12 ns after its operating point, at 50 kohm within 41 ppm by then; 28 to 73 times the group's reactance at 6 GHz, so it hardly loads the off group
+Npu12 pu12 g2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu12 pu12 x12 {50k*rscale} $ as Rpu11
+Npu13 pu13 g3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu13 pu13 x13 {50k*rscale} $ as Rpu11
+Npu14 pu14 g4 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu14 pu14 x14 {50k*rscale} $ as Rpu11
+Npu15 pu15 g5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu15 pu15 x15 {50k*rscale} $ as Rpu11
+Npu16 pu16 g6 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu16 pu16 x16 {50k*rscale} $ as Rpu11
+Npu17 pu17 g7 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu17 pu17 x17 {50k*rscale} $ as Rpu11
 
 * stage 2, n1 to n2
 Nptail2 sp2 pg vdd vdd pmos_slvt l=40n nfin=336 asej=3.084e-13 adej=3.084e-13 psej=1.821e-05 pdej=1.821e-05 $ as stage 1
 Npinv2 n2 n1 sp2 vdd pmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.980e-06 pdej=6.980e-06 $ as stage 1
 Nninv2 n2 n1 sn2 vss nmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.980e-06 pdej=6.980e-06 $ as stage 1
 Nntail2 sn2 ng vss vss nmos_lvt l=40n nfin=216 asej=1.983e-13 adej=1.983e-13 psej=1.173e-05 pdej=1.173e-05 $ as stage 1
-Cfix2 n2 vss {28f*cscale}
+Cfix2 n2 vss {30f*cscale}
 Cbank21 n2 x21 {39.0f*cscale}
 Nbank21 x21 g1 vss vss nmos_lvt l=20n nfin=39 asej=3.580e-14 adej=3.580e-14 psej=2.174e-06 pdej=2.174e-06 $ one fin a fF
 Cbank22 n2 x22 {33.0f*cscale}
@@ -150,13 +169,27 @@ Cbank26 n2 x26 {17.0f*cscale}
 Nbank26 x26 g6 vss vss nmos_lvt l=20n nfin=17 asej=1.561e-14 adej=1.561e-14 psej=9.860e-07 pdej=9.860e-07 $ one fin a fF
 Cbank27 n2 x27 {14.4f*cscale}
 Nbank27 x27 g7 vss vss nmos_lvt l=20n nfin=14 asej=1.285e-14 adej=1.285e-14 psej=8.240e-07 pdej=8.240e-07 $ one fin a fF
+Npu21 pu21 g1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu21 pu21 x21 {50k*rscale} $ as Rpu11
+Npu22 pu22 g2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu22 pu22 x22 {50k*rscale} $ as Rpu11
+Npu23 pu23 g3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu23 pu23 x23 {50k*rscale} $ as Rpu11
+Npu24 pu24 g4 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu24 pu24 x24 {50k*rscale} $ as Rpu11
+Npu25 pu25 g5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu25 pu25 x25 {50k*rscale} $ as Rpu11
+Npu26 pu26 g6 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu26 pu26 x26 {50k*rscale} $ as Rpu11
+Npu27 pu27 g7 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu27 pu27 x27 {50k*rscale} $ as Rpu11
 
 * stage 3, n2 to osc
 Nptail3 sp3 pg vdd vdd pmos_slvt l=40n nfin=336 asej=3.084e-13 adej=3.084e-13 psej=1.821e-05 pdej=1.821e-05 $ as stage 1
 Npinv3 osc n2 sp3 vdd pmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.980e-06 pdej=6.980e-06 $ as stage 1
 Nninv3 osc n2 sn3 vss nmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.980e-06 pdej=6.980e-06 $ as stage 1
 Nntail3 sn3 ng vss vss nmos_lvt l=40n nfin=216 asej=1.983e-13 adej=1.983e-13 psej=1.173e-05 pdej=1.173e-05 $ as stage 1
-Cfix3 osc vss {28f*cscale}
+Cfix3 osc vss {30f*cscale}
 Cbank31 osc x31 {39.0f*cscale}
 Nbank31 x31 g1 vss vss nmos_lvt l=20n nfin=39 asej=3.580e-14 adej=3.580e-14 psej=2.174e-06 pdej=2.174e-06 $ one fin a fF
 Cbank32 osc x32 {33.0f*cscale}
@@ -171,6 +204,20 @@ Cbank36 osc x36 {17.0f*cscale}
 Nbank36 x36 g6 vss vss nmos_lvt l=20n nfin=17 asej=1.561e-14 adej=1.561e-14 psej=9.860e-07 pdej=9.860e-07 $ one fin a fF
 Cbank37 osc x37 {14.4f*cscale}
 Nbank37 x37 g7 vss vss nmos_lvt l=20n nfin=14 asej=1.285e-14 adej=1.285e-14 psej=8.240e-07 pdej=8.240e-07 $ one fin a fF
+Npu31 pu31 g1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu31 pu31 x31 {50k*rscale} $ as Rpu11
+Npu32 pu32 g2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu32 pu32 x32 {50k*rscale} $ as Rpu11
+Npu33 pu33 g3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu33 pu33 x33 {50k*rscale} $ as Rpu11
+Npu34 pu34 g4 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu34 pu34 x34 {50k*rscale} $ as Rpu11
+Npu35 pu35 g5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu35 pu35 x35 {50k*rscale} $ as Rpu11
+Npu36 pu36 g6 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu36 pu36 x36 {50k*rscale} $ as Rpu11
+Npu37 pu37 g7 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
+Rpu37 pu37 x37 {50k*rscale} $ as Rpu11
 
 * wire load
 Cpg pg vss {cwire}
@@ -200,6 +247,13 @@ Cx14 x14 vss {cwire}
 Cx15 x15 vss {cwire}
 Cx16 x16 vss {cwire}
 Cx17 x17 vss {cwire}
+Cpu11 pu11 vss {cwire}
+Cpu12 pu12 vss {cwire}
+Cpu13 pu13 vss {cwire}
+Cpu14 pu14 vss {cwire}
+Cpu15 pu15 vss {cwire}
+Cpu16 pu16 vss {cwire}
+Cpu17 pu17 vss {cwire}
 Cn1 n1 vss {cwire}
 Csp1 sp1 vss {cwire}
 Csn1 sn1 vss {cwire}
@@ -210,6 +264,13 @@ Cx24 x24 vss {cwire}
 Cx25 x25 vss {cwire}
 Cx26 x26 vss {cwire}
 Cx27 x27 vss {cwire}
+Cpu21 pu21 vss {cwire}
+Cpu22 pu22 vss {cwire}
+Cpu23 pu23 vss {cwire}
+Cpu24 pu24 vss {cwire}
+Cpu25 pu25 vss {cwire}
+Cpu26 pu26 vss {cwire}
+Cpu27 pu27 vss {cwire}
 Cn2 n2 vss {cwire}
 Csp2 sp2 vss {cwire}
 Csn2 sn2 vss {cwire}
@@ -220,6 +281,13 @@ Cx34 x34 vss {cwire}
 Cx35 x35 vss {cwire}
 Cx36 x36 vss {cwire}
 Cx37 x37 vss {cwire}
+Cpu31 pu31 vss {cwire}
+Cpu32 pu32 vss {cwire}
+Cpu33 pu33 vss {cwire}
+Cpu34 pu34 vss {cwire}
+Cpu35 pu35 vss {cwire}
+Cpu36 pu36 vss {cwire}
+Cpu37 pu37 vss {cwire}
 Cosc osc vss {cwire}
 Csp3 sp3 vss {cwire}
 Csn3 sn3 vss {cwire}

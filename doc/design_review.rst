@@ -180,7 +180,8 @@ that the measured ring needed.
      - Bands spaced so that every target keeps a margin to the ends of the band that band
        search keeps for it, larger than the ring's drift at a fixed code.
      - vco bench prints hold_margin_pct at every corner (the least distance, over 4.0 to
-       7.0 GHz, from a target to the ends of its nearest-mid band), and its drift run
+       7.0 GHz, from a target to the ends inside the pump's window of the band that band search
+       keeps for it, chosen by the band's frequency at the preset voltage), and its drift run
        (``python3 benches/vco.py drift``) gives the drift at a fixed code over -40 to 125 C and
        0.665 to 0.735 V. Logic bench case ``q1_drift`` calibrates with the ring at one end of
        that drift (-1.3 % or +2.5 %), moves it to the other after lock at 4.0 and 7.0 GHz, and

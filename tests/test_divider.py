@@ -211,6 +211,8 @@ def stage_text(rename=None):
         lines.append(f"Cbank1{k} {net('n1')} x1{k} {{{k}f*cscale}}")
         lines.append(f"Nbank1{k} x1{k} {net(f'g{k}')} {net('vss')} {net('vss')} "
                      f"nmos_lvt l=20n nfin={k}")
+        lines.append(f"Npu1{k} pu1{k} {net(f'g{k}')} {net('vdd')} {net('vdd')} pmos_lvt l=20n nfin=1")
+        lines.append(f"Rpu1{k} pu1{k} x1{k} {{200k*rscale}}")
     lines.append("Nptail2 sp2 pg vdd vdd pmos_slvt l=40n nfin=8")
     return "\n".join(lines)
 
@@ -219,12 +221,14 @@ def test_stage_copy_maps_nets_by_pin():
     for text in (stage_text(), stage_text({"pg": "rbias", "ng": "nbias", "osc": "o", "n1": "a"})):
         copy = divider.ring_stage(text).splitlines()
         assert copy[0] == ".subckt ring_stage vdd vss in out ptail ntail s1 s2 s3 s4 s5 s6 s7"
-        devices = {line.split()[0]: line.split() for line in copy[1:] if line[0] in "NC"}
+        devices = {line.split()[0]: line.split() for line in copy[1:] if line[0] in "NCR"}
         assert devices["Nptail1"][1:5] == ["sp1", "ptail", "vdd", "vdd"]
         assert devices["Npinv1"][1:5] == ["out", "in", "sp1", "vdd"]
         assert devices["Nntail1"][1:5] == ["sn1", "ntail", "vss", "vss"]
         assert devices["Nbank13"][1:5] == ["x13", "s3", "vss", "vss"]
         assert devices["Cbank17"][1:3] == ["out", "x17"]
+        assert devices["Npu12"][1:5] == ["pu12", "s2", "vdd", "vdd"]
+        assert devices["Rpu12"][1:3] == ["pu12", "x12"]
         assert "Nptail2" not in devices
         assert "$" not in " ".join(copy)
         assert "Cw_x11" in devices and "Cw_out" in devices

@@ -206,21 +206,44 @@ def straight(low, high):
 def test_lock_points_take_the_nearest_mid_and_interpolate():
     # mids 5.0 and 6.0 GHz, so 5.4 GHz stays in band 0 and 5.6 GHz moves to band 1
     bands = {0: straight(4.4e9, 5.6e9), 1: straight(5.4e9, 6.6e9)}
-    locks = vco.lock_points(bands, [5.4e9, 5.6e9])
+    locks = vco.lock_points(bands, 0.35, [5.4e9, 5.6e9])
     assert [code for _, code, _ in locks] == [0, 1]
     assert locks[0][2] == pytest.approx(0.2 + 0.3 * 1.0 / 1.2)
     assert locks[1][2] == pytest.approx(0.2 + 0.3 * 0.2 / 1.2)
 
 
+def test_lock_points_count_at_the_preset():
+    # at a preset of 0.30 V the centres are 4.8 and 5.8 GHz, so 5.4 GHz (split 5.3) moves to
+    # band 1, which the mid of 0.35 V kept in band 0
+    bands = {0: straight(4.4e9, 5.6e9), 1: straight(5.4e9, 6.6e9)}
+    assert vco.band_centres(bands, 0.30) == {0: pytest.approx(4.8e9), 1: pytest.approx(5.8e9)}
+    assert vco.lock_points(bands, 0.30, [5.4e9])[0][1] == 1
+    assert vco.lock_points(bands, 0.35, [5.4e9])[0][1] == 0
+    with pytest.raises(ValueError, match="preset"):
+        vco.lock_points(bands, 0.55, [5.4e9])
+
+
+def test_window_ends_clip_to_window_and_curve():
+    volts, freqs = straight(4.4e9, 5.6e9)
+    assert vco.window_ends(volts, freqs, (0.25, 0.45)) == (pytest.approx(4.6e9),
+                                                           pytest.approx(5.4e9))
+    assert vco.window_ends(volts, freqs, (0.10, 0.60)) == (pytest.approx(4.4e9),
+                                                           pytest.approx(5.6e9))
+    with pytest.raises(ValueError):
+        vco.window_ends(volts, freqs, (0.55, 0.60))
+    with pytest.raises(ValueError):
+        vco.window_ends(volts, freqs, (0.45, 0.25))
+
+
 def test_lock_point_beyond_the_curve_has_no_voltage():
     bands = {0: straight(4.4e9, 5.6e9), 1: straight(5.4e9, 6.6e9)}
-    assert vco.lock_points(bands, [4.0e9, 7.0e9]) == [(4.0e9, 0, None), (7.0e9, 1, None)]
+    assert vco.lock_points(bands, 0.35, [4.0e9, 7.0e9]) == [(4.0e9, 0, None), (7.0e9, 1, None)]
 
 
 def test_lock_points_refuse_a_falling_band():
     bands = {0: straight(5.6e9, 4.4e9), 1: straight(5.4e9, 6.6e9)}
     with pytest.raises(ValueError):
-        vco.lock_points(bands, [5.0e9])
+        vco.lock_points(bands, 0.35, [5.0e9])
 
 
 def test_outside_window_lists_every_miss():

@@ -36,10 +36,66 @@ sit reverse-biased.
 Fix
 ---
 
-Not made yet. The repair is a weak pull-up on each off group's node (held by the group's own
-decoder line, so that it draws nothing while the group is on), after which the vco bench, the
-plant files, the cold start sweep and the loop bench at every corner must run again, because
-every band moves. Until then the loop bench at ss prints no step_error_pct, and
-model_agreement stays in the pending list. In silicon the nodes settle long before lock, so
-the drift would be a start-up transient, but the band search's 64-cycle counts at ss are
-taken while it is still under way.
+Each of the 21 switch nodes now has a pull-up to vdd while its group is off: a one-fin pmos
+held by the group's own decoder line, so that it draws nothing while the group is on, in series
+with a resistor (qs_vco). The same 60 ns free-running deck at ss (schematic, outside the
+project) chose the resistor. Frequency in successive 4 ns windows against the last one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pull-up
+     - 0 to 4 ns
+     - 4 to 8 ns
+     - 8 to 12 ns
+     - 12 to 16 ns
+     - 20 to 24 ns
+     - last window
+   * - none
+     - +3270 ppm
+     - +1163 ppm
+     - +799 ppm
+     - +645 ppm
+     - +467 ppm
+     - 5.994 GHz, still falling
+   * - 200 kohm
+     - -5427 ppm
+     - -3406 ppm
+     - -2090 ppm
+     - -1314 ppm
+     - -516 ppm
+     - 6.075 GHz
+   * - 100 kohm
+     - -6615 ppm
+     - -2276 ppm
+     - -933 ppm
+     - -389 ppm
+     - -71 ppm
+     - 6.117 GHz
+   * - 50 kohm
+     - -7981 ppm
+     - -1152 ppm
+     - -238 ppm
+     - -41 ppm
+     - +8 ppm
+     - 6.191 GHz
+
+The settled frequency depends on the resistor because the off switch leaks more while its drain
+swings above vdd, so a weak pull-up lets the node's average sag below vdd (at the operating
+point the node sits at 0.643 V with 200 kohm and 0.659 V with 50 kohm, against 0.665 V). The
+resistor is 50 kohm: the ring is within 41 ppm of its settled frequency 12 ns after the
+operating point, and the resistor is still 28 to 73 times the groups' reactance at 6 GHz.
+
+Three things followed from it:
+
+- Every band moved up, by about 2 % at ss, which left the 4.25 GHz target at ss 1.4 % above
+  the floor of the band that band search keeps (its trim point, 4.5 GHz, lies above the band
+  below). The fixed capacitors went from 28 to 30 fF (times cscale) to bring the bands back.
+- The vco bench's hold margin and lock points now choose each target's band as band search
+  does, by the band's frequency at the preset voltage (the bench runs the preset's DC sweep),
+  and take the band's ends inside the pump's window. With the middle of the 0.2 to 0.5 V sweep,
+  used before, the 200 kohm revision's vco bench at ss put 4.50 and 5.55 GHz in bands where
+  they lock at 0.449 and 0.447 V, above the window's 0.445 V; by the preset's rule the same run
+  put no target outside the window.
+- The loop bench's free passes read their residual from 16 ns rather than 2 ns (28 ns passes),
+  and the step run starts on a divider edge after 16 ns, so both see the settled ring.
