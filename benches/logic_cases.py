@@ -22,10 +22,16 @@ PHASE_LIMIT_S = 5e-12
 HOP_LIMIT_HZ = 250e6
 LOSS_CYCLES = 2000
 FIRST_WAIT = 48
-DRIFT_DEFAULT = (-0.013, 0.025)
+# the ring's drift at a fixed code over -40 to 125 C and 0.665 to 0.735 V (make vco-drift, tt
+# models, schematic, on the revision with the band bank's pull-ups)
+DRIFT_DEFAULT = (-0.0296, 0.0309)
 DRIFT_RAMP_CYCLES = 500
 SLOWDOWN = 0.99
-SLOW_START = 0.90
+# How slow the ring is made, against the target, where the loop closes: the first that makes
+# the first acquisition slip four cycles or more (the loss-of-lock threshold is two). On the
+# plant files of the revision with the band bank's pull-ups, 10 % slow slipped three.
+SLOW_STARTS = (0.90, 0.88, 0.86, 0.84, 0.82, 0.80)
+S3_SLIPS = 4
 
 
 # plant and record
@@ -641,27 +647,34 @@ async def s3_slips(dut):
     verdict = Verdict("s3_slips")
     blocks = load()
     target = 6.0e9
-    step = {}
 
-    # The ring is made 10 % slow on the target at the edge where the loop closes.
-    def slow_start(loop):
-        word = loop.word
-        if not step and word is not None and word.state == SETTLING:
-            plant = loop.plant
-            now = plant.frequency_hz()
-            plant.ring_scale *= SLOW_START * target / now
-            step["scale"] = plant.ring_scale
-            step["from_hz"] = now
+    # The ring is made slow on the target at the edge where the loop closes, by the first of
+    # SLOW_STARTS that makes the first acquisition slip S3_SLIPS cycles or more.
+    for slow in SLOW_STARTS:
+        step = {}
 
-    run = await cold_start(dut, blocks, target, every=[slow_start],
-                           name="s3_slips")
-    result = run.result
+        def slow_start(loop, slow=slow, step=step):
+            word = loop.word
+            if not step and word is not None and word.state == SETTLING:
+                plant = loop.plant
+                now = plant.frequency_hz()
+                plant.ring_scale *= slow * target / now
+                step["scale"] = plant.ring_scale
+                step["from_hz"] = now
+
+        run = await cold_start(dut, blocks, target, every=[slow_start],
+                               name=f"s3_slips_{round(slow * 100)}")
+        result = run.result
+        if not step or (result["slips"] is not None and result["slips"] >= S3_SLIPS):
+            break
+    verdict.figure("slow_start", slow)
     verdict.figure("ring_scale", None if not step else round(step["scale"], 5))
     verdict.figure("band", result["band"])
     verdict.figure("slips", result["slips"])
     verdict.figure("slips_net", result["slips_net"])
     verdict.check(bool(step), "the loop never closed")
-    verdict.check(result["slips"] is not None and result["slips"] >= 4,
-                  f"first acquisition slipped {result['slips']} cycles, fewer than 4")
+    verdict.check(result["slips"] is not None and result["slips"] >= S3_SLIPS,
+                  f"first acquisition slipped {result['slips']} cycles, fewer than "
+                  f"{S3_SLIPS}, at {slow:.2f} of the target")
     check_lock(verdict, run, "", limit_s=None)
     verdict.finish()

@@ -184,9 +184,11 @@ that the measured ring needed.
        keeps for it, chosen by the band's frequency at the preset voltage), and its drift run
        (``python3 benches/vco.py drift``) gives the drift at a fixed code over -40 to 125 C and
        0.665 to 0.735 V. Logic bench case ``q1_drift`` calibrates with the ring at one end of
-       that drift (-1.3 % or +2.5 %), moves it to the other after lock at 4.0 and 7.0 GHz, and
-       lock holds. With the resized bias core the drift grew to -2.81 to +3.07 %, which the case
-       does not cover yet (pending list).
+       that drift, moves it to the other after lock at 4.0 and 7.0 GHz, and lock holds. With the
+       resized bias core and the band bank's pull-ups the drift is -2.96 to +3.09 % (``make
+       vco-drift``, tt models, schematic), and the case now uses those ends (it used -1.3 and
+       +2.5 % before); it passes (``make logic``). The hold margin in the vco bench is 6.82,
+       3.63 and 7.22 % at tt, ss and ff on that revision, above the drift at every corner.
    * - Q2
      - Trim starts before C1 has settled, so at ss and 7.0 GHz a residual phase error of some
        90 ps adds to the first probe and gives no crossing or a late one.
@@ -226,8 +228,12 @@ that the measured ring needed.
      - serious
      - The count difference starts at zero and the time-out starts when the modulator is
        switched in.
-     - Logic bench case ``s3_slips`` (five slips in the first acquisition, then lock) and the
-       cocotb unit case ``lock_after_slips``.
+     - Logic bench case ``s3_slips`` (at least four slips in the first acquisition, then lock)
+       and the cocotb unit case ``lock_after_slips``. The ring is made slow where the loop
+       closes, by the first of 0.90 to 0.80 of the target (steps of 0.02) that slips four cycles
+       or more: on the plant files of the revision with the band bank's pull-ups, 0.90 slipped
+       three and the case failed; 0.88 slips five (net -3) and locks at 7.86 us (``make logic``
+       on that revision).
    * - S4
      - The planned CI benches summed to about 285 CPU-minutes.
      - serious
