@@ -135,10 +135,11 @@ def hold_margin_pct(bands, lowest=4.0e9, highest=7.0e9, step=5e6):
     """Least distance from a target to the ends of the band that keeps it, in percent.
 
     bands holds each band's (lowest, centre, highest) frequency: its ends inside the pump's
-    window (window_ends) and its frequency at the preset voltage, where band search counts. Band search keeps the band whose centre is
-    nearest the point half way between the target and its trim point (trim_point), so that the
-    band holds both. Targets from lowest to highest in steps of step count. The margin is how far
-    the ring may drift at a fixed code before that target leaves the band's window.
+    window (window_ends) and its frequency at the preset voltage, where band search counts.
+    Band search keeps the band whose centre is nearest the point half way between the target
+    and its trim point (trim_point), so that the band holds both. Targets from lowest to
+    highest in steps of step count. The margin is how far the ring may drift at a fixed code
+    before that target leaves the band's window.
     """
     entries = []
     for low, mid, high in bands:

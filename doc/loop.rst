@@ -33,7 +33,7 @@ CORNER=...``) gives it, on the schematics.
    * - start search
      - the whole of ``qs_core`` with the pump disabled
      - the filter voltage at which the free-running divider is within 20 ppm of N times the
-       reference, by secant steps over 14 ns passes
+       reference, by secant steps over 28 ns passes read after 16 ns
    * - step run
      - the whole of ``qs_core`` (bias, ring bias line, detector, sampler, pump, filter, ring,
        buffer and the resynchronized divider), with the MASH 1-1 modulator in d_cosim driving k
@@ -63,11 +63,14 @@ job and is not run on transistors.
 
 The step run must start in lock, or a frequency residual shows up as a ramp that the model
 comparison reads as a wrong loop (a residual of 3e-4 moves the model's own undershoot by 15 to
-100 %). The start search therefore runs the whole core with the pump disabled for 14 ns at a
+100 %). The start search therefore runs the whole core with the pump disabled for 28 ns at a
 time and moves the filter's start voltage by secant steps until the divider's mean period is
-within 20 ppm of N times the reference, in at most six passes. The fitted lock voltage alone
+within 20 ppm of N times the reference, in at most six passes. The period is read from the
+first divider cycles after 16 ns, because from the operating point the ring runs slow while
+its off band groups' nodes settle through their pull-ups (at ss -1150 ppm at 4 to 8 ns and
+within 41 ppm from 12 ns; design failure "Ring drifts from its operating-point start at ss"). The fitted lock voltage alone
 was 1212 ppm off at tt. The step run then starts from the operating point at that voltage, puts
-the first reference edge on a divider edge (checked within 5 ps, after the reference driver's
+the first reference edge on the first divider edge after 16 ns (checked within 5 ps, after the reference driver's
 own delay, which the bench measures), enables the pump 0.3 ns later (vctrl must not move by
 more than 0.3 mV), and brings every later reference edge a prescaler period early, so the
 divider is late by 333 ps from the second cycle on. It runs 60 reference cycles with the time
