@@ -210,11 +210,15 @@ that the measured ring needed.
        (within 5 ps) and vctrl at the enable. ``tests/test_agreement.py`` rejects a residual of
        3e-4 measured from synthetic free-running edges and passes 1.5e-5. In the model a 3e-4
        residual moved the undershoot by 15 to 100 %, not the 37 % of the review, which the 20 ppm
-       limit still covers. Open at ss: the residual of the free passes holds only for their first
-       cycles, because the ring drifts from its operating-point start (+167 ppm at 4 to 8 ns,
-       -996 ppm at 56 ns and still falling at a held vctrl), so the step response decays to an
-       offset without crossing zero and step_error_pct is not measured there (pending list,
-       design failure "Ring drifts from its operating-point start at ss").
+       limit still covers. At ss the residual of the free passes held only for their first
+       cycles, because the ring drifted from its operating-point start while the off band
+       groups' switch nodes floated, and the step response decayed to an offset without crossing
+       zero. With a pull-up on each of those nodes the ring settles within 41 ppm 12 ns after
+       its operating point, and the passes read their residual after 16 ns (design failure "Ring
+       drifts from its operating-point start at ss"). The loop bench at ss on that revision
+       (``signoff sim ... loop --corner ss``, schematic, outside CI) found the start in two
+       passes (+3.85 ppm), and step_error_pct is 16.33 (zero crossing 110.9 ns against the
+       model's 105.7 ns, undershoot 0.120 against 0.144).
    * - S2
      - At ss a target 9 % from its band's middle needed 4.2 us to settle to 5 ps before trim,
        and the sampler gives only a sign.

@@ -99,3 +99,11 @@ Three things followed from it:
   put no target outside the window.
 - The loop bench's free passes read their residual from 16 ns rather than 2 ns (28 ns passes),
   and the step run starts on a divider edge after 16 ns, so both see the settled ring.
+
+On that revision the loop bench at ss (``signoff sim signoff/quollsynth.toml loop --corner ss``,
+schematic, outside CI) found its start voltage in two passes (+180.9 ppm, then +3.85 ppm), and
+the step response crossed zero at 110.9 ns against the model's 105.7 ns with an undershoot of
+0.120 against 0.144: step_error_pct 16.33, inside the 20 % of model_agreement. The vco bench
+met its rows at every corner (floor 2.36, 1.54 and 3.78 GHz, ceiling 10.57, 7.48 and
+14.59 GHz, overlap 49.9, 41.4 and 57.3 % at tt, ss and ff, worst of the nominal run and eight
+seeds), with hold margins of 6.82, 3.63 and 7.22 %.
