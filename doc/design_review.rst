@@ -81,7 +81,10 @@ that the measured ring needed.
        (fanout +3.5) moved its switch point about 5 ps later, and the eight seeds now lie within
        -8.4 to +7.6 ps (tt), -9.4 to +7.9 ps (ss) and -7.3 to +9.5 ps (ff) (spur bench runs
        outside CI on the revision that made the change, schematic). A first load of fanout +5
-       overshot (up to +8.4 ps at tt, and more expected at ss).
+       overshot (up to +8.4 ps at tt, and more expected at ss). Open again: in the CI run of
+       70494d1, which loads the sampler's output as a flop input and has the band bank's
+       pull-ups, seed 1 at ss lies at -10.40 ps (tt -8.54 to +8.38, ss -10.40 to +6.89, ff
+       -7.38 to +9.23 ps; pending list).
    * - R7
      - Counts over 64 cycles resolve 1.56%, so a railed loop 1.25% off never locked and never
        raised cal_error, and a 0.5% shortfall was declared locked.

@@ -57,7 +57,7 @@ Other targets:
 | `make tables` | gm/ID and delay tables at each corner, into build/tables/ |
 | `make vco`, `make divider`, `make pump`, `make spur` | one block bench at `CORNER` |
 | `make divider-highest` | the divider's highest working input at `CORNER` (not in sign-off) |
-| `make crossings` | each block's shortest bench at the crossings of the corners, into doc/crossings.rst |
+| `make crossings` | each block's shortest bench at the four crossings of the corners, two at a time, into doc/crossings.rst (`python3 benches/crossings.py --workers 4` runs four at a time: about an hour of wall time on this 8-core machine, run of 93e50a6) |
 | `make model-bench` | the model bench at `CORNER`, block runs included |
 | `make logic` | the logic bench: reset test and the cases around the model's plant at tt |
 | `make plant` | block figures at tt, ss and ff into tests/cases (about 10 minutes of CPU a corner) |
@@ -72,40 +72,34 @@ Other targets:
 Every figure below is from a schematic-level ngspice run on the ASAP7 models, at the corner
 named (tt 0.70 V 25 C, ss 0.665 V 125 C with passives +20%, ff 0.735 V -40 C with passives
 -20%). Nothing is extracted, because no analog layout is drawn on ASAP7. None of it is signed
-off: `signoff run` ends in SIGNOFF OPEN on this revision, because model_agreement is not
-measured at ss and the jitter and flow rows are not built yet; `signoff/pending` lists these
+off: `signoff run` ends in SIGNOFF OPEN on this revision, because the jitter and flow rows are
+not built yet; `signoff/pending` lists these
 and everything else still open.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| band_floor (GHz) | at most 4.0 | 2.3796 | 1.5521 | 3.8188 | vco bench, worst of nominal and eight seeds |
-| band_ceiling (GHz) | at least 7.0 | 10.6206 | 7.5584 | 14.5327 | vco bench, worst of nominal and eight seeds |
-| band_overlap (%) | at least 20 | 51.02 | 42.06 | 58.11 | vco bench |
+| band_floor (GHz) | at most 4.0 | 2.3558 | 1.5361 | 3.7822 | vco bench, worst of nominal and eight seeds |
+| band_ceiling (GHz) | at least 7.0 | 10.5737 | 7.4751 | 14.5887 | vco bench, worst of nominal and eight seeds |
+| band_overlap (%) | at least 20 | 49.93 | 41.38 | 57.29 | vco bench |
 | divide_ratio (wrong periods) | 0 | 0 | 0 | 0 | divider bench, 8.0 GHz input from a ring stage copy |
-| divider_edge (ps p-p) | at most 2 | 0.064 | 0.122 | 0.047 | divider bench, modulator sequence |
-| reference_spur (dBc) | at most -35 | -107.20 | -109.38 | -101.27 | spur bench, worst of eight seeds |
-| lock phase (ps p-p, last 16 cycles) | at most 5 | 0.547 | 0.670 | 0.193 | loop bench, settling run |
-| lock frequency (ppm) | at most 100 | 8.43 | 10.31 | 3.37 | loop bench, settling run |
+| divider_edge (ps p-p) | at most 2 | 0.074 | 0.122 | 0.050 | divider bench, modulator sequence |
+| reference_spur (dBc) | at most -35 | -106.31 | -108.93 | -101.65 | spur bench, worst of eight seeds |
+| lock phase (ps p-p, last 16 cycles) | at most 5 | 0.462 | 0.669 | 0.236 | loop bench, settling run |
+| lock frequency (ppm) | at most 100 | 7.63 | 10.74 | 3.69 | loop bench, settling run |
 | lock count (wrong periods) | 0 | 0 | 0 | 0 | loop bench, step run |
 | lock correction (wrong cycles) | 0 | 0 | 0 | 0 | loop bench, step run |
-| power (mW) | at most 12 | 1.638 | 1.201 | 2.199 | loop bench, step run |
-| model_agreement (%) | at most 20 | 12.75 | not measured | 3.92 | loop bench, step run against the model |
-| bandwidth_low (MHz) | at least 3.0 | 4.122 | 4.088 | 3.664 | model bench |
-| bandwidth_high (MHz) | at most 5.5 | 4.729 | 4.820 | 4.271 | model bench |
-| phase_margin (deg) | at least 50 | 64.31 | 62.52 | 60.42 | model bench |
-| cold_start (us) | at most 10 | 7.868 | 8.364 | 7.864 | model bench |
+| power (mW) | at most 12 | 1.654 | 1.221 | 2.214 | loop bench, step run |
+| model_agreement (%) | at most 20 | 12.31 | 16.33 | 6.66 | loop bench, step run against the model |
+| bandwidth_low (MHz) | at least 3.0 | 4.050 | 3.897 | 3.650 | model bench |
+| bandwidth_high (MHz) | at most 5.5 | 4.681 | 4.868 | 4.283 | model bench |
+| phase_margin (deg) | at least 50 | 64.31 | 62.44 | 60.37 | model bench |
+| cold_start (us) | at most 10 | 7.864 | 8.364 | 7.620 | model bench |
 | logic_bench (failed cases) | 0 | 0 | | | logic bench, 20 cases |
 | logic_reset (unknown bits) | 0 | 0 | | | logic bench, reset test |
 
 The table comes from the CI run of `signoff run signoff/quollsynth.toml` (.ci/run on a clean
-clone of 85b6164 with an empty HOME; the commits after it change comments, documentation,
-pending reasons, the parser of benches/crossings.py, and the model bench's worst target, which
-now takes the vco bench's trim point rule instead of its own copy and picks the same targets
-on the committed plant files; the unit tests pass on them, and CI was not run again). At ss the step run's phase error decays to an offset and never crosses zero, so the loop
-bench prints no step_error_pct there and model_agreement fails: the ring drifts from its
-operating-point start, because the off band groups' switch nodes float (design failure "Ring
-drifts from its operating-point start at ss"; the repair is a weak pull-up on each, not made
-yet).
+clone of 70494d1 with an empty HOME). The commits after it change the README, the design
+review table and the pending list only.
 
 The settling run holds the ring and divider as an XSPICE oscillator fitted to the transistor
 ring at that corner, and the step run has the whole loop on transistors with the modulator in
@@ -118,62 +112,71 @@ around the committed tt block figures.
 
 Other figures:
 
-- The ring's gain near 6 GHz is 7.79 GHz/V from vctrl and 30.9 GHz/V from its own bias line at
-  tt (7.01 and 23.3 at ss, 8.51 and 38.4 at ff); the line settles 110, 163 and 70 ns after pd
+- The ring's gain near 6 GHz is 7.62 GHz/V from vctrl and 30.1 GHz/V from its own bias line at
+  tt (6.32 and 22.1 at ss, 8.40 and 37.8 at ff); the line settles 110, 163 and 70 ns after pd
   falls (vco bench, CI). The pump's window at code 16 is 0.168 to 0.523 V (tt), 0.199 to
   0.445 V (ss) and 0.138 to 0.598 V (ff), and every lock voltage from 4.0 to 7.0 GHz lies
   inside it.
-- The ring drifts by -2.81 to +3.07 % at a fixed code over -40 to 125 C and 0.665 to 0.735 V
-  (`make vco-drift`, tt models, band 4 at 0.35 V). Every target from 4.0 to 7.0 GHz sits at
-  least 8.19 % (tt), 4.31 % (ss) and 8.98 % (ff) inside the ends of the band that band search
-  keeps for it (vco bench, CI, with band search aiming half way to the trim ratio).
+- The ring drifts by -2.96 to +3.09 % at a fixed code over -40 to 125 C and 0.665 to 0.735 V
+  (`make vco-drift` on 93e50a6, tt models, band 4 at 0.35 V, schematic). Every target from 4.0
+  to 7.0 GHz sits at least 6.82 % (tt), 3.63 % (ss) and 7.22 % (ff) inside the ends,
+  within the pump's window, of the band that band search keeps for it (vco bench, CI; the band
+  is the one whose frequency at the preset voltage is nearest half way between the target and
+  its trim ratio, as band search chooses it). Logic bench case q1_drift moves the ring over
+  that whole drift after lock at 4.0 and 7.0 GHz, and lock holds.
 - Pump bench over eight seeds at code 16 (`make pump` at each corner outside CI, schematic, on
   the circuits before the sampler's load): the core current moves -11.7 to +14.6 % (tt), up and
   down differ by 10.5 % at most (tt), 9.5 % (ss) and 12.2 % (ff, five seeds); the preset
   switch leaks 2.0 nA into C1 at ss (was 72 nA).
 - The spur bench's sampler offset from the zero-charge point over eight seeds lies within
-  -8.45 to +7.55 ps (tt), -9.35 to +7.95 ps (ss) and -7.35 to +9.49 ps (ff), inside the 10 ps
-  of design review R6 (spur bench, CI). The spur's spread over the seeds is 15.4 dB (tt),
-  15.9 dB (ss) and 23.6 dB (ff).
-- Model bench: the fastest band that band search visits is 8.34 GHz (tt), 6.71 GHz (ss) and
+  -8.54 to +8.38 ps (tt), -10.40 to +6.89 ps (ss) and -7.38 to +9.23 ps (ff) (spur bench, CI,
+  with the sampler's output loaded as a flop input). Seed 1 at ss lies 0.40 ps outside the
+  10 ps of design review R6 (pending row review_r6_sampler_offset); the previous revision's
+  CI run had -9.35 ps there. The spur's spread over the seeds is 16.6 dB (tt), 17.1 dB (ss)
+  and 17.0 dB (ff).
+- Model bench: the fastest band that band search visits is 8.32 GHz (tt), 6.66 GHz (ss) and
   8.67 GHz (ff), against the divider's highest working input of at least 12.0 GHz at every
   corner (`make divider-highest`). The worst-offset target is 5.24 GHz at tt and ss (band 3,
-  code 15, 4.13 MHz; band 5, code 16, 4.09 MHz).
-- Crossings (benches/crossings.py, block by block outside CI on this revision's circuits): at
-  ss -40 C and at ff 125 C 0.665 V every block met its rows (vco floor 1.69 and 3.48 GHz,
-  ceiling 8.07 and 13.51 GHz, overlap 41.9 and 50.5 %; divider 0 wrong periods; bias start-up
-  116 and 40 ns against the 200 ns wait; settling run 0.751 ps and 12.62 ppm, 0.307 ps and
-  4.64 ppm). The passive crossings did not run (pending row crossings).
-- `make coldstart` (this revision's plant files, RTL around the model): 153 cold starts from 4.5
-  to 7.0 GHz, none missed; the longest lock was 8.45 us, and the trimmed bandwidth ran from 3.63
-  to 5.05 MHz (doc/coldstart.rst).
+  code 15, 4.05 MHz; band 5, code 16, 3.90 MHz) and 6.66 GHz at ff (band 3, code 13,
+  3.65 MHz).
+- Crossings (`python3 benches/crossings.py --workers 4` on 93e50a6, outside CI, schematic; doc/crossings.rst):
+  every block's shortest bench ran at all four crossings, none failed and every row was met.
+  ss -40 C / ff 125 C 0.665 V / ff with passives +20 % / ss with passives -20 %: vco floor 1.68
+  / 3.44 / 2.17 / 2.46 GHz, ceiling 8.00 / 13.53 / 9.44 / 10.18 GHz, overlap 40.8 / 49.6 /
+  51.1 / 45.9 %, hold margin 2.87 / 3.02 / 7.14 / 2.67 %, no lock voltage outside the pump's
+  window; divider 0 wrong periods, edge 0.066 / 0.083 / 0.048 / 0.121 ps; bias start-up 116 /
+  40 / 67 / 45 ns against the 200 ns wait; settling run 0.741 / 0.233 / 0.822 / 0.181 ps and
+  12.01 / 3.88 / 13.58 / 2.09 ppm.
+- `make coldstart` (the plant files of 93e50a6, RTL around the model): 153 cold starts from 4.5
+  to 7.0 GHz, none missed; the longest lock was 8.45 us, and the trimmed bandwidth ran from 3.59
+  to 4.94 MHz (doc/coldstart.rst).
 
 CPU time a corner, from the same CI run with one ngspice thread a run (sign-off runs every
 bench and corner side by side on a loaded machine, so these include waiting):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| vco (nominal sweep, window, bias line, eight seeds on the end bands) | 449 s | 518 s | 866 s |
-| divider (two runs in parallel) | 411 s | 393 s | 422 s |
-| spur (ring fit and gains, pump sweep, eight seeds two at a time) | 1126 s | 1074 s | 1576 s |
-| loop: band search and fit | 126 s | 128 s | 357 s |
-| loop: pump sweep for the trim code | 217 s | 168 s | 313 s |
-| loop: settling run | 1080 s | 1116 s | 1010 s |
-| loop: start search | 707 s | 1676 s | 806 s |
-| loop: 60-cycle step run | 2188 s | 2063 s | 2399 s |
-| loop: whole bench | 4318 s | 5151 s | 4884 s |
-| model: block runs (two in parallel) | 1079 s | 1159 s | 1758 s |
-| model: 13 cold starts of the RTL around the model | 47 s | 34 s | 44 s |
-| logic (no corners: 20 cases and the reset test) | 120 s | | |
+| vco (nominal sweep, window, preset, bias line, eight seeds on the end bands) | 530 s | 572 s | 901 s |
+| divider (two runs in parallel) | 419 s | 404 s | 461 s |
+| spur (ring fit and gains, pump sweep, eight seeds two at a time) | 1078 s | 1114 s | 2002 s |
+| loop: band search and fit | 149 s | 130 s | 357 s |
+| loop: pump sweep for the trim code | 187 s | 150 s | 274 s |
+| loop: settling run | 1038 s | 1041 s | 998 s |
+| loop: start search (28 ns passes) | 745 s (2 passes) | 1301 s (2) | 1190 s (3) |
+| loop: 60-cycle step run | 2435 s | 2484 s | 2977 s |
+| loop: whole bench | 4554 s | 5106 s | 5796 s |
+| model: block runs (two in parallel) | 992 s | 1055 s | 2052 s |
+| model: 13 cold starts of the RTL around the model | 43 s | 46 s | 44 s |
+| logic (no corners: 20 cases and the reset test) | 113 s | | |
 
-The CI run of 85b6164 (.ci/run on a clean clone with an empty HOME, this machine, 8 cores)
-took 84 minutes of wall time (5016 s) and 425 CPU-minutes, with 675 unit tests and the sign-off
-above; it ended SIGNOFF OPEN with 21 of 27 rows met and the six others in the pending list. The
-loop bench is the long pole: its start search and 60-cycle step run on the whole transistor
-core take about 2800 to 3700 CPU-s a corner, with the bias core and pump drawn as parallel
-stacks for matching. CI is above its aim of 60 minutes and 200 CPU-minutes (pending row
-ci_budget), though inside the hard limit of 120 minutes on this machine. The CI run of the
-previous revision took 91 minutes with a spur bench that stopped on one seed.
+The CI run of 70494d1 (.ci/run on a clean clone with an empty HOME, this machine, 8 cores)
+took 101 minutes of wall time (6050 s) and 458 CPU-minutes, with 677 unit tests and the
+sign-off above; it ended SIGNOFF OPEN with 22 of 27 rows met and the five others (jitter and
+flow rows, not built) in the pending list. The loop bench is the long pole: at ff it ran 89 of
+its 90 minutes, because the start search's passes grew from 14 to 28 ns when the band bank got
+its pull-ups, and its step run starts 14 ns later. CI is above its aim of 60 minutes and 200
+CPU-minutes and near the hard limit of 120 minutes (pending row ci_budget). The CI run of the
+previous revision, 85b6164, took 84 minutes and 425 CPU-minutes.
 
 
 ## Layout of the repository
