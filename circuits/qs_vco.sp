@@ -114,7 +114,7 @@ Nptail1 sp1 pg vdd vdd pmos_slvt l=40n nfin=336 asej=3.084e-13 adej=3.084e-13 ps
 Npinv1 n1 osc sp1 vdd pmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.980e-06 pdej=6.980e-06 $ strong enough that the tail, not the switch, sets the current
 Nninv1 n1 osc sn1 vss nmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.980e-06 pdej=6.980e-06 $ as the pmos
 Nntail1 sn1 ng vss vss nmos_lvt l=40n nfin=216 asej=1.983e-13 adej=1.983e-13 psej=1.173e-05 pdej=1.173e-05 $ six times Nnsum, so it carries the pmos tail's current
-Cfix1 n1 vss {30f*cscale} $ with about 36 fF of device load, puts the top band near 7.7 GHz at ss and the bands where the 4.25 and 6.25 GHz targets keep their margin at ss
+Cfix1 n1 vss {30f*cscale} $ with about 36 fF of device load, puts the top band near 7.8 GHz at ss (nominal); 2 fF above the first cut, which brought the bands back down after the pull-ups raised them about 2 % at ss
 Cbank11 n1 x11 {39.0f*cscale}
 Nbank11 x11 g1 vss vss nmos_lvt l=20n nfin=39 asej=3.580e-14 adej=3.580e-14 psej=2.174e-06 pdej=2.174e-06 $ one fin a fF keeps the switch near 5 ps of RC
 Cbank12 n1 x12 {33.0f*cscale}
