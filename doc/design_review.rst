@@ -84,7 +84,8 @@ that the measured ring needed.
        overshot (up to +8.4 ps at tt, and more expected at ss). Open again: in the CI run of
        70494d1, which loads the sampler's output as a flop input and has the band bank's
        pull-ups, seed 1 at ss lies at -10.40 ps (tt -8.54 to +8.38, ss -10.40 to +6.89, ff
-       -7.38 to +9.23 ps; pending list).
+       -7.38 to +9.23 ps; pending list). Without the flop load seed 1 sits at -10.40 ps as well
+       (spur bench at ss on a copy, outside CI), so the load is not the cause.
    * - R7
      - Counts over 64 cycles resolve 1.56%, so a railed loop 1.25% off never locked and never
        raised cal_error, and a 0.5% shortfall was declared locked.

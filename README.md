@@ -132,7 +132,8 @@ Other figures:
   -8.54 to +8.38 ps (tt), -10.40 to +6.89 ps (ss) and -7.38 to +9.23 ps (ff) (spur bench, CI,
   with the sampler's output loaded as a flop input). Seed 1 at ss lies 0.40 ps outside the
   10 ps of design review R6 (pending row review_r6_sampler_offset); the previous revision's
-  CI run had -9.35 ps there. The spur's spread over the seeds is 16.6 dB (tt), 17.1 dB (ss)
+  CI run had -9.35 ps there, and the flop load is not the cause (the same seed without it, spur
+  bench at ss outside CI, is at -10.40 ps too). The spur's spread over the seeds is 16.6 dB (tt), 17.1 dB (ss)
   and 17.0 dB (ff).
 - Model bench: the fastest band that band search visits is 8.32 GHz (tt), 6.66 GHz (ss) and
   8.67 GHz (ff), against the divider's highest working input of at least 12.0 GHz at every
