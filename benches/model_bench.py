@@ -60,8 +60,7 @@ def worst_target(plant, low=4.5e9, high=7.0e9, step=WORST_GRID_HZ):
     for index in range(count + 1):
         freq = low + index * step
         trim = vco.trim_point(freq)
-        aim = 0.5 * (freq + trim)
-        band = min(range(BANDS), key=lambda b: abs(centres[b] - aim))
+        band = vco.kept_band(dict(enumerate(centres)), freq)
         distance = max(abs(freq / centres[band] - 1), abs(trim / centres[band] - 1))
         if worst is None or distance > worst[1]:
             worst = (freq, distance, band)

@@ -131,6 +131,14 @@ def trim_point(target, f_ref=250e6):
     return (16 + 2 * k) * f_ref
 
 
+def kept_band(centres, target):
+    """The band that band search keeps for a target: centres maps each code to the band's
+    frequency at the preset voltage, and the kept band is the one nearest the point half way
+    between the target and its trim point (the first of two equally near)."""
+    aim = 0.5 * (target + trim_point(target))
+    return min(centres, key=lambda code: abs(centres[code] - aim))
+
+
 def hold_margin_pct(bands, lowest=4.0e9, highest=7.0e9, step=5e6):
     """Least distance from a target to the ends of the band that keeps it, in percent.
 
@@ -152,11 +160,11 @@ def hold_margin_pct(bands, lowest=4.0e9, highest=7.0e9, step=5e6):
     if not (math.isfinite(lowest) and math.isfinite(highest) and 0 < lowest <= highest
             and step > 0):
         raise ValueError("the target range is not a span")
+    centres = dict(enumerate(entry[0] for entry in entries))
     worst = None
     for index in range(int(math.floor((highest - lowest) / step + 1e-9)) + 1):
         target = lowest + index * step
-        aim = 0.5 * (target + trim_point(target))
-        _, low, high = min(entries, key=lambda entry: abs(entry[0] - aim))
+        _, low, high = entries[kept_band(centres, target)]
         margin = 100.0 * min(high / target - 1.0, 1.0 - low / target)
         worst = margin if worst is None else min(worst, margin)
     return worst
@@ -224,8 +232,7 @@ def lock_points(bands, preset_v, targets=TARGETS):
         target = float(target)
         if not (math.isfinite(target) and target > 0):
             raise ValueError(f"target {target} is not a frequency")
-        aim = 0.5 * (target + trim_point(target))
-        code = min(mids, key=lambda key: abs(mids[key] - aim))
+        code = kept_band(mids, target)
         volts, freqs = curves[code]
         if np.any(np.diff(freqs) <= 0):
             raise ValueError(f"band {code} does not rise with vctrl")
