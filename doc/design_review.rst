@@ -191,8 +191,9 @@ that the measured ring needed.
        that drift, moves it to the other after lock at 4.0 and 7.0 GHz, and lock holds. With the
        resized bias core and the band bank's pull-ups the drift is -2.96 to +3.09 % (``make
        vco-drift``, tt models, schematic), and the case now uses those ends (it used -1.3 and
-       +2.5 % before); it passes (``make logic``). The hold margin in the vco bench is 6.82,
-       3.63 and 7.22 % at tt, ss and ff on that revision, above the drift at every corner.
+       +2.5 % before); it passes (``make logic``, RTL around the loop model). The hold margin
+       in the vco bench is 6.82, 3.63 and 7.22 % at tt, ss and ff (schematic, CI run of
+       70494d1), above the drift at every corner.
    * - Q2
      - Trim starts before C1 has settled, so at ss and 7.0 GHz a residual phase error of some
        90 ps adds to the first probe and gives no crossing or a late one.
@@ -241,7 +242,7 @@ that the measured ring needed.
        closes, by the first of 0.90 to 0.80 of the target (steps of 0.02) that slips four cycles
        or more: on the plant files of the revision with the band bank's pull-ups, 0.90 slipped
        three and the case failed; 0.88 slips five (net -3) and locks at 7.86 us (``make logic``
-       on that revision).
+       on that revision: the logic's RTL around the loop model with the tt plant file).
    * - S4
      - The planned CI benches summed to about 285 CPU-minutes.
      - serious
