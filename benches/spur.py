@@ -47,8 +47,12 @@ READ_BEFORE = 0.3e-9
 MAX_STEP = "50p"
 
 SETTLE_CYCLES = 1
-# 2 ps apart within 12 ps of the edge, so the sampler's switch point is read to 1 ps
+# 2 ps apart within 12 ps of the edge, which reads the sampler's switch point to 1 ps; a
+# second sweep FINE_STEP_PS apart over that interval, widened by FINE_MARGIN_PS on each side,
+# reads it to an eighth of a ps, against R6's 10 ps
 SWEEP_PS = [-16.0] + [float(x) for x in range(-12, 13, 2)] + [16.0]
+FINE_STEP_PS = 0.25
+FINE_MARGIN_PS = 0.5
 FIT_PS = 10.0
 
 DWELL_CYCLES = (4, 3)
@@ -213,9 +217,13 @@ def gains(frequencies, step=GAIN_STEP):
     return (values[1] - values[0]) / (2 * step), (values[3] - values[2]) / (2 * step)
 
 
-def sampler_decisions(t, ref, early, level, count):
-    """The sampler's output just before each following reference edge, one per cycle."""
+def sampler_decisions(t, ref, early, level, count, first=FIRST):
+    """The sampler's output just before each following reference edge, one per cycle.
+
+    The cycles' reference edges are those from first on: the release edge that clears the
+    detector before them is no cycle of the plan."""
     edges = waveform.crossings(t, ref, level, "rise")
+    edges = edges[edges > first - PERIOD / 4]
     if len(edges) < count:
         raise ValueError(f"{len(edges)} reference edges for {count} cycles")
     times = edges[:count] + PERIOD - READ_BEFORE
@@ -418,6 +426,36 @@ def phase_sweep(folder, text, vlock, code, vdd, bias):
     return charge[SETTLE_CYCLES:], decision[SETTLE_CYCLES:]
 
 
+def switch_interval(phases, decision):
+    """The two phases of a sweep between which the sampler's decision changes: the last 1
+    and the first 0 (a metastable band's ends, where they cross)."""
+    phases = np.asarray(phases, dtype=float)
+    decision = np.asarray(decision)
+    pump.switch_point(phases, decision)  # checks the sweep
+    order = np.argsort(phases)
+    phases, decision = phases[order], decision[order]
+    last_one = phases[np.nonzero(decision == 1)[0][-1]]
+    first_zero = phases[np.nonzero(decision == 0)[0][0]]
+    return float(min(last_one, first_zero)), float(max(last_one, first_zero))
+
+
+def fine_phases(interval, step=FINE_STEP_PS, margin=FINE_MARGIN_PS):
+    """Phases step apart from margin before the interval to margin after it."""
+    low, high = interval
+    count = int(round((high - low + 2 * margin) / step))
+    return [float(low - margin + k * step) for k in range(count + 1)]
+
+
+def fine_sweep(folder, text, interval, vlock, code, vdd, bias):
+    """The sampler's decision at fine phases over the coarse sweep's switch interval, in the
+    same direction as the coarse sweep, and its switch point there."""
+    phases = fine_phases(interval)
+    plan = [phases[0]] * SETTLE_CYCLES + phases
+    t, _, _, ref, _, early, *_ = held_run(folder, text, plan, vlock, code, vdd, bias, "fine")
+    decision = sampler_decisions(t, ref, early, vdd / 2, len(plan))[SETTLE_CYCLES:]
+    return pump.switch_point(np.array(phases), decision)
+
+
 def dwell(folder, text, phases_ps, cycles, vlock, code, vdd, bias):
     """Two phases held in turn for their number of cycles. For the last two cycles of each,
     the phase, net charge (fC), current phasor and rbias phasor."""
@@ -475,12 +513,15 @@ def seed_run(folder, seed, vlock, code, vdd, kvco, kbias, filters):
     text = spice.mismatch(spice.netlist(CELLS), seed)
     bias = bias_point(folder, text)
     charge, decision = phase_sweep(folder, text, vlock, code, vdd, bias)
-    switch_ps = pump.switch_point(np.array(SWEEP_PS), decision)
+    coarse_ps = pump.switch_point(np.array(SWEEP_PS), decision)
+    switch_ps = fine_sweep(folder, text, switch_interval(SWEEP_PS, decision), vlock, code,
+                           vdd, bias)
     start_ps, _ = start_estimate(SWEEP_PS, charge)
     ripple = ripple_at_zero(folder, text, start_ps, vlock, code, vdd, bias, kvco, kbias,
                             filters)
     return {"zero_charge_ps": ripple["zero_ps"], "start_ps": start_ps,
-            "sampler_switch_ps": switch_ps, "sampler_offset_ps": switch_ps - ripple["zero_ps"],
+            "sampler_switch_coarse_ps": coarse_ps, "sampler_switch_ps": switch_ps,
+            "sampler_offset_ps": switch_ps - ripple["zero_ps"],
             "charge_slope_fc_per_ps": ripple["slope"],
             "current_na": 1e9 * abs(ripple["current"]),
             "vctrl_ripple_uv": 1e6 * abs(ripple["vctrl"]),

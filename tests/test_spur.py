@@ -258,9 +258,47 @@ def test_sampler_decisions_read_before_the_next_edge():
     ref[t < 0.1e-9] = 0.0
     # early is high through the first cycle only
     early = np.where(t < 1.5 * T, 0.7, 0.0)
-    decisions = spur.sampler_decisions(t, ref, early, 0.35, 3)
+    decisions = spur.sampler_decisions(t, ref, early, 0.35, 3, first=0.1e-9)
     assert list(decisions) == [1, 0, 0]
     # the fifth edge comes at the end of the run, with nothing left to read
     for count in (5, 6):
         with pytest.raises(ValueError):
-            spur.sampler_decisions(t, ref, early, 0.35, count)
+            spur.sampler_decisions(t, ref, early, 0.35, count, first=0.1e-9)
+
+
+def test_sampler_decisions_leave_out_the_release_edge():
+    """stepped_edges puts a release pulse on ref before the first cycle; read as a cycle,
+    it labels each decision with the phase of the cycle after it."""
+    phases = [-16.0, -16.0, -4.0, -2.0, 0.0, 2.0, 4.0]
+    text = spur.stepped_edges([p * 1e-12 for p in phases], 0.7)
+    ref_line = next(line for line in text.splitlines() if line.startswith("Vref"))
+    pairs = ref_line[ref_line.index("pwl(") + 4:-1].split()
+    times = np.array([float(x) for x in pairs[0::2]])
+    levels = np.array([float(x) for x in pairs[1::2]])
+    t = np.linspace(0, spur.FIRST + len(phases) * T, 200001)
+    ref = np.interp(t, times, levels)
+    # the sampler says early from each cycle's edge on where that cycle's phase is below 1 ps
+    early = np.zeros_like(t)
+    for k, phase in enumerate(phases):
+        edge = spur.FIRST + k * T
+        early[(t >= edge + 50e-12) & (t < edge + T + 50e-12)] = 0.7 if phase < 1.0 else 0.0
+    decisions = spur.sampler_decisions(t, ref, early, 0.35, len(phases))
+    assert list(decisions) == [1, 1, 1, 1, 1, 0, 0]
+
+
+def test_switch_interval_brackets_the_coarse_switch():
+    phases = np.array(spur.SWEEP_PS)
+    assert spur.switch_interval(phases, (phases < 5.0).astype(int)) == (4.0, 6.0)
+    # a metastable band: its ends
+    decision = (phases < 2.0).astype(int)
+    decision[phases == 4.0] = 1
+    assert spur.switch_interval(phases, decision) == (2.0, 4.0)
+    with pytest.raises(ValueError):
+        spur.switch_interval(phases, (phases > 0).astype(int))
+
+
+def test_fine_phases_cover_the_interval_and_its_margins():
+    phases = spur.fine_phases((4.0, 6.0))
+    assert phases[0] == pytest.approx(3.5) and phases[-1] == pytest.approx(6.5)
+    assert np.allclose(np.diff(phases), spur.FINE_STEP_PS)
+    assert len(phases) == 13
