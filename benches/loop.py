@@ -52,6 +52,13 @@ STEPS_PER_CYCLE = 50
 # 41 ppm from 12 ns), so the residual is read after 16 ns and the step run starts there too.
 FREE_NS = 28.0
 FREE_SETTLE_NS = 16.0
+# A later pass starts from the end state of the pass before. The restart cut the divider's
+# next cycle to 16 ring periods in trials at tt and ff (outside the project), and the cycles
+# after it held 24, so its first two divider edges are left out, and 18 ns holds two more
+# periods after them.
+WARM_NS = 18.0
+WARM_SKIPPED_EDGES = 2
+FILTER_NODES = ("xcore.c1", "xcore.cp", "xcore.vctrl")
 FREE_PASSES = 6
 ENABLE_DELAY_NS = 0.3
 FIRST_EDGE_LIMIT = 5e-12
@@ -219,13 +226,48 @@ def read_raw(path):
     last = numbers[-(count + 1):]
     if int(last[0]) != points - 1:
         raise spice.SimError(f"{path}: garbled point index {last[0]}")
+    return node_voltages(variables, [float(text) for text in last[1:]], path)
+
+
+def read_binary_end(path):
+    """Node voltages at the last point of a binary rawfile of real data (a transient's end
+    state), device-internal nodes left out."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimError(f"missing {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise spice.SimError(f"{path} is not a binary rawfile")
+    lines = data[:marker].decode("ascii", errors="replace").splitlines()
+    try:
+        flags = next(line for line in lines if line.startswith("Flags:")).split(":")[1].split()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise spice.SimError(f"{path}: unreadable rawfile header") from None
+    if "real" not in flags:
+        raise spice.SimError(f"{path} holds {' '.join(flags)} data, not real")
+    variables = [lines[start + k].split() for k in range(count)]
+    body = data[marker + len(b"Binary:\n"):]
+    if points < 1 or len(body) != points * count * 8:
+        raise spice.SimError(f"{path} holds {len(body)} bytes for {points} points of "
+                             f"{count} variables")
+    last = np.frombuffer(body[-count * 8:], dtype="<f8")
+    return node_voltages([variable[:3] for variable in variables[1:]], last[1:], path)
+
+
+def node_voltages(variables, values, path):
+    """Map of node to voltage from a rawfile's variable lines (index, name, kind) and one
+    point's values, the scale left out; device-internal nodes are skipped."""
     result = {}
-    for (_, name, kind), text in zip(variables, last[1:]):
+    for (_, name, kind), value in zip(variables, values):
         if kind != "voltage" or "#" in name:
             continue
         found = re.fullmatch(r"v\((.+)\)", name)
         node = (found.group(1) if found else name).lower()
-        value = float(text)
+        value = float(value)
         if not np.isfinite(value):
             raise spice.SimError(f"{path}: {node} is not finite")
         result[node] = value
@@ -635,9 +677,10 @@ def settle(folder, band, code, table, vlock, ratio, vdd, detector, delay):
 # transistor run
 
 def transistor_deck(band, code, ratio, vdd, so_path, nodes, ref_edges, enable_ns, stop_ns,
-                    name, probes):
+                    name, probes, state=None):
     """The whole of qs_core with the modulator in d_cosim. ref_edges are the times at which
-    the reference source starts each rising edge (None: no reference)."""
+    the reference source starts each rising edge (None: no reference). A state file name
+    writes every vector of the run in binary, whose last point is the run's end state."""
     k_int = (ratio - 16) // 2
     if ref_edges is None:
         reference = "Vref ref_src 0 0"
@@ -665,28 +708,58 @@ Cload clk_out 0 20f
 .control
 tran 1p {stop_ns:.6g}n 0 {max_step:.3e}
 wrdata {name}.txt {probes}
+{f"set filetype=binary{chr(10)}write {state}" if state else ""}
 .endc
 """
 
 
-def free_pass(folder, index, band, code, start, ratio, vdd, so_path, detector):
-    """The transistor loop with the pump disabled from a filter start voltage: the divider
-    edges after FREE_SETTLE_NS and their frequency residual."""
-    op = operating_point(folder, f"free{index}_op", band, code, start, {"qs_divider"},
-                         spice.LEAF_CELLS, [("osc", 0.0)])
-    nodes = start_nodes(op, detector)
-    deck = transistor_deck(band, code, ratio, vdd, so_path, nodes, None, None, FREE_NS,
-                           f"free{index}", "v(div)")
-    spice.run(deck, folder, f"free{index}")
-    t, div = spice.read(Path(folder) / f"free{index}.txt")
+def warm_nodes(state, start):
+    """A pass's end state as initial conditions, with the filter's nodes at a new start
+    voltage."""
+    nodes = {node: value for node, value in state.items()
+             if not node.endswith("_src") and node not in SUPPLIES | HELD_IN_OP}
+    missing = [node for node in FILTER_NODES if node not in nodes]
+    if missing:
+        raise spice.SimError(f"the end state has no node {', '.join(missing)}")
+    nodes.update({node: start for node in FILTER_NODES})
+    return nodes
 
-    # The first divide cycle starts from the operating point, so it and anything before
-    # FREE_SETTLE_NS are left out.
-    edges = waveform.crossings(t, div, vdd / 2)[1:]
-    edges = edges[edges >= FREE_SETTLE_NS * 1e-9]
-    if len(edges) < 2:
+
+def free_pass(folder, index, band, code, start, ratio, vdd, so_path, detector, state=None):
+    """The transistor loop with the pump disabled from a filter start voltage: the divider
+    edges that the pass reads, their frequency residual, the pass's initial conditions and
+    its end state.
+
+    The first pass starts from the operating point and waits FREE_SETTLE_NS for the ring to
+    settle. A later one starts from the end state of the pass before (state) with the filter
+    moved to its own start voltage, which moves the ring's slow nodes (its band bank's and
+    bias lines) by little, and it leaves out its first WARM_SKIPPED_EDGES divider edges."""
+    folder = Path(folder)
+    if state is None:
+        op = operating_point(folder, f"free{index}_op", band, code, start, {"qs_divider"},
+                             spice.LEAF_CELLS, [("osc", 0.0)])
+        nodes, length = start_nodes(op, detector), FREE_NS
+    else:
+        nodes, length = warm_nodes(state, start), WARM_NS
+    end_file = folder / f"free{index}_end.raw"
+    deck = transistor_deck(band, code, ratio, vdd, so_path, nodes, None, None, length,
+                           f"free{index}", "v(div)", state=end_file.name)
+    spice.run(deck, folder, f"free{index}")
+    t, div = spice.read(folder / f"free{index}.txt")
+    end = read_binary_end(end_file)
+    end_file.unlink()
+
+    # The first divide cycle of the first pass starts from the operating point, so it and
+    # anything before FREE_SETTLE_NS are left out.
+    edges = waveform.crossings(t, div, vdd / 2)
+    if state is None:
+        edges = edges[1:]
+        edges = edges[edges >= FREE_SETTLE_NS * 1e-9]
+    else:
+        edges = edges[WARM_SKIPPED_EDGES:]
+    if len(edges) < 3:
         raise spice.SimError(f"free pass {index} gave {len(edges)} settled divider edges")
-    return edges, lm.frequency_residual(edges[:3], ratio, T_REF), nodes
+    return edges, lm.frequency_residual(edges[:3], ratio, T_REF), nodes, end
 
 
 def next_start(starts, residuals, target, kvco):
@@ -706,10 +779,10 @@ def find_start(folder, band, code, table, vlock, ratio, vdd, so_path, detector):
     target = ratio * F_REF
     volts, freqs = zip(*sorted(table))
     kvco = BandCurve(volts, freqs).slope(vlock)
-    starts, residuals = [vlock], []
+    starts, residuals, state = [vlock], [], None
     for index in range(FREE_PASSES):
-        edges, residual, nodes = free_pass(folder, index, band, code, starts[-1], ratio, vdd,
-                                           so_path, detector)
+        edges, residual, nodes, state = free_pass(folder, index, band, code, starts[-1],
+                                                  ratio, vdd, so_path, detector, state)
         residuals.append(residual)
         print(f"free pass {index}: start {starts[-1]:.6f} V, residual "
               f"{residual * 1e6:+.2f} ppm", flush=True)
@@ -890,23 +963,26 @@ def main(argv=()):
     target = ratio * F_REF
     folder = spice.workdir(f"loop/{entry['name']}")
 
-    band = choose_band(folder, target)
-    table = ring_frequencies(folder, band, np.linspace(0.10, 0.60, 6), "fit")
+    # The pump's sweeps and the detector's clearing run need no ring figure, so they run
+    # beside the band search and the ring fit, each in its own folder.
+    with ProcessPoolExecutor(max_workers=3) as pool:
+        sweeps = {mode: pool.submit(blocks.pump_sweep, folder, mode, vdd)
+                  for mode in ("up", "dn")}
+        clearing = pool.submit(detector_state, folder / "detector", vdd)
+        band = choose_band(folder, target)
+        table = ring_frequencies(folder, band, np.linspace(0.10, 0.60, 6), "fit")
+        currents = {mode: job.result() for mode, job in sweeps.items()}
+        detector, delay = clearing.result()
     vlock = lock_voltage(table, target)
-    print(f"band = {band}")
-    print(f"fit_vlock_v = {vlock:.4f}")
-    print(f"cpu_fit_s = {spice.cpu_seconds() - started:.0f}")
-
-    trim_started = spice.cpu_seconds()
     filters = blocks.filter_values(spice.netlist(["qs_filter"]), entry)
     grid = blocks.pump_grid()
-    currents = {mode: blocks.pump_sweep(folder, mode, vdd) for mode in ("up", "dn")}
     code, widths = trim_code(table, grid, currents["up"], currents["dn"], filters, ratio)
-    detector, delay = detector_state(folder, vdd)
+    print(f"band = {band}")
+    print(f"fit_vlock_v = {vlock:.4f}")
     print(f"trim_code = {code}")
     print(f"trim_bandwidth_mhz = {widths[code] / 1e6:.3f}")
     print(f"reference_driver_delay_ps = {delay * 1e12:.2f}")
-    print(f"cpu_trim_s = {spice.cpu_seconds() - trim_started:.0f}", flush=True)
+    print(f"cpu_fit_trim_s = {spice.cpu_seconds() - started:.0f}", flush=True)
 
     if settle_only:
         report_settling(settle(folder / "settle", band, code, table, vlock, ratio, vdd,

@@ -127,6 +127,37 @@ def test_missing_raw_fails(tmp_path):
         loop.read_raw(tmp_path / "none.raw")
 
 
+def binary_raw(rows, variables=("time\ttime", "v(xcore.cp)\tvoltage",
+                                   "v(xcore.xpump.n1#di)\tvoltage", "vdd\tvoltage",
+                                   "i(vdd)\tcurrent"), flags="real", points=None):
+    lines = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(variables)}", f"No. Points: {points or len(rows)}",
+             "Variables:"] + [f"\t{k}\t{text}" for k, text in enumerate(variables)]
+    header = ("\n".join(lines) + "\nBinary:\n").encode("ascii")
+    return header + np.array(rows, dtype="<f8").tobytes()
+
+
+def test_binary_raw_gives_the_last_point(tmp_path):
+    path = tmp_path / "end.raw"
+    path.write_bytes(binary_raw([[0, 0.37, 0.2, 0.7, -1e-5], [1e-9, 0.38, 0.2, 0.7, -1e-5]]))
+    assert loop.read_binary_end(path) == {"xcore.cp": pytest.approx(0.38),
+                                          "vdd": pytest.approx(0.7)}
+
+
+@pytest.mark.parametrize("data", [
+    binary_raw([[0, 0.37, 0.2, 0.7, -1e-5]], points=2),
+    binary_raw([[0, 0.37, 0.2, 0.7, -1e-5]], flags="complex"),
+    binary_raw([[0, np.nan, 0.2, 0.7, -1e-5]]),
+    binary_raw([[0, 0.37, 0.2, 0.7, -1e-5]])[:-4],
+    b"Title: test\n",
+])
+def test_garbled_binary_raw_fails(tmp_path, data):
+    path = tmp_path / "bad.raw"
+    path.write_bytes(data)
+    with pytest.raises(spice.SimError):
+        loop.read_binary_end(path)
+
+
 # start conditions
 
 def test_detector_nodes_win_and_sources_drop():
@@ -144,6 +175,18 @@ def test_initial_conditions_name_every_node():
     assert all(line.startswith(".ic ") for line in lines)
     assert " ".join(lines).count("v(") == 8
     assert "v(n3)=0.300000" in lines[0]
+
+
+def test_warm_start_moves_the_filter_and_drops_sources():
+    state = {"xcore.c1": 0.36, "xcore.cp": 0.361, "xcore.vctrl": 0.362, "xcore.osc": 0.2,
+             "ref_src": 0.0, "vdd": 0.7, "div": 0.7, "k0": 0.0}
+    assert loop.warm_nodes(state, 0.37) == {"xcore.c1": 0.37, "xcore.cp": 0.37,
+                                            "xcore.vctrl": 0.37, "xcore.osc": 0.2}
+
+
+def test_warm_start_without_the_filter_fails():
+    with pytest.raises(spice.SimError):
+        loop.warm_nodes({"xcore.c1": 0.36, "xcore.osc": 0.2}, 0.37)
 
 
 # start search
