@@ -47,12 +47,10 @@ READ_BEFORE = 0.3e-9
 MAX_STEP = "50p"
 
 SETTLE_CYCLES = 1
-# 2 ps apart within 12 ps of the edge, which reads the sampler's switch point to 1 ps; a
-# second sweep FINE_STEP_PS apart over that interval, widened by FINE_MARGIN_PS on each side,
-# reads it to an eighth of a ps, against R6's 10 ps
+# 2 ps apart within 12 ps of the edge, so the sampler's switch point is read to 1 ps. The
+# sweep runs up and then down, because the sampler keeps its last decision over some ps (design
+# failure "Sampler keeps its last decision"), so its switch point depends on the direction.
 SWEEP_PS = [-16.0] + [float(x) for x in range(-12, 13, 2)] + [16.0]
-FINE_STEP_PS = 0.25
-FINE_MARGIN_PS = 0.5
 FIT_PS = 10.0
 
 DWELL_CYCLES = (4, 3)
@@ -414,46 +412,26 @@ def held_run(folder, text, plan_ps, vlock, code, vdd, bias, name):
     return spice.read(Path(folder) / f"{name}.txt")
 
 
+def sweep_plan():
+    """SWEEP_PS upward and then downward, each led by its first phase held for the settling
+    cycles, and the slices of the plan that hold the two sweeps."""
+    down = SWEEP_PS[::-1]
+    plan = [SWEEP_PS[0]] * SETTLE_CYCLES + SWEEP_PS + [down[0]] * SETTLE_CYCLES + down
+    up_part = slice(SETTLE_CYCLES, SETTLE_CYCLES + len(SWEEP_PS))
+    down_part = slice(2 * SETTLE_CYCLES + len(SWEEP_PS), len(plan))
+    return plan, up_part, down_part
+
+
 def phase_sweep(folder, text, vlock, code, vdd, bias):
-    """Net charge a cycle (fC) and the sampler's decision at each phase of SWEEP_PS. The
-    first phase is held for the settling cycles, so the sweep runs in one direction."""
-    plan = [SWEEP_PS[0]] * SETTLE_CYCLES + SWEEP_PS
+    """Net charge a cycle (fC) at each phase of SWEEP_PS, and the sampler's decisions at each
+    phase going up and going down."""
+    plan, up_part, down_part = sweep_plan()
     t, current, _, ref, _, early, *_ = held_run(folder, text, plan, vlock, code, vdd, bias,
                                                 "phase")
     starts = FIRST + np.arange(len(plan)) * PERIOD - PERIOD / 4
     charge = pump.cycle_charge(t, current, starts, PERIOD) * 1e15
     decision = sampler_decisions(t, ref, early, vdd / 2, len(plan))
-    return charge[SETTLE_CYCLES:], decision[SETTLE_CYCLES:]
-
-
-def switch_interval(phases, decision):
-    """The two phases of a sweep between which the sampler's decision changes: the last 1
-    and the first 0 (a metastable band's ends, where they cross)."""
-    phases = np.asarray(phases, dtype=float)
-    decision = np.asarray(decision)
-    pump.switch_point(phases, decision)  # checks the sweep
-    order = np.argsort(phases)
-    phases, decision = phases[order], decision[order]
-    last_one = phases[np.nonzero(decision == 1)[0][-1]]
-    first_zero = phases[np.nonzero(decision == 0)[0][0]]
-    return float(min(last_one, first_zero)), float(max(last_one, first_zero))
-
-
-def fine_phases(interval, step=FINE_STEP_PS, margin=FINE_MARGIN_PS):
-    """Phases step apart from margin before the interval to margin after it."""
-    low, high = interval
-    count = int(round((high - low + 2 * margin) / step))
-    return [float(low - margin + k * step) for k in range(count + 1)]
-
-
-def fine_sweep(folder, text, interval, vlock, code, vdd, bias):
-    """The sampler's decision at fine phases over the coarse sweep's switch interval, in the
-    same direction as the coarse sweep, and its switch point there."""
-    phases = fine_phases(interval)
-    plan = [phases[0]] * SETTLE_CYCLES + phases
-    t, _, _, ref, _, early, *_ = held_run(folder, text, plan, vlock, code, vdd, bias, "fine")
-    decision = sampler_decisions(t, ref, early, vdd / 2, len(plan))[SETTLE_CYCLES:]
-    return pump.switch_point(np.array(phases), decision)
+    return charge[up_part], decision[up_part], decision[down_part][::-1]
 
 
 def dwell(folder, text, phases_ps, cycles, vlock, code, vdd, bias):
@@ -512,16 +490,17 @@ def seed_run(folder, seed, vlock, code, vdd, kvco, kbias, filters):
     folder = Path(folder) / f"seed{seed}"
     text = spice.mismatch(spice.netlist(CELLS), seed)
     bias = bias_point(folder, text)
-    charge, decision = phase_sweep(folder, text, vlock, code, vdd, bias)
-    coarse_ps = pump.switch_point(np.array(SWEEP_PS), decision)
-    switch_ps = fine_sweep(folder, text, switch_interval(SWEEP_PS, decision), vlock, code,
-                           vdd, bias)
+    charge, rising, falling = phase_sweep(folder, text, vlock, code, vdd, bias)
+    switch_ps = pump.switch_point(np.array(SWEEP_PS), rising)
+    switch_down_ps = pump.switch_point(np.array(SWEEP_PS), falling)
     start_ps, _ = start_estimate(SWEEP_PS, charge)
     ripple = ripple_at_zero(folder, text, start_ps, vlock, code, vdd, bias, kvco, kbias,
                             filters)
     return {"zero_charge_ps": ripple["zero_ps"], "start_ps": start_ps,
-            "sampler_switch_coarse_ps": coarse_ps, "sampler_switch_ps": switch_ps,
+            "sampler_switch_ps": switch_ps, "sampler_switch_down_ps": switch_down_ps,
+            "sampler_hysteresis_ps": switch_ps - switch_down_ps,
             "sampler_offset_ps": switch_ps - ripple["zero_ps"],
+            "sampler_offset_down_ps": switch_down_ps - ripple["zero_ps"],
             "charge_slope_fc_per_ps": ripple["slope"],
             "current_na": 1e9 * abs(ripple["current"]),
             "vctrl_ripple_uv": 1e6 * abs(ripple["vctrl"]),
@@ -570,7 +549,8 @@ def main():
         for name, value in result.items():
             print(f"seed{seed}_{name} = {value:.4g}")
     spurs = {seed: result["spur_dbc"] for seed, result in results.items()}
-    offsets = {seed: result["sampler_offset_ps"] for seed, result in results.items()}
+    offsets = {seed: max(result["sampler_offset_ps"], result["sampler_offset_down_ps"], key=abs)
+               for seed, result in results.items()}
     worst_seed, worst_dbc = worst(spurs)
     offset_seed, offset_ps = worst(offsets, key=abs)
     print(f"worst_seed = {worst_seed}")
@@ -578,7 +558,11 @@ def main():
     print(f"spread_db = {spread(spurs.values()):.2f}")
     print(f"sampler_offset_worst_ps = {offset_ps:.2f}")
     print(f"sampler_offset_worst_seed = {offset_seed}")
-    print(f"sampler_offset_spread_ps = {spread(offsets.values()):.2f}")
+    both = [result[key] for result in results.values()
+            for key in ("sampler_offset_ps", "sampler_offset_down_ps")]
+    print(f"sampler_offset_spread_ps = {spread(both):.2f}")
+    print(f"sampler_hysteresis_worst_ps = "
+          f"{max(result['sampler_hysteresis_ps'] for result in results.values()):.2f}")
     print(f"cpu_seeds_s = {spice.cpu_seconds() - seeds_started:.0f}")
     print(f"cpu_s = {spice.cpu_seconds() - started:.0f}")
 

@@ -286,19 +286,11 @@ def test_sampler_decisions_leave_out_the_release_edge():
     assert list(decisions) == [1, 1, 1, 1, 1, 0, 0]
 
 
-def test_switch_interval_brackets_the_coarse_switch():
-    phases = np.array(spur.SWEEP_PS)
-    assert spur.switch_interval(phases, (phases < 5.0).astype(int)) == (4.0, 6.0)
-    # a metastable band: its ends
-    decision = (phases < 2.0).astype(int)
-    decision[phases == 4.0] = 1
-    assert spur.switch_interval(phases, decision) == (2.0, 4.0)
-    with pytest.raises(ValueError):
-        spur.switch_interval(phases, (phases > 0).astype(int))
-
-
-def test_fine_phases_cover_the_interval_and_its_margins():
-    phases = spur.fine_phases((4.0, 6.0))
-    assert phases[0] == pytest.approx(3.5) and phases[-1] == pytest.approx(6.5)
-    assert np.allclose(np.diff(phases), spur.FINE_STEP_PS)
-    assert len(phases) == 13
+def test_sweep_plan_runs_up_then_down():
+    plan, up_part, down_part = spur.sweep_plan()
+    assert plan[up_part] == spur.SWEEP_PS
+    assert plan[down_part] == spur.SWEEP_PS[::-1]
+    # each sweep is led by its own first phase
+    assert plan[up_part.start - 1] == spur.SWEEP_PS[0]
+    assert plan[down_part.start - 1] == spur.SWEEP_PS[-1]
+    assert len(plan) == 2 * (len(spur.SWEEP_PS) + spur.SETTLE_CYCLES)
