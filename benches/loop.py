@@ -52,12 +52,13 @@ STEPS_PER_CYCLE = 50
 # 41 ppm from 12 ns), so the residual is read after 16 ns and the step run starts there too.
 FREE_NS = 28.0
 FREE_SETTLE_NS = 16.0
-# A later pass starts from the end state of the pass before. The restart cut the divider's
-# next cycle to 16 ring periods in trials at tt and ff (outside the project), and the cycles
-# after it held 24, so its first two divider edges are left out, and 18 ns holds two more
-# periods after them.
-WARM_NS = 18.0
-WARM_SKIPPED_EDGES = 2
+# A later pass starts from the end state of the pass before. Its first divider edge ends the
+# cycle that the restart cut through, and the next cycle is 16 ring periods long, as after the
+# operating point, because the modulator's k is 0 until its first clock; the cycles after it
+# held 24 in trials at tt, ss and ff (outside the project). So the first edge is left out, and
+# 16 ns holds the two periods after the second.
+WARM_NS = 16.0
+WARM_SKIPPED_EDGES = 1
 FILTER_NODES = ("xcore.c1", "xcore.cp", "xcore.vctrl")
 FREE_PASSES = 6
 ENABLE_DELAY_NS = 0.3
@@ -763,14 +764,16 @@ def free_pass(folder, index, band, code, start, ratio, vdd, so_path, detector, s
 
 
 def next_start(starts, residuals, target, kvco):
-    """Secant step on the start voltage toward zero residual; the first step takes the
-    fitted ring gain."""
+    """Newton step on the start voltage toward zero residual. The first step takes the
+    fitted ring gain; later ones the slope between the first two passes, whose starts lie
+    about 1 mV apart, because the residual of a pass carries some 25 ppm of period-to-period
+    scatter, and a slope over the last two passes' few tens of uV is mostly that scatter."""
     if len(starts) == 1:
         return starts[0] + residuals[0] * target / kvco
-    (v0, v1), (r0, r1) = starts[-2:], residuals[-2:]
+    (v0, v1), (r0, r1) = starts[:2], residuals[:2]
     if r1 == r0:
-        raise ValueError("two passes gave the same residual")
-    return v1 - r1 * (v1 - v0) / (r1 - r0)
+        raise ValueError("the first two passes gave the same residual")
+    return starts[-1] - residuals[-1] * (v1 - v0) / (r1 - r0)
 
 
 def find_start(folder, band, code, table, vlock, ratio, vdd, so_path, detector):

@@ -205,6 +205,16 @@ def test_secant_finds_the_root_of_a_straight_line():
     assert found == pytest.approx(0.3123, abs=1e-9)
 
 
+def test_later_steps_keep_the_slope_of_the_first_two_passes():
+    def residual(v):
+        return -2e-3 * (v - 0.3123)
+    starts = [0.30, 0.31, 0.3124]
+    # the third pass reads 25 ppm of scatter on top of its residual
+    residuals = [residual(0.30), residual(0.31), residual(0.3124) + 25e-6]
+    found = loop.next_start(starts, residuals, 6e9, 6e9)
+    assert found == pytest.approx(0.3124 + (residual(0.3124) + 25e-6) / 2e-3, abs=1e-9)
+
+
 def test_secant_with_equal_residuals_fails():
     with pytest.raises(ValueError):
         loop.next_start([0.30, 0.31], [1e-4, 1e-4], 6e9, 6e9)
