@@ -47,10 +47,10 @@ READ_BEFORE = 0.3e-9
 MAX_STEP = "50p"
 
 SETTLE_CYCLES = 1
-# 2 ps apart within 12 ps of the edge, so the sampler's switch point is read to 1 ps. The
-# sweep runs up and then down, because the sampler keeps its last decision over some ps (design
-# failure "Sampler keeps its last decision"), so its switch point depends on the direction.
-SWEEP_PS = [-16.0] + [float(x) for x in range(-12, 13, 2)] + [16.0]
+# 1 ps apart from -4 to +10 ps, where the sampler's switch point lies at every corner and seed,
+# so it is read to 0.5 ps. The sweep runs up and then down, which shows any hysteresis (design
+# failure "Sampler keeps its last decision").
+SWEEP_PS = [-16.0, -12.0, -8.0, -6.0] + [float(x) for x in range(-4, 11)] + [12.0, 16.0]
 FIT_PS = 10.0
 
 DWELL_CYCLES = (4, 3)
@@ -561,8 +561,9 @@ def main():
     both = [result[key] for result in results.values()
             for key in ("sampler_offset_ps", "sampler_offset_down_ps")]
     print(f"sampler_offset_spread_ps = {spread(both):.2f}")
-    print(f"sampler_hysteresis_worst_ps = "
-          f"{max(result['sampler_hysteresis_ps'] for result in results.values()):.2f}")
+    _, hysteresis = worst({seed: result["sampler_hysteresis_ps"]
+                           for seed, result in results.items()}, key=abs)
+    print(f"sampler_hysteresis_worst_ps = {hysteresis:.2f}")
     print(f"cpu_seeds_s = {spice.cpu_seconds() - seeds_started:.0f}")
     print(f"cpu_s = {spice.cpu_seconds() - started:.0f}")
 

@@ -15,12 +15,12 @@ Nrbn0 rd2 rd1 rbx0 vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.
 Nrbn1 rbx0 vdd vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ replica of the edge flop output gate
 Nk0p r1 rd2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum lvt delay step
 Nk0n r1 rd2 vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum lvt delay step
-* Gate load on r1: it moves the read and the clear about 5 ps later at tt, which centres the
-* switch point on the pump's zero-charge point over the spur bench's seeds (it sat 6 to 8 ps
-* early on average over the seeds at tt and ss). Fanout +3.5 of a minimum inverter in the lvt
-* fanout table.
-Nd1n vss r1 vss vss nmos_lvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=4.46e-07 pdej=4.46e-07 $ 7 fins with its pair: fanout +3.5, about 5 ps more read delay at tt
-Nd1p vdd r1 vdd vdd pmos_lvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=4.46e-07 pdej=4.46e-07 $ 7 fins with its pair: fanout +3.5, about 5 ps more read delay at tt
+* Gate load on r1: it moves the read and the clear later, which centres the switch point on
+* the pump's zero-charge point over the spur bench's eight seeds at every corner. Fanout +7.5
+* of a minimum inverter in the lvt fanout table. With 13 fins seed 1 at ss sat at -10.4 ps,
+* with 17 seed 5 at ff at +9.7 ps (spur bench with the buffered slave, schematic).
+Nd1n vss r1 vss vss nmos_lvt l=20n nfin=15 asej=1.377e-14 adej=1.377e-14 psej=8.780e-07 pdej=8.780e-07 $ 15 fins with its pair: fanout +7.5, centres R6's offsets over corners and seeds
+Nd1p vdd r1 vdd vdd pmos_lvt l=20n nfin=15 asej=1.377e-14 adej=1.377e-14 psej=8.780e-07 pdej=8.780e-07 $ 15 fins with its pair: fanout +7.5, centres R6's offsets over corners and seeds
 Nk1p r2 r1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum lvt delay step
 Nk1n r2 r1 vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum lvt delay step
 Nk2p r3 r2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum lvt delay step
@@ -74,16 +74,22 @@ Nm2p m3 m2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-
 Nm2n m3 m2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ weak feedback, the pass gate overrides it
 Ntbn m1 r4 m3 vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum pass gate
 Ntbp m1 r3 m3 vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum pass gate
-Ntcn s1 r4 m2 vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum pass gate
-Ntcp s1 r3 m2 vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum pass gate
+* The slave samples a buffer of the master, not the master's own node: on m2 its pass gate
+* let the slave's stored charge kick the master back to the last decision while the master
+* was still resolving, a hysteresis of about 6 ps at ss (design failure "Sampler keeps its last
+* decision").
+Nmbp mb m2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum lvt buffer, isolates the master
+Nmbn mb m2 vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum lvt buffer, isolates the master
+Ntcn s1 r4 mb vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum pass gate
+Ntcp s1 r3 mb vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum pass gate
 Ns1p s2 s1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ regenerates with the weak feedback inverter
 Ns1n s2 s1 vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ regenerates with the weak feedback inverter
 Ns2p s3 s2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ weak feedback, the pass gate overrides it
 Ns2n s3 s2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ weak feedback, the pass gate overrides it
 Ntdn s1 r3 s3 vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum pass gate
 Ntdp s1 r4 s3 vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ minimum pass gate
-Nop early s3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ drives a logic input
-Non early s3 vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ drives a logic input
+Nop early s2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ drives a logic input, from the slave's strong node
+Non early s2 vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ drives a logic input, from the slave's strong node
 
 Ca1 a1 vss {cwire}
 Ca1x0 a1x0 vss {cwire}
@@ -102,6 +108,7 @@ Cearly early vss {cwire}
 Cm1 m1 vss {cwire}
 Cm2 m2 vss {cwire}
 Cm3 m3 vss {cwire}
+Cmb mb vss {cwire}
 Cr1 r1 vss {cwire}
 Cr2 r2 vss {cwire}
 Cr3 r3 vss {cwire}
