@@ -73,19 +73,20 @@ that the measured ring needed.
      - qs_sampler, a transistor flop on the detector's own nets. Each trim measurement averages
        a lengthening and a shortening probe, and lock is judged by counts.
      - qs_sampler is in the transistor loop, and the model bench measures its offset from the
-       pump's zero-charge point at every corner (-1.0 ps at tt, -3.5 ps at ss, +0.4 ps at ff,
-       ``make plant`` on this revision) and uses it in the plant. Logic bench case ``r6_offset``
-       (+10 and -10 ps leave the trimmed bandwidth within 5 %). The spur bench prints the offset
-       from the zero-charge point at every corner and seed. It sat 6 to 8 ps early on average over the seeds
-       (seed 1 at -12.4 ps at tt and -15.4 ps at ss); a gate load on the sampler's read clock
-       (fanout +3.5) moved its switch point about 5 ps later, and the eight seeds now lie within
-       -8.4 to +7.6 ps (tt), -9.4 to +7.9 ps (ss) and -7.3 to +9.5 ps (ff) (spur bench runs
-       outside CI on the revision that made the change, schematic). A first load of fanout +5
-       overshot (up to +8.4 ps at tt, and more expected at ss). Open again: in the CI run of
-       70494d1, which loads the sampler's output as a flop input and has the band bank's
-       pull-ups, seed 1 at ss lies at -10.40 ps (tt -8.54 to +8.38, ss -10.40 to +6.89, ff
-       -7.38 to +9.23 ps; pending list). Without the flop load seed 1 sits at -10.40 ps as well
-       (spur bench at ss on a copy, outside CI), so the load is not the cause.
+       pump's zero-charge point at every corner and uses it in the plant. Logic bench case
+       ``r6_offset`` (+10 and -10 ps leave the trimmed bandwidth within 5 %). The spur bench
+       prints the offset from the zero-charge point at every corner and seed, sweeping the phase
+       up and then down 1 ps apart near the switch, and its worst over both directions. Two
+       faults found on the way, each with a design failure note: the spur bench read every
+       decision a cycle late, 2 ps late near the switch, so all its earlier R6 figures were late
+       ("Spur bench read the sampler's decisions a cycle late"); and the read flop's slave
+       kicked the half-resolved master back to its last decision, a hysteresis of 6 to 7 ps at
+       ss ("Sampler keeps its last decision"). The slave now samples a buffer of the master,
+       and the read clock's gate load is 15 fins (fanout +7.5), chosen by spur bench runs
+       outside CI with the buffered slave: with 13 fins seed 1 at ss sat at -10.4 ps, with 17
+       fins the seeds lay within -6.07 to +8.80 ps (tt), -7.65 to +7.52 ps (ss) and up to
+       +9.7 ps (ff, seed 5), and with 15 fins within -8.53 to +6.39 ps at ss, with no
+       hysteresis on any seed at ss (schematic). The figures of the CI run are in the README.
    * - R7
      - Counts over 64 cycles resolve 1.56%, so a railed loop 1.25% off never locked and never
        raised cal_error, and a 0.5% shortfall was declared locked.
@@ -219,8 +220,9 @@ that the measured ring needed.
        cycles, because the ring drifted from its operating-point start while the off band
        groups' switch nodes floated, and the step response decayed to an offset without crossing
        zero. With a pull-up on each of those nodes the ring settles within 41 ppm 12 ns after
-       its operating point, and the passes read their residual after 16 ns (design failure "Ring
-       drifts from its operating-point start at ss"). The loop bench at ss on that revision
+       its operating point, and the first pass reads its residual after 16 ns (design failure
+       "Ring drifts from its operating-point start at ss"); later passes and the step run start
+       from the end state of the pass before ("Loop bench", Runs). The loop bench at ss on that revision
        (``signoff sim ... loop --corner ss``, schematic, outside CI) found the start in two
        passes (+3.85 ppm), and step_error_pct is 16.33 (zero crossing 110.9 ns against the
        model's 105.7 ns, undershoot 0.120 against 0.144).

@@ -33,7 +33,8 @@ CORNER=...``) gives it, on the schematics.
    * - start search
      - the whole of ``qs_core`` with the pump disabled
      - the filter voltage at which the free-running divider is within 20 ppm of N times the
-       reference, by secant steps over 28 ns passes read after 16 ns
+       reference, by Newton steps over free-running passes: the first 28 ns from the operating
+       point, read after 16 ns, each later one 16 ns from the end state of the one before
    * - step run
      - the whole of ``qs_core`` (bias, ring bias line, detector, sampler, pump, filter, ring,
        buffer and the resynchronized divider), with the MASH 1-1 modulator in d_cosim driving k
@@ -63,18 +64,37 @@ job and is not run on transistors.
 
 The step run must start in lock, or a frequency residual shows up as a ramp that the model
 comparison reads as a wrong loop (a residual of 3e-4 moves the model's own undershoot by 15 to
-100 %). The start search therefore runs the whole core with the pump disabled for 28 ns at a
-time and moves the filter's start voltage by secant steps until the divider's mean period is
-within 20 ppm of N times the reference, in at most six passes. The period is read from the
-first divider cycles after 16 ns, because from the operating point the ring runs slow while
-its off band groups' nodes settle through their pull-ups (at ss -1150 ppm at 4 to 8 ns and
-within 41 ppm from 12 ns; design failure "Ring drifts from its operating-point start at ss"). The fitted lock voltage alone
-was 1212 ppm off at tt. The step run then starts from the operating point at that voltage, puts
-the first reference edge on the first divider edge after 16 ns (checked within 5 ps, after the reference driver's
-own delay, which the bench measures), enables the pump 0.3 ns later (vctrl must not move by
-more than 0.3 mV), and brings every later reference edge a prescaler period early, so the
-divider is late by 333 ps from the second cycle on. It runs 60 reference cycles with the time
-step held to 50 points a ring cycle.
+100 %). The start search therefore runs the whole core with the pump disabled and moves the
+filter's start voltage until the divider's mean period over two cycles is within 20 ppm of N
+times the reference, in at most six passes. The first pass starts from the operating point
+and runs 28 ns; its period is read from the divider cycles after 16 ns, because from the
+operating point the ring runs slow while its off band groups' nodes settle through their
+pull-ups (at ss -1150 ppm at 4 to 8 ns and within 41 ppm from 12 ns; design failure "Ring
+drifts from its operating-point start at ss"). The fitted lock voltage alone was 1212 ppm off
+at tt. Each later pass starts from the end state of the pass before (every node voltage at its
+last time point, written as a binary rawfile and given as .ic), with the filter's three nodes
+moved to the new start voltage, and runs 16 ns. Its first divider edge ends the cycle that the
+restart cut through and is left out; the next cycle is 16 ring periods long, as after the
+operating point, because the modulator's registers start at zero; the cycles after it hold N.
+The second start takes the fitted ring gain; each later one a Newton step with the slope
+between the first two passes, about 1 mV apart, because a pass's residual carries some 25 ppm
+of period-to-period scatter, and a secant over the last two passes' few tens of uV followed
+that scatter (loop bench at tt on e176e58, outside CI, schematic: +27, -26 and +2 ppm on
+three passes within 22 uV).
+
+The step run then starts from the same initial conditions as the pass that met the limit, so
+up to the first reference edge it repeats that pass. It puts the first reference edge on the
+first divider edge that the pass read (checked within 5 ps, after the reference driver's own
+delay, which the bench measures), enables the pump 0.3 ns later (vctrl must not move by more
+than 0.3 mV), and brings every later reference edge a prescaler period early, so the divider is
+late by 333 ps from the second cycle on. It runs 60 reference cycles with the time step held to
+50 points a ring cycle. In trials of a single pass at tt (schematic, outside the project) that limit
+moves the ring's frequency: at 25 and 15 points a cycle the same pass read residuals of +1206
+and +1304 ppm where 50 read +19 ppm, at the same CPU time, so the step is not coarsened; the
+start search and the step run share it.
+
+The band search and ring fit run beside the pump's sweeps and the detector's clearing run, and
+the settling run beside the start search and the step run, each in its own folder.
 
 For each of the first ten cycles the bench counts ring edges between divider edges (every
 period must hold exactly N), and takes the net charge into the filter as the sum of C dV over

@@ -98,7 +98,9 @@ Three things followed from it:
   they lock at 0.449 and 0.447 V, above the window's 0.445 V; by the preset's rule the same run
   put no target outside the window.
 - The loop bench's free passes read their residual from 16 ns rather than 2 ns (28 ns passes),
-  and the step run starts on a divider edge after 16 ns, so both see the settled ring.
+  and the step run starts on a divider edge after 16 ns, so both see the settled ring. A later
+  revision keeps this for the first pass only: each later pass, and the step run, start from
+  the end state of the pass before, whose ring has settled already ("Loop bench", Runs).
 
 On that revision the loop bench at ss (``signoff sim signoff/quollsynth.toml loop --corner ss``,
 schematic, outside CI) found its start voltage in two passes (+180.9 ppm, then +3.85 ppm), and
