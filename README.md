@@ -83,13 +83,13 @@ and everything else still open.
 | band_overlap (%) | at least 20 | 49.93 | 41.38 | 57.29 | vco bench |
 | divide_ratio (wrong periods) | 0 | 0 | 0 | 0 | divider bench, 8.0 GHz input from a ring stage copy |
 | divider_edge (ps p-p) | at most 2 | 0.074 | 0.122 | 0.050 | divider bench, modulator sequence |
-| reference_spur (dBc) | at most -35 | -106.31 | -108.93 | -101.65 | spur bench, worst of eight seeds |
-| lock phase (ps p-p, last 16 cycles) | at most 5 | 0.462 | 0.669 | 0.236 | loop bench, settling run |
-| lock frequency (ppm) | at most 100 | 7.63 | 10.74 | 3.69 | loop bench, settling run |
+| reference_spur (dBc) | at most -35 | -107.42 | -109.20 | -100.84 | spur bench, worst of eight seeds |
+| lock phase (ps p-p, last 16 cycles) | at most 5 | 0.531 | 0.624 | 0.242 | loop bench, settling run |
+| lock frequency (ppm) | at most 100 | 7.77 | 10.69 | 3.69 | loop bench, settling run |
 | lock count (wrong periods) | 0 | 0 | 0 | 0 | loop bench, step run |
 | lock correction (wrong cycles) | 0 | 0 | 0 | 0 | loop bench, step run |
-| power (mW) | at most 12 | 1.654 | 1.221 | 2.214 | loop bench, step run |
-| model_agreement (%) | at most 20 | 12.31 | 16.33 | 6.66 | loop bench, step run against the model |
+| power (mW) | at most 12 | 1.655 | 1.221 | 2.215 | loop bench, step run |
+| model_agreement (%) | at most 20 | 12.56 | 16.04 | 6.64 | loop bench, step run against the model |
 | bandwidth_low (MHz) | at least 3.0 | 4.050 | 3.897 | 3.650 | model bench |
 | bandwidth_high (MHz) | at most 5.5 | 4.681 | 4.868 | 4.283 | model bench |
 | phase_margin (deg) | at least 50 | 64.31 | 62.44 | 60.37 | model bench |
@@ -98,8 +98,8 @@ and everything else still open.
 | logic_reset (unknown bits) | 0 | 0 | | | logic bench, reset test |
 
 The table comes from the CI run of `signoff run signoff/quollsynth.toml` (.ci/run on a clean
-clone of 70494d1 with an empty HOME). The commits after it change the README, the design
-review table and the pending list only.
+clone of 7f80e25 with an empty HOME). The commits after it change the README, the pending list
+and generated documents only (doc/coldstart.rst and doc/crossings.rst, each naming its run).
 
 The settling run holds the ring and divider as an XSPICE oscillator fitted to the transistor
 ring at that corner, and the step run has the whole loop on transistors with the modulator in
@@ -128,13 +128,14 @@ Other figures:
   the circuits before the sampler's load): the core current moves -11.7 to +14.6 % (tt), up and
   down differ by 10.5 % at most (tt), 9.5 % (ss) and 12.2 % (ff, five seeds); the preset
   switch leaks 2.0 nA into C1 at ss (was 72 nA).
-- The spur bench's sampler offset from the zero-charge point over eight seeds lies within
-  -8.54 to +8.38 ps (tt), -10.40 to +6.89 ps (ss) and -7.38 to +9.23 ps (ff) (spur bench, CI,
-  with the sampler's output loaded as a flop input). Seed 1 at ss lies 0.40 ps outside the
-  10 ps of design review R6 (pending row review_r6_sampler_offset); the previous revision's
-  CI run had -9.35 ps there, and the flop load is not the cause (the same seed without it, spur
-  bench at ss outside CI, is at -10.40 ps too). The spur's spread over the seeds is 16.6 dB (tt), 17.1 dB (ss)
-  and 17.0 dB (ff).
+- The spur bench's sampler offset from the zero-charge point over eight seeds, swept up and
+  then down 1 ps apart near the switch, lies within -6.76 to +7.68 ps (tt), -8.53 to +6.39 ps
+  (ss) and -5.66 to +8.90 ps (ff), inside the 10 ps of design review R6, and no seed shows
+  hysteresis at the 1 ps step (spur bench, CI). Two faults were mended on the way (design
+  failure notes "Spur bench read the sampler's decisions a cycle late", which put every earlier
+  R6 figure 2 ps late, and "Sampler keeps its last decision", a 6 to 7 ps hysteresis at ss that
+  a buffer between the read flop's master and slave removed). The spur's spread over the seeds
+  is 17.95 dB (tt), 17.32 dB (ss) and 24.70 dB (ff).
 - Model bench: the fastest band that band search visits is 8.32 GHz (tt), 6.66 GHz (ss) and
   8.67 GHz (ff), against the divider's highest working input of at least 12.0 GHz at every
   corner (`make divider-highest`). The worst-offset target is 5.24 GHz at tt and ss (band 3,
@@ -148,36 +149,43 @@ Other figures:
   window; divider 0 wrong periods, edge 0.066 / 0.083 / 0.048 / 0.121 ps; bias start-up 116 /
   40 / 67 / 45 ns against the 200 ns wait; settling run 0.741 / 0.233 / 0.822 / 0.181 ps and
   12.01 / 3.88 / 13.58 / 2.09 ppm.
-- `make coldstart` (the plant files of 93e50a6, RTL around the model): 153 cold starts from 4.5
-  to 7.0 GHz, none missed; the longest lock was 8.45 us, and the trimmed bandwidth ran from 3.59
-  to 4.94 MHz (doc/coldstart.rst).
+- `make coldstart` (the plant files of 7f80e25, with the buffered sampler; RTL around the
+  model): 153 cold starts from 4.5 to 7.0 GHz, none missed; the longest lock was 8.45 us, and
+  the trimmed bandwidth ran from 3.64 to 4.94 MHz (doc/coldstart.rst). The logic's trim target
+  and settling wait come from `make calibrate` on the plant files before the sampler's repair,
+  which moved the plant's sampler offset from -1.0 / -3.5 / +0.4 ps to +1.04 / +0.47 / +2.36 ps
+  (tt / ss / ff); `make calibrate` was not run again.
 
 CPU time a corner, from the same CI run with one ngspice thread a run (sign-off runs every
 bench and corner side by side on a loaded machine, so these include waiting):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| vco (nominal sweep, window, preset, bias line, eight seeds on the end bands) | 530 s | 572 s | 901 s |
-| divider (two runs in parallel) | 419 s | 404 s | 461 s |
-| spur (ring fit and gains, pump sweep, eight seeds two at a time) | 1078 s | 1114 s | 2002 s |
-| loop: band search and fit | 149 s | 130 s | 357 s |
-| loop: pump sweep for the trim code | 187 s | 150 s | 274 s |
-| loop: settling run | 1038 s | 1041 s | 998 s |
-| loop: start search (28 ns passes) | 745 s (2 passes) | 1301 s (2) | 1190 s (3) |
-| loop: 60-cycle step run | 2435 s | 2484 s | 2977 s |
-| loop: whole bench | 4554 s | 5106 s | 5796 s |
-| model: block runs (two in parallel) | 992 s | 1055 s | 2052 s |
-| model: 13 cold starts of the RTL around the model | 43 s | 46 s | 44 s |
-| logic (no corners: 20 cases and the reset test) | 113 s | | |
+| vco (nominal sweep, window, preset, bias line, eight seeds on the end bands) | 545 s | 600 s | 945 s |
+| divider (two runs in parallel) | 416 s | 382 s | 431 s |
+| spur (ring fit and gains, pump sweep, eight seeds two at a time, 44-cycle sweep up and down) | 1836 s | 1809 s | 2372 s |
+| loop: band search and fit, beside the pump sweeps and the detector's clearing run | 394 s | 320 s | 684 s |
+| loop: settling run | 1046 s | 1055 s | 970 s |
+| loop: start search (first pass 28 ns, later ones 16 ns from the last end state) | 589 s (2 passes) | 855 s (2) | 841 s (3) |
+| loop: 60-cycle step run | 2403 s | 2177 s | 2830 s |
+| loop: whole bench | 4431 s | 4407 s | 5325 s |
+| model: block runs and 13 cold starts | 998 s | 1004 s | 1848 s |
+| logic (no corners: 20 cases and the reset test) | 108 s | | |
 
-The CI run of 70494d1 (.ci/run on a clean clone with an empty HOME, this machine, 8 cores)
-took 101 minutes of wall time (6050 s) and 458 CPU-minutes, with 677 unit tests and the
+The CI run of 7f80e25 (.ci/run on a clean clone with an empty HOME, this machine, 8 cores)
+took 95 minutes of wall time (5686 s) and 461 CPU-minutes, with 688 unit tests and the
 sign-off above; it ended SIGNOFF OPEN with 22 of 27 rows met and the five others (jitter and
-flow rows, not built) in the pending list. The loop bench is the long pole: at ff it ran 89 of
-its 90 minutes, because the start search's passes grew from 14 to 28 ns when the band bank got
-its pull-ups, and its step run starts 14 ns later. CI is above its aim of 60 minutes and 200
-CPU-minutes and near the hard limit of 120 minutes (pending row ci_budget). The CI run of the
-previous revision, 85b6164, took 84 minutes and 425 CPU-minutes.
+flow rows, not built) in the pending list. Two other jobs of this project ran beside it for
+part of the time (`make coldstart`, two workers, niced, for its first 35 minutes, and the
+crossings, four workers, from its 53rd to its 88th minute), so it ran on a machine more loaded
+than CI's. The loop bench at ff is the long pole: sign-off starts it 14 minutes into CI, after the
+divider, vco and spur benches, and it ran 80 of its 90 minutes (fit 11 minutes, of which the
+point-by-point fallback of a ring sweep whose operating point failed took 4, start search 20
+minutes, step run 48 minutes). The CI run of the revision before, 70494d1, took 101 minutes and
+458 CPU-minutes with the loop bench at ff at 89 minutes, and the project's CI run of b39678a
+failed in the spec check after 6128 s; the part of its output on record does not name the row,
+and a time-out of that bench is the likely cause. CI is above its aim of 60 minutes and 200
+CPU-minutes (pending row ci_budget).
 
 
 ## Layout of the repository
