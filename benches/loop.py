@@ -49,7 +49,7 @@ JUDGED_CYCLES = 10
 STEPS_PER_CYCLE = 50
 # From the operating point the ring runs slow while its off band groups' nodes settle through
 # their pull-ups (at ss, 125 C: -8000 ppm in the first 4 ns, -1150 ppm at 4 to 8 ns, within
-# 41 ppm from 12 ns), so the residual is read after 16 ns and the step run starts there too.
+# 41 ppm from 12 ns), so the first pass reads its residual after 16 ns.
 FREE_NS = 28.0
 FREE_SETTLE_NS = 16.0
 # A later pass starts from the end state of the pass before. Its first divider edge ends the
