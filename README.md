@@ -57,7 +57,7 @@ Other targets:
 | `make tables` | gm/ID and delay tables at each corner, into build/tables/ |
 | `make vco`, `make divider`, `make pump`, `make spur` | one block bench at `CORNER` |
 | `make divider-highest` | the divider's highest working input at `CORNER` (not in sign-off) |
-| `make crossings` | each block's shortest bench at the four crossings of the corners, two at a time, into doc/crossings.rst (`python3 benches/crossings.py --workers 4` runs four at a time: about an hour of wall time on this 8-core machine, run of 93e50a6) |
+| `make crossings` | each block's shortest bench at the four crossings of the corners, two at a time, into doc/crossings.rst (`python3 benches/crossings.py --workers 4` runs four at a time: about an hour of wall time on this 8-core machine, run of 5103efa) |
 | `make model-bench` | the model bench at `CORNER`, block runs included |
 | `make logic` | the logic bench: reset test and the cases around the model's plant at tt |
 | `make plant` | block figures at tt, ss and ff into tests/cases (about 10 minutes of CPU a corner) |
@@ -141,14 +141,19 @@ Other figures:
   corner (`make divider-highest`). The worst-offset target is 5.24 GHz at tt and ss (band 3,
   code 15, 4.05 MHz; band 5, code 16, 3.90 MHz) and 6.66 GHz at ff (band 3, code 13,
   3.65 MHz).
-- Crossings (`python3 benches/crossings.py --workers 4` on 93e50a6, outside CI, schematic; doc/crossings.rst):
-  every block's shortest bench ran at all four crossings, none failed and every row was met.
+- Crossings (`python3 benches/crossings.py --workers 4` on 5103efa, with the buffered sampler,
+  outside CI, schematic; doc/crossings.rst): every block's shortest bench ran at all four
+  crossings, none failed and every row was met.
   ss -40 C / ff 125 C 0.665 V / ff with passives +20 % / ss with passives -20 %: vco floor 1.68
   / 3.44 / 2.17 / 2.46 GHz, ceiling 8.00 / 13.53 / 9.44 / 10.18 GHz, overlap 40.8 / 49.6 /
   51.1 / 45.9 %, hold margin 2.87 / 3.02 / 7.14 / 2.67 %, no lock voltage outside the pump's
   window; divider 0 wrong periods, edge 0.066 / 0.083 / 0.048 / 0.121 ps; bias start-up 116 /
-  40 / 67 / 45 ns against the 200 ns wait; settling run 0.741 / 0.233 / 0.822 / 0.181 ps and
-  12.01 / 3.88 / 13.58 / 2.09 ppm.
+  40 / 67 / 45 ns against the 200 ns wait; settling run 0.732 / 0.267 / 0.808 / 0.152 ps and
+  11.98 / 4.31 / 13.67 / 2.59 ppm. The pump bench's nominal sampler offset from the zero-charge
+  point is +1.12 / +6.98 / +0.87 / +2.61 ps (its sweep reads the switch to 2 ps); at ff 125 C
+  0.665 V it is 4 ps later than before the sampler's repair, and with the spread of the spur
+  bench's seeds (about 15 ps) it could pass R6's 10 ps there. The crossings run no seeds, and
+  no row judges R6 (pending row review_r6_crossings).
 - `make coldstart` (the plant files of 7f80e25, with the buffered sampler; RTL around the
   model): 153 cold starts from 4.5 to 7.0 GHz, none missed; the longest lock was 8.45 us, and
   the trimmed bandwidth ran from 3.64 to 4.94 MHz (doc/coldstart.rst). The logic's trim target
