@@ -4,9 +4,12 @@ Spur bench read the sampler's decisions a cycle late
 What was seen
 -------------
 
-A second, finer phase sweep of the sampler's switch point at ss (spur bench, schematic, with
-the mismatch of each seed) disagreed with the first sweep by about 2 ps on every seed whose
-output switched at all, always toward earlier phases.
+A second phase sweep of the sampler over its switch interval at ss (spur bench, schematic, with
+each seed's mismatch, outside CI) stopped with "the decision does not go from early to late".
+Reading that run's waveforms, the reference source had 17 rising edges for the 16 cycles of the
+phase plan, and the sampler's output changed one cycle later than the decisions the bench had
+labelled with each phase: seed 1 switched between the cycles at +2 and +4 ps, where the bench
+had reported +5 ps.
 
 Cause
 -----
