@@ -18,6 +18,7 @@ sys.path.insert(0, str(HERE))
 
 import divider  # noqa: E402
 import pump  # noqa: E402
+import ring  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
 import waveform  # noqa: E402
@@ -304,7 +305,9 @@ def band_curve(folder, band, voltages):
     try:
         edges = ring_run(folder, band, voltages, [RING_STOP] * len(voltages), f"band{band}")
     except spice.SimError:
-        return band_curve_one_by_one(folder, band, voltages)
+        print(f"band {band} sweep: no operating point, each point on its own", flush=True)
+        freqs = ring.points_one_by_one(folder / "points", band, voltages)
+        return {"vctrl_v": [float(v) for v in voltages], "freq_hz": freqs}
     short = [k for k, found in enumerate(edges)
              if np.count_nonzero(found >= RING_SETTLE) < RING_PERIODS + 1]
     if short:
@@ -321,51 +324,61 @@ def band_curve(folder, band, voltages):
     return {"vctrl_v": [float(v) for v in voltages], "freq_hz": freqs}
 
 
-def band_curve_one_by_one(folder, band, voltages):
-    """The vco bench's single-point runs, for a band whose operating point did not converge.
-
-    Each point tries the operating point with and without a first guess and with a shunt, and
-    at last runs from the bias lines of a start-up transient as initial conditions."""
-    import vco
-
-    where = Path(folder) / "points"
-    own = lambda: vco.bias_line(where / "bias")["start"]  # noqa: E731
-    freqs = [float(vco.single_point(where, band, float(volts), f"point{index}", own=own))
-             for index, volts in enumerate(voltages)]
-    return {"vctrl_v": [float(v) for v in voltages], "freq_hz": freqs}
-
-
-def pump_grid():
+def pump_grid(span=None):
+    """The pump sweep's voltages, all of them or those within span (low, high)."""
     start, stop, step = PUMP_SWEEP
-    return np.round(start + step * np.arange(round((stop - start) / step) + 1), 9)
+    grid = np.round(start + step * np.arange(round((stop - start) / step) + 1), 9)
+    if span is None:
+        return grid
+    low, high = span
+    inside = grid[(grid >= low - 1e-9) & (grid <= high + 1e-9)]
+    if len(inside) < 2:
+        raise ValueError(f"fewer than two grid points from {low} to {high} V")
+    return inside
 
 
-def pump_deck(mode, vdd):
-    """The pump bench's DC circuit with the trim sources stepped through every code."""
+def bracket(volts):
+    """The two grid points on either side of a voltage inside the grid."""
+    grid = pump_grid()
+    if not grid[0] <= volts <= grid[-1]:
+        raise ValueError(f"{volts:.4f} V lies outside the pump grid")
+    upper = min(int(np.searchsorted(grid, volts, side="right")), len(grid) - 1)
+    return float(grid[upper - 1]), float(grid[upper])
+
+
+def pump_deck(mode, vdd, codes=None, span=None, name=None):
+    """The pump bench's DC circuit with the trim sources stepped through the codes, every code
+    unless given, each swept over the grid points within span."""
     if mode not in ("up", "dn"):
         raise ValueError(f"pump mode {mode!r}")
-    start, stop, step = PUMP_SWEEP
+    codes = range(CODES) if codes is None else codes
+    grid = pump_grid(span)
+    step = PUMP_SWEEP[2]
     control = [".control"]
-    for code in range(CODES):
+    for code in codes:
         control += [f"alter vt{bit} dc = {level:.4f}"
                     for bit, level in enumerate(trim_levels(code, vdd))]
         # downwards, as the pump bench sweeps, because at ff upward sweeps lose the first point
-        control += [f"dc Vo {stop} {start} {-step}", "let iout = i(Vo)",
-                    f"wrdata {mode}_code{code}.dat iout"]
+        control += [f"dc Vo {grid[-1]:g} {grid[0]:g} {-step:g}", "let iout = i(Vo)",
+                    f"wrdata {name or mode}_code{code}.dat iout"]
     control.append(".endc")
     circuit = before_control(pump.dc_deck(0, mode == "up", mode == "dn"))
     return circuit + "\n".join(control) + "\n"
 
 
-def pump_sweep(folder, mode, vdd):
-    """Output current against output voltage at every trim code, one mode, one run."""
-    folder = Path(folder) / f"pump_{mode}"
-    spice.run(pump_deck(mode, vdd), folder, f"pump_{mode}", cells=pump.CELLS)
+def pump_sweep(folder, mode, vdd, codes=None, span=None, name=None):
+    """Output current against output voltage, one mode, one run: a row for each code (every
+    code unless given), over the grid points within span."""
+    name = name or mode
+    folder = Path(folder) / f"pump_{name}"
+    codes = list(range(CODES) if codes is None else codes)
+    spice.run(pump_deck(mode, vdd, codes, span, name), folder, f"pump_{name}",
+              cells=pump.CELLS)
 
-    grid = pump_grid()
+    grid = pump_grid(span)
     currents = []
-    for code in range(CODES):
-        volts, current = spice.read(folder / f"{mode}_code{code}.dat")
+    for code in codes:
+        volts, current = spice.read(folder / f"{name}_code{code}.dat")
         order = np.argsort(volts)
         volts, current = volts[order], current[order]
         if len(volts) != len(grid) or not np.allclose(volts, grid, atol=1e-6):

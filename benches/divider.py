@@ -11,6 +11,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 
+import ring  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
 from model import mash  # noqa: E402
@@ -591,16 +592,14 @@ def highest():
 
 def ring_edges(folder, frequency):
     """Edges of the ring itself at the frequency, or at the top of its band if it falls short."""
-    import loop
-
-    band = loop.choose_band(folder, frequency)
-    table = loop.ring_frequencies(folder, band, [float(v) for v in np.linspace(*loop.WINDOW, 5)],
+    band = ring.choose_band(folder, frequency)
+    table = ring.ring_frequencies(folder, band, [float(v) for v in np.linspace(*ring.WINDOW, 5)],
                                   "window")
     try:
-        vctrl = loop.lock_voltage(table, frequency)
+        vctrl = ring.lock_voltage(table, frequency)
     except spice.SimError:
         vctrl = max(table, key=lambda point: point[1])[0]
-    (_, reached), = loop.ring_frequencies(folder, band, [vctrl], "point")
+    (_, reached), = ring.ring_frequencies(folder, band, [vctrl], "point")
     t, osc = spice.read(Path(folder) / "ring_point_0.txt")
     return band, vctrl, reached, edge_times(t, osc, spice.corner()["vdd"], 1.5e-9)
 

@@ -20,6 +20,7 @@ import blocks  # noqa: E402
 import cosim  # noqa: E402
 import divider  # noqa: E402
 import loopmeasure as lm  # noqa: E402
+import ring  # noqa: E402
 import ring_divider  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
@@ -29,9 +30,7 @@ from model.smallsignal import LoopGain, bandwidth_hz  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
-WINDOW = (0.20, 0.50)
 TARGET_BANDWIDTH = 4.2e6
-RING_CELLS = ["qs_bias", "qs_ringbias", "qs_vco", "qs_buffer", "qs_prescaler"]
 SETTLE_CELLS = ["qs_bias", "qs_pfd", "qs_sampler", "qs_pump", "qs_filter"]
 CORE = HERE.parent / "circuits" / "qs_core.sp"
 
@@ -75,19 +74,6 @@ HELD_IN_OP = {"div", "k0", "k1", "k2"}
 RING_AND_DIVIDER = {"qs_ringbias", "qs_vco", "qs_buffer", "qs_divider"}
 
 
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
-def logic_sources(levels, prefix="l"):
-    """Static logic levels, each through the 1 kohm output of a logic cell."""
-    lines = []
-    for net, level in levels.items():
-        lines.append(f"V{prefix}{net} {net}_src 0 {{{level}*vdd}}")
-        lines.append(f"R{prefix}{net} {net}_src {net} 1k")
-    return "\n".join(lines)
-
-
 def clock_driver(name, source, out):
     """Two bench inverters on their own supply between a clock source and the block."""
     small = "nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-7 pdej=1.76e-7"
@@ -105,11 +91,11 @@ N{name}n2 {out} {name}_b 0 0 nmos_rvt l=20n {large}
 def controls(band, code, enable_ns, vdd):
     """Band and trim codes, bias on, preset off, and the pump enabled at enable_ns (never
     with None)."""
-    levels = dict(zip([f"t{i}" for i in range(5)], bits(code, 5)))
-    levels.update(dict(zip(["b0", "b1", "b2"], bits(band, 3))))
+    levels = dict(zip([f"t{i}" for i in range(5)], ring.bits(code, 5)))
+    levels.update(dict(zip(["b0", "b1", "b2"], ring.bits(band, 3))))
     levels["pd"] = 0
     levels["preset"] = 0
-    lines = [logic_sources(levels)]
+    lines = [ring.logic_sources(levels)]
     if enable_ns is None:
         lines.append("Ven en_src 0 0")
     else:
@@ -118,24 +104,6 @@ def controls(band, code, enable_ns, vdd):
                      f"{enable_ns * 1e-9 + edge:.6e} {vdd})")
     lines.append("Ren en_src en 1k")
     return "\n".join(lines)
-
-
-def bias_point(folder):
-    """nbias, pbias and rbias at the operating point of qs_bias and qs_ringbias, preset high."""
-    body = """
-Vdd vdd 0 {vdd}
-Vpd pd 0 0
-Vpreset preset 0 {vdd}
-xbias vdd 0 pd nbias pbias qs_bias
-xrb vdd 0 pd preset pbias rbias qs_ringbias
-.control
-op
-print v(nbias) v(pbias) v(rbias)
-.endc
-"""
-    log = spice.run(body, folder, "bias", cells=["qs_bias", "qs_ringbias"])
-    values = spice.measures(log, ["v(nbias)", "v(pbias)", "v(rbias)"])
-    return values["v(nbias)"], values["v(pbias)"], values["v(rbias)"]
 
 
 # qs_core and its copies
@@ -389,99 +357,6 @@ def start_nodes(op, detector):
                   if node.startswith(("xcore.xpfd.", "xcore.xsmp.", "xcore.up", "xcore.dn",
                                       "early"))})
     return nodes
-
-
-# ring fit
-
-def ring_frequencies(folder, band, voltages, name):
-    """Transistor ring at fixed vctrl points, loaded by buffer and prescaler."""
-    levels = dict(zip(["b0", "b1", "b2"], bits(band, 3)))
-    levels["pd"] = 0
-    levels["preset"] = 1
-    points = " ".join(f"{v:.4f}" for v in voltages)
-    # the bias lines of qs_bias alone seed the operating point, which is fragile at some bands
-    nbias, pbias, rbias = bias_point(folder)
-    body = f"""
-Vdd vdd 0 {{vdd}}
-{logic_sources(levels)}
-.param vc=0.35
-Vc vc_src 0 {{vc}}
-Rc vc_src vctrl 1.0k
-Cc vctrl 0 2.4p
-xbias vdd 0 pd nbias pbias qs_bias
-xrb vdd 0 pd preset pbias rbias qs_ringbias
-xvco vdd 0 vctrl b0 b1 b2 rbias osc qs_vco
-xbuf vdd 0 osc clk_out qs_buffer
-Cload clk_out 0 20f
-xps vdd 0 osc psq psqb qs_prescaler
-.ic v(osc)=0
-.nodeset v(nbias)={nbias:.6f} v(pbias)={pbias:.6f} v(rbias)={rbias:.6f}
-.options method=trap
-.control
-let index = 0
-foreach v {points}
-  alterparam vc = $v
-  reset
-  tran 1p 4n 0 2p
-  wrdata ring_{name}_{{$&index}}.txt v(osc)
-  let index = index + 1
-end
-.endc
-"""
-    try:
-        spice.run(body, folder, f"ring_{name}", cells=RING_CELLS)
-    except spice.SimError:
-        return ring_points_one_by_one(folder, band, voltages, name)
-    level = spice.corner()["vdd"] / 2
-    result = []
-    for index, volts in enumerate(voltages):
-        t, v = spice.read(Path(folder) / f"ring_{name}_{index}.txt")
-        result.append((float(volts), waveform.frequency(t, v, level, 1.5e-9)))
-    return result
-
-
-def ring_points_one_by_one(folder, band, voltages, name):
-    """The vco bench's single-point runs, for a sweep whose operating point did not converge.
-
-    Each point tries the operating point with and without a first guess and with a shunt, and
-    at last runs from the bias lines of a start-up transient as initial conditions."""
-    import vco
-
-    where = Path(folder) / f"ring_{name}_points"
-    own = lambda: vco.bias_line(where / "bias")["start"]  # noqa: E731
-    return [(float(volts), float(vco.single_point(where, band, float(volts), f"point{index}",
-                                                  own=own)))
-            for index, volts in enumerate(voltages)]
-
-
-def choose_band(folder, target):
-    """Binary search from the middle code, keeping the visited band whose mid-window
-    frequency is nearest the target, as the start-up logic does for an integer target (whose
-    trim point is the target itself)."""
-    middle = sum(WINDOW) / 2
-    visited = {}
-    low, high = 0, 7
-    while low <= high:
-        band = (low + high + 1) // 2
-        (_, freq), = ring_frequencies(folder, band, [middle], f"band{band}")
-        visited[band] = freq
-        print(f"band{band}_mid_ghz = {freq / 1e9:.4f}")
-        if freq < target:
-            low = band + 1
-        else:
-            high = band - 1
-    return min(visited, key=lambda band: abs(visited[band] - target))
-
-
-def lock_voltage(table, target):
-    volts, freqs = zip(*sorted(table))
-    freqs = np.array(freqs)
-    if np.any(np.diff(freqs) <= 0):
-        raise spice.SimError("tuning curve is not monotonic")
-    if not freqs[0] <= target <= freqs[-1]:
-        raise spice.SimError(f"target {target / 1e9:.3f} GHz outside the fitted band "
-                             f"{freqs[0] / 1e9:.3f} to {freqs[-1] / 1e9:.3f} GHz")
-    return float(np.interp(target, freqs, volts))
 
 
 # trim code
@@ -972,11 +847,11 @@ def main(argv=()):
         sweeps = {mode: pool.submit(blocks.pump_sweep, folder, mode, vdd)
                   for mode in ("up", "dn")}
         clearing = pool.submit(detector_state, folder / "detector", vdd)
-        band = choose_band(folder, target)
-        table = ring_frequencies(folder, band, np.linspace(0.10, 0.60, 6), "fit")
+        band = ring.choose_band(folder, target)
+        table = ring.ring_frequencies(folder, band, np.linspace(0.10, 0.60, 6), "fit")
         currents = {mode: job.result() for mode, job in sweeps.items()}
         detector, delay = clearing.result()
-    vlock = lock_voltage(table, target)
+    vlock = ring.lock_voltage(table, target)
     filters = blocks.filter_values(spice.netlist(["qs_filter"]), entry)
     grid = blocks.pump_grid()
     code, widths = trim_code(table, grid, currents["up"], currents["dn"], filters, ratio)

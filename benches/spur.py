@@ -16,6 +16,7 @@ sys.path.insert(0, str(HERE.parent))
 import blocks  # noqa: E402
 import loop  # noqa: E402
 import pump  # noqa: E402
+import ring  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
 
@@ -296,7 +297,7 @@ def detector_deck(phases, vlock, code, vdd, bias, name):
     settled whenever Newton failed and the pseudo-transient operating point, which stops at
     300 ns, took over (one seed at ff). The ring bias's bypass is closed through the
     operating point, as in the start-up sequence, and opens at BYPASS_OPEN."""
-    levels = dict(zip([f"t{bit}" for bit in range(5)], loop.bits(code, 5)))
+    levels = dict(zip([f"t{bit}" for bit in range(5)], ring.bits(code, 5)))
     levels.update({"pd": 0, "preset": 0, "en": 1})
     stop = FIRST + len(phases) * PERIOD
     nbias, pbias, rbias = bias
@@ -304,7 +305,7 @@ def detector_deck(phases, vlock, code, vdd, bias, name):
     div_driver = loop.clock_driver("ddiv", "div_src", "div").replace("vbench", "vbdiv")
     return f"""
 Vdd vdd 0 {{vdd}}
-{loop.logic_sources(levels)}
+{ring.logic_sources(levels)}
 {stepped_edges(phases, vdd)}
 {loop.clock_driver("dref", "ref_src", "ref")}
 {div_driver}
@@ -349,7 +350,7 @@ wrdata bias.txt v(nbias) v(pbias) v(rbias)
 
 def gain_deck(band, vlock, rbias):
     """The ring with vctrl and rbias each on a source, moved one at a time by GAIN_STEP."""
-    levels = dict(zip(["b0", "b1", "b2"], loop.bits(band, 3)))
+    levels = dict(zip(["b0", "b1", "b2"], ring.bits(band, 3)))
     points = [(vlock - GAIN_STEP, rbias), (vlock + GAIN_STEP, rbias),
               (vlock, rbias - GAIN_STEP), (vlock, rbias + GAIN_STEP)]
     control = [".control"]
@@ -359,7 +360,7 @@ def gain_deck(band, vlock, rbias):
     control.append(".endc")
     return f"""
 Vdd vdd 0 {{vdd}}
-{loop.logic_sources(levels)}
+{ring.logic_sources(levels)}
 .param vc={vlock:.6f} vb={rbias:.6f}
 Vc vctrl 0 {{vc}}
 Vb rbias 0 {{vb}}
@@ -516,9 +517,9 @@ def main():
     vdd = entry["vdd"]
     folder = spice.workdir(f"spur/{entry['name']}")
 
-    band = loop.choose_band(folder, TARGET)
-    table = loop.ring_frequencies(folder, band, FIT_VOLTAGES, "fit")
-    vlock = loop.lock_voltage(table, TARGET)
+    band = ring.choose_band(folder, TARGET)
+    table = ring.ring_frequencies(folder, band, FIT_VOLTAGES, "fit")
+    vlock = ring.lock_voltage(table, TARGET)
     bias = bias_point(folder)
     kvco, kbias = ring_gains(folder, band, vlock, bias[2])
     print(f"band = {band}")

@@ -1,0 +1,138 @@
+"""The ring at fixed control voltages: band search, tuning curve and lock voltage, shared by
+the loop, spur and divider benches."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import spice  # noqa: E402
+import vco  # noqa: E402
+import waveform  # noqa: E402
+
+WINDOW = (0.20, 0.50)
+CELLS = ["qs_bias", "qs_ringbias", "qs_vco", "qs_buffer", "qs_prescaler"]
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def logic_sources(levels, prefix="l"):
+    """Static logic levels, each through the 1 kohm output of a logic cell."""
+    lines = []
+    for net, level in levels.items():
+        lines.append(f"V{prefix}{net} {net}_src 0 {{{level}*vdd}}")
+        lines.append(f"R{prefix}{net} {net}_src {net} 1k")
+    return "\n".join(lines)
+
+
+def bias_point(folder):
+    """nbias, pbias and rbias at the operating point of qs_bias and qs_ringbias, preset high."""
+    body = """
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vpreset preset 0 {vdd}
+xbias vdd 0 pd nbias pbias qs_bias
+xrb vdd 0 pd preset pbias rbias qs_ringbias
+.control
+op
+print v(nbias) v(pbias) v(rbias)
+.endc
+"""
+    log = spice.run(body, folder, "bias", cells=["qs_bias", "qs_ringbias"])
+    values = spice.measures(log, ["v(nbias)", "v(pbias)", "v(rbias)"])
+    return values["v(nbias)"], values["v(pbias)"], values["v(rbias)"]
+
+
+def ring_frequencies(folder, band, voltages, name):
+    """Transistor ring at fixed vctrl points, loaded by buffer and prescaler."""
+    levels = dict(zip(["b0", "b1", "b2"], bits(band, 3)))
+    levels["pd"] = 0
+    levels["preset"] = 1
+    points = " ".join(f"{v:.4f}" for v in voltages)
+    # the bias lines of qs_bias alone seed the operating point, which is fragile at some bands
+    nbias, pbias, rbias = bias_point(folder)
+    body = f"""
+Vdd vdd 0 {{vdd}}
+{logic_sources(levels)}
+.param vc=0.35
+Vc vc_src 0 {{vc}}
+Rc vc_src vctrl 1.0k
+Cc vctrl 0 2.4p
+xbias vdd 0 pd nbias pbias qs_bias
+xrb vdd 0 pd preset pbias rbias qs_ringbias
+xvco vdd 0 vctrl b0 b1 b2 rbias osc qs_vco
+xbuf vdd 0 osc clk_out qs_buffer
+Cload clk_out 0 20f
+xps vdd 0 osc psq psqb qs_prescaler
+.ic v(osc)=0
+.nodeset v(nbias)={nbias:.6f} v(pbias)={pbias:.6f} v(rbias)={rbias:.6f}
+.options method=trap
+.control
+let index = 0
+foreach v {points}
+  alterparam vc = $v
+  reset
+  tran 1p 4n 0 2p
+  wrdata ring_{name}_{{$&index}}.txt v(osc)
+  let index = index + 1
+end
+.endc
+"""
+    try:
+        spice.run(body, folder, f"ring_{name}", cells=CELLS)
+    except spice.SimError:
+        print(f"ring sweep {name}: no operating point, each point on its own", flush=True)
+        freqs = points_one_by_one(Path(folder) / f"ring_{name}_points", band, voltages)
+        return list(zip((float(v) for v in voltages), freqs))
+    level = spice.corner()["vdd"] / 2
+    result = []
+    for index, volts in enumerate(voltages):
+        t, v = spice.read(Path(folder) / f"ring_{name}_{index}.txt")
+        result.append((float(volts), waveform.frequency(t, v, level, 1.5e-9)))
+    return result
+
+
+def points_one_by_one(folder, band, voltages):
+    """The vco bench's single-point runs, for a sweep whose operating point did not converge.
+
+    Each point tries the operating point with and without a first guess and with a shunt, and
+    at last runs from the bias lines of a start-up transient as initial conditions."""
+    folder = Path(folder)
+    own = lambda: vco.bias_line(folder / "bias")["start"]  # noqa: E731
+    return [float(vco.single_point(folder, band, float(volts), f"point{index}", own=own))
+            for index, volts in enumerate(voltages)]
+
+
+def choose_band(folder, target):
+    """Binary search from the middle code, keeping the visited band whose mid-window
+    frequency is nearest the target, as the start-up logic does for an integer target (whose
+    trim point is the target itself)."""
+    middle = sum(WINDOW) / 2
+    visited = {}
+    low, high = 0, 7
+    while low <= high:
+        band = (low + high + 1) // 2
+        (_, freq), = ring_frequencies(folder, band, [middle], f"band{band}")
+        visited[band] = freq
+        print(f"band{band}_mid_ghz = {freq / 1e9:.4f}")
+        if freq < target:
+            low = band + 1
+        else:
+            high = band - 1
+    return min(visited, key=lambda band: abs(visited[band] - target))
+
+
+def lock_voltage(table, target):
+    volts, freqs = zip(*sorted(table))
+    freqs = np.array(freqs)
+    if np.any(np.diff(freqs) <= 0):
+        raise spice.SimError("tuning curve is not monotonic")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise spice.SimError(f"target {target / 1e9:.3f} GHz outside the fitted band "
+                             f"{freqs[0] / 1e9:.3f} to {freqs[-1] / 1e9:.3f} GHz")
+    return float(np.interp(target, freqs, volts))
