@@ -565,3 +565,30 @@ def test_description_names_the_script_and_corner():
     text = blocks.description(SLOW)
     assert text.startswith("benches/blocks.py at ss")
     assert "0.665 V" in text and "125 C" in text
+
+
+@pytest.mark.parametrize("volts, ends", [
+    (0.3412, (0.34, 0.35)), (0.34, (0.34, 0.35)), (0.05, (0.05, 0.06)), (0.65, (0.64, 0.65)),
+    (0.6499, (0.64, 0.65)),
+])
+def test_bracket_holds_the_voltage(volts, ends):
+    low, high = blocks.bracket(volts)
+    assert (low, high) == pytest.approx(ends)
+    assert low <= volts <= high
+
+
+@pytest.mark.parametrize("volts", [0.049, 0.651, float("nan")])
+def test_bracket_refuses_a_voltage_off_the_grid(volts):
+    with pytest.raises(ValueError):
+        blocks.bracket(volts)
+
+
+def test_pump_deck_sweeps_only_the_codes_and_span_given():
+    deck = blocks.pump_deck("up", 0.7, [5, 21], (0.34, 0.35), "trim_up")
+    control = deck[deck.lower().index(".control"):]
+    assert control.count("dc Vo 0.35 0.34 -0.01") == 2
+    assert "wrdata trim_up_code5.dat" in control and "wrdata trim_up_code21.dat" in control
+    assert "code0.dat" not in control
+    assert list(blocks.pump_grid((0.34, 0.35))) == pytest.approx([0.34, 0.35])
+    with pytest.raises(ValueError):
+        blocks.pump_grid((0.341, 0.349))
