@@ -46,6 +46,17 @@ EDGE = 10e-12
 # decision is over within 0.6 ns of the edge, and at tt the figures move by under 0.06 ps
 # against 4 ns cycles for a third of the CPU time.
 DETECTOR_PERIOD = 1.2e-9
+# Both inputs first rise together here, which clears whatever state the detector took in the
+# operating point. Without it, a schematic run at ss with the tolerances below came out of the
+# operating point with up high for 2 ns, and its 20 fC moved the zero-charge point by 0.17 ps.
+DETECTOR_RELEASE = 0.2e-9
+# The loop bench's tolerances, and the longest step limit we found that moves no detector
+# figure by more than 0.1 ps against 1 ps steps at the default tolerances (schematic runs on
+# the circuits of 706fadc: 0.07 ps at most over tt, ss and ff). The step control still takes
+# 2 to 3 ps steps on the edges, so at ff a 2 ps limit moved the zero-charge point by 0.11 ps
+# and 5 ps moved the reset pulse by 0.20 ps.
+DETECTOR_OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-15"
+DETECTOR_MAX_STEP = "1.75p"
 DETECTOR_VECTORS = ("i(Vsense)", "v(up)", "v(dn)", "v(early)", "v(ref)")
 
 LATENCY_INPUT = divider.F_POWER
@@ -260,8 +271,9 @@ def before_control(deck):
 
 # runs
 
-def ring_deck(band, voltages, stops, name):
-    """The vco bench's circuit, with a transient of its own length at each control voltage."""
+def ring_deck(band, voltages, stops, name, start=None):
+    """The vco bench's circuit, with a transient of its own length at each control voltage and
+    the bias lines of start, when given, held through the operating point."""
     if len(voltages) != len(stops):
         raise ValueError("one stop time per control voltage")
     control = [".control", "set wr_singlescale"]
@@ -270,12 +282,15 @@ def ring_deck(band, voltages, stops, name):
                     f"tran 1p {stop:.4e} 0 {vco.MAX_STEP}",
                     f"wrdata {name}_{index}.txt v(osc)"]
     control.append(".endc")
-    return before_control(vco.deck(band, voltages, name)) + "\n".join(control) + "\n"
+    circuit = before_control(vco.deck(band, voltages, name))
+    if start:
+        circuit = ring.hold_bias(circuit, start)
+    return circuit + "\n".join(control) + "\n"
 
 
-def ring_run(folder, band, voltages, stops, name):
+def ring_run(folder, band, voltages, stops, name, start=None):
     """Rising edges of osc at each control voltage, each point its own transient."""
-    spice.run(ring_deck(band, voltages, stops, name), folder, name, cells=vco.CELLS)
+    spice.run(ring_deck(band, voltages, stops, name, start), folder, name, cells=vco.CELLS)
     level = spice.corner()["vdd"] / 2
     edges = []
     for index in range(len(voltages)):
@@ -296,14 +311,16 @@ def ring_voltages(window):
     return voltages
 
 
-def band_curve(folder, band, voltages):
-    """Ring frequency of one band at each control voltage.
+def band_curve(folder, band, voltages, start):
+    """Ring frequency of one band at each control voltage, with the bias lines of start held
+    through the operating point.
 
     Every point first runs for RING_STOP. A slow point that gives too few settled periods in
     that time runs again for just long enough, which costs less than a long run everywhere."""
     folder = Path(folder) / f"band{band}"
     try:
-        edges = ring_run(folder, band, voltages, [RING_STOP] * len(voltages), f"band{band}")
+        edges = ring_run(folder, band, voltages, [RING_STOP] * len(voltages), f"band{band}",
+                         start)
     except spice.SimError:
         print(f"band {band} sweep: no operating point, each point on its own", flush=True)
         freqs = ring.points_one_by_one(folder / "points", band, voltages)
@@ -312,7 +329,8 @@ def band_curve(folder, band, voltages):
              if np.count_nonzero(found >= RING_SETTLE) < RING_PERIODS + 1]
     if short:
         stops = [longer_stop(edges[k]) for k in short]
-        again = ring_run(folder, band, [voltages[k] for k in short], stops, f"band{band}_long")
+        again = ring_run(folder, band, [voltages[k] for k in short], stops, f"band{band}_long",
+                         start)
         for k, found in zip(short, again):
             edges[k] = found
     freqs = []
@@ -388,9 +406,15 @@ def pump_sweep(folder, mode, vdd, codes=None, span=None, name=None):
     return currents
 
 
-def edge_pwl(first, phases, high, period):
-    """PWL of one rising edge a cycle, shifted by each cycle's phase in ps."""
+def edge_pwl(first, phases, high, period, release=None):
+    """PWL of one rising edge a cycle, shifted by each cycle's phase in ps, after a pulse of
+    the same width at release when one is given."""
     points = ["0 0"]
+    if release is not None:
+        if release - EDGE <= 0 or release + high + EDGE >= first - EDGE:
+            raise ValueError(f"a release at {release:.3e} s does not end before {first:.3e} s")
+        points += [f"{release - EDGE:.6e} 0", f"{release + EDGE:.6e} {{vdd}}",
+                   f"{release + high - EDGE:.6e} {{vdd}}", f"{release + high + EDGE:.6e} 0"]
     for index, phase in enumerate(phases):
         rise = first + index * period + phase * 1e-12
         points += [f"{rise - EDGE:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}",
@@ -412,13 +436,19 @@ def detector_deck(phases, first=SAMPLER_FIRST, period=DETECTOR_PERIOD):
     """The pump bench's phase circuit at the detector's own cycle, saving only what is read."""
     circuit = before_control(pump.transient_deck(SAMPLER_CODE, phases, first))
     circuit = replace_source(circuit, "Vref", edge_pwl(first, [0.0] * len(phases), period / 2,
-                                                       period))
-    circuit = replace_source(circuit, "Vdiv", edge_pwl(first, phases, pump.DIV_HIGH, period))
+                                                       period, DETECTOR_RELEASE))
+    circuit = replace_source(circuit, "Vdiv", edge_pwl(first, phases, pump.DIV_HIGH, period,
+                                                       DETECTOR_RELEASE))
+    if circuit.count(".options method=trap\n") != 1:
+        raise ValueError("the pump bench's phase circuit has no single .options method=trap")
+    circuit = circuit.replace(".options method=trap\n",
+                              ".nodeset v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}\n"
+                              + DETECTOR_OPTIONS + "\n")
     stop = first + len(phases) * period
     saved = ["vsense#branch" if vector == "i(Vsense)" else vector[2:-1]
              for vector in DETECTOR_VECTORS]
     control = [".control", "save " + " ".join(saved),
-               f"tran 0.5p {stop:.6e} 0 {pump.MAX_STEP}",
+               f"tran 0.5p {stop:.6e} 0 {DETECTOR_MAX_STEP}",
                "wrdata phase.dat " + " ".join(DETECTOR_VECTORS), ".endc"]
     return circuit + "\n".join(control) + "\n"
 
@@ -439,6 +469,7 @@ def detector_figures(t, current, up, dn, early, ref, phases, vdd, settle=SAMPLER
 
     # early is read just before the next reference edge, as the pump bench does
     ref_edges = waveform.crossings(t, ref, level, "rise")
+    ref_edges = ref_edges[ref_edges > first - period / 2]
     if len(ref_edges) != len(phases):
         raise spice.SimError(f"{len(ref_edges)} reference edges for {len(phases)} cycles")
     reads = np.interp(ref_edges + period - SAMPLER_READ, t, early)
@@ -616,12 +647,14 @@ def measure(folder, workers=2):
     filters, cpu["filter"] = _timed(filter_values, spice.netlist(["qs_filter"]), entry)
 
     # Each job measures its own CPU in its worker, so parts may overlap. The long transient
-    # goes first, and the band curves wait for the pump window that they must span.
+    # goes first, and the band curves wait for the pump window that they must span and for
+    # the start-up transient whose bias lines they hold.
     results = {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
         jobs = {"detector": [pool.submit(_timed, detector_run, folder, entry["vdd"])],
                 "pump": [pool.submit(_timed, pump_sweep, folder, mode, entry["vdd"])
                          for mode in ("up", "dn")],
+                "seed": [pool.submit(_timed, ring.bias_point, folder / "ring_bias")],
                 "divider": [pool.submit(_timed, divider_run, folder, entry)],
                 "preset": [pool.submit(_timed, pump.preset_source, folder)]}
         try:
@@ -630,10 +663,12 @@ def measure(folder, workers=2):
             grid = pump_grid()
             window = pump.window(grid, up[MIDDLE_CODE], dn[MIDDLE_CODE])
             voltages = ring_voltages(window)
-            jobs["bands"] = [pool.submit(_timed, band_curve, folder, band, voltages)
+            (start,), seed_cpu = _collect(jobs["seed"])
+            jobs["bands"] = [pool.submit(_timed, band_curve, folder, band, voltages, start)
                              for band in range(BANDS)]
             for part in ("bands", "detector", "divider", "preset"):
                 results[part], cpu[part] = _collect(jobs[part])
+            cpu["bands"] += seed_cpu
         except BaseException:
             pool.shutdown(wait=True, cancel_futures=True)
             raise

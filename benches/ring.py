@@ -31,32 +31,32 @@ def logic_sources(levels, prefix="l"):
 
 
 def bias_point(folder):
-    """nbias, pbias and rbias at the operating point of qs_bias and qs_ringbias, preset high."""
-    body = """
-Vdd vdd 0 {vdd}
-Vpd pd 0 0
-Vpreset preset 0 {vdd}
-xbias vdd 0 pd nbias pbias qs_bias
-xrb vdd 0 pd preset pbias rbias qs_ringbias
-.control
-op
-print v(nbias) v(pbias) v(rbias)
-.endc
-"""
-    log = spice.run(body, folder, "bias", cells=["qs_bias", "qs_ringbias"])
-    values = spice.measures(log, ["v(nbias)", "v(pbias)", "v(rbias)"])
-    return values["v(nbias)"], values["v(pbias)"], values["v(rbias)"]
+    """nbias, pbias, rbias and the ring bias's diode with preset high, from the vco bench's
+    start-up transient at this corner."""
+    return vco.bias_line(Path(folder) / "bias_line")["start"]
 
 
-def ring_frequencies(folder, band, voltages, name):
+def hold_bias(circuit, start):
+    """The circuit with its bias lines held at start while ngspice finds the operating point.
+
+    At ff and -40 C Newton, gmin and source stepping miss the stacked bias core's operating
+    point at some control voltages (NaN on every node, a singular matrix at a core device's
+    internal node), with or without a .nodeset of these nodes and with a shunt: one to five
+    of six points of bands 4, 6 and 7 in schematic sweeps on the circuits of 706fadc. Held by
+    .ic the core solves at once, and the lines are free from the first time step on."""
+    if circuit.count(".ic v(osc)=0\n") != 1:
+        raise ValueError("the ring circuit has no single .ic v(osc)=0 line")
+    values = " ".join(f"v({node})={value:.6f}" for node, value in start.items())
+    return circuit.replace(".ic v(osc)=0\n", f".ic v(osc)=0 {values}\n")
+
+
+def ring_deck(band, voltages, name, start):
     """Transistor ring at fixed vctrl points, loaded by buffer and prescaler."""
     levels = dict(zip(["b0", "b1", "b2"], bits(band, 3)))
     levels["pd"] = 0
     levels["preset"] = 1
     points = " ".join(f"{v:.4f}" for v in voltages)
-    # the bias lines of qs_bias alone seed the operating point, which is fragile at some bands
-    nbias, pbias, rbias = bias_point(folder)
-    body = f"""
+    circuit = f"""
 Vdd vdd 0 {{vdd}}
 {logic_sources(levels)}
 .param vc=0.35
@@ -70,8 +70,9 @@ xbuf vdd 0 osc clk_out qs_buffer
 Cload clk_out 0 20f
 xps vdd 0 osc psq psqb qs_prescaler
 .ic v(osc)=0
-.nodeset v(nbias)={nbias:.6f} v(pbias)={pbias:.6f} v(rbias)={rbias:.6f}
 .options method=trap
+"""
+    return hold_bias(circuit, start) + f"""
 .control
 let index = 0
 foreach v {points}
@@ -83,8 +84,15 @@ foreach v {points}
 end
 .endc
 """
+
+
+def ring_frequencies(folder, band, voltages, name, start=None):
+    """Frequency of the transistor ring at fixed vctrl points, with the bias lines of start
+    (bias_point's when not given) held through the operating point."""
+    if start is None:
+        start = bias_point(folder)
     try:
-        spice.run(body, folder, f"ring_{name}", cells=CELLS)
+        spice.run(ring_deck(band, voltages, name, start), folder, f"ring_{name}", cells=CELLS)
     except spice.SimError:
         print(f"ring sweep {name}: no operating point, each point on its own", flush=True)
         freqs = points_one_by_one(Path(folder) / f"ring_{name}_points", band, voltages)
@@ -113,11 +121,12 @@ def choose_band(folder, target):
     frequency is nearest the target, as the start-up logic does for an integer target (whose
     trim point is the target itself)."""
     middle = sum(WINDOW) / 2
+    start = bias_point(folder)
     visited = {}
     low, high = 0, 7
     while low <= high:
         band = (low + high + 1) // 2
-        (_, freq), = ring_frequencies(folder, band, [middle], f"band{band}")
+        (_, freq), = ring_frequencies(folder, band, [middle], f"band{band}", start)
         visited[band] = freq
         print(f"band{band}_mid_ghz = {freq / 1e9:.4f}")
         if freq < target:

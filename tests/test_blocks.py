@@ -260,6 +260,20 @@ def test_detector_figures_of_an_ideal_detector():
     assert result["gain_fc_per_ps"] == pytest.approx(0.12, rel=0.01)
 
 
+def test_detector_figures_skip_the_release_edges():
+    waves = list(detector_waves(PHASES))
+    t, ref = waves[0], waves[5]
+    release = blocks.DETECTOR_RELEASE
+    waves[5] = ref + pulse(t, release, release + blocks.DETECTOR_PERIOD / 2)
+    waves[2] = waves[2] + pulse(t, release, release + 49e-12)
+    waves[3] = waves[3] + pulse(t, release, release + 49e-12)
+    result = blocks.detector_figures(*waves, PHASES, 0.7)
+    assert result["reset_pulse_s"] == pytest.approx(49e-12, abs=0.1e-12)
+    assert result["zero_charge_s"] == pytest.approx(2e-12, abs=0.05e-12)
+    assert result["switch_s"] == pytest.approx(-3e-12, abs=1e-16)
+    assert result["decisions"] == [1] * 7 + [0] * 10
+
+
 def test_detector_gain_follows_the_sign_of_the_current():
     t, current, up, dn, early, ref = detector_waves(PHASES, zero_ps=4.0)
     result = blocks.detector_figures(t, -current, up, dn, early, ref, PHASES, 0.7)
@@ -301,6 +315,21 @@ def test_detector_figures_refuse_a_broken_run():
         blocks.detector_figures(t, current, up, dn, early, ref, PHASES, 0.7, settle=0)
 
 
+def test_release_pulse_comes_before_the_cycles():
+    text = blocks.edge_pwl(2e-9, [0.0, 4.0], 0.5e-9, 1.2e-9, release=0.2e-9)
+    values = [float(x.replace("{vdd}", "1")) for x in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times[1:5] == pytest.approx([0.19e-9, 0.21e-9, 0.69e-9, 0.71e-9], abs=1e-18)
+    rises = [0.5 * (times[k] + times[k + 1]) for k in range(1, len(times), 4)]
+    assert rises == pytest.approx([0.2e-9, 2e-9, 3.2e-9 + 4e-12], abs=1e-18)
+    assert levels == [0.0] + [0.0, 1.0, 1.0, 0.0] * 3
+    assert np.all(np.diff(times) > 0)
+    # a release that runs into the first cycle, or starts at zero, is refused
+    for release in (1.6e-9, 0.0):
+        with pytest.raises(ValueError):
+            blocks.edge_pwl(2e-9, [0.0], 0.5e-9, 1.2e-9, release=release)
+
+
 def test_edge_pwl_places_each_cycle():
     text = blocks.edge_pwl(2e-9, [0.0, -16.0, 4.0], 0.5e-9, 1.2e-9)
     values = [float(x.replace("{vdd}", "1")) for x in text[4:-1].split()]
@@ -321,10 +350,17 @@ def test_detector_deck_runs_at_its_own_cycle():
     assert deck.count(".control") == 1
     ref = re.search(r"^Vref refs 0 (pwl\(.*\))$", deck, re.MULTILINE).group(1)
     div = re.search(r"^Vdiv divs 0 (pwl\(.*\))$", deck, re.MULTILINE).group(1)
-    assert ref == blocks.edge_pwl(blocks.SAMPLER_FIRST, [0.0] * 4, period / 2, period)
-    assert div == blocks.edge_pwl(blocks.SAMPLER_FIRST, phases, pump.DIV_HIGH, period)
-    stop = float(re.search(r"^tran \S+ (\S+)", deck, re.MULTILINE).group(1))
-    assert stop == pytest.approx(blocks.SAMPLER_FIRST + 4 * period)
+    release = blocks.DETECTOR_RELEASE
+    assert ref == blocks.edge_pwl(blocks.SAMPLER_FIRST, [0.0] * 4, period / 2, period, release)
+    assert div == blocks.edge_pwl(blocks.SAMPLER_FIRST, phases, pump.DIV_HIGH, period, release)
+    tran = re.search(r"^tran \S+ (\S+) 0 (\S+)$", deck, re.MULTILINE)
+    assert float(tran.group(1)) == pytest.approx(blocks.SAMPLER_FIRST + 4 * period)
+    assert tran.group(2) == blocks.DETECTOR_MAX_STEP
+    # the loop bench's tolerances, once, and the detector steered to its cleared state
+    assert re.findall(r"^\.options method=trap.*$", deck, re.MULTILINE) == [
+        ".options method=trap reltol=1e-4 chgtol=1e-15"]
+    assert re.search(r"^\.nodeset v\(up\)=0 v\(dn\)=0 v\(upb\)=\{vdd\} v\(dnb\)=\{vdd\}$", deck,
+                     re.MULTILINE)
     assert re.search(r"^save vsense#branch up dn early ref$", deck, re.MULTILINE)
     assert re.search(r"^wrdata phase.dat i\(Vsense\) v\(up\) v\(dn\) v\(early\) v\(ref\)$",
                      deck, re.MULTILINE)
@@ -412,6 +448,62 @@ def test_ring_deck_gives_each_point_its_own_length():
     assert re.search(r"^Vin_b1 \S+ 0 \{1\*vdd\}", deck, re.MULTILINE)
     with pytest.raises(ValueError):
         blocks.ring_deck(5, [0.1, 0.4], [2.2e-9], "band5")
+
+
+START = {"nbias": 0.39158, "pbias": 0.28475, "rbias": 0.36189, "xrb.diode": 0.36201}
+
+
+def test_ring_deck_holds_the_bias_lines_when_given():
+    deck = blocks.ring_deck(4, [0.1, 0.4], [2.2e-9, 2.2e-9], "band4", START)
+    found = dict(re.findall(r"v\(([^)]+)\)=(\S+)", re.search(r"^\.ic (.*)$", deck,
+                                                               re.MULTILINE).group(1)))
+    assert {node: float(value) for node, value in found.items()} == {"osc": 0.0, **START}
+    assert re.findall(r"^\.ic .*$", blocks.ring_deck(4, [0.1], [2.2e-9], "band4"),
+                      re.MULTILINE) == [".ic v(osc)=0"]
+
+
+def ring_files(folder, name, freqs, stop=blocks.RING_STOP):
+    t = np.arange(0, stop, 0.5e-12)
+    for index, freq in enumerate(freqs):
+        v = 0.35 * (1 + np.sin(2 * np.pi * freq * t))
+        np.savetxt(Path(folder) / f"{name}_{index}.txt", np.column_stack([t, v]))
+
+
+def test_band_curve_holds_the_seed_in_both_runs(monkeypatch, tmp_path):
+    monkeypatch.setenv("QS_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    decks = []
+
+    def run(deck, folder, name, cells):
+        decks.append((name, deck))
+        folder.mkdir(parents=True, exist_ok=True)
+        if name == "band2":
+            ring_files(folder, name, [7.0e9, 1.2e9])
+        else:
+            ring_files(folder, name, [1.2e9], stop=4.0e-9)
+    monkeypatch.setattr(blocks.spice, "run", run)
+    curve = blocks.band_curve(tmp_path, 2, [0.2, 0.4], START)
+    assert curve["vctrl_v"] == [0.2, 0.4]
+    assert curve["freq_hz"] == pytest.approx([7.0e9, 1.2e9], rel=1e-4)
+    assert [name for name, _ in decks] == ["band2", "band2_long"]
+    for _, deck in decks:
+        assert "v(pbias)=0.284750" in re.search(r"^\.ic .*$", deck, re.MULTILINE).group(0)
+
+
+def test_a_failed_band_sweep_falls_back_and_says_so(monkeypatch, tmp_path, capsys):
+    def run(deck, folder, name, cells):
+        raise blocks.spice.SimError("Transient op failed, timestep too small")
+    calls = []
+
+    def one_by_one(folder, band, voltages):
+        calls.append((folder, band, list(voltages)))
+        return [5.0e9, 6.5e9]
+    monkeypatch.setattr(blocks.spice, "run", run)
+    monkeypatch.setattr(blocks.ring, "points_one_by_one", one_by_one)
+    curve = blocks.band_curve(tmp_path, 6, [0.2, 0.4], START)
+    assert curve == {"vctrl_v": [0.2, 0.4], "freq_hz": [5.0e9, 6.5e9]}
+    assert calls == [(tmp_path / "band6" / "points", 6, [0.2, 0.4])]
+    assert "band 6 sweep: no operating point, each point on its own" in capsys.readouterr().out
 
 
 def test_pump_deck_steps_every_code():
