@@ -5,8 +5,8 @@ The plan was reviewed before design by reviewers who saw only the requirements a
 Each finding below came with a failing case, and the plan was changed before any circuit was
 drawn. The last column names the test or run that now covers the finding, or says which part
 will carry it when that part is built. A later review of the plan added Q1 and Q2, and a review
-of the remaining plan after the first loop added S1 to S5. L1 is the repair of the loop gain
-that the measured ring needed.
+of the remaining plan after the first loop added S1 to S5, and a review of the corners landing
+added T1 to T5. L1 is the repair of the loop gain that the measured ring needed.
 
 .. list-table::
    :header-rows: 1
@@ -367,4 +367,56 @@ changed circuits and benches.
      - cocotb band search case where the target alone is nearer the other band; the model
        bench's worst target follows the rule; ``make coldstart``: 153 runs, 0 missed,
        3.63 to 5.05 MHz on this revision's plant files (design failure "Trim lands high at ss after the pump was resized").
-
+   * - T1
+     - The ring's fixed share comes through a 500 kohm, 2 pF filter with its corner near
+       160 kHz, and the ring is about 30 GHz/V sensitive to that line, four times its vctrl
+       gain. The resistor's 91 nV/rtHz reaches the ring where the loop suppresses ring noise
+       least, and two estimates made outside the project put it at 5.5 to 5.9 ps rms at tt,
+       above the whole 5 ps integer row.
+     - serious
+     - A ring bias filter with ten times less noise density from 0.1 to 5 MHz (more
+       capacitance, or less resistance and more capacitance), a precharge that keeps the bias
+       line inside its 200 ns budget, and less of the ring's current taken from this line.
+     - Not built yet. The noise budget (``make budget``, jitter_integer at every corner) will
+       carry it, with the ring bias line as a source of its own.
+   * - T2
+     - The ring's control mirrors run at 9 to 11 /V of gm/ID and each tail copies them six
+       times. Their thermal noise alone is worth about 23 nV/rtHz on vctrl, 3.8 to 4.4 ps rms at
+       tt by two estimates, and 7.2 to 7.4 ps with T1.
+     - serious
+     - Less noise per unit of current in the control path (lower gm/ID, a smaller copy ratio
+       with more reference current, or degeneration) and a bias-line gain below about twice the
+       vctrl gain. The oscillator's share of the budget holds the bias line and the mirrors.
+     - Not built yet. The noise budget (``make budget``) will give the mirrors as a source of
+       their own at every corner.
+   * - T3
+     - The spur row's margin holds only for ideal supplies and no coupling. At 30 GHz/V on a
+       2 pF line, 0.1 fF from a rail-to-rail 250 MHz net onto the ring's bias line gives about
+       -57 dBc and 1.3 fF reaches -35 dBc. On vctrl 0.1 fF gives about -71 dBc, and 1 mV of
+       250 MHz ripple on the ring's supply about -52 dBc.
+     - moderate
+     - The T1 capacitor lowers the bias line's coupling by about 20 dB. The datasheet says that
+       the spur row leaves out supply ripple and coupling.
+     - Not built yet. The wire-load study (``make wireload``) will carry the coupling cases
+       (0.1 and 1 fF from ref and from div onto the ring's bias line and onto vctrl) and a 1 mV
+       supply ripple case.
+   * - T4
+     - CI took 95 minutes and 447 CPU-minutes on 8 cores, because the loop bench at ff is a
+       serial chain of 71 CPU-minutes that sign-off started 15 minutes in, and the budget, the
+       flow and four faults were still to come.
+     - serious
+     - Locked rows listed longest bench first, identical parallel devices drawn as one instance
+       with a multiplier, the spur bench's sampler sweep moved to ``make sampler``, seeded ring
+       operating points, bracketed pump sweeps, a shorter step run window and the first two
+       passes of the start search side by side.
+     - README's CPU table: each bench's CPU a corner, CI's wall and CPU time from one run, and
+       the projection for the budget, flow and faults (pending row ci_budget while CI is above
+       its 30-minute aim).
+   * - T5
+     - model_agreement compares the transistor run with the model fed from the loop bench's
+       own ring fit and pump sweep, at one band and code. It checks the model's equations,
+       not the band curves that give the bandwidth, margin and cold start rows.
+     - minor
+     - Both benches take the pump and filter from the same measurement functions. The ring's
+       band curve is the remaining difference, and no row judges it.
+     - None. Recorded here.
