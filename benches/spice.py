@@ -108,6 +108,8 @@ def netlist(cells=LEAF_CELLS):
 
 DEVICE = re.compile(r"^(N\S+)(\s.*)$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
+MULTIPLIER = re.compile(r"(?<![\w.])m\s*=\s*(\S*)", re.IGNORECASE)
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?", re.IGNORECASE)
 
 
 def offset_volts(seed, cell, device, sigma=0.015):
@@ -116,18 +118,34 @@ def offset_volts(seed, cell, device, sigma=0.015):
     return float(np.random.default_rng([int(seed), key]).normal(0.0, sigma))
 
 
+def multiplier(parameters, line):
+    """The m of one instance's parameters, 1 without one."""
+    found = MULTIPLIER.findall(parameters)
+    if not found:
+        return 1.0
+    if len(found) > 1 or not NUMBER.fullmatch(found[0]):
+        raise SimError(f"unreadable multiplier: {line.strip()}")
+    value = float(found[0])
+    if not 0 < value < float("inf"):
+        raise SimError(f"multiplier is not positive: {line.strip()}")
+    return value
+
+
 def mismatch(text, seed, sigma=0.015):
     """The netlist with delvtrand on every BSIM-CMG device, drawn for this seed.
 
     Each offset depends only on the seed, the subcircuit and the device name, so adding a
     device elsewhere leaves the others unchanged. A subcircuit placed twice gets the same
-    offsets in both places.
+    offsets in both places. An instance with m=N stands for N devices in parallel, whose
+    offsets average to sigma / sqrt(N) (Pelgrom).
     """
     lines, cell, count = [], "", 0
     for line in text.splitlines():
         found = SUBCKT.match(line.strip())
         if found:
             cell = found.group(1)
+        if line.lstrip().startswith("+") and MULTIPLIER.search(line.split("$", 1)[0]):
+            raise SimError(f"multiplier on a continuation line: {line.strip()}")
         device = DEVICE.match(line)
         if device and not line.lstrip().startswith("*"):
             if "delvtrand" in line.lower():
@@ -137,7 +155,7 @@ def mismatch(text, seed, sigma=0.015):
             if "$" in rest:
                 rest, comment = rest.split("$", 1)
                 comment = " $" + comment
-            offset = offset_volts(seed, cell, name, sigma)
+            offset = offset_volts(seed, cell, name, sigma / np.sqrt(multiplier(rest, line)))
             line = f"{name}{rest.rstrip()} delvtrand={offset:.6f}{comment}"
             count += 1
         lines.append(line)

@@ -439,8 +439,8 @@ def held_deck(band, vctrl, levels, name, stop=STOP, start=None, pbias=None):
 
 
 def fixed_share_load(text):
-    """The ring's fixed share devices (Nbias, or Nbias1, Nbias2, ...) from qs_vco, as a load
-    on rbias."""
+    """The ring's fixed share devices (Nbias with its m, or Nbias1, Nbias2, ...) from qs_vco,
+    as a load on rbias."""
     inside, loads = False, []
     for line in text.splitlines():
         words = line.split()

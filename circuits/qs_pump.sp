@@ -57,32 +57,16 @@ Nh4p pbe t4b pb4 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22
 Nh4o pb4 t4 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ holds the group off
 
 * sink and source units, x3 stacks of one or two units each
-* The top device of each stack is also its trim switch.
+* The top device of each stack is also its trim switch. A group of equal stacks is drawn as
+* one stack with m. An instance costs the same at every time point whether it switches or
+* not, and the mismatch decks give it the offset of that many devices in parallel.
 * stack inner nodes are shared diffusion and carry no wire load
-Nsf1a nsf_1a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ fixed 8 units, nmos_lvt l=40n x3 stack at 2.5 uA/fin: 10.4 /V (tt table)
-Nsf1b nsf_1b nbias nsf_1a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nsf1c ns nbe nsf_1b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nsf2a nsf_2a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nsf2b nsf_2b nbias nsf_2a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nsf2c ns nbe nsf_2b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nsf3a nsf_3a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nsf3b nsf_3b nbias nsf_3a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nsf3c ns nbe nsf_3b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nsf4a nsf_4a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nsf4b nsf_4b nbias nsf_4a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nsf4c ns nbe nsf_4b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ncf1a psf_1a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ fixed 8 units, pmos_rvt l=40n x3 stack at 1.25 uA/fin: 10.7 /V (tt table)
-Ncf1b psf_1b pbias psf_1a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Ncf1c ps pbe psf_1b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Ncf2a psf_2a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Ncf2b psf_2b pbias psf_2a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Ncf2c ps pbe psf_2b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Ncf3a psf_3a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Ncf3b psf_3b pbias psf_3a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Ncf3c ps pbe psf_3b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Ncf4a psf_4a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Ncf4b psf_4b pbias psf_4a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Ncf4c ps pbe psf_4b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nsfa nsf_a nbias vss vss nmos_lvt l=40n nfin=2 m=4 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ fixed 8 units as 4 stacks of 2, nmos_lvt l=40n x3 stack at 2.5 uA/fin: 10.4 /V (tt table); m=4 for one evaluation a time point and the offset of four in parallel
+Nsfb nsf_b nbias nsf_a vss nmos_lvt l=40n nfin=2 m=4 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nsfc ns nbe nsf_b vss nmos_lvt l=40n nfin=2 m=4 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ncfa psf_a pbias vdd vdd pmos_rvt l=40n nfin=4 m=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ fixed 8 units as 4 stacks of 2, pmos_rvt l=40n x3 stack at 1.25 uA/fin: 10.7 /V (tt table); m=4 as Nsfa
+Ncfb psf_b pbias psf_a vdd pmos_rvt l=40n nfin=4 m=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ncfc ps pbe psf_b vdd pmos_rvt l=40n nfin=4 m=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
 Ns01a ns0_1a nbias vss vss nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ t0 with 1 unit, nmos_lvt l=40n x3 stack at 2.5 uA/fin: 10.4 /V (tt table)
 Ns01b ns0_1b nbias ns0_1a vss nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Ns01c ns nb0 ns0_1b vss nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -95,90 +79,24 @@ Ns11c ns nb1 ns1_1b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1
 Nc11a ps1_1a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ t1 with 2 units, pmos_rvt l=40n x3 stack at 1.25 uA/fin: 10.7 /V (tt table)
 Nc11b ps1_1b pbias ps1_1a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
 Nc11c ps pb1 ps1_1b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Ns21a ns2_1a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ t2 with 4 units, nmos_lvt l=40n x3 stack at 2.5 uA/fin: 10.4 /V (tt table)
-Ns21b ns2_1b nbias ns2_1a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns21c ns nb2 ns2_1b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns22a ns2_2a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns22b ns2_2b nbias ns2_2a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns22c ns nb2 ns2_2b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nc21a ps2_1a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ t2 with 4 units, pmos_rvt l=40n x3 stack at 1.25 uA/fin: 10.7 /V (tt table)
-Nc21b ps2_1b pbias ps2_1a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc21c ps pb2 ps2_1b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc22a ps2_2a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc22b ps2_2b pbias ps2_2a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc22c ps pb2 ps2_2b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Ns31a ns3_1a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ t3 with 8 units, nmos_lvt l=40n x3 stack at 2.5 uA/fin: 10.4 /V (tt table)
-Ns31b ns3_1b nbias ns3_1a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns31c ns nb3 ns3_1b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns32a ns3_2a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns32b ns3_2b nbias ns3_2a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns32c ns nb3 ns3_2b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns33a ns3_3a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns33b ns3_3b nbias ns3_3a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns33c ns nb3 ns3_3b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns34a ns3_4a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns34b ns3_4b nbias ns3_4a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns34c ns nb3 ns3_4b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nc31a ps3_1a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ t3 with 8 units, pmos_rvt l=40n x3 stack at 1.25 uA/fin: 10.7 /V (tt table)
-Nc31b ps3_1b pbias ps3_1a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc31c ps pb3 ps3_1b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc32a ps3_2a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc32b ps3_2b pbias ps3_2a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc32c ps pb3 ps3_2b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc33a ps3_3a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc33b ps3_3b pbias ps3_3a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc33c ps pb3 ps3_3b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc34a ps3_4a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc34b ps3_4b pbias ps3_4a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc34c ps pb3 ps3_4b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Ns41a ns4_1a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ t4 with 16 units, nmos_lvt l=40n x3 stack at 2.5 uA/fin: 10.4 /V (tt table)
-Ns41b ns4_1b nbias ns4_1a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns41c ns nb4 ns4_1b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns42a ns4_2a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns42b ns4_2b nbias ns4_2a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns42c ns nb4 ns4_2b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns43a ns4_3a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns43b ns4_3b nbias ns4_3a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns43c ns nb4 ns4_3b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns44a ns4_4a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns44b ns4_4b nbias ns4_4a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns44c ns nb4 ns4_4b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns45a ns4_5a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns45b ns4_5b nbias ns4_5a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns45c ns nb4 ns4_5b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns46a ns4_6a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns46b ns4_6b nbias ns4_6a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns46c ns nb4 ns4_6b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns47a ns4_7a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns47b ns4_7b nbias ns4_7a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns47c ns nb4 ns4_7b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns48a ns4_8a nbias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns48b ns4_8b nbias ns4_8a vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ns48c ns nb4 ns4_8b vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nc41a ps4_1a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ t4 with 16 units, pmos_rvt l=40n x3 stack at 1.25 uA/fin: 10.7 /V (tt table)
-Nc41b ps4_1b pbias ps4_1a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc41c ps pb4 ps4_1b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc42a ps4_2a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc42b ps4_2b pbias ps4_2a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc42c ps pb4 ps4_2b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc43a ps4_3a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc43b ps4_3b pbias ps4_3a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc43c ps pb4 ps4_3b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc44a ps4_4a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc44b ps4_4b pbias ps4_4a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc44c ps pb4 ps4_4b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc45a ps4_5a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc45b ps4_5b pbias ps4_5a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc45c ps pb4 ps4_5b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc46a ps4_6a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc46b ps4_6b pbias ps4_6a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc46c ps pb4 ps4_6b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc47a ps4_7a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc47b ps4_7b pbias ps4_7a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc47c ps pb4 ps4_7b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc48a ps4_8a pbias vdd vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc48b ps4_8b pbias ps4_8a vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nc48c ps pb4 ps4_8b vdd pmos_rvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ns2a ns2_a nbias vss vss nmos_lvt l=40n nfin=2 m=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ t2 with 4 units as 2 stacks of 2, nmos_lvt l=40n x3 stack at 2.5 uA/fin: 10.4 /V (tt table); m=2 as Nsfa
+Ns2b ns2_b nbias ns2_a vss nmos_lvt l=40n nfin=2 m=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns2c ns nb2 ns2_b vss nmos_lvt l=40n nfin=2 m=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nc2a ps2_a pbias vdd vdd pmos_rvt l=40n nfin=4 m=2 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ t2 with 4 units as 2 stacks of 2, pmos_rvt l=40n x3 stack at 1.25 uA/fin: 10.7 /V (tt table); m=2 as Nsfa
+Nc2b ps2_b pbias ps2_a vdd pmos_rvt l=40n nfin=4 m=2 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc2c ps pb2 ps2_b vdd pmos_rvt l=40n nfin=4 m=2 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ns3a ns3_a nbias vss vss nmos_lvt l=40n nfin=2 m=4 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ t3 with 8 units as 4 stacks of 2, nmos_lvt l=40n x3 stack at 2.5 uA/fin: 10.4 /V (tt table); m=4 as Nsfa
+Ns3b ns3_b nbias ns3_a vss nmos_lvt l=40n nfin=2 m=4 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns3c ns nb3 ns3_b vss nmos_lvt l=40n nfin=2 m=4 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nc3a ps3_a pbias vdd vdd pmos_rvt l=40n nfin=4 m=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ t3 with 8 units as 4 stacks of 2, pmos_rvt l=40n x3 stack at 1.25 uA/fin: 10.7 /V (tt table); m=4 as Nsfa
+Nc3b ps3_b pbias ps3_a vdd pmos_rvt l=40n nfin=4 m=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc3c ps pb3 ps3_b vdd pmos_rvt l=40n nfin=4 m=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ns4a ns4_a nbias vss vss nmos_lvt l=40n nfin=2 m=8 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ t4 with 16 units as 8 stacks of 2, nmos_lvt l=40n x3 stack at 2.5 uA/fin: 10.4 /V (tt table); m=8 as Nsfa
+Ns4b ns4_b nbias ns4_a vss nmos_lvt l=40n nfin=2 m=8 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ns4c ns nb4 ns4_b vss nmos_lvt l=40n nfin=2 m=8 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nc4a ps4_a pbias vdd vdd pmos_rvt l=40n nfin=4 m=8 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ t4 with 16 units as 8 stacks of 2, pmos_rvt l=40n x3 stack at 1.25 uA/fin: 10.7 /V (tt table); m=8 as Nsfa
+Nc4b ps4_b pbias ps4_a vdd pmos_rvt l=40n nfin=4 m=8 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nc4c ps pb4 ps4_b vdd pmos_rvt l=40n nfin=4 m=8 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
 
 * steering
 Nwu out upb ps vdd pmos_slvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9.32e-07 pdej=9.32e-07 $ 16 fins keep the window edge within 10 mV of the bare source

@@ -7,62 +7,15 @@
 * temperature at a fixed vctrl. At the same gate voltage the slvt copy falls as the die warms,
 * which offsets the rise of the reference, of the ring itself and of the control device near
 * the bottom of the window.
-* The fixed share, the sum and the copy are each drawn as parallel instances of equal size,
-* so that their threshold offsets average as the fingers of a common-centroid array do.
-Nctrl1 pg vctrl sdeg vss nmos_slvt l=40n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ lowest threshold and 32 fins in all, so it still conducts about 10 uA at vctrl = 0.2 V
-Nctrl2 pg vctrl sdeg vss nmos_slvt l=40n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ as Nctrl1
-Nctrl3 pg vctrl sdeg vss nmos_slvt l=40n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ as Nctrl1
-Nctrl4 pg vctrl sdeg vss nmos_slvt l=40n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ as Nctrl1
+* The control device, the fixed share, the sum and the copy are each drawn as one instance
+* with m. An instance costs the same at every time point whether it switches or not, and
+* the mismatch decks give it the offset of that many devices in parallel.
+Nctrl pg vctrl sdeg vss nmos_slvt l=40n nfin=8 m=4 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ lowest threshold and 32 fins in all, so it still conducts about 10 uA at vctrl = 0.2 V; m=4 for one evaluation a time point and the offset of four
 Rdeg sdeg vss {1.9k*rscale} $ about 0.33 mA/V over the window, so the gain follows R rather than the threshold
-Nbias1 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ 160 uA in all, the floor of each band. nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
-Nbias2 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
-Nbias3 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
-Nbias4 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
-Nbias5 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
-Nbias6 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
-Nbias7 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
-Nbias8 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
-Nbias9 pg rbias vss vss nmos_slvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
-Npsum1 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ about 215 uA in all mid-window. pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npsum2 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npsum3 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npsum4 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npsum5 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npsum6 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npsum7 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npsum8 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npsum9 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npsum10 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npsum11 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npsum12 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npsum13 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npsum14 pg pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npcopy1 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ copies the sum to the nmos side. pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npcopy2 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npcopy3 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npcopy4 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npcopy5 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npcopy6 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npcopy7 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npcopy8 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npcopy9 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npcopy10 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npcopy11 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npcopy12 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npcopy13 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Npcopy14 ng pg vdd vdd pmos_slvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
-Nnsum1 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ gate of the nmos tails. nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
-Nnsum2 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
-Nnsum3 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
-Nnsum4 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
-Nnsum5 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
-Nnsum6 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
-Nnsum7 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
-Nnsum8 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
-Nnsum9 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
-Nnsum10 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
-Nnsum11 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
-Nnsum12 ng ng vss vss nmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
+Nbias pg rbias vss vss nmos_slvt l=40n nfin=2 m=9 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ 160 uA in all, the floor of each band. nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table); m=9 as Nctrl
+Npsum pg pg vdd vdd pmos_slvt l=40n nfin=4 m=14 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ about 215 uA in all mid-window. pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table); m=14 as Nctrl
+Npcopy ng pg vdd vdd pmos_slvt l=40n nfin=4 m=14 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ copies the sum to the nmos side. pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table); m=14 as Nctrl
+Nnsum ng ng vss vss nmos_lvt l=40n nfin=3 m=12 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ gate of the nmos tails. nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table); m=12 as Nctrl
 
 * band decoder: g<k> is high, and cap group k is connected, while the code is below k.
 * Its devices are slvt because at -40 C the leakage of rvt stacks is too small for ngspice

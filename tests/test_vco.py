@@ -406,6 +406,29 @@ def test_fixed_share_load_copies_every_instance():
         "Nload2 load rbias 0 0 nmos_slvt l=40n nfin=3 asej=1e-15 $ fixed share"]
 
 
+def test_fixed_share_load_keeps_the_multiplier():
+    cell = CELL.replace("nfin=18", "nfin=2 m=9")
+    assert vco.fixed_share_load(cell) == (
+        "Nload1 load rbias 0 0 nmos_slvt l=40n nfin=2 m=9 asej=1e-15 $ fixed share")
+
+
+def test_fixed_share_load_of_the_ring_itself_has_all_its_fins():
+    load = vco.fixed_share_load(vco.spice.netlist(["qs_vco"]))
+    fins = 0
+    for line in load.splitlines():
+        words = dict(word.split("=", 1) for word in line.split("$")[0].split() if "=" in word)
+        fins += int(words["nfin"]) * int(words.get("m", "1"))
+    assert fins == 18
+
+
+def test_fixed_share_load_keeps_the_offset_of_the_mismatch_deck():
+    text = vco.spice.mismatch(CELL.replace("nfin=18", "nfin=2 m=9"), 4)
+    load = vco.fixed_share_load(text)
+    assert "m=9" in load
+    drawn = float(load.split("delvtrand=")[1].split()[0])
+    assert drawn == pytest.approx(vco.spice.offset_volts(4, "qs_vco", "Nbias") / 3, abs=1e-6)
+
+
 @pytest.mark.parametrize("text", [CELL.replace("Nbias", "Nfixed"), CELL.replace("pg rbias", "pg nbias"),
                                   CELL.replace("qs_vco", "qs_other")])
 def test_fixed_share_load_refuses_a_cell_without_it(text):
