@@ -305,7 +305,9 @@ changed circuits and benches.
        (up to 165 % between up and down at ff).
      - serious
      - Bias core, pump units and the ring's control copy sized from the tables at 12/V or less
-       at tt, as x3 stacks drawn as parallel instances so that offsets average.
+       at tt, as x3 stacks. Each array of identical stacks is one instance with a multiplier m,
+       and the mismatch decks give it the offset of m devices in parallel (15 mV over the
+       square root of m).
      - pump bench (`make pump`, outside CI) over eight seeds: core current -11.7 to +14.6 % (tt), up and down within
        10.5 % (tt), 9.5 % (ss) and 12.2 % (ff, five seeds). vco bench: band floor and ceiling
        from eight seeds at every corner.
