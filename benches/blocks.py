@@ -358,8 +358,12 @@ def pump_deck(mode, vdd, codes=None, span=None, name=None):
     for code in codes:
         control += [f"alter vt{bit} dc = {level:.4f}"
                     for bit, level in enumerate(trim_levels(code, vdd))]
-        # downwards, as the pump bench sweeps, because at ff upward sweeps lose the first point
-        control += [f"dc Vo {grid[-1]:g} {grid[0]:g} {-step:g}", "let iout = i(Vo)",
+        # Downwards, as the pump bench sweeps, because at ff upward sweeps lose the first
+        # point. The sweep starts one step above the grid and that lead point is dropped:
+        # where Newton, gmin and source stepping all fail there, the pseudo-transient
+        # operating point stops before the slow nodes settle (3.4 % high at ff, code 17, dn),
+        # and the next step converges from it.
+        control += [f"dc Vo {grid[-1] + step:g} {grid[0]:g} {-step:g}", "let iout = i(Vo)",
                     f"wrdata {name or mode}_code{code}.dat iout"]
     control.append(".endc")
     circuit = before_control(pump.dc_deck(0, mode == "up", mode == "dn"))
@@ -380,7 +384,7 @@ def pump_sweep(folder, mode, vdd, codes=None, span=None, name=None):
     for code in codes:
         volts, current = spice.read(folder / f"{name}_code{code}.dat")
         order = np.argsort(volts)
-        volts, current = volts[order], current[order]
+        volts, current = volts[order][:-1], current[order][:-1]
         if len(volts) != len(grid) or not np.allclose(volts, grid, atol=1e-6):
             raise spice.SimError(f"pump {mode} code {code}: sweep points differ from the grid")
         # current out of the pump into the held node, as the pump bench takes it

@@ -423,7 +423,7 @@ def test_pump_deck_steps_every_code():
         levels = dict(re.findall(r"alter vt(\d) dc = (\S+)", block))
         assert levels == {str(bit): f"{0.7 if code >> bit & 1 else 0.0:.4f}" for bit in range(5)}
     assert "wrdata dn_code31.dat" in control
-    assert control.count("dc Vo 0.65 0.05 -0.01") == 32
+    assert control.count("dc Vo 0.66 0.05 -0.01") == 32
     # dn on and up off in the circuit
     assert re.search(r"^Vd dn 0 \{vdd\}", deck, re.MULTILINE)
     assert re.search(r"^Vu up 0 \{0\}", deck, re.MULTILINE)
@@ -435,9 +435,11 @@ def fake_sweeps(monkeypatch, tmp_path, mode, drop=None):
     """pump_sweep on written files: downward sweeps, i(Vo) = -(code + 10 vctrl) uA."""
     def run(deck, folder, name, cells):
         folder.mkdir(parents=True, exist_ok=True)
-        volts = blocks.pump_grid()[::-1]
+        volts = [0.66] + list(blocks.pump_grid()[::-1])
         for code in range(32):
-            rows = [f"{v:.3f} {-(code + 10 * v) * 1e-6:.6e}" for v in volts]
+            # the lead point above the grid reads wrong, as an unsettled first point would
+            rows = [f"{v:.3f} {-(code + 10 * v + (50 if v > 0.655 else 0)) * 1e-6:.6e}"
+                    for v in volts]
             if code == drop:
                 rows = rows[:-1]
             (folder / f"{mode}_code{code}.dat").write_text("\n".join(rows) + "\n")
@@ -451,6 +453,7 @@ def test_pump_sweep_reads_downward_sweeps_onto_the_grid(monkeypatch, tmp_path):
     assert len(up) == 32 and all(len(row) == 61 for row in up)
     # the first point is at 0.05 V, and dn is counted out of the node
     assert up[3][0] == pytest.approx(-3.5e-6) and up[3][-1] == pytest.approx(-9.5e-6)
+    assert all(row[-1] > -50e-6 for row in up)
     assert dn[3][0] == pytest.approx(3.5e-6) and dn[31][-1] == pytest.approx(37.5e-6)
 
 
@@ -586,7 +589,7 @@ def test_bracket_refuses_a_voltage_off_the_grid(volts):
 def test_pump_deck_sweeps_only_the_codes_and_span_given():
     deck = blocks.pump_deck("up", 0.7, [5, 21], (0.34, 0.35), "trim_up")
     control = deck[deck.lower().index(".control"):]
-    assert control.count("dc Vo 0.35 0.34 -0.01") == 2
+    assert control.count("dc Vo 0.36 0.34 -0.01") == 2
     assert "wrdata trim_up_code5.dat" in control and "wrdata trim_up_code21.dat" in control
     assert "code0.dat" not in control
     assert list(blocks.pump_grid((0.34, 0.35))) == pytest.approx([0.34, 0.35])
