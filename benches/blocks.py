@@ -51,10 +51,10 @@ DETECTOR_PERIOD = 1.2e-9
 # operating point with up high for 2 ns, and its 20 fC moved the zero-charge point by 0.17 ps.
 DETECTOR_RELEASE = 0.2e-9
 # The loop bench's tolerances, and the longest step limit we found that moves no detector
-# figure by more than 0.1 ps against 1 ps steps at the default tolerances (schematic runs on
-# the circuits of 706fadc: 0.07 ps at most over tt, ss and ff). The step control still takes
-# 2 to 3 ps steps on the edges, so at ff a 2 ps limit moved the zero-charge point by 0.11 ps
-# and 5 ps moved the reset pulse by 0.20 ps.
+# figure by more than 0.1 ps against 1 ps steps at the default tolerances (0.07 ps at most in
+# schematic runs on the circuits of 706fadc at tt, ss and ff, and of 7cca71d at ff). The
+# step control still takes 2 to 3 ps steps on the edges, so on 706fadc at ff a 2 ps limit
+# moved the zero-charge point by 0.11 ps and 5 ps moved the reset pulse by 0.20 ps.
 DETECTOR_OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-15"
 DETECTOR_MAX_STEP = "1.75p"
 DETECTOR_VECTORS = ("i(Vsense)", "v(up)", "v(dn)", "v(early)", "v(ref)")

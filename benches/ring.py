@@ -39,11 +39,13 @@ def bias_point(folder):
 def hold_bias(circuit, start):
     """The circuit with its bias lines held at start while ngspice finds the operating point.
 
-    At ff and -40 C Newton, gmin and source stepping miss the stacked bias core's operating
+    At ff and -40 C Newton, gmin and source stepping missed the stacked bias core's operating
     point at some control voltages (NaN on every node, a singular matrix at a core device's
     internal node), with or without a .nodeset of these nodes and with a shunt: one to five
     of six points of bands 4, 6 and 7 in schematic sweeps on the circuits of 706fadc. Held by
-    .ic the core solves at once, and the lines are free from the first time step on."""
+    .ic the core solves at once, and the lines are free from the first time step on. With the
+    arrays drawn as one instance (7cca71d) those sweeps also converge without the hold, and
+    both ways give the same frequencies within 10 ppm."""
     if circuit.count(".ic v(osc)=0\n") != 1:
         raise ValueError("the ring circuit has no single .ic v(osc)=0 line")
     values = " ".join(f"v({node})={value:.6f}" for node, value in start.items())

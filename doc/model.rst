@@ -34,17 +34,18 @@ netlist when sign-off runs it:
 
 The band sweeps hold the bias lines (nbias, pbias, rbias and the ring bias's diode) at the
 values of the vco bench's start-up transient at the same corner while ngspice finds the
-operating point, and free them from the first time step on. At ff and -40 C the stacked bias
-core otherwise has no operating point that Newton, gmin or source stepping finds at some
-control voltages, with or without a .nodeset. A sweep that fails all the same falls back to
-the vco bench's point-by-point runs and prints so. The loop, spur and divider benches sweep
-the ring the same way.
+operating point, and free them from the first time step on. Before the bias arrays were drawn
+with a multiplier, the stacked bias core at ff and -40 C had no operating point that Newton,
+gmin or source stepping found at some control voltages, with or without a .nodeset, and the
+sweeps of bands 4, 6 and 7 ran point by point (model bench at ff on 706fadc). A sweep that
+fails all the same falls back to the vco bench's point-by-point runs and prints so. The loop,
+spur and divider benches sweep the ring the same way.
 
 The detector run first raises both inputs together at 0.2 ns, which clears whatever state the
 detector took in the operating point. It runs with the loop bench's tolerances (reltol 1e-4,
-chgtol 1e-15) and a 1.75 ps step limit. In schematic runs on the circuits of 706fadc this
-moved no detector figure by more than 0.07 ps against 1 ps steps at the default tolerances,
-while a 2 ps limit moved the zero-charge point at ff by 0.11 ps.
+chgtol 1e-15) and a 1.75 ps step limit. In schematic detector runs on 706fadc (tt, ss and ff)
+and 7cca71d (ff) this moved no figure by more than 0.07 ps against 1 ps steps at the default
+tolerances, while a 2 ps limit moved the zero-charge point at ff on 706fadc by 0.11 ps.
 
 The model bench writes them as JSON (the Blocks schema in model/blocks.py) and uses them at
 once. ``make plant`` writes the same files for tt, ss and ff into tests/cases, where the logic
