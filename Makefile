@@ -6,7 +6,7 @@ STEP_CYCLES ?= 60
 FREQ ?= 5.3e9
 CONFIG := signoff/quollsynth.toml
 
-.PHONY: deps check all tables loop vco divider pump spur divider-highest crossings vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget wireload datasheet clean
+.PHONY: deps check all tables loop vco divider pump spur divider-highest crossings sampler vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget wireload datasheet clean
 
 all: tables cosim test
 
@@ -40,6 +40,10 @@ divider-highest:
 # each block's shortest bench at the crossings of the corners, into doc/crossings.rst
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# sampler switch points up and down against zero charge, eight seeds a corner, into doc/sampler.rst
+sampler:
+	$(PYTHON) benches/sampler.py
 
 # ring frequency at a fixed code over temperature and supply
 vco-drift:

@@ -48,9 +48,11 @@ READ_BEFORE = 0.3e-9
 MAX_STEP = "50p"
 
 SETTLE_CYCLES = 1
-# 1 ps apart from -4 to +10 ps, where the sampler's switch point lies at every corner and seed,
-# so it is read to 0.5 ps. The sweep runs up and then down, which shows any hysteresis (design
-# failure "Sampler keeps its last decision").
+# Starts that differ by hundredths of a ps move the dwell's figure by several dB (seed 2 at tt:
+# -119.3 to -112.7 dBc for starts from 4.40 to 4.58 ps), and a sweep 4 ps apart left one seed
+# at ss with no repeating cycles (schematic runs outside CI on 706fadc). So the start keeps the
+# upward 1 ps sweep that every earlier run placed the dwell from, and make sampler adds the
+# downward one.
 SWEEP_PS = [-16.0, -12.0, -8.0, -6.0] + [float(x) for x in range(-4, 11)] + [12.0, 16.0]
 FIT_PS = 10.0
 
@@ -413,26 +415,17 @@ def held_run(folder, text, plan_ps, vlock, code, vdd, bias, name):
     return spice.read(Path(folder) / f"{name}.txt")
 
 
-def sweep_plan():
-    """SWEEP_PS upward and then downward, each led by its first phase held for the settling
-    cycles, and the slices of the plan that hold the two sweeps."""
-    down = SWEEP_PS[::-1]
-    plan = [SWEEP_PS[0]] * SETTLE_CYCLES + SWEEP_PS + [down[0]] * SETTLE_CYCLES + down
-    up_part = slice(SETTLE_CYCLES, SETTLE_CYCLES + len(SWEEP_PS))
-    down_part = slice(2 * SETTLE_CYCLES + len(SWEEP_PS), len(plan))
-    return plan, up_part, down_part
+def rising_plan():
+    """SWEEP_PS upward, led by its first phase held for the settling cycles."""
+    return [SWEEP_PS[0]] * SETTLE_CYCLES + SWEEP_PS
 
 
-def phase_sweep(folder, text, vlock, code, vdd, bias):
-    """Net charge a cycle (fC) at each phase of SWEEP_PS, and the sampler's decisions at each
-    phase going up and going down."""
-    plan, up_part, down_part = sweep_plan()
-    t, current, _, ref, _, early, *_ = held_run(folder, text, plan, vlock, code, vdd, bias,
-                                                "phase")
+def rising_sweep(folder, text, vlock, code, vdd, bias):
+    """Net charge a cycle (fC) at each phase of SWEEP_PS."""
+    plan = rising_plan()
+    t, current, *_ = held_run(folder, text, plan, vlock, code, vdd, bias, "phase")
     starts = FIRST + np.arange(len(plan)) * PERIOD - PERIOD / 4
-    charge = pump.cycle_charge(t, current, starts, PERIOD) * 1e15
-    decision = sampler_decisions(t, ref, early, vdd / 2, len(plan))
-    return charge[up_part], decision[up_part], decision[down_part][::-1]
+    return pump.cycle_charge(t, current, starts, PERIOD)[SETTLE_CYCLES:] * 1e15
 
 
 def dwell(folder, text, phases_ps, cycles, vlock, code, vdd, bias):
@@ -486,22 +479,38 @@ def ripple_at_zero(folder, text, start_ps, vlock, code, vdd, bias, kvco, kbias, 
                          f"(last around {centre:.2f} ps, {sum(cycles)} cycles)")
 
 
-def seed_run(folder, seed, vlock, code, vdd, kvco, kbias, filters):
+def corner_setup(folder, entry):
+    """Lock point, ring gains and trim code at the corner, shared by every seed."""
+    started = spice.cpu_seconds()
+    vdd = entry["vdd"]
+    band = ring.choose_band(folder, TARGET)
+    table = ring.ring_frequencies(folder, band, FIT_VOLTAGES, "fit")
+    vlock = ring.lock_voltage(table, TARGET)
+    bias = bias_point(folder)
+    kvco, kbias = ring_gains(folder, band, vlock, bias[2])
+    ring_cpu = spice.cpu_seconds() - started
+
+    started = spice.cpu_seconds()
+    filters = blocks.filter_values(spice.netlist(["qs_filter"]), entry)
+    currents = {mode: blocks.pump_sweep(folder, mode, vdd) for mode in ("up", "dn")}
+    code, widths = loop.trim_code(table, blocks.pump_grid(), currents["up"], currents["dn"],
+                                  filters, RATIO)
+    return {"vdd": vdd, "band": band, "vlock": vlock, "rbias": bias[2], "kvco": kvco,
+            "kbias": kbias, "code": code, "bandwidth": widths[code], "filters": filters,
+            "cpu_ring_s": ring_cpu, "cpu_trim_s": spice.cpu_seconds() - started}
+
+
+def seed_run(folder, seed, setup):
     started = spice.cpu_seconds()
     folder = Path(folder) / f"seed{seed}"
+    vlock, code, vdd = setup["vlock"], setup["code"], setup["vdd"]
     text = spice.mismatch(spice.netlist(CELLS), seed)
     bias = bias_point(folder, text)
-    charge, rising, falling = phase_sweep(folder, text, vlock, code, vdd, bias)
-    switch_ps = pump.switch_point(np.array(SWEEP_PS), rising)
-    switch_down_ps = pump.switch_point(np.array(SWEEP_PS), falling)
+    charge = rising_sweep(folder, text, vlock, code, vdd, bias)
     start_ps, _ = start_estimate(SWEEP_PS, charge)
-    ripple = ripple_at_zero(folder, text, start_ps, vlock, code, vdd, bias, kvco, kbias,
-                            filters)
+    ripple = ripple_at_zero(folder, text, start_ps, vlock, code, vdd, bias, setup["kvco"],
+                            setup["kbias"], setup["filters"])
     return {"zero_charge_ps": ripple["zero_ps"], "start_ps": start_ps,
-            "sampler_switch_ps": switch_ps, "sampler_switch_down_ps": switch_down_ps,
-            "sampler_hysteresis_ps": switch_ps - switch_down_ps,
-            "sampler_offset_ps": switch_ps - ripple["zero_ps"],
-            "sampler_offset_down_ps": switch_down_ps - ripple["zero_ps"],
             "charge_slope_fc_per_ps": ripple["slope"],
             "current_na": 1e9 * abs(ripple["current"]),
             "vctrl_ripple_uv": 1e6 * abs(ripple["vctrl"]),
@@ -514,57 +523,33 @@ def seed_run(folder, seed, vlock, code, vdd, kvco, kbias, filters):
 def main():
     started = spice.cpu_seconds()
     entry = spice.corner()
-    vdd = entry["vdd"]
     folder = spice.workdir(f"spur/{entry['name']}")
 
-    band = ring.choose_band(folder, TARGET)
-    table = ring.ring_frequencies(folder, band, FIT_VOLTAGES, "fit")
-    vlock = ring.lock_voltage(table, TARGET)
-    bias = bias_point(folder)
-    kvco, kbias = ring_gains(folder, band, vlock, bias[2])
-    print(f"band = {band}")
-    print(f"vlock_v = {vlock:.4f}")
-    print(f"rbias_v = {bias[2]:.5f}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
-    print(f"kbias_ghz_per_v = {kbias / 1e9:.3f}")
-    print(f"cpu_ring_s = {spice.cpu_seconds() - started:.0f}")
-
-    trim_started = spice.cpu_seconds()
-    filters = blocks.filter_values(spice.netlist(["qs_filter"]), entry)
-    currents = {mode: blocks.pump_sweep(folder, mode, vdd) for mode in ("up", "dn")}
-    code, widths = loop.trim_code(table, blocks.pump_grid(), currents["up"], currents["dn"],
-                                  filters, RATIO)
-    print(f"trim_code = {code}")
-    print(f"trim_bandwidth_mhz = {widths[code] / 1e6:.3f}")
-    print(f"filter_ohm_at_250mhz = {abs(transimpedance(filters, loop.F_REF)):.2f}")
-    print(f"cpu_trim_s = {spice.cpu_seconds() - trim_started:.0f}")
+    setup = corner_setup(folder, entry)
+    print(f"band = {setup['band']}")
+    print(f"vlock_v = {setup['vlock']:.4f}")
+    print(f"rbias_v = {setup['rbias']:.5f}")
+    print(f"kvco_ghz_per_v = {setup['kvco'] / 1e9:.3f}")
+    print(f"kbias_ghz_per_v = {setup['kbias'] / 1e9:.3f}")
+    print(f"cpu_ring_s = {setup['cpu_ring_s']:.0f}")
+    print(f"trim_code = {setup['code']}")
+    print(f"trim_bandwidth_mhz = {setup['bandwidth'] / 1e6:.3f}")
+    print(f"filter_ohm_at_250mhz = {abs(transimpedance(setup['filters'], loop.F_REF)):.2f}")
+    print(f"cpu_trim_s = {setup['cpu_trim_s']:.0f}")
 
     seeds_started = spice.cpu_seconds()
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {seed: pool.submit(seed_run, folder, seed, vlock, code, vdd, kvco, kbias,
-                                  filters)
-                for seed in SEEDS}
+        jobs = {seed: pool.submit(seed_run, folder, seed, setup) for seed in SEEDS}
         results = {seed: job.result() for seed, job in jobs.items()}
 
     for seed, result in results.items():
         for name, value in result.items():
             print(f"seed{seed}_{name} = {value:.4g}")
     spurs = {seed: result["spur_dbc"] for seed, result in results.items()}
-    offsets = {seed: max(result["sampler_offset_ps"], result["sampler_offset_down_ps"], key=abs)
-               for seed, result in results.items()}
     worst_seed, worst_dbc = worst(spurs)
-    offset_seed, offset_ps = worst(offsets, key=abs)
     print(f"worst_seed = {worst_seed}")
     print(f"worst_dbc = {worst_dbc:.2f}")
     print(f"spread_db = {spread(spurs.values()):.2f}")
-    print(f"sampler_offset_worst_ps = {offset_ps:.2f}")
-    print(f"sampler_offset_worst_seed = {offset_seed}")
-    both = [result[key] for result in results.values()
-            for key in ("sampler_offset_ps", "sampler_offset_down_ps")]
-    print(f"sampler_offset_spread_ps = {spread(both):.2f}")
-    _, hysteresis = worst({seed: result["sampler_hysteresis_ps"]
-                           for seed, result in results.items()}, key=abs)
-    print(f"sampler_hysteresis_worst_ps = {hysteresis:.2f}")
     print(f"cpu_seeds_s = {spice.cpu_seconds() - seeds_started:.0f}")
     print(f"cpu_s = {spice.cpu_seconds() - started:.0f}")
 

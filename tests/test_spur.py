@@ -122,29 +122,81 @@ def test_at_zero_charge_extrapolates_and_refuses_a_falling_charge():
         spur.at_zero_charge((0.0, math.nan, 0j, 0j), (4.0, 0.5, 0j, 0j))
 
 
-def test_start_estimate_inside_and_outside_the_sweep():
+def kinked_charge(phases, zero, source=0.05, sink=0.07):
+    """Net charge (fC) of a pump whose slope changes at zero phase, zero at the given phase."""
+    phases = np.asarray(phases, dtype=float)
+    line = np.where(phases < 0, source * phases, sink * phases)
+    return line - (source if zero < 0 else sink) * zero
+
+
+def test_rising_plan_is_led_by_a_settling_cycle():
+    plan = spur.rising_plan()
+    assert plan[spur.SETTLE_CYCLES:] == spur.SWEEP_PS
+    assert plan[:spur.SETTLE_CYCLES] == [spur.SWEEP_PS[0]] * spur.SETTLE_CYCLES
+    assert len(plan) == 22
+    assert np.all(np.diff(spur.SWEEP_PS) > 0)
+
+
+@pytest.mark.parametrize("zero", [3.0, -5.3, 14.4])
+def test_start_estimate_inside_the_sweep(zero):
+    # 14.4 lies between the sparse points at the end of the sweep
     phases = np.array(spur.SWEEP_PS)
-    zero, slope = spur.start_estimate(phases, 0.06 * (phases - 3.0))
-    assert zero == pytest.approx(3.0, abs=1e-6)
+    found, slope = spur.start_estimate(phases, 0.06 * (phases - zero))
+    assert found == pytest.approx(zero, abs=1e-6)
     assert slope == pytest.approx(0.06)
-    # between the sparse points at the end of the sweep
-    zero, slope = spur.start_estimate(phases, 0.05 * (phases - 14.4))
-    assert zero == pytest.approx(14.4, abs=1e-6)
-    assert slope == pytest.approx(0.05)
-    # a steeper sink than source: the line on the early side carries the estimate
-    charge = np.where(phases < 0, 0.03 * (phases + 60.0), 1.8 + 0.06 * phases)
-    zero, slope = spur.start_estimate(phases, charge)
-    assert zero == pytest.approx(-60.0, abs=1e-6)
+    # twice the slope keeps the zero and doubles the slope
+    found, slope = spur.start_estimate(phases, 0.12 * (phases - zero))
+    assert found == pytest.approx(zero, abs=1e-6)
+    assert slope == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("zero", [-30.0, 45.0])
+def test_start_estimate_outside_the_sweep(zero):
+    phases = np.array(spur.SWEEP_PS)
+    found, slope = spur.start_estimate(phases, 0.06 * (phases - zero))
+    assert found == pytest.approx(zero, abs=1e-6)
+    assert slope == pytest.approx(0.06)
+    # the slope sets how far the line is extended: half the slope, charge kept at zero phase
+    found, _ = spur.start_estimate(phases, 0.03 * phases - 0.06 * zero)
+    assert found == pytest.approx(2 * zero, abs=1e-6)
+
+
+def test_start_estimate_extends_the_line_on_the_side_of_the_zero():
+    phases = np.array(spur.SWEEP_PS)
+    # a steeper sink than source: the early side's line carries the estimate
+    found, slope = spur.start_estimate(phases, kinked_charge(phases, -60.0, 0.03, 0.06))
+    assert found == pytest.approx(-60.0, abs=1e-6)
     assert slope == pytest.approx(0.03)
-    # the other side
-    zero, _ = spur.start_estimate(phases, 0.06 * (phases - 45.0))
-    assert zero == pytest.approx(45.0, abs=1e-6)
+    found, slope = spur.start_estimate(phases, kinked_charge(phases, 30.0, 0.03, 0.06))
+    assert found == pytest.approx(30.0, abs=1e-6)
+    assert slope == pytest.approx(0.06)
+
+
+@pytest.mark.parametrize("zero", [-9.7, -2.5, 2.3, 9.1, 15.2])
+def test_start_estimate_places_the_dwell_on_a_kinked_charge(zero):
+    # the dwell's two phases are 4 ps apart around the estimate; within 1 ps of the zero,
+    # they hold it between them
+    phases = np.array(spur.SWEEP_PS)
+    found, slope = spur.start_estimate(phases, kinked_charge(phases, zero))
+    assert found == pytest.approx(zero, abs=1.0)
+    assert 0.05 - 1e-9 <= slope <= 0.07 + 1e-9
+
+
+def test_start_estimate_refuses_a_falling_or_garbled_charge():
+    phases = np.array(spur.SWEEP_PS)
     with pytest.raises(ValueError):
-        spur.start_estimate(phases, -0.06 * phases + 0.5)
+        spur.start_estimate(phases, -0.06 * (phases - 3.0))
+    # swapped sign, zero outside the sweep
+    with pytest.raises(ValueError):
+        spur.start_estimate(phases, -0.06 * (phases - 45.0))
     broken = 0.06 * phases
     broken[4] = np.nan
     with pytest.raises(ValueError):
         spur.start_estimate(phases, broken)
+    with pytest.raises(ValueError):
+        spur.start_estimate(phases[:2], 0.06 * phases[:2])
+    with pytest.raises(ValueError):
+        spur.start_estimate(phases, 0.06 * phases[:-1])
 
 
 # filter, gains and FM
@@ -284,13 +336,3 @@ def test_sampler_decisions_leave_out_the_release_edge():
         early[(t >= edge + 50e-12) & (t < edge + T + 50e-12)] = 0.7 if phase < 1.0 else 0.0
     decisions = spur.sampler_decisions(t, ref, early, 0.35, len(phases))
     assert list(decisions) == [1, 1, 1, 1, 1, 0, 0]
-
-
-def test_sweep_plan_runs_up_then_down():
-    plan, up_part, down_part = spur.sweep_plan()
-    assert plan[up_part] == spur.SWEEP_PS
-    assert plan[down_part] == spur.SWEEP_PS[::-1]
-    # each sweep is led by its own first phase
-    assert plan[up_part.start - 1] == spur.SWEEP_PS[0]
-    assert plan[down_part.start - 1] == spur.SWEEP_PS[-1]
-    assert len(plan) == 2 * (len(spur.SWEEP_PS) + spur.SETTLE_CYCLES)
