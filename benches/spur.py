@@ -19,6 +19,7 @@ import pump  # noqa: E402
 import ring  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
+from model.blocks import BandCurve  # noqa: E402
 
 CELLS = ["qs_bias", "qs_ringbias", "qs_pfd", "qs_sampler", "qs_pump", "qs_filter"]
 GAIN_CELLS = ["qs_vco", "qs_buffer", "qs_prescaler"]
@@ -479,6 +480,18 @@ def ripple_at_zero(folder, text, start_ps, vlock, code, vdd, bias, kvco, kbias, 
                          f"(last around {centre:.2f} ps, {sum(cycles)} cycles)")
 
 
+def trim_span(table, vlock):
+    """Pump grid points around the lock voltage.
+
+    trim_code finds its own lock voltage on a monotone cubic through the fit, which can lie
+    a grid step away from vlock (straight lines between the fit points). The span takes the
+    grid points around both, so the trim reads the same currents as over the whole grid."""
+    volts, freqs = zip(*sorted(table))
+    fitted = BandCurve(volts, freqs).voltage(TARGET)
+    ends = blocks.bracket(vlock) + blocks.bracket(fitted)
+    return min(ends), max(ends)
+
+
 def corner_setup(folder, entry):
     """Lock point, ring gains and trim code at the corner, shared by every seed."""
     started = spice.cpu_seconds()
@@ -492,8 +505,10 @@ def corner_setup(folder, entry):
 
     started = spice.cpu_seconds()
     filters = blocks.filter_values(spice.netlist(["qs_filter"]), entry)
-    currents = {mode: blocks.pump_sweep(folder, mode, vdd) for mode in ("up", "dn")}
-    code, widths = loop.trim_code(table, blocks.pump_grid(), currents["up"], currents["dn"],
+    span = trim_span(table, vlock)
+    currents = {mode: blocks.pump_sweep(folder, mode, vdd, span=span, name=f"trim_{mode}")
+                for mode in ("up", "dn")}
+    code, widths = loop.trim_code(table, blocks.pump_grid(span), currents["up"], currents["dn"],
                                   filters, RATIO)
     return {"vdd": vdd, "band": band, "vlock": vlock, "rbias": bias[2], "kvco": kvco,
             "kbias": kbias, "code": code, "bandwidth": widths[code], "filters": filters,

@@ -8,7 +8,11 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import blocks  # noqa: E402
+import loop  # noqa: E402
+import ring  # noqa: E402
 import spur  # noqa: E402
+from model.blocks import BandCurve  # noqa: E402
 
 F = 250e6
 T = 1 / F
@@ -197,6 +201,44 @@ def test_start_estimate_refuses_a_falling_or_garbled_charge():
         spur.start_estimate(phases[:2], 0.06 * phases[:2])
     with pytest.raises(ValueError):
         spur.start_estimate(phases, 0.06 * phases[:-1])
+
+
+# trim span
+
+def curved_table():
+    """A bent fit whose straight-line and cubic lock voltages lie either side of 0.44 V."""
+    volts = np.linspace(0.10, 0.60, 6)
+    freqs = 3.98e9 + 8.0e9 * (volts - 0.10) - 6.0e9 * (volts - 0.10) ** 2
+    return list(zip(volts, freqs))
+
+
+def test_trim_span_holds_both_lock_voltages():
+    table = curved_table()
+    volts, freqs = zip(*table)
+    vlock = ring.lock_voltage(table, spur.TARGET)
+    fitted = BandCurve(volts, freqs).voltage(spur.TARGET)
+    assert vlock > 0.44 > fitted
+    low, high = spur.trim_span(table, vlock)
+    assert (low, high) == pytest.approx((0.43, 0.45))
+    assert list(blocks.pump_grid((low, high))) == pytest.approx([0.43, 0.44, 0.45])
+
+
+def test_trim_over_the_span_agrees_with_the_whole_grid():
+    table = curved_table()
+    filters = {"r1_ohm": 6.0e3, "c1_f": 40e-12, "c2_f": 2e-12, "r3_ohm": 2.0e3, "c3_f": 0.5e-12}
+    grid = blocks.pump_grid()
+    # currents that bend with the output voltage and grow with the code
+    up = [list(1e-6 * (2 + code) * (1 - 0.8 * (grid - 0.35) ** 2)) for code in range(32)]
+    dn = [list(1e-6 * (2 + code) * (1 - 0.6 * (grid - 0.30) ** 2)) for code in range(32)]
+    span = spur.trim_span(table, ring.lock_voltage(table, spur.TARGET))
+    inside = (grid >= span[0] - 1e-9) & (grid <= span[1] + 1e-9)
+    code, widths = loop.trim_code(table, grid, up, dn, filters, spur.RATIO)
+    code_span, widths_span = loop.trim_code(table, blocks.pump_grid(span),
+                                            [list(np.array(row)[inside]) for row in up],
+                                            [list(np.array(row)[inside]) for row in dn],
+                                            filters, spur.RATIO)
+    assert code_span == code
+    assert widths_span == pytest.approx(widths, rel=1e-12)
 
 
 # filter, gains and FM
