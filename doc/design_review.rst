@@ -74,9 +74,10 @@ added T1 to T5. L1 is the repair of the loop gain that the measured ring needed.
        a lengthening and a shortening probe, and lock is judged by counts.
      - qs_sampler is in the transistor loop, and the model bench measures its offset from the
        pump's zero-charge point at every corner and uses it in the plant. Logic bench case
-       ``r6_offset`` (+10 and -10 ps leave the trimmed bandwidth within 5 %). The spur bench
-       prints the offset from the zero-charge point at every corner and seed, sweeping the phase
-       up and then down 1 ps apart near the switch, and its worst over both directions. Two
+       ``r6_offset`` (+10 and -10 ps leave the trimmed bandwidth within 5 %). ``make sampler``
+       (outside CI, doc/sampler.rst) gives the offset from the zero-charge point at tt, ss, ff
+       and ff at 125 C and 0.665 V for the spur bench's eight seeds, sweeping the phase up and
+       then down 1 ps apart near the switch, and its worst over both directions. Two
        faults found on the way, each with a design failure note: the spur bench read every
        decision a cycle late, 2 ps late near the switch, so all its earlier R6 figures were late
        ("Spur bench read the sampler's decisions a cycle late"); and the read flop's slave
@@ -86,7 +87,9 @@ added T1 to T5. L1 is the repair of the loop gain that the measured ring needed.
        outside CI with the buffered slave: with 13 fins seed 1 at ss sat at -10.4 ps, with 17
        fins the seeds lay within -6.07 to +8.80 ps (tt), -7.65 to +7.52 ps (ss) and up to
        +9.7 ps (ff, seed 5), and with 15 fins within -8.53 to +6.39 ps at ss, with no
-       hysteresis on any seed at ss (schematic). The figures of the CI run are in the README.
+       hysteresis on any seed at ss (schematic). These figures were drawn before the arrays of
+       the bias and pump became instances with a multiplier; doc/sampler.rst has the seeds'
+       figures on the present circuits.
    * - R7
      - Counts over 64 cycles resolve 1.56%, so a railed loop 1.25% off never locked and never
        raised cal_error, and a 0.5% shortfall was declared locked.

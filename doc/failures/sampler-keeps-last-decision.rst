@@ -53,9 +53,9 @@ Fix
 The slave now samples a minimum inverter on m2 (mb) instead of m2 itself, and the output
 inverter is driven from the slave's strong node s2, so the polarity is unchanged
 (``circuits/qs_sampler.sp``). The master resolves on its own, and the sweeps up and down agree
-to the 1 ps step (table above). The spur bench now sweeps up and then down in one run and prints
+to the 1 ps step (table above). ``make sampler`` sweeps up and then down in one run and prints
 both switch points, the hysteresis and both offsets from the zero-charge point; the worst of
-both offsets is R6's figure. In the CI run of 7f80e25 (spur bench, schematic) no seed at tt, ss
-or ff showed hysteresis at the 1 ps step. The buffer moved the switch point about 2 ps earlier
+both offsets is R6's figure. In the CI run of 7f80e25, when the spur bench still made this
+sweep (schematic), no seed at tt, ss or ff showed hysteresis at the 1 ps step. The buffer moved the switch point about 2 ps earlier
 at ss, so the read clock's gate load went from 7 to 15 fins to centre R6's offsets again
 (design review R6).
