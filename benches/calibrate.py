@@ -5,7 +5,7 @@ The logic's trim stops where the sum of two probe counts equals its target, so t
 the sum that a loop of 4.2 MHz gives. Each pass runs cold starts at every corner, fits the sums
 against the small-signal bandwidth of the code they were counted at, and reads the target off
 the fit. The settling wait is the longest time, over the same runs, from the loop's closing to
-a phase error that stays within 5 ps.
+a phase error that stays within 5 ps of the point it settles to.
 """
 
 import argparse
@@ -29,6 +29,7 @@ CORNERS = ("tt", "ss", "ff")
 PLANT = ROOT / "tests" / "cases" / "plant_{corner}.json"
 TARGET_BANDWIDTH = 4.2e6
 SETTLE_LIMIT_PS = 5.0
+STEADY_SPREAD_PS = 0.5
 WINDOW = 16
 LONG_SETTLE = 1500
 SETTLE_MARGIN = 1.25
@@ -49,13 +50,22 @@ def fit_target(points, target=TARGET_BANDWIDTH):
     return float(np.exp(offset + slope * math.log(target))), float(slope)
 
 
-def settling_cycles(phase_error_s, close, trim, limit=SETTLE_LIMIT_PS * 1e-12, window=WINDOW):
-    """Reference cycles from close until every later window of |error| stays within limit,
-    up to trim. None if it never does."""
-    errors = np.abs(np.asarray(phase_error_s[close:trim], dtype=float))
+def settling_cycles(phase_error_s, close, trim, limit=SETTLE_LIMIT_PS * 1e-12, window=WINDOW,
+                    steady_spread=STEADY_SPREAD_PS * 1e-12):
+    """Reference cycles from close until every later window of the error stays within limit
+    of the error the loop settles to, up to trim. None if it never does, or if the last window
+    before trim still moves by more than steady_spread.
+
+    The loop settles where the pump's net charge is zero, up to 5 ps from zero phase error at
+    ss, so the error is judged against the mean of the last window, not against zero."""
+    errors = np.asarray(phase_error_s[close:trim], dtype=float)
     if len(errors) < window or np.any(np.isnan(errors)):
         return None
-    worst = np.lib.stride_tricks.sliding_window_view(errors, window).max(axis=1)
+    last = errors[-window:]
+    if np.ptp(last) > steady_spread:
+        return None
+    deviation = np.abs(errors - last.mean())
+    worst = np.lib.stride_tricks.sliding_window_view(deviation, window).max(axis=1)
     bad = np.nonzero(worst > limit)[0]
     if len(bad) == 0:
         return window
@@ -118,6 +128,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     pair, zero = args.pair, args.zero
+    # Every pass's sums are samples of the same relation, so the fits take them all. The
+    # k_trim 0 group has three runs a pass, whose bandwidths lie within 15 % of each other, and
+    # one pass's six integer sums did not always fall with the bandwidth.
+    pooled = {"pair": [], "zero": []}
     for index in range(PASSES):
         runs, plants = [], {}
         for corner in CORNERS:
@@ -125,8 +139,10 @@ def main(argv=None):
             runs += found
         results = coldstart.run_jobs(runs, args.folder / f"pass{index}", args.workers)
         points, settling = collect(results, plants)
-        new_pair, slope_pair = fit_target(points["pair"])
-        new_zero, slope_zero = fit_target(points["zero"])
+        for group in pooled:
+            pooled[group] += points[group]
+        new_pair, slope_pair = fit_target(pooled["pair"])
+        new_zero, slope_zero = fit_target(pooled["zero"])
         print(f"pass {index}: targets {pair} and {zero} gave {new_pair:.1f} (slope "
               f"{slope_pair:.2f}) and {new_zero:.1f} (slope {slope_zero:.2f})")
         for result in results:

@@ -204,8 +204,10 @@ added T1 to T5. L1 is the repair of the loop gain that the measured ring needed.
      - serious
      - Settle before trim until the remaining phase error is under about 5 ps, and run cold
        start at ss and 7.0 GHz.
-     - The settling wait is 800 cycles: 1.25 times the longest settling to 5 ps over cold starts
-       at tt, ss and ff (627 cycles, ss fractional 5.3 GHz, ``make calibrate``). The model bench
+     - The settling wait is 675 cycles: 1.25 times the longest settling to within 5 ps of the
+       settled phase error over cold starts at tt, ss and ff (526 cycles, ss integer 5.0 GHz,
+       ``make calibrate`` on the plant files of ccc4582; design failure "Settling wait judged
+       from zero phase error"). The model bench
        prints the phase error before the first probe of every cold start; logic bench case
        ``q2_settle`` at 7.0 GHz at tt and ss.
 

@@ -146,11 +146,27 @@ def test_settling_cycles_of_a_decay():
     assert calibrate.settling_cycles(np.concatenate([np.zeros(7), -errors]), 7, 407) == found
 
 
+def test_settling_cycles_judge_against_the_settled_error():
+    k = np.arange(400)
+    errors = 100e-12 * np.exp(-k / 40.0)
+    found = calibrate.settling_cycles(errors, 0, 400)
+    # the loop settles 5.09 ps off zero, where the pump's net charge is zero
+    assert calibrate.settling_cycles(errors + 5.09e-12, 0, 400) == found
+    assert calibrate.settling_cycles(errors - 5.09e-12, 0, 400) == found
+    assert calibrate.settling_cycles(np.full(300, 8e-12), 0, 300) == calibrate.WINDOW
+
+
 def test_settling_cycles_of_a_run_that_never_settles():
+    k = np.arange(300)
+    assert calibrate.settling_cycles(8e-12 * np.sin(k / 3.0), 0, 300) is None
     errors = np.full(300, 8e-12)
-    assert calibrate.settling_cycles(errors, 0, 300) is None
     errors[-5:] = 0.0
     assert calibrate.settling_cycles(errors, 0, 300) is None
+    # still within the steady spread at the end, but 6 ps off it five windows earlier
+    errors = np.full(300, 1e-12)
+    errors[200:216] = 7e-12
+    assert calibrate.settling_cycles(errors, 0, 300) == 216 + calibrate.WINDOW
+    assert calibrate.settling_cycles(np.full(300, np.nan), 0, 300) is None
 
 
 # cold start sweep

@@ -24,5 +24,5 @@ The filter was scaled down in impedance and its zero raised to fc/4, with the po
 to keep the margin: R1 = R3 = 1.0 kohm, C1 = 240 pF, C2 = 8 pF, C3 = 2.4 pF. The pump keeps its
 eight fixed units, so code 16 is 24 units (about 60 uA), and the small-signal code for 4.2 MHz
 lies at 10 to 21 over every band search result and corner (model bench). The zero's tail is now
-0.24 us at tt and 0.35 us at ss, and the worst target settles to 5 ps in 627 reference cycles
-at ss (``make calibrate``).
+0.24 us at tt and 0.35 us at ss, and the worst target settled to 5 ps in 627 reference cycles
+at ss (``make calibrate`` at the time).
