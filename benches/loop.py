@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -33,6 +34,13 @@ T_REF = 1 / F_REF
 TARGET_BANDWIDTH = 4.2e6
 SETTLE_CELLS = ["qs_bias", "qs_pfd", "qs_sampler", "qs_pump", "qs_filter"]
 CORE = HERE.parent / "circuits" / "qs_core.sp"
+WORKERS = 3
+
+# band search and ring fit
+BANDS = 8
+# the binary search's first band, and the two it may visit next, run at once
+FIRST_BANDS = (4, 6, 2)
+FIT_VOLTAGES = np.linspace(0.10, 0.60, 6)
 
 # settling run
 SETTLE_NS = 800
@@ -43,7 +51,7 @@ SETTLED_CYCLES = 16
 SETTLED_TOLERANCE = 1e-12
 
 # transistor run
-STEP_CYCLES = int(os.environ.get("QS_STEP_CYCLES", "60"))
+STEP_CYCLES = int(os.environ.get("QS_STEP_CYCLES", "56"))
 JUDGED_CYCLES = 10
 STEPS_PER_CYCLE = 50
 # From the operating point the ring runs slow while its off band groups' nodes settle through
@@ -51,7 +59,7 @@ STEPS_PER_CYCLE = 50
 # 41 ppm from 12 ns), so the first pass reads its residual after 16 ns.
 FREE_NS = 28.0
 FREE_SETTLE_NS = 16.0
-# A later pass starts from the end state of the pass before. Its first divider edge ends the
+# A later pass starts from the end state of an earlier one. Its first divider edge ends the
 # cycle that the restart cut through, and the next cycle is 16 ring periods long, as after the
 # operating point, because the modulator's k is 0 until its first clock; the cycles after it
 # held 24 in trials at tt, ss and ff (outside the project). So the first edge is left out, and
@@ -60,12 +68,20 @@ WARM_NS = 16.0
 WARM_SKIPPED_EDGES = 1
 FILTER_NODES = ("xcore.c1", "xcore.cp", "xcore.vctrl")
 FREE_PASSES = 6
+# The second pass starts 1 mV above the fitted lock voltage, which moves the ring by about
+# 1300 ppm, fifty times the scatter of a pass's residual.
+SECOND_START_OFFSET = 1e-3
 ENABLE_DELAY_NS = 0.3
 FIRST_EDGE_LIMIT = 5e-12
 # An enable step dV on vctrl leaves dV (C2 + C3) / C1 on the filter, and 0.3 mV keeps that
 # under 20 ppm of ring frequency at the ring gains we see.
 ENABLE_STEP_LIMIT = 0.3e-3
 PRESCALER_NODE = "xcore.xdiv.pb"
+# The whole core's transients use KLU. From the same initial conditions a four-cycle step run
+# at tt put every reference and divider edge within 0.006 ps of the default solver's, for 14 %
+# less CPU. The operating points keep the default solver, because at tt KLU converged 13 uV
+# away on the bias nodes, which moved the next free pass's ring by 29 ppm.
+CORE_TRANSIENT_SOLVER = ".options klu"
 
 DETECTOR_CELLS = {"qs_pfd", "qs_sampler"}
 SUPPLIES = {"vdd", "vbench", "vlogic"}
@@ -383,6 +399,54 @@ def trim_code(table, grid, up, dn, filters, ratio, target=TARGET_BANDWIDTH):
     return code, widths
 
 
+# pool jobs
+
+def timed(function, *args):
+    """A pool job: the function's result, and the CPU and wall seconds it took."""
+    cpu, wall = spice.cpu_seconds(), time.monotonic()
+    result = function(*args)
+    return result, spice.cpu_seconds() - cpu, time.monotonic() - wall
+
+
+def collect(jobs):
+    """Results of timed jobs in order, and their CPU seconds in all."""
+    done = [job.result() for job in jobs]
+    return [result for result, _, _ in done], sum(cpu for _, cpu, _ in done)
+
+
+# band search
+
+def band_job(pool, folder, band):
+    return pool.submit(timed, ring.ring_frequencies, Path(folder) / f"band{band}", band,
+                       [sum(ring.WINDOW) / 2], f"band{band}")
+
+
+def first_bands(pool, folder):
+    """Jobs of the band search's first band and of both bands that it may visit next."""
+    return {band: band_job(pool, folder, band) for band in FIRST_BANDS}
+
+
+def choose_band(pool, folder, target, jobs):
+    """The band that ring.choose_band keeps, from a binary search over the bands that uses
+    the jobs already under way and adds the rest. Returns the band and the CPU seconds of
+    every band run, visited or not."""
+    visited = {}
+    low, high = 0, BANDS - 1
+    while low <= high:
+        band = (low + high + 1) // 2
+        if band not in jobs:
+            jobs[band] = band_job(pool, folder, band)
+        ((_, freq),), _, _ = jobs[band].result()
+        visited[band] = freq
+        print(f"band{band}_mid_ghz = {freq / 1e9:.4f}")
+        if freq < target:
+            low = band + 1
+        else:
+            high = band - 1
+    _, cpu = collect(jobs.values())
+    return min(visited, key=lambda band: abs(visited[band] - target)), cpu
+
+
 # segmented transients
 
 PAUSE_LINES = re.compile(r"^.*(condition met: stop|pause requested|simulation interrupted).*$\n?",
@@ -581,6 +645,7 @@ Cload clk_out 0 20f
 {cosim.netlist(so_path, "div", ["k0", "k1", "k2"], k_int, 0, 0, supply="vlogic", ground="0")}
 {initial_conditions(nodes)}
 .options method=trap chgtol=1e-15
+{CORE_TRANSIENT_SOLVER}
 .control
 tran 1p {stop_ns:.6g}n 0 {max_step:.3e}
 wrdata {name}.txt {probes}
@@ -638,36 +703,75 @@ def free_pass(folder, index, band, code, start, ratio, vdd, so_path, detector, s
     return edges, lm.frequency_residual(edges[:3], ratio, T_REF), nodes, end
 
 
-def next_start(starts, residuals, target, kvco):
-    """Newton step on the start voltage toward zero residual. The first step takes the
-    fitted ring gain; later ones the slope between the first two passes, whose starts lie
-    about 1 mV apart, because the residual of a pass carries some 25 ppm of period-to-period
-    scatter, and a slope over the last two passes' few tens of uV is mostly that scatter."""
-    if len(starts) == 1:
-        return starts[0] + residuals[0] * target / kvco
+def next_start(starts, residuals):
+    """Newton step on the start voltage toward zero residual from the last pass, with the
+    slope between the first two passes.
+
+    Those two start SECOND_START_OFFSET apart, because the residual of a pass carries some
+    25 ppm of period-to-period scatter, and a slope over two later passes' few tens of uV is
+    mostly that scatter."""
+    if len(starts) < 2 or len(residuals) != len(starts):
+        raise ValueError(f"{len(residuals)} residuals for {len(starts)} starts, and a step "
+                         "needs the first two passes")
     (v0, v1), (r0, r1) = starts[:2], residuals[:2]
     if r1 == r0:
         raise ValueError("the first two passes gave the same residual")
     return starts[-1] - residuals[-1] * (v1 - v0) / (r1 - r0)
 
 
-def find_start(folder, band, code, table, vlock, ratio, vdd, so_path, detector):
+def warm_source(starts, start):
+    """Index of the pass whose start lies nearest a new start, the later one of a tie."""
+    if not len(starts):
+        raise ValueError("no pass to start from")
+    distances = [abs(volts - start) for volts in starts]
+    nearest = min(distances)
+    return max(k for k, distance in enumerate(distances) if distance == nearest)
+
+
+def find_start(pool, folder, band, code, vlock, ratio, vdd, so_path, detector):
     """Start voltage whose free-running divider is within the in-lock limit of N times the
-    reference, found on the transistor loop itself."""
-    target = ratio * F_REF
-    volts, freqs = zip(*sorted(table))
-    kvco = BandCurve(volts, freqs).slope(vlock)
-    starts, residuals, state = [vlock], [], None
-    for index in range(FREE_PASSES):
-        edges, residual, nodes, state = free_pass(folder, index, band, code, starts[-1],
-                                                  ratio, vdd, so_path, detector, state)
-        residuals.append(residual)
-        print(f"free pass {index}: start {starts[-1]:.6f} V, residual "
-              f"{residual * 1e6:+.2f} ppm", flush=True)
-        if abs(residual) < agreement.IN_LOCK_LIMIT:
-            return starts[-1], residual, index + 1, edges, nodes
-        starts.append(next_start(starts, residuals, target, kvco))
-    agreement.require_in_lock(residuals[-1])
+    reference, found on the transistor loop itself.
+
+    The first two passes run at once, each from its own operating point, at the fitted lock
+    voltage and SECOND_START_OFFSET above it. Every later pass starts from the end state of
+    the pass whose start lies nearest its own. Returns the pass that met the limit (its
+    start, residual, edges and initial conditions), the number of passes and their CPU time.
+    """
+    folder = Path(folder)
+
+    def submit(index, start, state):
+        return pool.submit(timed, free_pass, folder / f"free{index}", index, band, code, start,
+                           ratio, vdd, so_path, detector, state)
+
+    starts = [vlock, vlock + SECOND_START_OFFSET]
+    jobs = [submit(0, starts[0], None), submit(1, starts[1], None)]
+    sources = [None, None]
+    passes, cpu = [], 0.0
+    while jobs:
+        new = range(len(passes), len(passes) + len(jobs))
+        for job in jobs:
+            (edges, residual, nodes, end), seconds, _ = job.result()
+            passes.append({"edges": edges, "residual": residual, "nodes": nodes, "end": end})
+            cpu += seconds
+        for index in new:
+            origin = ("its operating point" if sources[index] is None
+                      else f"the end of pass {sources[index]}")
+            print(f"free pass {index}: start {starts[index]:.6f} V from {origin}, residual "
+                  f"{passes[index]['residual'] * 1e6:+.2f} ppm", flush=True)
+        in_lock = [index for index in new
+                   if abs(passes[index]["residual"]) < agreement.IN_LOCK_LIMIT]
+        if in_lock:
+            chosen = passes[in_lock[0]]
+            return {"start": starts[in_lock[0]], "residual": chosen["residual"],
+                    "edges": chosen["edges"], "nodes": chosen["nodes"],
+                    "passes": len(passes), "cpu": cpu}
+        jobs = []
+        if len(passes) < FREE_PASSES:
+            start = next_start(starts, [done["residual"] for done in passes])
+            sources.append(warm_source(starts, start))
+            starts.append(start)
+            jobs = [submit(len(passes), start, passes[sources[-1]]["end"])]
+    agreement.require_in_lock(passes[-1]["residual"])
     raise spice.SimError("the start search ended without a residual")
 
 
@@ -687,18 +791,14 @@ def divider_latency(osc, prescaler, div, ratio):
     return float(np.mean(delays[1:])), float(np.ptp(delays[1:]))
 
 
-def transistor_run(folder, band, code, table, filters, grid, up, dn, vlock, ratio, vdd,
-                   detector, delay):
-    """Start search, then the stepped run: the first reference edge on a divider edge of the
-    last free pass, and every later one a prescaler period early."""
+def step_run(folder, band, code, table, filters, grid, up, dn, vlock, ratio, vdd, detector,
+             delay, so_path, found):
+    """The stepped run from the initial conditions of the free pass that found the start: the
+    first reference edge on a divider edge of that pass, and every later one a prescaler
+    period early."""
     folder = Path(folder)
-    started = spice.cpu_seconds()
-    so_path = cosim.build(folder / "cosim")
-    start, residual, passes, free_edges, nodes = find_start(
-        folder, band, code, table, vlock, ratio, vdd, so_path, detector)
-    cpu_start = spice.cpu_seconds() - started
-
-    step_started = spice.cpu_seconds()
+    start, residual, free_edges, nodes = (found[key] for key in
+                                          ("start", "residual", "edges", "nodes"))
     prescaler_period = 2 / (ratio * F_REF)
     align = free_edges[0]
     intended = [align] + [align + n * T_REF - prescaler_period
@@ -762,19 +862,20 @@ def transistor_run(folder, band, code, table, filters, grid, up, dn, vlock, rati
         divider_latency_s=latency, ratio=ratio, c1_v=at_first[0], cp_v=at_first[1],
         vctrl_v=at_first[2], residual=residual, corner=spice.corner(), fref_hz=F_REF,
         cycles=STEP_CYCLES)
-    # A response with no zero crossing or undershoot has no step_error_pct. The other rows of
-    # the run stand, and the missing line fails model_agreement in sign-off.
+    # A response with no zero crossing or undershoot, or with its undershoot near the window's
+    # end, has no step_error_pct. The other rows of the run stand, and the missing line fails
+    # model_agreement in sign-off.
     try:
         error_pct, missing = agreement.step_error_pct(run, model), None
     except ValueError as error:
         error_pct, missing = None, str(error)
     return {
-        "start": start, "residual": residual, "passes": passes, "first_error": first_error,
+        "start": start, "residual": residual, "passes": found["passes"],
+        "first_error": first_error,
         "enable_step": step, "count": count, "counts": counts, "wrong": wrong,
         "judged": judged, "icp": icp, "power": power, "reset": reset, "latency": latency,
         "latency_spread": latency_spread, "run": run, "model": model,
-        "error_pct": error_pct, "missing": missing,
-        "cpu_start": cpu_start, "cpu_step": spice.cpu_seconds() - step_started}
+        "error_pct": error_pct, "missing": missing}
 
 
 def report_settling(settled):
@@ -790,7 +891,6 @@ def report_settling(settled):
     print(f"settle_vctrl_v = {settled['vctrl_end']:.4f}")
     print("settle errors in ps, last 32 cycles: "
           + " ".join(f"{e * 1e12:.2f}" for e in settled["errors"]))
-    print(f"cpu_settle_s = {settled['cpu']:.0f}")
 
 
 def report_step(step):
@@ -815,6 +915,7 @@ def report_step(step):
             crossing = agreement.first_zero_crossing(times, errors)
             print(f"{name}_zero_crossing_ns = {crossing * 1e9:.3f}")
             print(f"{name}_undershoot = {agreement.undershoot(times, errors):.4f}")
+            print(f"{name}_undershoot_cycle = {agreement.undershoot_cycle(times, errors)}")
         except ValueError as error:
             print(f"{name}: no zero crossing or undershoot ({error})")
         print(f"{name} errors in ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
@@ -825,8 +926,6 @@ def report_step(step):
     else:
         print(f"step_error_pct = {step['error_pct']:.2f}")
     print("step counts: " + " ".join(str(c) for c in step["counts"]))
-    print(f"cpu_start_s = {step['cpu_start']:.0f}")
-    print(f"cpu_step_s = {step['cpu_step']:.0f}")
 
 
 def main(argv=()):
@@ -834,51 +933,72 @@ def main(argv=()):
     if list(argv) not in ([], ["settle"]):
         raise ValueError(f"unknown arguments {' '.join(argv)}; the only one is settle")
     settle_only = bool(argv)
-    started = spice.cpu_seconds()
+    started, wall = spice.cpu_seconds(), time.monotonic()
     entry = spice.corner()
     vdd = entry["vdd"]
     ratio = int(os.environ.get("QS_RATIO", "24"))
     target = ratio * F_REF
     folder = spice.workdir(f"loop/{entry['name']}")
 
-    # The pump's sweeps and the detector's clearing run need no ring figure, so they run
-    # beside the band search and the ring fit, each in its own folder.
-    with ProcessPoolExecutor(max_workers=3) as pool:
-        sweeps = {mode: pool.submit(blocks.pump_sweep, folder, mode, vdd)
-                  for mode in ("up", "dn")}
-        clearing = pool.submit(detector_state, folder / "detector", vdd)
-        band = ring.choose_band(folder, target)
-        table = ring.ring_frequencies(folder, band, np.linspace(0.10, 0.60, 6), "fit")
-        currents = {mode: job.result() for mode, job in sweeps.items()}
-        detector, delay = clearing.result()
-    vlock = ring.lock_voltage(table, target)
-    filters = blocks.filter_values(spice.netlist(["qs_filter"]), entry)
-    grid = blocks.pump_grid()
-    code, widths = trim_code(table, grid, currents["up"], currents["dn"], filters, ratio)
-    print(f"band = {band}")
-    print(f"fit_vlock_v = {vlock:.4f}")
-    print(f"trim_code = {code}")
-    print(f"trim_bandwidth_mhz = {widths[code] / 1e6:.3f}")
-    print(f"reference_driver_delay_ps = {delay * 1e12:.2f}")
-    print(f"cpu_fit_trim_s = {spice.cpu_seconds() - started:.0f}", flush=True)
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        try:
+            # The pump's sweeps, the detector's clearing run and the modulator's build need no
+            # ring figure, so they run beside the band search and the fit. The band search is
+            # queued first, because everything after the sweeps waits for it.
+            bands = first_bands(pool, folder)
+            sweeps = {mode: pool.submit(timed, blocks.pump_sweep, folder, mode, vdd)
+                      for mode in ("up", "dn")}
+            clearing = pool.submit(timed, detector_state, folder / "detector", vdd)
+            library = None if settle_only else pool.submit(timed, cosim.build, folder / "cosim")
+            band, cpu_fit = choose_band(pool, folder, target, bands)
+            points, seconds = collect([
+                pool.submit(timed, ring.ring_frequencies, folder / f"fit{index}", band, [volts],
+                            f"fit{index}") for index, volts in enumerate(FIT_VOLTAGES)])
+            table = [point for found in points for point in found]
+            (up, dn), sweep_seconds = collect([sweeps["up"], sweeps["dn"]])
+            (detector, delay), clearing_seconds, _ = clearing.result()
+            cpu_fit += seconds + sweep_seconds + clearing_seconds
+            vlock = ring.lock_voltage(table, target)
+            filters = blocks.filter_values(spice.netlist(["qs_filter"]), entry)
+            grid = blocks.pump_grid()
+            code, widths = trim_code(table, grid, up, dn, filters, ratio)
+            print(f"band = {band}")
+            print(f"fit_vlock_v = {vlock:.4f}")
+            print(f"trim_code = {code}")
+            print(f"trim_bandwidth_mhz = {widths[code] / 1e6:.3f}")
+            print(f"reference_driver_delay_ps = {delay * 1e12:.2f}")
+            print(f"cpu_fit_trim_s = {cpu_fit + spice.cpu_seconds() - started:.0f}")
+            print(f"wall_fit_trim_s = {time.monotonic() - wall:.0f}", flush=True)
 
-    if settle_only:
-        report_settling(settle(folder / "settle", band, code, table, vlock, ratio, vdd,
-                               detector, delay))
-        print(f"cpu_loop_s = {spice.cpu_seconds() - started:.0f}")
-        return
+            # the settling run beside the start search and the step run, each in its folder
+            settling = pool.submit(timed, settle, folder / "settle", band, code, table, vlock,
+                                   ratio, vdd, detector, delay)
+            if not settle_only:
+                so_path, library_seconds, _ = library.result()
+                searched = time.monotonic()
+                found = find_start(pool, folder, band, code, vlock, ratio, vdd, so_path,
+                                   detector)
+                print(f"cpu_start_s = {found['cpu']:.0f}")
+                print(f"wall_start_s = {time.monotonic() - searched:.0f}", flush=True)
+                stepped = pool.submit(timed, step_run, folder / "step", band, code, table,
+                                      filters, grid, up, dn, vlock, ratio, vdd, detector, delay,
+                                      so_path, found)
+            settled, cpu_settle, wall_settle = settling.result()
+            if not settle_only:
+                step, cpu_step, wall_step = stepped.result()
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
 
-    # the settling run and the transistor work side by side, each in its own folder
-    with ProcessPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settle, folder / "settle", band, code, table, vlock, ratio, vdd,
-                               detector, delay)
-        stepped = pool.submit(transistor_run, folder / "step", band, code, table, filters,
-                              grid, currents["up"], currents["dn"], vlock, ratio, vdd,
-                              detector, delay)
-        settled, step = settling.result(), stepped.result()
     report_settling(settled)
-    report_step(step)
+    print(f"cpu_settle_s = {cpu_settle:.0f}")
+    print(f"wall_settle_s = {wall_settle:.0f}")
+    if not settle_only:
+        report_step(step)
+        print(f"cpu_step_s = {cpu_step:.0f}")
+        print(f"wall_step_s = {wall_step:.0f}")
     print(f"cpu_loop_s = {spice.cpu_seconds() - started:.0f}")
+    print(f"wall_loop_s = {time.monotonic() - wall:.0f}")
 
 
 if __name__ == "__main__":

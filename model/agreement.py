@@ -9,6 +9,9 @@ from model.blocks import Blocks
 from model.loop import simulate
 
 IN_LOCK_LIMIT = 20e-6
+# The undershoot is only read where the response has risen again for this many cycles after
+# it, so a window that ends on a still-falling error cannot pass as a smaller undershoot.
+EXTREME_MARGIN = 3
 GENERATOR = "model/agreement.py: one band and one trim code measured by the loop bench"
 
 
@@ -63,17 +66,38 @@ def undershoot(times, errors):
     return float(-toward[i + 1:].min() / toward[0])
 
 
+def undershoot_cycle(times, errors):
+    """Sample index of the largest excursion past zero after the first crossing."""
+    times, errors = _response(times, errors)
+    i, toward = _first_crossing(times, errors)
+    return i + 1 + int(np.argmin(toward[i + 1:]))
+
+
+def require_whole_undershoot(times, errors, what, margin=EXTREME_MARGIN):
+    """Refuse a response whose undershoot lies within margin cycles of its last sample."""
+    cycle = undershoot_cycle(times, errors)
+    last = len(errors) - 1
+    if last - cycle <= margin:
+        raise ValueError(f"the {what}'s undershoot peaks at cycle {cycle} of 0 to {last}, "
+                         f"within {margin} cycles of the window's end, so the window may cut "
+                         "it short")
+    return cycle
+
+
 def step_error_pct(run, model):
     """The larger of the relative errors of the run's crossing time and undershoot against the
     model's, in %.
 
     run and model are (times, errors) pairs, each measured from its own step edge. A run whose
-    step has the other sign is an error, because a swapped edge otherwise gives a perfect match.
+    step has the other sign is an error, because a swapped edge otherwise gives a perfect match,
+    and so is an undershoot of either that peaks near the window's end.
     """
     run_times, run_errors = _response(*run)
     model_times, model_errors = _response(*model)
     if np.sign(run_errors[0]) != np.sign(model_errors[0]):
         raise ValueError("the run and the model step in opposite senses")
+    require_whole_undershoot(run_times, run_errors, "run")
+    require_whole_undershoot(model_times, model_errors, "model")
     model_undershoot = undershoot(model_times, model_errors)
     if not model_undershoot > 0:
         raise ValueError("the model has no undershoot to compare with")

@@ -48,7 +48,7 @@ def plant_step(cycles=60, ring_scale=1.0, **start):
 
 # features
 
-KNOWN = (np.arange(7) * TREF, np.array([400, 300, 100, -100, -200, -100, 50]) * PS)
+KNOWN = (np.arange(9) * TREF, np.array([400, 300, 100, -100, -200, -100, 50, 80, 60]) * PS)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -66,6 +66,24 @@ def test_a_response_that_never_crosses_fails():
         ag.step_error_pct((times[:3], errors[:3]), KNOWN)
     with pytest.raises(ValueError, match="never crosses"):
         ag.step_error_pct(KNOWN, (times[:3], errors[:3]))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_undershoot_cycle_of_a_known_response(sign):
+    times, errors = KNOWN
+    assert ag.undershoot_cycle(times, sign * errors) == 4
+    # a second, smaller dip later on is not the undershoot
+    assert ag.undershoot_cycle(times, sign * np.r_[errors[:7], -150 * PS, 20 * PS]) == 4
+    assert ag.undershoot_cycle(times, sign * np.r_[errors[:7], -250 * PS, 20 * PS]) == 7
+
+
+def test_undershoot_four_cycles_before_the_end_is_whole():
+    times, errors = KNOWN
+    assert ag.require_whole_undershoot(times, errors, "run") == 4
+    with pytest.raises(ValueError, match="run's undershoot peaks at cycle 4 of 0 to 7"):
+        ag.require_whole_undershoot(times[:8], errors[:8], "run")
+    with pytest.raises(ValueError, match="cycle 4 of 0 to 4"):
+        ag.require_whole_undershoot(times[:5], errors[:5], "run")
 
 
 def scaled(crossing, undershoot):
@@ -114,6 +132,25 @@ def test_residual_sets_the_free_divider_period(residual):
     assert errors[0] - locked[0] == pytest.approx(residual * TREF, rel=1e-3, abs=0)
 
 
+@pytest.mark.parametrize("what", ["run", "model"])
+def test_window_ending_at_the_undershoot_fails(what):
+    times, errors = step()
+    peak = ag.undershoot_cycle(times, errors)
+    assert 30 < peak < 55
+
+    def compare(cycles):
+        cut = (times[:cycles], errors[:cycles])
+        pair = (cut, (times, errors)) if what == "run" else ((times, errors), cut)
+        return ag.step_error_pct(*pair)
+
+    # the undershoot in the window's last cycle, then 3 and 4 cycles before it
+    with pytest.raises(ValueError, match=f"{what}'s undershoot peaks at cycle {peak}"):
+        compare(peak + 1)
+    with pytest.raises(ValueError, match="within 3 cycles of the window's end"):
+        compare(peak + 4)
+    assert compare(peak + 5) == 0.0
+
+
 def test_own_response_agrees_exactly():
     model = step()
     assert ag.step_error_pct(model, model) == 0.0
@@ -121,7 +158,13 @@ def test_own_response_agrees_exactly():
 
 @pytest.mark.parametrize("gain", [2.0, 0.5])
 def test_other_loop_gain_fails(gain):
-    assert ag.step_error_pct(step(gain), step()) > 20.0
+    # at half the gain the undershoot comes near cycle 89
+    assert ag.step_error_pct(step(gain, cycles=100), step(cycles=100)) > 20.0
+
+
+def test_slow_run_in_a_short_window_fails():
+    with pytest.raises(ValueError, match="run's undershoot"):
+        ag.step_error_pct(step(0.5), step())
 
 
 def test_swapped_sign_fails():

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 import spice  # noqa: E402
+from model import agreement  # noqa: E402
 
 T = loop.T_REF
 PS = 1e-12
@@ -191,33 +192,131 @@ def test_warm_start_without_the_filter_fails():
 
 # start search
 
-def test_first_start_step_uses_the_fitted_gain():
-    # 100 ppm slow at 6 GHz with 6 GHz/V needs 0.1 mV more
-    assert loop.next_start([0.3], [100e-6], 6e9, 6e9) == pytest.approx(0.3001)
-    assert loop.next_start([0.3], [-100e-6], 6e9, 6e9) == pytest.approx(0.2999)
+# band search
+
+class Pool:
+    """A pool that runs each job when it is submitted and logs submissions and reads."""
+
+    def __init__(self):
+        self.log = []
+
+    def submit(self, function, *args):
+        self.log.append(("submit", args[2]))
+        result, index = function(*args), args[2]
+        pool = self
+
+        class Job:
+            def result(self):
+                pool.log.append(("read", index))
+                return result
+        return Job()
 
 
-def test_secant_finds_the_root_of_a_straight_line():
-    def residual(v):
-        return -2e-3 * (v - 0.3123)
-    starts = [0.30, 0.31]
-    found = loop.next_start(starts, [residual(v) for v in starts], 6e9, 6e9)
-    assert found == pytest.approx(0.3123, abs=1e-9)
+@pytest.mark.parametrize("target", [3.1e9, 4.0e9, 4.6e9, 5.24e9, 6.0e9, 6.95e9, 8.0e9, 9.9e9])
+def test_band_search_keeps_the_band_of_the_plain_search(monkeypatch, target, capsys):
+    centres = [3.5e9, 4.2e9, 4.9e9, 5.6e9, 6.3e9, 7.0e9, 7.7e9, 8.4e9]
+    monkeypatch.setattr(loop.ring, "ring_frequencies",
+                        lambda folder, band, voltages, name: [(voltages[0], centres[band])])
+    plain = loop.ring.choose_band(Path("unused"), target)
+    plain_lines = capsys.readouterr().out
+    pool = Pool()
+    band, _ = loop.choose_band(pool, Path("unused"), target, loop.first_bands(pool, "unused"))
+    assert band == plain
+    assert capsys.readouterr().out == plain_lines
+    assert [entry for entry in pool.log if entry[0] == "submit"][:3] == [
+        ("submit", 4), ("submit", 6), ("submit", 2)]
+
+
+def straight(volts, root=0.3762):
+    """Residual of a ring that gains 1.27 per volt (7.6 GHz/V at 6 GHz)."""
+    return -1.27 * (volts - root)
+
+
+def test_newton_step_finds_the_root_of_a_straight_line():
+    starts = [0.375, 0.376]
+    found = loop.next_start(starts, [straight(v) for v in starts])
+    assert found == pytest.approx(0.3762, abs=1e-9)
+    # the same root from the two passes in the other order
+    assert loop.next_start(starts[::-1], [straight(v) for v in starts[::-1]]) == pytest.approx(
+        0.3762, abs=1e-9)
 
 
 def test_later_steps_keep_the_slope_of_the_first_two_passes():
-    def residual(v):
-        return -2e-3 * (v - 0.3123)
-    starts = [0.30, 0.31, 0.3124]
+    starts = [0.375, 0.376, 0.3763]
     # the third pass reads 25 ppm of scatter on top of its residual
-    residuals = [residual(0.30), residual(0.31), residual(0.3124) + 25e-6]
-    found = loop.next_start(starts, residuals, 6e9, 6e9)
-    assert found == pytest.approx(0.3124 + (residual(0.3124) + 25e-6) / 2e-3, abs=1e-9)
+    residuals = [straight(0.375), straight(0.376), straight(0.3763) + 25e-6]
+    found = loop.next_start(starts, residuals)
+    assert found == pytest.approx(0.3763 + residuals[2] / 1.27, abs=1e-9)
 
 
-def test_secant_with_equal_residuals_fails():
+def test_newton_step_needs_the_first_two_passes():
     with pytest.raises(ValueError):
-        loop.next_start([0.30, 0.31], [1e-4, 1e-4], 6e9, 6e9)
+        loop.next_start([0.375], [1e-3])
+    with pytest.raises(ValueError):
+        loop.next_start([0.375, 0.376], [1e-3])
+    with pytest.raises(ValueError):
+        loop.next_start([0.375, 0.376], [1e-4, 1e-4])
+
+
+def test_warm_state_comes_from_the_nearest_start():
+    assert loop.warm_source([0.375, 0.376, 0.3762], 0.37605) == 1
+    assert loop.warm_source([0.376, 0.375, 0.3762], 0.37605) == 0
+    assert loop.warm_source([0.375, 0.376, 0.3762], 0.3761) == 2
+    assert loop.warm_source([0.375, 0.376], 0.3749) == 0
+    with pytest.raises(ValueError):
+        loop.warm_source([], 0.375)
+
+
+def test_warm_state_on_a_tie_comes_from_the_later_pass():
+    assert loop.warm_source([0.375, 0.376], 0.3755) == 1
+    assert loop.warm_source([0.376, 0.375], 0.3755) == 1
+
+
+def search(monkeypatch, scatter):
+    """find_start on a ring of straight() with scatter[k] added to pass k's residual."""
+    calls = []
+
+    def free_pass(folder, index, band, code, start, ratio, vdd, so_path, detector, state):
+        calls.append((index, start, state))
+        edges = np.arange(3) * T
+        return edges, straight(start) + scatter[index], {"start": start}, f"end{index}"
+
+    monkeypatch.setattr(loop, "free_pass", free_pass)
+    pool = Pool()
+    found = loop.find_start(pool, Path("unused"), 4, 14, 0.375, 24, 0.7, None, {})
+    return found, calls, pool.log
+
+
+def test_first_two_passes_run_at_once(monkeypatch):
+    found, calls, log = search(monkeypatch, [0.0, 0.0, 5e-6])
+    assert log == [("submit", 0), ("submit", 1), ("read", 0), ("read", 1), ("submit", 2),
+                   ("read", 2)]
+    assert [(index, state) for index, _, state in calls] == [(0, None), (1, None), (2, "end1")]
+    assert calls[0][1] == 0.375
+    assert calls[1][1] == pytest.approx(0.375 + loop.SECOND_START_OFFSET)
+    assert found["start"] == pytest.approx(0.3762, abs=1e-9)
+    assert found["residual"] == pytest.approx(5e-6)
+    assert found["passes"] == 3
+    assert found["nodes"] == {"start": found["start"]}
+
+
+def test_later_pass_starts_from_the_nearest_earlier_one(monkeypatch):
+    # the third pass reads -190 ppm, so the fourth starts near 0.37605 V, nearest the second
+    found, calls, _ = search(monkeypatch, [0.0, 0.0, -190e-6, -185e-6])
+    assert calls[3][1] == pytest.approx(0.3762 - 190e-6 / 1.27, abs=1e-9)
+    assert calls[3][2] == "end1"
+    assert found["passes"] == 4 and found["residual"] == pytest.approx(5e-6, abs=1e-7)
+
+
+def test_first_pass_in_lock_ends_the_search(monkeypatch):
+    found, calls, _ = search(monkeypatch, [straight(0.3762) - straight(0.375) + 3e-6, 0.0])
+    assert len(calls) == 2 and found["passes"] == 2
+    assert found["start"] == 0.375 and found["residual"] == pytest.approx(3e-6)
+
+
+def test_search_without_lock_fails(monkeypatch):
+    with pytest.raises(agreement.NotInLock):
+        search(monkeypatch, [0.0, 0.0] + [100e-6 * (-1) ** k for k in range(4)])
 
 
 # step run figures
