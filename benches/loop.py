@@ -447,6 +447,31 @@ def choose_band(pool, folder, target, jobs):
     return min(visited, key=lambda band: abs(visited[band] - target)), cpu
 
 
+def fit_band(pool, folder, band):
+    """Tuning curve of the band at FIT_VOLTAGES, each point a ring sweep of its own.
+
+    A sweep of all six points falls back to the vco bench's single-point runs for every point
+    when one of them finds no operating point, and the fit does the same, because the two
+    decks differ by up to 4e-4 at ff and a curve that mixes them has a kink. A point fell back
+    when ring.ring_frequencies made its fallback folder."""
+    folder = Path(folder)
+    names = [f"fit{index}" for index in range(len(FIT_VOLTAGES))]
+    points, cpu = collect([pool.submit(timed, ring.ring_frequencies, folder / name, band,
+                                       [volts], name)
+                           for name, volts in zip(names, FIT_VOLTAGES)])
+    table = [point for found in points for point in found]
+    alone = [(folder / name / f"ring_{name}_points").is_dir() for name in names]
+    if any(alone):
+        redo = [index for index, done in enumerate(alone) if not done]
+        freqs, seconds = collect([pool.submit(timed, ring.points_one_by_one,
+                                              folder / names[index] / "points", band,
+                                              [FIT_VOLTAGES[index]]) for index in redo])
+        for index, (freq,) in zip(redo, freqs):
+            table[index] = (float(FIT_VOLTAGES[index]), freq)
+        cpu += seconds
+    return table, cpu
+
+
 # segmented transients
 
 PAUSE_LINES = re.compile(r"^.*(condition met: stop|pause requested|simulation interrupted).*$\n?",
@@ -951,10 +976,7 @@ def main(argv=()):
             clearing = pool.submit(timed, detector_state, folder / "detector", vdd)
             library = None if settle_only else pool.submit(timed, cosim.build, folder / "cosim")
             band, cpu_fit = choose_band(pool, folder, target, bands)
-            points, seconds = collect([
-                pool.submit(timed, ring.ring_frequencies, folder / f"fit{index}", band, [volts],
-                            f"fit{index}") for index, volts in enumerate(FIT_VOLTAGES)])
-            table = [point for found in points for point in found]
+            table, seconds = fit_band(pool, folder, band)
             (up, dn), sweep_seconds = collect([sweeps["up"], sweeps["dn"]])
             (detector, delay), clearing_seconds, _ = clearing.result()
             cpu_fit += seconds + sweep_seconds + clearing_seconds
@@ -986,7 +1008,9 @@ def main(argv=()):
             settled, cpu_settle, wall_settle = settling.result()
             if not settle_only:
                 step, cpu_step, wall_step = stepped.result()
-        except BaseException:
+        except BaseException as error:
+            # the runs under way finish before the pool closes, so say why at once
+            print(f"loop bench stopping: {error}", file=sys.stderr, flush=True)
             pool.shutdown(wait=True, cancel_futures=True)
             raise
 

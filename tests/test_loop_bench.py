@@ -227,6 +227,37 @@ def test_band_search_keeps_the_band_of_the_plain_search(monkeypatch, target, cap
         ("submit", 4), ("submit", 6), ("submit", 2)]
 
 
+def fake_ring(monkeypatch, failing):
+    """Sweeps that give 6 GHz/V and fall back, making their fallback folder, at the voltages
+    in failing; single-point runs that give 1 MHz more."""
+    def ring_frequencies(folder, band, voltages, name):
+        (volts,) = voltages
+        if any(abs(volts - bad) < 1e-9 for bad in failing):
+            (Path(folder) / f"ring_{name}_points").mkdir(parents=True)
+            return [(volts, 6e9 * volts + 1e6)]
+        return [(volts, 6e9 * volts)]
+
+    monkeypatch.setattr(loop.ring, "ring_frequencies", ring_frequencies)
+    monkeypatch.setattr(loop.ring, "points_one_by_one",
+                        lambda folder, band, voltages: [6e9 * v + 1e6 for v in voltages])
+
+
+def test_fit_takes_each_point_from_its_own_sweep(tmp_path, monkeypatch):
+    fake_ring(monkeypatch, [])
+    table, _ = loop.fit_band(Pool(), tmp_path, 3)
+    assert [v for v, _ in table] == pytest.approx(list(loop.FIT_VOLTAGES))
+    assert [f for _, f in table] == pytest.approx([6e9 * v for v in loop.FIT_VOLTAGES])
+
+
+def test_one_point_without_an_operating_point_sends_every_point_alone(tmp_path, monkeypatch):
+    fake_ring(monkeypatch, [0.4])
+    pool = Pool()
+    table, _ = loop.fit_band(pool, tmp_path, 3)
+    assert [f for _, f in table] == pytest.approx([6e9 * v + 1e6 for v in loop.FIT_VOLTAGES])
+    # six sweeps, then the five points that had not fallen back
+    assert len([entry for entry in pool.log if entry[0] == "submit"]) == 11
+
+
 def straight(volts, root=0.3762):
     """Residual of a ring that gains 1.27 per volt (7.6 GHz/V at 6 GHz)."""
     return -1.27 * (volts - root)
@@ -462,4 +493,5 @@ def test_step_report_without_a_crossing_prints_no_error_figure(capsys):
     assert "step_error_pct =" not in out.out
     assert "step_error_pct not measured: the phase error never crosses zero" in out.out
     assert "run: no zero crossing" in out.out and "model_zero_crossing_ns = " in out.out
+    assert "model_undershoot_cycle = " in out.out
     assert "step_error_pct not measured" in out.err
