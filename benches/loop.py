@@ -605,7 +605,6 @@ def judge_settling(t, ref, div, period=T_REF):
 
 
 def settle(folder, band, code, table, vlock, ratio, vdd, detector, delay):
-    started = spice.cpu_seconds()
     folder = Path(folder)
     op = operating_point(folder, "settle_op", band, code, vlock, RING_AND_DIVIDER,
                          SETTLE_CELLS)
@@ -635,7 +634,7 @@ def settle(folder, band, code, table, vlock, ratio, vdd, detector, delay):
     result.update({
         "length_ns": float(t[-1] * 1e9), "checks": checks,
         "enable_step": enable_step(t, vctrl, enable[0], ref_edges[0]),
-        "vctrl_end": float(vctrl[-1]), "cpu": spice.cpu_seconds() - started})
+        "vctrl_end": float(vctrl[-1])})
     return result
 
 
@@ -969,7 +968,7 @@ def main(argv=()):
         try:
             # The pump's sweeps, the detector's clearing run and the modulator's build need no
             # ring figure, so they run beside the band search and the fit. The band search is
-            # queued first, because everything after the sweeps waits for it.
+            # queued first, because the fit and all that follows wait for it.
             bands = first_bands(pool, folder)
             sweeps = {mode: pool.submit(timed, blocks.pump_sweep, folder, mode, vdd)
                       for mode in ("up", "dn")}
@@ -996,7 +995,7 @@ def main(argv=()):
             settling = pool.submit(timed, settle, folder / "settle", band, code, table, vlock,
                                    ratio, vdd, detector, delay)
             if not settle_only:
-                so_path, library_seconds, _ = library.result()
+                so_path = library.result()[0]
                 searched = time.monotonic()
                 found = find_start(pool, folder, band, code, vlock, ratio, vdd, so_path,
                                    detector)
