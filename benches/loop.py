@@ -416,17 +416,18 @@ def collect(jobs):
 
 # band search
 
-def band_job(pool, folder, band):
+def band_job(pool, folder, band, bias):
     return pool.submit(timed, ring.ring_frequencies, Path(folder) / f"band{band}", band,
-                       [sum(ring.WINDOW) / 2], f"band{band}")
+                       [sum(ring.WINDOW) / 2], f"band{band}", bias)
 
 
-def first_bands(pool, folder):
-    """Jobs of the band search's first band and of both bands that it may visit next."""
-    return {band: band_job(pool, folder, band) for band in FIRST_BANDS}
+def first_bands(pool, folder, bias):
+    """Jobs of the band search's first band and of both bands that it may visit next, each
+    with the bias lines of ring.bias_point held through its operating point."""
+    return {band: band_job(pool, folder, band, bias) for band in FIRST_BANDS}
 
 
-def choose_band(pool, folder, target, jobs):
+def choose_band(pool, folder, target, jobs, bias):
     """The band that ring.choose_band keeps, from a binary search over the bands that uses
     the jobs already under way and adds the rest. Returns the band and the CPU seconds of
     every band run, visited or not."""
@@ -435,7 +436,7 @@ def choose_band(pool, folder, target, jobs):
     while low <= high:
         band = (low + high + 1) // 2
         if band not in jobs:
-            jobs[band] = band_job(pool, folder, band)
+            jobs[band] = band_job(pool, folder, band, bias)
         ((_, freq),), _, _ = jobs[band].result()
         visited[band] = freq
         print(f"band{band}_mid_ghz = {freq / 1e9:.4f}")
@@ -447,8 +448,9 @@ def choose_band(pool, folder, target, jobs):
     return min(visited, key=lambda band: abs(visited[band] - target)), cpu
 
 
-def fit_band(pool, folder, band):
-    """Tuning curve of the band at FIT_VOLTAGES, each point a ring sweep of its own.
+def fit_band(pool, folder, band, bias):
+    """Tuning curve of the band at FIT_VOLTAGES, each point a ring sweep of its own with the
+    bias lines of ring.bias_point held through its operating point.
 
     A sweep of all six points falls back to the vco bench's single-point runs for every point
     when one of them finds no operating point, and the fit does the same, because the two
@@ -457,7 +459,7 @@ def fit_band(pool, folder, band):
     folder = Path(folder)
     names = [f"fit{index}" for index in range(len(FIT_VOLTAGES))]
     points, cpu = collect([pool.submit(timed, ring.ring_frequencies, folder / name, band,
-                                       [volts], name)
+                                       [volts], name, bias)
                            for name, volts in zip(names, FIT_VOLTAGES)])
     table = [point for found in points for point in found]
     alone = [(folder / name / f"ring_{name}_points").is_dir() for name in names]
@@ -968,14 +970,15 @@ def main(argv=()):
         try:
             # The pump's sweeps, the detector's clearing run and the modulator's build need no
             # ring figure, so they run beside the band search and the fit. The band search is
-            # queued first, because the fit and all that follows wait for it.
-            bands = first_bands(pool, folder)
-            sweeps = {mode: pool.submit(timed, blocks.pump_sweep, folder, mode, vdd)
-                      for mode in ("up", "dn")}
+            # queued ahead of the sweeps, because the fit and all that follows wait for it.
             clearing = pool.submit(timed, detector_state, folder / "detector", vdd)
             library = None if settle_only else pool.submit(timed, cosim.build, folder / "cosim")
-            band, cpu_fit = choose_band(pool, folder, target, bands)
-            table, seconds = fit_band(pool, folder, band)
+            bias = ring.bias_point(folder)
+            bands = first_bands(pool, folder, bias)
+            sweeps = {mode: pool.submit(timed, blocks.pump_sweep, folder, mode, vdd)
+                      for mode in ("up", "dn")}
+            band, cpu_fit = choose_band(pool, folder, target, bands, bias)
+            table, seconds = fit_band(pool, folder, band, bias)
             (up, dn), sweep_seconds = collect([sweeps["up"], sweeps["dn"]])
             (detector, delay), clearing_seconds, _ = clearing.result()
             cpu_fit += seconds + sweep_seconds + clearing_seconds

@@ -215,22 +215,32 @@ class Pool:
 @pytest.mark.parametrize("target", [3.1e9, 4.0e9, 4.6e9, 5.24e9, 6.0e9, 6.95e9, 8.0e9, 9.9e9])
 def test_band_search_keeps_the_band_of_the_plain_search(monkeypatch, target, capsys):
     centres = [3.5e9, 4.2e9, 4.9e9, 5.6e9, 6.3e9, 7.0e9, 7.7e9, 8.4e9]
-    monkeypatch.setattr(loop.ring, "ring_frequencies",
-                        lambda folder, band, voltages, name: [(voltages[0], centres[band])])
+    bias = {"nbias": 0.4, "pbias": 0.25, "rbias": 0.36}
+    held = []
+
+    def ring_frequencies(folder, band, voltages, name, start=None):
+        held.append(start)
+        return [(voltages[0], centres[band])]
+
+    monkeypatch.setattr(loop.ring, "ring_frequencies", ring_frequencies)
+    monkeypatch.setattr(loop.ring, "bias_point", lambda folder: bias)
     plain = loop.ring.choose_band(Path("unused"), target)
     plain_lines = capsys.readouterr().out
     pool = Pool()
-    band, _ = loop.choose_band(pool, Path("unused"), target, loop.first_bands(pool, "unused"))
+    band, _ = loop.choose_band(pool, Path("unused"), target,
+                               loop.first_bands(pool, "unused", bias), bias)
     assert band == plain
     assert capsys.readouterr().out == plain_lines
     assert [entry for entry in pool.log if entry[0] == "submit"][:3] == [
         ("submit", 4), ("submit", 6), ("submit", 2)]
+    assert all(start is bias for start in held)
 
 
 def fake_ring(monkeypatch, failing):
     """Sweeps that give 6 GHz/V and fall back, making their fallback folder, at the voltages
     in failing; single-point runs that give 1 MHz more."""
-    def ring_frequencies(folder, band, voltages, name):
+    def ring_frequencies(folder, band, voltages, name, start):
+        assert start == {"rbias": 0.36}
         (volts,) = voltages
         if any(abs(volts - bad) < 1e-9 for bad in failing):
             (Path(folder) / f"ring_{name}_points").mkdir(parents=True)
@@ -244,7 +254,7 @@ def fake_ring(monkeypatch, failing):
 
 def test_fit_takes_each_point_from_its_own_sweep(tmp_path, monkeypatch):
     fake_ring(monkeypatch, [])
-    table, _ = loop.fit_band(Pool(), tmp_path, 3)
+    table, _ = loop.fit_band(Pool(), tmp_path, 3, {"rbias": 0.36})
     assert [v for v, _ in table] == pytest.approx(list(loop.FIT_VOLTAGES))
     assert [f for _, f in table] == pytest.approx([6e9 * v for v in loop.FIT_VOLTAGES])
 
@@ -252,7 +262,7 @@ def test_fit_takes_each_point_from_its_own_sweep(tmp_path, monkeypatch):
 def test_one_point_without_an_operating_point_sends_every_point_alone(tmp_path, monkeypatch):
     fake_ring(monkeypatch, [0.4])
     pool = Pool()
-    table, _ = loop.fit_band(pool, tmp_path, 3)
+    table, _ = loop.fit_band(pool, tmp_path, 3, {"rbias": 0.36})
     assert [f for _, f in table] == pytest.approx([6e9 * v + 1e6 for v in loop.FIT_VOLTAGES])
     # six sweeps, then the five points that had not fallen back
     assert len([entry for entry in pool.log if entry[0] == "submit"]) == 11
