@@ -77,11 +77,6 @@ FIRST_EDGE_LIMIT = 5e-12
 # under 20 ppm of ring frequency at the ring gains we see.
 ENABLE_STEP_LIMIT = 0.3e-3
 PRESCALER_NODE = "xcore.xdiv.pb"
-# The whole core's transients use KLU. From the same initial conditions a four-cycle step run
-# at tt put every reference and divider edge within 0.006 ps of the default solver's, for 14 %
-# less CPU. The operating points keep the default solver, because at tt KLU converged 13 uV
-# away on the bias nodes, which moved the next free pass's ring by 29 ppm.
-CORE_TRANSIENT_SOLVER = ".options klu"
 
 DETECTOR_CELLS = {"qs_pfd", "qs_sampler"}
 SUPPLIES = {"vdd", "vbench", "vlogic"}
@@ -670,8 +665,9 @@ Vlogic vlogic 0 {{vdd}}
 Cload clk_out 0 20f
 {cosim.netlist(so_path, "div", ["k0", "k1", "k2"], k_int, 0, 0, supply="vlogic", ground="0")}
 {initial_conditions(nodes)}
+* the default solver, because KLU moved the step run's phase errors by up to 0.3 ps for 5 to
+* 11 % less CPU ("Loop bench", Runs)
 .options method=trap chgtol=1e-15
-{CORE_TRANSIENT_SOLVER}
 .control
 tran 1p {stop_ns:.6g}n 0 {max_step:.3e}
 wrdata {name}.txt {probes}
