@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 RATIO ?= 24
-STEP_CYCLES ?= 60
+STEP_CYCLES ?= 56
 FREQ ?= 5.3e9
 CONFIG := signoff/quollsynth.toml
 
