@@ -313,9 +313,10 @@ changed circuits and benches.
        at tt, as x3 stacks. Each array of identical stacks is one instance with a multiplier m,
        and the mismatch decks give it the offset of m devices in parallel (15 mV over the
        square root of m).
-     - pump bench (`make pump`, outside CI) over eight seeds: core current -11.7 to +14.6 % (tt), up and down within
-       10.5 % (tt), 9.5 % (ss) and 12.2 % (ff, five seeds). vco bench: band floor and ceiling
-       from eight seeds at every corner.
+     - pump bench (`make pump` on 57f9940, outside CI, schematic) over eight seeds: core current
+       -10.8 to +8.6 % (tt), -3.3 to +3.1 % (ss) and -15.6 to +12.6 % (ff), up and down within
+       10.4 % (tt), 6.2 % (ss) and 14.8 % (ff). vco bench: band floor and ceiling from eight
+       seeds at every corner.
    * - F3
      - The correction row judged only the pump's charge, so a ring whose frequency falls as
        vctrl rises passed.
@@ -350,8 +351,8 @@ changed circuits and benches.
        switch leaked about 71 nA into C1 at ss.
      - moderate
      - Tails of 80 uA, preset devices stacked with their middle node held at the dump voltage.
-     - pump bench: leakage 2.0 nA at ss, preset 159 ohm. The dump node still sits up to 146 mV
-       from the output with one side held on (pending list).
+     - pump bench (`make pump` on 57f9940): leakage 2.3 nA at ss, preset 159 ohm. The dump node
+       still sits up to 145 mV from the output with one side held on (pending list).
    * - F8
      - The divider bench drove its input with edges two to four times faster than the ring's.
      - moderate

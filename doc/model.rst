@@ -81,7 +81,7 @@ At the operating point of a band, code and ratio N (the lock voltage where f_ban
 
 with Icp the mean of up and down current there, Kvco the slope of f_band and Z(s) the filter's
 transimpedance from pump current to vctrl. The bandwidth is the highest frequency where
-|G / (1 + G)| falls to 1/sqrt(2), and the margin is 180 deg plus the phase of G where |G| = 1.
+``|G / (1 + G)|`` falls to 1/sqrt(2), and the margin is 180 deg plus the phase of G where ``|G|`` = 1.
 No sampling delay is added. The pump delivers its charge as short pulses at each edge, and the
 edge-by-edge plant follows the impulse-sampled loop, which this G(s) matches within 0.2 % on a
 phase step; half a reference period of delay would read the margin 2 to 3 deg low.

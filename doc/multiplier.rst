@@ -129,3 +129,23 @@ the pseudo-transient fallback stopped after 300 ns with rbias at 134 mV. The rin
 and rbias sits at 361.84 mV, beside the 361.89 mV of the bias operating point above.
 
 Together, the runs above took 1015 s of CPU on 706fadc and 387 s on 7cca71d.
+
+Every row
+---------
+
+doc/rows_before_after.rst sets every row of the CI run of 60a3eb2 beside the CI run of 7f80e25,
+as ``benches/compare_runs.py`` generates it. Between the two, the arrays became instances with
+``m``, and also the logic's trim target and settling wait were calibrated again on the new
+plant files (0x4042 and 675 cycles, from 0x4143 and 800). Every row is met in both runs.
+
+The divider and vco rows, the lock phase, count, correction and power, and model_agreement
+(within half a point) agree. The model bench's lowest bandwidth at tt and ff, its margin at ff
+and its cold start times moved with the new trim target and wait, not with the arrays: on the
+arrays with ``m`` and the old reset values, the model bench gave 4.050 and 4.680 MHz, 64.31 deg
+and 7.864 us at tt, and 3.650 and 4.283 MHz, 60.37 deg and 7.620 us at ff, the figures of
+7f80e25 (model bench on 75dfa5b, outside CI). The settling run's frequency error moved by
++0.62, -0.29 and +0.03 ppm at tt, ss and ff, at most 2.5 fs of phase a reference cycle, which
+the run's tolerances do not resolve. The present loop bench on the old arrays gave 7.77, 10.69
+and 3.69 ppm, the old figures (loop bench on 0879daf and efcc2b5, outside CI). band_floor,
+band_ceiling and reference_spur are the worst of eight seeds, whose offsets were drawn again;
+each moved by 2.2 % or less of its figure (2.4 dB for the spur) and is met.

@@ -34,6 +34,8 @@ def judged(lines):
     ("ps", 0.531, 0.641, False),    # 0.11 ps, 21 %
     ("dBc", -107.42, -107.0, True),
     ("dBc", -107.42, -106.8, False),
+    ("%", 12.56, 12.98, True),      # 0.42 points, 3.3 %
+    ("%", 6.64, 7.20, False),
     ("periods", 0, 0, True),
     ("periods", 0, 1, False),
 ])

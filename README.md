@@ -60,9 +60,10 @@ Other targets:
 | `make crossings` | each block's shortest bench at the four crossings of the corners, two at a time, into doc/crossings.rst (`python3 benches/crossings.py --workers 4` runs four at a time: about an hour of wall time on this 8-core machine, run of 5103efa) |
 | `make model-bench` | the model bench at `CORNER`, block runs included |
 | `make logic` | the logic bench: reset test and the cases around the model's plant at tt |
-| `make plant` | block figures at tt, ss and ff into tests/cases (about 10 minutes of CPU a corner) |
+| `make plant` | block figures at tt, ss and ff into tests/cases (about 4 minutes of CPU a corner) |
 | `make calibrate` | the logic's trim target and settling wait from cold starts at every corner |
 | `make coldstart` | cold starts from 4.5 to 7.0 GHz in 50 MHz steps at every corner, into doc/coldstart.rst |
+| `make sampler` | the sampler's switch point going up and down against the pump's zero-charge point, eight seeds at tt, ss, ff and ff 125 C 0.665 V, into doc/sampler.rst (design review R6; about 40 CPU-minutes, not in sign-off) |
 | `make test` | unit tests only |
 
 `make budget`, `make wireload` and `make datasheet` are not built yet and stop with an error.
@@ -73,125 +74,161 @@ Every figure below is from a schematic-level ngspice run on the ASAP7 models, at
 named (tt 0.70 V 25 C, ss 0.665 V 125 C with passives +20%, ff 0.735 V -40 C with passives
 -20%). Nothing is extracted, because no analog layout is drawn on ASAP7. None of it is signed
 off: `signoff run` ends in SIGNOFF OPEN on this revision, because the jitter and flow rows are
-not built yet; `signoff/pending` lists these
-and everything else still open.
+not built yet; `signoff/pending` lists these and everything else still open.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| band_floor (GHz) | at most 4.0 | 2.3558 | 1.5361 | 3.7822 | vco bench, worst of nominal and eight seeds |
-| band_ceiling (GHz) | at least 7.0 | 10.5737 | 7.4751 | 14.5887 | vco bench, worst of nominal and eight seeds |
-| band_overlap (%) | at least 20 | 49.93 | 41.38 | 57.29 | vco bench |
+| band_floor (GHz) | at most 4.0 | 2.3728 | 1.5223 | 3.8264 | vco bench, worst of nominal and eight seeds |
+| band_ceiling (GHz) | at least 7.0 | 10.3787 | 7.3510 | 14.5755 | vco bench, worst of nominal and eight seeds |
+| band_overlap (%) | at least 20 | 49.93 | 41.38 | 57.30 | vco bench |
 | divide_ratio (wrong periods) | 0 | 0 | 0 | 0 | divider bench, 8.0 GHz input from a ring stage copy |
 | divider_edge (ps p-p) | at most 2 | 0.074 | 0.122 | 0.050 | divider bench, modulator sequence |
-| reference_spur (dBc) | at most -35 | -107.42 | -109.20 | -100.84 | spur bench, worst of eight seeds |
-| lock phase (ps p-p, last 16 cycles) | at most 5 | 0.531 | 0.624 | 0.242 | loop bench, settling run |
-| lock frequency (ppm) | at most 100 | 7.77 | 10.69 | 3.69 | loop bench, settling run |
+| reference_spur (dBc) | at most -35 | -105.05 | -107.79 | -100.02 | spur bench, worst of eight seeds |
+| lock phase (ps p-p, last 16 cycles) | at most 5 | 0.518 | 0.619 | 0.233 | loop bench, settling run |
+| lock frequency (ppm) | at most 100 | 8.39 | 10.40 | 3.72 | loop bench, settling run |
 | lock count (wrong periods) | 0 | 0 | 0 | 0 | loop bench, step run |
 | lock correction (wrong cycles) | 0 | 0 | 0 | 0 | loop bench, step run |
 | power (mW) | at most 12 | 1.655 | 1.221 | 2.215 | loop bench, step run |
-| model_agreement (%) | at most 20 | 12.56 | 16.04 | 6.64 | loop bench, step run against the model |
-| bandwidth_low (MHz) | at least 3.0 | 4.050 | 3.897 | 3.650 | model bench |
-| bandwidth_high (MHz) | at most 5.5 | 4.681 | 4.868 | 4.283 | model bench |
-| phase_margin (deg) | at least 50 | 64.31 | 62.44 | 60.37 | model bench |
-| cold_start (us) | at most 10 | 7.864 | 8.364 | 7.620 | model bench |
+| model_agreement (%) | at most 20 | 12.37 | 16.05 | 6.97 | loop bench, step run against the model |
+| bandwidth_low (MHz) | at least 3.0 | 4.228 | 3.896 | 3.738 | model bench |
+| bandwidth_high (MHz) | at most 5.5 | 4.680 | 4.868 | 4.283 | model bench |
+| phase_margin (deg) | at least 50 | 64.32 | 62.44 | 60.69 | model bench |
+| cold_start (us) | at most 10 | 7.368 | 7.864 | 7.120 | model bench |
 | logic_bench (failed cases) | 0 | 0 | | | logic bench, 20 cases |
 | logic_reset (unknown bits) | 0 | 0 | | | logic bench, reset test |
 
 The table comes from the CI run of `signoff run signoff/quollsynth.toml` (.ci/run on a clean
-clone of 7f80e25 with an empty HOME). The commits after it change the README, the pending list
-and generated documents only (doc/coldstart.rst and doc/crossings.rst, each naming its run).
+clone of 60a3eb2 with an empty HOME). The commits after it change documents, the README and the
+pending list, and one generator of a document (benches/compare_runs.py, whose rows in % now agree
+within half a point, with its unit test); `make test` passed on them, and CI was not run again.
+
+doc/rows_before_after.rst sets every row of that run beside the CI run of 7f80e25, before the
+arrays of the bias core, ring bias, pump and control path were drawn as single instances with a
+multiplier (doc/multiplier.rst). The figures that moved did so for two reasons. The logic's trim
+target and settling wait were calibrated again on the new plant files (0x4042 and 675 cycles,
+from 0x4143 and 800), which moved the model bench's lowest bandwidth at tt and ff, the margin at
+ff and every cold start (by 0.5 us, the shorter wait). On the new circuits with the old values
+the model bench gave the old rows (4.050 / 4.680 MHz, 64.31 deg, 7.864 us at tt and 3.650 /
+4.283 MHz, 60.37 deg, 7.620 us at ff, model bench on 75dfa5b outside CI). The settling run's
+frequency error moved by 0.62, -0.29 and 0.03 ppm (tt, ss, ff), 2.5 fs a cycle at most, which the
+run's tolerances do not resolve; on the old circuits the present loop bench gave the old figures
+to the last digit (loop bench on 0879daf and efcc2b5 outside CI). The seed rows (band_floor,
+band_ceiling, reference_spur) draw new offsets, because an instance with m gets the offset of m
+devices in parallel, and each is met.
 
 The settling run holds the ring and divider as an XSPICE oscillator fitted to the transistor
 ring at that corner, and the step run has the whole loop on transistors with the modulator in
-d_cosim (doc/loop.rst); both hold the pump at the small-signal code for 4.2 MHz at 6.0 GHz.
-Power is the mean of the main supply over the stepped part of the step run, and only the
-typical corner is a row of the specification. The model rows come from cold starts of the
-logic's RTL around the loop model, whose block figures the model bench measures on transistors
-at that corner; they are schematic figures through the model. The logic bench runs at tt only,
-around the committed tt block figures.
+d_cosim (doc/loop.rst); both hold the pump at the small-signal code for 4.2 MHz at 6.0 GHz
+(14, 15 and 15 at tt, ss and ff). The step run is 56 reference cycles long; its undershoot
+peaked at cycles 50, 50 and 49 (the model's at 49, 50 and 47), and the bench fails when either
+peaks within three cycles of the window's end. Power is the mean of the main supply over the
+stepped part of the step run, and only the typical corner is a row of the specification. The
+model rows come from cold starts of the logic's RTL around the loop model, whose block figures
+the model bench measures on transistors at that corner; they are schematic figures through the
+model. The logic bench runs at tt only, around the committed tt block figures.
 
 Other figures:
 
-- The ring's gain near 6 GHz is 7.62 GHz/V from vctrl and 30.1 GHz/V from its own bias line at
-  tt (6.32 and 22.1 at ss, 8.40 and 37.8 at ff); the line settles 110, 163 and 70 ns after pd
-  falls (vco bench, CI). The pump's window at code 16 is 0.168 to 0.523 V (tt), 0.199 to
-  0.445 V (ss) and 0.138 to 0.598 V (ff), and every lock voltage from 4.0 to 7.0 GHz lies
-  inside it.
+- The ring's gain near 6 GHz is 7.68 GHz/V from vctrl and 30.17 GHz/V from its own bias line at
+  tt (6.61 and 22.11 at ss, 8.39 and 37.92 at ff; spur bench, CI). The line settles 110, 163 and
+  70 ns after pd falls (vco bench, CI). The pump's window at code 16 is 0.168 to 0.523 V (tt),
+  0.199 to 0.445 V (ss) and 0.138 to 0.598 V (ff), and every lock voltage from 4.0 to 7.0 GHz
+  lies inside it (vco bench, CI).
 - The ring drifts by -2.96 to +3.09 % at a fixed code over -40 to 125 C and 0.665 to 0.735 V
-  (`make vco-drift` on 93e50a6, tt models, band 4 at 0.35 V, schematic). Every target from 4.0
-  to 7.0 GHz sits at least 6.82 % (tt), 3.63 % (ss) and 7.22 % (ff) inside the ends,
-  within the pump's window, of the band that band search keeps for it (vco bench, CI; the band
-  is the one whose frequency at the preset voltage is nearest half way between the target and
-  its trim ratio, as band search chooses it). Logic bench case q1_drift moves the ring over
-  that whole drift after lock at 4.0 and 7.0 GHz, and lock holds.
-- Pump bench over eight seeds at code 16 (`make pump` at each corner outside CI, schematic, on
-  the circuits before the sampler's load): the core current moves -11.7 to +14.6 % (tt), up and
-  down differ by 10.5 % at most (tt), 9.5 % (ss) and 12.2 % (ff, five seeds); the preset
-  switch leaks 2.0 nA into C1 at ss (was 72 nA).
-- The spur bench's sampler offset from the zero-charge point over eight seeds, swept up and
-  then down 1 ps apart near the switch, lies within -6.76 to +7.68 ps (tt), -8.53 to +6.39 ps
-  (ss) and -5.66 to +8.90 ps (ff), inside the 10 ps of design review R6, and no seed shows
-  hysteresis at the 1 ps step (spur bench, CI). Two faults were mended on the way (design
-  failure notes "Spur bench read the sampler's decisions a cycle late", which put every earlier
-  R6 figure 2 ps late, and "Sampler keeps its last decision", a 6 to 7 ps hysteresis at ss that
-  a buffer between the read flop's master and slave removed). The spur's spread over the seeds
-  is 17.95 dB (tt), 17.32 dB (ss) and 24.70 dB (ff).
-- Model bench: the fastest band that band search visits is 8.32 GHz (tt), 6.66 GHz (ss) and
-  8.67 GHz (ff), against the divider's highest working input of at least 12.0 GHz at every
-  corner (`make divider-highest`). The worst-offset target is 5.24 GHz at tt and ss (band 3,
-  code 15, 4.05 MHz; band 5, code 16, 3.90 MHz) and 6.66 GHz at ff (band 3, code 13,
-  3.65 MHz).
-- Crossings (`python3 benches/crossings.py --workers 4` on 5103efa, with the buffered sampler,
+  (`make vco-drift` on 93e50a6, tt models, band 4 at 0.35 V, schematic; not run again on the
+  arrays with m). Every target from 4.0 to 7.0 GHz sits at least 6.82 % (tt), 3.63 % (ss) and
+  7.22 % (ff) inside the ends, within the pump's window, of the band that band search keeps for
+  it (vco bench, CI; the band is the one whose frequency at the preset voltage is nearest half
+  way between the target and its trim ratio, as band search chooses it). Logic bench case
+  q1_drift moves the ring over that whole drift after lock at 4.0 and 7.0 GHz, and lock holds.
+- Pump bench over eight seeds at code 16 (`make pump` at each corner on 57f9940, outside CI,
+  schematic, buffered sampler and arrays with m): the core current moves -10.8 to +8.6 % (tt),
+  -3.3 to +3.1 % (ss) and -15.6 to +12.6 % (ff); up and down differ by 10.4 % at most (tt),
+  6.2 % (ss) and 14.8 % (ff); the preset switch leaks 2.3 nA into C1 at ss. The nominal sampler
+  sits +2.20 ps (tt), -0.13 ps (ss) and +3.87 ps (ff) from the zero-charge point.
+- Design review R6 (`make sampler` on c8eeea2, outside CI, schematic, doc/sampler.rst): over the
+  spur bench's eight seeds the sampler's offset from the zero-charge point is at worst -7.87 ps
+  (tt), -9.87 ps (ss), +8.47 ps (ff) and -9.85 ps at ff transistors with 125 C and 0.665 V,
+  inside R6's 10 ps but within 0.15 ps of it at ss and at that crossing. No seed showed
+  hysteresis at the 1 ps step. The spur's spread over the eight seeds is 20.92 dB (tt),
+  27.77 dB (ss) and 23.40 dB (ff) (spur bench, CI).
+- Model bench (CI): the fastest band that band search visits is 8.32 GHz (tt), 6.66 GHz (ss)
+  and 8.66 GHz (ff), against the divider's highest working input of at least 12.0 GHz at every
+  corner (`make divider-highest`, before the arrays with m). The worst-offset target is 5.24 GHz
+  at tt and ss (band 3, code 16, 4.23 MHz; band 5, code 16, 3.90 MHz) and 6.66 GHz at ff
+  (band 3, code 14, 3.80 MHz).
+- Crossings (`python3 benches/crossings.py --workers 4` on 5103efa, before the arrays with m,
   outside CI, schematic; doc/crossings.rst): every block's shortest bench ran at all four
-  crossings, none failed and every row was met.
-  ss -40 C / ff 125 C 0.665 V / ff with passives +20 % / ss with passives -20 %: vco floor 1.68
-  / 3.44 / 2.17 / 2.46 GHz, ceiling 8.00 / 13.53 / 9.44 / 10.18 GHz, overlap 40.8 / 49.6 /
-  51.1 / 45.9 %, hold margin 2.87 / 3.02 / 7.14 / 2.67 %, no lock voltage outside the pump's
-  window; divider 0 wrong periods, edge 0.066 / 0.083 / 0.048 / 0.121 ps; bias start-up 116 /
-  40 / 67 / 45 ns against the 200 ns wait; settling run 0.732 / 0.267 / 0.808 / 0.152 ps and
-  11.98 / 4.31 / 13.67 / 2.59 ppm. The pump bench's nominal sampler offset from the zero-charge
-  point is +1.12 / +6.98 / +0.87 / +2.61 ps (its sweep reads the switch to 2 ps); at ff 125 C
-  0.665 V it is 4 ps later than before the sampler's repair, and with the spread of the spur
-  bench's seeds (about 15 ps) it could pass R6's 10 ps there. The crossings run no seeds, and
-  no row judges R6 (pending row review_r6_crossings).
-- `make coldstart` (the plant files of 7f80e25, with the buffered sampler; RTL around the
-  model): 153 cold starts from 4.5 to 7.0 GHz, none missed; the longest lock was 8.45 us, and
-  the trimmed bandwidth ran from 3.64 to 4.94 MHz (doc/coldstart.rst). The logic's trim target
-  and settling wait come from `make calibrate` on the plant files before the sampler's repair,
-  which moved the plant's sampler offset from -1.0 / -3.5 / +0.4 ps to +1.04 / +0.47 / +2.36 ps
-  (tt / ss / ff); `make calibrate` was not run again.
+  crossings, none failed and every row was met. ss -40 C / ff 125 C 0.665 V / ff with passives
+  +20 % / ss with passives -20 %: vco floor 1.68 / 3.44 / 2.17 / 2.46 GHz, ceiling 8.00 / 13.53 /
+  9.44 / 10.18 GHz, overlap 40.8 / 49.6 / 51.1 / 45.9 %, hold margin 2.87 / 3.02 / 7.14 / 2.67 %,
+  no lock voltage outside the pump's window; divider 0 wrong periods, edge 0.066 / 0.083 / 0.048
+  / 0.121 ps; bias start-up 116 / 40 / 67 / 45 ns against the 200 ns wait; settling run 0.732 /
+  0.267 / 0.808 / 0.152 ps and 11.98 / 4.31 / 13.67 / 2.59 ppm. The crossings were not run
+  again on the arrays with m.
+- `make calibrate` on the plant files of ccc4582 (model, from schematic block figures) gives
+  the trim targets 0x42 (k_trim 1 to 6) and 0x40 (k_trim 0) and a wait of 675 cycles (1.25 times
+  526, ss at 5.0 GHz integer), now the logic's reset values. It first stopped twice, on a fit
+  and on a settling criterion judged from zero phase error (design failure note "Settling wait
+  judged from zero phase error").
+- `make coldstart` (the plant files of ccc4582 and those reset values; RTL around the model):
+  153 cold starts from 4.5 to 7.0 GHz, none missed; the longest lock was 7.95 us, and the
+  trimmed bandwidth ran from 3.71 to 5.00 MHz (doc/coldstart.rst).
 
-CPU time a corner, from the same CI run with one ngspice thread a run (sign-off runs every
-bench and corner side by side on a loaded machine, so these include waiting):
+## CI time
+
+CPU seconds a corner, from the CI run of 60a3eb2 with one ngspice thread a run. Sign-off runs
+several benches at once (eight runs at one time in this run), and the loop bench runs up to three
+processes of its own, so the machine was loaded above its 8 cores for the first ten minutes (a
+load average near 14) and the figures include waiting.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| vco (nominal sweep, window, preset, bias line, eight seeds on the end bands) | 545 s | 600 s | 945 s |
-| divider (two runs in parallel) | 416 s | 382 s | 431 s |
-| spur (ring fit and gains, pump sweep, eight seeds two at a time, 44-cycle sweep up and down) | 1836 s | 1809 s | 2372 s |
-| loop: band search and fit, beside the pump sweeps and the detector's clearing run | 394 s | 320 s | 684 s |
-| loop: settling run | 1046 s | 1055 s | 970 s |
-| loop: start search (first pass 28 ns, later ones 16 ns from the last end state) | 589 s (2 passes) | 855 s (2) | 841 s (3) |
-| loop: 60-cycle step run | 2403 s | 2177 s | 2830 s |
-| loop: whole bench | 4431 s | 4407 s | 5325 s |
-| model: block runs and 13 cold starts | 998 s | 1004 s | 1848 s |
-| logic (no corners: 20 cases and the reset test) | 108 s | | |
+| vco (nominal sweep, window, preset, bias line, eight seeds on the end bands) | 159 | 163 | 153 |
+| divider (two runs in parallel) | 225 | 209 | 224 |
+| spur (ring fit and gains, bracketed pump sweep, eight seeds two at a time, 22-cycle sweep and dwell) | 355 | 355 | 509 |
+| loop: band search and fit, beside the pump sweeps and the detector's clearing run | 79 | 72 | 102 |
+| loop: start search (first two passes side by side, 28 ns, then 16 ns from the nearest end state) | 361 (3 passes) | 541 (3) | 409 (3) |
+| loop: settling run | 336 | 343 | 343 |
+| loop: 56-cycle step run | 833 | 751 | 1009 |
+| loop: whole bench | 1619 | 1716 | 1872 |
+| model: block runs and 13 cold starts | 250 | 257 | 280 |
+| logic (no corners: 20 cases and the reset test) | 63 | | |
 
-The CI run of 7f80e25 (.ci/run on a clean clone with an empty HOME, this machine, 8 cores)
-took 95 minutes of wall time (5686 s) and 461 CPU-minutes, with 688 unit tests and the
-sign-off above; it ended SIGNOFF OPEN with 22 of 27 rows met and the five others (jitter and
-flow rows, not built) in the pending list. Two other jobs of this project ran beside it for
-part of the time (`make coldstart`, two workers, niced, for its first 35 minutes, and the
-crossings, four workers, from its 53rd to its 88th minute), so it ran on a machine more loaded
-than CI's. The loop bench at ff is the long pole: sign-off starts it 14 minutes into CI, after the
-divider, vco and spur benches, and it ran 80 of its 90 minutes (fit 11 minutes, of which the
-point-by-point fallback of a ring sweep whose operating point failed took 4, start search 20
-minutes, step run 48 minutes). The CI run of the revision before, 70494d1, took 101 minutes and
-458 CPU-minutes with the loop bench at ff at 89 minutes, and the project's CI run of b39678a
-failed in the spec check after 6128 s; the part of its output on record does not name the row,
-and a time-out of that bench is the likely cause. CI is above its aim of 60 minutes and 200
-CPU-minutes (pending row ci_budget).
+The CI run of 60a3eb2 (`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME,
+nothing else of this project running, this 8-core machine) took 29.0 minutes of wall time
+(1740 s) and 142 CPU-minutes (8485 s user, 60 s system), with 809 unit tests and the sign-off
+above; it ended SIGNOFF OPEN with 22 of 27 rows met and the five others (jitter and flow rows,
+not built) in the pending list. The CI run of 7f80e25 took 95 minutes and 461 CPU-minutes. The
+loop bench at ff is still the long pole: sign-off starts it first and it ran 1656 s of the
+sign-off's 1657 s (fit 78 s, start search 504 s, step run 1074 s of wall time).
 
+The cuts: the locked rows are listed longest bench first, so the loop runs start at once; the
+arrays of identical devices are single instances with m (628 device instances in the whole
+core, from 872; the pump's .dc sweep takes a third to two thirds of its CPU before and a ring
+band deck at tt and ss about half, doc/multiplier.rst); the step run is 56 cycles, not 60; the
+start search runs its first two passes side by side; band search and the fit run their ring
+sweeps in parallel, and those sweeps hold the bias lines through their operating point, so none
+falls back to point-by-point runs at ff; the model bench's detector run takes the loop bench's
+tolerances and a 1.75 ps step limit (5 ps moved the reset pulse by 0.2 ps at ff); the spur
+bench sweeps upward only, and the sampler's up-and-down sweep is `make sampler`. Two cuts were
+tried and left out. KLU moved the step run's divider edges by up to 0.03 ps on the arrays with
+m, for 5 to 11 % less CPU, so the whole core's decks keep the default solver. A bracketed pump
+sweep in the loop bench would have waited for the fit and saved 3 s a sweep, because each
+code's operating point, not the grid, takes the time; the spur bench brackets its trim sweep,
+because there it lies on the chain anyway (doc/loop.rst). A coarse 4 ps sweep in the spur bench
+moved single seeds' spurs by up to 9.9 dB and stopped one seed at ss (design failure note "Spur
+bench's coarse sweep moves the dwell").
+
+Projection for the parts still to come, from the figures above: the jitter budget in the model
+bench (one impulse-sensitivity transient of the ring and a few .noise runs a corner) about 5
+CPU-minutes a corner beside the loop bench; the OpenROAD flow on the logic at two corners
+about 5 minutes of wall time and 10 CPU-minutes; the four faults, which sign-off reruns at every
+corner after the rest, about 35 CPU-minutes (model bench 13, vco bench 8, logic bench 2, flow 10)
+and, run side by side, about 10 minutes of wall time for the model bench with the budget. The
+sum, an estimate, is about 40 minutes of wall time and 215 CPU-minutes on this 8-core machine.
+A 2-core machine would need at least 108 minutes for that CPU, under the hard limit of 120 with
+little room.
 
 ## Layout of the repository
 
