@@ -37,7 +37,6 @@ CORE = HERE.parent / "circuits" / "qs_core.sp"
 WORKERS = 3
 
 # band search and ring fit
-BANDS = 8
 # the binary search's first band, and the two it may visit next, run at once
 FIRST_BANDS = (4, 6, 2)
 FIT_VOLTAGES = np.linspace(0.10, 0.60, 6)
@@ -426,21 +425,15 @@ def choose_band(pool, folder, target, jobs, bias):
     """The band that ring.choose_band keeps, from a binary search over the bands that uses
     the jobs already under way and adds the rest. Returns the band and the CPU seconds of
     every band run, visited or not."""
-    visited = {}
-    low, high = 0, BANDS - 1
-    while low <= high:
-        band = (low + high + 1) // 2
+    def frequency(band):
         if band not in jobs:
             jobs[band] = band_job(pool, folder, band, bias)
         ((_, freq),), _, _ = jobs[band].result()
-        visited[band] = freq
-        print(f"band{band}_mid_ghz = {freq / 1e9:.4f}")
-        if freq < target:
-            low = band + 1
-        else:
-            high = band - 1
+        return freq
+
+    band = ring.band_search(frequency, target)
     _, cpu = collect(jobs.values())
-    return min(visited, key=lambda band: abs(visited[band] - target)), cpu
+    return band, cpu
 
 
 def fit_band(pool, folder, band, bias):

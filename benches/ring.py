@@ -118,24 +118,33 @@ def points_one_by_one(folder, band, voltages):
             for index, volts in enumerate(voltages)]
 
 
-def choose_band(folder, target):
-    """Binary search from the middle code, keeping the visited band whose mid-window
-    frequency is nearest the target, as the start-up logic does for an integer target (whose
-    trim point is the target itself)."""
-    middle = sum(WINDOW) / 2
-    start = bias_point(folder)
+def band_search(frequency, target):
+    """Binary search from the middle code on each band's mid-window frequency (frequency(band)),
+    keeping the visited band nearest the target, as the start-up logic does for an integer
+    target (whose trim point is the target itself)."""
     visited = {}
     low, high = 0, 7
     while low <= high:
         band = (low + high + 1) // 2
-        (_, freq), = ring_frequencies(folder, band, [middle], f"band{band}", start)
-        visited[band] = freq
-        print(f"band{band}_mid_ghz = {freq / 1e9:.4f}")
-        if freq < target:
+        visited[band] = frequency(band)
+        print(f"band{band}_mid_ghz = {visited[band] / 1e9:.4f}")
+        if visited[band] < target:
             low = band + 1
         else:
             high = band - 1
     return min(visited, key=lambda band: abs(visited[band] - target))
+
+
+def choose_band(folder, target):
+    """The band that band search keeps, each band's sweep holding the bias lines of one
+    start-up run."""
+    middle = sum(WINDOW) / 2
+    start = bias_point(folder)
+
+    def frequency(band):
+        (_, freq), = ring_frequencies(folder, band, [middle], f"band{band}", start)
+        return freq
+    return band_search(frequency, target)
 
 
 def lock_voltage(table, target):
