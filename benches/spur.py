@@ -49,7 +49,7 @@ READ_BEFORE = 0.3e-9
 MAX_STEP = "50p"
 
 SETTLE_CYCLES = 1
-# Starts that differ by hundredths of a ps move the dwell's figure by several dB (seed 2 at tt:
+# Starts that differ by tenths of a ps move the dwell's figure by several dB (seed 2 at tt:
 # -119.3 to -112.7 dBc for starts from 4.40 to 4.58 ps), and a sweep 4 ps apart left one seed
 # at ss with no repeating cycles (schematic runs outside CI on 706fadc). So the start keeps the
 # upward 1 ps sweep that every earlier run placed the dwell from, and make sampler adds the
