@@ -414,12 +414,14 @@ changed circuits and benches.
        flow and four faults were still to come.
      - serious
      - Locked rows listed longest bench first, identical parallel devices drawn as one instance
-       with a multiplier, the spur bench's sampler sweep moved to ``make sampler``, seeded ring
-       operating points, bracketed pump sweeps, a shorter step run window and the first two
-       passes of the start search side by side.
+       with a multiplier, the spur bench's sampler sweep moved to ``make sampler``, ring
+       sweeps that hold their bias lines through the operating point, the spur bench's trim
+       sweep bracketed, a 56-cycle step run window and the first two passes of the start
+       search side by side.
      - README's CPU table: each bench's CPU a corner, CI's wall and CPU time from one run, and
-       the projection for the budget, flow and faults (pending row ci_budget while CI is above
-       its 30-minute aim).
+       the projection for the budget, flow and faults. The CI runs of 60a3eb2 and 0fcd9f5
+       took 29.0 and 31.0 minutes and 142 and 160 CPU-minutes, with the same figures; the
+       pending row ci_budget stays while CI is above its 30-minute aim.
    * - T5
      - model_agreement compares the transistor run with the model fed from the loop bench's
        own ring fit and pump sweep, at one band and code. It checks the model's equations,

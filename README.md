@@ -98,9 +98,9 @@ not built yet; `signoff/pending` lists these and everything else still open.
 | logic_reset (unknown bits) | 0 | 0 | | | logic bench, reset test |
 
 The table comes from the CI run of `signoff run signoff/quollsynth.toml` (.ci/run on a clean
-clone of 60a3eb2 with an empty HOME). The commits after it change documents, the README and the
-pending list, and one generator of a document (benches/compare_runs.py, whose rows in % now agree
-within half a point, with its unit test); `make test` passed on them, and CI was not run again.
+clone of 60a3eb2 with an empty HOME). The CI run of 0fcd9f5 (the same, on the commit that moved
+the ring's band search into one helper, benches/ring.py, and the documents after 60a3eb2) gave
+every one of the 52 figures to the last printed digit.
 
 doc/rows_before_after.rst sets every row of that run beside the CI run of 7f80e25, before the
 arrays of the bias core, ring bias, pump and control path were drawn as single instances with a
@@ -177,31 +177,36 @@ Other figures:
 
 ## CI time
 
-CPU seconds a corner, from the CI run of 60a3eb2 with one ngspice thread a run. Sign-off runs
-several benches at once (eight runs at one time in this run), and the loop bench runs up to three
-processes of its own, so the machine was loaded above its 8 cores for the first ten minutes (a
-load average near 14) and the figures include waiting.
+CPU seconds a corner, from the CI run of 0fcd9f5 with one ngspice thread a run. Sign-off runs
+several benches at once (eight runs at one time in the run of 60a3eb2), and the loop bench runs up to three processes
+of its own, so the machine is loaded above its 8 cores for the first ten minutes (a load average
+near 14 in the run of 60a3eb2) and the figures include waiting. The run of 60a3eb2, on the same
+circuits and benches, took less CPU in most benches; its figure is in brackets where the two
+differ by more than 10 %.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| vco (nominal sweep, window, preset, bias line, eight seeds on the end bands) | 159 | 163 | 153 |
-| divider (two runs in parallel) | 225 | 209 | 224 |
-| spur (ring fit and gains, bracketed pump sweep, eight seeds two at a time, 22-cycle sweep and dwell) | 355 | 355 | 509 |
-| loop: band search and fit, beside the pump sweeps and the detector's clearing run | 79 | 72 | 102 |
-| loop: start search (first two passes side by side, 28 ns, then 16 ns from the nearest end state) | 361 (3 passes) | 541 (3) | 409 (3) |
-| loop: settling run | 336 | 343 | 343 |
-| loop: 56-cycle step run | 833 | 751 | 1009 |
-| loop: whole bench | 1619 | 1716 | 1872 |
-| model: block runs and 13 cold starts | 250 | 257 | 280 |
-| logic (no corners: 20 cases and the reset test) | 63 | | |
+| vco (nominal sweep, window, preset, bias line, eight seeds on the end bands) | 193 (159) | 182 (163) | 169 (153) |
+| divider (two runs in parallel) | 236 | 224 | 228 |
+| spur (ring fit and gains, bracketed pump sweep, eight seeds two at a time, 22-cycle sweep and dwell) | 435 (355) | 427 (355) | 617 (509) |
+| loop: band search and fit, beside the pump sweeps and the detector's clearing run | 87 (79) | 81 (72) | 114 (102) |
+| loop: start search (first two passes side by side, 28 ns, then 16 ns from the nearest end state) | 436 (361), 3 passes | 655 (541), 3 | 505 (409), 3 |
+| loop: settling run | 401 (336) | 406 (343) | 399 (343) |
+| loop: 56-cycle step run | 864 | 769 | 1004 |
+| loop: whole bench | 1797 (1619) | 1920 (1716) | 2030 |
+| model: block runs and 13 cold starts | 274 | 278 | 358 (280) |
+| logic (no corners: 20 cases and the reset test) | 64 | | |
 
-The CI run of 60a3eb2 (`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME,
-nothing else of this project running, this 8-core machine) took 29.0 minutes of wall time
-(1740 s) and 142 CPU-minutes (8485 s user, 60 s system), with 809 unit tests and the sign-off
+The CI run of 0fcd9f5 (`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME,
+nothing else of this project running, this 8-core machine) took 31.0 minutes of wall time
+(1862 s) and 160 CPU-minutes (9512 s user, 65 s system), with 811 unit tests and the sign-off
 above; it ended SIGNOFF OPEN with 22 of 27 rows met and the five others (jitter and flow rows,
-not built) in the pending list. The CI run of 7f80e25 took 95 minutes and 461 CPU-minutes. The
-loop bench at ff is still the long pole: sign-off starts it first and it ran 1656 s of the
-sign-off's 1657 s (fit 78 s, start search 504 s, step run 1074 s of wall time).
+not built) in the pending list. The CI run of 60a3eb2 took 29.0 minutes and 142 CPU-minutes,
+and the CI run of 7f80e25 95 minutes and 461 CPU-minutes. The loop bench at ff is still the long
+pole: sign-off starts it first and it ran 1775 s of the sign-off's 1775 s (fit 85 s, start
+search 620 s, step run 1070 s of wall time, the settling run beside the step run). Its start
+search took more wall time (620 s) than CPU (505 s) although its first two passes run side by
+side, most likely because the other benches load the machine above its cores while it runs.
 
 The cuts: the locked rows are listed longest bench first, so the loop runs start at once; the
 arrays of identical devices are single instances with m (628 device instances in the whole
@@ -226,9 +231,9 @@ CPU-minutes a corner beside the loop bench; the OpenROAD flow on the logic at tw
 about 5 minutes of wall time and 10 CPU-minutes; the four faults, which sign-off reruns at every
 corner after the rest, about 35 CPU-minutes (model bench 13, vco bench 8, logic bench 2, flow 10)
 and, run side by side, about 10 minutes of wall time for the model bench with the budget. The
-sum, an estimate, is about 40 minutes of wall time and 215 CPU-minutes on this 8-core machine.
-A 2-core machine would need at least 108 minutes for that CPU, under the hard limit of 120 with
-little room.
+sum, an estimate on the run of 0fcd9f5 (160 CPU-minutes, 31 minutes), is about 220 CPU-minutes
+(160 + 15 + 10 + 35) and 42 minutes of wall time on this 8-core machine. A 2-core machine would
+need at least 110 minutes for that CPU, under the hard limit of 120 with little room.
 
 ## Layout of the repository
 
