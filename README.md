@@ -208,6 +208,11 @@ search 620 s, step run 1070 s of wall time, the settling run beside the step run
 search took more wall time (620 s) than CPU (505 s) although its first two passes run side by
 side, most likely because the other benches load the machine above its cores while it runs.
 
+Each bench's time-out is about twice its longest corner's wall time in that run: loop 60
+minutes (ff 1776 s), spur 25 (ff 802 s), model 15 (ff 375 s), vco 13 (tt 383 s), divider 10
+(tt 209 s) and logic 5 (32 s). The run of 60a3eb2 set the loop's at 50 and the vco's at 10;
+the run of 0fcd9f5 took up 59 and 64 % of them.
+
 The cuts: the locked rows are listed longest bench first, so the loop runs start at once; the
 arrays of identical devices are single instances with m (628 device instances in the whole
 core, from 872; the pump's .dc sweep takes a third to two thirds of its CPU before and a ring
