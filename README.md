@@ -221,9 +221,10 @@ start search runs its first two passes side by side; band search and the fit run
 sweeps in parallel, and those sweeps hold the bias lines through their operating point, so none
 falls back to point-by-point runs at ff; the model bench's detector run takes the loop bench's
 tolerances and a 1.75 ps step limit (5 ps moved the reset pulse by 0.2 ps at ff); the spur
-bench sweeps upward only, and the sampler's up-and-down sweep is `make sampler`. Two cuts were
-tried and left out. KLU moved the step run's divider edges by up to 0.03 ps on the arrays with
-m, for 5 to 11 % less CPU, so the whole core's decks keep the default solver. A bracketed pump
+bench sweeps upward only, and the sampler's up-and-down sweep is `make sampler`. Three cuts were
+tried and left out. KLU moved a divider edge of a four-cycle step run by 0.03 ps and the phase
+errors of the 56-cycle step run by up to 0.3 ps on the arrays with m at ff, for 11 and 5 % less
+CPU, so the whole core's decks keep the default solver. A bracketed pump
 sweep in the loop bench would have waited for the fit and saved 3 s a sweep, because each
 code's operating point, not the grid, takes the time; the spur bench brackets its trim sweep,
 because there it lies on the chain anyway (doc/loop.rst). A coarse 4 ps sweep in the spur bench
