@@ -204,7 +204,7 @@ above; it ended SIGNOFF OPEN with 22 of 27 rows met and the five others (jitter 
 not built) in the pending list. The CI run of 60a3eb2 took 29.0 minutes and 142 CPU-minutes,
 and the CI run of 7f80e25 95 minutes and 461 CPU-minutes. The loop bench at ff is still the long
 pole: sign-off starts it first and it ran 1775 s of the sign-off's 1775 s (fit 85 s, start
-search 620 s, step run 1070 s of wall time, the settling run beside the step run). Its start
+search 620 s, step run 1070 s of wall time, the settling run's 795 s beside the two). Its start
 search took more wall time (620 s) than CPU (505 s) although its first two passes run side by
 side, most likely because the other benches load the machine above its cores while it runs.
 
