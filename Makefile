@@ -87,7 +87,16 @@ coldstart:
 logic:
 	$(PYTHON) benches/logic.py
 
-budget wireload datasheet:
+# jitter estimate by source at every corner from the committed plant files, into doc/budget.rst
+budget: deps
+	for corner in tt ss ff; do \
+	  plot=""; [ $$corner = tt ] && plot="--plot doc/phase_noise_tt.png"; \
+	  QS_CORNER=$$corner $(PYTHON) benches/budget.py corner --json build/budget/$$corner.json $$plot \
+	    || exit 1; done
+	$(PYTHON) benches/budget.py page --json build/budget/tt.json --json build/budget/ss.json \
+	  --json build/budget/ff.json --page doc/budget.rst
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@false
 

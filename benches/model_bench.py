@@ -12,6 +12,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 
 import blocks  # noqa: E402
+import budget  # noqa: E402
 import coldstart  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
@@ -132,6 +133,17 @@ def is_lock_run(name):
     return name in LOCK_RUNS or any(name.startswith(p) for p in LOCK_RUNS if p.endswith("_"))
 
 
+def trimmed(results, name):
+    """Band and trim code that a cold start ended with; the jitter rows are taken there."""
+    for result in results:
+        if result["name"] == name:
+            if result.get("cal_error_s") is not None or result.get("trim") is None:
+                raise ValueError(f"cold start {name} did not calibrate, so the jitter rows "
+                                 "have no loop to take")
+            return int(result["band"]), int(result["trim"])
+    raise ValueError(f"no cold start named {name}")
+
+
 # figures
 
 def ideal_code(plant, band, ratio):
@@ -211,6 +223,11 @@ def main():
           "logic's RTL in Icarus, block figures from schematic transistor runs at this corner")
     report(plant, results)
     print(f"cpu_model_s = {spice.cpu_seconds() - model_started:.0f}")
+
+    budget_started = spice.cpu_seconds()
+    budget.report(budget.corner_budget(folder / "budget", plant, trimmed(results, "integer_6.0"),
+                                       trimmed(results, "fractional_5.3"), workers=WORKERS))
+    print(f"cpu_budget_s = {spice.cpu_seconds() - budget_started:.0f}")
     print(f"cpu_bench_s = {spice.cpu_seconds() - started:.0f}")
 
 

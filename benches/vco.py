@@ -471,7 +471,10 @@ xbias vdd 0 pd nbias pbias qs_bias
 xrb vdd 0 pd preset pbias rbias qs_ringbias
 
 * the ring's fixed share device, drain near its operating point
-Vload load 0 {LOAD_VOLTS}
+* The drain source has 10 ohm in series: held stiff, the 27 devices lost the time step 0.5 ns
+* into the run at ss and -40 C.
+Vload load_src 0 {LOAD_VOLTS}
+Rload load_src load 10
 {load}
 
 * Start from the power-down state rather than an operating point, because at ff and -40 C

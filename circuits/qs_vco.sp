@@ -2,6 +2,9 @@
 .subckt qs_vco vdd vss vctrl b0 b1 b2 rbias osc
 
 * control current: a fixed share from rbias plus a degenerated control device.
+* The whole control path runs at three times the tails' current, a copy ratio of two, because the
+* mirrors' noise relative to their current falls as the square root of the current: at a ratio of
+* six they alone gave 4.5 ps of the integer jitter at tt (make budget on 06ffcce).
 * The fixed share is copied by slvt devices from the rvt diode of qs_ringbias on purpose. The
 * reference current rises with temperature, and a like copy once moved the ring 38 % over
 * temperature at a fixed vctrl. At the same gate voltage the slvt copy falls as the die warms,
@@ -10,12 +13,12 @@
 * The control device, the fixed share, the sum and the copy are each drawn as one instance
 * with m. An instance costs the same at every time point whether it switches or not, and
 * the mismatch decks give it the offset of that many devices in parallel.
-Nctrl pg vctrl sdeg vss nmos_slvt l=40n nfin=8 m=4 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ lowest threshold and 32 fins in all, so it still conducts about 10 uA at vctrl = 0.2 V; m=4 for one evaluation a time point and the offset of four
-Rdeg sdeg vss {1.9k*rscale} $ about 0.33 mA/V over the window, so the gain follows R rather than the threshold
-Nbias pg rbias vss vss nmos_slvt l=40n nfin=2 m=9 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ 160 uA in all, the floor of each band. nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table); m=9 as Nctrl
-Npsum pg pg vdd vdd pmos_slvt l=40n nfin=4 m=14 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ about 215 uA in all mid-window. pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table); m=14 as Nctrl
-Npcopy ng pg vdd vdd pmos_slvt l=40n nfin=4 m=14 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ copies the sum to the nmos side. pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table); m=14 as Nctrl
-Nnsum ng ng vss vss nmos_lvt l=40n nfin=3 m=12 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ gate of the nmos tails. nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table); m=12 as Nctrl
+Nctrl pg vctrl sdeg vss nmos_slvt l=40n nfin=8 m=12 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ lowest threshold and 96 fins in all, so it still conducts about 30 uA at vctrl = 0.2 V; m=12 for one evaluation a time point and the offset of twelve
+Rdeg sdeg vss {633*rscale} $ about 1 mA/V over the window, so the gain follows R rather than the threshold; a third of 1.9 kohm for three times the control device
+Nbias pg rbias vss vss nmos_slvt l=40n nfin=2 m=27 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ 480 uA in all, three times the floor of each band. nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table); m=27 as Nctrl
+Npsum pg pg vdd vdd pmos_slvt l=40n nfin=4 m=42 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ about 650 uA in all mid-window. pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table); m=42 as Nctrl
+Npcopy ng pg vdd vdd pmos_slvt l=40n nfin=4 m=42 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ copies the sum to the nmos side. pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table); m=42 as Nctrl
+Nnsum ng ng vss vss nmos_lvt l=40n nfin=3 m=36 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ gate of the nmos tails. nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table); m=36 as Nctrl
 
 * band decoder: g<k> is high, and cap group k is connected, while the code is below k.
 * Its devices are slvt because at -40 C the leakage of rvt stacks is too small for ngspice
@@ -63,10 +66,10 @@ Ndec7e g7 h7 vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1
 Ndec7f g7 b0 vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ static, two fins
 
 * stage 1, osc to n1
-Nptail1 sp1 pg vdd vdd pmos_slvt l=40n nfin=336 asej=3.084e-13 adej=3.084e-13 psej=1.821e-05 pdej=1.821e-05 $ six times the control sum, twice minimum length for flicker noise
+Nptail1 sp1 pg vdd vdd pmos_slvt l=40n nfin=336 asej=3.084e-13 adej=3.084e-13 psej=1.821e-05 pdej=1.821e-05 $ twice the control sum, twice minimum length for flicker noise
 Npinv1 n1 osc sp1 vdd pmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.980e-06 pdej=6.980e-06 $ strong enough that the tail, not the switch, sets the current
 Nninv1 n1 osc sn1 vss nmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.980e-06 pdej=6.980e-06 $ as the pmos
-Nntail1 sn1 ng vss vss nmos_lvt l=40n nfin=216 asej=1.983e-13 adej=1.983e-13 psej=1.173e-05 pdej=1.173e-05 $ six times Nnsum, so it carries the pmos tail's current
+Nntail1 sn1 ng vss vss nmos_lvt l=40n nfin=216 asej=1.983e-13 adej=1.983e-13 psej=1.173e-05 pdej=1.173e-05 $ twice Nnsum, so it carries the pmos tail's current
 Cfix1 n1 vss {30f*cscale} $ with about 36 fF of device load, puts the top band near 7.8 GHz at ss (nominal); 2 fF above the first cut, which brought the bands back down after the pull-ups raised them about 2 % at ss
 Cbank11 n1 x11 {39.0f*cscale}
 Nbank11 x11 g1 vss vss nmos_lvt l=20n nfin=39 asej=3.580e-14 adej=3.580e-14 psej=2.174e-06 pdej=2.174e-06 $ one fin a fF keeps the switch near 5 ps of RC

@@ -29,7 +29,7 @@ SLOW = {"name": "ss", "process": "ss", "vdd": 0.665, "temp": 125.0,
 ])
 def test_values_and_expressions(text, value):
     assert blocks.evaluate(text, {"rscale": 1.2, "cscale": 1.2, "cwire": 0.15e-15}) == \
-        pytest.approx(value, rel=1e-12)
+        pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", [
@@ -62,14 +62,14 @@ def test_filter_of_known_text_at_two_corners():
     assert values["r1_ohm"] == pytest.approx(2.4e3)
     assert values["r3_ohm"] == pytest.approx(2.4e3)
     # each node's wire load joins its filter capacitor
-    assert values["c1_f"] == pytest.approx(180e-12 + 0.15e-15, rel=1e-12)
-    assert values["c2_f"] == pytest.approx(3.7e-12 + 0.15e-15, rel=1e-12)
-    assert values["c3_f"] == pytest.approx(1.4e-12 + 0.15e-15, rel=1e-12)
+    assert values["c1_f"] == pytest.approx(180e-12 + 0.15e-15, rel=1e-12, abs=0)
+    assert values["c2_f"] == pytest.approx(3.7e-12 + 0.15e-15, rel=1e-12, abs=0)
+    assert values["c3_f"] == pytest.approx(1.4e-12 + 0.15e-15, rel=1e-12, abs=0)
 
     values = blocks.filter_values(REFERENCE, {**SLOW, "rscale": 0.8, "cscale": 1.2})
     assert values["r1_ohm"] == pytest.approx(1.92e3)
-    assert values["c1_f"] == pytest.approx(216e-12 + 0.15e-15, rel=1e-12)
-    assert values["c3_f"] == pytest.approx(1.68e-12 + 0.15e-15, rel=1e-12)
+    assert values["c1_f"] == pytest.approx(216e-12 + 0.15e-15, rel=1e-12, abs=0)
+    assert values["c3_f"] == pytest.approx(1.68e-12 + 0.15e-15, rel=1e-12, abs=0)
 
 
 def test_filter_of_the_circuit_follows_the_corner():
@@ -102,7 +102,7 @@ C2 vss a 3.7p
 """
     values = blocks.filter_values(text, TYPICAL)
     assert values == pytest.approx({"r1_ohm": 2.4e3, "c1_f": 180e-12, "c2_f": 3.7e-12,
-                                    "r3_ohm": 2.4e3, "c3_f": 1.4e-12})
+                                    "r3_ohm": 2.4e3, "c3_f": 1.4e-12}, rel=1e-9, abs=0)
 
 
 def garble(pattern, replacement, text=FILTER):
@@ -334,7 +334,7 @@ def test_edge_pwl_places_each_cycle():
     text = blocks.edge_pwl(2e-9, [0.0, -16.0, 4.0], 0.5e-9, 1.2e-9)
     values = [float(x.replace("{vdd}", "1")) for x in text[4:-1].split()]
     times, levels = values[0::2], values[1::2]
-    assert times[:2] == [0.0, pytest.approx(2e-9 - 10e-12)]
+    assert times[:2] == [0.0, pytest.approx(2e-9 - 10e-12, rel=1e-9, abs=0)]
     rises = [0.5 * (times[k] + times[k + 1]) for k in range(1, len(times), 4)]
     assert rises == pytest.approx([2e-9, 3.2e-9 - 16e-12, 4.4e-9 + 4e-12], abs=1e-18)
     falls = [0.5 * (times[k] + times[k + 1]) for k in range(3, len(times), 4)]
@@ -609,7 +609,7 @@ def test_assembly_of_known_figures():
     assert figures["window_v"] == [0.15, 0.55]
     assert figures["reset_pulse_s"] == 38e-12
     # switch point minus zero-charge point, not the other way round
-    assert figures["sampler_offset_s"] == pytest.approx(-7e-12)
+    assert figures["sampler_offset_s"] == pytest.approx(-7e-12, rel=1e-9, abs=0)
     assert figures["sampler_code"] == 16
     assert figures["sampler_vctrl_v"] == 0.35
     assert figures["divider_latency_s"] == 49e-12

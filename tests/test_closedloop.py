@@ -82,9 +82,9 @@ def test_phase_error_before_takes_the_largest_of_sixteen():
     errors[25] = 2e-12
     errors[26] = 9e-12
     trace = SimpleNamespace(phase_error_s=errors)
-    assert phase_error_before(trace, 25) == pytest.approx(3e-12)
-    assert phase_error_before(trace, 26) == pytest.approx(9e-12)
-    assert phase_error_before(trace, 41) == pytest.approx(9e-12)
+    assert phase_error_before(trace, 25) == pytest.approx(3e-12, rel=1e-9, abs=0)
+    assert phase_error_before(trace, 26) == pytest.approx(9e-12, rel=1e-9, abs=0)
+    assert phase_error_before(trace, 41) == pytest.approx(9e-12, rel=1e-9, abs=0)
     assert phase_error_before(trace, 42) == 0.0
 
     # too few cycles, or a missing divider edge, gives no figure

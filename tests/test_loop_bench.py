@@ -475,7 +475,7 @@ def test_drifting_divider_runs_every_lengthening(tmp_path, monkeypatch):
     # the divider period 0.1 ps long moves the window mean by 1.6 ps
     checks = run_settling(tmp_path, monkeypatch, 4e-9 + 0.1e-12)
     assert [round(a * 1e9) for a, _ in checks] == [200, 240, 280]
-    assert all(shift == pytest.approx(1.6e-12, rel=0.02) for _, shift in checks)
+    assert all(shift == pytest.approx(1.6e-12, rel=0.02, abs=0) for _, shift in checks)
 
 
 def test_unknown_argument_fails_before_any_run():

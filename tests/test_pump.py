@@ -66,8 +66,8 @@ def test_cycle_charge_of_rectangular_pulses():
     current[(t >= 1e-9) & (t < 1.05e-9)] = 35e-6
     current[(t >= 5e-9) & (t < 5.02e-9)] = -35e-6
     charge = pump.cycle_charge(t, current, [0.5e-9, 4.5e-9], 3.4e-9)
-    assert charge[0] == pytest.approx(35e-6 * 50e-12, rel=0.03)
-    assert charge[1] == pytest.approx(-35e-6 * 20e-12, rel=0.06)
+    assert charge[0] == pytest.approx(35e-6 * 50e-12, rel=0.03, abs=0)
+    assert charge[1] == pytest.approx(-35e-6 * 20e-12, rel=0.06, abs=0)
 
 
 def test_cycle_charge_rejects_windows_outside_the_run():
