@@ -96,6 +96,10 @@ budget: deps
 	$(PYTHON) benches/budget.py page --json build/budget/tt.json --json build/budget/ss.json \
 	  --json build/budget/ff.json --page doc/budget.rst
 
+# wire loads doubled at every corner, the ring's layout tolerance and the coupling cases, into doc/wireload.rst
+wireload: deps cosim
+	$(PYTHON) benches/wireload.py all --run-baseline --workers 4
+
 datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@false

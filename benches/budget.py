@@ -126,11 +126,12 @@ def print_budget(label, result, shares=SHARES_PS):
         print(f"{label}_source_{key}_ps = {value * 1e12:.3f}")
     for share, value in result.jitter_by_share_s.items():
         key = share.replace(" ", "_")
+        print(f"{label}_share_{key}_ps = {value * 1e12:.3f}")
         allowed = shares.get(share)
-        verdict = "" if allowed is None else (f" (share {allowed} ps, "
-                                              + ("within" if value * 1e12 <= allowed
-                                                 else "above") + ")")
-        print(f"{label}_share_{key}_ps = {value * 1e12:.3f}{verdict}")
+        if allowed is not None:
+            verdict = "within" if value * 1e12 <= allowed else "above"
+            print(f"{label} share {share}: {value * 1e12:.3f} ps, {verdict} its "
+                  f"{allowed} ps")
 
 
 def corner_budget(folder, plant, integer_point, fractional_point, workers=2):
@@ -174,7 +175,10 @@ def report(figures):
     print(f"jitter_integer_ps = {figures['integer'].total_s * 1e12:.3f}")
     print(f"jitter_fractional_ps = {figures['fractional'].total_s * 1e12:.3f}")
     print(f"frac_spur_dbc = {worst.dbc:.2f}")
-    print(f"frac_spur_word = {worst.name}")
+    print(f"worst fractional spur: word {worst.name}")
+    print(f"cpu_ring_noise_s = {figures['ring']['cpu_s']:.0f}")
+    print(f"cpu_loop_noise_s = {figures['loop']['cpu_s']:.0f}")
+    print(f"cpu_quantization_s = {model['cpu_s']:.0f}")
 
 
 def summary(figures, plant_name):

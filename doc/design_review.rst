@@ -171,8 +171,11 @@ added T1 to T5. L1 is the repair of the loop gain that the measured ring needed.
        wrongly. No row failed.
      - minor
      - Budgets restated (3.2 ps integer, 6 ps fractional).
-     - Not built yet: unit test of the jitter budget against a white quantization input of
-       known integral, which comes with the jitter budget.
+     - ``tests/test_noise_budget.py``: a white quantization input of known integral through a
+       first-order loop, the integration limits and the factor between single-sideband phase
+       noise and rms jitter (a factor of two or swapped limits fail), and the transfer of each
+       source checked against the loop equations. ``tests/test_quantization.py``: a single
+       tone of known level for the spur figure.
    * - R17
      - A full transistor settling run would take about 47 minutes a corner.
      - moderate
@@ -298,9 +301,11 @@ changed circuits and benches.
        pump's mirrors and trim switches also load. The ring moved 34.7 GHz/V from nbias against
        7.4 GHz/V from vctrl, and the noise of nbias alone would have given about 18 ps rms.
      - serious
-     - qs_ringbias: eight pbias units copied into the ring's own diode, a 500 kohm and 2 pF
-       filter (160 kHz), and a switch that bypasses the resistor while preset is high.
-     - vco bench: rbias settles 110, 163 and 70 ns after pd falls (tt, ss, ff), the ring's gain
+     - qs_ringbias: pbias units copied into the ring's own diode, a filter (500 kohm and 2 pF
+       at first, 10 Mohm and 12 pF behind 64 units since T1), and a switch that bypasses the
+       resistor while preset is high.
+     - vco bench: rbias settled 110, 163 and 70 ns after pd falls (tt, ss, ff; 86, 120 and
+       55 ns since T1), the ring's gain
        from rbias is 30.9, 23.3 and 38.4 GHz/V beside 7.79, 7.01 and 8.51 GHz/V from vctrl,
        and opening the bypass moves the ring by 0.22 MHz at most. The spur bench takes the
        ripple on rbias with its own gain (design failure "Ring bias shared with the pump").
@@ -385,8 +390,17 @@ changed circuits and benches.
      - A ring bias filter with ten times less noise density from 0.1 to 5 MHz (more
        capacitance, or less resistance and more capacitance), a precharge that keeps the bias
        line inside its 200 ns budget, and less of the ring's current taken from this line.
-     - Not built yet. The noise budget (``make budget``, jitter_integer at every corner) will
-       carry it, with the ring bias line as a source of its own.
+       Built as 10 Mohm and 12 pF (corner near 1.3 kHz) behind one copy and diode pair of 64
+       units, which alone charges the line through the bypass, so the same pair sets the level
+       during and after preset (design failure "Ring bias precharge too weak for the larger
+       filter" has the two attempts before it). The ring still takes its fixed share from this
+       line (its gain there is about four times its vctrl gain).
+     - ``make budget`` and the model bench give the ring bias line as a source of its own:
+       0.24 / 0.20 / 0.32 ps rms at tt / ss / ff (estimate, make budget on 4eabe5e), against
+       2.27 / 1.47 / 3.39 ps in a closed-form check on the 500 kohm, 2 pF line. The line's
+       density is 10 to 18 times lower at 100 kHz and 26 to 27 times lower at 1 and 5 MHz
+       (``benches/bias_noise.py``), and the vco bench's rbias settles in 86 / 120 / 55 ns
+       (153 ns at ss and -40 C) of the 200 ns bias wait.
    * - T2
      - The ring's control mirrors run at 9 to 11 /V of gm/ID and each tail copies them six
        times. Their thermal noise alone is worth about 23 nV/rtHz on vctrl, 3.8 to 4.4 ps rms at
@@ -395,19 +409,24 @@ changed circuits and benches.
      - Less noise per unit of current in the control path (lower gm/ID, a smaller copy ratio
        with more reference current, or degeneration) and a bias-line gain below about twice the
        vctrl gain. The oscillator's share of the budget holds the bias line and the mirrors.
-     - Not built yet. The noise budget (``make budget``) will give the mirrors as a source of
-       their own at every corner.
+     - ``make budget`` gives the control mirrors as a source of their own: 4.53 ps rms at tt
+       with a copy ratio of six (first budget run), 2.60 / 2.84 / 2.38 ps at tt / ss / ff with
+       the whole control path at three times its current and a copy ratio of two (make budget
+       on 4eabe5e, estimate). jitter_integer is met (3.44 / 4.06 / 2.97 ps against 5), but the
+       oscillator as a whole stays above its 2.5 ps share (3.31 / 3.92 / 2.85 ps), so it stays
+       in the pending list. Nbias, the fixed share device, gives about 60 % of the mirrors'
+       noise.
    * - T3
      - The spur row's margin holds only for ideal supplies and no coupling. At 30 GHz/V on a
        2 pF line, 0.1 fF from a rail-to-rail 250 MHz net onto the ring's bias line gives about
        -57 dBc and 1.3 fF reaches -35 dBc. On vctrl 0.1 fF gives about -71 dBc, and 1 mV of
        250 MHz ripple on the ring's supply about -52 dBc.
      - moderate
-     - The T1 capacitor lowers the bias line's coupling by about 20 dB. The datasheet says that
-       the spur row leaves out supply ripple and coupling.
-     - Not built yet. The wire-load study (``make wireload``) will carry the coupling cases
-       (0.1 and 1 fF from ref and from div onto the ring's bias line and onto vctrl) and a 1 mV
-       supply ripple case.
+     - The T1 capacitor (12 against 2 pF) lowers the bias line's coupling by about 16 dB. The
+       datasheet says that the spur row leaves out supply ripple and coupling.
+     - ``make wireload`` runs the coupling cases (0.1 and 1 fF from ref and from div onto the
+       ring's bias line and onto vctrl) and a 1 mV supply ripple case at tt, ss and ff, in
+       doc/wireload.rst.
    * - T4
      - CI took 95 minutes and 447 CPU-minutes on 8 cores, because the loop bench at ff is a
        serial chain of 71 CPU-minutes that sign-off started 15 minutes in, and the budget, the
