@@ -116,6 +116,15 @@ run's line also gives the small-signal code nearest 4.2 MHz beside the code the 
 the bandwidth after each of the two measurements (R8), and the phase error just before the first
 probe (Q2).
 
+Then the bench takes the jitter rows at the band and trim code that the 6.0 GHz integer and the
+5.3 GHz fractional cold starts ended with (benches/budget.py, doc/budget.rst). The ring's and
+the loop's noise comes from .noise and charge-kick runs at the 6.0 GHz bias point, and each
+source reaches the output through that loop's G(s). The fractional figure adds the modulator's
+quantization noise from a time-domain run of the plant locked at the 5.3 GHz word, which carries
+the folding by the pump's up and down mismatch, and ``frac_spur_dbc`` is the largest line of
+the plant's output spectrum over five words (5.3 GHz, and fractions of 1/65536, 1/2, 1/16 and
+1/256). These figures are estimates.
+
 What the trim does over corners
 -------------------------------
 

@@ -377,3 +377,25 @@ def test_page_lists_a_failed_run_and_the_tolerated_load(tmp_path):
     assert "fails at +6 %" in text and "about 6 % more capacitance" in text
     assert "failed: no operating point" in text
     assert "circuits of commit abc1234, except qs_ringbias (working tree, uncommitted" in text
+
+
+def test_merged_study_takes_the_second_run_of_a_bench():
+    first = {"part": "study", "run": {"command": "a", "commit": "c", "date": "d"},
+             "changed": [], "baseline": "b", "benches": ["loop", "model"],
+             "corners": ["tt"],
+             "runs": [{"bench": "loop", "corner": "tt"}, {"bench": "model", "corner": "tt",
+                                                           "failed": "garbled"}],
+             "table": [{"row": "lock_phase", "verdict": "met"},
+                       {"row": "phase_margin", "verdict": "failed: garbled"}]}
+    second = {"part": "study", "run": {"command": "again", "commit": "e", "date": "f"},
+              "changed": [], "benches": ["model"], "corners": ["tt"],
+              "runs": [{"bench": "model", "corner": "tt"}],
+              "table": [{"row": "phase_margin", "verdict": "met"}]}
+    merged = wireload.merged_study(first, second)
+    assert [entry["verdict"] for entry in merged["table"]] == ["met", "met"]
+    assert [run.get("failed") for run in merged["runs"]] == [None, None]
+    assert merged["rerun"]["run"]["command"] == "again"
+    with pytest.raises(wireload.StudyError):
+        wireload.merged_study(first, dict(second, corners=["ss"]))
+    with pytest.raises(wireload.StudyError):
+        wireload.merged_study(first, dict(second, benches=["spur"]))

@@ -64,9 +64,11 @@ Other targets:
 | `make calibrate` | the logic's trim target and settling wait from cold starts at every corner |
 | `make coldstart` | cold starts from 4.5 to 7.0 GHz in 50 MHz steps at every corner, into doc/coldstart.rst |
 | `make sampler` | the sampler's switch point going up and down against the pump's zero-charge point, eight seeds at tt, ss, ff and ff 125 C 0.665 V, into doc/sampler.rst (design review R6; about 40 CPU-minutes, not in sign-off) |
+| `make budget` | the jitter estimate by source at tt, ss and ff from the committed plant files, into doc/budget.rst and doc/phase_noise_tt.png (about 8 CPU-minutes a corner, not in sign-off; the model bench prints the same rows at its own trimmed points) |
+| `make wireload` | the wire-load study: the vco, divider, spur, model and loop benches at every corner with cwire at 0.15 and 0.30 fF, the ring's layout tolerance and the coupling cases, into doc/wireload.rst (about 6 CPU-hours, not in sign-off) |
 | `make test` | unit tests only |
 
-`make budget`, `make wireload` and `make datasheet` are not built yet and stop with an error.
+`make datasheet` is not built yet and stops with an error.
 
 ## Results
 
