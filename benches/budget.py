@@ -315,7 +315,9 @@ up and down mismatch, from the loop model's own time-domain run.
 The detector and divider edges are upper estimates. Each gate's noise is read at its static
 switching point and divided by its slew, which overstates a gate that passes its switching
 point faster than its noise decorrelates (by about 1.4 to 2 times for these gates). The pump's
-noise is taken as gated by its on-time in lock.
+noise is taken as gated by its on-time in lock. The thermal noise of the ring's tails is
+counted twice, in the tails' own line (the control current's low-frequency noise) and again
+through the impulse sensitivity, so the oscillator's figure is a little high.
 
 The runs of this page (``make budget``), one a corner:
 

@@ -189,7 +189,7 @@ def test_noise_group(device, group):
 
 
 def test_group_split_of_a_noise_file():
-    freq, vectors = ring_noise.read_noise(CASES / "control_groups.raw")
+    freq, vectors = ring_noise.read_noise(CASES / "control_groups_noise.txt")
     assert freq == pytest.approx([1e3, 1e4, 1e5])
     devices, total, referred = ring_noise.device_noise(vectors)
     assert sorted(devices) == sorted(["n.xbias.nn1a", "r.xrb.rfilt", "n.xvco.npsum", "r.xvco.rdeg",
@@ -202,7 +202,7 @@ def test_group_split_of_a_noise_file():
 
 
 def test_groups_that_miss_a_device_fail():
-    _, vectors = ring_noise.read_noise(CASES / "control_groups.raw")
+    _, vectors = ring_noise.read_noise(CASES / "control_groups_noise.txt")
     devices, total, _ = ring_noise.device_noise(vectors)
     del devices["r.xrb.rfilt"]
     with pytest.raises(spice.SimError):
@@ -210,7 +210,7 @@ def test_groups_that_miss_a_device_fail():
 
 
 def test_empty_or_garbled_noise_files_fail(tmp_path):
-    text = (CASES / "control_groups.raw").read_text()
+    text = (CASES / "control_groups_noise.txt").read_text()
     empty = tmp_path / "empty.raw"
     empty.write_text("")
     cut = tmp_path / "cut.raw"
@@ -225,7 +225,7 @@ def test_empty_or_garbled_noise_files_fail(tmp_path):
 
 
 def test_noise_file_without_device_vectors_fails(tmp_path):
-    _, vectors = ring_noise.read_noise(CASES / "control_groups.raw")
+    _, vectors = ring_noise.read_noise(CASES / "control_groups_noise.txt")
     bare = {name: vectors[name] for name in ("onoise_spectrum", "inoise_spectrum")}
     with pytest.raises(spice.SimError):
         ring_noise.device_noise(bare)

@@ -57,7 +57,7 @@ Other targets:
 | `make tables` | gm/ID and delay tables at each corner, into build/tables/ |
 | `make vco`, `make divider`, `make pump`, `make spur` | one block bench at `CORNER` |
 | `make divider-highest` | the divider's highest working input at `CORNER` (not in sign-off) |
-| `make crossings` | each block's shortest bench at the four crossings of the corners, two at a time, into doc/crossings.rst (`python3 benches/crossings.py --workers 4` runs four at a time: about an hour of wall time on this 8-core machine, run of 5103efa) |
+| `make crossings` | each block's shortest bench at the four crossings of the corners, two at a time, into doc/crossings.rst (`python3 benches/crossings.py --workers 3` took 73 minutes beside the wire-load study on 4eabe5e, and three of its runs timed out under that load; `--crossing` and `--block` run a part again, `--out` writes it elsewhere) |
 | `make model-bench` | the model bench at `CORNER`, block runs included |
 | `make logic` | the logic bench: reset test and the cases around the model's plant at tt |
 | `make plant` | block figures at tt, ss and ff into tests/cases (about 4 minutes of CPU a corner) |
@@ -74,56 +74,55 @@ Other targets:
 
 Every figure below is from a schematic-level ngspice run on the ASAP7 models, at the corner
 named (tt 0.70 V 25 C, ss 0.665 V 125 C with passives +20%, ff 0.735 V -40 C with passives
--20%). Nothing is extracted, because no analog layout is drawn on ASAP7. None of it is signed
-off: `signoff run` ends in SIGNOFF OPEN on this revision, because the jitter and flow rows are
-not built yet; `signoff/pending` lists these and everything else still open.
+-20%). Nothing is extracted, because no analog layout is drawn on ASAP7. The jitter rows are
+estimates. None of it is signed off: `signoff run` ends in SIGNOFF OPEN on this revision,
+because the flow rows are not built yet; `signoff/pending` lists these and everything else still
+open.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| band_floor (GHz) | at most 4.0 | 2.3728 | 1.5223 | 3.8264 | vco bench, worst of nominal and eight seeds |
-| band_ceiling (GHz) | at least 7.0 | 10.3787 | 7.3510 | 14.5755 | vco bench, worst of nominal and eight seeds |
-| band_overlap (%) | at least 20 | 49.93 | 41.38 | 57.30 | vco bench |
+| band_floor (GHz) | at most 4.0 | 2.3403 | 1.5165 | 3.7446 | vco bench, worst of nominal and eight seeds |
+| band_ceiling (GHz) | at least 7.0 | 10.5786 | 7.4490 | 14.9528 | vco bench, worst of nominal and eight seeds |
+| band_overlap (%) | at least 20 | 49.84 | 41.54 | 57.08 | vco bench |
 | divide_ratio (wrong periods) | 0 | 0 | 0 | 0 | divider bench, 8.0 GHz input from a ring stage copy |
 | divider_edge (ps p-p) | at most 2 | 0.074 | 0.122 | 0.050 | divider bench, modulator sequence |
-| reference_spur (dBc) | at most -35 | -105.05 | -107.79 | -100.02 | spur bench, worst of eight seeds |
-| lock phase (ps p-p, last 16 cycles) | at most 5 | 0.518 | 0.619 | 0.233 | loop bench, settling run |
-| lock frequency (ppm) | at most 100 | 8.39 | 10.40 | 3.72 | loop bench, settling run |
+| reference_spur (dBc) | at most -35 | -105.34 | -107.91 | -100.12 | spur bench, worst of eight seeds |
+| lock phase (ps p-p, last 16 cycles) | at most 5 | 0.505 | 0.646 | 0.238 | loop bench, settling run |
+| lock frequency (ppm) | at most 100 | 7.73 | 10.63 | 3.44 | loop bench, settling run |
 | lock count (wrong periods) | 0 | 0 | 0 | 0 | loop bench, step run |
 | lock correction (wrong cycles) | 0 | 0 | 0 | 0 | loop bench, step run |
-| power (mW) | at most 12 | 1.655 | 1.221 | 2.215 | loop bench, step run |
-| model_agreement (%) | at most 20 | 12.37 | 16.05 | 6.97 | loop bench, step run against the model |
-| bandwidth_low (MHz) | at least 3.0 | 4.228 | 3.896 | 3.738 | model bench |
-| bandwidth_high (MHz) | at most 5.5 | 4.680 | 4.868 | 4.283 | model bench |
-| phase_margin (deg) | at least 50 | 64.32 | 62.44 | 60.69 | model bench |
-| cold_start (us) | at most 10 | 7.368 | 7.864 | 7.120 | model bench |
+| power (mW) | at most 12 | 2.400 | 1.761 | 3.200 | loop bench, step run |
+| model_agreement (%) | at most 20 | 11.87 | 14.86 | 5.13 | loop bench, step run against the model |
+| bandwidth_low (MHz) | at least 3.0 | 4.193 | 3.908 | 3.790 | model bench |
+| bandwidth_high (MHz) | at most 5.5 | 4.629 | 5.093 | 4.308 | model bench |
+| phase_margin (deg) | at least 50 | 64.34 | 62.06 | 60.86 | model bench |
+| cold_start (us) | at most 10 | 7.368 | 7.852 | 7.208 | model bench |
+| jitter_integer (ps rms, estimate) | at most 5 | 3.368 | 3.865 | 3.040 | model bench, budget at the trimmed 6.0 GHz loop |
+| jitter_fractional (ps rms, estimate) | at most 30 (stretch 20) | 5.019 | 5.411 | 4.527 | model bench, budget and quantization at the trimmed 5.3 GHz loop |
+| fractional_spur (dBc, stretch) | at most -35 | -22.31 | -23.22 | -22.06 | model bench, worst of five words (missed, gates nothing) |
 | logic_bench (failed cases) | 0 | 0 | | | logic bench, 20 cases |
 | logic_reset (unknown bits) | 0 | 0 | | | logic bench, reset test |
 
 The table comes from the CI run of `signoff run signoff/quollsynth.toml` (.ci/run on a clean
-clone of 60a3eb2 with an empty HOME). The CI run of 0fcd9f5 (the same, on the commit that moved
-the ring's band search into one helper, benches/ring.py, and the documents after 60a3eb2) gave
-every one of the 52 figures to the last printed digit.
-
-doc/rows_before_after.rst sets every row of that run beside the CI run of 7f80e25, before the
-arrays of the bias core, ring bias, pump and control path were drawn as single instances with a
-multiplier (doc/multiplier.rst). The figures that moved did so for two reasons. The logic's trim
-target and settling wait were calibrated again on the new plant files (0x4042 and 675 cycles,
-from 0x4143 and 800), which moved the model bench's lowest bandwidth at tt and ff, the margin at
-ff and every cold start (by 0.5 us, the shorter wait). On the new circuits with the old values
-the model bench gave the old rows (4.050 / 4.680 MHz, 64.31 deg, 7.864 us at tt and 3.650 /
-4.283 MHz, 60.37 deg, 7.620 us at ff, model bench on 75dfa5b outside CI). The settling run's
-frequency error moved by 0.62, -0.29 and 0.03 ppm (tt, ss, ff), 2.5 fs a cycle at most, which the
-run's tolerances do not resolve; on the old circuits the present loop bench gave the old figures
-to the last digit (loop bench on 0879daf and efcc2b5 outside CI). The seed rows (band_floor,
-band_ceiling, reference_spur) draw new offsets, because an instance with m gets the offset of m
-devices in parallel, and each is met.
+clone of 6156616 with an empty HOME); the 0.15 fF runs of the wire-load study on 4eabe5e gave the
+same figures. Against the CI run of 0fcd9f5 the rows moved with the two circuit changes that the
+jitter budget asked for (design review T1 and T2): the ring's bias line now has 10 Mohm and 12 pF
+behind a 64-unit pair, and the ring's control path runs at three times its current with a copy
+ratio of two. The bands moved by under 1 % and the plant files were rebuilt on the new circuits
+(`make plant` on 4eabe5e). Power at tt rose from 1.655 to 2.400 mW, about 0.6 mW of it the control
+path and 0.1 mW the bias line's pair. The seed rows draw new offsets, because the larger arrays
+get the offset of more devices in parallel (the ff floor's margin to 4.0 GHz grew from 174 to
+255 MHz, the ss ceiling's to 7.0 GHz from 351 to 449 MHz). The model rows moved by the new
+plant: bandwidth_high at ss rose from 4.868 to 5.093 MHz, 0.41 MHz inside its limit, and the
+worst hold margin at ss fell from 3.63 to 3.37 % (vco bench). doc/rows_before_after.rst sets the
+run of 60a3eb2 beside that of 7f80e25, before the arrays with m.
 
 The settling run holds the ring and divider as an XSPICE oscillator fitted to the transistor
 ring at that corner, and the step run has the whole loop on transistors with the modulator in
 d_cosim (doc/loop.rst); both hold the pump at the small-signal code for 4.2 MHz at 6.0 GHz
 (14, 15 and 15 at tt, ss and ff). The step run is 56 reference cycles long; its undershoot
-peaked at cycles 50, 50 and 49 (the model's at 49, 50 and 47), and the bench fails when either
-peaks within three cycles of the window's end. Power is the mean of the main supply over the
+peaked at cycles 50, 50 and 47 (the model's at 50, 51 and 47), and the bench fails when either
+peaks within three cycles of the window's end, which the model at ss now misses by one cycle. Power is the mean of the main supply over the
 stepped part of the step run, and only the typical corner is a row of the specification. The
 model rows come from cold starts of the logic's RTL around the loop model, whose block figures
 the model bench measures on transistors at that corner; they are schematic figures through the
@@ -131,15 +130,15 @@ model. The logic bench runs at tt only, around the committed tt block figures.
 
 Other figures:
 
-- The ring's gain near 6 GHz is 7.68 GHz/V from vctrl and 30.17 GHz/V from its own bias line at
-  tt (6.61 and 22.11 at ss, 8.39 and 37.92 at ff; spur bench, CI). The line settles 110, 163 and
-  70 ns after pd falls (vco bench, CI). The pump's window at code 16 is 0.168 to 0.523 V (tt),
+- The ring's gain near 6 GHz is 7.68 GHz/V from vctrl and 30.02 GHz/V from its own bias line at
+  tt (6.59 and 22.01 at ss, 8.39 and 37.67 at ff; spur bench, CI). The line settles 86, 120 and
+  55 ns after pd falls (vco bench, CI). The pump's window at code 16 is 0.168 to 0.523 V (tt),
   0.199 to 0.445 V (ss) and 0.138 to 0.598 V (ff), and every lock voltage from 4.0 to 7.0 GHz
   lies inside it (vco bench, CI).
 - The ring drifts by -2.96 to +3.09 % at a fixed code over -40 to 125 C and 0.665 to 0.735 V
   (`make vco-drift` on 93e50a6, tt models, band 4 at 0.35 V, schematic; not run again on the
-  arrays with m). Every target from 4.0 to 7.0 GHz sits at least 6.82 % (tt), 3.63 % (ss) and
-  7.22 % (ff) inside the ends, within the pump's window, of the band that band search keeps for
+  arrays with m or on the control path of 4eabe5e). Every target from 4.0 to 7.0 GHz sits at
+  least 6.79 % (tt), 3.37 % (ss) and 7.87 % (ff) inside the ends, within the pump's window, of the band that band search keeps for
   it (vco bench, CI; the band is the one whose frequency at the preset voltage is nearest half
   way between the target and its trim ratio, as band search chooses it). Logic bench case
   q1_drift moves the ring over that whole drift after lock at 4.0 and 7.0 GHz, and lock holds.
@@ -152,22 +151,55 @@ Other figures:
   spur bench's eight seeds the sampler's offset from the zero-charge point is at worst -7.87 ps
   (tt), -9.87 ps (ss), +8.47 ps (ff) and -9.85 ps at ff transistors with 125 C and 0.665 V,
   inside R6's 10 ps but within 0.15 ps of it at ss and at that crossing. No seed showed
-  hysteresis at the 1 ps step. The spur's spread over the eight seeds is 20.92 dB (tt),
-  27.77 dB (ss) and 23.40 dB (ff) (spur bench, CI).
-- Model bench (CI): the fastest band that band search visits is 8.32 GHz (tt), 6.66 GHz (ss)
-  and 8.66 GHz (ff), against the divider's highest working input of at least 12.0 GHz at every
+  hysteresis at the 1 ps step. The spur's spread over the eight seeds is 22.52 dB (tt),
+  22.86 dB (ss) and 32.82 dB (ff) (spur bench, CI).
+- Model bench (CI): the fastest band that band search visits is 8.30 GHz (tt), 6.65 GHz (ss)
+  and 8.63 GHz (ff), against the divider's highest working input of at least 12.0 GHz at every
   corner (`make divider-highest`, before the arrays with m). The worst-offset target is 5.24 GHz
-  at tt and ss (band 3, code 16, 4.23 MHz; band 5, code 16, 3.90 MHz) and 6.66 GHz at ff
-  (band 3, code 14, 3.80 MHz).
-- Crossings (`python3 benches/crossings.py --workers 4` on 5103efa, before the arrays with m,
-  outside CI, schematic; doc/crossings.rst): every block's shortest bench ran at all four
-  crossings, none failed and every row was met. ss -40 C / ff 125 C 0.665 V / ff with passives
-  +20 % / ss with passives -20 %: vco floor 1.68 / 3.44 / 2.17 / 2.46 GHz, ceiling 8.00 / 13.53 /
-  9.44 / 10.18 GHz, overlap 40.8 / 49.6 / 51.1 / 45.9 %, hold margin 2.87 / 3.02 / 7.14 / 2.67 %,
-  no lock voltage outside the pump's window; divider 0 wrong periods, edge 0.066 / 0.083 / 0.048
-  / 0.121 ps; bias start-up 116 / 40 / 67 / 45 ns against the 200 ns wait; settling run 0.732 /
-  0.267 / 0.808 / 0.152 ps and 11.98 / 4.31 / 13.67 / 2.59 ppm. The crossings were not run
-  again on the arrays with m.
+  at tt and ss (band 3, code 16, 4.22 MHz; band 5, code 16, 3.91 MHz) and 5.25 GHz at ff
+  (band 1, code 15, 3.81 MHz).
+- Crossings (`python3 benches/crossings.py --workers 3` on the circuits of 4eabe5e, outside CI,
+  schematic; doc/crossings.rst): every block's shortest bench ran at all four crossings. Three
+  runs timed out with the machine loaded near 15 (the vco bench at ss -40 C and at ff 125 C
+  0.665 V, the divider bench at ss -40 C) and ran again on a quiet machine (doc/crossings_retry.rst),
+  so every block has run at every crossing; none failed there and every row was met. ss -40 C /
+  ff 125 C 0.665 V / ff with passives +20 % / ss with passives -20 %: vco floor 1.67 / 3.43 /
+  2.18 / 2.40 GHz, ceiling 7.97 / 13.53 / 9.93 / 10.15 GHz, overlap 40.8 / 49.7 / 50.7 / 45.9 %,
+  hold margin 3.25 / 3.52 / 6.27 / 2.63 %, rbias settled in 153 / 51 / 112 / 69 ns; divider 0
+  wrong periods, edge 0.066 / 0.083 / 0.048 / 0.121 ps; bias start-up 116 / 40 / 67 / 45 ns
+  against the 200 ns wait; settling run 0.588 / 0.212 / 0.578 / 0.213 ps and 10.75 / 3.69 /
+  9.68 / 3.70 ppm.
+- Jitter budget (`make budget` on 4eabe5e, from the committed plant files, an estimate from
+  schematic .noise and charge kicks through the loop model; doc/budget.rst and
+  doc/phase_noise_tt.png): 3.44 / 4.06 / 2.97 ps rms integer at 6.0 GHz (tt / ss / ff) and
+  4.97 / 5.39 / 4.84 ps fractional at 5.3 GHz. The oscillator gives 3.31 / 3.92 / 2.85 ps, above
+  its 2.5 ps share: its control mirrors 2.60 / 2.84 / 2.38 ps and its own devices through the
+  impulse sensitivity 1.95 / 2.60 / 1.45 ps. The filter resistors give 0.92 / 1.04 / 0.81 ps,
+  pump and detector 0.22 / 0.27 / 0.19 ps, divider and resync 0.08 / 0.11 / 0.06 ps and the
+  reference 0.07 ps, each within its share. Quantization of the modulator adds 3.3 to 3.8 ps
+  at 5.3 GHz, of which the pump's folding is under 1 ps. The two circuit changes of this
+  revision came from the budget: the ring's bias line (design review T1) went from 500 kohm and
+  2 pF to 10 Mohm and 12 pF behind one 64-unit pair (its share from 2.3 / 1.5 / 3.4 ps in a
+  closed-form check to 0.24 / 0.20 / 0.32 ps), and the ring's control path runs at three times
+  its current with a copy ratio of two (T2; its mirrors from 4.53 to 2.60 ps at tt, for about
+  0.6 mW). The worst fractional spur of the loop model is -22.3 / -23.2 / -22.1 dBc, at
+  7.81 MHz for a fraction of 1/16, above the -35 dBc stretch row.
+- Wire-load study (`make wireload` on 4eabe5e, schematic with estimated wire loads, outside CI;
+  doc/wireload.rst): with cwire doubled to 0.30 fF every row that gave a figure stays met. The
+  largest moves: band_ceiling -0.13 GHz at ss (29 % of its margin), bandwidth_high at ss from
+  5.093 to 5.495 MHz (99 % of its margin), divider_edge +0.10 ps at ss, the reference spur
+  1.2 to 2.8 dB up. The loop bench at ff stopped in its start search and at ss the model
+  undershoot peaked within the step window's guard, so those cells have no figure (pending,
+  wireload_loop; design failure "Ring bias line pulled low by the solver's shunt").
+- Layout tolerance of the ring (same study, circuits of 4eabe5e): with capacitance added on every
+  ring node, band_ceiling fails at ss at +6.7 % of each node's own capacitance, a ring at about
+  0.94 of its schematic speed; at ff every band row holds to +50 %. The band plan therefore
+  tolerates very little layout parasitic at ss, against the 0.45 to 0.8 of an extracted ring on
+  other kits (pending, layout_tolerance).
+- Coupling and supply (design review T3, same study, estimate): 1 fF from the reference onto the
+  ring's bias line gives -48.7 dBc at worst, onto vctrl -48.8 dBc, from the divider output onto
+  the bias line -57.0 dBc, and 1 mV of 250 MHz ripple on the ring's supply -45.2 dBc; the
+  reference spur row leaves all of these out.
 - `make calibrate` on the plant files of ccc4582 (model, from schematic block figures) gives
   the trim targets 0x42 (k_trim 1 to 6) and 0x40 (k_trim 0) and a wait of 675 cycles (1.25 times
   526, ss at 5.0 GHz integer), now the logic's reset values. It first stopped twice, on a fit
@@ -179,41 +211,44 @@ Other figures:
 
 ## CI time
 
-CPU seconds a corner, from the CI run of 0fcd9f5 with one ngspice thread a run. Sign-off runs
-several benches at once (eight runs at one time in the run of 60a3eb2), and the loop bench runs up to three processes
-of its own, so the machine is loaded above its 8 cores for the first ten minutes (a load average
-near 14 in the run of 60a3eb2) and the figures include waiting. The run of 60a3eb2, on the same
-circuits and benches, took less CPU in most benches; its figure is in brackets where the two
-differ by more than 10 %.
+CPU seconds a corner, from the CI run of 6156616 with one ngspice thread a run. Sign-off runs
+several benches at once, and the loop bench runs up to three processes of its own, so the machine
+is loaded above its 8 cores for the first ten minutes and the figures include waiting. The CI run
+of 0fcd9f5 (before the jitter budget, the ring bias line of T1 and the control path of T2) is in
+brackets where the two differ by more than 10 %.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| vco (nominal sweep, window, preset, bias line, eight seeds on the end bands) | 193 (159) | 182 (163) | 169 (153) |
-| divider (two runs in parallel) | 236 | 224 | 228 |
-| spur (ring fit and gains, bracketed pump sweep, eight seeds two at a time, 22-cycle sweep and dwell) | 435 (355) | 427 (355) | 617 (509) |
-| loop: band search and fit, beside the pump sweeps and the detector's clearing run | 87 (79) | 81 (72) | 114 (102) |
-| loop: start search (first two passes side by side, 28 ns, then 16 ns from the nearest end state) | 436 (361), 3 passes | 655 (541), 3 | 505 (409), 3 |
-| loop: settling run | 401 (336) | 406 (343) | 399 (343) |
-| loop: 56-cycle step run | 864 | 769 | 1004 |
-| loop: whole bench | 1797 (1619) | 1920 (1716) | 2030 |
-| model: block runs and 13 cold starts | 274 | 278 | 358 (280) |
-| logic (no corners: 20 cases and the reset test) | 64 | | |
+| vco (nominal sweep, window, preset, bias line, eight seeds on the end bands) | 282 (193) | 271 (182) | 323 (169) |
+| divider (two runs in parallel) | 232 | 245 | 267 |
+| spur (ring fit and gains, bracketed pump sweep, eight seeds two at a time, 22-cycle sweep and dwell) | 471 | 409 | 592 |
+| loop: band search and fit, beside the pump sweeps and the detector's clearing run | 90 | 82 | 113 |
+| loop: start search (first two passes side by side, 28 ns, then 16 ns from the nearest end state) | 473, 4 passes (436, 3) | 653, 4 | 458, 3 |
+| loop: settling run | 374 | 385 | 381 |
+| loop: 56-cycle step run | 914 | 825 | 1067 |
+| loop: whole bench | 1860 | 1954 | 2028 |
+| model: block runs and 13 cold starts | 257 | 268 | 366 |
+| model: jitter budget (ring noise, loop noise, quantization and spurs) | 487 (444, 39, 42) | 419 (374, 37, 44) | 543 (500, 36, 42) |
+| model: whole bench | 744 (274) | 687 (278) | 910 (358) |
+| logic (no corners: 20 cases and the reset test) | 78 (64) | | |
 
-The CI run of 0fcd9f5 (`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME,
-nothing else of this project running, this 8-core machine) took 31.0 minutes of wall time
-(1862 s) and 160 CPU-minutes (9512 s user, 65 s system), with 811 unit tests and the sign-off
-above; it ended SIGNOFF OPEN with 22 of 27 rows met and the five others (jitter and flow rows,
-not built) in the pending list. The CI run of 60a3eb2 took 29.0 minutes and 142 CPU-minutes,
-and the CI run of 7f80e25 95 minutes and 461 CPU-minutes. The loop bench at ff is still the long
-pole: sign-off starts it first and it ran 1775 s of the sign-off's 1775 s (fit 85 s, start
-search 620 s, step run 1070 s of wall time, the settling run's 795 s beside the two). Its start
-search took more wall time (620 s) than CPU (505 s) although its first two passes run side by
-side, most likely because the other benches load the machine above its cores while it runs.
+The CI run of 6156616 (`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME,
+nothing else of this project running, this 8-core machine) took 33.1 minutes of wall time
+(1986 s) and 192 CPU-minutes (11424 s user, 72 s system), with 1008 unit tests and the sign-off
+above; it ended SIGNOFF OPEN with 24 of 27 rows met and the three flow rows, not built, in the
+pending list. The CI run of 0fcd9f5 took 31.0 minutes and 160 CPU-minutes, and that of 7f80e25
+95 minutes and 461 CPU-minutes. The loop bench at ff is still the long pole: sign-off starts it
+first and it ran 1899 s of the sign-off's 1900 s (start search 604 s, step run 1207 s of wall
+time, the settling run's 769 s beside the two). The jitter budget added about 24 CPU-minutes,
+most of it the ring's five transients a corner (a reference and three kicked runs at 200 steps a
+cycle, and the linearity check), and the vco bench about 6; it ran beside the loop bench and
+did not lengthen the sign-off.
 
-Each bench's time-out is about twice its longest corner's wall time in that run: loop 60
-minutes (ff 1776 s), spur 25 (ff 802 s), model 15 (ff 375 s), vco 13 (tt 383 s), divider 10
-(tt 209 s) and logic 5 (32 s). The run of 60a3eb2 set the loop's at 50 and the vco's at 10;
-the run of 0fcd9f5 took up 59 and 64 % of them.
+Each bench's time-out is about twice its longest corner's wall time: loop 60 minutes (ff
+1899 s), model 25 (about 780 s at tt), spur 25 (about 830 s at ff), vco 13 (about 420 s at ff),
+divider 10 (about 190 s) and logic 5 (about 46 s); the model bench's went from 15 to 25
+minutes with the budget. The walls other than the loop bench's are read from the times of the
+run folders' command files.
 
 The cuts: the locked rows are listed longest bench first, so the loop runs start at once; the
 arrays of identical devices are single instances with m (628 device instances in the whole
@@ -233,15 +268,16 @@ because there it lies on the chain anyway (doc/loop.rst). A coarse 4 ps sweep in
 moved single seeds' spurs by up to 9.9 dB and stopped one seed at ss (design failure note "Spur
 bench's coarse sweep moves the dwell").
 
-Projection for the parts still to come, from the figures above: the jitter budget in the model
-bench (one impulse-sensitivity transient of the ring and a few .noise runs a corner) about 5
-CPU-minutes a corner beside the loop bench; the OpenROAD flow on the logic at two corners
-about 5 minutes of wall time and 10 CPU-minutes; the four faults, which sign-off reruns at every
-corner after the rest, about 35 CPU-minutes (model bench 13, vco bench 8, logic bench 2, flow 10)
-and, run side by side, about 10 minutes of wall time for the model bench with the budget. The
-sum, an estimate on the run of 0fcd9f5 (160 CPU-minutes, 31 minutes), is about 220 CPU-minutes
-(160 + 15 + 10 + 35) and 42 minutes of wall time on this 8-core machine. A 2-core machine would
-need at least 110 minutes for that CPU, under the hard limit of 120 with little room.
+Projection for the part still to come (the flow, four faults and the datasheet), from the run
+of 6156616: the OpenROAD flow on the logic at two corners about 5 minutes of wall time and
+10 CPU-minutes; the four faults, which sign-off reruns at every corner after the rest, about
+35 CPU-minutes if they aim at the vco and logic benches and the flow (a fault on a model row
+reruns the model bench, now about 39 CPU-minutes with the budget, so it should aim at the
+vco bench's band rows or the logic bench instead). The sum is about 240 CPU-minutes and 40
+minutes of wall time on this 8-core machine. A 2-core machine would need at least 120 minutes
+for that CPU, at the hard limit, so the budget's ring transients (kicking one node and taking
+the others by symmetry would save about 40 % of them) and the vco bench's growth are the next
+places to cut (pending, ci_budget).
 
 ## Layout of the repository
 
