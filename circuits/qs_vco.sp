@@ -4,7 +4,8 @@
 * control current: a fixed share from rbias plus a degenerated control device.
 * The whole control path runs at three times the tails' current, a copy ratio of two, because the
 * mirrors' noise relative to their current falls as the square root of the current: at a ratio of
-* six they alone gave 4.5 ps of the integer jitter at tt (make budget on 06ffcce).
+* six they alone gave 4.5 ps of the integer jitter at tt (the first jitter budget, on the circuits
+* of 06ffcce).
 * The fixed share is copied by slvt devices from the rvt diode of qs_ringbias on purpose. The
 * reference current rises with temperature, and a like copy once moved the ring 38 % over
 * temperature at a fixed vctrl. At the same gate voltage the slvt copy falls as the die warms,

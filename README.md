@@ -236,8 +236,10 @@ The CI run of 6156616 (`/usr/bin/time -v bash .ci/run` on a clean clone with an 
 nothing else of this project running, this 8-core machine) took 33.1 minutes of wall time
 (1986 s) and 192 CPU-minutes (11424 s user, 72 s system), with 1008 unit tests and the sign-off
 above; it ended SIGNOFF OPEN with 24 of 27 rows met and the three flow rows, not built, in the
-pending list. The CI run of 0fcd9f5 took 31.0 minutes and 160 CPU-minutes, and that of 7f80e25
-95 minutes and 461 CPU-minutes. The loop bench at ff is still the long pole: sign-off starts it
+pending list. The CI run of 45f86c1 (the same circuits and benches, with tests and documents
+added) gave every figure of the sign-off to the last printed digit in 31.5 minutes (1892 s) and
+181 CPU-minutes (10801 s user, 67 s system), with 1012 unit tests. The CI run of 0fcd9f5 took
+31.0 minutes and 160 CPU-minutes, and that of 7f80e25 95 minutes and 461 CPU-minutes. The loop bench at ff is still the long pole: sign-off starts it
 first and it ran 1899 s of the sign-off's 1900 s (start search 604 s, step run 1207 s of wall
 time, the settling run's 769 s beside the two). The jitter budget added about 24 CPU-minutes,
 most of it the ring's five transients a corner (a reference and three kicked runs at 200 steps a
