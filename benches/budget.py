@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT))
 
 import loop_noise  # noqa: E402
 import ring_noise  # noqa: E402
+import rst  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
 from model import noise, quantization, smallsignal  # noqa: E402
@@ -261,12 +262,7 @@ def page(corners):
     shares = list(corners[names[0]]["integer"]["by_share_ps"])
 
     def table(rows, header):
-        lines = [".. list-table::", "   :header-rows: 1", "", "   * - " + header[0]]
-        lines += [f"     - {cell}" for cell in header[1:]]
-        for row in rows:
-            lines.append(f"   * - {row[0]}")
-            lines += [f"     - {cell}" for cell in row[1:]]
-        return "\n".join(lines)
+        return "\n".join(rst.list_table(header, rows)[:-1])
 
     def ps(value):
         return f"{value:.2f}"

@@ -14,12 +14,14 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
 
 import blocks  # noqa: E402
 import divider  # noqa: E402
 import pump  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
+from model.noise import power_law_integral  # noqa: E402
 
 F_REF = blocks.F_REF
 PERIOD = 1 / F_REF
@@ -117,20 +119,6 @@ def read_spectrum(path, frequencies):
     if np.any(density <= 0):
         raise spice.SimError(f"{path}: a density of zero or less")
     return density ** 2
-
-
-def power_law_integral(f, psd):
-    """Integral of a spectrum taken as a power law between neighbouring points."""
-    f = np.asarray(f, dtype=float)
-    psd = np.asarray(psd, dtype=float)
-    ratio = f[1:] / f[:-1]
-    slope = np.log(psd[1:] / psd[:-1]) / np.log(ratio)
-    power = slope + 1
-    near = np.abs(power) < 1e-9
-    safe = np.where(near, 1.0, power)
-    segments = np.where(near, psd[:-1] * f[:-1] * np.log(ratio),
-                        psd[:-1] * f[:-1] * (ratio ** safe - 1) / safe)
-    return float(np.sum(segments))
 
 
 def plateau(f, psd):

@@ -20,6 +20,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import pump  # noqa: E402
+import rst  # noqa: E402
 import spice  # noqa: E402
 import spur  # noqa: E402
 
@@ -243,15 +244,6 @@ def escape(text):
     return re.sub(r"([\\*`|_])", r"\\\1", str(text))
 
 
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        first, *rest = row
-        lines.append(f"   * - {first}".rstrip())
-        lines += [f"     - {cell}".rstrip() for cell in rest]
-    return lines + [""]
-
-
 def ps(value):
     return f"{value:+.2f}"
 
@@ -322,7 +314,7 @@ def render(results, command, describe, commit, full=True):
         code = "" if "failed" in result else str(int(result["code"]))
         rows.append([escape(corner_text(result)), code, str(len(result["seeds"])),
                      str(summary["failed"]), worst_text, spread_text, hysteresis_text, judged])
-    lines += table(["corner", "trim code", "seeds", "failed", "worst offset (ps)",
+    lines += rst.list_table(["corner", "trim code", "seeds", "failed", "worst offset (ps)",
                     "spread (ps)", "worst hysteresis (ps)", "R6"], rows)
 
     for result, _ in summaries:
@@ -340,7 +332,7 @@ def render(results, command, describe, commit, full=True):
             rows.append([str(seed)] + [ps(figures[key]) for key in
                                        ("switch_up_ps", "switch_down_ps", "hysteresis_ps",
                                         "zero_charge_ps", "offset_ps")] + [""])
-        lines += table(["seed", "switch up (ps)", "switch down (ps)", "hysteresis (ps)",
+        lines += rst.list_table(["seed", "switch up (ps)", "switch down (ps)", "hysteresis (ps)",
                         "zero charge (ps)", "offset (ps)", "run"], rows)
     return "\n".join(lines)
 

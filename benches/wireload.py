@@ -28,6 +28,7 @@ sys.path.insert(0, str(ROOT))
 
 import blocks  # noqa: E402
 import loop  # noqa: E402
+import rst  # noqa: E402
 import spice  # noqa: E402
 import spur  # noqa: E402
 import vco  # noqa: E402
@@ -955,15 +956,6 @@ def escape(text):
     return re.sub(r"([\\*`|])", r"\\\1", str(text))
 
 
-def list_table(header, body):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [header] + body:
-        first, *rest = cells
-        lines.append(f"   * - {first}".rstrip())
-        lines += [f"     - {cell}".rstrip() for cell in rest]
-    return lines + [""]
-
-
 def figure_text(value):
     return f"{value:.6g}" if isinstance(value, float) else f"failed: {escape(value)}"
 
@@ -1011,7 +1003,7 @@ def study_section(record):
                      entry["corner"],
                      f"{entry['limit']}{unit}", figure_text(entry["base"]),
                      figure_text(entry["doubled"]), move, percent, escape(entry["verdict"])])
-    lines += list_table(header, body)
+    lines += rst.list_table(header, body)
     failed = [run for run in record["runs"] if "failed" in run]
     if failed:
         lines += ["Runs that failed:", ""]
@@ -1054,7 +1046,7 @@ def tolerance_section(record):
                          *(f"{figures[row.quantity]:.4f}" for row in rows),
                          f"{figures['low_nominal_ghz']:.4f}",
                          f"{figures['high_nominal_ghz']:.4f}"])
-    lines += list_table(header, body)
+    lines += rst.list_table(header, body)
 
     limits = {(entry["corner"], entry["row"]): entry["fails_at_pct"]
               for entry in record["limits"]}
@@ -1072,7 +1064,7 @@ def tolerance_section(record):
                          "fails bare" if found == 0 else f"fails at +{found:.0f} %")
         body.append([corner, *cells])
     lines += ["The added load at which a row first fails, interpolated between the loads "
-              "run:", ""] + list_table(header, body)
+              "run:", ""] + rst.list_table(header, body)
 
     header = ["Band", *(f"{result['corner']} (fF)" for result in record["results"]
                         if "failed" not in result)]
@@ -1081,7 +1073,7 @@ def tolerance_section(record):
     body = [[str(band), *(f"{result['capacitance_ff'][str(band)]:.1f}"
                           for result in record["results"] if "failed" not in result)]
             for band in bands]
-    lines += ["The mean node capacitance measured in each band:", ""] + list_table(header, body)
+    lines += ["The mean node capacitance measured in each band:", ""] + rst.list_table(header, body)
     lines += [tolerance_sentence(record, rows, limits), ""]
     cpu = sum(result.get("cpu_s", 0) for result in record["results"])
     lines += [f"The sweep took {cpu / 60:.1f} CPU-minutes.", ""]
@@ -1152,7 +1144,7 @@ def coupling_section(record):
             cells.append(f"{found[0]['spur_dbc']:.1f}" if found else "missing")
         body.append([title, *cells])
     body.append(["limit (``reference_spur``)", *(["at most -35"] * len(corners))])
-    lines += list_table(header, body)
+    lines += rst.list_table(header, body)
 
     header = ["Corner", "Band", "vctrl (V)", "Frequency (GHz)", "Kvco (GHz/V)",
               "Kbias (GHz/V)", "Kvdd (GHz/V)"]
@@ -1164,7 +1156,7 @@ def coupling_section(record):
         body.append([result["corner"], str(gains["band"]), f"{gains['vctrl_v']:.4f}",
                      f"{gains['freq_hz'] / 1e9:.4f}", f"{gains['kvco'] / 1e9:.3f}",
                      f"{gains['kbias'] / 1e9:.3f}", f"{gains['kvdd'] / 1e9:.3f}"])
-    lines += ["The ring's gains at the lock point:", ""] + list_table(header, body)
+    lines += ["The ring's gains at the lock point:", ""] + rst.list_table(header, body)
     failed = [result for result in results if "failed" in result]
     if failed:
         lines += ["Corners that failed:", ""]

@@ -131,11 +131,19 @@ def phase_variance(f_hz, s_phi, f_low=F_LOW_HZ, f_high=F_HIGH_HZ):
         raise ValueError(f"phase spectrum covers {f[0]:.3g} to {f[-1]:.3g} Hz, not "
                          f"{f_low:.3g} to {f_high:.3g} Hz")
     inside = (f >= f_low * (1 - 1e-12)) & (f <= f_high * (1 + 1e-12))
-    x, y = f[inside], s[inside]
+    return power_law_integral(f[inside], s[inside])
+
+
+def power_law_integral(f_hz, psd):
+    """Integral of a spectrum over its own points, exact for a power law between neighbours
+    (trapezoids where a density is zero)."""
+    f = np.asarray(f_hz, dtype=float)
+    y = np.asarray(psd, dtype=float)
+    if f.shape != y.shape or len(f) < 2 or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ValueError("a spectrum needs two or more rising frequencies, a density each")
     total = 0.0
-    for f0, f1, y0, y1 in zip(x[:-1], x[1:], y[:-1], y[1:]):
+    for f0, f1, y0, y1 in zip(f[:-1], f[1:], y[:-1], y[1:]):
         if y0 > 0 and y1 > 0 and y0 != y1:
-            # exact for a power law between the two points
             slope = math.log(y1 / y0) / math.log(f1 / f0)
             if abs(slope + 1) < 1e-9:
                 total += y0 * f0 * math.log(f1 / f0)
