@@ -20,7 +20,8 @@ find its operating point at -40 C. Three nodes sit at rbias's level (rbias and o
 bypass device), so about 110 pA leaves the line, and through 10 Mohm that is 1.1 mV, about 33
 to 42 MHz on the ring. Band search and the fit see the line with the bypass closed, where the
 shunt costs nothing, so the lock voltage that the fit gives is that much off for a run with
-preset low. With a 1 Tohm shunt the line's real leakage moves it by less than 0.05 mV. The
+preset low. With a 1 Tohm shunt the line's real leakage moves it by less than 0.05 mV (the
+design failure "Ring bias precharge too weak for the larger filter" gives the leakage by corner). The
 line then relaxes with a 120 us time constant, so any rbias that a run starts from moves for
 the whole run.
 

@@ -238,7 +238,9 @@ nothing else of this project running, this 8-core machine) took 33.1 minutes of 
 above; it ended SIGNOFF OPEN with 24 of 27 rows met and the three flow rows, not built, in the
 pending list. The CI run of 45f86c1 (the same circuits and benches, with tests and documents
 added) gave every figure of the sign-off to the last printed digit in 31.5 minutes (1892 s) and
-181 CPU-minutes (10801 s user, 67 s system), with 1012 unit tests. The CI run of 0fcd9f5 took
+181 CPU-minutes (10801 s user, 67 s system), with 1012 unit tests, and the CI run of 3fb758a
+(one list-table writer and one power-law integral shared by the new code) gave them again in
+34.3 minutes (2056 s) and 194 CPU-minutes (11540 s user, 72 s system). The CI run of 0fcd9f5 took
 31.0 minutes and 160 CPU-minutes, and that of 7f80e25 95 minutes and 461 CPU-minutes. The loop bench at ff is still the long pole: sign-off starts it
 first and it ran 1899 s of the sign-off's 1900 s (start search 604 s, step run 1207 s of wall
 time, the settling run's 769 s beside the two). The jitter budget added about 24 CPU-minutes,
