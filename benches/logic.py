@@ -28,8 +28,8 @@ CASES_MODULE = "logic_cases"
 CASES = [
     "cold_start_4g0", "cold_start_6g0", "cold_start_7g0", "cold_start_5g3_frac",
     "cold_start_5g6_frac", "cal_impossible", "write_restarts", "bad_writes", "r4_hop", "r5_top",
-    "r6_offset", "r7_floor_0p5", "r7_floor_1p25", "r7_slowdown", "r8_measurements",
-    "r9_one_cycle", "r12_preset", "q1_drift", "q2_settle", "s3_slips",
+    "r6_offset", "r7_floor_0p5", "r7_floor_1p25", "r7_slowdown", "r7_two_slips",
+    "r8_measurements", "r9_one_cycle", "r12_preset", "q1_drift", "q2_settle", "s3_slips",
 ]
 
 # longest first, so the workers finish together

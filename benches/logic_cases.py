@@ -444,20 +444,22 @@ def ceiling_blocks(blocks, band, ceiling_hz):
     return Blocks.from_dict(d)
 
 
-@cocotb.test()
-async def r7_slowdown(dut):
-    verdict = Verdict("r7_slowdown")
-    plant = load()
-    target = 7.0e9
+def slowed_ring(plant, target):
+    """Plant and ring scale with which the loop locks 0.5 % under the top band's ceiling.
+
+    Band search sees the top band 1.5 % below the target, and the band ends 0.5 % above it,
+    so the loop can't follow a 1 % slowdown.
+    """
     band = BANDS - 1
-
-    # Band search sees the top band 1.5 % below the target, and the band ends 0.5 % above it,
-    # so the loop locks 0.5 % under the ring's ceiling and can't follow a 1 % slowdown.
     scale = 0.985 * target / plant.band_curve(band).at(plant.preset.voltage_v)
-    blocks = ceiling_blocks(plant, band, target / 0.995 / scale)
-    moved = {}
+    return ceiling_blocks(plant, band, target / 0.995 / scale), scale
 
-    def slow_down(loop):
+
+def slow_after_lock(scale, moved, give_back_at=None):
+    """Action that slows the ring 250 cycles after lock, then stops at loss of lock or
+    LOSS_CYCLES after the slowdown. With give_back_at, the ring gets its speed back once the
+    divider has slipped that many cycles against the reference."""
+    def action(loop):
         word = loop.word
         if not moved and word is not None and word.lock:
             moved["from_ref"] = loop.ref
@@ -465,16 +467,30 @@ async def r7_slowdown(dut):
             loop.plant.ring_scale = scale * SLOWDOWN
             moved["ref"] = loop.ref
             moved["time_s"] = loop.ref_time
+        if give_back_at and "ref" in moved and "back_ref" not in moved:
+            _, net = slips(loop.plant.trace, moved["time_s"])
+            if abs(net) >= give_back_at:
+                loop.plant.ring_scale = scale
+                moved["back_ref"] = loop.ref
         if word is not None and word.cal_error:
             loop.stop(0.0)
         if "ref" in moved and (not word.lock or word.loss):
             moved.setdefault("lost_ref", loop.ref)
+            moved.setdefault("lost_s", loop.ref_time)
             loop.stop(1e-6)
         elif "ref" in moved and loop.ref > moved["ref"] + LOSS_CYCLES + 100:
             loop.stop(0.0)
+    return action
 
+
+@cocotb.test()
+async def r7_slowdown(dut):
+    verdict = Verdict("r7_slowdown")
+    target = 7.0e9
+    blocks, scale = slowed_ring(load(), target)
+    moved = {}
     run = await cold_start(dut, blocks, target, ring_scale=scale, until=None,
-                           every=[slow_down], name="r7_slowdown")
+                           every=[slow_after_lock(scale, moved)], name="r7_slowdown")
     verdict.figure("ring_scale", round(scale, 5))
     verdict.figure("band", run.result["band"])
     verdict.figure("lock_flag_us", us(run.result["lock_flag_s"]))
@@ -485,6 +501,34 @@ async def r7_slowdown(dut):
         verdict.figure("cycles_to_loss", cycles)
         seen = "never seen" if cycles is None else f"after {cycles} cycles"
         verdict.check(cycles is not None and cycles <= LOSS_CYCLES, f"loss of lock {seen}")
+    verdict.finish()
+
+
+@cocotb.test()
+async def r7_two_slips(dut):
+    verdict = Verdict("r7_two_slips")
+    target = 7.0e9
+    blocks, scale = slowed_ring(load(), target)
+    moved = {}
+
+    # The slowdown of r7_slowdown ends at the second slipped cycle, the least drift that the
+    # lock detector must refuse. The loop then locks again, so only that moment shows the loss.
+    run = await cold_start(dut, blocks, target, ring_scale=scale, until=None,
+                           every=[slow_after_lock(scale, moved, give_back_at=2)],
+                           name="r7_two_slips")
+    verdict.figure("band", run.result["band"])
+    verdict.figure("lock_flag_us", us(run.result["lock_flag_s"]))
+    if verdict.check("ref" in moved, "no lock before the slowdown"):
+        back = moved.get("back_ref")
+        lost = moved.get("lost_ref")
+        verdict.figure("cycles_to_two_slips", None if back is None else back - moved["ref"])
+        verdict.figure("cycles_to_loss", None if lost is None else lost - moved["ref"])
+        _, net = slips(run.trace, moved["time_s"], moved.get("lost_s", run.trace.end_s))
+        verdict.figure("slips_net", net)
+        verdict.check(abs(net) <= 2, f"the divider slipped {abs(net)} cycles, not two")
+        verdict.check(lost is not None or back is not None,
+                      "the divider never slipped two cycles")
+        verdict.check(lost is not None, "lock held with the count two from its value at lock")
     verdict.finish()
 
 
