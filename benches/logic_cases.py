@@ -444,17 +444,6 @@ def ceiling_blocks(blocks, band, ceiling_hz):
     return Blocks.from_dict(d)
 
 
-def slowed_ring(plant, target):
-    """Plant and ring scale with which the loop locks 0.5 % under the top band's ceiling.
-
-    Band search sees the top band 1.5 % below the target, and the band ends 0.5 % above it,
-    so the loop can't follow a 1 % slowdown.
-    """
-    band = BANDS - 1
-    scale = 0.985 * target / plant.band_curve(band).at(plant.preset.voltage_v)
-    return ceiling_blocks(plant, band, target / 0.995 / scale), scale
-
-
 def slow_after_lock(scale, moved, give_back_at=None):
     """Action that slows the ring 250 cycles after lock, then stops at loss of lock or
     LOSS_CYCLES after the slowdown. With give_back_at, the ring gets its speed back once the
@@ -483,18 +472,31 @@ def slow_after_lock(scale, moved, give_back_at=None):
     return action
 
 
-@cocotb.test()
-async def r7_slowdown(dut):
-    verdict = Verdict("r7_slowdown")
+async def slowdown_run(dut, name, give_back_at=None):
+    """A lock at 7.0 GHz that the ring then can't hold: verdict, run, what moved, and whether
+    the loop locked before the slowdown."""
+    verdict = Verdict(name)
+    plant = load()
     target = 7.0e9
-    blocks, scale = slowed_ring(load(), target)
+    band = BANDS - 1
+
+    # Band search sees the top band 1.5 % below the target, and the band ends 0.5 % above it,
+    # so the loop locks 0.5 % under the ring's ceiling and can't follow a 1 % slowdown.
+    scale = 0.985 * target / plant.band_curve(band).at(plant.preset.voltage_v)
+    blocks = ceiling_blocks(plant, band, target / 0.995 / scale)
     moved = {}
     run = await cold_start(dut, blocks, target, ring_scale=scale, until=None,
-                           every=[slow_after_lock(scale, moved)], name="r7_slowdown")
+                           every=[slow_after_lock(scale, moved, give_back_at)], name=name)
     verdict.figure("ring_scale", round(scale, 5))
     verdict.figure("band", run.result["band"])
     verdict.figure("lock_flag_us", us(run.result["lock_flag_s"]))
-    if verdict.check("ref" in moved, "no lock before the slowdown"):
+    return verdict, run, moved, verdict.check("ref" in moved, "no lock before the slowdown")
+
+
+@cocotb.test()
+async def r7_slowdown(dut):
+    verdict, _, moved, locked = await slowdown_run(dut, "r7_slowdown")
+    if locked:
         verdict.figure("slowdown_us", us(moved["time_s"]))
         lost = moved.get("lost_ref")
         cycles = None if lost is None else lost - moved["ref"]
@@ -506,19 +508,10 @@ async def r7_slowdown(dut):
 
 @cocotb.test()
 async def r7_two_slips(dut):
-    verdict = Verdict("r7_two_slips")
-    target = 7.0e9
-    blocks, scale = slowed_ring(load(), target)
-    moved = {}
-
     # The slowdown of r7_slowdown ends at the second slipped cycle, the least drift that the
     # lock detector must refuse. The loop then locks again, so only that moment shows the loss.
-    run = await cold_start(dut, blocks, target, ring_scale=scale, until=None,
-                           every=[slow_after_lock(scale, moved, give_back_at=2)],
-                           name="r7_two_slips")
-    verdict.figure("band", run.result["band"])
-    verdict.figure("lock_flag_us", us(run.result["lock_flag_s"]))
-    if verdict.check("ref" in moved, "no lock before the slowdown"):
+    verdict, run, moved, locked = await slowdown_run(dut, "r7_two_slips", give_back_at=2)
+    if locked:
         back = moved.get("back_ref")
         lost = moved.get("lost_ref")
         verdict.figure("cycles_to_two_slips", None if back is None else back - moved["ref"])
