@@ -4,9 +4,14 @@ CORNER ?= tt
 RATIO ?= 24
 STEP_CYCLES ?= 56
 FREQ ?= 5.3e9
+# the sign-off run whose figures the datasheet gives
+DATASHEET_RUN ?= doc/runs/ci_7f80e25.csv
 CONFIG := signoff/quollsynth.toml
+# the runs behind make power and make datasheet-plots, for example LOOP_RUN="make loop on 6fd1ea6"
+LOOP_RUN ?=
+VCO_RUN ?=
 
-.PHONY: deps check all tables loop vco divider pump spur divider-highest crossings sampler vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget wireload datasheet clean
+.PHONY: deps check all tables loop vco divider pump spur divider-highest crossings sampler vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget wireload datasheet datasheet-plots power clean
 
 all: tables cosim test
 
@@ -14,7 +19,7 @@ all: tables cosim test
 deps:
 	@for tool in ngspice iverilog verilator signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
-	$(PYTHON) -m pip install -q numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 cocotb==2.1.0 pytest
+	$(PYTHON) -m pip install -q numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 cocotb==2.1.0 pytest docutils==0.23
 
 # the README's test command: build from source, unit tests, then sign-off
 check: deps
@@ -100,9 +105,20 @@ budget: deps
 wireload: deps cosim
 	$(PYTHON) benches/wireload.py all --run-baseline --workers 4
 
+# the datasheet from committed files only, and its HTML when docutils is there
 datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@false
+	$(PYTHON) benches/datasheet.py --values $(DATASHEET_RUN) --out doc/datasheet.rst --html build/datasheet
+
+# the datasheet's tuning and lock plots from the vco and loop benches' run folders at tt
+# (make loop and the vco bench at tt first, outside CI)
+datasheet-plots: deps
+	QS_CORNER=tt $(PYTHON) benches/datasheet_plots.py --vco build/vco --vco-log build/vco/bench.log \
+	  --vco-run "$(VCO_RUN)" --loop build/loop/tt --loop-run "$(LOOP_RUN)"
+
+# power of each block at tt from the loop bench's in-lock start (make loop at tt first)
+power: deps
+	QS_CORNER=tt $(PYTHON) benches/power.py --step build/loop/tt/step --loop-run "$(LOOP_RUN)" \
+	  --out doc/runs/power_tt.json
 
 clean:
 	rm -rf build
