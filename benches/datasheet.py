@@ -151,23 +151,17 @@ def diagram(readme):
     return found.group(1).rstrip("\n").splitlines()
 
 
-def capacitor(path, cell, name):
-    """An ideal capacitor's nominal value in farads, from a cell's line ``name a b {value*cscale}``."""
-    text = Path(path).read_text()
-    found = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)([pfn]?)\*cscale\}}", text,
-                      re.MULTILINE)
-    if not found:
-        raise DatasheetError(f"{path}: no capacitor {name} in {cell}")
-    return float(found.group(1)) * {"p": 1e-12, "f": 1e-15, "n": 1e-9, "": 1.0}[found.group(2)]
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "k": 1e3, "M": 1e6, "": 1.0}
 
 
-def resistor(path, cell, name):
+def passive(path, name, scale):
+    """A nominal value from a cell's line ``name a b {value*scale}``, e.g. {12p*cscale}."""
     text = Path(path).read_text()
-    found = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.e]+)([kM]?)\*rscale\}}", text,
-                      re.MULTILINE)
+    found = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+(?:e[0-9]+)?)([fpnkM]?)\*{scale}\}}",
+                      text, re.MULTILINE)
     if not found:
-        raise DatasheetError(f"{path}: no resistor {name} in {cell}")
-    return float(found.group(1)) * {"k": 1e3, "M": 1e6, "": 1.0}[found.group(2)]
+        raise DatasheetError(f"{path} has no {name} scaled by {scale}")
+    return float(found.group(1)) * SUFFIXES[found.group(2)]
 
 
 def read_power(path):
@@ -625,9 +619,9 @@ def exclusions(wireload_path, filter_path, ringbias_path, plots):
         "Run: " + " ".join(run_lines(text, wireload_path, "Coupling and supply ripple")))
     lines += rst.list_table(header, rows)
 
-    c1 = capacitor(filter_path, "qs_filter", "C1")
-    cfilt = capacitor(ringbias_path, "qs_ringbias", "Cfilt")
-    rfilt = resistor(ringbias_path, "qs_ringbias", "Rfilt")
+    c1 = passive(filter_path, "C1", "cscale")
+    cfilt = passive(ringbias_path, "Cfilt", "cscale")
+    rfilt = passive(ringbias_path, "Rfilt", "rscale")
     icp = (PUMP_FIXED_UNITS + TRIM_MIDDLE) * PUMP_UNIT
     lines += paragraph(
         f"The capacitors are ideal in every figure. C1 of the loop filter ({c1 * 1e12:.0f} pF) "

@@ -145,3 +145,13 @@ def test_committed_datasheet_is_current():
     assert found, "the Makefile names no DATASHEET_RUN"
     built = datasheet.build(ROOT / found.group(1))
     assert (ROOT / "doc" / "datasheet.rst").read_text() == built
+
+
+def test_mos_capacitor_leakage_from_the_cells():
+    lines = datasheet.exclusions(ROOT / "doc" / "wireload.rst", ROOT / "circuits" / "qs_filter.sp",
+                                 ROOT / "circuits" / "qs_ringbias.sp", {})
+    tables = rst.read_list_tables(lines)
+    header, rows = next(table for table in tables if table[0][0] == "corner")
+    # 12 pF at 0.93 pA/fF through 10 Mohm, and 240 pF against 60 uA over 4 ns
+    assert rows[0] == ["tt", "11", "112", "0.22", "15"]
+    assert rows[1][0] == "ss" and rows[1][2] == "318"

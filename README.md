@@ -66,9 +66,10 @@ Other targets:
 | `make sampler` | the sampler's switch point going up and down against the pump's zero-charge point, eight seeds at tt, ss, ff and ff 125 C 0.665 V, into doc/sampler.rst (design review R6; about 40 CPU-minutes, not in sign-off) |
 | `make budget` | the jitter estimate by source at tt, ss and ff from the committed plant files, into doc/budget.rst and doc/phase_noise_tt.png (about 8 CPU-minutes a corner, not in sign-off; the model bench prints the same rows at its own trimmed points) |
 | `make wireload` | the wire-load study: the vco, divider, spur, model and loop benches at every corner with cwire at 0.15 and 0.30 fF, the ring's layout tolerance and the coupling cases, into doc/wireload.rst (about 6 CPU-hours, not in sign-off) |
+| `make datasheet` | doc/datasheet.rst from the committed files only (the sign-off figures of `DATASHEET_RUN`, a values.csv under doc/runs, and the generated pages), and its HTML in build/datasheet when docutils is importable |
+| `make power` | each block's power at tt from 8 reference cycles of the loop bench's in-lock transistor run, into doc/runs/power_tt.json (after `make loop`; `LOOP_RUN` names that run) |
+| `make datasheet-plots` | the datasheet's tuning curves and lock transient from the vco and loop benches' run folders at tt (after both; `VCO_RUN` and `LOOP_RUN` name the runs) |
 | `make test` | unit tests only |
-
-`make datasheet` is not built yet and stops with an error.
 
 ## Results
 
