@@ -92,7 +92,7 @@ def run_name(path):
     found = re.fullmatch(r"ci_([0-9a-f]{7,40})\.csv", Path(path).name)
     if not found:
         raise DatasheetError(f"{Path(path).name} is not named ci_COMMIT.csv; give --run-name")
-    return f"the CI run of {found.group(1)} (``signoff run`` through .ci/run)"
+    return f"the CI run of {found.group(1)}"
 
 
 def page_sections(path):
@@ -411,10 +411,11 @@ def startup(logic_sections, logic_path, coldstart_path, judged, run, plots):
     return lines
 
 
-def specification(judged, corners, run, plots):
+def specification(judged, corners, run, values_path, plots):
     lines = title("Figures against the specification")
     lines += paragraph(
-        f"Every figure of this section is from {run}. The margin is the distance inside the "
+        f"Every figure of this section is from {run} (``signoff run signoff/quollsynth.toml``, "
+        f"whose figures are kept as {Path(values_path).name} under doc/runs). The margin is the distance inside the "
         "limit in the row's unit, at the corner where it is least. The loop bench's phase and "
         "frequency rows come from its settling run, whose ring and divider are behavioural, "
         "fitted to the transistor ring at that corner, and its count, correction and power "
@@ -668,7 +669,7 @@ def build(values_path, run=None, doc=DOC, limits=LIMITS, root=ROOT, command=None
     lines += ports(root / "circuits" / "qs_core.sp", logic_sections, logic_path)
     lines += registers(logic_sections, logic_path)
     lines += startup(logic_sections, logic_path, doc / "coldstart.rst", judged, run, plots)
-    lines += specification(judged, names, run, plots)
+    lines += specification(judged, names, run, values_path, plots)
     lines += wireload(doc / "wireload.rst")
     lines += jitter(doc / "budget.rst", plots)
     lines += power(judged, run, read_power(doc / "runs" / "power_tt.json"))
