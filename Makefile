@@ -19,7 +19,7 @@ all: tables cosim test
 deps:
 	@for tool in ngspice iverilog verilator signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
-	$(PYTHON) -m pip install -q numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 cocotb==2.1.0 pytest docutils==0.23
+	$(PYTHON) -m pip install -q numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 cocotb==2.1.0 pytest docutils==0.19
 
 # the README's test command: build from source, unit tests, then sign-off
 check: deps

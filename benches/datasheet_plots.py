@@ -123,7 +123,7 @@ def tuning_plot(out, plants, plant_run, bench, bench_window_v, bench_run):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, len(plants), figsize=(11, 4.2), sharey=True)
+    figure, axes = plt.subplots(1, len(plants), figsize=(12, 4.2), sharey=True)
     colours = plt.cm.viridis(np.linspace(0, 0.9, vco.BANDS))
     for axis, (corner, (bands, window, _)) in zip(axes, plants.items()):
         axis.axvspan(*window, color="0.9", label="pump window (code 16)")
@@ -139,7 +139,7 @@ def tuning_plot(out, plants, plant_run, bench, bench_window_v, bench_run):
         axis.set_xlabel("vctrl (V)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("ring frequency (GHz)")
-    axes[0].legend(fontsize=7, loc="upper left")
+    axes[-1].legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0))
     figure.suptitle("Ring bands against vctrl, schematic (shaded band: 4.0 to 7.0 GHz)",
                     fontsize=10)
     figure.text(0.01, 0.01, f"lines: {plant_run}; dots at tt: {bench_run}", fontsize=7)
