@@ -547,6 +547,7 @@ def jitter(path, plots):
     return lines
 
 
+POWER_AGREEMENT = 0.01
 POWER_BLOCKS = ["qs_bias", "qs_ringbias", "qs_vco", "qs_buffer", "qs_prescaler", "qs_div23",
                 "qs_resync", "qs_pfd", "qs_sampler", "qs_pump"]
 
@@ -573,8 +574,13 @@ def power(judged, run, data):
     body.append(["sum", f"{data['sum_mw']:.3f}", "100.0"])
     lines += paragraph(
         f"Each block's supply current was read on its own in a short transistor run in lock "
-        f"at tt ({data['run']}, schematic). That run's main supply gave "
+        f"at tt, schematic: {data['run']}. That run's main supply gave "
         f"{data['total_mw']:.3f} mW over its own window.")
+    if total is not None and abs(data["total_mw"] - total) > POWER_AGREEMENT * total:
+        lines += paragraph(
+            f"That total differs from the power row of {run} by more than "
+            f"{100 * POWER_AGREEMENT:g} %, so the split was made on other circuits than that "
+            "run, and the shares below are those of the split's own circuits.")
     lines += rst.list_table(["block", "power (mW)", "share (%)"], body)
     if missing:
         lines += paragraph("Not measured on their own: " + ", ".join(missing) + ".")

@@ -164,6 +164,7 @@ def main(argv=None):
         return 1
     started, wall = spice.cpu_seconds(), time.monotonic()
     try:
+        made_on = commit()
         deck = source.read_text()
         if f"quollsynth step at {entry['name']}" not in deck.splitlines()[0]:
             raise PowerError(f"{source} is not the step run at {entry['name']}")
@@ -195,9 +196,8 @@ def main(argv=None):
     cpu = spice.cpu_seconds() - started
     data = {
         "generator": "benches/power.py (make power)",
-        "run": (f"make power on {commit()} at tt, {CYCLES} reference cycles of the loop bench's "
-                f"in-lock transistor run ({args.loop_run}) with each block on its own supply "
-                "branch"),
+        "run": (f"make power on {made_on} at tt, {CYCLES} reference cycles of the in-lock "
+                f"transistor run of {args.loop_run} with each block on its own supply branch"),
         "corner": "tt",
         "window_ns": [round(value * 1e9, 3) for value in window],
         "total_mw": round(total * 1e3, 4),
