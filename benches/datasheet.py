@@ -447,6 +447,11 @@ def specification(judged, corners, run, values_path, plots):
                 items.append(f"- ``{row['name']}`` ({kind}) is {row['verdict']}, so it is "
                              "not shown as met.")
         lines += items + [""]
+    lines += title("Tuning curves", "~")
+    lines += paragraph(
+        "Band search keeps, for each target, the band that holds both the target and its trim "
+        "point inside the pump's window, so the curves below must overlap inside that window "
+        "at every corner.")
     lines += image(plots, "tuning", "tuning curves of the eight bands")
     return lines
 

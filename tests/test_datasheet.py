@@ -155,3 +155,12 @@ def test_mos_capacitor_leakage_from_the_cells():
     # 12 pF at 0.93 pA/fF through 10 Mohm, and 240 pF against 60 uA over 4 ns
     assert rows[0] == ["tt", "11", "112", "0.22", "15"]
     assert rows[1][0] == "ss" and rows[1][2] == "318"
+
+
+def test_no_html_without_docutils(tmp_path, monkeypatch):
+    page = tmp_path / "datasheet.rst"
+    page.write_text("Title\n=====\n\nText.\n")
+    monkeypatch.setitem(sys.modules, "docutils", None)
+    monkeypatch.setitem(sys.modules, "docutils.core", None)
+    assert datasheet.html(page, tmp_path / "html") is False
+    assert not (tmp_path / "html").exists()
