@@ -250,8 +250,10 @@ def main(argv=None):
                 f"({args.loop_run})."),
         },
     }
+    # entries of other plots (the routed logic's) stay as they are
     path = args.doc / INDEX
-    path.write_text(json.dumps(index, indent=2) + "\n")
+    kept = json.loads(path.read_text()) if path.exists() else {}
+    path.write_text(json.dumps({**kept, **index}, indent=2) + "\n")
     print(f"datasheet plots: {args.doc / TUNING}, {args.doc / LOCK}, {path}")
     return 0
 
