@@ -6,7 +6,7 @@ STEP_CYCLES ?= 56
 FREQ ?= 5.3e9
 CONFIG := signoff/quollsynth.toml
 
-.PHONY: deps check all tables loop vco divider pump spur divider-highest crossings sampler vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget wireload datasheet clean
+.PHONY: deps check all tables loop vco divider pump spur divider-highest crossings sampler vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget wireload flow flow-image datasheet clean
 
 all: tables cosim test
 
@@ -99,6 +99,14 @@ budget: deps
 # wire loads doubled at every corner, the ring's layout tolerance and the coupling cases, into doc/wireload.rst
 wireload: deps cosim
 	$(PYTHON) benches/wireload.py all --run-baseline --workers 4
+
+# the stock OpenROAD flow on the logic, timed at its slow and fast corners, in build/flow
+flow:
+	$(PYTHON) flow/flow.py
+
+# picture of the last flow run's routed logic, drawn by klayout's Python module, into doc/logic_layout.png
+flow-image:
+	$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module} flow/flow.py --image doc/logic_layout.png
 
 datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2

@@ -231,7 +231,7 @@ Verification
 ------------
 
 ``tests/test_logic_rtl.py`` lints the RTL with Verilator, synthesises it with Yosys (no latch;
-2821 generic cells, 429 of them flops, in the test run of this revision) and runs the cocotb unit benches on Icarus with a stand-in
+2885 generic cells, 430 of them flops, in the test run of this revision) and runs the cocotb unit benches on Icarus with a stand-in
 ``clk_div`` and ``early``. The logic bench (``make logic``, bench ``logic`` in sign-off) closes
 the RTL around the loop model's plant at tt and runs the cases of doc/design_review.rst; it
 first runs the reset test, which counts output bits that are X or Z from reset through 100

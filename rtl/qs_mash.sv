@@ -21,19 +21,25 @@ module qs_mash (
     logic        carry2_last;
 
     // accumulator sums and carries
+    // The second accumulator takes acc2 + sum1 = acc1 + acc2 + frac - 65536 carry1, so one
+    // three-operand sum gives sum2 and carry1 + carry2 in its top bits. Cascading the two adders
+    // instead put both carry chains in series on the path to k, which missed the 1.25 ns divider
+    // clock at the slow corner.
     logic        carry1;
     logic        carry2;
     logic [15:0] sum1;
     logic [15:0] sum2;
+    logic [1:0]  carries;
 
-    assign {carry1, sum1} = {1'b0, acc1} + {1'b0, frac};
-    assign {carry2, sum2} = {1'b0, acc2} + {1'b0, sum1};
+    assign {carry1, sum1}  = {1'b0, acc1} + {1'b0, frac};
+    assign {carries, sum2} = {2'b00, acc1} + {2'b00, acc2} + {2'b00, frac};
+    assign carry2          = carries[1] | (carries[0] & !carry1);
 
     // noise-cancelling combination
     logic signed [4:0] k_next;
 
-    assign k_next = $signed({2'b00, k_int}) + $signed({4'b0000, carry1})
-                    + $signed({4'b0000, carry2}) - $signed({4'b0000, carry2_last});
+    assign k_next = $signed({2'b00, k_int}) + $signed({3'b000, carries})
+                    - $signed({4'b0000, carry2_last});
 
     // Clamp to the word range instead of wrapping. A wrap from 7 to 0 would step the divider
     // phase by seven prescaler periods the wrong way. Fractional mode is only used with k_int
