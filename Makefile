@@ -11,13 +11,13 @@ CONFIG := signoff/quollsynth.toml
 LOOP_RUN ?=
 VCO_RUN ?=
 
-.PHONY: deps check all tables loop vco divider pump spur divider-highest crossings sampler vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget wireload datasheet datasheet-plots power clean
+.PHONY: deps check all tables loop vco divider pump spur divider-highest crossings sampler vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget wireload flow flow-image datasheet datasheet-plots power clean
 
 all: tables cosim test
 
 # tools and packages; the EDA tools come with the machine, so a missing one stops here
 deps:
-	@for tool in ngspice iverilog verilator signoff; do \
+	@for tool in ngspice iverilog verilator yosys openroad signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	$(PYTHON) -m pip install -q numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 cocotb==2.1.0 pytest docutils==0.19
 
@@ -104,6 +104,14 @@ budget: deps
 # wire loads doubled at every corner, the ring's layout tolerance and the coupling cases, into doc/wireload.rst
 wireload: deps cosim
 	$(PYTHON) benches/wireload.py all --run-baseline --workers 4
+
+# the stock OpenROAD flow on the logic, timed at its slow and fast corners, in build/flow
+flow:
+	$(PYTHON) flow/flow.py
+
+# picture of the last flow run's routed logic, drawn by klayout's Python module, into doc/logic_layout.png
+flow-image:
+	$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module} flow/flow.py --image doc/logic_layout.png
 
 # the datasheet from committed files only, and its HTML when docutils is there
 datasheet:
