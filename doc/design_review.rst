@@ -97,7 +97,9 @@ added T1 to T5. L1 is the repair of the loop gain that the measured ring needed.
      - Running count difference from the loop's closing, lock after 256 cycles within one count,
        loss of lock at two, a retry and then cal_error.
      - Logic bench cases ``r7_floor_0p5`` and ``r7_floor_1p25`` (cal_error, lock never
-       asserted) and ``r7_slowdown`` (loss of lock within 2000 cycles); cocotb unit cases for
+       asserted), ``r7_slowdown`` (loss of lock within 2000 cycles) and ``r7_two_slips`` (the
+       ring recovers its speed once the divider has slipped two cycles, and lock must still
+       drop, which the planted fault ``lockdet_wide.patch`` misses); cocotb unit cases for
        0.5 %, 1.25 % and 0.1 %. R7's "cal_error within 10 us" is superseded by S3: with the
        time-out counted from the switch and one retry, a loop that fails at lock reaches
        cal_error after two attempts, at 17.6 us in ``r7_floor_0p5``.
@@ -149,14 +151,16 @@ added T1 to T5. L1 is the repair of the loop gain that the measured ring needed.
      - moderate
      - The flow times k against the divider clock, and the divider bench drives k at the
        logic's earliest and latest output times.
-     - divider bench (modulator sequence with k at the earliest and latest times). The flow's
-       slack rows are not built yet; they come with the logic's flow.
+     - divider bench (modulator sequence with k at the earliest and latest times, 30 ps after
+       a div edge and 300 ps before the next). The flow holds k to that window with output
+       delays against clk_div, and its rows flow_setup and flow_hold time it at the slow and
+       fast corners (doc/flow.rst).
    * - R14
      - The divider clock runs near 560 MHz during band search at ff, and counts reach 146.
      - minor
      - Divider clock constrained at 1.25 ns, counters of 8 bits or more.
-     - The logic's counters are 8 bits. Not built yet: the flow's slack rows, which come with
-       the logic's flow.
+     - The logic's counters are 8 bits. The flow constrains clk_div at 1.25 ns, and
+       flow_setup holds it at the slow corner with the 5 % derate (doc/flow.rst).
    * - R15
      - Band search visits up to about 9 GHz at ff, beyond the 8.0 GHz divider bench.
      - minor
@@ -426,7 +430,8 @@ changed circuits and benches.
        datasheet says that the spur row leaves out supply ripple and coupling.
      - ``make wireload`` runs the coupling cases (0.1 and 1 fF from ref and from div onto the
        ring's bias line and onto vctrl) and a 1 mV supply ripple case at tt, ss and ff, in
-       doc/wireload.rst.
+       doc/wireload.rst. The datasheet's section on what the figures exclude gives those
+       cases beside the reference spur row.
    * - T4
      - CI took 95 minutes and 447 CPU-minutes on 8 cores, because the loop bench at ff is a
        serial chain of 71 CPU-minutes that sign-off started 15 minutes in, and the budget, the

@@ -32,11 +32,13 @@ run.
      - logic_bench
      - 1 failed case (``r7_two_slips``) against 0 (RTL around the model; the row has no corners)
      - ``signoff sim signoff/quollsynth.toml logic`` on a patched copy of 31dac96
-   * - (the flow without its hold repair)
-     - not built yet, it comes with the flow script
+   * - ``flow_no_hold_repair.patch``
+     - the flow's timing repair after the clock tree and after global routing switched off in
+       flow/config.mk, so no hold buffer goes in
      - flow_hold
-     -
-     -
+     - -0.0993 ns at the slow corner and -0.0286 ns at the fast one against at least 0
+       (extracted logic layout)
+     - ``python3 flow/flow.py`` on a patched copy of 37a84e4 (doc/flow.rst)
 
 Filter capacitor at half
 ------------------------

@@ -69,6 +69,8 @@ Other targets:
 | `make datasheet` | doc/datasheet.rst from the committed files only (the sign-off figures of `DATASHEET_RUN`, a values.csv under doc/runs, and the generated pages), and its HTML in build/datasheet when docutils is importable |
 | `make power` | each block's power at tt from 8 reference cycles of the loop bench's in-lock transistor run, into doc/runs/power_tt.json (after `make loop`; `LOOP_RUN` names that run) |
 | `make datasheet-plots` | the datasheet's tuning curves and lock transient from the vco and loop benches' run folders at tt (after both; `VCO_RUN` and `LOOP_RUN` name the runs) |
+| `make flow` | the stock OpenROAD flow on the logic with slow and fast corners and a 5 % derate, in build/flow, printing the flow rows (doc/flow.rst; about 8 minutes of wall time on 2 threads) |
+| `make flow-image` | doc/logic_layout.png from the last flow run's GDS (needs `$PYTHON_EXE`, which has klayout's module) |
 | `make test` | unit tests only |
 
 ## Results
@@ -294,5 +296,6 @@ places to cut (pending, ci_budget).
 | model/ | the edge-by-edge loop model, its small-signal figures and lock criteria, and the modulator's reference |
 | tables/ | the gm/ID and delay table generator |
 | signoff/ | configuration, the copied limits and the pending list |
-| tests/ | pytest and cocotb tests; tests/cases holds the block figures of each corner (made by `make plant`) |
-| doc/ | design review table, design failure notes, the loop, logic and model, tables |
+| flow/ | the logic's flow configuration, constraints and script |
+| tests/ | pytest and cocotb tests; tests/cases holds the block figures of each corner (made by `make plant`), tests/faults the planted faults |
+| doc/ | datasheet, design review table, design failure notes, the flow, faults, loop, logic and model, tables |
