@@ -229,18 +229,16 @@ def main():
     cells, area = design_figures()
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"setup_slack_ns = {setup:.4f}")
-    print(f"hold_slack_ns = {hold:.4f}")
-    print(f"violations = {markers + antenna}")
+    figures = {"setup_slack_ns": f"{setup:.4f}", "hold_slack_ns": f"{hold:.4f}",
+               "violations": markers + antenna}
     for corner, (corner_setup, corner_hold) in per_corner.items():
-        print(f"setup_slack_{corner}_ns = {corner_setup:.4f}")
-        print(f"hold_slack_{corner}_ns = {corner_hold:.4f}")
-    print(f"route_markers = {markers}")
-    print(f"antenna_nets = {antenna}")
-    print(f"cells = {cells}")
-    print(f"area_um2 = {area:.2f}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
-    print(f"wall_s = {time.monotonic() - start:.0f}")
+        figures[f"setup_slack_{corner}_ns"] = f"{corner_setup:.4f}"
+        figures[f"hold_slack_{corner}_ns"] = f"{corner_hold:.4f}"
+    figures.update(route_markers=markers, antenna_nets=antenna, cells=cells,
+                   area_um2=f"{area:.2f}", cpu_s=f"{usage.ru_utime + usage.ru_stime:.0f}",
+                   wall_s=f"{time.monotonic() - start:.0f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":
