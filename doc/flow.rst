@@ -190,7 +190,8 @@ the clock tree and 3 after global routing. The clock trees reach their flops 145
 libraries' slew, capacitance or fanout limits at either corner (``report_check_types`` on this
 layout). The run took 496 s of wall time and 839 CPU-seconds (``/usr/bin/time -v make flow``,
 nothing else of the project running), and sign-off gives the bench 16 minutes. ``signoff sim
-signoff/quollsynth.toml flow`` gave the same figures and met all three rows.
+signoff/quollsynth.toml flow`` on 2d586aa gave the same figures and met all three rows (563 s of
+wall time, 939 CPU-seconds).
 
 What is not checked
 -------------------
