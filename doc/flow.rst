@@ -189,7 +189,8 @@ the clock tree and 3 after global routing. The clock trees reach their flops 145
 (clk_ref) and 80 to 97 ps (clk_div) after the ports at the slow corner. No net breaks the
 libraries' slew, capacitance or fanout limits at either corner (``report_check_types`` on this
 layout). The run took 496 s of wall time and 839 CPU-seconds (``/usr/bin/time -v make flow``,
-nothing else of the project running), and sign-off gives the bench 16 minutes. ``signoff sim
+nothing else of the project running), and sign-off gives the bench 20 minutes, about twice
+the slowest of four runs. ``signoff sim
 signoff/quollsynth.toml flow`` on 2d586aa gave the same figures and met all three rows (563 s of
 wall time, 939 CPU-seconds).
 
