@@ -184,15 +184,15 @@ The worst setup path is the modulator's, from the word register ``run_frac`` to 
 register on clk_div, which leaves 177 ps for the dithered modulator's wider accumulators. The
 reference domain's worst is the combinational read to rdata, with 397 ps. The worst hold is on
 the reset synchronisers' second flops at the fast corner. The block has 4664 cells on 551.9 um²,
-430 of them flops, 353 tap cells and 433 tie cells (one for each flop's unused set input). The flow put in 115 hold buffers, 112 after
-the clock tree and 3 after global routing. The clock trees reach their flops 145 to 185 ps
-(clk_ref) and 80 to 97 ps (clk_div) after the ports at the slow corner. No net breaks the
-libraries' slew, capacitance or fanout limits at either corner (``report_check_types`` on this
-layout). The run took 496 s of wall time and 839 CPU-seconds (``/usr/bin/time -v make flow``,
-nothing else of the project running), and sign-off gives the bench 20 minutes, about twice
-the slowest of four runs. ``signoff sim
-signoff/quollsynth.toml flow`` on 2d586aa gave the same figures and met all three rows (563 s of
-wall time, 939 CPU-seconds).
+430 of them flops, 353 tap cells and 433 tie cells (one for each flop's unused set input). The
+flow put in 115 hold buffers, 112 after the clock tree and 3 after global routing. The clock
+trees reach their flops 145 to 185 ps (clk_ref) and 80 to 97 ps (clk_div) after the ports at the
+slow corner. No net breaks the libraries' slew, capacitance or fanout limits at either corner
+(``report_check_types`` on this layout). The run took 496 s of wall time and 839 CPU-seconds
+(``/usr/bin/time -v make flow``, nothing else of the project running), and sign-off gives the
+bench 20 minutes, about twice the slowest of four runs. ``signoff sim signoff/quollsynth.toml
+flow`` on 2d586aa gave the same figures and met all three rows (563 s of wall time, 939 CPU-
+seconds).
 
 What is not checked
 -------------------
