@@ -191,8 +191,8 @@ slow corner. No net breaks the libraries' slew, capacitance or fanout limits at 
 (``report_check_types`` on this layout). The run took 496 s of wall time and 839 CPU-seconds
 (``/usr/bin/time -v make flow``, nothing else of the project running), and sign-off gives the
 bench 20 minutes, about twice the slowest of four runs. ``signoff sim signoff/quollsynth.toml
-flow`` on 2d586aa gave the same figures and met all three rows (563 s of wall time, 939 CPU-
-seconds).
+flow`` on 2d586aa gave the same figures and met all three rows (563 s of wall time, 939
+CPU-seconds).
 
 What is not checked
 -------------------
