@@ -184,13 +184,15 @@ The worst setup path is the modulator's, from the word register ``run_frac`` to 
 register on clk_div, which leaves 177 ps for the dithered modulator's wider accumulators. The
 reference domain's worst is the combinational read to rdata, with 397 ps. The worst hold is on
 the reset synchronisers' second flops at the fast corner. The block has 4664 cells on 551.9 um²,
-430 of them flops, 353 tap cells and 433 tie cells (one for each flop's unused set input). The flow put in 115 hold buffers, 112 after
-the clock tree and 3 after global routing. The clock trees reach their flops 145 to 185 ps
-(clk_ref) and 80 to 97 ps (clk_div) after the ports at the slow corner. No net breaks the
-libraries' slew, capacitance or fanout limits at either corner (``report_check_types`` on this
-layout). The run took 496 s of wall time and 839 CPU-seconds (``/usr/bin/time -v make flow``,
-nothing else of the project running), and sign-off gives the bench 16 minutes. ``signoff sim
-signoff/quollsynth.toml flow`` gave the same figures and met all three rows.
+430 of them flops, 353 tap cells and 433 tie cells (one for each flop's unused set input). The
+flow put in 115 hold buffers, 112 after the clock tree and 3 after global routing. The clock
+trees reach their flops 145 to 185 ps (clk_ref) and 80 to 97 ps (clk_div) after the ports at the
+slow corner. No net breaks the libraries' slew, capacitance or fanout limits at either corner
+(``report_check_types`` on this layout). The run took 496 s of wall time and 839 CPU-seconds
+(``/usr/bin/time -v make flow``, nothing else of the project running), and sign-off gives the
+bench 20 minutes, about twice the slowest of four runs. ``signoff sim signoff/quollsynth.toml
+flow`` on 2d586aa gave the same figures and met all three rows (563 s of wall time, 939
+CPU-seconds).
 
 What is not checked
 -------------------
@@ -198,8 +200,8 @@ What is not checked
 - LVS. The flow's ``make lvs`` fails as installed, so the routed layout is judged by the flow's
   own routing and antenna checks only, and the layout is not compared with its netlist.
 - The kit's KLayout DRC deck (``make drc``) is not counted in ``violations``. On the layout of
-  this run it took 18 minutes of wall time on its own (its deck asks for 8 threads) and gave 179
-  markers. 30 of them lie inside the kit's own cells and via cells (TIEHI, TIELO, DFFASRHQN,
+  this run it took 20 minutes of wall time and 20 CPU-minutes, held to two cores (its deck asks
+  for 8 threads), and gave 179 markers. 30 of them lie inside the kit's own cells and via cells (TIEHI, TIELO, DFFASRHQN,
   AO211 and the power grid's vias), 122 come from M1 and gate shapes where cells meet each other
   or the M1 rails, and 27 are on routing (parallel run length and tip-to-tip on M4, corner
   spacing of V1), which the router, working from the kit's technology LEF, did not flag. Since
