@@ -31,6 +31,8 @@ which it trims, so that the band holds both), closes the loop, trims the pump cu
 modulator in and watches lock. The edge-by-edge loop model (doc/model.rst) takes its figures
 from transistor runs of the blocks at each corner and runs with that RTL in Icarus.
 
+The datasheet, doc/datasheet.rst (`make datasheet`), is where a user of the IP starts.
+
 ## Set-up and use
 
 Two commands do everything on a fresh machine:
@@ -75,12 +77,15 @@ Other targets:
 
 ## Results
 
-Every figure below is from a schematic-level ngspice run on the ASAP7 models, at the corner
-named (tt 0.70 V 25 C, ss 0.665 V 125 C with passives +20%, ff 0.735 V -40 C with passives
+Every figure below but the flow rows is from a schematic-level ngspice run on the ASAP7 models,
+at the corner named (tt 0.70 V 25 C, ss 0.665 V 125 C with passives +20%, ff 0.735 V -40 C with passives
 -20%). Nothing is extracted, because no analog layout is drawn on ASAP7. The jitter rows are
-estimates. None of it is signed off: `signoff run` ends in SIGNOFF OPEN on this revision,
-because the flow rows are not built yet; `signoff/pending` lists these and everything else still
-open.
+estimates. The CI run of e27b7c1 ended SIGNOFF PASS: every binding row below is met at every
+corner, the flow rows are met on the routed logic, and each of the four planted faults is caught.
+The stretch row fractional_spur is missed and gates nothing. `signoff/pending` still lists the
+project's own open items (the oscillator's share of the jitter budget, the ring's layout reserve,
+the wire-load study's loop misses, the kit's KLayout DRC deck, CI's CPU budget and others), none
+of which is a row that sign-off judges.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -103,12 +108,17 @@ open.
 | jitter_integer (ps rms, estimate) | at most 5 | 3.368 | 3.865 | 3.040 | model bench, budget at the trimmed 6.0 GHz loop |
 | jitter_fractional (ps rms, estimate) | at most 30 (stretch 20) | 5.019 | 5.411 | 4.527 | model bench, budget and quantization at the trimmed 5.3 GHz loop |
 | fractional_spur (dBc, stretch) | at most -35 | -22.31 | -23.22 | -22.06 | model bench, worst of five words (missed, gates nothing) |
-| logic_bench (failed cases) | 0 | 0 | | | logic bench, 20 cases |
+| logic_bench (failed cases) | 0 | 0 | | | logic bench, 21 cases |
 | logic_reset (unknown bits) | 0 | 0 | | | logic bench, reset test |
+| flow_setup (ns) | at least 0 | 0.1773 | | | flow bench, worst of the slow and fast corners, 5 % derate, extracted logic layout |
+| flow_hold (ns) | at least 0 | 0.0284 | | | flow bench, as above (worst at the fast corner) |
+| flow_route (markers) | 0 | 0 | | | flow bench, router DRC markers and antenna nets |
 
 The table comes from the CI run of `signoff run signoff/quollsynth.toml` (.ci/run on a clean
-clone of 6156616 with an empty HOME); the 0.15 fF runs of the wire-load study on 4eabe5e gave the
-same figures. Against the CI run of 0fcd9f5 the rows moved with the two circuit changes that the
+clone of e27b7c1 with an empty HOME). Every analog and model figure is the same to the last printed
+digit as in the CI runs of 6156616 and 3fb758a, and the 0.15 fF runs of the wire-load study on
+4eabe5e gave them too. The flow rows are the layout's only extracted figures (OpenRCX on the
+routed logic). Against the CI run of 0fcd9f5 the rows moved with the two circuit changes that the
 jitter budget asked for (design review T1 and T2): the ring's bias line now has 10 Mohm and 12 pF
 behind a 64-unit pair, and the ring's control path runs at three times its current with a copy
 ratio of two. The bands moved by under 1 % and the plant files were rebuilt on the new circuits
@@ -211,80 +221,97 @@ Other figures:
 - `make coldstart` (the plant files of ccc4582 and those reset values; RTL around the model):
   153 cold starts from 4.5 to 7.0 GHz, none missed; the longest lock was 7.95 us, and the
   trimmed bandwidth ran from 3.71 to 5.00 MHz (doc/coldstart.rst).
+- Power by block (`make power` on 064d05b, 8 reference cycles of the in-lock transistor run of
+  `make loop` at tt on 6fd1ea6 with each block on its own supply branch, schematic;
+  doc/runs/power_tt.json): 2.404 mW in all, of which the ring 2.022, the pump 0.133, the ring's
+  bias line 0.117, the buffer 0.080, the bias core 0.029 and the divider 0.018 (the current that
+  charges the prescaler's input is booked to the ring, which drives it). The divider bench gives
+  the divider 0.0175 mW at tt on its own.
+- `make loop` at tt on 6fd1ea6 (the README's main job, outside CI) gave the CI figures again
+  (0.505 ps, 7.73 ppm, 0 wrong periods and cycles, 2.400 mW, 11.87 %) in 21 minutes of wall time
+  and 30 CPU-minutes.
+- Flow (`make flow` on 37a84e4 and the flow bench in CI, doc/flow.rst): the logic is 4664 cells on
+  552 um² (40.3 um square) at 38 % utilisation. The worst setup path is the modulator's, from the
+  word register to k on clk_div at the slow corner. k arrives 100 ps (fast) to 258 ps (slow)
+  after the div edge, inside the 30 to 950 ps window that the divider bench divides right in
+  (design review R13). The kit's KLayout DRC deck is not counted in flow_route, because it flags
+  the kit's own cells as installed (179 markers, 27 of them on routing), and LVS is not run
+  because the flow's `make lvs` fails as installed (pending, flow_klayout_drc).
+- Planted faults (doc/faults.rst): C1 of the filter at half its value, the divide word's bits in
+  reversed order, a lock detector one count wider and the flow without its hold repair. The CI
+  run of e27b7c1 caught each at its row (figures in the CI time section). The lock detector's
+  slip passed the 20 cases of the logic bench before, so the bench gained the case
+  `r7_two_slips`, which needs loss of lock once the divider has slipped two cycles.
 
 ## CI time
 
-CPU seconds a corner, from the CI run of 6156616 with one ngspice thread a run. Sign-off runs
+CPU seconds a corner, from the CI run of e27b7c1 with one ngspice thread a run. Sign-off runs
 several benches at once, and the loop bench runs up to three processes of its own, so the machine
 is loaded above its 8 cores for the first ten minutes and the figures include waiting. The CI run
-of 0fcd9f5 (before the jitter budget, the ring bias line of T1 and the control path of T2) is in
-brackets where the two differ by more than 10 %.
+of 6156616 (the same circuits and benches, before the flow and the faults) is in brackets where
+the two differ by more than 10 %.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| vco (nominal sweep, window, preset, bias line, eight seeds on the end bands) | 282 (193) | 271 (182) | 323 (169) |
-| divider (two runs in parallel) | 232 | 245 | 267 |
-| spur (ring fit and gains, bracketed pump sweep, eight seeds two at a time, 22-cycle sweep and dwell) | 471 | 409 | 592 |
-| loop: band search and fit, beside the pump sweeps and the detector's clearing run | 90 | 82 | 113 |
-| loop: start search (first two passes side by side, 28 ns, then 16 ns from the nearest end state) | 473, 4 passes (436, 3) | 653, 4 | 458, 3 |
-| loop: settling run | 374 | 385 | 381 |
-| loop: 56-cycle step run | 914 | 825 | 1067 |
-| loop: whole bench | 1860 | 1954 | 2028 |
-| model: block runs and 13 cold starts | 257 | 268 | 366 |
-| model: jitter budget (ring noise, loop noise, quantization and spurs) | 487 (444, 39, 42) | 419 (374, 37, 44) | 543 (500, 36, 42) |
-| model: whole bench | 744 (274) | 687 (278) | 910 (358) |
-| logic (no corners: 20 cases and the reset test) | 78 (64) | | |
+| vco (nominal sweep, window, preset, bias line, eight seeds on the end bands) | 282 | 276 | 330 |
+| divider (two runs in parallel) | 233 | 241 | 286 |
+| spur (ring fit and gains, bracketed pump sweep, eight seeds two at a time, 22-cycle sweep and dwell) | 483 | 428 | 591 |
+| loop: band search and fit, beside the pump sweeps and the detector's clearing run | 92 | 86 | 118 |
+| loop: start search (first two passes side by side, 28 ns, then 16 ns from the nearest end state) | 497 | 659 | 478 |
+| loop: settling run | 390 | 395 | 392 |
+| loop: 56-cycle step run | 967 | 881 | 1173 |
+| loop: whole bench | 1958 | 2034 | 2173 |
+| model: block runs and 13 cold starts | 330 | 349 | 383 |
+| model: jitter budget (ring noise, loop noise, quantization and spurs) | 481 | 400 | 570 |
+| model: whole bench | 812 | 749 | 954 |
+| logic (no corners: 21 cases and the reset test) | 142 (78) | | |
+| flow (no corners: synthesis, place and route on 2 threads, timing at both corners) | 856 | | |
 
-The CI run of 6156616 (`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME,
-nothing else of this project running, this 8-core machine) took 33.1 minutes of wall time
-(1986 s) and 192 CPU-minutes (11424 s user, 72 s system), with 1008 unit tests and the sign-off
-above; it ended SIGNOFF OPEN with 24 of 27 rows met and the three flow rows, not built, in the
-pending list. The CI run of 45f86c1 (the same circuits and benches, with tests and documents
-added) gave every figure of the sign-off to the last printed digit in 31.5 minutes (1892 s) and
-181 CPU-minutes (10801 s user, 67 s system), with 1012 unit tests, and the CI run of 3fb758a
-(one list-table writer and one power-law integral shared by the new code) gave them again in
-34.3 minutes (2056 s) and 194 CPU-minutes (11540 s user, 72 s system). The CI run of 0fcd9f5 took
-31.0 minutes and 160 CPU-minutes, and that of 7f80e25 95 minutes and 461 CPU-minutes. The loop bench at ff is still the long pole: sign-off starts it
-first and it ran 1899 s of the sign-off's 1900 s (start search 604 s, step run 1207 s of wall
-time, the settling run's 769 s beside the two). The jitter budget added about 24 CPU-minutes,
-most of it the ring's five transients a corner (a reference and three kicked runs at 200 steps a
-cycle, and the linearity check), and the vco bench about 6; it ran beside the loop bench and
-did not lengthen the sign-off.
+The faults run after the rest, each at every corner that its row has:
 
-Each bench's time-out is about twice its longest corner's wall time: loop 60 minutes (ff
-1899 s), model 25 (about 780 s at tt), spur 25 (about 830 s at ff), vco 13 (about 420 s at ff),
-divider 10 (about 190 s) and logic 5 (about 46 s); the model bench's went from 15 to 25
-minutes with the budget. The walls other than the loop bench's are read from the times of the
-run folders' command files.
+| fault | row | CPU seconds | caught by |
+|---|---|---|---|
+| filter_c1_half | phase_margin | 840 / 773 / 979 (tt / ss / ff) | 43.39 deg at ff (50.79 tt, 54.26 ss) |
+| flow_no_hold_repair | flow_hold | 942 | -0.0993 ns |
+| divider_word_reversed | divide_ratio | 253 / 240 / 312 | 23 wrong periods at every corner |
+| lockdet_wide | logic_bench | 119 | 1 failed case (r7_two_slips) |
 
-The cuts: the locked rows are listed longest bench first, so the loop runs start at once; the
-arrays of identical devices are single instances with m (628 device instances in the whole
-core, from 872; the pump's .dc sweep takes a third to two thirds of its CPU before and a ring
-band deck at tt and ss about half, doc/multiplier.rst); the step run is 56 cycles, not 60; the
-start search runs its first two passes side by side; band search and the fit run their ring
-sweeps in parallel, and those sweeps hold the bias lines through their operating point, so none
-falls back to point-by-point runs at ff; the model bench's detector run takes the loop bench's
-tolerances and a 1.75 ps step limit (5 ps moved the reset pulse by 0.2 ps at ff); the spur
-bench sweeps upward only, and the sampler's up-and-down sweep is `make sampler`. Three cuts were
-tried and left out. KLU moved a divider edge of a four-cycle step run by 0.03 ps and the phase
-errors of the 56-cycle step run by up to 0.3 ps on the arrays with m at ff, for 11 and 5 % less
-CPU, so the whole core's decks keep the default solver. A bracketed pump
-sweep in the loop bench would have waited for the fit and saved 3 s a sweep, because each
-code's operating point, not the grid, takes the time; the spur bench brackets its trim sweep,
-because there it lies on the chain anyway (doc/loop.rst). A coarse 4 ps sweep in the spur bench
-moved single seeds' spurs by up to 9.9 dB and stopped one seed at ss (design failure note "Spur
-bench's coarse sweep moves the dwell").
+The CI run of e27b7c1 (`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME,
+nothing else of this project running, this 8-core machine) took 51.3 minutes of wall time
+(3077 s) and 291 CPU-minutes (17257 s user, 222 s system), with 1072 unit tests; the spec check
+took 2034 s and the faults 933 s after it. Against the run of 3fb758a (34.3 minutes, 194
+CPU-minutes) the flow adds 14 CPU-minutes and the four faults 74, of which the model bench's
+three corners under the C1 fault are 43. The loop bench at ff is still the long pole of the
+spec check (start search 615 s, step run 1326 s of wall time, the settling run's 785 s beside
+the two), and the C1 fault's model bench at ff (979 CPU-seconds) is the long pole of the faults.
 
-Projection for the part still to come (the flow, four faults and the datasheet), from the run
-of 6156616: the OpenROAD flow on the logic at two corners about 5 minutes of wall time and
-10 CPU-minutes; the four faults, which sign-off reruns at every corner after the rest, about
-35 CPU-minutes if they aim at the vco and logic benches and the flow (a fault on a model row
-reruns the model bench, now about 39 CPU-minutes with the budget, so it should aim at the
-vco bench's band rows or the logic bench instead). The sum is about 240 CPU-minutes and 40
-minutes of wall time on this 8-core machine. A 2-core machine would need at least 120 minutes
-for that CPU, at the hard limit, so the budget's ring transients (kicking one node and taking
-the others by symmetry would save about 40 % of them) and the vco bench's growth are the next
-places to cut (pending, ci_budget).
+This is above CI's budget of 200 CPU-minutes. A 2-core machine would need at least 146 minutes
+for 291 CPU-minutes, past CI's hard limit of 120, so the next revision must cut about 90
+CPU-minutes before CI runs on a smaller machine (pending, ci_budget). The model rows can't move to
+a cheaper bench, because the locked rows name the model bench's figures, and a fault on a model
+row reruns the whole bench, jitter budget included, at three corners. The places to cut are the
+ring's kicked transients of the budget (432 to 515 CPU-seconds a corner, run twice with the
+fault), the loop bench's start search (478 to 659 a corner) and the step run (881 to 1173).
+
+Each bench's time-out is about twice its longest corner's wall time: loop 60 minutes (ff, about
+2050 s), model 25 (about 780 s at tt), spur 25 (about 830 s at ff), flow 20 (563 s under
+`signoff sim`), vco 13 (about 420 s at ff), divider 10 (about 190 s) and logic 5 (about 72 s).
+
+The cuts made so far: the locked rows are listed longest bench first, so the loop runs start at
+once; the faults are listed longest first; the arrays of identical devices are single instances
+with m (628 device instances in the whole core, from 872; doc/multiplier.rst); the step run is
+56 cycles, not 60; the start search runs its first two passes side by side; band search and the
+fit run their ring sweeps in parallel, and those sweeps hold the bias lines through their
+operating point; the model bench's detector run takes the loop bench's tolerances and a 1.75 ps
+step limit; the spur bench sweeps upward only, and the sampler's up-and-down sweep is `make
+sampler`; the flow runs on 2 threads and leaves out the kit's KLayout DRC deck (about 20 minutes
+of wall time, doc/flow.rst). Three cuts were tried and left out. KLU moved a divider edge of a
+four-cycle step run by 0.03 ps and the phase errors of the 56-cycle step run by up to 0.3 ps on
+the arrays with m at ff, for 11 and 5 % less CPU, so the whole core's decks keep the default
+solver. A bracketed pump sweep in the loop bench would have waited for the fit and saved 3 s a
+sweep (doc/loop.rst). A coarse 4 ps sweep in the spur bench moved single seeds' spurs by up to
+9.9 dB and stopped one seed at ss (design failure note "Spur bench's coarse sweep moves the
+dwell").
 
 ## Layout of the repository
 
