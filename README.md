@@ -85,7 +85,10 @@ corner, the flow rows are met on the routed logic, and each of the four planted 
 The stretch row fractional_spur is missed and gates nothing. `signoff/pending` still lists the
 project's own open items (the oscillator's share of the jitter budget, the ring's layout reserve,
 the wire-load study's loop misses, the kit's KLayout DRC deck, CI's CPU budget and others), none
-of which is a row that sign-off judges.
+of which is a row that sign-off judges. `signoff run signoff/quollsynth.toml --release` on the
+same clone of e27b7c1, after the CI run, also ended SIGNOFF PASS (spec 27 of 27 in 1978 s, faults
+4 of 4 in 804 s); the release bars do not see the project's own pending items, so those stay open
+all the same.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
