@@ -49,11 +49,14 @@ def read_values(path):
 
 
 def read_limits(path=LIMITS):
-    """Rows in the locked file's order, each with its bounds and unit."""
+    """Rows in the locked file's order, each with its figure, bounds, unit and corners (None
+    where the row takes every corner)."""
     with open(path, "rb") as handle:
         rows = tomllib.load(handle)["spec"]
-    return [{"name": row["name"], "min": row.get("min"), "max": row.get("max"),
-             "unit": row.get("unit", ""), "stretch": bool(row.get("stretch", False))}
+    return [{"name": row["name"], "figure": row["figure"], "min": row.get("min"),
+             "max": row.get("max"), "unit": row.get("unit", ""),
+             "stretch": bool(row.get("stretch", False)), "about": row.get("about", ""),
+             "corners": row.get("corners")}
             for row in rows]
 
 

@@ -69,15 +69,10 @@ def read_limits(path=LIMITS):
     if not corners:
         raise DatasheetError(f"{path} has no corner")
     names = [corner["name"] for corner in corners]
-    rows = []
-    for row in data.get("spec", []):
-        rows.append({
-            "name": row["name"], "figure": row["figure"], "min": row.get("min"),
-            "max": row.get("max"), "unit": row.get("unit", ""),
-            "stretch": bool(row.get("stretch", False)), "about": row.get("about", ""),
-            "corners": row.get("corners", names)})
-    if not rows:
+    if not data.get("spec"):
         raise DatasheetError(f"{path} has no row")
+    rows = [{**row, "corners": row["corners"] or names}
+            for row in compare_runs.read_limits(path)]
     return corners, rows
 
 
