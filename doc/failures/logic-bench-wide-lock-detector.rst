@@ -6,7 +6,7 @@ What was seen
 
 With ``tests/faults/lockdet_wide.patch`` applied (qs_lockdet accepts a drift of two counts, so
 loss of lock needs three), all 20 cases of the logic bench passed (``python3 benches/logic.py
---workers 1`` on a patched copy of 627a0c6's parent, 118 s, RTL around the model at tt).
+--workers 1`` on a patched copy of 6fd1ea6, 118 s, RTL around the model at tt).
 
 Cause
 -----
