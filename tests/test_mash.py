@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.mash import MODULUS, RESET, State, k_sequence, ratio, run, step  # noqa: E402
+from model.mash import MODULUS, RESET, WIDE_MODULUS, State, k_sequence, ratio, run, step  # noqa: E402
 
 FRACS = [1, 0x4000, 0x5A5B, 0x8000, 0xA5A5, 0xFFFF]
 
@@ -90,6 +90,6 @@ def test_bad_input_fails(k_int, frac):
 
 def test_bad_state_fails():
     with pytest.raises(ValueError):
-        run(3, 1, 4, State(acc1=MODULUS))
+        run(3, 1, 4, State(acc1=WIDE_MODULUS))
     with pytest.raises(ValueError):
         run(3, 1, 4, State(carry2_last=2))
