@@ -11,7 +11,7 @@ CONFIG := signoff/quollsynth.toml
 LOOP_RUN ?=
 VCO_RUN ?=
 
-.PHONY: deps check all tables loop vco divider pump spur divider-highest crossings sampler vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget wireload flow flow-image datasheet datasheet-plots power clean
+.PHONY: deps check all tables loop vco divider pump spur divider-highest crossings sampler vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget spur-long wireload flow flow-image datasheet datasheet-plots power clean
 
 all: tables cosim test
 
@@ -100,6 +100,11 @@ budget: deps
 	    || exit 1; done
 	$(PYTHON) benches/budget.py page --json build/budget/tt.json --json build/budget/ss.json \
 	  --json build/budget/ff.json --page doc/budget.rst
+
+# words whose plain-mode lines lie under 30 kHz, both modes over long records at every corner,
+# into doc/runs/spur_long.json (make budget puts them in doc/budget.rst)
+spur-long: deps
+	$(PYTHON) benches/budget.py long --json doc/runs/spur_long.json --workers 6
 
 # wire loads doubled at every corner, the ring's layout tolerance and the coupling cases, into doc/wireload.rst
 wireload: deps cosim

@@ -20,6 +20,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 
+import compare_runs  # noqa: E402
 import loop_noise  # noqa: E402
 import ring_noise  # noqa: E402
 import rst  # noqa: E402
@@ -43,6 +44,7 @@ SHARES_PS = {
     "reference": 0.1,
 }
 QUANTIZATION_SHARE = "quantization and folding"
+LONG_RECORDS = ROOT / "doc" / "runs" / "spur_long.json"
 
 
 def word(freq):
@@ -109,16 +111,19 @@ def integer_budget(plant, band, trim, ratio, ring, loop):
                         plant.fref_hz)
 
 
-def fractional_budget(plant, band, trim, ratio, ring, loop, workers=2):
+def fractional_budget(plant, band, trim, ratio, ring, loop, words, workers=2):
     """Device noise through the fractional loop, plus the modulator's quantization with the
-    pump's folding from the time-domain model, and the worst fractional spur."""
+    pump's folding from the time-domain model, in mode 1 and in the dithered mode, and the
+    spurs of both modes over the words."""
     gain, _ = operating(plant, band, trim, ratio)
-    model = quantization.budget(plant, band, trim, workers=workers)
-    extra = {"modulator quantization and folding": (QUANTIZATION_SHARE,
-                                                    model["jitter"].rms_s, None, None)}
-    result = noise.budget(gain, ring_sources(ring) + loop_sources(loop, plant.fref_hz),
-                          plant.fref_hz, extra=extra)
-    return result, model
+    model = quantization.budget(plant, band, trim, words=words, workers=workers)
+    sources = ring_sources(ring) + loop_sources(loop, plant.fref_hz)
+    results = {}
+    for mode, key in (("plain", "jitter"), ("dithered", "jitter_dithered")):
+        extra = {"modulator quantization and folding": (QUANTIZATION_SHARE, model[key].rms_s,
+                                                        None, None)}
+        results[mode] = noise.budget(gain, sources, plant.fref_hz, extra=extra)
+    return results, model
 
 
 def print_budget(label, result, shares=SHARES_PS):
@@ -135,25 +140,44 @@ def print_budget(label, result, shares=SHARES_PS):
                   f"{allowed} ps")
 
 
-def corner_budget(folder, plant, integer_point, fractional_point, workers=2):
-    """Both jitter figures and the worst fractional spur at one corner.
+def scan_words(plant):
+    """The model's spur words at one corner: the fixed set and the worst of the linear
+    pre-scan. Returns (words, the pre-scan's result)."""
+    fixed = quantization.SCAN_WORDS
+    found, chosen, scanned, cpu = quantization.prescan(
+        plant, exclude=[(word.k_int, word.frac) for word in fixed])
+    return tuple(fixed) + tuple(found), {"words": found, "levels": chosen, "scanned": scanned,
+                                         "cpu_s": cpu}
+
+
+def corner_budget(folder, plant, integer_point, fractional_point, workers=2, scan=None):
+    """Both jitter figures and the fractional spurs of both modes at one corner.
 
     integer_point and fractional_point are the (band, trim) of the loop at 6.0 GHz and at
     5.3 GHz. The device noise is taken once, at the 6.0 GHz bias point, and goes through
-    each loop's own transfer functions."""
+    each loop's own transfer functions. scan is scan_words' result, taken here when None."""
     band, trim = integer_point
     ratio = round(INTEGER_HZ / plant.fref_hz)
     ring, loop = device_noise(folder, plant, band, trim, ratio, workers)
     integer = integer_budget(plant, band, trim, ratio, ring, loop)
 
+    words, prescan = scan_words(plant) if scan is None else scan
     frac_band, frac_trim = fractional_point
     k_int, frac = word(FRACTIONAL_HZ)
     frac_ratio = 16 + 2 * (k_int + frac / FRACTION)
     fractional, model = fractional_budget(plant, frac_band, frac_trim, frac_ratio, ring, loop,
-                                          workers)
-    return {"integer": integer, "fractional": fractional, "model": model, "ring": ring,
-            "loop": loop, "points": {"integer": (band, trim, ratio),
-                                     "fractional": (frac_band, frac_trim, frac_ratio)}}
+                                          words, workers)
+    return {"integer": integer, "fractional": fractional["plain"],
+            "fractional_dithered": fractional["dithered"], "model": model, "prescan": prescan,
+            "ring": ring, "loop": loop,
+            "points": {"integer": (band, trim, ratio),
+                       "fractional": (frac_band, frac_trim, frac_ratio)}}
+
+
+def worse_mode(figures):
+    """The fractional mode of the larger jitter, as (name, Budget); mode 1 wins a tie."""
+    plain, dithered = figures["fractional"], figures["fractional_dithered"]
+    return ("dithered", dithered) if dithered.total_s > plain.total_s else ("plain", plain)
 
 
 def report(figures):
@@ -165,20 +189,43 @@ def report(figures):
     print(f"budget fractional at {FRACTIONAL_HZ / 1e9:.1f} GHz: band {band}, trim {trim}, "
           f"N {ratio:.4f}; device noise from the 6.0 GHz bias point")
     print_budget("fractional", figures["fractional"], {})
+    print_budget("fractional_dithered", figures["fractional_dithered"], {})
     model = figures["model"]
     print(f"fractional_folding_ps = {model['folding_s'] * 1e12:.3f}")
-    for spur in model["spurs"]:
-        print(f"spur {spur.name}: band {spur.band}, trim {spur.trim}, {spur.dbc:.2f} dBc at "
-              f"{spur.offset_hz / 1e6:.4f} MHz over {spur.analysed_cycles} cycles")
-    worst = model["worst"]
+
+    prescan = figures["prescan"]
+    print(f"pre-scan: linear loop, mode 1, {prescan['scanned']} words (a/b, b up to "
+          f"{quantization.PRESCAN_DENOMINATOR}, k_int 1 to 5), cpu {prescan['cpu_s']:.1f} s")
+    for found, (dbc, _, _, offset) in zip(prescan["words"], prescan["levels"]):
+        print(f"pre-scan word {found.name}: k_int {found.k_int}, frac {found.frac}, "
+              f"{dbc:.2f} dBc at {offset / 1e6:.4f} MHz")
+    for spur in model["spurs_plain"] + model["spurs_dithered"]:
+        print(quantization.spur_line(spur))
+
+    plain, dithered = model["worst_plain"], model["worst_dithered"]
+    mode, worse = worse_mode(figures)
     print("run of jitter_integer_ps, jitter_fractional_ps and frac_spur_dbc: estimate, "
           "schematic .noise and charge kicks at this corner through the loop model")
     print(f"jitter_integer_ps = {figures['integer'].total_s * 1e12:.3f}")
-    print(f"jitter_fractional_ps = {figures['fractional'].total_s * 1e12:.3f}")
-    print(f"frac_spur_dbc = {worst.dbc:.2f}")
-    print(f"worst fractional spur: word {worst.name}")
+    print(f"jitter_fractional_plain_ps = {figures['fractional'].total_s * 1e12:.3f}")
+    print(f"jitter_fractional_dithered_ps = "
+          f"{figures['fractional_dithered'].total_s * 1e12:.3f}")
+    print(f"jitter_fractional_ps = {worse.total_s * 1e12:.3f}")
+    print(f"jitter_fractional is the {mode} mode's")
+    print("frac_spur_dbc is the dithered mode's (the product's fractional mode): the larger "
+          f"of its largest line ({quantization.DITHER_LINE_DB:g} dB over the median of "
+          f"{2 * quantization.LINE_HALF_WIDTH + 1} bins) and the floor, from "
+          f"{quantization.DITHER_LOW_HZ / 1e3:g} kHz to one bin below fref/2")
+    print(f"frac_spur_dbc = {dithered.dbc:.2f}")
+    print(f"frac_spur_offset_mhz = {dithered.offset_hz / 1e6:.4f}")
+    print(f"frac_spur_lines = {sum(spur.lines for spur in model['spurs_dithered'])}")
+    print(f"worst fractional spur, dithered mode: word {dithered.name}")
+    print(f"frac_spur_plain_dbc = {plain.dbc:.2f}")
+    print(f"frac_spur_plain_offset_mhz = {plain.offset_hz / 1e6:.4f}")
+    print(f"worst fractional spur, mode 1: word {plain.name}")
     print(f"cpu_ring_noise_s = {figures['ring']['cpu_s']:.0f}")
     print(f"cpu_loop_noise_s = {figures['loop']['cpu_s']:.0f}")
+    print(f"cpu_prescan_s = {prescan['cpu_s']:.0f}")
     print(f"cpu_quantization_s = {model['cpu_s']:.0f}")
 
 
@@ -195,9 +242,15 @@ def summary(figures, plant_name):
         "points": figures["points"],
         "integer": share(figures["integer"]),
         "fractional": share(figures["fractional"]),
+        "fractional_dithered": share(figures["fractional_dithered"]),
         "folding_ps": model["folding_s"] * 1e12,
-        "spurs": [{"word": s.name, "dbc": s.dbc, "offset_hz": s.offset_hz, "band": s.band,
-                   "trim": s.trim} for s in model["spurs"]],
+        "spurs": [spur._asdict() for spur in model["spurs_plain"] + model["spurs_dithered"]],
+        "prescan": {"scanned": figures["prescan"]["scanned"],
+                    "cpu_s": figures["prescan"]["cpu_s"],
+                    "words": [{"word": found.name, "k_int": found.k_int, "frac": found.frac,
+                               "dbc": level[0], "offset_hz": level[3]}
+                              for found, level in zip(figures["prescan"]["words"],
+                                                      figures["prescan"]["levels"])]},
         "ring": {key: ring[key] for key in ("freq_hz", "kvco_hz_per_v", "kbias_hz_per_v",
                                             "gamma") if key in ring},
         "loop": {key: loop[key] for key in ("pump_duty", "detector_edge_s", "divider_edge_s")
@@ -255,8 +308,28 @@ def commit():
     return text + (" with uncommitted changes" if dirty else "")
 
 
-def page(corners):
-    """doc/budget.rst from the summaries of each corner."""
+def long_record_rows(records):
+    """Rows of the long-record words: word, corner, mode 1 and mode 2 levels, and the
+    fractional_spur row's verdict on mode 2."""
+    row = next(row for row in compare_runs.read_limits() if row["name"] == "fractional_spur")
+    rows = []
+    for corner in records["corners"]:
+        spurs = corner["spurs"]
+        for plain, dithered in zip(spurs[0::2], spurs[1::2]):
+            if plain["name"] != dithered["name"] or plain["dither"] or not dithered["dither"]:
+                raise ValueError("long-record figures are not in mode 1, mode 2 pairs")
+            kind = "line" if dithered["lines"] and dithered["dbc"] == dithered["line_dbc"] \
+                else "floor"
+            verdict = "met" if compare_runs.meets(row, dithered["dbc"]) else "missed"
+            rows.append([plain["name"], corner["corner"],
+                         f"{plain['dbc']:.1f} at {plain['offset_hz'] / 1e3:.2f} kHz",
+                         f"{dithered['dbc']:.1f} ({kind}) at "
+                         f"{dithered['offset_hz'] / 1e3:.2f} kHz", verdict])
+    return rows
+
+
+def page(corners, long_records):
+    """doc/budget.rst from the summaries of each corner and the long-record words."""
     names = list(corners)
     sources = list(corners[names[0]]["integer"]["by_source_ps"])
     shares = list(corners[names[0]]["integer"]["by_share_ps"])
@@ -280,17 +353,46 @@ def page(corners):
                   + [ps(corners[c]["integer"]["by_share_ps"][share]) for c in names]
                   + [verdict(share)] for share in shares]
     frac_rows = [[name] + [ps(corners[c]["fractional"]["by_source_ps"][name]) for c in names]
+                 + [ps(corners[c]["fractional_dithered"]["by_source_ps"][name])
+                    for c in names]
                  for name in corners[names[0]]["fractional"]["by_source_ps"]]
     frac_rows.append(["total (jitter_fractional, at most 30 ps, stretch 20 ps)"]
-                     + [ps(corners[c]["fractional"]["total_ps"]) for c in names])
-    frac_rows.append(["of which folding by the pump"] + [ps(corners[c]["folding_ps"])
-                                                         for c in names])
-    words = [s["word"] for s in corners[names[0]]["spurs"]]
+                     + [ps(corners[c][mode]["total_ps"])
+                        for mode in ("fractional", "fractional_dithered") for c in names])
+    frac_rows.append(["of which folding by the pump (mode 1)"]
+                     + [ps(corners[c]["folding_ps"]) for c in names] + ["" for c in names])
+    frac_header = (["source"] + [f"{c} mode 1" for c in names]
+                   + [f"{c} mode 2" for c in names])
+
+    def level(spur):
+        text = f"{spur['dbc']:.1f} at {spur['offset_hz'] / 1e6:.3f}"
+        if spur["dither"]:
+            text += " (line)" if spur["lines"] and spur["dbc"] == spur["line_dbc"] else \
+                " (floor)"
+        return text
+
     spur_rows = []
-    for index, word_name in enumerate(words):
-        spur_rows.append([word_name] + [
-            f"{corners[c]['spurs'][index]['dbc']:.1f} at "
-            f"{corners[c]['spurs'][index]['offset_hz'] / 1e6:.3f} MHz" for c in names])
+    words = []
+    for c in names:
+        for spur in corners[c]["spurs"]:
+            if spur["name"] not in words:
+                words.append(spur["name"])
+    for word_name in words:
+        row = [word_name]
+        for dither in (False, True):
+            for c in names:
+                found = [spur for spur in corners[c]["spurs"]
+                         if spur["name"] == word_name and spur["dither"] == dither]
+                row.append(level(found[0]) if found else "not run")
+        spur_rows.append(row)
+    spur_header = (["word"] + [f"{c} mode 1" for c in names]
+                   + [f"{c} mode 2" for c in names])
+    prescan_rows = [[c, ", ".join(f"{w['word']} ({w['dbc']:.1f} dBc at "
+                                  f"{w['offset_hz'] / 1e6:.3f} MHz)"
+                                  for w in corners[c]["prescan"]["words"]),
+                     str(corners[c]["prescan"]["scanned"]),
+                     f"{corners[c]['prescan']['cpu_s']:.0f}"] for c in names]
+    long_rows = long_record_rows(long_records)
     points = ", ".join(f"{c}: band {corners[c]['points']['integer'][0]}, trim "
                        f"{corners[c]['points']['integer'][1]}" for c in names)
     runs = "\n".join(f"- ``{corners[c]['run']}``" for c in names)
@@ -337,17 +439,49 @@ By share of the integer budget, in ps rms.
 Fractional mode at 5.3 GHz
 --------------------------
 
-The device noise is taken at the 6.0 GHz bias point and carried by the 5.3 GHz loop.
+The device noise is taken at the 6.0 GHz bias point and carried by the 5.3 GHz loop, in
+mode 1 (the plain MASH 1-1) and mode 2 (the dithered modulator). The jitter_fractional row
+takes the worse of the two.
 
-{table(frac_rows, ["source"] + names)}
+{table(frac_rows, frac_header)}
 
 Fractional spurs
 ----------------
 
-Largest line of the loop model's output spectrum for each word, in dBc, at its offset.
-The fractional_spur row (a stretch row) asks for -35 dBc at most over every word.
+Mode 1 repeats, so each of its words is taken over whole modulator periods with a
+rectangular window, which reads every line exactly. Mode 2 never repeats. It is taken over
+{quantization.DITHER_CYCLES} reference cycles after {quantization.SETTLE_CYCLES} cycles of
+settling, with a flat-top window, and a line is a bin that stands
+{quantization.DITHER_LINE_DB:g} dB above the median of the {2 * quantization.LINE_HALF_WIDTH + 1}
+bins around it, judged from {quantization.DITHER_LOW_HZ / 1e3:g} kHz to one bin below fref/2.
+The largest bin that is not a line is the floor, read as a line would be (its power in the
+window's noise bandwidth, {quantization.DITHER_CYCLES} cycles giving 7.63 kHz bins). Each
+mode-2 entry is the larger of its largest line and its floor, marked as which, so a line that
+stands too little above its neighbours to be called still counts. Levels are in dBc at their
+offset in MHz. The fractional_spur row (a stretch row, at most -35 dBc) judges mode 2, the
+mode that a user sets for fractional synthesis, and the model bench prints mode 1's worst
+line as frac_spur_plain_dbc.
 
-{table(spur_rows, ["word"] + names)}
+The words are 1/2, 1/8, 3/8, 1/16, 1/32 and 1/256 above k_int 2, the 5.3 GHz word, and the
+four worst fractions of a linear pre-scan at that corner. The pre-scan takes every fraction
+a/b with b up to {quantization.PRESCAN_DENOMINATOR}, rounded to 16 bits, at k_int 1 to 5
+in a linear loop (the divider's phase through the closed loop at the word's own band and
+trim code), and keeps each fraction once at its worst k_int.
+
+{table(prescan_rows, ["corner", "pre-scan words (linear, mode 1)", "words scanned", "CPU s"])}
+
+{table(spur_rows, spur_header)}
+
+Words with lines under 30 kHz
+-----------------------------
+
+A mode-1 word near an integer or near one half repeats only every 131072 cycles, so its
+lines lie 1.9 kHz apart and fall under the lowest offset that a record of
+{quantization.DITHER_CYCLES} cycles can judge. These words run in ``make spur-long``: mode 1
+over its whole period and mode 2 over {long_records["cycles"]} cycles, judged from
+{long_records["low_hz"] / 1e3:.2f} kHz ({long_records["run"]}).
+
+{table(long_rows, ["word", "corner", "mode 1", "mode 2", "fractional_spur on mode 2"])}
 
 .. image:: phase_noise_tt.png
    :alt: phase noise by source at tt
@@ -355,9 +489,30 @@ The fractional_spur row (a stretch row) asks for -35 dBc at most over every word
     return text
 
 
+def long_words(workers):
+    """make spur-long: the long-record words at every corner on the committed plant files."""
+    started = spice.cpu_seconds()
+    corners = []
+    cycles = quantization.LONG_CYCLES
+    for name in ("tt", "ss", "ff"):
+        plant = Blocks.from_dict(json.loads(
+            (ROOT / "tests" / "cases" / f"plant_{name}.json").read_text()))
+        spurs = quantization.long_records(plant, cycles=cycles, workers=workers)
+        for spur in spurs:
+            print(f"{name}: {quantization.spur_line(spur)}", flush=True)
+        corners.append({"corner": name, "spurs": [spur._asdict() for spur in spurs]})
+    cpu = spice.cpu_seconds() - started
+    print(f"cpu_spur_long_s = {cpu:.0f}")
+    return {"generator": "benches/budget.py long (make spur-long); generated, do not edit",
+            "run": f"make spur-long on {commit()}, loop model on the committed plant files, "
+                   f"{cpu / 60:.0f} CPU-minutes",
+            "cycles": cycles, "low_hz": 8 * F_REF / cycles,
+            "line_margin_db": quantization.DITHER_LINE_DB, "corners": corners}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Jitter budget by source.")
-    parser.add_argument("what", choices=("corner", "page"))
+    parser.add_argument("what", choices=("corner", "page", "long"))
     parser.add_argument("--json", type=Path, action="append", required=True,
                         help="figures of a corner: written by corner, read by page")
     parser.add_argument("--page", type=Path, help="reStructuredText page (page)")
@@ -372,7 +527,11 @@ def main(argv=None):
         for path in args.json:
             figures = json.loads(path.read_text())
             corners[figures["corner"]] = figures
-        args.page.write_text(page(corners))
+        args.page.write_text(page(corners, json.loads(LONG_RECORDS.read_text())))
+        return 0
+
+    if args.what == "long":
+        args.json[0].write_text(json.dumps(long_words(args.workers), indent=1) + "\n")
         return 0
 
     started = spice.cpu_seconds()

@@ -68,8 +68,9 @@ def worst_target(plant, low=4.5e9, high=7.0e9, step=WORST_GRID_HZ):
     return worst
 
 
-def jobs(plant_path, plant):
-    """Cold starts: bandwidth rows, the S5 offsets at 4.0 GHz and the worst target."""
+def jobs(plant_path, plant, scan):
+    """Cold starts: bandwidth rows, the S5 offsets at 4.0 GHz, the worst target, and the
+    dithered mode at 5.3 GHz and at the pre-scan's worst word."""
     runs = []
     for k in range(7):
         freq = (16 + 2 * k) * F_REF
@@ -87,11 +88,18 @@ def jobs(plant_path, plant):
     k_int, frac = word(freq, True)
     runs.append(coldstart.Job(name=f"worst_{freq / 1e9:.2f}", plant=str(plant_path),
                               k_int=k_int, frac=frac, fractional=True))
+    k_int, frac = word(5.3e9, True)
+    runs.append(coldstart.Job(name="dithered_5.3", plant=str(plant_path), k_int=k_int,
+                              frac=frac, fractional=True, dither=True))
+    top = scan[1]["words"][0]
+    runs.append(coldstart.Job(name=f"dithered_{top.name}", plant=str(plant_path),
+                              k_int=top.k_int, frac=top.frac, fractional=True, dither=True))
     return runs
 
 
-BANDWIDTH_RUNS = ("integer_", "fractional_")
-LOCK_RUNS = ("integer_4.0", "fractional_5.3", "integer_6.0", "integer_7.0", "worst_")
+BANDWIDTH_RUNS = ("integer_", "fractional_", "dithered_")
+LOCK_RUNS = ("integer_4.0", "fractional_5.3", "integer_6.0", "integer_7.0", "worst_",
+             "dithered_")
 
 
 def search_visits(centres, target):
@@ -217,7 +225,8 @@ def main():
     print(f"search_max_ghz = {highest_search_frequency(plant) / 1e9:.3f}")
 
     model_started = spice.cpu_seconds()
-    runs = jobs(plant_path, plant)
+    scan = budget.scan_words(plant)
+    runs = jobs(plant_path, plant, scan)
     results = coldstart.run_jobs(runs, folder / "coldstart", workers=WORKERS)
     print("run of bw_min_mhz, bw_max_mhz, pm_min_deg and lock_time_us: loop model with the "
           "logic's RTL in Icarus, block figures from schematic transistor runs at this corner")
@@ -226,7 +235,8 @@ def main():
 
     budget_started = spice.cpu_seconds()
     budget.report(budget.corner_budget(folder / "budget", plant, trimmed(results, "integer_6.0"),
-                                       trimmed(results, "fractional_5.3"), workers=WORKERS))
+                                       trimmed(results, "fractional_5.3"), workers=WORKERS,
+                                       scan=scan))
     print(f"cpu_budget_s = {spice.cpu_seconds() - budget_started:.0f}")
     print(f"cpu_bench_s = {spice.cpu_seconds() - started:.0f}")
 

@@ -7,8 +7,13 @@ step of fref / 32768 (7.63 kHz at 250 MHz) and the dither's mean adds half a wid
 
     N = 16 + 2 (k_int + frac / 2^16 + p / 2^(16 + EXTRA)),  p = the share of ones in the dither
 
-With EXTRA = 4 and p = 1/2 over the LFSR's period the offset is fref / 2^20 = 238 Hz at
+With EXTRA = 2 and p = 1/2 over the LFSR's period the offset is fref / 2^18 = 954 Hz at
 250 MHz. In mode 1 the EXTRA low bits stay zero and the carries are those of a 16-bit MASH.
+
+Two extra bits, not four: at four the dither moves the 16-bit part of the first accumulator
+so slowly that the old line of 3/8 comes back as a wandering skirt (the largest bin of its
+32768-cycle records from three start points lies between -37.9 and -40.6 dBc at tt, against
+-42.7 to -44.4 dBc with two).
 """
 
 from __future__ import annotations
@@ -17,7 +22,7 @@ from dataclasses import dataclass
 
 BITS = 16
 MODULUS = 1 << BITS
-EXTRA = 4
+EXTRA = 2
 WIDE_BITS = BITS + EXTRA
 WIDE_MODULUS = 1 << WIDE_BITS
 WORD_MAX = 7

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import functools
 import json
 import math
 import resource
@@ -38,12 +39,32 @@ LINE_THRESHOLD_DB = 10.0
 # 120 dB under a radian, far below any line we report.
 PERIODIC_TOL_RAD = 1e-6
 
+# The dithered mode never repeats, so it is taken over a fixed record with a flat-top window.
+# A line is a bin 15 dB above the median of the 129 bins around it. Dithered noise puts a bin
+# above ten times its median once in a thousand bins, and above 15 dB once in 3e9, so no
+# noise bin of a 16384-bin record is called a line. Lines are judged from 30 kHz (four bins)
+# to one bin below fref/2.
+DITHER_CYCLES = 32768
+DITHER_JITTER_CYCLES = 65536
+DITHER_LOW_HZ = 30e3
+DITHER_LINE_DB = 15.0
+# The detrended phase's rms over the first quarter of the record against the last. Mode 2's
+# own wander moves it by up to 1.6 at 1/2, and a loop still settling gives far more.
+DITHER_SETTLED_RATIO = 3.0
+
+# pre-scan of fractions a/b, b up to 40, over k_int 1 to 5, in a linear loop
+PRESCAN_DENOMINATOR = 40
+PRESCAN_K_INTS = (1, 2, 3, 4, 5)
+PRESCAN_WORDS = 4
+PRESCAN_FLOOR_DBC = -45.0
+
 
 class Word(NamedTuple):
     name: str
     k_int: int
     frac: int
     cycles: int = SPUR_CYCLES
+    dither: bool = False
 
 
 class Jitter(NamedTuple):
@@ -53,6 +74,10 @@ class Jitter(NamedTuple):
 
 
 class Spur(NamedTuple):
+    """Largest line of one word. In the dithered mode dbc is the larger of the largest called
+    line (line_dbc, NaN with none) and the floor, the largest bin outside any line read as a
+    line, so a line that stands too little above its neighbours to be called still counts."""
+
     name: str
     k_int: int
     frac: int
@@ -63,19 +88,36 @@ class Spur(NamedTuple):
     analysed_cycles: int
     settle_cycles: int
     cpu_s: float
+    dither: bool = False
+    lines: int = 0
+    line_dbc: float = math.nan
+    floor_dbc: float = math.nan
+    floor_offset_hz: float = math.nan
 
 
-# Odd numerators such as 1/65536 take 131072 cycles to repeat, so their lines lie 1.9 kHz apart.
-# 1/16 repeats every 32 cycles, so its first line (7.8 MHz) sits at the loop's edge, and 1/256
-# puts its lines at multiples of 0.49 MHz, inside the loop, which passes them.
-DEFAULT_WORDS = (
+# The scan's own words, all at k_int 2 (5.0 to 5.5 GHz). 1/16 repeats every 32 cycles, so its
+# first line (7.8 MHz) sits at the loop's edge, 3/8 puts its line at 15.6 MHz, and 1/256 puts
+# its lines at multiples of 0.49 MHz, inside the loop, which passes them.
+SCAN_WORDS = (
     Word("5.3_GHz", 2, 39322, 65536),
-    Word("near_5.0_GHz_1/65536", 2, 1, 131072),
-    Word("5.25_GHz_1/2", 2, 32768),
-    Word("near_5.0_GHz_1/16", 2, 4096),
-    Word("near_5.0_GHz_1/256", 2, 256),
+    Word("2+1/2", 2, 32768),
+    Word("2+1/8", 2, 8192),
+    Word("2+3/8", 2, 24576),
+    Word("2+1/16", 2, 4096),
+    Word("2+1/32", 2, 2048),
+    Word("2+1/256", 2, 256),
 )
-JITTER_WORD = DEFAULT_WORDS[0]
+DEFAULT_WORDS = SCAN_WORDS
+JITTER_WORD = SCAN_WORDS[0]
+
+# Words whose plain-mode lines lie under DITHER_LOW_HZ, taken by make spur-long in the
+# dithered mode over 2^20 cycles (plain mode over its whole period).
+LONG_CYCLES = 1 << 20
+LONG_WORDS = (
+    Word("2+1/65536", 2, 1, 131072),
+    Word("2+65535/65536", 2, 65535, 131072),
+    Word("2+32769/65536", 2, 32769, 131072),
+)
 
 
 # modulator
@@ -92,6 +134,25 @@ def modulator_period(k_int, frac):
         if (state.acc1, state.acc2, state.carry2_last) == first:
             return count
     raise ValueError(f"the modulator does not repeat within {MAX_PERIOD} cycles")
+
+
+def plain_offsets(frac):
+    """Offsets m of mode 1 from reset over one whole period, 2^17 / gcd(frac, 2^16) edges.
+
+    The first accumulator after n edges holds n F mod M and the second the running sum of
+    those, so both carries follow from floor divisions without stepping the registers.
+    """
+    if isinstance(frac, bool) or not isinstance(frac, int) or not 0 < frac < mash.MODULUS:
+        raise ValueError(f"frac = {frac!r} is not a fractional word")
+    modulus = mash.MODULUS
+    period = 2 * modulus // math.gcd(frac, modulus)
+    n = np.arange(period + 1, dtype=np.int64)
+    acc1 = (n * frac) % modulus
+    carry1 = np.diff((n * frac) // modulus)
+    total = np.cumsum(acc1)
+    carry2 = np.diff(total // modulus)
+    carry2_last = np.concatenate(([0], carry2[:-1]))
+    return carry1 + carry2 - carry2_last
 
 
 # spectra
@@ -210,32 +271,170 @@ def spur_dbc(f, s_phi, enbw_bins, f_lo_hz=None, f_hi_hz=None):
     return 10 * math.log10(power / 2), float(f[peak])
 
 
+class Lines(NamedTuple):
+    lines: tuple
+    floor_dbc: float
+    floor_offset_hz: float
+
+
+def find_lines(f, s_phi, enbw_bins, f_lo_hz=DITHER_LOW_HZ, f_hi_hz=None,
+               margin_db=DITHER_LINE_DB, half_width=LINE_HALF_WIDTH):
+    """Lines of a phase PSD that stand margin_db above the median of their neighbours.
+
+    Returns the lines as (dBc, offset) from the largest down, one for each run of adjacent
+    line bins, read at the run's peak as spur_dbc reads a line, and the floor: the largest
+    bin outside every line, read the same way. Bins from f_lo_hz to f_hi_hz are judged (one
+    bin below the last when f_hi_hz is None); the median takes its neighbours from the whole
+    PSD.
+    """
+    f, s, df = _grid(f, s_phi)
+    if not (math.isfinite(enbw_bins) and enbw_bins >= 1.0):
+        raise ValueError(f"noise bandwidth must be 1 bin or more, got {enbw_bins}")
+    high = f[-2] if f_hi_hz is None else f_hi_hz
+    if not 0 < f_lo_hz <= high:
+        raise ValueError(f"judged band {f_lo_hz:g} to {high:g} Hz is not a band")
+    tolerance = 1e-9 * df
+    inside = (f >= f_lo_hz - tolerance) & (f <= high + tolerance)
+    if not np.any(inside):
+        raise ValueError(f"no bin between {f_lo_hz:g} and {high:g} Hz")
+
+    def dbc(value):
+        power = value * df * enbw_bins
+        return 10 * math.log10(power / 2) if power > 0 else -math.inf
+
+    mask = line_mask(s, half_width, margin_db) & inside
+    lines = []
+    index = 0
+    while index < len(s):
+        if not mask[index]:
+            index += 1
+            continue
+        end = index
+        while end + 1 < len(s) and mask[end + 1]:
+            end += 1
+        peak = index + int(np.argmax(s[index:end + 1]))
+        lines.append((dbc(s[peak]), float(f[peak])))
+        index = end + 1
+    lines.sort(key=lambda line: -line[0])
+
+    rest = np.nonzero(inside & ~mask)[0]
+    if len(rest) == 0:
+        raise ValueError("every judged bin is a line, so the floor has no bin")
+    floor = rest[np.argmax(s[rest])]
+    return Lines(tuple(lines), dbc(s[floor]), float(f[floor]))
+
+
+# linear pre-scan
+
+@functools.lru_cache(maxsize=None)
+def divider_lines(frac, fref_hz):
+    """Lines of the divider's phase sum (N_i - N) in mode 1, as (offsets in Hz, amplitudes
+    in output cycles), DC and fref/2 left out."""
+    offsets = plain_offsets(frac)
+    period = len(offsets)
+    divider = np.cumsum(2.0 * (offsets - frac / mash.MODULUS))
+    amplitude = np.abs(np.fft.rfft(divider - divider.mean()))[1:] / period
+    if period % 2 == 0:
+        amplitude = amplitude[:-1]
+    return np.arange(1, len(amplitude) + 1) * fref_hz / period, amplitude
+
+
+def linear_worst_line(blocks, band, trim, k_int, frac, floor_dbc=PRESCAN_FLOOR_DBC):
+    """Largest output line of mode 1 in a linear loop, as (dBc, offset in Hz).
+
+    The divider's phase sum (N_i - N) in output cycles goes to the output through the closed
+    loop G / (1 + G), each line read from one whole period. Lines that could not reach
+    floor_dbc even where the closed loop peaks are not evaluated, and a word with none above
+    it gives (-inf, nan).
+    """
+    f, amplitude = divider_lines(frac, blocks.fref_hz)
+    ratio = mash.ratio(k_int, frac)
+    gain = smallsignal.open_loop(blocks, band, trim, ratio)
+    peak = float(np.max(smallsignal.closed_loop(gain, np.logspace(4, 8, 400))))
+    candidates = np.nonzero(20 * np.log10(2 * np.pi * amplitude * peak + 1e-300)
+                            > floor_dbc)[0]
+    if len(candidates) == 0:
+        return -math.inf, math.nan
+    levels = 2 * np.pi * amplitude[candidates] * smallsignal.closed_loop(gain, f[candidates])
+    best = candidates[int(np.argmax(levels))]
+    return 20 * math.log10(float(np.max(levels))), float(f[best])
+
+
+def prescan(blocks, k_ints=PRESCAN_K_INTS, denominator=PRESCAN_DENOMINATOR,
+            count=PRESCAN_WORDS, exclude=()):
+    """The `count` words of the largest linear mode-1 lines over every fraction a/b with b up
+    to `denominator` (the word rounded to 16 bits) and every k_int, leaving out the
+    (k_int, frac) pairs in exclude. Returns (words from the worst down, as Word with a name
+    and a whole-period record, their (dBc, k_int, frac, offset), the number of words
+    scanned, CPU seconds). Each fraction is taken once, at its worst k_int."""
+    started = time.process_time()
+    fracs = sorted({round(mash.MODULUS * a / b) for b in range(2, denominator + 1)
+                    for a in range(1, b) if math.gcd(a, b) == 1})
+    fracs = [frac for frac in fracs if 0 < frac < mash.MODULUS]
+    names = {}
+    for b in range(2, denominator + 1):
+        for a in range(1, b):
+            names.setdefault(round(mash.MODULUS * a / b), f"{a}/{b}")
+    excluded = {(int(k), int(frac)) for k, frac in exclude}
+    trims = {}
+    scored = []
+    for k_int in k_ints:
+        for frac in fracs:
+            if (k_int, frac) in excluded:
+                continue
+            band = kept_band(blocks, k_int, frac)
+            key = (band, round(mash.ratio(k_int, frac)))
+            if key not in trims:
+                trims[key] = calibrated_trim(blocks, band, k_int, frac)
+            dbc, offset = linear_worst_line(blocks, band, trims[key], k_int, frac)
+            scored.append((dbc, k_int, frac, offset))
+    scored.sort(key=lambda item: (-item[0], item[1], item[2]))
+
+    # each fraction once, at its worst k_int
+    chosen, seen = [], set()
+    for item in scored:
+        if item[2] not in seen:
+            seen.add(item[2])
+            chosen.append(item)
+    chosen = chosen[:count]
+    words = [Word(f"{k_int}+{names[frac]}", k_int, frac, modulator_period(k_int, frac))
+             for _, k_int, frac, _ in chosen]
+    return words, chosen, len(scored), time.process_time() - started
+
+
 # runs
 
 def lock_voltage(blocks, band, ratio):
     return blocks.band_curve(band).voltage(ratio * blocks.fref_hz)
 
 
-def output_phase(blocks, band, trim, k_int, frac, cycles=JITTER_CYCLES, settle=SETTLE_CYCLES):
+def output_phase(blocks, band, trim, k_int, frac, cycles=JITTER_CYCLES, settle=SETTLE_CYCLES,
+                 dither=False):
     """Output phase PSD of the loop model locked at a fractional word.
 
-    Returns (f_hz, s_phi_rad2_hz, figures). The record after `settle` cycles is rounded up to
-    whole modulator periods, so the periodogram is taken with a rectangular window and reads
-    every line exactly. The model has no device noise, so this is quantization noise and its
-    folding by the pump alone.
+    Returns (f_hz, s_phi_rad2_hz, figures). In mode 1 the record after `settle` cycles is
+    rounded up to whole modulator periods, so the periodogram is taken with a rectangular
+    window and reads every line exactly. The dithered mode (dither true) never repeats, so it
+    takes exactly `cycles` cycles with a flat-top window. The model has no device noise, so
+    this is quantization noise and its folding by the pump alone.
     """
     if isinstance(settle, bool) or not isinstance(settle, int) or settle < 0:
         raise ValueError(f"settle must be a whole number of cycles, got {settle!r}")
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < MIN_RECORD:
         raise ValueError(f"cycles must be an integer of {MIN_RECORD} or more, got {cycles!r}")
-    period = modulator_period(k_int, frac)
-    analysed = -(-cycles // period) * period
+    if dither:
+        if frac == 0:
+            raise ValueError("an integer word has no fractional spurs")
+        period, analysed = None, cycles
+    else:
+        period = modulator_period(k_int, frac)
+        analysed = -(-cycles // period) * period
     ratio = mash.ratio(k_int, frac)
     fref = blocks.fref_hz
 
     # one entry past the record closes the last period
     simulated = settle + analysed + 1
-    words = mash.k_sequence(k_int, frac, simulated + 8)
+    words = mash.k_sequence(k_int, frac, simulated + 8, dither=dither)
     started = time.process_time()
     trace = simulate(blocks, band, trim, lambda index: 16 + 2 * words[index], simulated,
                      locked_start=True, vctrl0=lock_voltage(blocks, band, ratio))
@@ -251,25 +450,45 @@ def output_phase(blocks, band, trim, k_int, frac, cycles=JITTER_CYCLES, settle=S
     # Subtract the mean ratio relative to the record's first edge to keep rounding small.
     count = np.arange(analysed + 1)
     phase = 2 * math.pi * ((cycles_out - cycles_out[0]) - ratio * count)
-    slip = float(phase[-1] - phase[0])
-    if abs(slip) > PERIODIC_TOL_RAD:
-        raise ValueError(f"output phase moves {slip:.3g} rad over whole periods, "
-                         f"so the loop has not settled in {settle} cycles")
-    phase = phase[:-1] - slip * count[:-1] / analysed
+    if dither:
+        phase = phase[:-1]
+        slip = math.nan
+        settled = _quarter_rms_ratio(phase)
+        if settled > DITHER_SETTLED_RATIO:
+            raise ValueError(f"the first quarter's phase rms is {settled:.2f} times the last's, "
+                             f"so the loop has not settled in {settle} cycles")
+    else:
+        slip = float(phase[-1] - phase[0])
+        if abs(slip) > PERIODIC_TOL_RAD:
+            raise ValueError(f"output phase moves {slip:.3g} rad over whole periods, "
+                             f"so the loop has not settled in {settle} cycles")
+        phase = phase[:-1] - slip * count[:-1] / analysed
 
     f, s, enbw = phase_psd(phase, fref, period)
     vctrl = np.asarray(trace.vctrl_v[settle:simulated], dtype=float)
     figures = {
         "k_int": k_int, "frac": frac, "ratio": ratio, "f_out_hz": ratio * fref,
-        "band": band, "trim": trim,
+        "band": band, "trim": trim, "dither": bool(dither),
         "period_cycles": period, "analysed_cycles": analysed, "settle_cycles": settle,
         "simulated_cycles": simulated, "resolution_hz": fref / analysed,
-        "window": "rectangular over whole periods", "enbw_bins": enbw,
+        "window": "flat-top" if dither else "rectangular over whole periods",
+        "enbw_bins": enbw,
         "period_slip_rad": slip, "phase_rms_rad": float(np.std(phase)),
         "vctrl_mean_v": float(vctrl.mean()), "vctrl_span_v": float(np.ptp(vctrl)),
         "cpu_s": cpu,
     }
     return f, s, figures
+
+
+def _quarter_rms_ratio(phase):
+    """rms of the detrended phase over the first quarter against the last quarter."""
+    n = np.arange(len(phase))
+    rest = phase - np.polyval(np.polyfit(n, phase, 1), n)
+    quarter = len(phase) // 4
+    last = float(np.std(rest[-quarter:]))
+    if last <= 0:
+        raise ValueError("the output phase does not move")
+    return float(np.std(rest[:quarter])) / last
 
 
 def trim_ratio(k_int, frac):
@@ -297,15 +516,32 @@ def calibrated_trim(blocks, band, k_int, frac, target_hz=TARGET_BANDWIDTH_HZ):
     return code
 
 
-def _spur_of(blocks, band, trim, word, settle):
+def _spur_of(blocks, band, trim, word, settle, low_hz=DITHER_LOW_HZ):
     if band is None:
         band = kept_band(blocks, word.k_int, word.frac)
     if trim is None:
         trim = calibrated_trim(blocks, band, word.k_int, word.frac)
-    f, s, figures = output_phase(blocks, band, trim, word.k_int, word.frac, word.cycles, settle)
-    dbc, offset = spur_dbc(f, s, figures["enbw_bins"])
-    return Spur(word.name, word.k_int, word.frac, band, trim, dbc, offset,
-                figures["analysed_cycles"], figures["settle_cycles"], figures["cpu_s"])
+    f, s, figures = output_phase(blocks, band, trim, word.k_int, word.frac, word.cycles, settle,
+                                 dither=word.dither)
+    common = (figures["analysed_cycles"], figures["settle_cycles"], figures["cpu_s"])
+    if not word.dither:
+        dbc, offset = spur_dbc(f, s, figures["enbw_bins"])
+        return Spur(word.name, word.k_int, word.frac, band, trim, dbc, offset, *common)
+
+    found = find_lines(f, s, figures["enbw_bins"], f_lo_hz=low_hz)
+    line_dbc, line_offset = found.lines[0] if found.lines else (math.nan, math.nan)
+    if found.lines and line_dbc >= found.floor_dbc:
+        dbc, offset = line_dbc, line_offset
+    else:
+        dbc, offset = found.floor_dbc, found.floor_offset_hz
+    return Spur(word.name, word.k_int, word.frac, band, trim, dbc, offset, *common,
+                dither=True, lines=len(found.lines), line_dbc=line_dbc,
+                floor_dbc=found.floor_dbc, floor_offset_hz=found.floor_offset_hz)
+
+
+def dithered(word, cycles=DITHER_CYCLES):
+    """The same word in the dithered mode, over a fixed record."""
+    return Word(word.name, word.k_int, word.frac, cycles, True)
 
 
 def worst(spurs):
@@ -360,24 +596,34 @@ def matched_pump(blocks):
 
 
 def _jitter_of(blocks, band, trim, word, settle):
-    f, s, figures = output_phase(blocks, band, trim, word.k_int, word.frac, word.cycles, settle)
+    f, s, figures = output_phase(blocks, band, trim, word.k_int, word.frac, word.cycles, settle,
+                                 dither=word.dither)
     jitter = quantization_jitter_s(f, s, figures["f_out_hz"])
     return jitter, figures
 
 
 def budget(blocks, band, trim, words=DEFAULT_WORDS, jitter_word=JITTER_WORD,
            settle=SETTLE_CYCLES, workers=1):
-    """Jitter of one word with the pump as measured and matched, and the worst spur.
+    """Jitter of one word in both modes, with the pump as measured and, in mode 1, matched,
+    and the worst spur of each mode over the words.
 
-    Returns a dict: jitter and jitter_matched (Jitter), folding_s, worst (Spur), spurs and
+    Returns a dict: jitter, jitter_matched and jitter_dithered (Jitter), folding_s,
+    worst_plain and worst_dithered (Spur), spurs_plain and spurs_dithered (in word order) and
     cpu_s (the runs' own CPU time, added over the workers).
     """
     jitter_word = Word(*jitter_word)
     words = [Word(*word) for word in words]
+    if not words:
+        raise ValueError("no words given")
+    if len({word.name for word in words}) != len(words):
+        raise ValueError("word names must differ")
     matched = matched_pump(blocks)
     calls = [(_jitter_of, blocks, band, trim, jitter_word, settle),
-             (_jitter_of, matched, band, trim, jitter_word, settle)]
+             (_jitter_of, matched, band, trim, jitter_word, settle),
+             (_jitter_of, blocks, band, trim, dithered(jitter_word, DITHER_JITTER_CYCLES),
+              settle)]
     calls += [(_spur_of, blocks, None, None, word, settle) for word in words]
+    calls += [(_spur_of, blocks, None, None, dithered(word), settle) for word in words]
     if workers < 2:
         results = [call[0](*call[1:]) for call in calls]
     else:
@@ -385,50 +631,75 @@ def budget(blocks, band, trim, words=DEFAULT_WORDS, jitter_word=JITTER_WORD,
             futures = [pool.submit(*call) for call in calls]
             results = [future.result() for future in futures]
 
-    (jitter, figures), (jitter_matched, figures_matched) = results[:2]
-    spurs = results[2:]
+    (jitter, figures), (jitter_matched, figures_matched), (jitter_dithered, figures_dithered) \
+        = results[:3]
+    plain, dither = results[3:3 + len(words)], results[3 + len(words):]
     folding = math.sqrt(max(jitter.rms_s ** 2 - jitter_matched.rms_s ** 2, 0.0))
-    cpu = figures["cpu_s"] + figures_matched["cpu_s"] + sum(spur.cpu_s for spur in spurs)
+    cpu = (figures["cpu_s"] + figures_matched["cpu_s"] + figures_dithered["cpu_s"]
+           + sum(spur.cpu_s for spur in plain + dither))
     return {"jitter": jitter, "jitter_figures": figures, "jitter_matched": jitter_matched,
-            "folding_s": folding, "worst": worst(spurs), "spurs": spurs, "cpu_s": cpu}
+            "jitter_dithered": jitter_dithered, "jitter_dithered_figures": figures_dithered,
+            "folding_s": folding, "worst_plain": worst(plain), "worst_dithered": worst(dither),
+            "spurs_plain": plain, "spurs_dithered": dither, "cpu_s": cpu}
 
 
 # command line
 
+def spur_line(spur):
+    """One printed line of a word's spur in either mode."""
+    mode = "mode 2" if spur.dither else "mode 1"
+    text = (f"spur {spur.name} {mode}: k_int {spur.k_int}, frac {spur.frac}, band {spur.band}, "
+            f"trim {spur.trim}, {spur.dbc:.2f} dBc at {spur.offset_hz / 1e6:.4f} MHz, "
+            f"{spur.analysed_cycles} cycles after {spur.settle_cycles}")
+    if spur.dither:
+        line = ("no line" if spur.lines == 0 else
+                f"{spur.lines} lines, largest {spur.line_dbc:.2f} dBc")
+        text += (f", {line}, floor {spur.floor_dbc:.2f} dBc at "
+                 f"{spur.floor_offset_hz / 1e6:.4f} MHz")
+    return text + f", cpu {spur.cpu_s:.1f} s"
+
+
+def long_records(blocks, words=LONG_WORDS, cycles=LONG_CYCLES, settle=SETTLE_CYCLES,
+                 low_hz=None, workers=1):
+    """Words whose mode-1 lines lie under DITHER_LOW_HZ: mode 1 over its whole periods and
+    the dithered mode over `cycles`, judged from low_hz (eight bins of the long record when
+    None). Returns the Spurs, mode 1 then mode 2 for each word."""
+    words = [Word(*word) for word in words]
+    low = 8 * blocks.fref_hz / cycles if low_hz is None else low_hz
+    calls = []
+    for word in words:
+        calls.append((blocks, None, None, word, settle))
+        calls.append((blocks, None, None, dithered(word, cycles), settle, low))
+    if workers < 2:
+        return [_spur_of(*call) for call in calls]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(_spur_of, *call) for call in calls]
+        return [future.result() for future in futures]
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Words whose plain-mode lines lie under the model bench's lowest offset, "
+                    "in both modes over long records.")
     parser.add_argument("plant", help="block figures of one corner (JSON)")
-    parser.add_argument("--band", type=int, required=True)
-    parser.add_argument("--trim", type=int, required=True, help="trim of the jitter word")
-    parser.add_argument("--settle", type=int, default=SETTLE_CYCLES)
+    parser.add_argument("--json", type=Path, required=True, help="figures written here")
+    parser.add_argument("--cycles", type=int, default=LONG_CYCLES)
     parser.add_argument("--workers", type=int, default=1)
     args = parser.parse_args(argv)
 
     started = _cpu_seconds()
     blocks = Blocks.from_dict(json.loads(Path(args.plant).read_text()))
-    result = budget(blocks, args.band, args.trim, settle=args.settle, workers=args.workers)
-
-    figures, jitter = result["jitter_figures"], result["jitter"]
-    print(f"edge-by-edge loop model at {blocks.corner} ({blocks.generator}), no device noise, "
-          "so quantization noise and its folding alone; jitter is an estimate")
-    print(f"jitter word {JITTER_WORD.name}: k_int {JITTER_WORD.k_int}, frac {JITTER_WORD.frac}, "
-          f"band {args.band}, trim {args.trim}, {figures['analysed_cycles']} cycles after "
-          f"{figures['settle_cycles']}, resolution {figures['resolution_hz'] / 1e3:.2f} kHz")
-    print(f"frac_jitter_ps = {jitter.rms_s * 1e12:.3f}")
-    print(f"frac_jitter_lines_ps = {jitter.lines_s * 1e12:.3f}")
-    print(f"frac_jitter_matched_ps = {result['jitter_matched'].rms_s * 1e12:.3f}")
-    print(f"frac_folding_ps = {result['folding_s'] * 1e12:.3f}")
-    for spur in result["spurs"]:
-        print(f"spur {spur.name}: k_int {spur.k_int}, frac {spur.frac}, band {spur.band}, "
-              f"trim {spur.trim}, "
-              f"{spur.dbc:.1f} dBc at {spur.offset_hz / 1e3:.2f} kHz, "
-              f"{spur.analysed_cycles} cycles after {spur.settle_cycles}, cpu {spur.cpu_s:.1f} s")
-    top = result["worst"]
-    print(f"frac_spur_worst_word = {top.name}")
-    print(f"frac_spur_offset_khz = {top.offset_hz / 1e3:.3f}")
-    print(f"frac_spur_dbc = {top.dbc:.2f}")
-    print(f"cpu_runs_s = {result['cpu_s']:.1f}")
-    print(f"cpu_total_s = {_cpu_seconds() - started:.1f}")
+    spurs = long_records(blocks, cycles=args.cycles, workers=args.workers)
+    print(f"edge-by-edge loop model at {blocks.corner} ({blocks.generator}), no device noise")
+    for spur in spurs:
+        print(spur_line(spur))
+    cpu = _cpu_seconds() - started
+    print(f"cpu_total_s = {cpu:.1f}")
+    args.json.parent.mkdir(parents=True, exist_ok=True)
+    args.json.write_text(json.dumps({
+        "corner": blocks.corner, "plant": blocks.generator, "cycles": args.cycles,
+        "low_hz": 8 * blocks.fref_hz / args.cycles, "line_margin_db": DITHER_LINE_DB,
+        "cpu_s": cpu, "spurs": [spur._asdict() for spur in spurs]}, indent=1) + "\n")
 
 
 def _cpu_seconds():

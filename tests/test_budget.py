@@ -57,23 +57,65 @@ def test_loop_sources_and_their_shares():
     assert sources["reference"].psd[0] == pytest.approx(2e-15, rel=1e-12, abs=0)
 
 
+def spur(name, dither, dbc, lines=0, line_dbc=math.nan):
+    return {"name": name, "k_int": 2, "frac": 4096, "band": 3, "trim": 15, "dbc": dbc,
+            "offset_hz": 7.8125e6, "analysed_cycles": 4096, "settle_cycles": 2000, "cpu_s": 1.0,
+            "dither": dither, "lines": lines, "line_dbc": line_dbc, "floor_dbc": dbc,
+            "floor_offset_hz": 7.8125e6}
+
+
 def summary(corner, oscillator):
     shares = {"oscillator": oscillator, "pump and detector": 0.2, "filter": 0.9,
               "divider": 0.1, "reference": 0.07}
+    frac = {"total_ps": 5.0, "by_source_ps": {"ring control mirrors": 2.1},
+            "by_share_ps": shares}
     return {"corner": corner, "run": f"QS_CORNER={corner} made up", "points":
             {"integer": [4, 14, 24], "fractional": [4, 13, 21.2]},
             "integer": {"total_ps": 3.0, "by_source_ps": {"ring control mirrors": 2.0},
                         "by_share_ps": shares},
-            "fractional": {"total_ps": 5.0, "by_source_ps": {"ring control mirrors": 2.1},
-                           "by_share_ps": shares},
+            "fractional": frac, "fractional_dithered": dict(frac, total_ps=5.5),
             "folding_ps": 0.4,
-            "spurs": [{"word": "5.3_GHz", "dbc": -50.0, "offset_hz": 6e6, "band": 4,
-                       "trim": 11}]}
+            "prescan": {"scanned": 2439, "cpu_s": 10.0,
+                        "words": [{"word": "3+3/8", "k_int": 3, "frac": 24576, "dbc": -19.3,
+                                   "offset_hz": 15.625e6}]},
+            "spurs": [spur("2+1/16", False, -22.3), spur("2+1/16", True, -41.0)]}
+
+
+def long_records(dbc=-44.0):
+    return {"cycles": 1 << 20, "low_hz": 1907.3, "run": "make spur-long made up",
+            "corners": [{"corner": "tt", "spurs": [spur("2+1/65536", False, -53.5),
+                                                   spur("2+1/65536", True, dbc)]}]}
 
 
 def test_page_says_which_share_is_above_its_budget():
-    text = budget.page({"tt": summary("tt", 2.4), "ss": summary("ss", 3.9)})
+    text = budget.page({"tt": summary("tt", 2.4), "ss": summary("ss", 3.9)}, long_records())
     assert "above at ss" in text
     assert "above at tt" not in text
     assert "estimate" in text
     assert "QS_CORNER=tt made up" in text and "QS_CORNER=ss made up" in text
+    assert "make spur-long made up" in text
+
+
+def test_page_gives_both_modes_and_the_long_records():
+    text = budget.page({"tt": summary("tt", 2.4)}, long_records(-30.0))
+    assert "-22.3 at 7.812" in text
+    assert "-41.0 at 7.812 (floor)" in text
+    assert "3+3/8 (-19.3 dBc at 15.625 MHz)" in text
+    assert budget.long_record_rows(long_records(-30.0))[0][-1] == "missed"
+    assert budget.long_record_rows(long_records(-44.0))[0][-1] == "met"
+
+
+def test_long_records_must_pair_the_modes():
+    broken = long_records()
+    broken["corners"][0]["spurs"].reverse()
+    with pytest.raises(ValueError, match="pairs"):
+        budget.long_record_rows(broken)
+
+
+def test_worse_mode_in_both_orders():
+    from types import SimpleNamespace
+    low, high = SimpleNamespace(total_s=4e-12), SimpleNamespace(total_s=5e-12)
+    assert budget.worse_mode({"fractional": low, "fractional_dithered": high}) == \
+        ("dithered", high)
+    assert budget.worse_mode({"fractional": high, "fractional_dithered": low}) == \
+        ("plain", high)

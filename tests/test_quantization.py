@@ -318,3 +318,150 @@ def test_matched_pump_takes_the_mean():
         assert matched.up_current(11, v) == pytest.approx(0.5 * (up + dn))
         assert matched.dn_current(11, v) == pytest.approx(0.5 * (up + dn))
     assert blocks.up_current(11, 0.2) == before
+
+
+# line detector
+
+def dithered_floor(length, seed=5, level=1e-4):
+    """Phase of white noise through a first-order high-pass, like shaped quantization."""
+    generator = np.random.default_rng(seed)
+    white = generator.normal(0.0, level, length + 1)
+    return np.diff(white)
+
+
+def detector_record(amplitude, bins, length=32768, seed=5):
+    phase = dithered_floor(length, seed)
+    if amplitude:
+        phase = phase + tone(amplitude, bins, length)
+    return q.phase_psd(phase, FS)
+
+
+@pytest.mark.parametrize("where", ["lowest", "top"])
+def test_detector_reads_a_tone_in_a_dithered_floor(where):
+    length = 32768
+    df = FS / length
+    bins = math.ceil(q.DITHER_LOW_HZ / df) + 0.3 if where == "lowest" else length / 2 - 1.6
+    amplitude = 2e-3
+    f, s, enbw = detector_record(amplitude, bins, length)
+    found = q.find_lines(f, s, enbw)
+    assert len(found.lines) == 1
+    dbc, offset = found.lines[0]
+    assert dbc == pytest.approx(20 * math.log10(amplitude / 2), abs=0.5)
+    assert abs(offset - bins * df) <= 1.5 * df
+    assert found.floor_dbc < dbc - q.DITHER_LINE_DB
+
+
+def test_detector_finds_no_line_in_the_floor_alone():
+    for seed in (1, 2, 3):
+        f, s, enbw = detector_record(0.0, 0, seed=seed)
+        found = q.find_lines(f, s, enbw)
+        assert found.lines == ()
+        assert math.isfinite(found.floor_dbc)
+
+
+def margin_amplitude(bins, margin_db, length=32768):
+    """Amplitude of a tone whose peak bin stands margin_db over the floor's median there."""
+    f, s, enbw = detector_record(0.0, 0, length)
+    from scipy.ndimage import median_filter
+    median = median_filter(s, size=2 * q.LINE_HALF_WIDTH + 1, mode="reflect")
+    index = int(round(bins))
+    df = f[1] - f[0]
+    power = median[index] * 10 ** (margin_db / 10) * df * enbw
+    return math.sqrt(2 * power)
+
+
+def test_tone_under_the_margin_is_not_a_line():
+    bins = 5000.0
+    below = margin_amplitude(bins, q.DITHER_LINE_DB - 3)
+    f, s, enbw = detector_record(below, bins)
+    assert q.find_lines(f, s, enbw).lines == ()
+
+    above = margin_amplitude(bins, q.DITHER_LINE_DB + 3)
+    f, s, enbw = detector_record(above, bins)
+    found = q.find_lines(f, s, enbw)
+    # 18 dB over the floor, the noise in its bin can move the reading by a dB or so
+    assert len(found.lines) == 1
+    assert found.lines[0][0] == pytest.approx(20 * math.log10(above / 2), abs=2.0)
+
+
+def test_detector_level_scale():
+    # twice the amplitude reads 6 dB up, so a factor of two in the scale can't pass
+    levels = []
+    for amplitude in (1e-3, 2e-3):
+        f, s, enbw = detector_record(amplitude, 3000.4)
+        levels.append(q.find_lines(f, s, enbw).lines[0][0])
+    assert levels[1] - levels[0] == pytest.approx(6.02, abs=0.1)
+    assert levels[0] == pytest.approx(20 * math.log10(1e-3 / 2), abs=0.5)
+
+
+def test_detector_orders_lines_and_refuses_bad_input():
+    phase = dithered_floor(32768) + tone(1e-3, 3000.4, 32768) + tone(4e-3, 9000.2, 32768)
+    f, s, enbw = q.phase_psd(phase, FS)
+    found = q.find_lines(f, s, enbw)
+    assert [round(line[1] / (FS / 32768)) for line in found.lines] == [9000, 3000]
+    phase = dithered_floor(32768) + tone(4e-3, 3000.4, 32768) + tone(1e-3, 9000.2, 32768)
+    f, s, enbw = q.phase_psd(phase, FS)
+    assert [round(line[1] / (FS / 32768)) for line in q.find_lines(f, s, enbw).lines] \
+        == [3000, 9000]
+    with pytest.raises(ValueError):
+        q.find_lines(f, s, 0.5)
+    with pytest.raises(ValueError):
+        q.find_lines(f, s[:-1], enbw)
+    with pytest.raises(ValueError):
+        q.find_lines(f, s, enbw, f_lo_hz=2e8, f_hi_hz=1e8)
+
+
+# dithered mode in the model
+
+@pytest.mark.parametrize("frac", [0x6000, 0x1000])
+def test_dithered_model_has_no_line_above_the_plan_budget(frac):
+    blocks = plant("tt")
+    band = q.kept_band(blocks, 2, frac)
+    trim = q.calibrated_trim(blocks, band, 2, frac)
+    spur = q._spur_of(blocks, band, trim, q.Word("short", 2, frac, q.DITHER_CYCLES, True),
+                      1000)
+    assert spur.dither
+    assert spur.lines == 0 or spur.line_dbc <= -50.0
+    plain = q._spur_of(blocks, band, trim, q.Word("short", 2, frac), 1000)
+    assert plain.dbc > -25.0
+
+
+def test_dithered_record_is_fixed_length_with_flat_top():
+    _, _, figures = q.output_phase(SYNTHETIC, BAND, TRIM, 3, 4096, cycles=1000, settle=500,
+                                   dither=True)
+    assert figures["analysed_cycles"] == 1000
+    assert figures["window"] == "flat-top"
+    assert figures["period_cycles"] is None
+
+
+# pre-scan
+
+@pytest.mark.parametrize("frac", [1, 0x6000, 39322, 0xFFFF, 12345])
+def test_plain_offsets_match_the_modulator(frac):
+    offsets = q.plain_offsets(frac)
+    assert len(offsets) == q.modulator_period(2, frac)
+    _, expected, _ = mash.run(2, frac, len(offsets))
+    assert list(offsets) == expected
+
+
+def test_linear_line_agrees_with_the_model():
+    blocks = plant("tt")
+    band = q.kept_band(blocks, 2, 0x6000)
+    trim = q.calibrated_trim(blocks, band, 2, 0x6000)
+    linear, offset = q.linear_worst_line(blocks, band, trim, 2, 0x6000)
+    model = q._spur_of(blocks, band, trim, q.Word("3/8", 2, 0x6000), 2000)
+    assert offset == pytest.approx(model.offset_hz)
+    assert linear == pytest.approx(model.dbc, abs=0.5)
+
+
+def test_prescan_takes_each_fraction_once_worst_first():
+    blocks = plant("tt")
+    words, levels, scanned, _ = q.prescan(blocks, k_ints=(1, 3), denominator=8, count=3)
+    assert scanned == 2 * 21
+    assert len({word.frac for word in words}) == 3
+    assert [level[0] for level in levels] == sorted((level[0] for level in levels),
+                                                    reverse=True)
+    assert words[0].frac == 0x6000
+    excluded, _, _, _ = q.prescan(blocks, k_ints=(1, 3), denominator=8, count=3,
+                                  exclude=[(1, 0x6000), (3, 0x6000)])
+    assert 0x6000 not in {word.frac for word in excluded}
