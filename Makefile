@@ -11,7 +11,7 @@ CONFIG := signoff/quollsynth.toml
 LOOP_RUN ?=
 VCO_RUN ?=
 
-.PHONY: deps check all tables loop vco divider pump spur divider-highest crossings sampler vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget spur-long wireload flow flow-image datasheet datasheet-plots power clean
+.PHONY: deps check all tables loop vco divider pump spur divider-highest crossings sampler vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget spur-long moscap wireload flow flow-image datasheet datasheet-plots power clean
 
 all: tables cosim test
 
@@ -105,6 +105,10 @@ budget: deps
 # into doc/runs/spur_long.json (make budget puts them in doc/budget.rst)
 spur-long: deps
 	$(PYTHON) benches/budget.py long --json doc/runs/spur_long.json --workers 6
+
+# gate leakage of a MOS capacitor per fF at every corner, into doc/runs/moscap.json
+moscap: deps
+	$(PYTHON) benches/moscap.py --json doc/runs/moscap.json
 
 # wire loads doubled at every corner, the ring's layout tolerance and the coupling cases, into doc/wireload.rst
 wireload: deps cosim

@@ -21,7 +21,7 @@ Ndiode diode diode vss vss nmos_rvt l=40n nfin=2 m=64 asej=1.84e-15 adej=1.84e-1
 * inside each bypass device), so an operating point with preset low puts rbias 1.1 mV low
 * through 10 Mohm. With a 1 Tohm shunt the real leakage moves it by less than 0.05 mV.
 Rfilt diode rbias {10e6*rscale} $ noise above the corner goes as 1/(C sqrt(R)), so a large R keeps Cfilt and its charge small
-Cfilt rbias vss {12p*cscale} $ ten times below the 500 kohm, 2 pF line at 100 kHz at ff, the corner that sat closest
+Cfilt rbias vss {12p*cscale} $ ten times below the 500 kohm, 2 pF line at 100 kHz at ff, the corner that sat closest; MOM or MIM, because a thin-oxide MOS capacitor this size would drop 0.1 V or more across Rfilt
 
 * bypass while preset is high
 Npinv presetb preset vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7 $ minimum inverter
