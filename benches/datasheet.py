@@ -44,7 +44,6 @@ INTERNAL = {
 BOUNDARY = {"clk_ref", "rst_n", "sel, write", "addr", "wdata", "rdata", "lock", "cal_error"}
 
 # Gate leakage of a thin-oxide MOS capacitor at 0.35 V (design review U4), in A per farad.
-MOS_LEAKAGE = {"tt": 0.93e-12 / 1e-15, "ss": 2.65e-12 / 1e-15}
 PUMP_UNIT = 2.5e-6
 PUMP_FIXED_UNITS = 8
 TRIM_MIDDLE = 16
@@ -607,7 +606,24 @@ def conditions(corners):
     return lines
 
 
-def exclusions(wireload_path, filter_path, ringbias_path, plots):
+def read_moscap(path):
+    """Gate leakage per fF of each corner over the flavours: least, worst and its flavour."""
+    if not Path(path).is_file():
+        raise DatasheetError(f"no MOS capacitor figures at {path} (make moscap)")
+    data = json.loads(Path(path).read_text())
+    corners = []
+    for name in dict.fromkeys(entry["corner"] for entry in data["corners"]):
+        entries = [entry for entry in data["corners"] if entry["corner"] == name]
+        worst = max(entries, key=lambda entry: entry["leakage_pa_per_ff"])
+        corners.append({"corner": name, "worst": worst["leakage_pa_per_ff"],
+                        "flavour": worst["flavour"],
+                        "least": min(entry["leakage_pa_per_ff"] for entry in entries)})
+    if not corners:
+        raise DatasheetError(f"{path} holds no corner")
+    return {"run": data["run"], "bias_v": data["corners"][0]["bias_v"], "corners": corners}
+
+
+def exclusions(wireload_path, filter_path, ringbias_path, plots, moscap_path):
     lines = title("What the figures exclude")
     sections = page_sections(wireload_path)
     text = section_text(sections, "Coupling and supply ripple", wireload_path)
@@ -630,21 +646,28 @@ def exclusions(wireload_path, filter_path, ringbias_path, plots):
     cfilt = passive(ringbias_path, "Cfilt", "cscale")
     rfilt = passive(ringbias_path, "Rfilt", "rscale")
     icp = (PUMP_FIXED_UNITS + TRIM_MIDDLE) * PUMP_UNIT
+    leakage = read_moscap(moscap_path)
     lines += paragraph(
         f"The capacitors are ideal in every figure. C1 of the loop filter ({c1 * 1e12:.0f} pF) "
         f"and Cfilt of the ring's bias line ({cfilt * 1e12:.0f} pF behind "
         f"{rfilt / 1e6:.0f} Mohm) must be metal capacitors (MOM or MIM), because a thin-oxide "
-        "MOS capacitor leaks through its gate, 0.93 pA/fF at tt and 2.65 pA/fF at ss and 125 C "
-        "at 0.35 V (design review U4). Drawn as MOS capacitors of their nominal values they "
-        "would leak as below. The offset is that of the pump at its middle code "
-        f"({icp * 1e6:.0f} uA) making up C1's leakage every reference cycle.")
+        "MOS capacitor leaks through its gate (design review U4). Over the kit's thin-oxide "
+        f"flavours at {leakage['bias_v']:g} V the gate leaks as below ({leakage['run']}). "
+        "Drawn as MOS capacitors of their nominal values in the leakiest flavour, Cfilt would "
+        "drop the bias line across Rfilt and C1 would draw a current that the pump must make "
+        "up each reference cycle, a static phase offset at the pump's middle code "
+        f"({icp * 1e6:.0f} uA).")
     body = []
-    for corner, density in MOS_LEAKAGE.items():
+    for corner in leakage["corners"]:
+        density = corner["worst"] * 1e-12 / 1e-15
         line_leak, loop_leak = density * cfilt, density * c1
-        body.append([corner, f"{line_leak * 1e9:.0f}", f"{line_leak * rfilt * 1e3:.0f}",
-                     f"{loop_leak * 1e6:.2f}", f"{loop_leak / icp * T_REF * 1e12:.0f}"])
-    lines += rst.list_table(["corner", "Cfilt leakage (nA)", "drop across Rfilt (mV)",
-                             "C1 leakage (uA)", "static phase offset (ps)"], body)
+        body.append([corner["corner"], f"{corner['least']:.2f} to {corner['worst']:.2f}",
+                     corner["flavour"], f"{line_leak * 1e9:.0f}",
+                     f"{line_leak * rfilt * 1e3:.0f}", f"{loop_leak * 1e6:.2f}",
+                     f"{loop_leak / icp * T_REF * 1e12:.0f}"])
+    lines += rst.list_table(["corner", "gate leakage (pA/fF)", "leakiest", "Cfilt leakage (nA)",
+                             "drop across Rfilt (mV)", "C1 leakage (uA)",
+                             "static phase offset (ps)"], body)
     lines += paragraph(
         "The jitter figures are estimates, because ngspice has no periodic noise analysis and "
         "its devices are silent in a transient.")
@@ -681,7 +704,8 @@ def build(values_path, run=None, doc=DOC, limits=LIMITS, root=ROOT, command=None
     lines += power(judged, run, read_power(doc / "runs" / "power_tt.json"))
     lines += conditions(corners)
     lines += exclusions(doc / "wireload.rst", root / "circuits" / "qs_filter.sp",
-                        root / "circuits" / "qs_ringbias.sp", plots)
+                        root / "circuits" / "qs_ringbias.sp", plots,
+                        doc / "runs" / "moscap.json")
     while lines and not lines[-1]:
         lines.pop()
     return "\n".join(lines) + "\n"

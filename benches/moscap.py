@@ -6,7 +6,6 @@ import argparse
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -79,33 +78,6 @@ def measure(corner, flavour):
     return result
 
 
-def element(cell, name):
-    """Value in farads or ohms of an element whose line reads NAME a b {VALUE*scale}."""
-    text = (ROOT / "circuits" / f"{cell}.sp").read_text()
-    match = re.search(rf"^{name}\s+\S+\s+\S+\s+{{([0-9.]+)([munpf]?)(?:e([0-9]+))?\*",
-                      text, re.MULTILINE)
-    if match is None:
-        raise ValueError(f"no element {name} in {cell}")
-    scale = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match.group(2)]
-    exponent = 10 ** int(match.group(3)) if match.group(3) else 1.0
-    return float(match.group(1)) * scale * exponent
-
-
-def effects(results):
-    """What the worst flavour's leakage would do at each corner: the drop across Rfilt and
-    the current into C1."""
-    cfilt, rfilt = element("qs_ringbias", "Cfilt"), element("qs_ringbias", "Rfilt")
-    c1 = element("qs_filter", "C1")
-    rows = []
-    for corner in CORNERS:
-        worst = max((r for r in results if r["corner"] == corner),
-                    key=lambda r: r["leakage_pa_per_ff"])
-        per_farad = worst["leakage_pa_per_ff"] * 1e-12 / 1e-15
-        rows.append({"corner": corner, "flavour": worst["flavour"],
-                     "rfilt_drop_v": per_farad * cfilt * rfilt, "c1_leakage_a": per_farad * c1})
-    return {"cfilt_f": cfilt, "rfilt_ohm": rfilt, "c1_f": c1, "worst": rows}
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--json", type=Path, required=True)
@@ -120,15 +92,11 @@ def main(argv=None):
                   f"{result['capacitance_f'] * 1e15:.1f} fF, {result['leakage_a'] * 1e12:.2f} pA, "
                   f"{result['leakage_pa_per_ff']:.3f} pA/fF")
             results.append(result)
-    impact = effects(results)
-    for row in impact["worst"]:
-        print(f"{row['corner']}: {row['flavour']} as Cfilt drops {row['rfilt_drop_v'] * 1e3:.0f} mV "
-              f"across Rfilt, as C1 leaks {row['c1_leakage_a'] * 1e6:.3f} uA")
     args.json.write_text(json.dumps({
         "generator": "benches/moscap.py (make moscap); generated, do not edit",
         "run": f"make moscap on {commit}, gate at {BIAS_V} V over source, drain and bulk at "
                f"0 V, {FINS} fins, schematic",
-        "corners": results, "effects": impact}, indent=1) + "\n")
+        "corners": results}, indent=1) + "\n")
     return 0
 
 

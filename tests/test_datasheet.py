@@ -164,3 +164,16 @@ def test_no_html_without_docutils(tmp_path, monkeypatch):
     monkeypatch.setitem(sys.modules, "docutils.core", None)
     assert datasheet.html(page, tmp_path / "html") is False
     assert not (tmp_path / "html").exists()
+
+
+def test_mos_leakage_takes_each_corner_worst_flavour(tmp_path):
+    entries = [{"corner": corner, "flavour": flavour, "leakage_pa_per_ff": value, "bias_v": 0.35}
+               for corner, values in (("tt", (0.3, 1.2)), ("ss", (3.3, 1.0)))
+               for flavour, value in zip(("rvt", "slvt"), values)]
+    path = tmp_path / "moscap.json"
+    path.write_text(json.dumps({"run": "made up", "corners": entries}))
+    leakage = datasheet.read_moscap(path)
+    assert [(c["corner"], c["flavour"], c["worst"], c["least"]) for c in leakage["corners"]] \
+        == [("tt", "slvt", 1.2, 0.3), ("ss", "rvt", 3.3, 1.0)]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_moscap(tmp_path / "none.json")

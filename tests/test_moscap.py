@@ -34,24 +34,3 @@ def test_missing_or_garbled_lines_fail():
         moscap.parse(LOG.replace("-8.5", "eight"))
     with pytest.raises(ValueError, match="not positive"):
         moscap.figures(moscap.parse(LOG.replace("-3.141592654e-07", "3.141592654e-07")))
-
-
-def test_filter_elements_from_the_cells():
-    assert moscap.element("qs_filter", "C1") == pytest.approx(240e-12)
-    assert moscap.element("qs_ringbias", "Cfilt") == pytest.approx(12e-12)
-    assert moscap.element("qs_ringbias", "Rfilt") == pytest.approx(10e6)
-    with pytest.raises(ValueError):
-        moscap.element("qs_filter", "C9")
-
-
-def test_effects_take_the_worst_flavour():
-    results = [{"corner": corner, "flavour": flavour, "leakage_pa_per_ff": value}
-               for corner in moscap.CORNERS
-               for flavour, value in (("low", 0.5), ("high", 2.0))]
-    rows = moscap.effects(results)["worst"]
-    assert [row["flavour"] for row in rows] == ["high"] * 3
-    # 2 pA/fF on 12 pF is 24 nA, 0.24 V across 10 Mohm; on 240 pF 0.48 uA
-    assert rows[0]["rfilt_drop_v"] == pytest.approx(0.24)
-    assert rows[0]["c1_leakage_a"] == pytest.approx(0.48e-6)
-    results.reverse()
-    assert moscap.effects(results)["worst"][0]["flavour"] == "high"
