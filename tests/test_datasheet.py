@@ -1,3 +1,4 @@
+import json
 import re
 import sys
 from pathlib import Path
@@ -147,14 +148,18 @@ def test_committed_datasheet_is_current():
     assert (ROOT / "doc" / "datasheet.rst").read_text() == built
 
 
-def test_mos_capacitor_leakage_from_the_cells():
+def test_mos_capacitor_leakage_from_the_cells(tmp_path):
+    leakage = tmp_path / "moscap.json"
+    leakage.write_text(json.dumps({"run": "made up", "corners": [
+        {"corner": "tt", "flavour": "rvt", "leakage_pa_per_ff": 0.93, "bias_v": 0.35},
+        {"corner": "ss", "flavour": "rvt", "leakage_pa_per_ff": 2.65, "bias_v": 0.35}]}))
     lines = datasheet.exclusions(ROOT / "doc" / "wireload.rst", ROOT / "circuits" / "qs_filter.sp",
-                                 ROOT / "circuits" / "qs_ringbias.sp", {})
+                                 ROOT / "circuits" / "qs_ringbias.sp", {}, leakage)
     tables = rst.read_list_tables(lines)
     header, rows = next(table for table in tables if table[0][0] == "corner")
     # 12 pF at 0.93 pA/fF through 10 Mohm, and 240 pF against 60 uA over 4 ns
-    assert rows[0] == ["tt", "11", "112", "0.22", "15"]
-    assert rows[1][0] == "ss" and rows[1][2] == "318"
+    assert rows[0] == ["tt", "0.93 to 0.93", "rvt", "11", "112", "0.22", "15"]
+    assert rows[1][0] == "ss" and rows[1][4] == "318"
 
 
 def test_no_html_without_docutils(tmp_path, monkeypatch):
