@@ -76,30 +76,61 @@ def shape_pct(low, mid, high):
     return 100.0 * (values[1] / math.sqrt(values[0] * values[2]) - 1.0)
 
 
-def gains(vctrl, freq):
+def window_span(window):
+    """The window's two ends as floats, checked to be a span."""
+    low, high = (float(x) for x in window)
+    if not (math.isfinite(low) and math.isfinite(high)) or low >= high:
+        raise ValueError(f"window ({low}, {high}) is not a span")
+    return low, high
+
+
+def band_window(pump, plan=WINDOW):
+    """Span of vctrl inside both the plan's control window and the pump's own window."""
+    pump_low, pump_high = window_span(pump)
+    plan_low, plan_high = window_span(plan)
+    low, high = max(pump_low, plan_low), min(pump_high, plan_high)
+    if low >= high:
+        raise ValueError(f"the pump's window {pump_low:.3f} to {pump_high:.3f} V misses the "
+                         f"plan's {plan_low:.3f} to {plan_high:.3f} V")
+    return low, high
+
+
+def window_curve(vctrl, freq, window):
+    """A band's curve over the window alone: the measured points inside it and a point
+    interpolated at each end. The curve must cover the whole window."""
+    vctrl, freq = _curve(vctrl, freq)
+    low, high = window_span(window)
+    if low < vctrl[0] - 1e-9 or high > vctrl[-1] + 1e-9:
+        raise ValueError(f"the curve from {vctrl[0]:.3f} to {vctrl[-1]:.3f} V does not cover "
+                         f"the window {low:.3f} to {high:.3f} V")
+
+    # grid points within a microvolt of an end would leave a segment too short to slope
+    inside = vctrl[(vctrl > low + 1e-6) & (vctrl < high - 1e-6)]
+    volts = np.concatenate([[low], inside, [high]])
+    return volts, np.interp(volts, vctrl, freq)
+
+
+def gains(vctrl, freq, window=None):
     """Slopes at the bottom, middle and top of the window, in frequency units per volt.
 
-    The bottom and top are the outer segments, and the middle is the chord across the
-    points either side of the mid-window point."""
+    The bottom and top are the segments that hold the window's ends, and the middle is the
+    chord across the middle half of the window. Without a window the curve's own span is
+    used."""
     vctrl, freq = _curve(vctrl, freq)
-    slope = np.diff(freq) / np.diff(vctrl)
-    centre = len(vctrl) // 2
-    if len(vctrl) % 2:
-        middle = (freq[centre + 1] - freq[centre - 1]) / (vctrl[centre + 1] - vctrl[centre - 1])
-    else:
-        middle = slope[centre - 1]
-    return float(slope[0]), float(middle), float(slope[-1])
+    volts, freqs = window_curve(vctrl, freq, window or (vctrl[0], vctrl[-1]))
+    slope = np.diff(freqs) / np.diff(volts)
+    centre, quarter = 0.5 * (volts[0] + volts[-1]), 0.25 * (volts[-1] - volts[0])
+    ends = np.interp([centre - quarter, centre + quarter], vctrl, freq)
+    return float(slope[0]), float((ends[1] - ends[0]) / (2 * quarter)), float(slope[-1])
 
 
-def band_figures(vctrl, freq):
-    """Ends, middle, shape and gains of one band's tuning curve."""
-    vctrl, freq = _curve(vctrl, freq)
-    middle_volts = 0.5 * (vctrl[0] + vctrl[-1])
-    mid = float(np.interp(middle_volts, vctrl, freq))
-    low, high = float(freq.min()), float(freq.max())
-    low_gain, mid_gain, high_gain = gains(vctrl, freq)
-    return {"low": low, "high": high, "mid": mid,
-            "shape_pct": shape_pct(freq[0], mid, freq[-1]),
+def band_figures(vctrl, freq, window):
+    """Ends, middle, shape and gains of one band's tuning curve within the window."""
+    volts, freqs = window_curve(vctrl, freq, window)
+    mid = float(np.interp(0.5 * (volts[0] + volts[-1]), volts, freqs))
+    low_gain, mid_gain, high_gain = gains(vctrl, freq, window)
+    return {"low": float(freqs.min()), "high": float(freqs.max()), "mid": mid,
+            "shape_pct": shape_pct(freqs[0], mid, freqs[-1]),
             "gain_lo": low_gain, "gain_mid": mid_gain, "gain_hi": high_gain}
 
 
@@ -142,8 +173,9 @@ def kept_band(centres, target):
 def hold_margin_pct(bands, lowest=4.0e9, highest=7.0e9, step=5e6):
     """Least distance from a target to the ends of the band that keeps it, in percent.
 
-    bands holds each band's (lowest, centre, highest) frequency: its ends inside the pump's
-    window (window_ends) and its frequency at the preset voltage, where band search counts.
+    bands holds each band's (lowest, centre, highest) frequency: its ends inside the band
+    window (band_window, window_ends) and its frequency at the preset voltage, where band
+    search counts.
     Band search keeps the band whose centre is nearest the point half way between the target
     and its trim point (trim_point), so that the band holds both. Targets from lowest to
     highest in steps of step count. The margin is how far the ring may drift at a fixed code
@@ -206,9 +238,7 @@ def band_centres(bands, preset_v):
 def window_ends(vctrl, freq, window):
     """A band's lowest and highest frequency with vctrl inside both the window and the curve."""
     vctrl, freq = _curve(vctrl, freq)
-    low, high = (float(x) for x in window)
-    if not (math.isfinite(low) and math.isfinite(high)) or low >= high:
-        raise ValueError(f"window ({low}, {high}) is not a span")
+    low, high = window_span(window)
     low, high = max(low, vctrl[0]), min(high, vctrl[-1])
     if low >= high:
         raise ValueError("the window and the curve do not overlap")
@@ -243,9 +273,7 @@ def lock_points(bands, preset_v, targets=TARGETS):
 
 def outside_window(locks, window):
     """Lock points whose voltage is missing or outside the control window."""
-    low, high = (float(x) for x in window)
-    if not (math.isfinite(low) and math.isfinite(high)) or low >= high:
-        raise ValueError(f"window ({low}, {high}) is not a span")
+    low, high = window_span(window)
     return [(target, code, volts) for target, code, volts in locks
             if volts is None or not low <= volts <= high]
 
@@ -630,13 +658,13 @@ def single_point(folder, band, volts, name, text=None, start=None, stop=STOP, ow
     return freqs[0]
 
 
-def seed_ends(folder, seed, start, floor):
+def seed_ends(folder, seed, start, floor, window):
     """Lowest band at the bottom of the window and highest band at the top, one seed.
 
     The bottom run is long enough for a seed 30 % below the nominal floor."""
     text = spice.mismatch(spice.netlist(CELLS), seed)
     ends = []
-    for band, volts, stop in ((0, WINDOW[0], stop_for(0.7 * floor)), (BANDS - 1, WINDOW[1], STOP)):
+    for band, volts, stop in ((0, window[0], stop_for(0.7 * floor)), (BANDS - 1, window[1], STOP)):
         ends.append(single_point(folder, band, volts, f"seed{seed}_band{band}", text, start, stop,
                                  lambda: bias_line(Path(folder) / f"seed{seed}", text)["start"]))
     return ends
@@ -656,6 +684,19 @@ def sweep():
         faults.append(f"rbias takes {line['settle_s'] * 1e9:.0f} ns to settle within "
                       f"{SETTLE_TOLERANCE * 1e3:.1f} mV, longer than the {BIAS_WAIT * 1e9:.0f} ns bias wait")
 
+    # The band ends count only where the pump can hold vctrl, so every figure below is read
+    # inside both the plan's window and the pump's own at this corner.
+    import pump
+
+    preset_v = pump.preset_source(folder)["voltage_v"]
+    pump_window = control_window(folder)
+    window = band_window(pump_window)
+    print(f"preset_v = {preset_v:.4f}")
+    print(f"window_low_v = {pump_window[0]:.4f}")
+    print(f"window_high_v = {pump_window[1]:.4f}")
+    print(f"band_window_low_v = {window[0]:.4f}")
+    print(f"band_window_high_v = {window[1]:.4f}")
+
     # The nominal curves hold pbias at its start-up value, which keeps the bias core's hundred
     # devices out of forty transients. The seeds keep the core, because they need its mismatch.
     voltages = window_points()
@@ -669,20 +710,14 @@ def sweep():
         stop = stop_for(min(freqs) / 1.35)
     table = dict(sorted(table.items()))
 
-    figures = {band: band_figures(*table[band]) for band in range(BANDS)}
+    figures = {band: band_figures(*table[band], window) for band in range(BANDS)}
     low = min(f["low"] for f in figures.values())
     high = max(f["high"] for f in figures.values())
     overlap = least_overlap_pct([(f["low"], f["high"]) for f in figures.values()])
-    # Band search counts each band with vctrl held by the pump's preset, and the loop holds a
-    # band only inside the pump's window, so the hold margin takes each band's ends there.
-    import pump
-
-    preset_v = pump.preset_source(folder)["voltage_v"]
+    # Band search counts each band with vctrl held by the pump's preset.
     centres = band_centres(table, preset_v)
-    window = control_window(folder)
     held = {band: window_ends(*table[band], window) for band in range(BANDS)}
     margin = hold_margin_pct([(held[b][0], centres[b], held[b][1]) for b in range(BANDS)])
-    print(f"preset_v = {preset_v:.4f}")
     for band in range(BANDS):
         f = figures[band]
         print(f"band{band}_low_ghz = {f['low'] / 1e9:.4f}")
@@ -696,17 +731,15 @@ def sweep():
     print(f"hold_margin_pct = {margin:.2f}")
 
     # band order, so a swapped decoder bit fails
-    order = band_order_faults(table)
+    order = band_order_faults({band: window_curve(*table[band], window) for band in range(BANDS)})
     print(f"band_order_faults = {len(order)}")
     for code, volts in order:
         faults.append(f"band {code} is not faster than band {code - 1} at {volts:.3f} V")
 
-    # every lock voltage inside the pump's window
+    # every lock voltage inside the band window
     locks = lock_points(table, preset_v)
     found = [volts for _, _, volts in locks if volts is not None]
     outside = outside_window(locks, window)
-    print(f"window_low_v = {window[0]:.4f}")
-    print(f"window_high_v = {window[1]:.4f}")
     if found:
         print(f"lock_low_v = {min(found):.4f}")
         print(f"lock_high_v = {max(found):.4f}")
@@ -745,7 +778,7 @@ def sweep():
     # band ends with mismatch
     floors, ceilings = [], []
     for seed in SEEDS:
-        floor, ceiling = seed_ends(folder, seed, line["start"], low)
+        floor, ceiling = seed_ends(folder, seed, line["start"], low, window)
         floors.append(floor)
         ceilings.append(ceiling)
         print(f"seed{seed}_low_ghz = {floor / 1e9:.4f}")

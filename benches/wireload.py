@@ -539,13 +539,13 @@ def use_corner(name, cells):
     os.environ["SIGNOFF_NETLIST"] = str(cells)
 
 
-def seed_ends(folder, seed, text, start, floor, load):
+def seed_ends(folder, seed, text, start, floor, load, window):
     """Lowest band at the bottom of the window and highest band at the top, for one seed, with
     load(band) added on each ring node: vco.seed_ends on the loaded netlist."""
     text = spice.mismatch(text, seed)
     ends = []
-    for band, volts, stop in ((0, vco.WINDOW[0], vco.stop_for(0.7 * floor)),
-                              (vco.BANDS - 1, vco.WINDOW[1], vco.STOP)):
+    for band, volts, stop in ((0, window[0], vco.stop_for(0.7 * floor)),
+                              (vco.BANDS - 1, window[1], vco.STOP)):
         loaded = loaded_ring(text, load(band))
         name = f"{folder.name}_seed{seed}_band{band}"
         ends.append(vco.single_point(
@@ -565,6 +565,10 @@ def tolerance_corner(corner, folder, cells):
     start, pbias = line["start"], line["start"]["pbias"]
     text = spice.netlist(vco.CELLS)
     voltages = vco.window_points()
+
+    # The pump's window does not see the ring's load, so one sweep serves every load.
+    pump_window = vco.control_window(folder)
+    window = vco.band_window(pump_window)
     middle = len(voltages) // 2
     curves = {pct: {} for pct in LOADS_PCT}
     capacitance = {}
@@ -591,11 +595,13 @@ def tolerance_corner(corner, folder, cells):
     # rows as the vco bench takes them
     figures = {}
     for pct, bands in curves.items():
-        shapes = {band: vco.band_figures(voltages, bands[band]) for band in range(vco.BANDS)}
+        shapes = {band: vco.band_figures(voltages, bands[band], window)
+                  for band in range(vco.BANDS)}
         low = min(f["low"] for f in shapes.values())
         high = max(f["high"] for f in shapes.values())
         seeds = [seed_ends(folder / f"load{pct:.0f}", seed, text, start, low,
-                           lambda band: pct / 100 * capacitance[band]) for seed in vco.SEEDS]
+                           lambda band: pct / 100 * capacitance[band], window)
+                 for seed in vco.SEEDS]
         figures[pct] = {
             "low_ghz": vco.worst_floor(low, [floor for floor, _ in seeds]) / 1e9,
             "high_ghz": vco.worst_ceiling(high, [ceiling for _, ceiling in seeds]) / 1e9,
@@ -604,8 +610,8 @@ def tolerance_corner(corner, folder, cells):
             "low_nominal_ghz": low / 1e9,
             "high_nominal_ghz": high / 1e9,
         }
-    return {"corner": corner, "capacitance_ff": {band: c * 1e15 for band, c in
-                                                 sorted(capacitance.items())},
+    return {"corner": corner, "pump_window_v": list(pump_window), "window_v": list(window),
+            "capacitance_ff": {band: c * 1e15 for band, c in sorted(capacitance.items())},
             "figures": figures, "cpu_s": spice.cpu_seconds() - started}
 
 
@@ -644,6 +650,8 @@ def tolerance(args):
         if "failed" in result:
             print(f"tolerance {corner} failed: {result['failed']}")
             continue
+        for side, volts in zip(("low", "high"), result["window_v"]):
+            print(f"{corner}_band_window_{side}_v = {volts:.4f}")
         for pct, figures in result["figures"].items():
             for name, value in figures.items():
                 print(f"{corner}_load{pct:.0f}_{name} = {value:.4f}")
@@ -1032,7 +1040,31 @@ def tolerance_section(record):
              "them: floor and ceiling are the worst of the nominal curves and the band ends of "
              "its eight mismatch seeds, and the overlap is the nominal curves' own. They are "
              "from schematic transistor runs at 0.15 fF wire load.", "",
+             "Every band end is read where the pump can hold vctrl, inside both the plan's "
+             f"window of {vco.WINDOW[0]:.2f} to {vco.WINDOW[1]:.2f} V and the pump's own "
+             f"window at code {vco.PUMP_CODE} at that corner, as the vco bench reads it. The "
+             "nominal curves are interpolated at the ends of that band window and the seeds run "
+             f"there. Earlier runs of this study read every end at {vco.WINDOW[0]:.2f} and "
+             f"{vco.WINDOW[1]:.2f} V, which overstates a band wherever the pump's window is "
+             "narrower.", "",
              f"Run: {run_text(record['run'])}, {circuits_text(record['circuits'])}.", ""]
+    done = [result for result in record["results"] if "failed" not in result]
+    if missing := [result["corner"] for result in done if "window_v" not in result]:
+        raise StudyError(f"the tolerance record gives no band window at {', '.join(missing)}")
+    ran = [result["corner"] for result in record["results"]]
+    if left := [corner for corner in TOLERANCE_CORNERS if corner not in ran]:
+        lines += [f"This run covers {', '.join(ran)} only. ``make wireload`` also runs "
+                  f"{', '.join(left)}, which this page has no figures of.", ""]
+    header = ["Corner", "Pump window (V)", "Band window (V)"]
+    body = [[result["corner"], "{:.3f} to {:.3f}".format(*result["pump_window_v"]),
+             "{:.3f} to {:.3f}".format(*result["window_v"])] for result in done]
+    lines += rst.list_table(header, body)
+    clipped = [result for result in done
+               if not np.allclose(result["window_v"], vco.WINDOW, rtol=0, atol=0.5e-3)]
+    if clipped:
+        lines += [" ".join(f"At {result['corner']} the band ends are read at "
+                           "{:.3f} and {:.3f} V.".format(*result["window_v"])
+                           for result in clipped), ""]
     header = ["Corner", "Added load (%)", *(f"``{row.figure}`` ({row.unit})" for row in rows),
               "Nominal floor (GHz)", "Nominal ceiling (GHz)"]
     body = [["limit", "", *(f"{row.limit_text()}" for row in rows), "", ""]]
@@ -1189,10 +1221,34 @@ def merged_study(record, rerun):
     return merged
 
 
+SECTIONS = {"study": study_section, "tolerance": tolerance_section,
+            "coupling": coupling_section}
+
+
+def section(build, part, rerun=None):
+    """One part's section of the page, from its record in build."""
+    record = load(build, part)
+    if part == "study" and rerun is not None:
+        record = merged_study(record, load(rerun, "study"))
+    return SECTIONS[part](record)
+
+
+def replace_section(text, lines):
+    """The page text with the section titled lines[0] replaced by lines, up to the next title."""
+    titles = [title for title, _ in rst.sections(text)]
+    if titles.count(lines[0]) != 1:
+        raise StudyError(f"the page has {titles.count(lines[0])} sections titled {lines[0]}")
+    following = titles[titles.index(lines[0]) + 1:][:1]
+    old = text.splitlines()
+    heads = [k for k in range(len(old) - 1)
+             if old[k + 1] and set(old[k + 1]) <= rst.UNDERLINE and len(set(old[k + 1])) == 1]
+    start = next(k for k in heads if old[k] == lines[0])
+    end = next((k for k in heads if k > start and [old[k]] == following), len(old))
+    return "\n".join(old[:start] + lines + old[end:]).rstrip() + "\n"
+
+
 def page(build, rerun=None):
-    records = {part: load(build, part) for part in ("study", "tolerance", "coupling")}
-    if rerun is not None:
-        records["study"] = merged_study(records["study"], load(rerun, "study"))
+    parts = {part: section(build, part, rerun) for part in SECTIONS}
     lines = [".. Generated by benches/wireload.py (make wireload). Do not edit.", "",
              "Wire-load study", "===============", "",
              "No analog block of quollsynth is drawn on ASAP7, so the layout step is a study "
@@ -1202,9 +1258,8 @@ def page(build, rerun=None):
              "adds capacitance on the ring's nodes to see how much the band plan can take, "
              "and estimates the reference spur from coupling and supply ripple, which the "
              "spur row leaves out.", ""]
-    lines += study_section(records["study"])
-    lines += tolerance_section(records["tolerance"])
-    lines += coupling_section(records["coupling"])
+    for part in SECTIONS:
+        lines += parts[part]
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -1230,12 +1285,16 @@ def main(argv=None):
     parser.add_argument("--study-rerun", type=Path, metavar="BUILD",
                         help="page: take the benches of the study record in BUILD in place of "
                              "the main study's runs of them")
+    parser.add_argument("--section", choices=tuple(SECTIONS),
+                        help="page: rewrite only this part's section of the page in --out")
     args = parser.parse_args(argv)
     args.argv = argv
     if args.workers < 1:
         parser.error("--workers must be at least 1")
     if unknown := [bench for bench in args.benches if bench not in BENCHES]:
         parser.error(f"unknown benches {unknown}")
+    if args.section and args.part != "page":
+        parser.error("--section goes with the page part only")
     if args.part in ("all", "study") and not (args.baseline or args.run_baseline):
         parser.error("the study needs --baseline REPORT or --run-baseline")
 
@@ -1253,7 +1312,12 @@ def main(argv=None):
                 else CORNERS
             code |= coupling(args)
         if args.part in ("all", "page"):
-            args.out.write_text(page(args.build, args.study_rerun))
+            if args.section:
+                text = replace_section(args.out.read_text(),
+                                       section(args.build, args.section, args.study_rerun))
+            else:
+                text = page(args.build, args.study_rerun)
+            args.out.write_text(text)
             print(f"wrote {args.out}")
     except (StudyError, ValueError, OSError) as error:
         print(f"wire-load study failed: {error}", file=sys.stderr)

@@ -83,12 +83,90 @@ def test_gains_reject_garbled_curves(volts, freqs):
 
 def test_band_figures_of_a_known_band():
     freqs = [4.0e9, 4.5e9, 5.0e9, 5.5e9, 6.0e9]
-    figures = vco.band_figures(VOLTS, freqs)
+    figures = vco.band_figures(VOLTS, freqs, vco.WINDOW)
     assert figures["low"] == 4.0e9
     assert figures["high"] == 6.0e9
     assert figures["mid"] == pytest.approx(5.0e9)
     assert figures["shape_pct"] == pytest.approx(2.06, abs=0.01)
     assert figures["gain_mid"] == pytest.approx(2e9 / 0.3, rel=1e-9)
+
+
+# band window: the plan's window and the pump's own
+
+@pytest.mark.parametrize("pump, expected", [
+    ((0.25, 0.45), (0.25, 0.45)),
+    ((0.138, 0.598), (0.20, 0.50)),
+    ((0.199, 0.445), (0.20, 0.445)),
+    ((0.30, 0.62), (0.30, 0.50)),
+])
+def test_band_window_is_the_intersection_in_both_orders(pump, expected):
+    assert vco.band_window(pump) == pytest.approx(expected)
+    assert vco.band_window(vco.WINDOW, pump) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("pump", [(0.52, 0.60), (0.10, 0.20), (0.45, 0.25), (float("nan"), 0.4)])
+def test_band_window_without_overlap_fails(pump):
+    with pytest.raises(ValueError):
+        vco.band_window(pump)
+
+
+BENT = [5.0e9, 5.3e9, 5.75e9, 6.2e9, 6.8e9]  # 4, 6, 6 and 8 GHz/V from 0.20 V up
+
+
+def test_band_figures_read_at_the_window_ends():
+    figures = vco.band_figures(VOLTS, BENT, (0.20, 0.445))
+    assert figures["low"] == pytest.approx(5.0e9)
+    assert figures["high"] == pytest.approx(6.2e9 + 8e9 * 0.02)
+    assert figures["mid"] == pytest.approx(5.3e9 + 6e9 * 0.0475)
+    assert figures["shape_pct"] == pytest.approx(vco.shape_pct(5.0e9, 5.585e9, 6.36e9))
+    assert figures["gain_lo"] == pytest.approx(4e9)
+    assert figures["gain_hi"] == pytest.approx(8e9)
+    # chord from 0.26125 to 0.38375 V
+    assert figures["gain_mid"] == pytest.approx((5.9525e9 - 5.245e9) / 0.1225)
+
+    lower = vco.band_figures(VOLTS, BENT, (0.24, 0.50))
+    assert (lower["low"], lower["high"]) == (pytest.approx(5.16e9), pytest.approx(6.8e9))
+
+
+def test_band_gains_take_the_segment_inside_the_window():
+    # a window that ends on a grid point takes the segment below it at the top
+    figures = vco.band_figures(VOLTS, BENT, (0.20, 0.425))
+    assert (figures["gain_lo"], figures["gain_hi"]) == (pytest.approx(4e9), pytest.approx(6e9))
+    narrow = vco.band_figures(VOLTS, BENT, (0.21, 0.26))
+    assert [narrow[key] for key in ("gain_lo", "gain_mid", "gain_hi")] == \
+        pytest.approx([4e9, 4e9, 4e9])
+    assert vco.gains(VOLTS, BENT) == vco.gains(VOLTS, BENT, vco.WINDOW)
+
+
+@pytest.mark.parametrize("window", [(0.15, 0.45), (0.25, 0.55), (0.45, 0.25)])
+def test_band_figures_refuse_a_window_beyond_the_curve(window):
+    with pytest.raises(ValueError):
+        vco.band_figures(VOLTS, BENT, window)
+
+
+def test_window_curve_keeps_the_points_inside_and_adds_the_ends():
+    volts, freqs = vco.window_curve(VOLTS, BENT, (0.25, 0.445))
+    assert list(volts) == pytest.approx([0.25, 0.275, 0.35, 0.425, 0.445])
+    assert list(freqs) == pytest.approx([5.2e9, 5.3e9, 5.75e9, 6.2e9, 6.36e9])
+
+
+def test_band_order_is_judged_inside_the_window():
+    # band 1 falls below band 0 at 0.50 V only, which the pump does not reach at ss
+    bands = {0: (VOLTS, [4.0e9, 4.2e9, 4.4e9, 4.6e9, 5.0e9]),
+             1: (VOLTS, [4.1e9, 4.3e9, 4.5e9, 4.7e9, 4.9e9])}
+    assert vco.band_order_faults(bands) == [(1, 0.5)]
+    inside = {code: vco.window_curve(*curve, (0.20, 0.445)) for code, curve in bands.items()}
+    assert vco.band_order_faults(inside) == []
+
+
+def test_seeds_run_at_the_band_window_ends(monkeypatch, tmp_path):
+    points = []
+    monkeypatch.setattr(vco.spice, "netlist", lambda cells: CELL)
+    monkeypatch.setattr(vco, "single_point", lambda folder, band, volts, *rest: (
+        points.append((band, volts)) or 1e9 * (band + 1)))
+    ends = vco.seed_ends(tmp_path, 3, {}, 1.5e9, (0.20, 0.445))
+    assert points == [(0, 0.20), (vco.BANDS - 1, 0.445)]
+    assert ends == [1e9, 8e9]
 
 
 def test_gain_at_takes_the_segment_that_holds_the_voltage():

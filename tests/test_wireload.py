@@ -363,6 +363,7 @@ def test_page_lists_a_failed_run_and_the_tolerated_load(tmp_path):
         "part": "tolerance", "run": run, "circuits": circuits,
         "rows": [row.__dict__ for row in rows],
         "results": [{"corner": "ss", "figures": figures, "capacitance_ff": {"0": 229.0},
+                     "pump_window_v": [0.199, 0.445], "window_v": [0.20, 0.445],
                      "cpu_s": 60.0}],
         "limits": [{"corner": "ss", "row": "band_floor", "fails_at_pct": None},
                    {"corner": "ss", "row": "band_ceiling", "fails_at_pct": 5.7},
@@ -377,6 +378,59 @@ def test_page_lists_a_failed_run_and_the_tolerated_load(tmp_path):
     assert "fails at +6 %" in text and "about 6 % more capacitance" in text
     assert "failed: no operating point" in text
     assert "circuits of commit abc1234, except qs_ringbias (working tree, uncommitted" in text
+    assert "At ss the band ends are read at 0.200 and 0.445 V." in text
+    assert "This run covers ss only. ``make wireload`` also runs ff" in text
+    assert "     - 0.199 to 0.445\n     - 0.200 to 0.445" in text
+
+    tolerance = wireload.load(tmp_path, "tolerance")
+    del tolerance["results"][0]["window_v"]
+    with pytest.raises(wireload.StudyError, match="band window"):
+        wireload.tolerance_section(tolerance)
+
+
+PAGE = """.. Generated
+
+Wire-load study
+===============
+
+Intro.
+
+Wire load doubled
+-----------------
+
+Old study.
+
+Layout tolerance of the ring
+----------------------------
+
+Old tolerance.
+
+Coupling and supply ripple
+--------------------------
+
+Old coupling.
+"""
+
+
+def test_replace_section_keeps_the_other_sections():
+    new = ["Layout tolerance of the ring", "----------------------------", "", "New.", ""]
+    text = wireload.replace_section(PAGE, new)
+    assert text == PAGE.replace("Old tolerance.", "New.")
+    last = ["Coupling and supply ripple", "--------------------------", "", "Newer.", ""]
+    assert wireload.replace_section(PAGE, last) == PAGE.replace("Old coupling.", "Newer.")
+    with pytest.raises(wireload.StudyError):
+        wireload.replace_section(PAGE.replace("Layout tolerance", "Tolerance"), new)
+
+
+def test_tolerance_seeds_run_at_the_band_window_ends(monkeypatch, tmp_path):
+    points = []
+    monkeypatch.setattr(wireload.vco, "single_point", lambda folder, band, volts, name, text,
+                        *rest: points.append((band, volts, text.count("Clayout_"))) or 1e9)
+    text = ".subckt qs_vco vdd vss vctrl b0 b1 b2 rbias osc\nNa n1 osc vss vss nmos_rvt\n" \
+           "Nb n2 n1 vss vss nmos_rvt\nNc osc n2 vss vss nmos_rvt\n.ends qs_vco\n"
+    wireload.seed_ends(tmp_path / "load10", 2, text, {}, 1.4e9, lambda band: 1e-15,
+                       (0.20, 0.445))
+    assert points == [(0, 0.20, 3), (wireload.vco.BANDS - 1, 0.445, 3)]
 
 
 def test_merged_study_takes_the_second_run_of_a_bench():
