@@ -1093,7 +1093,7 @@ def tolerance_section(record):
         for row in rows:
             found = limits[(corner, row.name)]
             cells.append(f"holds to +{LOADS_PCT[-1]:.0f} %" if found is None else
-                         "fails bare" if found == 0 else f"fails at +{found:.0f} %")
+                         "fails bare" if found == 0 else f"fails at +{found:.1f} %")
         body.append([corner, *cells])
     lines += ["The added load at which a row first fails, interpolated between the loads "
               "run:", ""] + rst.list_table(header, body)
@@ -1127,7 +1127,7 @@ def tolerance_sentence(record, rows, limits):
         return (f"The band plan has no room for layout parasitic: ``{name}`` already fails at "
                 f"{corner} on the bare schematic.")
     share = 1 / (1 + found / 100)
-    sentence = (f"The band plan tolerates about {found:.0f} % more capacitance on each ring "
+    sentence = (f"The band plan tolerates about {found:.1f} % more capacitance on each ring "
                 f"node, a ring at about {share:.2f} of its schematic speed, before "
                 f"``{name}`` ({row.limit_text()} {row.unit}) fails at {corner}")
     if share > 0.8:
