@@ -6,7 +6,10 @@ Each finding below came with a failing case, and the plan was changed before any
 drawn. The last column names the test or run that now covers the finding, or says which part
 will carry it when that part is built. A later review of the plan added Q1 and Q2, and a review
 of the remaining plan after the first loop added S1 to S5, and a review of the corners landing
-added T1 to T5. L1 is the repair of the loop gain that the measured ring needed.
+added T1 to T5. L1 is the repair of the loop gain that the measured ring needed. A review of
+the wire-load and jitter landing added U1 to U5, and a review of the order in which they are
+built added V1 to V6. U2, U5 and V4 to V6 belong to the ring's layout reserve and control path,
+which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -454,3 +457,119 @@ changed circuits and benches.
      - Both benches take the pump and filter from the same measurement functions. The ring's
        band curve is the remaining difference, and no row judges it.
      - None. Recorded here.
+   * - U1
+     - The vco bench read the band ends at 0.20 and 0.50 V, but the pump holds vctrl only
+       within 0.199 to 0.445 V at ss. Band 7's worst seed gives 7.449 GHz at 0.50 V and
+       7.167 GHz at 0.445 V, so band_ceiling's margin at ss was 2.4 %, not 6.4 %, and the
+       layout tolerance was read at the same point.
+     - serious
+     - Every band end is read within both the plan's window and the pump's own window at that
+       corner (the band window), including the seeds' single points, the band order and the
+       lock voltages (design failure "Band ends read where the pump cannot hold vctrl").
+     - vco bench at tt, ss and ff prints ``band_window_low_v`` and ``band_window_high_v`` and
+       reads band_floor, band_ceiling and band_overlap there (at ss 7.1645 GHz and 30.21 %,
+       signoff sim vco on 77720d5). ``tests/test_vco.py`` checks the windows' overlap in both
+       orders and the ends read from a known curve. The wire-load study's tolerance reads the
+       same window (band_ceiling at ss fails at +2.5 % of each node's capacitance).
+   * - U2
+     - At the pump's window, +2.5 % of each ring node's capacitance breaks band_ceiling at ss,
+       while an extracted ring runs at 0.45 to 0.8 of its schematic speed. Cfix is 58 % of
+       each node.
+     - serious
+     - Cfix becomes the layout reserve, with every band row held bare and with at least +30 %
+       of each node's capacitance at ss.
+     - Not built yet (the ring's layout reserve). signoff/pending: layout_tolerance.
+   * - U3
+     - The fractional spur set missed the worst words: 3/8 gives -19.3 / -21.7 / -17.8 dBc at
+       tt / ss / ff in the project's own model, against the printed worst of -22.1 dBc. The
+       lines are linear, so only the modulator can remove them.
+     - serious
+     - Mode 2 of FREQ, a dithered MASH 1-1: a 23-stage LFSR adds one LSB to the first
+       accumulator, both accumulators two bits wider with the word shifted up (design failure
+       "Dithered modulator with four extra bits leaves a wandering skirt"). The spur is taken
+       over a scan of words (six fractions, the 5.3 GHz word and four words of a linear
+       pre-scan at each corner) with a line detector for the dithered records.
+     - Model bench at every corner: frac_spur_dbc on mode 2, frac_spur_plain_dbc on mode 1, each
+       word printed in both modes. cocotb ``qs_mash`` against ``model/mash.py`` bit for bit in
+       both modes. ``tests/test_quantization.py``: the pre-scan's linear line of 3/8 against
+       the model's within 0.5 dB.
+   * - U4
+     - The capacitors are ideal in the specification, but a thin-oxide MOS capacitor leaks.
+       Cfilt (12 pF) drawn that way would drop about 110 mV across Rfilt (10 Mohm), and C1
+       (240 pF) would draw about 0.22 uA from the loop.
+     - moderate
+     - Cfilt and C1 are metal capacitors (MOM or MIM), said beside each device and in the
+       datasheet with the leakage that a MOS capacitor would bring.
+     - ``make moscap`` measures the gate leakage per fF of the kit's thin-oxide flavours at
+       0.35 V at every corner (doc/runs/moscap.json, 0.34 to 1.24 pA/fF at tt and 1.05 to
+       3.32 pA/fF at ss, schematic); the datasheet's section on what the figures exclude
+       gives what the leakiest would do to Cfilt and C1. Comments beside C1 of qs_filter and
+       Cfilt of qs_ringbias.
+   * - U5
+     - The ring's control path draws 0.91 mW at tt, as much as the ring core, and the
+       oscillator's share of the integer jitter is 3.31 / 3.92 / 2.85 ps against 2.5 ps.
+       Nbias, undegenerated, gives about 60 % of the mirrors' noise.
+     - moderate
+     - Degenerate Nbias or filter its share, then move the copy ratio back towards six.
+     - Not built yet (the ring's control path). signoff/pending: oscillator_share.
+   * - V1
+     - A dead dither passes every gate: an LFSR cleared with the accumulators or seeded at zero
+       sticks at zero and mode 2 becomes mode 1 shifted up; FREQ kept only bit 3 of the mode,
+       so a mode-2 write would run integer mode; a mean test within the stated offset passes
+       with no dither; a switch from 2 to 1 with frac_en held leaves dither residue.
+     - serious
+     - The LFSR loads its nonzero seed at reset and at every clear; FREQ stores and reads
+       back both mode bits; any change of mode clears the accumulators; the mean is checked
+       exactly from the end states; a dithered record of 3/8 and 1/16 must show no line above
+       -50 dBc.
+     - cocotb ``qs_mash``: RTL against the reference over integer, 2, 1, 2 and the exact mean
+       identity, which fails on the planted copy ``tests/faults/mash_dither_zero.patch``
+       (``tests/test_mash.py`` does the same on the reference with
+       ``tests/faults/mash_model_dither_zero.patch``). Logic bench cases ``dithered_5g3`` and
+       ``mode_switches``. ``tests/test_quantization.py``: no line above -50 dBc in 32768-cycle
+       dithered records of 3/8 and 1/16 at tt.
+   * - V2
+     - Judging jitter_fractional on mode 2 only leaves the specification's modulator unjudged,
+       and "met or in pending" would let a met binding row go pending.
+     - serious
+     - jitter_fractional and its stretch row judge the worse of the two modes; fractional_spur
+       judges the product's mode (mode 2), and mode 1's worst line stands under its own key in
+       signoff/pending while it misses -35 dBc.
+     - Model bench at every corner: ``jitter_fractional_plain_ps``,
+       ``jitter_fractional_dithered_ps`` and ``jitter_fractional_ps`` (the worse);
+       ``frac_spur_plain_dbc``. signoff/pending: frac_spur_plain.
+   * - V3
+     - A fixed record cannot see low-offset lines (1/65536's line at 3.8 kHz falls in the DC
+       bin of 16384 cycles), and records long enough for them break the model bench's time.
+     - serious
+     - Mode 1 keeps whole-period records; mode 2 takes 32768 cycles judged from 30 kHz to one
+       bin below fref/2; at most four pre-scan words a corner; the words with lines under
+       30 kHz run in ``make spur-long`` with 2^20 cycles, recorded in doc/budget.rst, misses
+       too.
+     - ``tests/test_quantization.py``: the detector reads a tone within 0.5 dB at the lowest
+       judged offset and one bin below fref/2, finds none in the floor alone, calls no line
+       3 dB under its margin, and its scale moves 6 dB for a factor of two. The model bench
+       prints ``cpu_prescan_s`` and ``cpu_quantization_s``; ``make spur-long`` in doc/budget.rst.
+   * - V4
+     - A reserve of +50 % makes the bare bands at ff 1.3 to 1.5 times faster; above 12.8 GHz
+       the flow's divider clock no longer times the real clock, above 16 GHz the edge count
+       wraps, and a divider past its top input drops edges, so the loop runs away.
+     - serious
+     - The fastest band that band search can select, with vctrl at the supply, stays 10 %
+       under the divider's highest input, the flow's clock and the count's wrap at every
+       corner.
+     - Not built yet (the ring's layout reserve). signoff/pending: review_r15_divider_input.
+   * - V5
+     - The oscillator's share cannot come within 2.5 ps by the control path alone: the ring's
+       own devices give 2.60 ps at ss.
+     - serious
+     - The ring's sizing holds its own devices within 2.0 ps at ss, and the mirrors and bias
+       line within 1.0 ps each.
+     - Not built yet (the ring's control path). signoff/pending: oscillator_share.
+   * - V6
+     - About 27 fF of each ring node at ss is device capacitance in the models, not in the
+       deck, so a reserve taken as a fraction of the deck's capacitors is a few fF.
+     - serious
+     - The reserve is a fraction of each node's measured capacitance, device capacitance
+       included; a base without it fails a unit test.
+     - Not built yet (the ring's layout reserve). signoff/pending: layout_tolerance.
