@@ -110,7 +110,8 @@ plant:
 - the corner's worst target, the fractional frequency from 4.5 to 7.0 GHz farthest in ratio from
   the frequency its band has at the preset voltage.
 
-``lock_time_us`` is the longest of 4.0, 5.3 (fractional), 6.0 and 7.0 GHz and the worst target.
+``lock_time_us`` is the longest of 4.0, 5.3 (fractional), 6.0 and 7.0 GHz, the worst target and
+the two dithered runs.
 A run that ends in cal_error or never locks leaves its rows without a figure, so they fail. Each
 run's line also gives the small-signal code nearest 4.2 MHz beside the code the logic reached,
 the bandwidth after each of the two measurements (R8), and the phase error just before the first
@@ -121,9 +122,16 @@ Then the bench takes the jitter rows at the band and trim code that the 6.0 GHz 
 the loop's noise comes from .noise and charge-kick runs at the 6.0 GHz bias point, and each
 source reaches the output through that loop's G(s). The fractional figure adds the modulator's
 quantization noise from a time-domain run of the plant locked at the 5.3 GHz word, which carries
-the folding by the pump's up and down mismatch, and ``frac_spur_dbc`` is the largest line of
-the plant's output spectrum over five words (5.3 GHz, and fractions of 1/65536, 1/2, 1/16 and
-1/256). These figures are estimates.
+the folding by the pump's up and down mismatch. It is taken in both fractional modes, the plain
+MASH 1-1 (mode 1) and the dithered modulator (mode 2), and ``jitter_fractional_ps`` is the worse
+of the two. ``frac_spur_dbc`` is the largest line of the plant's output spectrum in mode 2, the
+mode that a user sets, over a scan of words, and ``frac_spur_plain_dbc`` the same in mode 1.
+Mode 1 repeats and is read over whole periods. Mode 2 does not, so it is read over 32768 cycles
+with a line detector, and its figure is the larger of its largest line and its floor
+(doc/budget.rst gives the words, the detector and a pre-scan that picks four of the words at
+each corner). The bench also cold-starts the dithered mode at 5.3 GHz and at the pre-scan's
+worst word, and those runs count in the bandwidth, margin and cold start rows. These figures
+are estimates.
 
 What the trim does over corners
 -------------------------------
