@@ -17,6 +17,7 @@ module qs_divdomain (
     input  wire [2:0]  word_k,
     input  wire [15:0] word_frac,
     input  wire        word_frac_en,
+    input  wire        word_dither,
     output logic       word_acknowledge,
 
     // probe
@@ -32,6 +33,7 @@ module qs_divdomain (
     logic [2:0]  run_k;
     logic [15:0] run_frac;
     logic        run_frac_en;
+    logic        run_dither;
 
     qs_sync word_sync (
         .clk   (clk),
@@ -46,11 +48,13 @@ module qs_divdomain (
             run_k            <= 3'd0;
             run_frac         <= 16'd0;
             run_frac_en      <= 1'b0;
+            run_dither       <= 1'b0;
         end else if (word_request_sync != word_acknowledge) begin
             word_acknowledge <= word_request_sync;
             run_k            <= word_k;
             run_frac         <= word_frac;
             run_frac_en      <= word_frac_en;
+            run_dither       <= word_dither;
         end
     end
 
@@ -81,6 +85,7 @@ module qs_divdomain (
         .clk     (clk),
         .rst_n   (rst_n),
         .frac_en (run_frac_en),
+        .dither  (run_dither),
         .k_int   (probe_active ? probe_k : run_k),
         .frac    (run_frac),
         .k       (k)

@@ -68,6 +68,7 @@ module qs_logic #(
     wire [9:0]  sum_second;
     wire [2:0]  k_int;
     wire        fractional;
+    wire        dither;
     wire [15:0] frac;
     wire [15:0] trim_target;
     wire [11:0] settle;
@@ -94,6 +95,7 @@ module qs_logic #(
         .sum_second  (sum_second),
         .k_int       (k_int),
         .fractional  (fractional),
+        .dither      (dither),
         .frac        (frac),
         .trim_target (trim_target),
         .settle      (settle),
@@ -111,7 +113,7 @@ module qs_logic #(
     wire        lock_enable;
     wire        locked;
     wire        lost;
-    wire [19:0] word;
+    wire [20:0] word;
     wire        word_idle;
 
     qs_sequencer sequencer (
@@ -120,6 +122,7 @@ module qs_logic #(
         .restart      (restart),
         .k_int        (k_int),
         .fractional   (fractional),
+        .dither       (dither),
         .frac         (frac),
         .settle       (settle),
         .search_start (search_start),
@@ -204,7 +207,7 @@ module qs_logic #(
     );
 
     // divider domain
-    wire [19:0] word_bus;
+    wire [20:0] word_bus;
     wire        word_request;
     wire        word_acknowledge;
 
@@ -225,6 +228,7 @@ module qs_logic #(
         .word_k           (word_bus[2:0]),
         .word_frac        (word_bus[18:3]),
         .word_frac_en     (word_bus[19]),
+        .word_dither      (word_bus[20]),
         .word_acknowledge (word_acknowledge),
         .probe_request    (probe_request),
         .probe_k          (probe_k),

@@ -1,8 +1,8 @@
 // Register block of the synthesizer logic, on the reference clock.
 // A write happens at a rising edge with sel and write high, and it is checked before anything
-// changes: a word the divider can't run, mode 2 or 3, an unknown or read-only address, and a zero
-// target or wait are refused and only set the sticky refused bit. An accepted write to FREQ or
-// FRAC raises restart for that cycle, which sends the sequencer back to band search.
+// changes: a word the divider can't run in its mode, mode 3, an unknown or read-only address, and
+// a zero target or wait are refused and only set the sticky refused bit. An accepted write to FREQ
+// or FRAC raises restart for that cycle, which sends the sequencer back to band search.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -33,7 +33,8 @@ module qs_regs #(
 
     // settings
     output logic [2:0]  k_int,
-    output logic        fractional,
+    output wire         fractional,
+    output wire         dither,
     output logic [15:0] frac,
     output logic [15:0] trim_target,
     output logic [11:0] settle,
@@ -47,18 +48,29 @@ module qs_regs #(
     localparam logic [3:0] ADDR_SETTLE      = 4'd4;
     localparam logic [3:0] ADDR_COUNTS      = 4'd5;
 
-    // integer mode runs k 0..6, fractional mode 1..5 so the modulator never clamps
-    function automatic logic word_valid(input logic [2:0] word_k, input logic [1:0] mode);
-        case (mode)
-            2'd0:    word_valid = (word_k <= 3'd6);
-            2'd1:    word_valid = (word_k >= 3'd1) && (word_k <= 3'd5);
-            default: word_valid = 1'b0;
+    localparam logic [1:0] MODE_INTEGER    = 2'd0;
+    localparam logic [1:0] MODE_FRACTIONAL = 2'd1;
+    localparam logic [1:0] MODE_DITHERED   = 2'd2;
+
+    // integer mode runs k 0..6, both fractional modes 1..5 so the modulator never clamps
+    function automatic logic word_valid(input logic [2:0] word_k, input logic [1:0] word_mode);
+        case (word_mode)
+            MODE_INTEGER:    word_valid = (word_k <= 3'd6);
+            MODE_FRACTIONAL,
+            MODE_DITHERED:   word_valid = (word_k >= 3'd1) && (word_k <= 3'd5);
+            default:         word_valid = 1'b0;
         endcase
     endfunction
 
     function automatic logic [7:0] saturate(input logic [9:0] value);
         saturate = (value > 10'd255) ? 8'd255 : value[7:0];
     endfunction
+
+    // stored mode
+    logic [1:0] mode;
+
+    assign fractional = mode != MODE_INTEGER;
+    assign dither     = mode == MODE_DITHERED;
 
     // write check
     logic accept;
@@ -69,7 +81,7 @@ module qs_regs #(
     logic settle_valid;
 
     assign freq_valid   = word_valid(wdata[2:0], wdata[4:3]);
-    assign frac_valid   = word_valid(k_int, {1'b0, fractional});
+    assign frac_valid   = word_valid(k_int, mode);
     assign target_valid = (wdata[7:0] != 8'd0) && (wdata[15:8] != 8'd0);
     assign settle_valid = wdata[11:0] != 12'd0;
 
@@ -92,7 +104,7 @@ module qs_regs #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             k_int       <= 3'd4;
-            fractional  <= 1'b0;
+            mode        <= MODE_INTEGER;
             frac        <= 16'd0;
             trim_target <= TRIM_TARGET_RESET;
             settle      <= SETTLE_RESET;
@@ -102,8 +114,8 @@ module qs_regs #(
             if (accept) begin
                 case (addr)
                     ADDR_FREQ: begin
-                        k_int      <= wdata[2:0];
-                        fractional <= wdata[3];
+                        k_int <= wdata[2:0];
+                        mode  <= wdata[4:3];
                     end
                     ADDR_FRAC:        frac        <= wdata;
                     ADDR_TRIM_TARGET: trim_target <= wdata;
@@ -123,7 +135,7 @@ module qs_regs #(
 
     always_comb begin
         case (addr)
-            ADDR_FREQ:        rdata = {11'd0, 1'b0, fractional, k_int};
+            ADDR_FREQ:        rdata = {11'd0, mode, k_int};
             ADDR_FRAC:        rdata = frac;
             ADDR_STATUS:      rdata = {1'b0, state, trim, band, refused, cal_error, loss_seen,
                                        lock};

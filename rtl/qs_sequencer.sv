@@ -15,6 +15,7 @@ module qs_sequencer (
     // settings
     input  wire  [2:0]  k_int,
     input  wire         fractional,
+    input  wire         dither,
     input  wire  [15:0] frac,
     input  wire  [11:0] settle,
 
@@ -35,7 +36,7 @@ module qs_sequencer (
     input  wire         lost,
 
     // divider word
-    output logic [19:0] word,
+    output logic [20:0] word,
     input  wire         word_idle,
 
     output logic [2:0]  state,
@@ -78,7 +79,7 @@ module qs_sequencer (
             search_start <= 1'b0;
             trim_start   <= 1'b0;
             trim_clear   <= 1'b0;
-            word         <= 20'd0;
+            word         <= 21'd0;
             en           <= 1'b0;
             preset       <= 1'b1;
             pd           <= 1'b1;
@@ -100,7 +101,7 @@ module qs_sequencer (
                 retried      <= 1'b0;
                 search_start <= 1'b1;
                 trim_clear   <= 1'b1;
-                word         <= 20'd0;
+                word         <= 21'd0;
                 en           <= 1'b0;
                 preset       <= 1'b1;
                 lock         <= 1'b0;
@@ -124,7 +125,7 @@ module qs_sequencer (
                         if (search_done) begin
                             state  <= SETTLE;
                             timer  <= 12'd0;
-                            word   <= {1'b0, 16'd0, k_trim};
+                            word   <= {2'b00, 16'd0, k_trim};
                             en     <= 1'b1;
                             preset <= 1'b0;
                         end
@@ -147,7 +148,7 @@ module qs_sequencer (
                         end else if (trim_done) begin
                             state <= ACQUIRE;
                             timer <= 12'd0;
-                            word  <= {fractional, fractional ? frac : 16'd0, k_int};
+                            word  <= {dither, fractional, fractional ? frac : 16'd0, k_int};
                         end
                     end
 
@@ -175,7 +176,7 @@ module qs_sequencer (
                         retried      <= 1'b1;
                         search_start <= 1'b1;
                         trim_clear   <= 1'b1;
-                        word         <= 20'd0;
+                        word         <= 21'd0;
                         en           <= 1'b0;
                         preset       <= 1'b1;
                     end

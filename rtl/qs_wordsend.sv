@@ -6,9 +6,9 @@
 module qs_wordsend (
     input  wire         clk,
     input  wire         rst_n,
-    input  wire  [19:0] word,
+    input  wire  [20:0] word,
     input  wire         acknowledge,
-    output logic [19:0] bus,
+    output logic [20:0] bus,
     output logic        request,
     output wire         idle
 );
@@ -30,7 +30,7 @@ module qs_wordsend (
     // word that is changing.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            bus     <= 20'd0;
+            bus     <= 21'd0;
             request <= 1'b0;
         end else if (!busy && (word != bus)) begin
             bus     <= word;
