@@ -48,9 +48,17 @@ def word_for(freq_hz, fref_hz=250e6, fractional=False):
     return k_int, frac
 
 
-def start_writes(k_int, frac, fractional, trim_target=None, settle=None):
+def freq_word(k_int, fractional=False, dither=False):
+    """FREQ's value: k_int and the mode (0 integer, 1 fractional, 2 dithered fractional)."""
+    if dither and not fractional:
+        raise ValueError("the dithered mode is a fractional mode")
+    mode = 2 if dither else int(bool(fractional))
+    return k_int | (mode << 3)
+
+
+def start_writes(k_int, frac, fractional, trim_target=None, settle=None, dither=False):
     """Register writes of a cold start: FRAC, FREQ, then TRIM_TARGET and SETTLE if given."""
-    writes = [(FRAC, frac), (FREQ, k_int | (8 if fractional else 0))]
+    writes = [(FRAC, frac), (FREQ, freq_word(k_int, fractional, dither))]
     if trim_target is not None:
         writes.append((TRIM_TARGET, trim_target))
     if settle is not None:
@@ -97,9 +105,10 @@ class ClosedLoop:
 
     Actions are callables of the run. at_ref runs one right after the reference edge of that
     index (outputs read, controls in the plant), at_time at the first reference edge at or after
-    the time, every_ref after each edge. An action may queue register writes, change the plant
-    (ring_scale, sampler offset) or stop the run. A write is presented at the next falling edge
-    and taken at the rising edge after it.
+    the time, every_ref after each edge. An action may queue register writes and reads, change
+    the plant (ring_scale, sampler offset) or stop the run. A write is presented at the next
+    falling edge and taken at the rising edge after it. A read waits for the queued writes and
+    goes to reads as (time, reference edge, address, value).
     """
 
     def __init__(self, dut, plant):
@@ -112,6 +121,7 @@ class ClosedLoop:
         self.probes: list[Mark] = []
         self.counts: list[Mark] = []
         self.writes: list[tuple] = []
+        self.reads: list[tuple] = []
         self.ref = -1
         self.ref_time = 0.0
         self.word = None
@@ -119,6 +129,7 @@ class ClosedLoop:
         self.stopped_s = None
 
         self._writes = deque()
+        self._reads = deque()
         self._ref_actions = {}
         self._time_actions = []
         self._every = []
@@ -145,6 +156,9 @@ class ClosedLoop:
 
     def write(self, addr, data):
         self._writes.append((addr, data))
+
+    def read(self, addr):
+        self._reads.append(addr)
 
     def stop(self, after_s=0.0):
         self._stop_s = min(self._stop_s, self.ref_time + after_s)
@@ -282,6 +296,13 @@ class ClosedLoop:
             dut.addr.value = addr
             dut.wdata.value = data
             self.writes.append((self.ref_time + self.tref, self.ref + 1, addr, data))
+        elif ready and self._reads:
+            addr = self._reads.popleft()
+            await self._step()
+            dut.addr.value = addr
+            self._port_busy = True
+            await ReadOnly()
+            self.reads.append((self.ref_time, self.ref, addr, _read(dut.rdata)))
         elif self.word is not None and self.word.state == TRIM:
             await self._step()
             dut.addr.value = COUNTS

@@ -29,7 +29,7 @@ async def cold_start(dut):
                   ring_scale=job.get("ring_scale", 1.0))
     loop = ClosedLoop(dut, plant)
     for addr, data in start_writes(job["k_int"], job["frac"], job["fractional"],
-                                   job["trim_target"], job["settle"]):
+                                   job["trim_target"], job["settle"], job.get("dither", False)):
         loop.write(addr, data)
     loop.every_ref(stop_after_lock(job["after_lock_s"]))
     await loop.run(job["limit_s"])

@@ -38,6 +38,7 @@ class Job:
     k_int: int
     frac: int = 0
     fractional: bool = False
+    dither: bool = False
     sampler_offset_s: float | None = None
     ring_scale: float = 1.0
     trim_target: int | None = None
@@ -150,6 +151,8 @@ def run_jobs(jobs, folder, workers=1, rtl=None) -> list[dict]:
     for job in jobs:
         if not Path(job.plant).is_file():
             raise ColdStartError(f"{job.name}: no plant file at {job.plant}")
+        if job.dither and not job.fractional:
+            raise ValueError(f"{job.name}: the dithered mode needs fractional = True")
     folder = Path(folder).resolve()
     build_folder = build(folder / "build", rtl)
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -193,14 +196,19 @@ def main(argv=None) -> int:
     parser.add_argument("--plant", required=True, help="block figures (JSON)")
     parser.add_argument("--freq", required=True, type=float, help="output frequency, Hz")
     parser.add_argument("--frac", action="store_true", help="fractional mode")
+    parser.add_argument("--dither", action="store_true",
+                        help="the dithered fractional mode (with --frac)")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "coldstart")
     parser.add_argument("--json", action="store_true", help="print the whole result as JSON")
     args = parser.parse_args(argv)
 
     try:
+        if args.dither and not args.frac:
+            raise ValueError("--dither needs --frac")
         k_int, frac = word_for(args.freq, fractional=args.frac)
-        job = Job(name=f"{args.freq / 1e9:g}G{'_frac' if args.frac else ''}",
-                  plant=str(args.plant), k_int=k_int, frac=frac, fractional=args.frac)
+        suffix = "_dither" if args.dither else "_frac" if args.frac else ""
+        job = Job(name=f"{args.freq / 1e9:g}G{suffix}", plant=str(args.plant), k_int=k_int,
+                  frac=frac, fractional=args.frac, dither=args.dither)
         result, = run_jobs([job], args.folder)
     except (ValueError, ColdStartError) as error:
         print(f"coldstart: {error}", file=sys.stderr)

@@ -51,14 +51,16 @@ def _inverter(name: str, source: str, out: str, nfin: int, supply: str, ground: 
 
 
 def netlist(so_path, clk_node, k_nodes, k_int, frac, frac_en, vdd_param="vdd", *,
-            reset_node=None, supply="vdd", ground="vss", wire_param="cwire",
+            dither=0, reset_node=None, supply="vdd", ground="vss", wire_param="cwire",
             clock_to_q=30e-12, prefix="mash") -> str:
     """ngspice lines for one modulator clocked by clk_node and driving k_nodes (k0, k1, k2).
 
-    The word k_int, frac and frac_en is held constant. With reset_node given, rst_n follows it
-    (threshold at half the supply). Without it rst_n is tied high, and the Verilated registers
-    start at zero, which is the reset state. Each k bit leaves through a dac_bridge with 15 ps
-    edges and two rvt inverters, the way a flop's output stage would drive the divider.
+    The word k_int, frac, frac_en and dither (1 for the dithered mode) is held constant. With
+    reset_node given, rst_n follows it (threshold at half the supply). Without it rst_n is tied
+    high and the Verilated registers start at zero. That is the reset state except for the LFSR,
+    which the dithered mode's first edge loads with its seed, as it clears on the change of mode.
+    Each k bit leaves through a dac_bridge with 15 ps edges and two rvt inverters, the way a
+    flop's output stage would drive the divider.
     """
     so_path = Path(so_path)
     if not so_path.is_file():
@@ -69,8 +71,9 @@ def netlist(so_path, clk_node, k_nodes, k_int, frac, frac_en, vdd_param="vdd", *
     for name, value, high in (("k_int", k_int, 7), ("frac", frac, 0xFFFF)):
         if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= high:
             raise ValueError(f"{name} = {value!r} is outside 0..{high}")
-    if frac_en not in (0, 1):
-        raise ValueError(f"frac_en = {frac_en!r} is not a bit")
+    for name, value in (("frac_en", frac_en), ("dither", dither)):
+        if value not in (0, 1):
+            raise ValueError(f"{name} = {value!r} is not a bit")
     if not 0 < clock_to_q < 1e-9:
         raise ValueError(f"clock_to_q = {clock_to_q!r} s is not a flop delay")
 
@@ -81,16 +84,17 @@ def netlist(so_path, clk_node, k_nodes, k_int, frac, frac_en, vdd_param="vdd", *
     def constant(bit):
         return one if bit else zero
 
-    # input vector: rst_n, frac_en, k_int[2:0], frac[15:0], clk
+    # input vector: rst_n, dither, frac_en, k_int[2:0], frac[15:0], clk
     rst_n = f"{p}_rst_n" if reset_node is not None else one
-    inputs = [rst_n, constant(frac_en)]
+    inputs = [rst_n, constant(dither), constant(frac_en)]
     inputs += [constant((k_int >> bit) & 1) for bit in (2, 1, 0)]
     inputs += [constant((frac >> bit) & 1) for bit in range(15, -1, -1)]
     inputs.append(f"{p}_clk")
     outputs = [f"{p}_d{bit}" for bit in (2, 1, 0)]
 
     lines = [
-        f"* {p}: qs_mash through d_cosim, k_int={k_int} frac={frac} frac_en={int(bool(frac_en))}",
+        f"* {p}: qs_mash through d_cosim, k_int={k_int} frac={frac} frac_en={int(bool(frac_en))}"
+        f" dither={int(bool(dither))}",
         f".model {p}_adc adc_bridge (in_low={{{vdd}/2}} in_high={{{vdd}/2}}"
         " rise_delay=1p fall_delay=1p)",
         f".model {p}_dac dac_bridge (out_low=0 out_high={{{vdd}}} out_undef={{{vdd}/2}}"

@@ -30,6 +30,7 @@ CASES = [
     "cold_start_5g6_frac", "cal_impossible", "write_restarts", "bad_writes", "r4_hop", "r5_top",
     "r6_offset", "r7_floor_0p5", "r7_floor_1p25", "r7_slowdown", "r7_two_slips",
     "r8_measurements", "r9_one_cycle", "r12_preset", "q1_drift", "q2_settle", "s3_slips",
+    "dithered_5g3", "mode_switches",
 ]
 
 # longest first, so the workers finish together

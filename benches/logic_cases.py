@@ -1,5 +1,7 @@
 """Cases of the logic bench: qs_logic on Icarus around the plant, each with its own check."""
 
+import hashlib
+import importlib.util
 import json
 import os
 from pathlib import Path
@@ -8,9 +10,12 @@ import cocotb
 import numpy as np
 
 from closedloop import (ACQUIRE, COUNTS, FAILED, FREQ, SEARCH, SETTLE, SETTLING, STATUS, TRIM,
-                        TRIM_TARGET, ClosedLoop, entries, slips, start_writes, summary, word_for)
+                        TRIM_TARGET, ClosedLoop, entries, freq_word, slips, start_writes, summary,
+                        word_for)
 from model.blocks import BANDS, Blocks
+from model.lockcheck import FREQUENCY_PPM, TAIL_S, LockError, fractional_lock
 from model.loop import Plant
+from model.mash import k_sequence
 
 LOCK_LIMIT_S = 10e-6
 LOCK_TAIL_S = 2.5e-6
@@ -32,6 +37,10 @@ SLOWDOWN = 0.99
 # plant files of the revision with the band bank's pull-ups, 10 % slow slipped three.
 SLOW_STARTS = (0.90, 0.88, 0.86, 0.84, 0.82, 0.80)
 S3_SLIPS = 4
+# mode 1's committed sequence from reset, and the most edges the word may take to reach k
+MODE1_RECORD = Path(__file__).resolve().parents[1] / "tests" / "cases" / "mash" / "mode1_record.json"
+WORD_EDGES = 16
+SWITCH_CYCLES = 250
 
 
 # plant and record
@@ -120,13 +129,15 @@ class Run:
 async def cold_start(dut, blocks, freq_hz, fractional=False, *, until="lock",
                      after_lock_s=LOCK_TAIL_S, at_least_s=LOCK_LIMIT_S + LOCK_TAIL_S,
                      limit_s=LIMIT_S, sampler_offset_s=None, ring_scale=1.0, vctrl0=None,
-                     every=(), at=(), name="run"):
+                     every=(), at=(), name="run", dither=False, reads=()):
     k_int, frac = word_for(freq_hz, blocks.fref_hz, fractional)
     plant = Plant(blocks, sampler_offset_s=sampler_offset_s, ring_scale=ring_scale,
                   vctrl0=vctrl0)
     loop = ClosedLoop(dut, plant)
-    for addr, data in start_writes(k_int, frac, fractional):
+    for addr, data in start_writes(k_int, frac, fractional, dither=dither):
         loop.write(addr, data)
+    for addr in reads:
+        loop.read(addr)
     for action in every:
         loop.every_ref(action)
     for time_s, action in at:
@@ -280,7 +291,7 @@ REFUSED = [
     ("freq_k0_fractional", FREQ, 0x0008),
     ("freq_k6_fractional", FREQ, 0x000E),
     ("freq_k7_fractional", FREQ, 0x000F),
-    ("freq_mode2", FREQ, 0x0014),
+    ("freq_k6_dithered", FREQ, 0x0016),
     ("freq_mode3", FREQ, 0x001C),
     ("unknown_address", 9, 0x1234),
     ("status_read_only", STATUS, 0x0000),
@@ -714,4 +725,198 @@ async def s3_slips(dut):
                   f"first acquisition slipped {result['slips']} cycles, fewer than "
                   f"{S3_SLIPS}, at {slow:.2f} of the target")
     check_lock(verdict, run, "", limit_s=None)
+    verdict.finish()
+
+
+# the dithered mode
+
+def mode1_record(k_int, frac):
+    """Mode 1's sequence from reset for a word of the committed record, from the record's own
+    generator, which must give the record's first entries and sha256."""
+    record = json.loads(MODE1_RECORD.read_text())
+    entry = next((w for w in record["words"] if (w["k_int"], w["frac"]) == (k_int, frac)), None)
+    if entry is None:
+        raise ValueError(f"no record of k_int {k_int}, frac {frac}")
+    spec = importlib.util.spec_from_file_location("mode1_record", MODE1_RECORD.with_suffix(".py"))
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    words = generator.sequence(k_int, frac, entry["edges"])
+    if (words[:len(entry["first"])] != entry["first"]
+            or hashlib.sha256(bytes(words)).hexdigest() != entry["sha256"]):
+        raise ValueError(f"the record's generator no longer gives the record of {entry['name']}")
+    return words
+
+
+def words_between(run, start_s, end_s=np.inf):
+    """k of each divide cycle that begins between two times."""
+    div = np.asarray(run.trace.div_time_s)
+    ratios = np.asarray(run.trace.div_ratio)
+    chosen = (div >= start_s) & (div < end_s)
+    return [int(ratio - 16) // 2 for ratio in ratios[chosen]]
+
+
+def modulator_words(words, k_trim):
+    """The words after the trim ratio's last cycle, and how many cycles that took, or None."""
+    lead = next((index for index, k in enumerate(words) if k != k_trim), None)
+    if lead is None or lead > WORD_EDGES:
+        return None, lead
+    return words[lead:], lead
+
+
+def first_difference(seen, other):
+    return next((index for index, (a, b) in enumerate(zip(seen, other)) if a != b), None)
+
+
+def ratio_error_ppm(run, target_ratio):
+    """Mean output ratio over the run's last TAIL_S against the target."""
+    cycles = np.asarray(run.trace.output_cycles)
+    count = int(round(TAIL_S / run.trace.period_s))
+    if len(cycles) <= count:
+        raise ValueError(f"{len(cycles)} reference edges, fewer than {TAIL_S * 1e6:g} us")
+    return (float(cycles[-1] - cycles[-1 - count]) / count / target_ratio - 1) * 1e6
+
+
+def check_leg(verdict, run, label, start_s, end_s, k_trim, expected):
+    """The words from an acquire on: the trim ratio, then exactly the expected sequence."""
+    seen, lead = modulator_words(words_between(run, start_s, end_s), k_trim)
+    verdict.figure(f"{label}_edges_to_word", lead)
+    if not verdict.check(seen is not None, f"{label}: the fractional word never reached k"):
+        return None
+    verdict.figure(f"{label}_edges", len(seen))
+    mismatch = first_difference(seen, expected)
+    verdict.check(len(seen) <= len(expected) and mismatch is None,
+                  f"{label}: k leaves the expected sequence at edge {mismatch}")
+    return seen
+
+
+@cocotb.test()
+async def dithered_5g3(dut):
+    verdict = Verdict("dithered_5g3")
+    blocks = load()
+    freq = 5.3e9
+    k_int, frac = word_for(freq, blocks.fref_hz, True)
+    written = {}
+
+    # mode 3 once the loop has held lock for SWITCH_CYCLES
+    def refuse_mode3(loop):
+        word = loop.word
+        if "lock_ref" not in written and word is not None and word.lock:
+            written["lock_ref"] = loop.ref
+        if ("lock_ref" in written and "ref" not in written
+                and loop.ref >= written["lock_ref"] + SWITCH_CYCLES):
+            loop.write(FREQ, freq_word(k_int) | (3 << 3))
+            loop.read(FREQ)
+            written["ref"] = loop.ref + 1
+            written["time_s"] = loop.ref_time + loop.tref
+
+    run = await cold_start(dut, blocks, freq, True, dither=True, reads=[FREQ],
+                           every=[refuse_mode3], name="dithered_5g3")
+    result = run.result
+    reads = [value for _, _, addr, value in run.loop.reads if addr == FREQ]
+    verdict.figure("freq_reads", [f"{value:#06x}" for value in reads])
+    verdict.check(reads[:1] == [freq_word(k_int, True, True)], "FREQ does not read back mode 2")
+    check_lock(verdict, run, "")
+    error = ratio_error_ppm(run, result["target_ratio"])
+    verdict.figure("ratio_error_ppm", round(error, 3))
+    verdict.check(abs(error) <= FREQUENCY_PPM, f"locked {error:.1f} ppm off the word's ratio")
+
+    # the modulator runs the reference's dithered sequence through the refused write
+    switches = run.state_entries(ACQUIRE)
+    k_trim = result["k_trim"]
+    if verdict.check(bool(switches) and k_trim is not None, "no acquire"):
+        length = len(run.trace.div_ratio)
+        seen = check_leg(verdict, run, "dithered", switches[-1], np.inf, k_trim,
+                         k_sequence(k_int, frac, length, dither=True))
+        if seen is not None:
+            plain = mode1_record(k_int, frac)
+            leaves = first_difference(seen, plain)
+            shifted = first_difference(seen, [k_int] + plain)
+            verdict.figure("leaves_mode1_at_edge", leaves)
+            verdict.figure("leaves_mode1_after_clear_at_edge", shifted)
+            verdict.check(leaves is not None and shifted is not None,
+                          "the dithered words follow mode 1's sequence")
+
+    # mode 3 is refused and changes nothing
+    if verdict.check("ref" in written, "no lock before the mode 3 write"):
+        after = [word for word in run.status if word.ref >= written["ref"]]
+        verdict.figure("mode3_write_us", us(written["time_s"]))
+        verdict.check(bool(after) and after[0].ref == written["ref"]
+                      and all(word.refused for word in after), "mode 3 not refused")
+        verdict.check(all(word.lock and not word.loss and word.state != SEARCH for word in after),
+                      "the run changed after the refused write")
+        verdict.check(reads[1:] == [freq_word(k_int, True, True)],
+                      "FREQ changed after the refused write")
+    verdict.finish()
+
+
+@cocotb.test()
+async def mode_switches(dut):
+    verdict = Verdict("mode_switches")
+    blocks = load()
+    freq = 5.3e9
+    k_int, frac = word_for(freq, blocks.fref_hz, True)
+    legs = [True, False, True]
+    writes = []
+
+    # the next mode SWITCH_CYCLES after each lock, and the end LOCK_TAIL_S after the last
+    def switch(loop):
+        word = loop.word
+        if word is None:
+            return
+        if word.cal_error:
+            loop.stop(0.0)
+        since = writes[-1]["ref"] if writes else 0
+        locks = [w.ref for w in loop.status if w.lock and w.ref > since]
+        if not locks:
+            return
+        if len(writes) == len(legs) - 1:
+            loop.stop(LOCK_TAIL_S)
+        elif loop.ref >= locks[0] + SWITCH_CYCLES:
+            loop.write(FREQ, freq_word(k_int, True, legs[len(writes) + 1]))
+            loop.read(FREQ)
+            writes.append({"ref": loop.ref + 1, "time_s": loop.ref_time + loop.tref})
+
+    run = await cold_start(dut, blocks, freq, True, dither=True, reads=[FREQ], until=None,
+                           every=[switch], limit_s=40e-6, name="mode_switches")
+    result = run.result
+    reads = [value for _, _, addr, value in run.loop.reads if addr == FREQ]
+    verdict.figure("freq_reads", [f"{value:#06x}" for value in reads])
+    verdict.figure("switches_us", [us(w["time_s"]) for w in writes])
+    verdict.check(reads == [freq_word(k_int, True, dither) for dither in legs],
+                  "FREQ does not read back each mode")
+    if not verdict.check(len(writes) == len(legs) - 1, "the loop did not lock before each switch"):
+        verdict.finish()
+
+    # each write restarts from band search and locks again
+    for number, write in enumerate(writes, start=2):
+        after = [word for word in run.status if word.ref >= write["ref"]]
+        verdict.check(bool(after) and after[0].ref == write["ref"] and after[0].state == SEARCH,
+                      f"leg {number}: no restart from band search at the write")
+        verdict.check(any(word.lock for word in after), f"leg {number}: no lock")
+    verdict.check(result["cal_error_s"] is None, f"cal_error at {us(result['cal_error_s'])} us")
+
+    # words of each leg: dithered, mode 1's record, dithered again from its seed
+    k_trim = result["k_trim"]
+    length = len(run.trace.div_ratio)
+    expected = {True: k_sequence(k_int, frac, length, dither=True),
+                False: mode1_record(k_int, frac)}
+    bounds = [0.0] + [w["time_s"] for w in writes] + [np.inf]
+    for number, dither in enumerate(legs, start=1):
+        switch_s = [t for t in run.state_entries(ACQUIRE) if bounds[number - 1] <= t < bounds[number]]
+        label = f"leg{number}_{'dithered' if dither else 'mode1'}"
+        if verdict.check(bool(switch_s), f"{label}: no acquire"):
+            check_leg(verdict, run, label, switch_s[-1], bounds[number], k_trim, expected[dither])
+
+    # the last leg meets the lock rows at the word's ratio, within LOCK_LIMIT_S of its write
+    try:
+        lock_s = fractional_lock(run.trace, result["target_ratio"], writes[-1]["time_s"]).lock_time_s
+    except LockError as error:
+        lock_s = None
+        verdict.check(False, f"last leg: lock rows not met ({error})")
+    verdict.figure("last_leg_lock_time_us", us(lock_s))
+    verdict.check(lock_s is None or lock_s <= LOCK_LIMIT_S,
+                  f"last leg: lock rows met {us(lock_s)} us after the write")
+    error = ratio_error_ppm(run, result["target_ratio"])
+    verdict.figure("ratio_error_ppm", round(error, 3))
+    verdict.check(abs(error) <= FREQUENCY_PPM, f"locked {error:.1f} ppm off the word's ratio")
     verdict.finish()

@@ -1,5 +1,6 @@
 """Tests of the closed-loop harness, the cold-start runner and the logic bench's count."""
 
+import json
 import math
 import re
 import shutil
@@ -19,12 +20,16 @@ for folder in (ROOT / "benches", ROOT):
 
 import closedloop  # noqa: E402
 import coldstart  # noqa: E402
-from closedloop import (ACQUIRE, SEARCH, TRIM, Mark, StatusChange, measurements,  # noqa: E402
-                        phase_error_before, slips, word_for)
+import logic_cases  # noqa: E402
+from closedloop import (ACQUIRE, FRAC, FREQ, SEARCH, TRIM, Mark, StatusChange,  # noqa: E402
+                        freq_word, measurements, phase_error_before, slips, start_writes,
+                        word_for)
 from logic_reset import logic_sources  # noqa: E402
+from model.mash import k_sequence  # noqa: E402
 
 SYNTHETIC = ROOT / "tests" / "cases" / "model" / "linear.json"
 LOGIC_BENCH = ROOT / "benches" / "logic.py"
+DITHER_ZERO = ROOT / "tests" / "faults" / "mash_dither_zero.patch"
 TREF = 4e-9
 
 
@@ -135,6 +140,26 @@ def test_measurements_take_each_pair_and_the_code_it_gave(monkeypatch):
     assert [m["bandwidth_hz"] for m in found] == [23e6, 24e6]
 
 
+# register words of a cold start
+
+def test_freq_word_gives_each_mode():
+    assert freq_word(4) == 0x0004
+    assert freq_word(2, fractional=True) == 0x000A
+    assert freq_word(2, fractional=True, dither=True) == 0x0012
+    assert start_writes(2, 39322, True) == [(FRAC, 39322), (FREQ, 0x000A)]
+    assert start_writes(2, 39322, True, dither=True) == [(FRAC, 39322), (FREQ, 0x0012)]
+    assert start_writes(6, 0, False, 0x4042, 675) == [(FRAC, 0), (FREQ, 6), (3, 0x4042),
+                                                      (4, 675)]
+    with pytest.raises(ValueError):
+        freq_word(4, fractional=False, dither=True)
+
+
+def test_runner_refuses_dither_without_fractional(tmp_path):
+    job = coldstart.Job(name="integer_dither", plant=str(SYNTHETIC), k_int=4, dither=True)
+    with pytest.raises(ValueError, match="dithered"):
+        coldstart.run_jobs([job], tmp_path / "run")
+
+
 # one cold start on the synthetic plant
 
 @pytest.fixture(scope="module")
@@ -182,6 +207,25 @@ def test_cold_start_result_is_complete_and_sane(cold_start):
     ratios = trace["div_ratio"]
     assert set(np.unique(ratios)) == {16, 22, 24, 26}
     assert math.isclose(float(trace["ref_time_s"][0]), TREF)
+
+
+def test_dithered_cold_start_runs_mode_2(tmp_path):
+    need_simulator()
+    job = coldstart.Job(name="dithered_5g3", plant=str(SYNTHETIC), k_int=2, frac=39322,
+                        fractional=True, dither=True, after_lock_s=2.2e-6)
+    result, = coldstart.run_jobs([job], tmp_path)
+    assert result["lock_flag_s"] is not None and result["cal_error_s"] is None
+    record = json.loads((Path(result["folder"]) / "record.json").read_text())
+    assert [write[2:] for write in record["writes"]] == [[FRAC, 39322], [FREQ, 0x0012]]
+
+    # from the acquire on, the trim ratio and then the reference's dithered words
+    trace = np.load(Path(result["folder"]) / "trace.npz")
+    run = SimpleNamespace(trace=SimpleNamespace(div_time_s=trace["div_time_s"],
+                                                div_ratio=trace["div_ratio"]))
+    words = logic_cases.words_between(run, result["switch_s"])
+    seen, lead = logic_cases.modulator_words(words, result["k_trim"])
+    assert seen is not None and 0 < lead <= logic_cases.WORD_EDGES
+    assert seen == k_sequence(2, 39322, len(seen), dither=True)
 
 
 # failures of the runner
@@ -256,3 +300,70 @@ def test_logic_bench_without_rtl_does_not_run(tmp_path):
                          capture_output=True, text=True, timeout=600)
     assert run.returncode != 0
     assert "failures =" not in run.stdout and "unknown_outputs" not in run.stdout
+
+
+# the logic bench's dithered cases
+
+def test_words_between_and_modulator_words():
+    run = SimpleNamespace(trace=SimpleNamespace(div_time_s=[1.0, 2.0, 3.0, 4.0, 5.0, 6.0],
+                                                div_ratio=[22, 22, 20, 22, 24, 22]))
+    assert logic_cases.words_between(run, 2.0, 6.0) == [3, 2, 3, 4]
+    assert logic_cases.words_between(run, 0.0) == [3, 3, 2, 3, 4, 3]
+    assert logic_cases.modulator_words([3, 3, 2, 3, 4], 3) == ([2, 3, 4], 2)
+    late = [3] * (logic_cases.WORD_EDGES + 1) + [2, 3]
+    assert logic_cases.modulator_words(late, 3) == (None, logic_cases.WORD_EDGES + 1)
+    assert logic_cases.modulator_words([3, 3, 3], 3) == (None, None)
+    assert logic_cases.first_difference([2, 3, 3], [2, 3, 3, 2]) is None
+    assert logic_cases.first_difference([2, 3, 2], [2, 3, 3]) == 2
+    assert logic_cases.first_difference([3, 3], [2, 3]) == 0
+
+
+def test_ratio_error_ppm_has_sign_and_size():
+    period = 4e-9
+    count = round(logic_cases.TAIL_S / period)
+    ratio = 21.2
+    for error_ppm in (50.0, -200.0):
+        cycles = np.arange(count + 10) * ratio * (1 + error_ppm * 1e-6)
+        run = SimpleNamespace(trace=SimpleNamespace(output_cycles=list(cycles),
+                                                    period_s=period))
+        assert logic_cases.ratio_error_ppm(run, ratio) == pytest.approx(error_ppm, abs=1e-6)
+    short = SimpleNamespace(trace=SimpleNamespace(output_cycles=[0.0, 21.2], period_s=period))
+    with pytest.raises(ValueError):
+        logic_cases.ratio_error_ppm(short, ratio)
+
+
+def test_mode1_record_is_checked(tmp_path, monkeypatch):
+    words = logic_cases.mode1_record(2, 39322)
+    assert len(words) == 100000 and words[:8] == [2, 3, 3, 3, 2, 2, 3, 3]
+    with pytest.raises(ValueError, match="no record"):
+        logic_cases.mode1_record(3, 39322)
+
+    record = json.loads(logic_cases.MODE1_RECORD.read_text())
+    record["words"][5]["sha256"] = "0" * 64
+    garbled = tmp_path / "mode1_record.json"
+    garbled.write_text(json.dumps(record))
+    shutil.copy(logic_cases.MODE1_RECORD.with_suffix(".py"), tmp_path / "mode1_record.py")
+    monkeypatch.setattr(logic_cases, "MODE1_RECORD", garbled)
+    with pytest.raises(ValueError, match="no longer gives"):
+        logic_cases.mode1_record(2, 39322)
+
+
+def test_dithered_cases_catch_dither_held_at_zero(tmp_path):
+    need_simulator()
+    rtl = copy_rtl(tmp_path)
+    applied = subprocess.run(["patch", "-p1", "-i", str(DITHER_ZERO)], cwd=tmp_path,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    run = subprocess.run([sys.executable, str(LOGIC_BENCH), "--rtl", str(rtl), "--build",
+                          str(tmp_path / "bench"), "--cases", "dithered_5g3", "mode_switches"],
+                         capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+    lines = run.stdout.splitlines()
+    failed = [line for line in lines if line.startswith("case ")]
+    assert len(failed) == 2, run.stdout
+    assert failed[0].startswith("case dithered_5g3 failed: dithered: k leaves the expected "
+                                "sequence at edge ")
+    assert failed[1].startswith("case mode_switches failed: leg1_dithered: k leaves the "
+                                "expected sequence at edge ")
+    assert re.findall(r"^failures = (\d+)$", run.stdout, flags=re.MULTILINE) == ["2"]

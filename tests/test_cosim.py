@@ -23,6 +23,10 @@ RELEASE = 0.6e-9
 EDGES = 50
 K_NODES = ["k0", "k1", "k2"]
 
+# a word whose dithered sequence leaves the plain one at the 19th edge after its clear
+DITHER_K_INT = 3
+DITHER_FRAC = 0x2461
+
 
 @pytest.fixture(scope="module")
 def library():
@@ -42,7 +46,7 @@ def reset_points(again):
     return " ".join(f"{t:.4e} {v}" for t, v in points)
 
 
-def deck(library, k_int, frac, frac_en, name, reset_again=None):
+def deck(library, k_int, frac, frac_en, name, reset_again=None, dither=0, reset=True):
     stop = FIRST_EDGE + (EDGES - 0.25) * PERIOD
     body = f"""
 Vdd vdd 0 {{vdd}}
@@ -51,7 +55,8 @@ Vclk clk_src 0 PULSE(0 {{vdd}} {FIRST_EDGE - 10e-12} 20p 20p {PERIOD / 2 - 20e-1
 Rclk clk_src clk 200
 Cclk clk vss 0.5f
 Vrst rst 0 PWL({reset_points(reset_again)})
-{cosim.netlist(library, "clk", K_NODES, k_int, frac, frac_en, reset_node="rst")}
+{cosim.netlist(library, "clk", K_NODES, k_int, frac, frac_en, dither=dither,
+                reset_node="rst" if reset else None)}
 .options method=trap
 .control
 set num_threads=1
@@ -111,6 +116,20 @@ def test_reset_restarts_sequence(library):
     assert seen == expected[:20] + [0, 0] + expected[:EDGES - 22]
 
 
+@pytest.mark.parametrize("reset", [True, False], ids=["reset", "tied_high"])
+def test_dithered_matches_model(library, reset):
+    # tied high, the LFSR starts at zero and takes its seed at the first edge's clear
+    vdd = spice.corner()["vdd"]
+    name = f"dithered_{'reset' if reset else 'tied_high'}"
+    time, clock, bits = deck(library, DITHER_K_INT, DITHER_FRAC, True, name, dither=1,
+                             reset=reset)
+    edges, seen = words(time, clock, bits, vdd)
+    assert len(edges) == EDGES
+    assert seen == k_sequence(DITHER_K_INT, DITHER_FRAC, EDGES, dither=True)
+    plain = k_sequence(DITHER_K_INT, DITHER_FRAC, EDGES - 1)
+    assert seen[0] == DITHER_K_INT and seen[1:] != plain
+
+
 def test_netlist_rejects_bad_word(library):
     with pytest.raises(ValueError):
         cosim.netlist(library, "clk", K_NODES, 8, 0, False)
@@ -118,6 +137,8 @@ def test_netlist_rejects_bad_word(library):
         cosim.netlist(library, "clk", K_NODES, 3, 0x10000, True)
     with pytest.raises(ValueError):
         cosim.netlist(library, "clk", K_NODES[:2], 3, 0, True)
+    with pytest.raises(ValueError):
+        cosim.netlist(library, "clk", K_NODES, 3, 0, True, dither=2)
     with pytest.raises(cosim.BuildError):
         cosim.netlist(FOLDER / "missing.so", "clk", K_NODES, 3, 0, True)
 

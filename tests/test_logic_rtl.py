@@ -24,7 +24,8 @@ from results import results  # noqa: E402
 
 TESTBENCHES = {
     "qs_logic_regs_tb": {"reset_values_and_writes", "refused_writes_change_nothing",
-                         "write_restarts_band_search", "other_writes_do_not_restart"},
+                         "write_restarts_band_search", "other_writes_do_not_restart",
+                         "dithered_mode_reaches_the_modulator"},
     "qs_logic_search_tb": {"search_picks_nearest_band", "search_steps_in_time"},
     "qs_logic_trim_tb": {"probe_changes_one_divide_cycle", "trim_codes_from_counts",
                          "count_waits_for_own_sign", "count_ignores_early_blips",

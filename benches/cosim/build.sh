@@ -32,6 +32,6 @@ fail() {
 
 grep -q "%Error" "$out/vlnggen.log" && fail "Verilator reported errors"
 [ -s "$out/$name.so" ] || fail "no $name.so was made"
-grep -qF "VL_DATA(,pins,21,0)" "$out/${name}_obj_dir/inputs.h" || fail "unexpected input vector"
+grep -qF "VL_DATA(,pins,22,0)" "$out/${name}_obj_dir/inputs.h" || fail "unexpected input vector"
 grep -qF "VL_DATA(8,word,2,0)" "$out/${name}_obj_dir/outputs.h" || fail "unexpected output vector"
 echo "$out/$name.so"

@@ -4,9 +4,10 @@
 `default_nettype none
 
 // vlnggen lists ports in its own order and maps the first node of each d_cosim vector to the
-// most significant bit, so the instance line reads {rst_n, frac_en, k_int, frac, clk} and k[2:0].
+// most significant bit, so the instance line reads {rst_n, dither, frac_en, k_int, frac, clk} and
+// k[2:0].
 module qs_mash_cosim (
-    input  wire [21:0] pins,
+    input  wire [22:0] pins,
     output wire [2:0]  word
 );
 
@@ -15,7 +16,8 @@ module qs_mash_cosim (
         .frac    (pins[16:1]),
         .k_int   (pins[19:17]),
         .frac_en (pins[20]),
-        .rst_n   (pins[21]),
+        .dither  (pins[21]),
+        .rst_n   (pins[22]),
         .k       (word)
     );
 

@@ -17,7 +17,8 @@ REFUSED = [
     (FREQ, 0x0008),            # k_int 0 in fractional mode
     (FREQ, 0x000E),            # k_int 6 in fractional mode
     (FREQ, 0x000F),            # k_int 7 in fractional mode
-    (FREQ, 0x0012),            # mode 2
+    (FREQ, 0x0010),            # k_int 0 in dithered mode
+    (FREQ, 0x0016),            # k_int 6 in dithered mode
     (FREQ, 0x001B),            # mode 3
     (6, 0x1234),               # unknown addresses
     (15, 0x0004),
@@ -74,7 +75,9 @@ async def reset_values_and_writes(dut):
         (FREQ, 0xFFE1, 0x0001),    # bits 15:5 ignored and read 0
         (FREQ, 0x0009, 0x0009),    # fractional k_int 1
         (FREQ, 0x000D, 0x000D),    # fractional k_int 5
-        (FRAC, 0xBEEF, 0xBEEF),
+        (FREQ, 0x0011, 0x0011),    # dithered k_int 1
+        (FREQ, 0xFFF5, 0x0015),    # dithered k_int 5
+        (FRAC, 0xBEEF, 0xBEEF),    # FRAC checked against the stored dithered word
         (FRAC, 0x0000, 0x0000),
         (TRIM_TARGET, 0x2A40, 0x2A40),
         (TRIM_TARGET, 0x0101, 0x0101),
@@ -200,3 +203,52 @@ async def other_writes_do_not_restart(dut):
     await bench.cycles(50)
     assert bench.entries(SEARCH) == [search]
     assert bench.state_now() == LOCKED and locked > trim
+
+
+def divider_word(dut) -> tuple[int, int, int, int]:
+    """The word the divider domain runs: k_int, frac, frac_en and dither."""
+    divider = dut.divider
+    return (value_of(divider.run_k), value_of(divider.run_frac), value_of(divider.run_frac_en),
+            value_of(divider.run_dither))
+
+
+@cocotb.test()
+async def dithered_mode_reaches_the_modulator(dut):
+    """Mode 2 reads back, is refused with k_int out of range or as mode 3, and reaches the
+    modulator only with the fractional word of acquire."""
+    bench = await new_bench(dut)
+    await bench.write(SETTLE, 40)
+    await bench.write(FRAC, 0x999A)
+    await bench.write(FREQ, 0x0012)
+    assert await bench.read(FREQ) == 0x0012
+    assert status_fields(await bench.read(STATUS))["refused"] == 0
+    assert (value_of(dut.regs.fractional), value_of(dut.regs.dither)) == (1, 1)
+
+    # the integer words of band search and trim carry no dither
+    words = set()
+    while bench.state_now() != ACQUIRE:
+        await bench.cycles(1)
+        words.add(divider_word(dut))
+        assert bench.cycle < 3000, "no acquire"
+    assert words <= {(0, 0, 0, 0), (3, 0, 0, 0)}, words
+    await bench.until_state(LOCKED, 2000)
+    assert divider_word(dut) == (2, 0x999A, 1, 1)
+
+    # refused words leave the register and the run alone
+    for data in (0x001A, 0x0010, 0x0016):
+        await bench.write(FREQ, data)
+        assert status_fields(await bench.read(STATUS))["refused"] == 1, f"{data:#06x}"
+        assert await bench.read(FREQ) == 0x0012, f"{data:#06x}"
+        assert bench.state_now() == LOCKED and divider_word(dut) == (2, 0x999A, 1, 1)
+
+    # FRAC is taken with mode 2 stored, and mode 1 then runs without dither
+    await bench.write(FRAC, 0x4000)
+    assert status_fields(await bench.read(STATUS))["refused"] == 0
+    assert bench.state_now() == SEARCH
+    await bench.until_state(LOCKED, 3000)
+    assert divider_word(dut) == (2, 0x4000, 1, 1)
+    await bench.write(FREQ, 0x000A)
+    assert await bench.read(FREQ) == 0x000A
+    assert (value_of(dut.regs.fractional), value_of(dut.regs.dither)) == (1, 0)
+    await bench.until_state(LOCKED, 3000)
+    assert divider_word(dut) == (2, 0x4000, 1, 0)
