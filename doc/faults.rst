@@ -134,3 +134,12 @@ if the divider slipped more than two cycles.
 With the patch the loop relocked one cycle back, so the count ended one from its value at lock.
 Both runs took 118 CPU-seconds and 44 s of wall time for the whole bench (21 cases and the reset
 test), from ``signoff sim signoff/quollsynth.toml logic`` on 31dac96 with and without the patch.
+
+Faults of the unit tests
+------------------------
+
+``mash_dither_zero.patch`` is not a sign-off fault and has no ``[[fault]]`` entry. It ties the
+modulator's dither bit to zero, so mode 2 runs the plain sequence after its clear while the LFSR
+still steps. The unit tests apply it to a copy of the RTL and expect two things to fail: the
+mean test of the modulator's cocotb bench, and the logic bench's cases ``dithered_5g3`` and
+``mode_switches``, whose k leaves the reference's dithered sequence.

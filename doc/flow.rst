@@ -7,13 +7,13 @@ routed block is then timed at a slow and a fast corner. The folder flow/ holds t
 ``config.mk``, its constraints (``constraints.sdc``, in ps and fF as ASAP7 wants) and
 ``flow.py``, which runs the flow in build/flow and reads the results. ``make flow`` runs it, and
 sign-off runs the same command as its bench ``flow`` for the rows flow_setup, flow_hold and
-flow_route. A run takes about 8 minutes of wall time and 14 CPU-minutes with 2 threads.
+flow_route. A run takes about 9 minutes of wall time and 15 CPU-minutes with 2 threads.
 
 .. image:: logic_layout.png
    :width: 400
 
-The picture shows M1 to M7 of the routed block (40.3 um square). ``make flow-image`` draws it
-from the last run's GDS with klayout's Python module, and this one is from the run of 37a84e4
+The picture shows M1 to M7 of the routed block (40.9 um square). ``make flow-image`` draws it
+from the last run's GDS with klayout's Python module, and this one is from the run of f5dd314
 below.
 
 How a run goes
@@ -118,7 +118,7 @@ The divider takes its word on the rising edge of end1, about 150 ps before div r
 qs_div23). The divider bench drives k at the logic's earliest time, 30 ps after a div edge, and
 at its latest, 300 ps before the next one, and the divider divides right in both (design review
 R13). An output delay of 300 ps (max) and -30 ps (min) against clk_div holds k inside that
-window, counted from the div edge at the logic's clk_div pin. In the run below k arrives 100 ps
+window, counted from the div edge at the logic's clk_div pin. In the run below k arrives 103 ps
 after that edge at the fast corner and 258 ps after it at the slow one, against 30 and 950 ps.
 
 The exceptions cover the crossings exactly as the synchronisers make them, and each has its
@@ -133,7 +133,7 @@ reason written above it in the constraints.
    * - clk_ref to the first flops of the word and probe synchronisers
      - at most 1.25 ns without clock latency, no hold check
      - toggles into two-flop synchronisers
-   * - clk_ref to run_k, run_frac, run_frac_en and the modulator's k register
+   * - clk_ref to run_k, run_frac, run_frac_en, run_dither and the modulator's k register
      - the same
      - the word bus and probe_k change with their toggle and hold until the acknowledge or the
        next probe, so the divider domain takes them two or more of its cycles later
@@ -149,7 +149,7 @@ reason written above it in the constraints.
      - asynchronous inputs; the bound keeps the wires short
 
 There is no clock group and no full false path. Any other path between the two clocks would be
-timed as if the clocks were related and would fail, and in the run below all 25 paths from
+timed as if the clocks were related and would fail, and in the run below all 26 paths from
 clk_ref to clk_div and all 9 from clk_div to clk_ref end in the exceptions above. The
 synchronisers' outputs, the reset trees and everything inside each domain keep their normal
 setup, hold, recovery and removal checks. ``check_setup`` lists early and rst_n as inputs with
@@ -158,7 +158,8 @@ no input delay, and the first flop of early's synchroniser as having no hold che
 Results
 -------
 
-From ``make flow`` on 37a84e4 (extracted layout, one corner at a time, 5 % derate):
+From ``signoff sim signoff/quollsynth.toml flow`` on f5dd314 (extracted layout, one corner at a
+time, 5 % derate):
 
 .. list-table::
    :header-rows: 1
@@ -168,31 +169,32 @@ From ``make flow`` on 37a84e4 (extracted layout, one corner at a time, 5 % derat
      - fast
      - row
    * - setup slack (ns)
-     - 0.1773
-     - 0.5372
-     - flow_setup, worst 0.1773, at least 0
+     - 0.2032
+     - 0.5421
+     - flow_setup, worst 0.2032, at least 0
    * - hold slack (ns)
-     - 0.0464
-     - 0.0284
-     - flow_hold, worst 0.0284, at least 0
+     - 0.0427
+     - 0.0287
+     - flow_hold, worst 0.0287, at least 0
    * - router DRC markers and antenna nets
      - 0
      -
      - flow_route, at most 0
 
-The worst setup path is the modulator's, from the word register ``run_frac`` to the ``k``
-register on clk_div, which leaves 177 ps for the dithered modulator's wider accumulators. The
-reference domain's worst is the combinational read to rdata, with 397 ps. The worst hold is on
-the reset synchronisers' second flops at the fast corner. The block has 4664 cells on 551.9 um²,
-430 of them flops, 353 tap cells and 433 tie cells (one for each flop's unused set input). The
-flow put in 115 hold buffers, 112 after the clock tree and 3 after global routing. The clock
-trees reach their flops 145 to 185 ps (clk_ref) and 80 to 97 ps (clk_div) after the ports at the
-slow corner. No net breaks the libraries' slew, capacitance or fanout limits at either corner
-(``report_check_types`` on this layout). The run took 496 s of wall time and 839 CPU-seconds
-(``/usr/bin/time -v make flow``, nothing else of the project running), and sign-off gives the
-bench 20 minutes, about twice the slowest of four runs. ``signoff sim signoff/quollsynth.toml
-flow`` on 2d586aa gave the same figures and met all three rows (563 s of wall time, 939
-CPU-seconds).
+The worst setup path is the modulator's, from the LFSR's top stage ``lfsr[22]`` through the
+dither bit and the three-operand sum to the ``k`` register on clk_div, with 203 ps to spare. The
+path from the word register ``run_frac`` has 232 ps. The run of 37a84e4, before the dithered
+mode, had its worst at 177 ps on that path with 16-bit accumulators. ABC maps the wider sum into
+a different netlist, and here the four extra bits and the LFSR cost no slack. The reference domain's worst is the combinational read to rdata, with
+367 ps. The worst hold is on the reset synchronisers' second flops at the fast corner. The block
+has 4758 cells on 568.5 um², 466 of them flops, 358 tap cells and 469 tie cells, against 4664
+cells and 551.9 um² on 37a84e4. The flow put in 107 hold buffers, 104 after the clock tree and 3
+after global routing. The clock trees reach their flops 144 to 191 ps (clk_ref, its falling-edge
+flops the latest) and 86 to 106 ps (clk_div) after the ports at the slow corner. No net breaks
+the libraries' slew, capacitance or fanout limits at either corner (``report_check_types`` on
+this layout). The run took 546 s of wall time and 916 CPU-seconds (``/usr/bin/time -v`` around
+the command, with other simulations running on the machine), and sign-off gives the bench 20
+minutes, about twice the slowest of the runs so far.
 
 What is not checked
 -------------------

@@ -115,12 +115,12 @@ Registers
      - FREQ
      - read, write
      - 0x0004
-     - [2:0] integer part k_int, [4:3] mode (0 integer, 1 fractional)
+     - [2:0] integer part k_int, [4:3] mode (table below)
    * - 1
      - FRAC
      - read, write
      - 0x0000
-     - [15:0] fraction F of 65536, used in fractional mode
+     - [15:0] fraction F of 65536, used in both fractional modes
    * - 2
      - STATUS
      - read
@@ -143,13 +143,43 @@ Registers
      -
      - [7:0] sum of the first measurement, [15:8] sum of the second
 
-The output is 500 MHz x (8 + k_int + F / 65536). Integer mode takes k_int 0 to 6 (4.0 to 7.0
-GHz) and fractional mode k_int 1 to 5. A write that would give any other word is refused, as is
-mode 2 or 3, a write to an unknown address or a read-only register, and a zero target or wait.
-A refused write sets STATUS[3] and changes nothing else. An accepted write to FREQ or FRAC
-restarts the sequence from band search and gives back the retry. TRIM_TARGET and SETTLE take
-effect at the next calibration. For example, 5.3 GHz is FRAC = 39322 (0x999A) and then FREQ =
-0x000A (k_int 2, fractional).
+FREQ's mode field selects how the divider word is made:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - name
+     - k_int
+     - divider word
+   * - 0
+     - integer
+     - 0 to 6
+     - k = k_int on every cycle
+   * - 1
+     - fractional
+     - 1 to 5
+     - plain MASH 1-1 (below)
+   * - 2
+     - dithered fractional
+     - 1 to 5
+     - MASH 1-1 with one LSB of LFSR dither (below)
+   * - 3
+     - none
+     -
+     - refused
+
+The output is 500 MHz x (8 + k_int + F / 65536), in steps of fref / 32768 (7.63 kHz). For
+fractional synthesis a user should set mode 2. Its dither breaks up the repeating patterns that
+give the plain modulator its fractional lines, at the price of a fixed 238 Hz offset. Mode 1 is
+the plain MASH 1-1 and runs exactly the sequence of the modulator before the dither was added.
+
+A write that would give a word outside the table is refused, as is mode 3, a write to an unknown
+address or a read-only register, and a zero target or wait. A FRAC write is checked against the
+stored mode. A refused write sets STATUS[3] and changes nothing else. An accepted write to FREQ
+or FRAC restarts the sequence from band search and gives back the retry. TRIM_TARGET and SETTLE
+take effect at the next calibration. For example, 5.3 GHz is FRAC = 39322 (0x999A) and then
+FREQ = 0x0012 (k_int 2, dithered), or 0x000A for the plain mode.
 
 Start-up sequence
 -----------------
@@ -227,12 +257,72 @@ wait is 1.25 times the longest time from the loop's closing to a phase error tha
 ccc4582), rounded up to 675. The loop settles where the pump's net charge is zero, which lies up
 to 5 ps from zero phase error at ss, so the wait is judged from that point.
 
+Modulator
+---------
+
+``qs_mash`` runs on the divider output and registers a new k at every rising edge. Two 20-bit
+accumulators are cascaded, the second integrating the first. F enters four bits up (16 F), so
+the four low bits belong to the dither. Each edge gives the carries c1 and c2 and the offset
+m = c1 + c2 - c2(n-1), from -1 to +2, and k = k_int + m. In mode 1 the low bits stay zero and the
+carries are those of a 16-bit MASH 1-1. tests/cases/mash holds that sequence from reset for six
+words, made by its own generator from the equations of the 16-bit modulator.
+
+Mode 2 adds a dither bit d to the first accumulator on every edge. It comes from a 23-stage
+Fibonacci LFSR:
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - polynomial
+     - x^23 + x^18 + 1 (maximal length, period 2^23 - 1 edges)
+   * - step
+     - shift up by one, s[22] xor s[17] into s[0]
+   * - dither bit
+     - s[22] before the shift, added at bit 0 of the word operand
+   * - seed
+     - 0x5A5A5A, loaded at reset and at every clear
+   * - stepping
+     - only on edges of mode 2
+
+Since 16 F has its four low bits at zero, d simply fills bit 0 of that operand, and the three-
+operand sum that gives both carries at once stays as it was (design failure "Modulator misses
+the divider clock at the slow corner"). Over the LFSR's period 2^22 of its 2^23 - 1 bits are ones, so
+the mean ratio is N = 16 + 2 (k_int + F / 65536 + 1 / 2^21). That is half a wide LSB, an output offset
+of fref / 2^20 (238 Hz at 250 MHz) above the word's frequency.
+
+Reset, integer mode and the first edge after any change between modes 1 and 2 clear the
+modulator: both accumulators and c2(n-1) go to zero, the LFSR takes its seed, the new mode is
+registered and k = k_int. In the logic a fractional word only follows integer words, which carry
+no dither, so the modulator always starts from that cleared state. A dithered word's first edge
+is then a clear, and its sequence starts one edge after mode 1's would. The word crosses into the
+divider domain as 21 bits: k_int, F, the fractional enable and the dither bit, which the
+sequencer sets only in the fractional word of acquire.
+
 Verification
 ------------
 
 ``tests/test_logic_rtl.py`` lints the RTL with Verilator, synthesises it with Yosys (no latch;
-2885 generic cells, 430 of them flops, in the test run of this revision) and runs the cocotb unit benches on Icarus with a stand-in
-``clk_div`` and ``early``. The logic bench (``make logic``, bench ``logic`` in sign-off) closes
-the RTL around the loop model's plant at tt and runs the cases of doc/design_review.rst; it
-first runs the reset test, which counts output bits that are X or Z from reset through 100
-cycles after its release.
+3027 generic cells, 466 of them flops, in the test run of this revision) and runs the cocotb unit
+benches on Icarus with a stand-in ``clk_div`` and ``early``. The logic bench (``make logic``,
+bench ``logic`` in sign-off) closes the RTL around the loop model's plant at tt and runs the
+cases of doc/design_review.rst and two of the dithered mode; it first runs the reset test, which
+counts output bits that are X or Z from reset through 100 cycles after its release.
+
+The modulator's own cocotb bench (``tests/cocotb/test_qs_mash.py``) compares ``qs_mash`` edge by
+edge with the Python reference in model/ (100000 edges a word in each fractional mode for the six
+recorded words, then each word through integer mode and modes 2, 1 and 2), and checks mode 1
+against the record's sha256. It also checks, from the RTL's own registers and an LFSR that the
+test builds from the polynomial, that over E edges of mode 2 with no clear between
+
+    2^20 (sum m - c2_end + c2_start) = acc1_start - acc1_end + E 16 F + sum d.
+
+A copy of ``qs_mash`` with d tied to zero (tests/faults/mash_dither_zero.patch, a unit-test
+fault that sign-off does not use) must fail that check. The bench takes about two CPU-minutes.
+
+The logic bench's case ``dithered_5g3`` locks at 5.3 GHz in mode 2, reads FREQ back, follows k
+from the acquire on against the reference's dithered sequence (which leaves mode 1's at the
+247th edge after the clear), and then writes mode 3, which must be refused with FREQ, lock and k
+unchanged. ``mode_switches`` writes modes 1 and 2 in turn after each lock, and each leg's k must
+be the reference's dithered sequence or mode 1's record exactly.
