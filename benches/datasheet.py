@@ -355,10 +355,13 @@ def registers(logic_sections, logic_path):
     lines += paragraph(
         "The registers are written through a synchronous port on clk_ref. The output frequency "
         "is 500 MHz x (8 + k_int + F / 65536). Integer mode (FREQ mode 0) takes k_int from 0 to "
-        "6, 4.0 to 7.0 GHz in 500 MHz steps. Fractional mode (mode 1) takes k_int from 1 to 5, "
-        "and the modulator moves the divide word by -1 to +2 around it, which covers 4.5 to "
-        "7.0 GHz in steps of 7.63 kHz. For example, 5.3 GHz is FRAC = 0x999A followed by FREQ = "
-        "0x000A. A write that gives any other word is refused and sets STATUS[3].")
+        "6, 4.0 to 7.0 GHz in 500 MHz steps. The fractional modes take k_int from 1 to 5, and "
+        "the modulator moves the divide word by -1 to +2 around it, which covers 4.5 to 7.0 GHz "
+        "in steps of 7.63 kHz. Mode 2, the mode to use, adds a pseudo-random dither to the "
+        "modulator to remove the plain modulator's fractional lines, and raises the output by "
+        "238 Hz. Mode 1 is the plain modulator, and the fractional figures of this datasheet are "
+        "still those of mode 1. For example, 5.3 GHz is FRAC = 0x999A followed by FREQ = 0x0012 "
+        "(mode 2). A write that gives any other word, or mode 3, is refused and sets STATUS[3].")
     lines += rst.list_table(header, rows)
     return lines
 

@@ -115,7 +115,7 @@ Registers
      - FREQ
      - read, write
      - 0x0004
-     - [2:0] integer part k_int, [4:3] mode (table below)
+     - [2:0] integer part k_int, [4:3] mode (0 integer, 1 fractional, 2 dithered fractional)
    * - 1
      - FRAC
      - read, write

@@ -1,9 +1,9 @@
 // Second-order MASH 1-1 delta-sigma modulator for the divider word, clocked by the divider output.
 // Two 20-bit accumulators are cascaded, the second one integrating the residue of the first, and
 // the 16-bit word enters four bits up, so m = c1 + c2 - c2(n-1) (-1 to +2) averages to exactly
-// frac / 65536 with second-order shaped noise. In the dithered mode a 23-stage LFSR adds one bit
-// into the empty LSB of that word on every edge. Integer mode, and the first edge after any change
-// between the two fractional modes, clear both accumulators, reload the LFSR and hold k = k_int.
+// frac / 65536 with second-order shaped noise. The dithered mode adds one bit of a 23-stage LFSR
+// to the first accumulator on every edge. Integer mode and the first edge after a change of mode
+// clear both accumulators, reload the LFSR and hold k = k_int.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -18,7 +18,7 @@ module qs_mash (
     output reg  [2:0]  k
 );
 
-    // x^23 + x^18 + 1, maximal length; any nonzero seed works
+    // x^23 + x^18 + 1, maximal length from any nonzero seed
     localparam logic [22:0] LFSR_SEED = 23'h5A5A5A;
 
     logic [19:0] acc1;
