@@ -10,9 +10,11 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import compare_runs  # noqa: E402
 import rst  # noqa: E402
+from model import mash  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
@@ -48,6 +50,7 @@ PUMP_UNIT = 2.5e-6
 PUMP_FIXED_UNITS = 8
 TRIM_MIDDLE = 16
 T_REF = 4e-9
+F_REF = 250e6
 
 PLOTS = "datasheet_plots.json"
 LOGIC_LAYOUT = "logic_layout.png"
@@ -358,9 +361,10 @@ def registers(logic_sections, logic_path):
         "the modulator moves the divide word by -1 to +2 around it, which covers 4.5 to 7.0 GHz "
         "in steps of 7.63 kHz. Mode 2, the mode to use, adds a pseudo-random dither to the "
         "modulator to remove the plain modulator's fractional lines, and raises the output by "
-        "238 Hz. Mode 1 is the plain modulator, and the fractional figures of this datasheet are "
-        "still those of mode 1. For example, 5.3 GHz is FRAC = 0x999A followed by FREQ = 0x0012 "
-        "(mode 2). A write that gives any other word, or mode 3, is refused and sets STATUS[3].")
+        f"{mash.dither_offset_hz(F_REF):.0f} Hz. Mode 1 is the plain MASH 1-1. The "
+        "fractional_spur row below is that of mode 2, and jitter_fractional is the worse of the "
+        "two modes. For example, 5.3 GHz is FRAC = 0x999A followed by FREQ = 0x0012 (mode 2). "
+        "A write that gives any other word, or mode 3, is refused and sets STATUS[3].")
     lines += rst.list_table(header, rows)
     return lines
 

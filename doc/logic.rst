@@ -171,7 +171,7 @@ FREQ's mode field selects how the divider word is made:
 
 The output is 500 MHz x (8 + k_int + F / 65536), in steps of fref / 32768 (7.63 kHz). For
 fractional synthesis a user should set mode 2. Its dither breaks up the repeating patterns that
-give the plain modulator its fractional lines, at the price of a fixed 238 Hz offset. Mode 1 is
+give the plain modulator its fractional lines, at the price of a fixed 954 Hz offset. Mode 1 is
 the plain MASH 1-1 and runs exactly the sequence of the modulator before the dither was added.
 
 A write that would give a word outside the table is refused, as is mode 3, a write to an unknown
@@ -260,9 +260,9 @@ to 5 ps from zero phase error at ss, so the wait is judged from that point.
 Modulator
 ---------
 
-``qs_mash`` runs on the divider output and registers a new k at every rising edge. Two 20-bit
-accumulators are cascaded, the second integrating the first. F enters four bits up (16 F), so
-the four low bits belong to the dither. Each edge gives the carries c1 and c2 and the offset
+``qs_mash`` runs on the divider output and registers a new k at every rising edge. Two 18-bit
+accumulators are cascaded, the second integrating the first. F enters two bits up (4 F), so
+the two low bits belong to the dither. Each edge gives the carries c1 and c2 and the offset
 m = c1 + c2 - c2(n-1), from -1 to +2, and k = k_int + m. In mode 1 the low bits stay zero and the
 carries are those of a 16-bit MASH 1-1. tests/cases/mash holds that sequence from reset for six
 words, made by its own generator from the equations of the 16-bit modulator.
@@ -286,11 +286,14 @@ Fibonacci LFSR:
    * - stepping
      - only on edges of mode 2
 
-Since 16 F has its four low bits at zero, d simply fills bit 0 of that operand, and the three-
+Since 4 F has its two low bits at zero, d simply fills bit 0 of that operand, and the three-
 operand sum that gives both carries at once stays as it was (design failure "Modulator misses
 the divider clock at the slow corner"). Over the LFSR's period 2^22 of its 2^23 - 1 bits are ones, so
-the mean ratio is N = 16 + 2 (k_int + F / 65536 + 1 / 2^21). That is half a wide LSB, an output offset
-of fref / 2^20 (238 Hz at 250 MHz) above the word's frequency.
+the mean ratio is N = 16 + 2 (k_int + F / 65536 + 1 / 2^19). That is half a wide LSB, an output offset
+of fref / 2^18 (954 Hz at 250 MHz, an eighth of the step) above the word's frequency. Two extra
+bits, not four, because with four the dither moves the 16-bit part of the first accumulator so
+slowly that mode 1's lines come back as a wandering skirt (design failure "Dithered modulator
+with four extra bits leaves a wandering skirt").
 
 Reset, integer mode and the first edge after any change between modes 1 and 2 clear the
 modulator: both accumulators and c2(n-1) go to zero, the LFSR takes its seed, the new mode is
@@ -316,7 +319,7 @@ recorded words, then each word through integer mode and modes 2, 1 and 2), and c
 against the record's sha256. It also checks, from the RTL's own registers and an LFSR that the
 test builds from the polynomial, that over E edges of mode 2 with no clear between
 
-    2^20 (sum m - c2_end + c2_start) = acc1_start - acc1_end + E 16 F + sum d.
+    2^18 (sum m - c2_end + c2_start) = acc1_start - acc1_end + E 4 F + sum d.
 
 A copy of ``qs_mash`` with d tied to zero (tests/faults/mash_dither_zero.patch, a unit-test
 fault that sign-off does not use) must fail that check. The bench takes about two CPU-minutes.

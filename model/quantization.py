@@ -364,9 +364,12 @@ def prescan(blocks, k_ints=PRESCAN_K_INTS, denominator=PRESCAN_DENOMINATOR,
             count=PRESCAN_WORDS, exclude=()):
     """The `count` words of the largest linear mode-1 lines over every fraction a/b with b up
     to `denominator` (the word rounded to 16 bits) and every k_int, leaving out the
-    (k_int, frac) pairs in exclude. Returns (words from the worst down, as Word with a name
-    and a whole-period record, their (dBc, k_int, frac, offset), the number of words
-    scanned, CPU seconds). Each fraction is taken once, at its worst k_int."""
+    (k_int, frac) pairs in exclude. Each fraction is taken once, at its worst k_int.
+
+    Returns the words from the worst down (each a Word with a record of SPUR_CYCLES or one
+    whole period, whichever is longer), their (dBc, k_int, frac, offset), the number of words
+    scanned and the CPU seconds.
+    """
     started = time.process_time()
     fracs = sorted({round(mash.MODULUS * a / b) for b in range(2, denominator + 1)
                     for a in range(1, b) if math.gcd(a, b) == 1})
@@ -397,7 +400,8 @@ def prescan(blocks, k_ints=PRESCAN_K_INTS, denominator=PRESCAN_DENOMINATOR,
             seen.add(item[2])
             chosen.append(item)
     chosen = chosen[:count]
-    words = [Word(f"{k_int}+{names[frac]}", k_int, frac, modulator_period(k_int, frac))
+    words = [Word(f"{k_int}+{names[frac]}", k_int, frac,
+                  max(SPUR_CYCLES, modulator_period(k_int, frac)))
              for _, k_int, frac, _ in chosen]
     return words, chosen, len(scored), time.process_time() - started
 

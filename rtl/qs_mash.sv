@@ -1,6 +1,6 @@
 // Second-order MASH 1-1 delta-sigma modulator for the divider word, clocked by the divider output.
-// Two 20-bit accumulators are cascaded, the second one integrating the residue of the first, and
-// the 16-bit word enters four bits up, so m = c1 + c2 - c2(n-1) (-1 to +2) averages to exactly
+// Two 18-bit accumulators are cascaded, the second one integrating the residue of the first, and
+// the 16-bit word enters two bits up, so m = c1 + c2 - c2(n-1) (-1 to +2) averages to exactly
 // frac / 65536 with second-order shaped noise. The dithered mode adds one bit of a 23-stage LFSR
 // to the first accumulator on every edge. Integer mode and the first edge after a change of mode
 // clear both accumulators, reload the LFSR and hold k = k_int.
@@ -21,32 +21,32 @@ module qs_mash (
     // x^23 + x^18 + 1, maximal length from any nonzero seed
     localparam logic [22:0] LFSR_SEED = 23'h5A5A5A;
 
-    logic [19:0] acc1;
-    logic [19:0] acc2;
+    logic [17:0] acc1;
+    logic [17:0] acc2;
     logic        carry2_last;
     logic [22:0] lfsr;
     logic        dithered;
 
     // dither bit
-    // The word's four low bits are always zero, so the dither bit goes into bit 0 of the word
+    // The word's two low bits are always zero, so the dither bit goes into bit 0 of the word
     // operand. That adds it to the first accumulator without a fourth operand in the sums.
     logic        dither_bit;
-    logic [19:0] word;
+    logic [17:0] word;
     logic [22:0] lfsr_next;
 
     assign dither_bit = dithered & lfsr[22];
-    assign word       = {frac, 3'b000, dither_bit};
+    assign word       = {frac, 1'b0, dither_bit};
     assign lfsr_next  = {lfsr[21:0], lfsr[22] ^ lfsr[17]};
 
     // accumulator sums and carries
-    // The second accumulator takes acc2 + sum1 = acc1 + acc2 + word - 2^20 carry1, so one
+    // The second accumulator takes acc2 + sum1 = acc1 + acc2 + word - 2^18 carry1, so one
     // three-operand sum gives sum2 and carry1 + carry2 in its top bits. Cascading the two adders
     // instead put both carry chains in series on the path to k, which missed the 1.25 ns divider
     // clock at the slow corner.
     logic        carry1;
     logic        carry2;
-    logic [19:0] sum1;
-    logic [19:0] sum2;
+    logic [17:0] sum1;
+    logic [17:0] sum2;
     logic [1:0]  carries;
 
     assign {carry1, sum1}  = {1'b0, acc1} + {1'b0, word};

@@ -462,6 +462,10 @@ def test_prescan_takes_each_fraction_once_worst_first():
     assert [level[0] for level in levels] == sorted((level[0] for level in levels),
                                                     reverse=True)
     assert words[0].frac == 0x6000
+    # a fraction of period 8 still gets a record that the model can take
+    assert all(word.cycles >= max(q.SPUR_CYCLES, q.modulator_period(word.k_int, word.frac))
+               for word in words)
+    assert 0x4000 in {word.frac for word in words}
     excluded, _, _, _ = q.prescan(blocks, k_ints=(1, 3), denominator=8, count=3,
                                   exclude=[(1, 0x6000), (3, 0x6000)])
     assert 0x6000 not in {word.frac for word in excluded}

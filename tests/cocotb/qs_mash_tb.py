@@ -23,10 +23,10 @@ LEG_EDGES = 2500
 MEAN_EDGES = 12000
 MEAN_FROM = 4001
 
-# dithered mode: x^23 + x^18 + 1 from its seed, with 20-bit accumulators and the word four bits up
+# dithered mode: x^23 + x^18 + 1 from its seed, with 18-bit accumulators and the word two bits up
 LFSR_SEED = 0x5A5A5A
-WIDE_MODULUS = 1 << 20
-WORD_SHIFT = 4
+WIDE_MODULUS = 1 << 18
+WORD_SHIFT = 2
 
 
 def read_word(dut) -> int:
@@ -201,7 +201,7 @@ async def dithered_mean_identity(dut):
     """Carries of the first accumulator against the word and the dither, over edges with no
     clear between, from the RTL's own registers and the LFSR polynomial:
 
-        2^20 (sum m - c2_end + c2_start) = acc1_start - acc1_end + edges (frac << 4) + sum d
+        2^18 (sum m - c2_end + c2_start) = acc1_start - acc1_end + edges (frac << 2) + sum d
     """
     for word in RECORD:
         k_int, frac = word["k_int"], word["frac"]
