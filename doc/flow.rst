@@ -13,7 +13,7 @@ flow_route. A run takes about 9 minutes of wall time and 15 CPU-minutes with 2 t
    :width: 400
 
 The picture shows M1 to M7 of the routed block (40.9 um square). ``make flow-image`` draws it
-from the last run's GDS with klayout's Python module, and this one is from the run of f5dd314
+from the last run's GDS with klayout's Python module, and this one is from the run of 167d7c0
 below.
 
 How a run goes
@@ -158,7 +158,7 @@ no input delay, and the first flop of early's synchroniser as having no hold che
 Results
 -------
 
-From ``signoff sim signoff/quollsynth.toml flow`` on f5dd314 (extracted layout, one corner at a
+From ``signoff sim signoff/quollsynth.toml flow`` on 167d7c0 (extracted layout, one corner at a
 time, 5 % derate):
 
 .. list-table::
@@ -169,32 +169,29 @@ time, 5 % derate):
      - fast
      - row
    * - setup slack (ns)
-     - 0.2032
-     - 0.5421
-     - flow_setup, worst 0.2032, at least 0
+     - 0.2207
+     - 0.5390
+     - flow_setup, worst 0.2207, at least 0
    * - hold slack (ns)
-     - 0.0427
-     - 0.0287
-     - flow_hold, worst 0.0287, at least 0
+     - 0.0422
+     - 0.0222
+     - flow_hold, worst 0.0222, at least 0
    * - router DRC markers and antenna nets
      - 0
      -
      - flow_route, at most 0
 
 The worst setup path is the modulator's, from the LFSR's top stage ``lfsr[22]`` through the
-dither bit and the three-operand sum to the ``k`` register on clk_div, with 203 ps to spare. The
-path from the word register ``run_frac`` has 232 ps. The run of 37a84e4, before the dithered
-mode, had its worst at 177 ps on that path with 16-bit accumulators. ABC maps the wider sum into
-a different netlist, and here the four extra bits and the LFSR cost no slack. The reference domain's worst is the combinational read to rdata, with
-367 ps. The worst hold is on the reset synchronisers' second flops at the fast corner. The block
-has 4758 cells on 568.5 um², 466 of them flops, 358 tap cells and 469 tie cells, against 4664
-cells and 551.9 um² on 37a84e4. The flow put in 107 hold buffers, 104 after the clock tree and 3
-after global routing. The clock trees reach their flops 144 to 191 ps (clk_ref, its falling-edge
-flops the latest) and 86 to 106 ps (clk_div) after the ports at the slow corner. No net breaks
-the libraries' slew, capacitance or fanout limits at either corner (``report_check_types`` on
-this layout). The run took 546 s of wall time and 916 CPU-seconds (``/usr/bin/time -v`` around
-the command, with other simulations running on the machine), and sign-off gives the bench 20
-minutes, about twice the slowest of the runs so far.
+dither bit and the three-operand sum to the ``k`` register on clk_div, with 221 ps to spare. The
+run of 37a84e4, before the dithered mode, had its worst at 177 ps on the path from the word
+register with 16-bit accumulators. ABC maps the wider sum into a different netlist, and the two
+extra bits and the LFSR cost no slack there. The reference domain's worst is the combinational
+read to rdata, with 396 ps. The worst hold is between the two flops of a synchroniser (the word
+handshake's acknowledge, on clk_ref) at the fast corner. The block has 4688 cells on 561.9 um², against 4664 cells and 551.9 um² on
+37a84e4. A first version of the dithered mode with four extra bits (f5dd314) gave 0.2032 ns of
+setup and 0.0287 ns of hold on 4758 cells and 568.5 um². The run took 519 s of wall time and
+863 CPU-seconds (the bench's own figures, with other simulations running on the machine), and
+sign-off gives the bench 20 minutes, about twice the slowest of the runs so far.
 
 What is not checked
 -------------------
