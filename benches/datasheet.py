@@ -536,7 +536,10 @@ def jitter(path, plots):
     header, rows = find_table(sections, "Integer mode at 6.0 GHz", ["source", "tt"], path)
     lines += rst.list_table(header, rows)
     lines += title("Fractional mode at 5.3 GHz (ps rms)", "~")
-    header, rows = find_table(sections, "Fractional mode at 5.3 GHz", ["source", "tt"], path)
+    lines += paragraph("Mode 1 is the plain MASH 1-1 and mode 2 the dithered modulator. The "
+                       "jitter_fractional row takes the worse of the two.")
+    header, rows = find_table(sections, "Fractional mode at 5.3 GHz", ["source", "tt mode 1"],
+                              path)
     lines += rst.list_table(header, rows)
     entry = plots.get("phase_noise")
     if (DOC / PHASE_NOISE).exists():
