@@ -143,3 +143,8 @@ modulator's dither bit to zero, so mode 2 runs the plain sequence after its clea
 still steps. The unit tests apply it to a copy of the RTL and expect two things to fail: the
 mean test of the modulator's cocotb bench, and the logic bench's cases ``dithered_5g3`` and
 ``mode_switches``, whose k leaves the reference's dithered sequence.
+
+``mash_model_dither_zero.patch`` does the same to a copy of the Python reference
+(model/mash.py), and ``tests/test_mash.py`` expects the exact mean identity to fail on it: with
+the dither at zero, the end states account for none of the dither bits that the documented LFSR
+gives.

@@ -8,7 +8,8 @@ resynchronized multimodulus divider of Chen and Wu ("A 2-V, 1.8-GHz BJT Phase-Lo
 Section IV): a TSPC divide-by-two prescaler, three divide-by-2/3 cells whose word is loaded only
 at the end of each divide cycle, and a flop clocked by the prescaler that retimes the output, so
 the output edge does not move with the divide word. A second-order MASH 1-1 modulator clocked by
-the divider output moves the word for fractional ratios.
+the divider output moves the word for fractional ratios, either plain (mode 1) or with a
+pseudo-random dither in its first accumulator (mode 2, the fractional mode to use).
 
 ```
                  up,dn           icp            vctrl            osc
@@ -22,7 +23,10 @@ the divider output moves the word for fractional ratios.
 ```
 
 The divide ratio is N = 16 + 2k for k = 0 to 7. Integer mode uses k = 0 to 6 (4.0 to 7.0 GHz
-in 500 MHz steps). In fractional mode the modulator adds -1 to +2 to an integer part of 1 to 5.
+in 500 MHz steps). In the fractional modes the modulator adds -1 to +2 to an integer part of 1
+to 5, in steps of 7.63 kHz. Mode 2 adds one LSB from a 23-stage LFSR to the first of two
+accumulators that are two bits wider than the 16-bit word, which breaks up the repeating
+patterns behind mode 1's fractional lines and raises the output by 954 Hz (doc/logic.rst).
 
 The start-up logic (`qs_logic`, SystemVerilog, doc/logic.rst) picks the band by counting the
 divider against the reference (aiming half way between the target and the integer ratio at
@@ -68,6 +72,8 @@ Other targets:
 | `make sampler` | the sampler's switch point going up and down against the pump's zero-charge point, eight seeds at tt, ss, ff and ff 125 C 0.665 V, into doc/sampler.rst (design review R6; about 40 CPU-minutes, not in sign-off) |
 | `make budget` | the jitter estimate by source at tt, ss and ff from the committed plant files, into doc/budget.rst and doc/phase_noise_tt.png (about 8 CPU-minutes a corner, not in sign-off; the model bench prints the same rows at its own trimmed points) |
 | `make wireload` | the wire-load study: the vco, divider, spur, model and loop benches at every corner with cwire at 0.15 and 0.30 fF, the ring's layout tolerance and the coupling cases, into doc/wireload.rst (about 6 CPU-hours, not in sign-off) |
+| `make spur-long` | the words whose mode-1 lines lie under 30 kHz (near an integer and near one half) in both modes, mode 2 over 2^20 cycles, at every corner on the committed plant files, into doc/runs/spur_long.json (about 22 CPU-minutes, not in sign-off; `make budget` puts them in doc/budget.rst) |
+| `make moscap` | the gate leakage per fF of the kit's thin-oxide MOS capacitors at 0.35 V at every corner, into doc/runs/moscap.json (seconds, not in sign-off; the datasheet says why C1 and Cfilt must be metal capacitors) |
 | `make datasheet` | doc/datasheet.rst from the committed files only (the sign-off figures of `DATASHEET_RUN`, a values.csv under doc/runs, and the generated pages), and its HTML in build/datasheet when docutils is importable |
 | `make power` | each block's power at tt from 8 reference cycles of the loop bench's in-lock transistor run, into doc/runs/power_tt.json (after `make loop`; `LOOP_RUN` names that run) |
 | `make datasheet-plots` | the datasheet's tuning curves and lock transient from the vco and loop benches' run folders at tt (after both; `VCO_RUN` and `LOOP_RUN` name the runs) |
@@ -185,21 +191,39 @@ Other figures:
   wrong periods, edge 0.066 / 0.083 / 0.048 / 0.121 ps; bias start-up 116 / 40 / 67 / 45 ns
   against the 200 ns wait; settling run 0.588 / 0.212 / 0.578 / 0.213 ps and 10.75 / 3.69 /
   9.68 / 3.70 ppm.
-- Jitter budget (`make budget` on 4eabe5e, from the committed plant files, an estimate from
+- Jitter budget (`make budget` on 167d7c0, from the committed plant files, an estimate from
   schematic .noise and charge kicks through the loop model; doc/budget.rst and
-  doc/phase_noise_tt.png): 3.44 / 4.06 / 2.97 ps rms integer at 6.0 GHz (tt / ss / ff) and
-  4.97 / 5.39 / 4.84 ps fractional at 5.3 GHz. The oscillator gives 3.31 / 3.92 / 2.85 ps, above
-  its 2.5 ps share: its control mirrors 2.60 / 2.84 / 2.38 ps and its own devices through the
-  impulse sensitivity 1.95 / 2.60 / 1.45 ps. The filter resistors give 0.92 / 1.04 / 0.81 ps,
-  pump and detector 0.22 / 0.27 / 0.19 ps, divider and resync 0.08 / 0.11 / 0.06 ps and the
-  reference 0.07 ps, each within its share. Quantization of the modulator adds 3.3 to 3.8 ps
-  at 5.3 GHz, of which the pump's folding is under 1 ps. The two circuit changes of this
+  doc/phase_noise_tt.png): 3.44 / 4.06 / 2.97 ps rms integer at 6.0 GHz (tt / ss / ff), and at
+  5.3 GHz 4.97 / 5.39 / 4.84 ps in mode 1 and 4.95 / 5.33 / 4.86 ps in mode 2. The oscillator
+  gives 3.31 / 3.92 / 2.85 ps, above its 2.5 ps share: its control mirrors 2.60 / 2.84 / 2.38 ps
+  and its own devices through the impulse sensitivity 1.95 / 2.60 / 1.45 ps. The filter
+  resistors give 0.92 / 1.04 / 0.81 ps, pump and detector 0.22 / 0.27 / 0.19 ps, divider and
+  resync 0.08 / 0.11 / 0.06 ps and the reference 0.07 ps, each within its share. Quantization
+  adds 3.29 / 2.88 / 3.96 ps at 5.3 GHz in mode 1 and 3.25 / 2.78 / 3.98 ps in mode 2, of which
+  the pump's folding (mode 1) is 0.36 / 1.01 / 0.00 ps. The two circuit changes before this
   revision came from the budget: the ring's bias line (design review T1) went from 500 kohm and
   2 pF to 10 Mohm and 12 pF behind one 64-unit pair (its share from 2.3 / 1.5 / 3.4 ps in a
   closed-form check to 0.24 / 0.20 / 0.32 ps), and the ring's control path runs at three times
   its current with a copy ratio of two (T2; its mirrors from 4.53 to 2.60 ps at tt, for about
-  0.6 mW). The worst fractional spur of the loop model is -22.3 / -23.2 / -22.1 dBc, at
-  7.81 MHz for a fraction of 1/16, above the -35 dBc stretch row.
+  0.6 mW).
+- Fractional spurs (same runs, loop model, doc/budget.rst; design review U3): a linear pre-scan
+  of 2439 words (a/b with b up to 40, k_int 1 to 5, about 8 CPU-seconds a corner) picks the four
+  worst fractions at each corner, and the model takes them with 1/2, 1/8, 3/8, 1/16, 1/32, 1/256
+  and the 5.3 GHz word. Mode 1's worst line is -19.28 dBc (3+3/8, 15.625 MHz, tt), -20.55 dBc
+  (4+11/32, 3.906 MHz, ss) and -17.79 dBc (2+3/8, 15.625 MHz, ff), far above -35 dBc, where the
+  old five-word set had found -22.3 dBc. In mode 2 the worst is -42.14 dBc at tt and -42.16 dBc
+  at ff, each the floor of a 32768-cycle record with no line over -59 dBc, and -36.72 dBc at ss,
+  a line at 7.8125 MHz for 3+1/32: the dither removes the modulator's own lines, but at ss the
+  pump's up and down mismatch (1.01 ps of folding there) mixes the first accumulator's short
+  pattern back into a line. The words whose lines lie under 30 kHz (`make spur-long` on 98e500a,
+  2^20 cycles in mode 2) meet -35 dBc in mode 2 except one LSB under an integer at ss
+  (2+65535/65536, -26.94 dBc at 3.3 kHz, in both modes; pending, frac_spur_near_integer).
+- Metal capacitors (design review U4; `make moscap` on 98e500a, doc/runs/moscap.json,
+  schematic): a thin-oxide MOS capacitor at 0.35 V leaks 0.34 to 1.24 pA/fF at tt, 1.05 to
+  3.32 pA/fF at ss 125 C and 0.13 to 0.51 pA/fF at ff over the kit's nmos rvt, lvt, slvt and
+  pmos rvt devices. Drawn that way in slvt, Cfilt (12 pF) would drop 149 mV (tt) and 398 mV
+  (ss) across Rfilt, and C1 (240 pF) would draw 0.30 uA (tt) and 0.80 uA (ss) from the loop, so
+  both cells and the datasheet ask for MOM or MIM capacitors.
 - Wire-load study (`make wireload` on 4eabe5e, schematic with estimated wire loads, outside CI;
   doc/wireload.rst): with cwire doubled to 0.30 fF every row that gave a figure stays met. The
   largest moves: band_ceiling -0.13 GHz at ss (29 % of its margin), bandwidth_high at ss from
@@ -207,11 +231,14 @@ Other figures:
   1.2 to 2.8 dB up. The loop bench at ff stopped in its start search and at ss the model
   undershoot peaked within the step window's guard, so those cells have no figure (pending,
   wireload_loop; design failure "Ring bias line pulled low by the solver's shunt").
-- Layout tolerance of the ring (same study, circuits of 4eabe5e): with capacitance added on every
-  ring node, band_ceiling fails at ss at +6.7 % of each node's own capacitance, a ring at about
-  0.94 of its schematic speed; at ff every band row holds to +50 %. The band plan therefore
-  tolerates very little layout parasitic at ss, against the 0.45 to 0.8 of an extracted ring on
-  other kits (pending, layout_tolerance).
+- Layout tolerance of the ring (`python3 benches/wireload.py tolerance --corners ss,ff` on
+  89519bb, schematic, doc/wireload.rst): with capacitance added on every ring node and the band
+  ends read inside the pump's window (design review U1), band_ceiling fails at ss at +2.5 % of
+  each node's own capacitance, a ring at about 0.98 of its schematic speed (+6.7 % when the ends
+  were read at 0.50 V); at ff every band row holds to +50 %. The band plan therefore tolerates
+  almost no layout parasitic at ss, against the 0.45 to 0.8 of an extracted ring on other kits
+  (pending, layout_tolerance). The wire-load study's vco runs above still read the ends at
+  0.50 V, so its -0.13 GHz at ss is about 79 % of band_ceiling's new margin of 0.16 GHz.
 - Coupling and supply (design review T3, same study, estimate): 1 fF from the reference onto the
   ring's bias line gives -48.7 dBc at worst, onto vctrl -48.8 dBc, from the divider output onto
   the bias line -57.0 dBc, and 1 mV of 250 MHz ripple on the ring's supply -45.2 dBc; the
@@ -233,12 +260,13 @@ Other figures:
 - `make loop` at tt on 6fd1ea6 (the README's main job, outside CI) gave the CI figures again
   (0.505 ps, 7.73 ppm, 0 wrong periods and cycles, 2.400 mW, 11.87 %) in 21 minutes of wall time
   and 30 CPU-minutes.
-- Flow (`make flow` on 37a84e4 and the flow bench in CI, doc/flow.rst): the logic is 4664 cells on
-  552 um² (40.3 um square) at 38 % utilisation. The worst setup path is the modulator's, from the
-  word register to k on clk_div at the slow corner. k arrives 100 ps (fast) to 258 ps (slow)
-  after the div edge, inside the 30 to 950 ps window that the divider bench divides right in
-  (design review R13). The kit's KLayout DRC deck is not counted in flow_route, because it flags
-  the kit's own cells as installed (179 markers, 27 of them on routing), and LVS is not run
+- Flow (the flow bench on 167d7c0 and in CI, doc/flow.rst): the logic is 4688 cells on
+  562 um², with the dithered mode's LFSR and two more bits in each accumulator (4664 cells and
+  552 um² before). The worst setup path is the modulator's, from the LFSR's top stage to k on
+  clk_div at the slow corner, with 221 ps to spare. k must arrive inside the 30 to 950 ps window
+  after the div edge in which the divider bench divides right (design review R13), which the
+  output delays of the flow's constraints hold. The kit's KLayout DRC deck is not counted in
+  flow_route, because it flags the kit's own cells as installed (179 markers, 27 of them on routing), and LVS is not run
   because the flow's `make lvs` fails as installed (pending, flow_klayout_drc).
 - Planted faults (doc/faults.rst): C1 of the filter at half its value, the divide word's bits in
   reversed order, a lock detector one count wider and the flow without its hold repair. The CI
