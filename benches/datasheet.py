@@ -448,6 +448,13 @@ def specification(judged, corners, run, values_path, plots):
                 items.append(f"- ``{row['name']}`` ({kind}) is {row['verdict']}, so it is "
                              "not shown as met.")
         lines += items + [""]
+    lines += paragraph(
+        "band_floor, band_ceiling and band_overlap are read where the loop can hold vctrl, "
+        "within both the plan's control window (0.20 to 0.50 V) and the pump's own window at "
+        "that corner (design review U1). At ss the pump's window ends near 0.445 V, so the top "
+        "of band 7 there is read lower than at 0.50 V, where the CI run of e27b7c1 had read "
+        "band_ceiling at 7.449 GHz and band_overlap at 41.54 %. At tt and ff the pump's window "
+        "holds the whole plan window, and those figures did not move.")
     lines += title("Tuning curves", "~")
     lines += paragraph(
         "Band search keeps, for each target, the band that holds both the target and its trim "
@@ -540,6 +547,16 @@ def jitter(path, plots):
                        "jitter_fractional row takes the worse of the two.")
     header, rows = find_table(sections, "Fractional mode at 5.3 GHz", ["source", "tt mode 1"],
                               path)
+    lines += rst.list_table(header, rows)
+    lines += title("Fractional spurs (dBc at offset in MHz)", "~")
+    lines += paragraph(
+        "Set mode 2 for fractional synthesis. Mode 1 is the plain MASH 1-1, whose lines stand "
+        "far above -35 dBc at fractions with short patterns (3/8, 1/8, 11/32). Mode 2 is read "
+        "over 32768 reference cycles, and each of its entries is the larger of its largest line "
+        "and its floor, so the words that show a floor have no line above it. These are loop "
+        "model figures from the budget's runs, and the words with lines under 30 kHz are in "
+        "the budget page (``make spur-long``).")
+    header, rows = find_table(sections, "Fractional spurs", ["word", "tt mode 1"], path)
     lines += rst.list_table(header, rows)
     entry = plots.get("phase_noise")
     if (DOC / PHASE_NOISE).exists():
