@@ -5,7 +5,7 @@ RATIO ?= 24
 STEP_CYCLES ?= 56
 FREQ ?= 5.3e9
 # the sign-off run whose figures the datasheet gives
-DATASHEET_RUN ?= doc/runs/ci_e27b7c1.csv
+DATASHEET_RUN ?= doc/runs/ci_50c3cc7.csv
 CONFIG := signoff/quollsynth.toml
 # the runs behind make power and make datasheet-plots, for example LOOP_RUN="make loop on 6fd1ea6"
 LOOP_RUN ?=

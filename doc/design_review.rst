@@ -490,7 +490,9 @@ changed circuits and benches.
        over a scan of words (six fractions, the 5.3 GHz word and four words of a linear
        pre-scan at each corner) with a line detector for the dithered records.
      - Model bench at every corner: frac_spur_dbc on mode 2, frac_spur_plain_dbc on mode 1, each
-       word printed in both modes. cocotb ``qs_mash`` against ``model/mash.py`` bit for bit in
+       word printed in both modes (-42.14 / -36.72 / -42.16 dBc in mode 2 and -19.28 / -20.55 /
+       -17.79 dBc in mode 1 at tt / ss / ff, CI run of 50c3cc7; mode 1 stays pending as
+       frac_spur_plain). cocotb ``qs_mash`` against ``model/mash.py`` bit for bit in
        both modes. ``tests/test_quantization.py``: the pre-scan's linear line of 3/8 against
        the model's within 0.5 dB.
    * - U4

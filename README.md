@@ -86,21 +86,35 @@ Other targets:
 Every figure below but the flow rows is from a schematic-level ngspice run on the ASAP7 models,
 at the corner named (tt 0.70 V 25 C, ss 0.665 V 125 C with passives +20%, ff 0.735 V -40 C with passives
 -20%). Nothing is extracted, because no analog layout is drawn on ASAP7. The jitter rows are
-estimates. The CI run of e27b7c1 ended SIGNOFF PASS: every binding row below is met at every
-corner, the flow rows are met on the routed logic, and each of the four planted faults is caught.
-The stretch row fractional_spur is missed and gates nothing. `signoff/pending` still lists the
-project's own open items (the oscillator's share of the jitter budget, the ring's layout reserve,
-the wire-load study's loop misses, the kit's KLayout DRC deck, CI's CPU budget and others), none
-of which is a row that sign-off judges. `signoff run signoff/quollsynth.toml --release` on the
-same clone of e27b7c1, after the CI run, also ended SIGNOFF PASS (spec 27 of 27 in 1978 s, faults
-4 of 4 in 804 s); the release bars do not see the project's own pending items, so those stay open
-all the same.
+estimates. The CI run of 50c3cc7 ended SIGNOFF PASS: every row below is met at every corner,
+the stretch rows included, the flow rows are met on the routed logic, and each of the four
+planted faults is caught. `signoff/pending` still lists the project's own open items (mode 1's
+fractional lines, a near-integer line at ss, the oscillator's share of the jitter budget, the
+ring's layout reserve, the wire-load study's loop misses, the kit's KLayout DRC deck, CI's CPU
+budget and others), none of which is a row that sign-off judges.
+
+fractional_spur now judges mode 2, the dithered modulator, which the datasheet tells a user to
+set, and jitter_fractional the worse of modes 1 and 2 (mode 1 at every corner, by 0.001 to
+0.06 ps). The model bench also prints mode 1's worst line as frac_spur_plain_dbc, which misses
+-35 dBc and stands in the pending list (frac_spur_plain):
+
+| fractional mode | tt | ss | ff |
+|---|---|---|---|
+| mode 2, worst over the scan (fractional_spur, dBc) | -42.14, floor, 1+1/8 at 7.088 MHz | -36.72, line, 3+1/32 at 7.813 MHz | -42.16, floor, 2+1/16 at 2.113 MHz |
+| mode 1, worst over the scan (frac_spur_plain_dbc) | -19.28, 3+3/8 at 15.625 MHz | -20.55, 4+11/32 at 3.906 MHz | -17.79, 2+3/8 at 15.625 MHz |
+| jitter at 5.3 GHz, mode 1 / mode 2 (ps rms, estimate) | 5.019 / 4.997 | 5.411 / 5.350 | 4.527 / 4.526 |
+
+A word is k_int + a/b. "floor" means that no bin of mode 2's record stands 15 dB over its
+neighbours and the figure is its largest bin; the line at ss is the pump's folding of the first
+accumulator's short pattern (see the fractional spurs below). The band rows are read where the
+pump can hold vctrl (design review U1), which moved band_ceiling at ss from 7.4490 to 7.1645 GHz
+and band_overlap at ss from 41.54 to 30.21 %; tt and ff did not move.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| band_floor (GHz) | at most 4.0 | 2.3403 | 1.5165 | 3.7446 | vco bench, worst of nominal and eight seeds |
-| band_ceiling (GHz) | at least 7.0 | 10.5786 | 7.4490 | 14.9528 | vco bench, worst of nominal and eight seeds |
-| band_overlap (%) | at least 20 | 49.84 | 41.54 | 57.08 | vco bench |
+| band_floor (GHz) | at most 4.0 | 2.3403 | 1.5165 | 3.7446 | vco bench, worst of nominal and eight seeds, within the pump's window |
+| band_ceiling (GHz) | at least 7.0 | 10.5786 | 7.1645 | 14.9528 | vco bench, worst of nominal and eight seeds, within the pump's window |
+| band_overlap (%) | at least 20 | 49.84 | 30.21 | 57.08 | vco bench, within the pump's window |
 | divide_ratio (wrong periods) | 0 | 0 | 0 | 0 | divider bench, 8.0 GHz input from a ring stage copy |
 | divider_edge (ps p-p) | at most 2 | 0.074 | 0.122 | 0.050 | divider bench, modulator sequence |
 | reference_spur (dBc) | at most -35 | -105.34 | -107.91 | -100.12 | spur bench, worst of eight seeds |
@@ -113,20 +127,23 @@ all the same.
 | bandwidth_low (MHz) | at least 3.0 | 4.193 | 3.908 | 3.790 | model bench |
 | bandwidth_high (MHz) | at most 5.5 | 4.629 | 5.093 | 4.308 | model bench |
 | phase_margin (deg) | at least 50 | 64.34 | 62.06 | 60.86 | model bench |
-| cold_start (us) | at most 10 | 7.368 | 7.852 | 7.208 | model bench |
+| cold_start (us) | at most 10 | 7.372 | 7.852 | 7.208 | model bench, 15 cold starts (two in mode 2) |
 | jitter_integer (ps rms, estimate) | at most 5 | 3.368 | 3.865 | 3.040 | model bench, budget at the trimmed 6.0 GHz loop |
-| jitter_fractional (ps rms, estimate) | at most 30 (stretch 20) | 5.019 | 5.411 | 4.527 | model bench, budget and quantization at the trimmed 5.3 GHz loop |
-| fractional_spur (dBc, stretch) | at most -35 | -22.31 | -23.22 | -22.06 | model bench, worst of five words (missed, gates nothing) |
-| logic_bench (failed cases) | 0 | 0 | | | logic bench, 21 cases |
+| jitter_fractional (ps rms, estimate) | at most 30 (stretch 20) | 5.019 | 5.411 | 4.527 | model bench, budget and quantization at the trimmed 5.3 GHz loop, worse of modes 1 and 2 |
+| fractional_spur (dBc, stretch) | at most -35 | -42.14 | -36.72 | -42.16 | model bench, mode 2, worst of eleven words a corner |
+| logic_bench (failed cases) | 0 | 0 | | | logic bench, 23 cases |
 | logic_reset (unknown bits) | 0 | 0 | | | logic bench, reset test |
-| flow_setup (ns) | at least 0 | 0.1773 | | | flow bench, worst of the slow and fast corners, 5 % derate, extracted logic layout |
-| flow_hold (ns) | at least 0 | 0.0284 | | | flow bench, as above (worst at the fast corner) |
+| flow_setup (ns) | at least 0 | 0.2207 | | | flow bench, worst of the slow and fast corners, 5 % derate, extracted logic layout |
+| flow_hold (ns) | at least 0 | 0.0222 | | | flow bench, as above (worst at the fast corner) |
 | flow_route (markers) | 0 | 0 | | | flow bench, router DRC markers and antenna nets |
 
 The table comes from the CI run of `signoff run signoff/quollsynth.toml` (.ci/run on a clean
-clone of e27b7c1 with an empty HOME). Every analog and model figure is the same to the last printed
-digit as in the CI runs of 6156616 and 3fb758a, and the 0.15 fF runs of the wire-load study on
-4eabe5e gave them too. The flow rows are the layout's only extracted figures (OpenRCX on the
+clone of 50c3cc7 with an empty HOME). Against the CI run of e27b7c1 only these moved: the band
+rows at ss (read inside the pump's window), cold_start at tt (7.368 to 7.372 us, the dithered
+cold start at 3+3/8), fractional_spur (now mode 2 over the word scan, from -22.31 / -23.22 /
+-22.06 dBc on mode 1's five words) and the flow rows (the dithered mode's logic). Every other
+analog and model figure is the same to the last printed digit as in the CI runs of e27b7c1,
+6156616 and 3fb758a, and the 0.15 fF runs of the wire-load study on 4eabe5e gave them too. The flow rows are the layout's only extracted figures (OpenRCX on the
 routed logic). Against the CI run of 0fcd9f5 the rows moved with the two circuit changes that the
 jitter budget asked for (design review T1 and T2): the ring's bias line now has 10 Mohm and 12 pF
 behind a 64-unit pair, and the ring's control path runs at three times its current with a copy
@@ -270,59 +287,65 @@ Other figures:
   because the flow's `make lvs` fails as installed (pending, flow_klayout_drc).
 - Planted faults (doc/faults.rst): C1 of the filter at half its value, the divide word's bits in
   reversed order, a lock detector one count wider and the flow without its hold repair. The CI
-  run of e27b7c1 caught each at its row (figures in the CI time section). The lock detector's
+  run of 50c3cc7 caught each at its row (figures in the CI time section). Two more patches plant
+  a dither held at zero in the modulator's RTL and in its Python reference; the unit tests apply
+  them to copies and need the exact mean check and the logic bench's dithered cases to fail. The lock detector's
   slip passed the 20 cases of the logic bench before, so the bench gained the case
   `r7_two_slips`, which needs loss of lock once the divider has slipped two cycles.
 
 ## CI time
 
-CPU seconds a corner, from the CI run of e27b7c1 with one ngspice thread a run. Sign-off runs
+CPU seconds a corner, from the CI run of 50c3cc7 with one ngspice thread a run. Sign-off runs
 several benches at once, and the loop bench runs up to three processes of its own, so the machine
 is loaded above its 8 cores for the first ten minutes and the figures include waiting. The CI run
-of 6156616 (the same circuits and benches, before the flow and the faults) is in brackets where
-the two differ by more than 10 %.
+of e27b7c1 (before the dithered mode) is in brackets where the two differ by more than 10 %.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| vco (nominal sweep, window, preset, bias line, eight seeds on the end bands) | 282 | 276 | 330 |
-| divider (two runs in parallel) | 233 | 241 | 286 |
-| spur (ring fit and gains, bracketed pump sweep, eight seeds two at a time, 22-cycle sweep and dwell) | 483 | 428 | 591 |
-| loop: band search and fit, beside the pump sweeps and the detector's clearing run | 92 | 86 | 118 |
-| loop: start search (first two passes side by side, 28 ns, then 16 ns from the nearest end state) | 497 | 659 | 478 |
-| loop: settling run | 390 | 395 | 392 |
-| loop: 56-cycle step run | 967 | 881 | 1173 |
-| loop: whole bench | 1958 | 2034 | 2173 |
-| model: block runs and 13 cold starts | 330 | 349 | 383 |
-| model: jitter budget (ring noise, loop noise, quantization and spurs) | 481 | 400 | 570 |
-| model: whole bench | 812 | 749 | 954 |
-| logic (no corners: 21 cases and the reset test) | 142 (78) | | |
-| flow (no corners: synthesis, place and route on 2 threads, timing at both corners) | 856 | | |
+| vco (nominal sweep, window, preset, bias line, eight seeds on the end bands) | 283 | 269 | 317 |
+| divider (two runs in parallel) | 256 | 216 | 243 |
+| spur (ring fit and gains, bracketed pump sweep, eight seeds two at a time, 22-cycle sweep and dwell) | 462 | 394 | 569 |
+| loop: band search and fit, beside the pump sweeps and the detector's clearing run | 94 | 91 | 121 |
+| loop: start search (first two passes side by side, 28 ns, then 16 ns from the nearest end state) | 472 | 628 | 445 |
+| loop: settling run | 370 | 365 | 363 |
+| loop: 56-cycle step run | 960 | 909 | 1152 |
+| loop: whole bench | 1907 | 2003 | 2091 |
+| model: block runs | 245 | 260 | 317 |
+| model: pre-scan and 15 cold starts | 81 | 83 | 83 |
+| model: jitter budget (ring noise, loop noise, quantization and spurs of both modes) | 501 | 434 | 583 |
+| model: of which quantization and spurs (25 model records, both modes) | 87 | 83 | 95 |
+| model: whole bench | 827 | 777 | 983 |
+| logic (no corners: 23 cases and the reset test) | 125 (142) | | |
+| flow (no corners: synthesis, place and route on 2 threads, timing at both corners) | 876 | | |
 
 The faults run after the rest, each at every corner that its row has:
 
 | fault | row | CPU seconds | caught by |
 |---|---|---|---|
-| filter_c1_half | phase_margin | 840 / 773 / 979 (tt / ss / ff) | 43.39 deg at ff (50.79 tt, 54.26 ss) |
-| flow_no_hold_repair | flow_hold | 942 | -0.0993 ns |
-| divider_word_reversed | divide_ratio | 253 / 240 / 312 | 23 wrong periods at every corner |
-| lockdet_wide | logic_bench | 119 | 1 failed case (r7_two_slips) |
+| filter_c1_half | phase_margin | 798 / 752 / 995 (tt / ss / ff) | 43.39 deg at ff (50.79 tt, 54.26 ss) |
+| flow_no_hold_repair | flow_hold | 806 | -0.0881 ns |
+| divider_word_reversed | divide_ratio | 240 / 238 / 265 | 23 wrong periods at every corner |
+| lockdet_wide | logic_bench | 133 | 1 failed case (r7_two_slips) |
 
-The CI run of e27b7c1 (`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME,
-nothing else of this project running, this 8-core machine) took 51.3 minutes of wall time
-(3077 s) and 291 CPU-minutes (17257 s user, 222 s system), with 1072 unit tests; the spec check
-took 2034 s and the faults 933 s after it. Against the run of 3fb758a (34.3 minutes, 194
-CPU-minutes) the flow adds 14 CPU-minutes and the four faults 74, of which the model bench's
-three corners under the C1 fault are 43. The loop bench at ff is still the long pole of the
-spec check (start search 615 s, step run 1326 s of wall time, the settling run's 785 s beside
-the two), and the C1 fault's model bench at ff (979 CPU-seconds) is the long pole of the faults.
+The CI run of 50c3cc7 (`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME,
+nothing else of this project running, this 8-core machine) took 52.4 minutes of wall time
+(3146 s) and 286 CPU-minutes (16912 s user, 240 s system), with 1144 unit tests; the spec check
+took 1982 s and the faults 927 s after it. Against the run of e27b7c1 (51.3 minutes, 291
+CPU-minutes) the dithered mode adds about 50 CPU-seconds of pre-scan, quantization and cold
+starts to each model bench; the rest moved with the machine's load. The loop bench at ff is still the
+long pole of the spec check, and the C1 fault's model bench at ff (995 CPU-seconds) that of the
+faults. The first CI attempt, on 3b706eb, passed the unit tests and the spec check (the same
+figures to the last digit) but the C1 fault's patch no longer applied, because the comment on
+C1 had gained the metal-capacitor note. 50c3cc7 mends the patch, and a unit test now applies
+every planted bug in a dry run and fails on any offset or fuzz.
 
-This is above CI's budget of 200 CPU-minutes. A 2-core machine would need at least 146 minutes
-for 291 CPU-minutes, past CI's hard limit of 120, so the next revision must cut about 90
+This is above CI's budget of 200 CPU-minutes. A 2-core machine would need at least 143 minutes
+for 286 CPU-minutes, past CI's hard limit of 120, so the next revision must cut about 90
 CPU-minutes before CI runs on a smaller machine (pending, ci_budget). The model rows can't move to
 a cheaper bench, because the locked rows name the model bench's figures, and a fault on a model
 row reruns the whole bench, jitter budget included, at three corners. The places to cut are the
-ring's kicked transients of the budget (432 to 515 CPU-seconds a corner, run twice with the
-fault), the loop bench's start search (478 to 659 a corner) and the step run (881 to 1173).
+ring's kicked transients of the budget (348 to 485 CPU-seconds a corner, run twice with the
+fault), the loop bench's start search (445 to 628 a corner) and the step run (909 to 1152).
 
 Each bench's time-out is about twice its longest corner's wall time: loop 60 minutes (ff, about
 2050 s), model 25 (about 780 s at tt), spur 25 (about 830 s at ff), flow 20 (563 s under
