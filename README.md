@@ -104,9 +104,10 @@ set, and jitter_fractional the worse of modes 1 and 2 (mode 1 at every corner, b
 | mode 1, worst over the scan (frac_spur_plain_dbc) | -19.28, 3+3/8 at 15.625 MHz | -20.55, 4+11/32 at 3.906 MHz | -17.79, 2+3/8 at 15.625 MHz |
 | jitter at 5.3 GHz, mode 1 / mode 2 (ps rms, estimate) | 5.019 / 4.997 | 5.411 / 5.350 | 4.527 / 4.526 |
 
-A word is k_int + a/b. "floor" means that no bin of mode 2's record stands 15 dB over its
-neighbours and the figure is its largest bin; the line at ss is the pump's folding of the first
-accumulator's short pattern (see the fractional spurs below). The band rows are read where the
+A word is k_int + a/b. "floor" means that the largest bin of mode 2's record is not a line (no
+bin there stands 15 dB over its neighbours, and any line elsewhere is lower), and the figure is
+that bin. The line at ss is most likely the pump's folding of the first accumulator's short
+pattern (see the fractional spurs below). The band rows are read where the
 pump can hold vctrl (design review U1), which moved band_ceiling at ss from 7.4490 to 7.1645 GHz
 and band_overlap at ss from 41.54 to 30.21 %; tt and ff did not move.
 
@@ -230,9 +231,10 @@ Other figures:
   (4+11/32, 3.906 MHz, ss) and -17.79 dBc (2+3/8, 15.625 MHz, ff), far above -35 dBc, where the
   old five-word set had found -22.3 dBc. In mode 2 the worst is -42.14 dBc at tt and -42.16 dBc
   at ff, each the floor of a 32768-cycle record with no line over -59 dBc, and -36.72 dBc at ss,
-  a line at 7.8125 MHz for 3+1/32: the dither removes the modulator's own lines, but at ss the
-  pump's up and down mismatch (1.01 ps of folding there) mixes the first accumulator's short
-  pattern back into a line. The words whose lines lie under 30 kHz (`make spur-long` on 98e500a,
+  a line at 7.8125 MHz for 3+1/32. The dither removes the modulator's own lines, and the line at
+  ss most likely comes from the pump's up and down mismatch mixing the first accumulator's
+  short pattern back in: the folding is 1.01 ps at ss against 0.36 and 0.00 ps at tt and ff,
+  and no run here has separated the two. The words whose lines lie under 30 kHz (`make spur-long` on 98e500a,
   2^20 cycles in mode 2) meet -35 dBc in mode 2 except one LSB under an integer at ss
   (2+65535/65536, -26.94 dBc at 3.3 kHz, in both modes; pending, frac_spur_near_integer).
 - Metal capacitors (design review U4; `make moscap` on 98e500a, doc/runs/moscap.json,
