@@ -203,8 +203,6 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        if args.dither and not args.frac:
-            raise ValueError("--dither needs --frac")
         k_int, frac = word_for(args.freq, fractional=args.frac)
         suffix = "_dither" if args.dither else "_frac" if args.frac else ""
         job = Job(name=f"{args.freq / 1e9:g}G{suffix}", plant=str(args.plant), k_int=k_int,

@@ -97,7 +97,6 @@ def jobs(plant_path, plant, scan):
     return runs
 
 
-BANDWIDTH_RUNS = ("integer_", "fractional_", "dithered_")
 LOCK_RUNS = ("integer_4.0", "fractional_5.3", "integer_6.0", "integer_7.0", "worst_",
              "dithered_")
 

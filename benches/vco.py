@@ -174,7 +174,7 @@ def hold_margin_pct(bands, lowest=4.0e9, highest=7.0e9, step=5e6):
     """Least distance from a target to the ends of the band that keeps it, in percent.
 
     bands holds each band's (lowest, centre, highest) frequency: its ends inside the band
-    window (band_window, window_ends) and its frequency at the preset voltage, where band
+    window (band_window, window_curve) and its frequency at the preset voltage, where band
     search counts.
     Band search keeps the band whose centre is nearest the point half way between the target
     and its trim point (trim_point), so that the band holds both. Targets from lowest to
@@ -233,16 +233,6 @@ def band_centres(bands, preset_v):
             raise ValueError(f"the preset's {preset_v} V is outside band {code}'s curve")
         centres[code] = float(np.interp(preset_v, volts, freqs))
     return centres
-
-
-def window_ends(vctrl, freq, window):
-    """A band's lowest and highest frequency with vctrl inside both the window and the curve."""
-    vctrl, freq = _curve(vctrl, freq)
-    low, high = window_span(window)
-    low, high = max(low, vctrl[0]), min(high, vctrl[-1])
-    if low >= high:
-        raise ValueError("the window and the curve do not overlap")
-    return float(np.interp(low, vctrl, freq)), float(np.interp(high, vctrl, freq))
 
 
 def lock_points(bands, preset_v, targets=TARGETS):
@@ -716,7 +706,8 @@ def sweep():
     overlap = least_overlap_pct([(f["low"], f["high"]) for f in figures.values()])
     # Band search counts each band with vctrl held by the pump's preset.
     centres = band_centres(table, preset_v)
-    held = {band: window_ends(*table[band], window) for band in range(BANDS)}
+    curves = {band: window_curve(*table[band], window) for band in range(BANDS)}
+    held = {band: (float(curves[band][1][0]), float(curves[band][1][-1])) for band in range(BANDS)}
     margin = hold_margin_pct([(held[b][0], centres[b], held[b][1]) for b in range(BANDS)])
     for band in range(BANDS):
         f = figures[band]
@@ -731,7 +722,7 @@ def sweep():
     print(f"hold_margin_pct = {margin:.2f}")
 
     # band order, so a swapped decoder bit fails
-    order = band_order_faults({band: window_curve(*table[band], window) for band in range(BANDS)})
+    order = band_order_faults(curves)
     print(f"band_order_faults = {len(order)}")
     for code, volts in order:
         faults.append(f"band {code} is not faster than band {code - 1} at {volts:.3f} V")

@@ -268,7 +268,12 @@ def spur_dbc(f, s_phi, enbw_bins, f_lo_hz=None, f_hi_hz=None):
     power = s[peak] * df * enbw_bins
     if power <= 0:
         raise ValueError("the spectrum has no line in the band")
-    return 10 * math.log10(power / 2), float(f[peak])
+    return _line_dbc(power), float(f[peak])
+
+
+def _line_dbc(power):
+    """Sideband level in dBc of a phase line of power P (rad^2): 20 log10(a / 2), a = sqrt(2 P)."""
+    return 10 * math.log10(power / 2) if power > 0 else -math.inf
 
 
 class Lines(NamedTuple):
@@ -299,8 +304,7 @@ def find_lines(f, s_phi, enbw_bins, f_lo_hz=DITHER_LOW_HZ, f_hi_hz=None,
         raise ValueError(f"no bin between {f_lo_hz:g} and {high:g} Hz")
 
     def dbc(value):
-        power = value * df * enbw_bins
-        return 10 * math.log10(power / 2) if power > 0 else -math.inf
+        return _line_dbc(value * df * enbw_bins)
 
     mask = line_mask(s, half_width, margin_db) & inside
     lines = []

@@ -301,16 +301,14 @@ def test_lock_points_count_at_the_preset():
         vco.lock_points(bands, 0.55, [5.4e9])
 
 
-def test_window_ends_clip_to_window_and_curve():
+def test_window_curve_ends_and_a_window_past_the_curve():
     volts, freqs = straight(4.4e9, 5.6e9)
-    assert vco.window_ends(volts, freqs, (0.25, 0.45)) == (pytest.approx(4.6e9),
-                                                           pytest.approx(5.4e9))
-    assert vco.window_ends(volts, freqs, (0.10, 0.60)) == (pytest.approx(4.4e9),
-                                                           pytest.approx(5.6e9))
+    _, inside = vco.window_curve(volts, freqs, (0.25, 0.45))
+    assert (inside[0], inside[-1]) == (pytest.approx(4.6e9), pytest.approx(5.4e9))
     with pytest.raises(ValueError):
-        vco.window_ends(volts, freqs, (0.55, 0.60))
+        vco.window_curve(volts, freqs, (0.10, 0.60))
     with pytest.raises(ValueError):
-        vco.window_ends(volts, freqs, (0.45, 0.25))
+        vco.window_curve(volts, freqs, (0.45, 0.25))
 
 
 def test_lock_point_beyond_the_curve_has_no_voltage():

@@ -98,7 +98,7 @@ set, and jitter_fractional the worse of modes 1 and 2 (mode 1 at every corner, b
 0.06 ps). The model bench also prints mode 1's worst line as frac_spur_plain_dbc, which misses
 -35 dBc and stands in the pending list (frac_spur_plain):
 
-| fractional mode | tt | ss | ff |
+| fractional mode (loop model on schematic block figures, CI run of 50c3cc7) | tt | ss | ff |
 |---|---|---|---|
 | mode 2, worst over the scan (fractional_spur, dBc) | -42.14, floor, 1+1/8 at 7.088 MHz | -36.72, line, 3+1/32 at 7.813 MHz | -42.16, floor, 2+1/16 at 2.113 MHz |
 | mode 1, worst over the scan (frac_spur_plain_dbc) | -19.28, 3+3/8 at 15.625 MHz | -20.55, 4+11/32 at 3.906 MHz | -17.79, 2+3/8 at 15.625 MHz |
