@@ -44,6 +44,8 @@ SHARES_PS = {
     "reference": 0.1,
 }
 QUANTIZATION_SHARE = "quantization and folding"
+CONTROL_LINES = {"bias_line": "ring bias line", "mirrors": "ring control mirrors",
+                 "tails": "ring tails"}
 LONG_RECORDS = ROOT / "doc" / "runs" / "spur_long.json"
 
 
@@ -58,12 +60,8 @@ def ring_sources(ring):
     f = ring["f_hz"]
     equivalent = ring["vctrl_equivalent_v2_hz"]
     sources = [
-        noise.Source("ring bias line", "oscillator", noise.VCTRL, tuple(f),
-                     tuple(equivalent["bias_line"])),
-        noise.Source("ring control mirrors", "oscillator", noise.VCTRL, tuple(f),
-                     tuple(equivalent["mirrors"])),
-        noise.Source("ring tails", "oscillator", noise.VCTRL, tuple(f),
-                     tuple(equivalent["tails"])),
+        noise.Source(CONTROL_LINES[group], "oscillator", noise.VCTRL, tuple(f),
+                     tuple(equivalent[group])) for group in ring_noise.GROUPS
     ]
     white = float(ring["ring_white_rad2_s2_hz"])
     if not white >= 0:
@@ -72,6 +70,24 @@ def ring_sources(ring):
     sources.append(noise.Source("ring devices (impulse sensitivity)", "oscillator",
                                 noise.OSCILLATOR, tuple(f), tuple(white / (2 * np.pi * f) ** 2)))
     return sources
+
+
+def control_lines(gain, control, f_ref=F_REF):
+    """Jitter in seconds of each control path group, under the budget's line names, and of
+    each device of the mirrors group, from run_control's vctrl-referred densities."""
+    f = tuple(ring_noise.F_GRID)
+
+    def jitter(densities):
+        sources = [noise.Source(name, "oscillator", noise.VCTRL, f, tuple(density))
+                   for name, density in densities.items()]
+        return noise.budget(gain, sources, f_ref).jitter_by_source_s
+
+    groups = {CONTROL_LINES[group]: control["vctrl"][group] for group in ring_noise.GROUPS}
+    mirrors = {device: density for device, density in control["devices"].items()
+               if ring_noise.noise_group(device) == "mirrors"}
+    if not mirrors:
+        raise ValueError("no device of the control mirrors in the control run")
+    return jitter(groups), jitter(mirrors)
 
 
 def loop_sources(loop, f_ref=F_REF):
@@ -510,15 +526,45 @@ def long_words(workers):
             "line_margin_db": quantization.DITHER_LINE_DB, "corners": corners}
 
 
+def control(folder):
+    """make budget's three control path lines at the trimmed 6.0 GHz loop of this corner, and
+    the mirrors by device, from the control deck alone (seconds, not minutes)."""
+    started = spice.cpu_seconds()
+    name = spice.corner()["name"]
+    plant = Blocks.from_dict(json.loads((ROOT / "tests" / "cases" / f"plant_{name}.json")
+                                        .read_text()))
+    band, trim = ideal_point(plant, INTEGER_HZ)
+    ratio = round(INTEGER_HZ / plant.fref_hz)
+    gain, point = operating(plant, band, trim, ratio)
+    found = ring_noise.control_noise(folder, band, point.vlock_v)
+    lines, devices = control_lines(gain, found, plant.fref_hz)
+    print(f"corner = {name}")
+    print(f"band = {band}")
+    print(f"trim = {trim}")
+    print(f"vctrl_v = {point.vlock_v:.4f}")
+    for line, value in lines.items():
+        print(f"{line.replace(' ', '_')}_ps = {value * 1e12:.3f}")
+    total = sum(value ** 2 for value in devices.values())
+    for device, value in sorted(devices.items(), key=lambda item: -item[1]):
+        print(f"mirror_{device.split('.')[-1]}_ps = {value * 1e12:.3f} "
+              f"({100 * value ** 2 / total:.0f} %)")
+    print(f"cpu_control_s = {spice.cpu_seconds() - started:.1f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Jitter budget by source.")
-    parser.add_argument("what", choices=("corner", "page", "long"))
-    parser.add_argument("--json", type=Path, action="append", required=True,
+    parser.add_argument("what", choices=("corner", "page", "long", "control"))
+    parser.add_argument("--json", type=Path, action="append",
                         help="figures of a corner: written by corner, read by page")
     parser.add_argument("--page", type=Path, help="reStructuredText page (page)")
     parser.add_argument("--plot", type=Path, help="phase noise by source (corner)")
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
+    if args.what == "control":
+        return control(spice.workdir(f"budget/control_{spice.corner()['name']}"))
+    if not args.json:
+        parser.error(f"{args.what} needs --json")
 
     if args.what == "page":
         if args.page is None:

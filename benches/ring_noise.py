@@ -513,7 +513,16 @@ def run_control(folder, band, vctrl, start, held):
     groups = group_noise(devices, total)
     members = {group: sorted(d for d in devices if noise_group(d) == group) for group in GROUPS}
     return {"vctrl": {group: groups[group] / gain for group in GROUPS},
+            "devices": {device: density / gain for device, density in devices.items()},
             "total": referred, "gain_a_per_v": np.sqrt(gain), "members": members}
+
+
+def control_noise(folder, band, vctrl):
+    """The control deck alone, after the bias line's start-up run that gives its first guess."""
+    folder = Path(folder)
+    text = spice.netlist(CELLS)
+    line = vco.bias_line(folder / "bias_line")
+    return run_control(folder / "control", band, vctrl, line["start"], ring_copy(text, split=True))
 
 
 def simulate(pool, folder, band, vctrl, kvco, line, text, vdd):

@@ -119,3 +119,50 @@ def test_worse_mode_in_both_orders():
         ("dithered", high)
     assert budget.worse_mode({"fractional": high, "fractional_dithered": low}) == \
         ("plain", high)
+
+
+# control path lines
+
+def control_run(nbias=4e-16, npsum=1e-16):
+    grid = len(budget.ring_noise.F_GRID)
+    devices = {"n.xvco.nbias": [nbias] * grid, "n.xvco.npsum": [npsum] * grid,
+               "r.xrb.rfilt": [9e-16] * grid, "n.xvco.nptail1": [9e-16] * grid}
+    return {"vctrl": {"bias_line": [1e-16] * grid, "mirrors": [nbias + npsum] * grid,
+                      "tails": [1e-17] * grid},
+            "devices": devices}
+
+
+def loop_gain():
+    from model.smallsignal import LoopGain
+    return LoopGain(icp_a=60e-6, kvco_hz_per_v=7.8e9, ratio=24, r1_ohm=1e3, c1_f=240e-12,
+                    c2_f=8e-12, r3_ohm=1e3, c3_f=2.4e-12)
+
+
+def test_control_lines_split_the_mirrors_by_device():
+    lines, devices = budget.control_lines(loop_gain(), control_run())
+    assert sorted(lines) == ["ring bias line", "ring control mirrors", "ring tails"]
+    # only the mirrors' own devices, and four times the density is twice the jitter
+    assert sorted(devices) == ["n.xvco.nbias", "n.xvco.npsum"]
+    assert devices["n.xvco.nbias"] == pytest.approx(2 * devices["n.xvco.npsum"], rel=1e-9)
+    total = math.hypot(devices["n.xvco.nbias"], devices["n.xvco.npsum"])
+    assert lines["ring control mirrors"] == pytest.approx(total, rel=1e-9)
+    assert lines["ring control mirrors"] == pytest.approx(
+        math.sqrt(5) * lines["ring bias line"], rel=1e-9)
+    # in the other order the larger device is still found
+    _, swapped = budget.control_lines(loop_gain(), control_run(nbias=1e-16, npsum=4e-16))
+    assert swapped["n.xvco.npsum"] == pytest.approx(2 * swapped["n.xvco.nbias"], rel=1e-9)
+
+
+def test_control_lines_need_the_mirrors_and_every_group():
+    run = control_run()
+    del run["devices"]["n.xvco.nbias"], run["devices"]["n.xvco.npsum"]
+    with pytest.raises(ValueError):
+        budget.control_lines(loop_gain(), run)
+    run = control_run()
+    del run["vctrl"]["tails"]
+    with pytest.raises(KeyError):
+        budget.control_lines(loop_gain(), run)
+    run = control_run()
+    run["devices"]["n.xvco.nbias"] = [1e-16] * 3
+    with pytest.raises(ValueError):
+        budget.control_lines(loop_gain(), run)
