@@ -542,6 +542,8 @@ def control(folder):
     print(f"band = {band}")
     print(f"trim = {trim}")
     print(f"vctrl_v = {point.vlock_v:.4f}")
+    print(f"rbias_v = {found['bias_line']['rbias_v']:.4f}")
+    print(f"rbias_settle_ns = {found['bias_line']['settle_s'] * 1e9:.1f}")
     for line, value in lines.items():
         print(f"{line.replace(' ', '_')}_ps = {value * 1e12:.3f}")
     total = sum(value ** 2 for value in devices.values())

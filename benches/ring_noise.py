@@ -522,7 +522,9 @@ def control_noise(folder, band, vctrl):
     folder = Path(folder)
     text = spice.netlist(CELLS)
     line = vco.bias_line(folder / "bias_line")
-    return run_control(folder / "control", band, vctrl, line["start"], ring_copy(text, split=True))
+    found = run_control(folder / "control", band, vctrl, line["start"], ring_copy(text, split=True))
+    found["bias_line"] = {"rbias_v": line["rbias_v"], "settle_s": line["settle_s"]}
+    return found
 
 
 def simulate(pool, folder, band, vctrl, kvco, line, text, vdd):
