@@ -4,9 +4,9 @@ current_design qs_logic
 # clocks
 create_clock -name clk_ref -period 4000 [get_ports clk_ref]
 
-# Band search at ff runs the divider near 560 MHz, and 1.25 ns still times a ring band of
-# 12.8 GHz at N = 16.
-create_clock -name clk_div -period 1250 [get_ports clk_div]
+# Band search runs the divider at N = 16, and a band that band search can meet reaches 13.4 GHz
+# with vctrl at the supply (band 4 at ff), so 1.1 ns times a ring up to 14.5 GHz.
+create_clock -name clk_div -period 1100 [get_ports clk_div]
 
 # derate, early and late
 set_timing_derate -early 0.95
@@ -53,8 +53,8 @@ set_false_path -hold -from [get_ports {early rst_n}]
 # bounded by one divider period without clock latency, and none has a hold check.
 set divider_toggles [get_pins {divider.word_sync.meta*/D divider.probe_sync.meta*/D}]
 set divider_words [get_pins {divider.run_*/D divider.mash.k*/D}]
-set_max_delay 1250 -ignore_clock_latency -from [get_clocks clk_ref] -to $divider_toggles
-set_max_delay 1250 -ignore_clock_latency -from [get_clocks clk_ref] -to $divider_words
+set_max_delay 1100 -ignore_clock_latency -from [get_clocks clk_ref] -to $divider_toggles
+set_max_delay 1100 -ignore_clock_latency -from [get_clocks clk_ref] -to $divider_words
 set_false_path -hold -from [get_clocks clk_ref] -to $divider_toggles
 set_false_path -hold -from [get_clocks clk_ref] -to $divider_words
 
@@ -63,5 +63,5 @@ set_false_path -hold -from [get_clocks clk_ref] -to $divider_words
 # bit inside one divider period, bits differ by at most one count step when caught. The word
 # acknowledge is a toggle into a two-flop synchroniser.
 set into_reference [get_pins {edges.gray_fall*/D word_sender.acknowledge_sync_flops.meta*/D}]
-set_max_delay 1250 -ignore_clock_latency -from [get_clocks clk_div] -to $into_reference
+set_max_delay 1100 -ignore_clock_latency -from [get_clocks clk_div] -to $into_reference
 set_false_path -hold -from [get_clocks clk_div] -to $into_reference
