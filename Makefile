@@ -4,6 +4,8 @@ CORNER ?= tt
 RATIO ?= 24
 STEP_CYCLES ?= 56
 FREQ ?= 5.3e9
+# divider input of make divider-counts, for example the ring's fastest band at ff
+INPUT_GHZ ?= 12.8
 # the sign-off run whose figures the datasheet gives
 DATASHEET_RUN ?= doc/runs/ci_50c3cc7.csv
 CONFIG := signoff/quollsynth.toml
@@ -11,7 +13,7 @@ CONFIG := signoff/quollsynth.toml
 LOOP_RUN ?=
 VCO_RUN ?=
 
-.PHONY: deps check all tables loop vco divider pump spur divider-highest crossings sampler vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget spur-long moscap wireload flow flow-image datasheet datasheet-plots power clean
+.PHONY: deps check all tables loop vco divider pump spur divider-highest divider-counts crossings sampler vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget spur-long moscap wireload flow flow-image datasheet datasheet-plots power clean
 
 all: tables cosim test
 
@@ -41,6 +43,10 @@ vco divider pump spur:
 # highest working divider input at CORNER (design review R15), outside CI
 divider-highest:
 	QS_CORNER=$(CORNER) $(PYTHON) benches/divider.py highest
+
+# every divide ratio from power-up at one input, INPUT_GHZ, at CORNER
+divider-counts:
+	QS_CORNER=$(CORNER) $(PYTHON) benches/divider.py counts $(INPUT_GHZ)
 
 # each block's shortest bench at the crossings of the corners, into doc/crossings.rst
 crossings:

@@ -29,7 +29,9 @@ SWITCHES = " ".join(f"band{k}" for k in range(1, 8))
 F_IN = 8.0e9
 F_POWER = 6.0e9
 K_POWER = 4
-SWEEP_GHZ = [8.0, 8.5, 9.0, 9.5, 10.0, 10.5, 11.0, 11.5, 12.0]
+# The search bisects 8.0 to 32.0 GHz in 0.5 GHz steps, the top first, so it runs at most seven
+# grid points. Points that the copy ring cannot reach are left out.
+SWEEP_GHZ = [8.0 + 0.5 * step for step in range(49)]
 STEPS_PER_CYCLE = 50
 RAMP = 50e-12
 
@@ -385,6 +387,11 @@ end
             results.append((frequency, edges))
         return results
 
+    def reach(self, frequency):
+        """Frequency of the copy ring at the largest tail current of the grid."""
+        found = self.replica(f"reach_{frequency / 1e9:.2f}", TAIL_GRID[-1:], frequency)
+        return found[0][0]
+
     def tail(self, frequency):
         """Tail current at which a ring of three copies runs at the frequency."""
         name = f"replica_{frequency / 1e9:.2f}"
@@ -510,25 +517,37 @@ end
         return -charge / (stop - start) * self.vdd * 1e3
 
 
-def highest_input(runner, pool):
-    """Bisection over the sweep grid, assuming a divider that fails at f also fails above it."""
-    def passes(ghz):
-        runner.tail(ghz * 1e9)
-        results = list(pool.map(lambda k: runner.holds(ghz * 1e9, k), (0, 7)))
-        print(f"divides_{ghz:.1f}ghz = {int(all(results))}")
-        return all(results)
-
-    if passes(SWEEP_GHZ[-1]):
-        return SWEEP_GHZ[-1]
-    low, high = -1, len(SWEEP_GHZ) - 1
+def bisect_grid(grid, passes):
+    """Highest grid point that passes, assuming that a divider failing at f also fails above
+    it, and whether a failing point was found above it. The top is tried first."""
+    if not grid:
+        raise ValueError("empty sweep grid")
+    if passes(grid[-1]):
+        return grid[-1], False
+    low, high = -1, len(grid) - 1
     while high - low > 1:
         middle = (low + high) // 2
-        if passes(SWEEP_GHZ[middle]):
+        if passes(grid[middle]):
             low = middle
         else:
             high = middle
-    # no grid point passed, so nothing from 8 GHz up divides right
-    return SWEEP_GHZ[low] if low >= 0 else 0.0
+    # no grid point passed, so nothing from the bottom of the grid up divides right
+    return (grid[low] if low >= 0 else 0.0), True
+
+
+def counts_right(runner, pool, frequency, words):
+    """Whether the divider counts right at the frequency for each word, from power-up."""
+    runner.tail(frequency)
+    return dict(zip(words, pool.map(lambda k: runner.holds(frequency, k), words)))
+
+
+def highest_input(runner, pool, grid):
+    def passes(ghz):
+        results = counts_right(runner, pool, ghz * 1e9, (0, 7))
+        print(f"divides_{ghz:.1f}ghz = {int(all(results.values()))}", flush=True)
+        return all(results.values())
+
+    return bisect_grid(grid, passes)
 
 
 def modulator_words():
@@ -583,10 +602,31 @@ def bench():
 
 def highest():
     runner = Runner(spice.workdir("divider_highest"), spice.corner())
+    reach = runner.reach(SWEEP_GHZ[-1] * 1e9)
+    grid = [ghz for ghz in SWEEP_GHZ if ghz * 1e9 * (1 + TAIL_TOLERANCE) <= reach]
+    print(f"copy_reach_ghz = {reach / 1e9:.2f}")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        top = highest_input(runner, pool)
+        top, bounded = highest_input(runner, pool, grid)
     print(f"max_input_ghz = {top:.1f}")
-    print(f"sweep_top_ghz = {SWEEP_GHZ[-1]:.1f}")
+    print(f"max_input_bounded = {int(bounded)}")
+    print(f"sweep_top_ghz = {grid[-1] if grid else 0.0:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+
+
+def counts(ghz):
+    """Every word at one input frequency, for the ring's fastest band."""
+    frequency = float(ghz) * 1e9
+    if not frequency > 0:
+        raise ValueError(f"input of {ghz} GHz")
+    runner = Runner(spice.workdir(f"divider_counts/{frequency / 1e9:.2f}"), spice.corner())
+    words = list(range(8))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = counts_right(runner, pool, frequency, words)
+    for k in words:
+        print(f"counts_k{k}_n{ratio(k)} = {int(results[k])}")
+    print(f"input_ghz = {frequency / 1e9:.2f}")
+    print(f"counts_every_ratio = {int(all(results.values()))}")
+    print(f"tail_ma = {runner.tails[frequency] * 1e3:.3f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
@@ -629,8 +669,15 @@ COMMANDS = {"bench": bench, "highest": highest, "edges": compare_edges}
 
 
 def main(arguments):
+    if len(arguments) == 2 and arguments[0] == "counts":
+        try:
+            ghz = float(arguments[1])
+        except ValueError:
+            raise ValueError(f"counts needs an input frequency in GHz, not {arguments[1]}") from None
+        counts(ghz)
+        return
     if len(arguments) > 1 or (arguments and arguments[0] not in COMMANDS):
-        raise ValueError(f"usage: divider.py [{' | '.join(COMMANDS)}]")
+        raise ValueError(f"usage: divider.py [{' | '.join(COMMANDS)} | counts GHZ]")
     COMMANDS[arguments[0] if arguments else "bench"]()
 
 

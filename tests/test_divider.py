@@ -270,3 +270,41 @@ def test_glitch_is_not_paired_with_the_next_edge():
     bumped = np.where(glitch, 0.3, v)
     widths = divider.transition_times(t, bumped, 0.7, "rise")
     assert np.allclose(widths, 12e-12, atol=0.05e-12)
+
+
+def test_highest_input_bisects_past_twelve_gigahertz():
+    tried = []
+
+    def passes(ghz):
+        tried.append(ghz)
+        return ghz <= 17.5
+
+    assert divider.bisect_grid(divider.SWEEP_GHZ, passes) == (17.5, True)
+    assert tried[0] == 32.0
+    assert len(tried) <= 7
+    assert divider.SWEEP_GHZ[0] == 8.0 and divider.SWEEP_GHZ[-1] == 32.0
+
+
+def test_highest_input_at_every_threshold_in_bounded_runs():
+    grid = divider.SWEEP_GHZ
+    for top in grid:
+        tried = []
+        found = divider.bisect_grid(grid, lambda ghz: tried.append(ghz) or ghz <= top)
+        assert found == (top, top < grid[-1])
+        assert len(tried) <= 7
+
+
+def test_highest_input_when_nothing_or_everything_passes():
+    assert divider.bisect_grid([8.0, 8.5, 9.0], lambda ghz: False) == (0.0, True)
+    assert divider.bisect_grid([8.0, 8.5, 9.0], lambda ghz: True) == (9.0, False)
+    with pytest.raises(ValueError):
+        divider.bisect_grid([], lambda ghz: True)
+
+
+def test_counts_needs_a_frequency():
+    with pytest.raises(ValueError):
+        divider.main(["counts", "fast"])
+    with pytest.raises(ValueError):
+        divider.main(["counts", "-12.8"])
+    with pytest.raises(ValueError):
+        divider.main(["counts"])
