@@ -4,7 +4,6 @@ started in lock and stepped by one prescaler period."""
 
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -62,9 +61,15 @@ FREE_SETTLE_NS = 16.0
 # cycle that the restart cut through, and the next cycle is 16 ring periods long, as after the
 # operating point, because the modulator's k is 0 until its first clock; the cycles after it
 # held 24 in trials at tt, ss and ff (outside the project). So the first edge is left out, and
-# 16 ns holds the two periods after the second.
-WARM_NS = 16.0
+# 24 ns holds the four periods after the second.
+WARM_NS = 24.0
 WARM_SKIPPED_EDGES = 1
+# Single divider periods of a free pass scatter by about 25 ppm rms about their mean at a fixed
+# start (ff, doubled wire loads), so a reading over two periods cannot tell 20 ppm from lock.
+# The first two passes only give the slope and read two periods, and the start is taken only
+# from a later pass, which reads four.
+COLD_PERIODS = 2
+WARM_PERIODS = 4
 FILTER_NODES = ("xcore.c1", "xcore.cp", "xcore.vctrl")
 FREE_PASSES = 6
 # The second pass starts 1 mV above the fitted lock voltage, which moves the ring by about
@@ -462,13 +467,18 @@ def fit_band(pool, folder, band, bias):
     return table, cpu
 
 
+def progress(run, stop):
+    """Label and stop time of a run's progress lines on stderr."""
+    return f"loop progress {spice.corner()['name']} {run}", stop
+
+
 # segmented transients
 
 PAUSE_LINES = re.compile(r"^.*(condition met: stop|pause requested|simulation interrupted).*$\n?",
                          re.IGNORECASE | re.MULTILINE)
 
 
-def run_paused(body, folder, name, cells, pauses):
+def run_paused(body, folder, name, cells, pauses, progress=None):
     """spice.run for a deck that pauses at stop points, each pause checked and counted.
 
     ngspice reports every planned pause as an interruption, so those lines are taken out
@@ -482,17 +492,15 @@ def run_paused(body, folder, name, cells, pauses):
             spice.netlist(cells), body, ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                            text=True)
-    text = result.stdout + result.stderr
+    text, code = spice.run_ngspice(path, folder, progress)
     log = folder / f"{name}.log"
     log.write_text(text)
     met = len(re.findall(r"condition met: stop", text))
     if met > pauses:
         raise spice.SimError(f"{log}: {met} pauses, at most {pauses} planned")
     spice.check(PAUSE_LINES.sub("", text), log)
-    if result.returncode != 0:
-        raise spice.SimError(f"ngspice exited {result.returncode}, see {log}")
+    if code != 0:
+        raise spice.SimError(f"ngspice exited {code}, see {log}")
     return text
 
 
@@ -601,8 +609,9 @@ def settle(folder, band, code, table, vlock, ratio, vdd, detector, delay):
     body, first_ref = settle_deck(band, code, table, vlock, ratio, vdd,
                                   start_nodes(op, detector), delay)
     probes = "v(ref) v(div) v(xcore.vctrl) v(en)"
+    stop = (SETTLE_NS + SETTLE_LENGTHENINGS * SETTLE_MORE_NS) * 1e-9
     log = run_paused(body + settle_control(first_ref, vdd / 2, probes), folder, "settle",
-                     SETTLE_CELLS, SETTLE_LENGTHENINGS)
+                     SETTLE_CELLS, SETTLE_LENGTHENINGS, progress("settle", stop))
     checks = [(float(a), float(b)) for a, b in
               re.findall(r"^settle_check\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)]
     if not checks:
@@ -700,7 +709,7 @@ def free_pass(folder, index, band, code, start, ratio, vdd, so_path, detector, s
     end_file = folder / f"free{index}_end.raw"
     deck = transistor_deck(band, code, ratio, vdd, so_path, nodes, None, None, length,
                            f"free{index}", "v(div)", state=end_file.name)
-    spice.run(deck, folder, f"free{index}")
+    spice.run(deck, folder, f"free{index}", progress=progress(f"free{index}", length * 1e-9))
     t, div = spice.read(folder / f"free{index}.txt")
     end = read_binary_end(end_file)
     end_file.unlink()
@@ -713,9 +722,11 @@ def free_pass(folder, index, band, code, start, ratio, vdd, so_path, detector, s
         edges = edges[edges >= FREE_SETTLE_NS * 1e-9]
     else:
         edges = edges[WARM_SKIPPED_EDGES:]
-    if len(edges) < 3:
-        raise spice.SimError(f"free pass {index} gave {len(edges)} settled divider edges")
-    return edges, lm.frequency_residual(edges[:3], ratio, T_REF), nodes, end
+    periods = COLD_PERIODS if state is None else WARM_PERIODS
+    if len(edges) < periods + 1:
+        raise spice.SimError(f"free pass {index} gave {len(edges)} settled divider edges, "
+                             f"{periods + 1} needed")
+    return edges, lm.frequency_residual(edges[:periods + 1], ratio, T_REF), nodes, end
 
 
 def next_start(starts, residuals):
@@ -749,7 +760,7 @@ def find_start(pool, folder, band, code, vlock, ratio, vdd, so_path, detector):
 
     The first two passes run at once, each from its own operating point, at the fitted lock
     voltage and SECOND_START_OFFSET above it. Every later pass starts from the end state of
-    the pass whose start lies nearest its own. Returns the pass that met the limit (its
+    the pass whose start lies nearest its own, and only such a pass can meet the limit. Returns the pass that met the limit (its
     start, residual, edges and initial conditions), the number of passes and their CPU time.
     """
     folder = Path(folder)
@@ -773,8 +784,8 @@ def find_start(pool, folder, band, code, vlock, ratio, vdd, so_path, detector):
                       else f"the end of pass {sources[index]}")
             print(f"free pass {index}: start {starts[index]:.6f} V from {origin}, residual "
                   f"{passes[index]['residual'] * 1e6:+.2f} ppm", flush=True)
-        in_lock = [index for index in new
-                   if abs(passes[index]["residual"]) < agreement.IN_LOCK_LIMIT]
+        in_lock = [index for index in new if sources[index] is not None
+                   and abs(passes[index]["residual"]) < agreement.IN_LOCK_LIMIT]
         if in_lock:
             chosen = passes[in_lock[0]]
             return {"start": starts[in_lock[0]], "residual": chosen["residual"],
@@ -825,7 +836,7 @@ def step_run(folder, band, code, table, filters, grid, up, dn, vlock, ratio, vdd
     deck = transistor_deck(band, code, ratio, vdd, so_path, nodes,
                            [edge - delay for edge in intended], enable_ns, stop_ns, "step",
                            probes)
-    spice.run(deck, folder, "step")
+    spice.run(deck, folder, "step", progress=progress("step", stop_ns * 1e-9))
     columns = spice.read(folder / "step.txt")
     t = columns[0]
     ref, div, osc, c1, cp, vctrl, supply, up_node, dn_node, pb, en = columns[1::2]

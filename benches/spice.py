@@ -4,6 +4,9 @@ import os
 import re
 import resource
 import subprocess
+import sys
+import threading
+import time
 import tomllib
 import zlib
 from pathlib import Path
@@ -43,6 +46,93 @@ LOGIC_INPUT = "Cflop early 0 0.56f"
 
 class SimError(RuntimeError):
     pass
+
+
+# progress of a transient
+
+# ngspice in batch mode writes "Reference value : <time>" and a carriage return to stdout
+# about every 0.75 s of wall time, flushed at once.
+REPORT = re.compile(r"Reference value\s*:\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+PROGRESS_EVERY_S = 30.0
+
+
+def progress_line(label, now, stop):
+    share = 100.0 * now / stop
+    return f"{label}: {now * 1e9:.1f} of {stop * 1e9:.1f} ns simulated ({share:.0f} %)"
+
+
+class Progress:
+    """Reads ngspice's progress reports from its stdout as it comes and writes a line on
+    stderr once PROGRESS_EVERY_S of wall time has passed since the last one.
+
+    A report that cannot be read is written out as it stands, so nothing is dropped unseen.
+    """
+
+    def __init__(self, label, stop, out=None, clock=time.monotonic):
+        stop = float(stop)
+        if not (np.isfinite(stop) and stop > 0):
+            raise ValueError(f"stop time must be positive, got {stop}")
+        self.label, self.stop, self.clock = label, stop, clock
+        self.out = out if out is not None else sys.stderr
+        self.pending = ""
+        self.last = None
+        self.printed = clock()
+        self.garbled = 0
+
+    def feed(self, text):
+        pieces = re.split(r"[\r\n]", self.pending + text)
+        self.pending = pieces.pop()
+        for piece in pieces:
+            self.piece(piece.strip())
+
+    def piece(self, piece):
+        if "Reference value" not in piece:
+            return
+        found = REPORT.fullmatch(piece)
+        if not found:
+            self.garbled += 1
+            self.write(f"{self.label}: unreadable progress report {piece!r}")
+            return
+        self.last = float(found.group(1))
+        if self.clock() - self.printed >= PROGRESS_EVERY_S:
+            self.write(progress_line(self.label, self.last, self.stop))
+
+    def write(self, line):
+        print(line, file=self.out, flush=True)
+        self.printed = self.clock()
+
+    def finish(self):
+        self.feed("\n")
+        if self.last is not None:
+            self.write(progress_line(self.label, self.last, self.stop) + ", ngspice ended")
+
+
+def run_ngspice(path, folder, progress=None):
+    """ngspice -b on a deck; its stdout and stderr, joined, and the exit code. With progress,
+    a (label, stop time) pair, stdout is read as it comes for the progress lines."""
+    command = ["ngspice", "-b", Path(path).name]
+    if progress is None:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        return result.stdout + result.stderr, result.returncode
+    reader = Progress(*progress)
+    with subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.PIPE) as process:
+        errors = []
+        drain = threading.Thread(target=lambda: errors.append(process.stderr.read()))
+        drain.start()
+        chunks = []
+        while True:
+            chunk = os.read(process.stdout.fileno(), 65536)
+            if not chunk:
+                break
+            chunks.append(chunk)
+            reader.feed(chunk.decode(errors="replace"))
+        drain.join()
+        code = process.wait()
+    reader.finish()
+    # newlines as subprocess.run's text mode gives them, so the log reads the same either way
+    text = b"".join(chunks).decode() + errors[0].decode()
+    return text.replace("\r\n", "\n").replace("\r", "\n"), code
 
 
 def cpu_seconds():
@@ -182,8 +272,9 @@ def spiceinit(folder):
         "optran 0 1 1 50p 300n 0\n")
 
 
-def run(body, folder, name, cells=LEAF_CELLS, title=None, include_cells=True):
-    """Write folder/name.sp (title, header, cells, body), run ngspice, check the log."""
+def run(body, folder, name, cells=LEAF_CELLS, title=None, include_cells=True, progress=None):
+    """Write folder/name.sp (title, header, cells, body), run ngspice, check the log.
+    progress is a label and the transient's stop time in seconds, for progress lines."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -197,13 +288,11 @@ def run(body, folder, name, cells=LEAF_CELLS, title=None, include_cells=True):
     path = folder / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
     log = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                            text=True)
-    text = result.stdout + result.stderr
+    text, code = run_ngspice(path, folder, progress)
     log.write_text(text)
     check(text, log)
-    if result.returncode != 0:
-        raise SimError(f"ngspice exited {result.returncode}, see {log}")
+    if code != 0:
+        raise SimError(f"ngspice exited {code}, see {log}")
     return text
 
 
