@@ -61,15 +61,13 @@ FREE_SETTLE_NS = 16.0
 # cycle that the restart cut through, and the next cycle is 16 ring periods long, as after the
 # operating point, because the modulator's k is 0 until its first clock; the cycles after it
 # held 24 in trials at tt, ss and ff (outside the project). So the first edge is left out, and
-# 24 ns holds the four periods after the second.
-WARM_NS = 24.0
+# 16 ns holds the two periods after the second.
+WARM_NS = 16.0
 WARM_SKIPPED_EDGES = 1
-# Single divider periods of a free pass scatter by about 25 ppm rms about their mean at a fixed
-# start (ff, doubled wire loads), so a reading over two periods cannot tell 20 ppm from lock.
-# The first two passes only give the slope and read two periods, and the start is taken only
-# from a later pass, which reads four.
-COLD_PERIODS = 2
-WARM_PERIODS = 4
+# A pass reads its residual from the ring's edges over two divide periods. The divider's
+# latency wanders by 0.2 ps p-p in these runs (ff, doubled wire loads), which moved a reading
+# from the divider's own edges by up to 30 ppm.
+FREE_PERIODS = 2
 FILTER_NODES = ("xcore.c1", "xcore.cp", "xcore.vctrl")
 FREE_PASSES = 6
 # The second pass starts 1 mV above the fitted lock voltage, which moves the ring by about
@@ -708,9 +706,9 @@ def free_pass(folder, index, band, code, start, ratio, vdd, so_path, detector, s
         nodes, length = warm_nodes(state, start), WARM_NS
     end_file = folder / f"free{index}_end.raw"
     deck = transistor_deck(band, code, ratio, vdd, so_path, nodes, None, None, length,
-                           f"free{index}", "v(div)", state=end_file.name)
+                           f"free{index}", "v(div) v(xcore.osc)", state=end_file.name)
     spice.run(deck, folder, f"free{index}", progress=progress(f"free{index}", length * 1e-9))
-    t, div = spice.read(folder / f"free{index}.txt")
+    t, div, _, osc = spice.read(folder / f"free{index}.txt")
     end = read_binary_end(end_file)
     end_file.unlink()
 
@@ -722,11 +720,11 @@ def free_pass(folder, index, band, code, start, ratio, vdd, so_path, detector, s
         edges = edges[edges >= FREE_SETTLE_NS * 1e-9]
     else:
         edges = edges[WARM_SKIPPED_EDGES:]
-    periods = COLD_PERIODS if state is None else WARM_PERIODS
-    if len(edges) < periods + 1:
-        raise spice.SimError(f"free pass {index} gave {len(edges)} settled divider edges, "
-                             f"{periods + 1} needed")
-    return edges, lm.frequency_residual(edges[:periods + 1], ratio, T_REF), nodes, end
+    if len(edges) < FREE_PERIODS + 1:
+        raise spice.SimError(f"free pass {index} gave {len(edges)} settled divider edges")
+    osc = waveform.crossings(t, osc, vdd / 2)
+    residual = lm.ring_residual(osc, edges[:FREE_PERIODS + 1], ratio, T_REF)
+    return edges, residual, nodes, end
 
 
 def next_start(starts, residuals):
@@ -760,7 +758,7 @@ def find_start(pool, folder, band, code, vlock, ratio, vdd, so_path, detector):
 
     The first two passes run at once, each from its own operating point, at the fitted lock
     voltage and SECOND_START_OFFSET above it. Every later pass starts from the end state of
-    the pass whose start lies nearest its own, and only such a pass can meet the limit. Returns the pass that met the limit (its
+    the pass whose start lies nearest its own. Returns the pass that met the limit (its
     start, residual, edges and initial conditions), the number of passes and their CPU time.
     """
     folder = Path(folder)
@@ -784,8 +782,8 @@ def find_start(pool, folder, band, code, vlock, ratio, vdd, so_path, detector):
                       else f"the end of pass {sources[index]}")
             print(f"free pass {index}: start {starts[index]:.6f} V from {origin}, residual "
                   f"{passes[index]['residual'] * 1e6:+.2f} ppm", flush=True)
-        in_lock = [index for index in new if sources[index] is not None
-                   and abs(passes[index]["residual"]) < agreement.IN_LOCK_LIMIT]
+        in_lock = [index for index in new
+                   if abs(passes[index]["residual"]) < agreement.IN_LOCK_LIMIT]
         if in_lock:
             chosen = passes[in_lock[0]]
             return {"start": starts[in_lock[0]], "residual": chosen["residual"],

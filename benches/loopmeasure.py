@@ -109,6 +109,35 @@ def frequency_residual(div_edges, ratio, period):
     return float(mean / period - 1.0)
 
 
+def ring_residual(osc_edges, div_edges, ratio, period):
+    """Ring frequency over whole divider periods against ratio times the reference, minus one.
+
+    The ring's edges inside each divider period are averaged, and the residual is read from
+    the spacing of those means. The divider's latency, which wanders by a fraction of a ps
+    from one edge to the next, drops out, and so does any pattern that repeats every divider
+    period. A ring running fast gives a negative residual. Every divider period must hold
+    exactly ratio ring edges, and two periods are needed.
+    """
+    osc = _edges(osc_edges, "oscillator")
+    div = _edges(div_edges, "divider")
+    period = _period(period)
+    if isinstance(ratio, bool) or int(ratio) != ratio or ratio < 1:
+        raise ValueError(f"ratio must be a positive integer, got {ratio!r}")
+    ratio = int(ratio)
+    if len(div) < 3:
+        raise ValueError(f"{len(div)} divider edges, three needed")
+    counts = np.diff(np.searchsorted(osc, div))
+    wrong = np.nonzero(counts != ratio)[0]
+    if len(wrong):
+        raise ValueError(f"divider period {wrong[0]} holds {counts[wrong[0]]} ring edges, "
+                         f"not {ratio}")
+    first = int(np.searchsorted(osc, div[0]))
+    periods = len(div) - 1
+    means = osc[first:first + ratio * periods].reshape(periods, ratio).mean(axis=1)
+    spacing = np.polyfit(np.arange(periods), means - means[0], 1)[0]
+    return float(spacing / period - 1.0)
+
+
 def count_errors(osc, div, expected):
     """Divider periods whose count of oscillator edges differs from the expected ratio.
 

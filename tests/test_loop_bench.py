@@ -349,16 +349,10 @@ def test_later_pass_starts_from_the_nearest_earlier_one(monkeypatch):
     assert found["passes"] == 4 and found["residual"] == pytest.approx(5e-6, abs=1e-7)
 
 
-def test_first_pass_in_lock_does_not_end_the_search(monkeypatch):
-    # a ring whose lock lies 2.4 uV above the fitted voltage: the cold passes read only two
-    # periods, so the start comes from the warm pass after them
-    offset = 3e-6 - straight(0.375)
-    second = 3e-6 - 1.27e-3 - straight(0.376)
-    found, calls, _ = search(monkeypatch, [offset, second, offset])
-    assert len(calls) == 3 and found["passes"] == 3
-    assert calls[2][2] == "end0"
-    assert found["start"] == pytest.approx(0.375 + 3e-6 / 1.27, abs=1e-9)
-    assert abs(found["residual"]) < 1e-7
+def test_first_pass_in_lock_ends_the_search(monkeypatch):
+    found, calls, _ = search(monkeypatch, [straight(0.3762) - straight(0.375) + 3e-6, 0.0])
+    assert len(calls) == 2 and found["passes"] == 2
+    assert found["start"] == 0.375 and found["residual"] == pytest.approx(3e-6)
 
 
 def test_search_without_lock_fails(monkeypatch):

@@ -130,6 +130,62 @@ def test_frequency_residual_refuses_a_missed_edge():
         lm.frequency_residual(div, 24, T)
 
 
+def free_ring(residual, periods=2, latency=47e-12, wander=(0.0,), pattern=0.0):
+    """Ring and divider edges of a free-running pass: the divider edge of each period a
+    latency (plus a wander that cycles through the given values) after the ring edge that
+    ends it, and each ring edge moved by a pattern that repeats every divide period."""
+    cycles = 24 * (periods + 1) + 5
+    osc = 1.3e-9 + np.arange(cycles) * T / 24 * (1 + residual)
+    osc = osc + pattern * np.where(np.arange(cycles) % 24 < 12, 1.0, -1.0)
+    launch = osc[np.arange(periods + 1) * 24]
+    div = launch + latency + np.resize(np.asarray(wander), periods + 1)
+    return osc, div
+
+
+@pytest.mark.parametrize("residual", [50e-6, -20e-6])
+def test_ring_residual_of_free_edges(residual):
+    osc, div = free_ring(residual)
+    assert lm.ring_residual(osc, div, 24, T) == pytest.approx(residual, abs=1e-9)
+
+
+def test_ring_residual_drops_the_divider_latency():
+    # 0.2 ps of wander over two divider periods moves the divider's own reading by 25 ppm
+    osc, div = free_ring(5e-6, wander=(0.1e-12, 0.0, -0.1e-12))
+    assert lm.frequency_residual(div, 24, T) == pytest.approx(5e-6 - 25e-6, abs=1e-7)
+    assert lm.ring_residual(osc, div, 24, T) == pytest.approx(5e-6, abs=1e-9)
+
+
+def test_ring_residual_with_a_pattern_in_each_divide_period():
+    osc, div = free_ring(5e-6, pattern=0.05e-12)
+    assert lm.ring_residual(osc, div, 24, T) == pytest.approx(5e-6, abs=1e-9)
+    osc, div = free_ring(5e-6, periods=4, pattern=0.05e-12, wander=(0.1e-12, 0.0, -0.1e-12))
+    assert lm.ring_residual(osc, div, 24, T) == pytest.approx(5e-6, abs=1e-9)
+
+
+def test_ring_residual_refuses_a_missed_or_extra_ring_edge():
+    osc, div = free_ring(0.0)
+    with pytest.raises(ValueError, match="ring edges"):
+        lm.ring_residual(np.delete(osc, 30), div, 24, T)
+    with pytest.raises(ValueError, match="ring edges"):
+        lm.ring_residual(np.sort(np.append(osc, osc[30] + T / 96)), div, 24, T)
+
+
+def test_ring_residual_refuses_short_or_garbled_edges():
+    osc, div = free_ring(0.0)
+    with pytest.raises(ValueError, match="ring edges"):
+        lm.ring_residual(osc[osc < div[-1] - T / 48], div, 24, T)
+    with pytest.raises(ValueError, match="three needed"):
+        lm.ring_residual(osc, div[:2], 24, T)
+    with pytest.raises(ValueError):
+        lm.ring_residual(osc[::-1], div, 24, T)
+    garbled = osc.copy()
+    garbled[10] = np.nan
+    with pytest.raises(ValueError):
+        lm.ring_residual(garbled, div, 24, T)
+    with pytest.raises(ValueError):
+        lm.ring_residual(osc, div, 24.5, T)
+
+
 # corrections
 
 def tiny_loop(kvco, cycles=12, step=2 / (24 * 250e6)):
