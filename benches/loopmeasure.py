@@ -21,6 +21,12 @@ def _period(period):
     return period
 
 
+def _positive_integer(value, name):
+    if isinstance(value, bool) or int(value) != value or value < 1:
+        raise ValueError(f"{name} must be a positive integer, got {value!r}")
+    return int(value)
+
+
 def reference_cycles(ref, div, period, count, last=True):
     """The last (or first) count reference edges and the phase error at each.
 
@@ -32,9 +38,7 @@ def reference_cycles(ref, div, period, count, last=True):
     ref = _edges(ref, "reference")
     div = _edges(div, "divider")
     period = _period(period)
-    if isinstance(count, bool) or int(count) != count or count < 1:
-        raise ValueError(f"count must be a positive integer, got {count!r}")
-    count = int(count)
+    count = _positive_integer(count, "count")
     if len(ref) < count:
         raise ValueError(f"{len(ref)} reference edges, {count} needed")
     picked = ref[-count:] if last else ref[:count]
@@ -121,9 +125,7 @@ def ring_residual(osc_edges, div_edges, ratio, period):
     osc = _edges(osc_edges, "oscillator")
     div = _edges(div_edges, "divider")
     period = _period(period)
-    if isinstance(ratio, bool) or int(ratio) != ratio or ratio < 1:
-        raise ValueError(f"ratio must be a positive integer, got {ratio!r}")
-    ratio = int(ratio)
+    ratio = _positive_integer(ratio, "ratio")
     if len(div) < 3:
         raise ValueError(f"{len(div)} divider edges, three needed")
     counts = np.diff(np.searchsorted(osc, div))
