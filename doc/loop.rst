@@ -68,8 +68,8 @@ job and is not run on transistors.
 The step run must start in lock, or a frequency residual shows up as a ramp that the model
 comparison reads as a wrong loop (a residual of 3e-4 moves the model's own undershoot by 15 to
 100 %). The start search therefore runs the whole core with the pump disabled and moves the
-filter's start voltage until the divider's mean period over two cycles is within 20 ppm of N
-times the reference, in at most six passes.
+filter's start voltage until the ring's mean period over two divider cycles is within 20 ppm
+of the reference period divided by N, in at most six passes.
 
 The first two passes run side by side, each from its own operating point, one at the fitted
 lock voltage and one 1 mV above it. Each runs 28 ns, and its period is read from the divider
@@ -92,6 +92,12 @@ long, as after the operating point, because the modulator's registers start at z
 cycles after it hold N. On 0879daf at tt (``signoff sim ... loop --corner tt``, outside CI,
 schematic) the passes read +1193.5 ppm at 0.375826 V, -70.9 ppm at 0.376826 V and, from the
 end of the second, -9.5 ppm at 0.376770 V.
+
+Those passes read the divider's own edges. Every pass now reads its residual from the ring's
+edges instead. The ring's edges inside each of the two divider periods are averaged, and the
+residual comes from the spacing of the two means. The divider's latency wanders by about
+0.2 ps p-p from edge to edge, which moved a reading from the divider's edges by up to 30 ppm
+(design failure "Start search reads its residual from the divider's edges").
 
 The step run then starts from the same initial conditions as the pass that met the limit, so
 up to the first reference edge it repeats that pass. It puts the first reference edge on the
@@ -168,6 +174,12 @@ with the arrays drawn with m), and the fit gives the same curve as the six-point
 of wall time instead of 219 s. The settling run then runs beside the start search and the step
 run. The bench prints the CPU and wall time of each part (``cpu_fit_trim_s``, ``cpu_start_s``,
 ``cpu_settle_s``, ``cpu_step_s`` and ``cpu_loop_s``, and the same with ``wall_``).
+
+While the free passes, the settling run and the step run go on, the bench writes a progress
+line on stderr every 30 s of wall time, read from ngspice's own progress reports, for example
+``loop progress ff step: 123.4 of 228.0 ns simulated (54 %)``. Nothing on stdout moves, so
+the figures that sign-off reads are the same, and under signoff the lines go to the bench's
+log. A report that cannot be read is written out as it stands.
 
 The pump is swept at every code over the whole grid, because the CPU of a sweep goes to each
 code's operating point rather than to its points. Two grid points took 56 s at tt and 92 s at
