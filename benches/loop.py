@@ -4,7 +4,6 @@ started in lock and stepped by one prescaler period."""
 
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -65,6 +64,10 @@ FREE_SETTLE_NS = 16.0
 # 16 ns holds the two periods after the second.
 WARM_NS = 16.0
 WARM_SKIPPED_EDGES = 1
+# A pass reads its residual from the ring's edges over two divide periods. The divider's
+# latency wanders by 0.2 ps p-p in these runs (ff, doubled wire loads), which moved a reading
+# from the divider's own edges by up to 30 ppm.
+FREE_PERIODS = 2
 FILTER_NODES = ("xcore.c1", "xcore.cp", "xcore.vctrl")
 FREE_PASSES = 6
 # The second pass starts 1 mV above the fitted lock voltage, which moves the ring by about
@@ -462,13 +465,18 @@ def fit_band(pool, folder, band, bias):
     return table, cpu
 
 
+def progress(run, stop):
+    """Label and stop time of a run's progress lines on stderr."""
+    return f"loop progress {spice.corner()['name']} {run}", stop
+
+
 # segmented transients
 
 PAUSE_LINES = re.compile(r"^.*(condition met: stop|pause requested|simulation interrupted).*$\n?",
                          re.IGNORECASE | re.MULTILINE)
 
 
-def run_paused(body, folder, name, cells, pauses):
+def run_paused(body, folder, name, cells, pauses, progress=None):
     """spice.run for a deck that pauses at stop points, each pause checked and counted.
 
     ngspice reports every planned pause as an interruption, so those lines are taken out
@@ -482,17 +490,15 @@ def run_paused(body, folder, name, cells, pauses):
             spice.netlist(cells), body, ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                            text=True)
-    text = result.stdout + result.stderr
+    text, code = spice.run_ngspice(path, folder, progress)
     log = folder / f"{name}.log"
     log.write_text(text)
     met = len(re.findall(r"condition met: stop", text))
     if met > pauses:
         raise spice.SimError(f"{log}: {met} pauses, at most {pauses} planned")
     spice.check(PAUSE_LINES.sub("", text), log)
-    if result.returncode != 0:
-        raise spice.SimError(f"ngspice exited {result.returncode}, see {log}")
+    if code != 0:
+        raise spice.SimError(f"ngspice exited {code}, see {log}")
     return text
 
 
@@ -601,8 +607,9 @@ def settle(folder, band, code, table, vlock, ratio, vdd, detector, delay):
     body, first_ref = settle_deck(band, code, table, vlock, ratio, vdd,
                                   start_nodes(op, detector), delay)
     probes = "v(ref) v(div) v(xcore.vctrl) v(en)"
+    stop = (SETTLE_NS + SETTLE_LENGTHENINGS * SETTLE_MORE_NS) * 1e-9
     log = run_paused(body + settle_control(first_ref, vdd / 2, probes), folder, "settle",
-                     SETTLE_CELLS, SETTLE_LENGTHENINGS)
+                     SETTLE_CELLS, SETTLE_LENGTHENINGS, progress("settle", stop))
     checks = [(float(a), float(b)) for a, b in
               re.findall(r"^settle_check\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)]
     if not checks:
@@ -699,9 +706,9 @@ def free_pass(folder, index, band, code, start, ratio, vdd, so_path, detector, s
         nodes, length = warm_nodes(state, start), WARM_NS
     end_file = folder / f"free{index}_end.raw"
     deck = transistor_deck(band, code, ratio, vdd, so_path, nodes, None, None, length,
-                           f"free{index}", "v(div)", state=end_file.name)
-    spice.run(deck, folder, f"free{index}")
-    t, div = spice.read(folder / f"free{index}.txt")
+                           f"free{index}", "v(div) v(xcore.osc)", state=end_file.name)
+    spice.run(deck, folder, f"free{index}", progress=progress(f"free{index}", length * 1e-9))
+    t, div, _, osc = spice.read(folder / f"free{index}.txt")
     end = read_binary_end(end_file)
     end_file.unlink()
 
@@ -713,9 +720,11 @@ def free_pass(folder, index, band, code, start, ratio, vdd, so_path, detector, s
         edges = edges[edges >= FREE_SETTLE_NS * 1e-9]
     else:
         edges = edges[WARM_SKIPPED_EDGES:]
-    if len(edges) < 3:
+    if len(edges) < FREE_PERIODS + 1:
         raise spice.SimError(f"free pass {index} gave {len(edges)} settled divider edges")
-    return edges, lm.frequency_residual(edges[:3], ratio, T_REF), nodes, end
+    osc = waveform.crossings(t, osc, vdd / 2)
+    residual = lm.ring_residual(osc, edges[:FREE_PERIODS + 1], ratio, T_REF)
+    return edges, residual, nodes, end
 
 
 def next_start(starts, residuals):
@@ -825,7 +834,7 @@ def step_run(folder, band, code, table, filters, grid, up, dn, vlock, ratio, vdd
     deck = transistor_deck(band, code, ratio, vdd, so_path, nodes,
                            [edge - delay for edge in intended], enable_ns, stop_ns, "step",
                            probes)
-    spice.run(deck, folder, "step")
+    spice.run(deck, folder, "step", progress=progress("step", stop_ns * 1e-9))
     columns = spice.read(folder / "step.txt")
     t = columns[0]
     ref, div, osc, c1, cp, vctrl, supply, up_node, dn_node, pb, en = columns[1::2]
