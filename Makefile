@@ -11,7 +11,7 @@ CONFIG := signoff/quollsynth.toml
 LOOP_RUN ?=
 VCO_RUN ?=
 
-.PHONY: deps check all tables loop vco divider pump spur divider-highest crossings sampler vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget spur-long moscap wireload flow flow-image datasheet datasheet-plots power clean
+.PHONY: deps check all tables loop vco divider pump spur divider-highest ring-sizing crossings sampler vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget spur-long moscap wireload flow flow-image datasheet datasheet-plots power clean
 
 all: tables cosim test
 
@@ -41,6 +41,11 @@ vco divider pump spur:
 # highest working divider input at CORNER (design review R15), outside CI
 divider-highest:
 	QS_CORNER=$(CORNER) $(PYTHON) benches/divider.py highest
+
+# the ring sizing sweep: every band of each candidate at the window's ends, the preset and the
+# supply at every corner, into build/ring_sizing (not in sign-off)
+ring-sizing:
+	$(PYTHON) benches/ring_sizing.py
 
 # each block's shortest bench at the crossings of the corners, into doc/crossings.rst
 crossings:

@@ -101,19 +101,7 @@ LOCK_RUNS = ("integer_4.0", "fractional_5.3", "integer_6.0", "integer_7.0", "wor
              "dithered_")
 
 
-def search_visits(centres, target):
-    """Bands that band search visits for a target, with the logic's rule: binary from band 4,
-    up while the band's frequency is below the target."""
-    low, high = 0, BANDS - 1
-    visited = []
-    while low <= high:
-        band = (low + high + 1) // 2
-        visited.append(band)
-        if centres[band] < target:
-            low = band + 1
-        else:
-            high = band - 1
-    return visited
+search_visits = vco.search_visits
 
 
 def highest_search_frequency(plant, low=4.0e9, high=7.0e9, step=WORST_GRID_HZ):

@@ -30,6 +30,13 @@ SEEDS = range(1, 9)
 PUMP_CODE = 16
 TARGETS = [4.0e9 + 50e6 * k for k in range(61)]
 BIAS_STEP = 5e-3
+# the divider's highest working input (make divider-highest, the top of its sweep), the
+# flow's divider clock of 1.25 ns at 16 ring periods, and the wrap of the 8-bit count over 64
+# reference cycles
+DIVIDER_HIGHEST = 12.0e9
+SELECT_MARGIN = 0.10
+CLK_DIV_HZ = 16 / 1.25e-9
+COUNT_WRAP_HZ = 256 * 16 * 250e6 / 64
 DRIFT_BAND = int(os.environ.get("QS_DRIFT_BAND", "4"))
 DRIFT_VCTRL = float(os.environ.get("QS_DRIFT_VCTRL", "0.35"))
 
@@ -168,6 +175,49 @@ def kept_band(centres, target):
     between the target and its trim point (the first of two equally near)."""
     aim = 0.5 * (target + trim_point(target))
     return min(centres, key=lambda code: abs(centres[code] - aim))
+
+
+def search_visits(centres, aim):
+    """Bands that band search visits for an aim, with the logic's rule: binary from band 4,
+    up while the band's frequency is below the aim."""
+    low, high = 0, BANDS - 1
+    visited = []
+    while low <= high:
+        band = (low + high + 1) // 2
+        visited.append(band)
+        if centres[band] < aim:
+            low = band + 1
+        else:
+            high = band - 1
+    return visited
+
+
+def search_bands(centres, targets=TARGETS):
+    """The bands that band search can keep for the targets, and those it visits on the way,
+    from each band's frequency at the preset voltage."""
+    kept, visited = set(), set()
+    for target in targets:
+        aim = 0.5 * (target + trim_point(target))
+        kept.add(kept_band(centres, target))
+        visited.update(search_visits(centres, aim))
+    return sorted(kept), sorted(visited)
+
+
+def select_limit_hz(divider_hz=DIVIDER_HIGHEST):
+    """Highest ring frequency that band search may meet: 10 % under the divider's highest
+    working input, under the divider clock's constraint times 16 and under the edge count's
+    wrap."""
+    if not (math.isfinite(divider_hz) and divider_hz > 0):
+        raise ValueError(f"{divider_hz} Hz is not a divider input")
+    return min((1 - SELECT_MARGIN) * divider_hz, CLK_DIV_HZ, COUNT_WRAP_HZ)
+
+
+def fastest(points):
+    """The fastest of (band, frequency) pairs, as (band, frequency)."""
+    points = [(int(band), float(freq)) for band, freq in points]
+    if not points or not all(math.isfinite(freq) and freq > 0 for _, freq in points):
+        raise ValueError("fastest needs positive frequencies")
+    return max(points, key=lambda point: point[1])
 
 
 def hold_margin_pct(bands, lowest=4.0e9, highest=7.0e9, step=5e6):
@@ -739,6 +789,32 @@ def sweep():
         where = "beyond the band's curve" if volts is None else f"at {volts:.3f} V"
         faults.append(f"{target / 1e9:.2f} GHz in band {code} locks {where}, outside the "
                       f"window {window[0]:.3f} to {window[1]:.3f} V")
+
+    # Fastest band that band search meets: every band it can keep with vctrl at the supply,
+    # and every band it visits at the preset.
+    entry = spice.corner()
+    kept, visited = search_bands(centres)
+    supply = {}
+    for code in sorted(set(kept) | set(visited)):
+        supply[code] = run_band(folder, code, [entry["vdd"]], f"supply{code}", start=line["start"],
+                                pbias=line["start"]["pbias"])[0][0]
+        print(f"band{code}_supply_ghz = {supply[code] / 1e9:.4f}")
+    limit = select_limit_hz()
+    select_band, select_top = fastest(supply.items())
+    search_band, search_top = fastest((code, centres[code]) for code in visited)
+    print(f"select_bands = {''.join(str(code) for code in sorted(supply))}")
+    print(f"fastest_select_ghz = {select_top / 1e9:.4f}")
+    print(f"fastest_select_band = {select_band}")
+    print(f"fastest_select_corner = {entry['name']}")
+    print(f"search_preset_max_ghz = {search_top / 1e9:.4f}")
+    print(f"search_preset_band = {search_band}")
+    print(f"select_limit_ghz = {limit / 1e9:.4f}")
+    if select_top >= limit:
+        faults.append(f"band {select_band} reaches {select_top / 1e9:.3f} GHz at the supply, "
+                      f"not under the {limit / 1e9:.2f} GHz that the divider and its count allow")
+    if search_top >= limit:
+        faults.append(f"band search visits band {search_band} at {search_top / 1e9:.3f} GHz, "
+                      f"not under {limit / 1e9:.2f} GHz")
 
     # gains at the 6 GHz lock point, from vctrl and from the bias line
     _, band, vlock = lock_points(table, preset_v, [TARGET])[0]

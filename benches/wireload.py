@@ -47,7 +47,7 @@ GUARD_MINUTES = 3
 # layout tolerance
 TOLERANCE_CORNERS = ("ss", "ff")
 RING_NODES = ("osc", "n1", "n2")
-LOADS_PCT = (0.0, 10.0, 25.0, 50.0)
+LOADS_PCT = (0.0, 10.0, 20.0, 30.0, 40.0, 50.0)
 PROBE_F = 5e-15
 # vco caps a run at 4 ns, which holds too few edges of band 0 at ss with half as much load
 # again (about 1 GHz), so the sweep lengthens its cap in its own processes
@@ -554,6 +554,28 @@ def seed_ends(folder, seed, text, start, floor, load, window):
     return ends
 
 
+def reserve(capacitance, loads_pct=LOADS_PCT):
+    """Capacitance added on each ring node at each load, in farads: the load's share of the
+    node's measured capacitance, the same on every band."""
+    capacitance = float(capacitance)
+    if not (math.isfinite(capacitance) and capacitance > 0):
+        raise ValueError(f"{capacitance} F is not a node capacitance")
+    if any(not (math.isfinite(pct) and pct >= 0) for pct in loads_pct):
+        raise ValueError(f"loads {loads_pct} are not shares")
+    return {pct: pct / 100 * capacitance for pct in loads_pct}
+
+
+def measured_node(folder, text, start, pbias, volts):
+    """A ring node's capacitance on the top band at volts, device capacitance included, from
+    the shift that PROBE_F on every node gives."""
+    top = vco.BANDS - 1
+    bare, _ = vco.run_band(folder, top, [volts], "node_bare", text=text, start=start,
+                           pbias=pbias)
+    probe, _ = vco.run_band(folder, top, [volts], "node_probe", text=loaded_ring(text, PROBE_F),
+                            start=start, pbias=pbias)
+    return node_capacitance(bare[0], probe[0], PROBE_F)
+
+
 def tolerance_corner(corner, folder, cells):
     """Band floor, ceiling and overlap at each added load, as the vco bench takes them: the
     nominal curves of every band, and the band ends of the mismatch seeds."""
@@ -569,26 +591,23 @@ def tolerance_corner(corner, folder, cells):
     # The pump's window does not see the ring's load, so one sweep serves every load.
     pump_window = vco.control_window(folder)
     window = vco.band_window(pump_window)
-    middle = len(voltages) // 2
-    curves = {pct: {} for pct in LOADS_PCT}
-    capacitance = {}
 
-    # nominal curves, and each band's node capacitance
+    # Layout adds a fixed capacitance whatever the band, so every band gets the same farads,
+    # a share of the node at the top band and the top of the window.
+    capacitance = measured_node(folder, text, start, pbias, window[1])
+    farads = reserve(capacitance)
+    curves = {pct: {} for pct in LOADS_PCT}
     faster = None
     for band in reversed(range(vco.BANDS)):
         stop = vco.STOP if faster is None else vco.stop_for(faster / 1.35)
         bare, _ = vco.run_band(folder, band, voltages, f"band{band}_bare", start=start,
                                pbias=pbias, stop=stop, text=text)
-        probe, _ = vco.run_band(folder, band, [voltages[middle]], f"band{band}_probe",
-                                text=loaded_ring(text, PROBE_F), start=start, pbias=pbias,
-                                stop=stop)
-        capacitance[band] = node_capacitance(bare[middle], probe[0], PROBE_F)
         curves[0.0][band] = bare
         for pct in LOADS_PCT[1:]:
-            added = loaded_ring(text, pct / 100 * capacitance[band])
             longer = vco.stop_for(min(bare) / (1 + pct / 100) / 1.1)
             curves[pct][band], _ = vco.run_band(folder, band, voltages,
-                                                f"band{band}_load{pct:.0f}", text=added,
+                                                f"band{band}_load{pct:.0f}",
+                                                text=loaded_ring(text, farads[pct]),
                                                 start=start, pbias=pbias, stop=longer)
         faster = min(bare)
 
@@ -600,7 +619,7 @@ def tolerance_corner(corner, folder, cells):
         low = min(f["low"] for f in shapes.values())
         high = max(f["high"] for f in shapes.values())
         seeds = [seed_ends(folder / f"load{pct:.0f}", seed, text, start, low,
-                           lambda band: pct / 100 * capacitance[band], window)
+                           lambda band: farads[pct], window)
                  for seed in vco.SEEDS]
         figures[pct] = {
             "low_ghz": vco.worst_floor(low, [floor for floor, _ in seeds]) / 1e9,
@@ -609,10 +628,11 @@ def tolerance_corner(corner, folder, cells):
                                                   for f in shapes.values()]),
             "low_nominal_ghz": low / 1e9,
             "high_nominal_ghz": high / 1e9,
+            "added_ff": farads[pct] * 1e15,
         }
     return {"corner": corner, "pump_window_v": list(pump_window), "window_v": list(window),
-            "capacitance_ff": {band: c * 1e15 for band, c in sorted(capacitance.items())},
-            "figures": figures, "cpu_s": spice.cpu_seconds() - started}
+            "node_ff": capacitance * 1e15, "figures": figures,
+            "cpu_s": spice.cpu_seconds() - started}
 
 
 def attempt(function, corner, folder, cells):
@@ -652,6 +672,7 @@ def tolerance(args):
             continue
         for side, volts in zip(("low", "high"), result["window_v"]):
             print(f"{corner}_band_window_{side}_v = {volts:.4f}")
+        print(f"{corner}_node_ff = {result['node_ff']:.2f}")
         for pct, figures in result["figures"].items():
             for name, value in figures.items():
                 print(f"{corner}_load{pct:.0f}_{name} = {value:.4f}")
@@ -1032,11 +1053,15 @@ def tolerance_section(record):
              "An extracted ring runs at 0.45 to 0.8 of its bare schematic on other kits, and "
              "nothing here can be extracted. So we add a capacitor on each ring node (osc, "
              "n1 and n2) in a bench-only copy of qs_vco and run every band over the control "
-             "window again. The load is given in percent of the node's own capacitance, "
-             "which we measure for each band: 5 fF more on every node slows the ring from "
-             "f0 to f1, and since the period goes as the node capacitance, C = 5 fF / (f0 / "
-             "f1 - 1). A frequency run can only give the mean of the three nodes, so each "
-             "node gets that share of the mean. The figures are taken as the vco bench takes "
+             "window again. Layout adds a fixed capacitance whatever the band, so every band "
+             "gets the same farads, given in percent of the node's capacitance on the top "
+             "band at the top of the band window. We measure that capacitance with the "
+             "devices' own included: 5 fF more on every node slows the ring from f0 to f1, "
+             "and since the period goes as the node capacitance, C = 5 fF / (f0 / f1 - 1). "
+             "A frequency run can only give the mean of the three nodes, so each node gets "
+             "that share of the mean. The deck's capacitors alone would be too small a base, "
+             "because about a third of each node is device capacitance in the models. The "
+             "figures are taken as the vco bench takes "
              "them: floor and ceiling are the worst of the nominal curves and the band ends of "
              "its eight mismatch seeds, and the overlap is the nominal curves' own. They are "
              "from schematic transistor runs at 0.15 fF wire load.", "",
@@ -1098,14 +1123,17 @@ def tolerance_section(record):
     lines += ["The added load at which a row first fails, interpolated between the loads "
               "run:", ""] + rst.list_table(header, body)
 
-    header = ["Band", *(f"{result['corner']} (fF)" for result in record["results"]
-                        if "failed" not in result)]
-    bands = sorted({int(band) for result in record["results"] if "failed" not in result
-                    for band in result["capacitance_ff"]})
-    body = [[str(band), *(f"{result['capacitance_ff'][str(band)]:.1f}"
-                          for result in record["results"] if "failed" not in result)]
-            for band in bands]
-    lines += ["The mean node capacitance measured in each band:", ""] + rst.list_table(header, body)
+    header = ["Corner", "Node (fF)", *(f"+{float(pct):.0f} % (fF)" for pct in LOADS_PCT[1:])]
+    body = []
+    for result in record["results"]:
+        if "failed" in result:
+            continue
+        added = {float(pct): figures["added_ff"] for pct, figures in result["figures"].items()}
+        body.append([result["corner"], f"{result['node_ff']:.1f}",
+                     *(f"{added[pct]:.1f}" for pct in LOADS_PCT[1:])])
+    lines += ["Each node's capacitance, measured on the top band at the top of the band window "
+              "with its device capacitance, and the capacitance added on every node and every "
+              "band at each load:", ""] + rst.list_table(header, body)
     lines += [tolerance_sentence(record, rows, limits), ""]
     cpu = sum(result.get("cpu_s", 0) for result in record["results"])
     lines += [f"The sweep took {cpu / 60:.1f} CPU-minutes.", ""]

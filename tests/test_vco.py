@@ -494,7 +494,7 @@ def test_fixed_share_load_of_the_ring_itself_has_all_its_fins():
     for line in load.splitlines():
         words = dict(word.split("=", 1) for word in line.split("$")[0].split() if "=" in word)
         fins += int(words["nfin"]) * int(words.get("m", "1"))
-    assert fins == 54
+    assert fins == 90
 
 
 def test_fixed_share_load_keeps_the_offset_of_the_mismatch_deck():
@@ -574,3 +574,42 @@ def test_stop_for_a_known_frequency():
     assert vco.stop_for(0.1e9) == vco.LONG_STOP
     with pytest.raises(ValueError):
         vco.stop_for(float("nan"))
+
+
+# fastest band that band search meets
+
+def test_search_bands_keep_and_visit():
+    # 0.6 GHz apart from 3.0 GHz: 7.0 GHz keeps band 7 (7.2), 4.0 GHz band 2 (4.2, not 3.6)
+    centres = {band: 3.0e9 + 0.6e9 * band for band in range(vco.BANDS)}
+    kept, visited = vco.search_bands(centres, [4.0e9, 7.0e9])
+    assert kept == [2, 7]
+    assert visited == [1, 2, 4, 6, 7]
+    assert vco.search_visits(centres, 7.0e9) == [4, 6, 7]
+    assert vco.search_visits(centres, 4.0e9) == [4, 2, 1]
+
+
+def test_search_aims_half_way_to_the_trim_point():
+    # 4.6 GHz trims at 4.5 GHz and aims at 4.55, which band 1 reaches, so the search goes on
+    # down to band 0 (against the target itself it would stop at band 1)
+    centres = {band: 4.0e9 + 0.55e9 * band for band in range(vco.BANDS)}
+    _, visited = vco.search_bands(centres, [4.6e9])
+    assert visited == [0, 1, 2, 4]
+
+
+def test_select_limit_is_the_lowest_of_three():
+    assert vco.select_limit_hz(12.0e9) == pytest.approx(10.8e9)
+    assert vco.select_limit_hz(15.0e9) == pytest.approx(12.8e9)
+    assert vco.COUNT_WRAP_HZ == pytest.approx(16.0e9)
+    with pytest.raises(ValueError):
+        vco.select_limit_hz(math.nan)
+    with pytest.raises(ValueError):
+        vco.select_limit_hz(0.0)
+
+
+def test_fastest_in_both_orders():
+    assert vco.fastest([(3, 9.1e9), (5, 10.2e9)]) == (5, 10.2e9)
+    assert vco.fastest([(5, 10.2e9), (3, 9.1e9)]) == (5, 10.2e9)
+    with pytest.raises(ValueError):
+        vco.fastest([])
+    with pytest.raises(ValueError):
+        vco.fastest([(2, math.nan)])

@@ -1,6 +1,9 @@
+import importlib.util
 import json
 import math
+import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -285,6 +288,52 @@ def test_loaded_ring_adds_a_capacitor_on_each_node_inside_the_ring():
         wireload.loaded_ring(text.replace("C2 n2", "C2 n9"), 12e-15)
 
 
+RING = (".subckt qs_vco vdd vss vctrl b0 b1 b2 rbias osc\nCfix1 n1 vss 36f\n"
+        "Cfix2 n2 vss 36f\nCfix3 osc vss 36f\n.ends qs_vco\n")
+
+
+def reserve_error(module, monkeypatch, folder):
+    """Largest error of the added capacitance against its share of a ring node of 27 fF of
+    devices and 36 fF of deck capacitor, as a fraction of the right figure."""
+    node = 63e-15
+
+    def run_band(folder, band, voltages, name, text=None, **options):
+        layout = sum(float(value) for value in
+                     re.findall(r"^Clayout_osc osc vss (\S+)$", text, re.MULTILINE))
+        return [synthetic_ring(node + layout)] * len(voltages), [1e-3] * len(voltages)
+
+    monkeypatch.setattr(module.vco, "run_band", run_band)
+    added = module.reserve(module.measured_node(folder, RING, {}, 0.3, 0.4446))
+    return max(abs(added[pct] / (pct / 100 * node) - 1) for pct in module.LOADS_PCT if pct)
+
+
+def test_reserve_is_a_share_of_the_node_with_its_devices(monkeypatch, tmp_path):
+    assert reserve_error(wireload, monkeypatch, tmp_path) < 1e-6
+    added = wireload.reserve(62e-15, (0.0, 30.0, 50.0))
+    assert added == pytest.approx({0.0: 0.0, 30.0: 18.6e-15, 50.0: 31e-15})
+    with pytest.raises(ValueError):
+        wireload.reserve(math.nan)
+    with pytest.raises(ValueError):
+        wireload.reserve(62e-15, (30.0, -10.0))
+
+
+def test_reserve_on_the_deck_capacitors_alone_fails(monkeypatch, tmp_path):
+    copy = tmp_path / "benches"
+    copy.mkdir()
+    shutil.copy(ROOT / "benches" / "wireload.py", copy / "wireload.py")
+    patch = ROOT / "tests" / "faults" / "tolerance_deck_base.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    spec = importlib.util.spec_from_file_location("wireload_copy", copy / "wireload.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules["wireload_copy"] = module
+    try:
+        spec.loader.exec_module(module)
+    finally:
+        del sys.modules["wireload_copy"]
+    # 36 fF of 63 fF: every load comes out 43 % short
+    assert reserve_error(module, monkeypatch, tmp_path) == pytest.approx(27 / 63, rel=1e-3)
+
+
 def test_first_failure_is_interpolated():
     loads = [0, 10, 25, 50]
     assert wireload.first_failure(loads, [1.0, 0.5, -0.25, -1.0]) == pytest.approx(20.0)
@@ -357,12 +406,13 @@ def test_page_lists_a_failed_run_and_the_tolerated_load(tmp_path):
     rows = [FLOOR, CEILING, ROWS["band_overlap"]]
     figures = {str(pct): {"low_ghz": 1.5 / (1 + pct / 100), "high_ghz": 7.4 / (1 + pct / 100),
                           "overlap_pct": 41.0, "low_nominal_ghz": 1.4 / (1 + pct / 100),
-                          "high_nominal_ghz": 7.8 / (1 + pct / 100)}
+                          "high_nominal_ghz": 7.8 / (1 + pct / 100),
+                          "added_ff": pct / 100 * 62.0}
                for pct in wireload.LOADS_PCT}
     wireload.save(tmp_path, "tolerance", {
         "part": "tolerance", "run": run, "circuits": circuits,
         "rows": [row.__dict__ for row in rows],
-        "results": [{"corner": "ss", "figures": figures, "capacitance_ff": {"0": 229.0},
+        "results": [{"corner": "ss", "figures": figures, "node_ff": 62.0,
                      "pump_window_v": [0.199, 0.445], "window_v": [0.20, 0.445],
                      "cpu_s": 60.0}],
         "limits": [{"corner": "ss", "row": "band_floor", "fails_at_pct": None},
