@@ -33,8 +33,16 @@ BANK_FF = (39.0, 33.0, 28.0, 23.7, 20.1, 17.0, 14.4)
 WINDOWS = {"tt": (0.2, 0.5, 0.3346), "ss": (0.2, 0.4446, 0.3090), "ff": (0.2, 0.5, 0.3569)}
 
 # candidates: scale of the tails, inverters and control path, Cfix and bank in fF
+A2_BANK = (71.4, 58.3, 47.3, 38.9, 32.8, 28.6, 28.4)
 CANDIDATES = {
     "today": {"scale": 1.0, "cfix": 30.0, "bank": BANK_FF},
+    "today_53": {"scale": 5 / 3, "cfix": 50.0, "bank": (65.0, 55.0, 46.67, 39.5, 33.5, 28.33, 24.0)},
+    "a": {"scale": 5 / 3, "cfix": 29.9, "bank": (68.5, 54.5, 44.7, 36.8, 32.5, 30.2, 31.3)},
+    "b": {"scale": 1.0, "cfix": 17.9, "bank": (41.1, 32.7, 26.8, 22.1, 19.5, 18.1, 18.8)},
+    "a2": {"scale": 5 / 3, "cfix": 29.9, "bank": A2_BANK},
+    "l30": {"scale": 5 / 3, "cfix": 30.0, "bank": A2_BANK, "limit": {"m": 30}},
+    "l45": {"scale": 5 / 3, "cfix": 30.0, "bank": A2_BANK, "limit": {"m": 45}},
+    "c": {"scale": 10 / 3, "cfix": 60.0, "bank": tuple(2 * value for value in A2_BANK)},
 }
 
 
@@ -71,6 +79,7 @@ def sized_ring(text, design):
         if not inside:
             continue
         base = name.rstrip("0123456789")
+        line, _, comment = line.partition(" $ ")
         if base in MIRROR_M:
             line = re.sub(r"\bm=\d+", f"m={round(MIRROR_M[base] * scale)}", line)
         elif base in TAIL_FINS:
@@ -88,6 +97,7 @@ def sized_ring(text, design):
             line = set_fins(line, max(1, round(bank[int(name[-1]) - 1])))
         else:
             continue
+        line = f"{line} $ {comment}" if comment else line
         changed += line != lines[index]
         lines[index] = line
     if "limit" in design:
@@ -132,8 +142,27 @@ def corner_points(name, corner, text, folder):
             "cpu_s": spice.cpu_seconds() - started}
 
 
-def attempt(name, corner, text, folder):
+def corner_noise(name, corner, text, folder, point):
+    """The ring's own noise at one band and control voltage (ring_noise on the sized copy)."""
+    import ring_noise
+
+    os.environ.pop("SIGNOFF_CORNER", None)
+    os.environ["QS_CORNER"] = corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.sp").write_text(text)
+    os.environ["SIGNOFF_NETLIST"] = str((folder / "cells.sp").resolve())
+    band, vctrl = point
+    result = ring_noise.ring_noise(folder, band, vctrl, workers=1)
+    return {"design": name, "corner": corner, "band": band, "vctrl_v": vctrl,
+            "freq_ghz": result["freq_hz"] / 1e9,
+            "ring_white_rad2_s2_hz": result["ring_white_rad2_s2_hz"],
+            "gamma_rms": result["gamma"]["rms"], "cpu_s": result["cpu_s"]}
+
+
+def attempt(name, corner, text, folder, point=None):
     try:
+        if point:
+            return corner_noise(name, corner, text, folder / "noise", point)
         return corner_points(name, corner, text, folder)
     except (spice.SimError, ValueError) as error:
         return {"design": name, "corner": corner, "failed": str(error)}
@@ -141,27 +170,38 @@ def attempt(name, corner, text, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--designs", default=",".join(CANDIDATES))
+    parser.add_argument("--designs", default="today,a2,c")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--file", help="a JSON file of further candidates")
     parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--noise", metavar="BAND:VCTRL",
+                        help="the ring's own noise at this band and vctrl instead of the bands")
     parser.add_argument("--out", default=str(BUILD / "sizing.json"))
     args = parser.parse_args(argv)
     candidates = dict(CANDIDATES)
     if args.file:
         candidates.update(json.loads(Path(args.file).read_text()))
     base = spice.netlist(vco.CELLS)
+    point = None
+    if args.noise:
+        band, volts = args.noise.split(":")
+        point = (int(band), float(volts))
     jobs = []
     for name in args.designs.split(","):
-        text, changed = sized_ring(base, candidates[name])
+        text, _ = sized_ring(base, candidates[name])
         for corner in args.corners.split(","):
-            jobs.append((name, corner, text, BUILD / name / corner))
+            jobs.append((name, corner, text, BUILD / name / corner, point))
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
         results = list(pool.map(attempt, *zip(*jobs)))
     for result in results:
         label = f"{result['design']} {result['corner']}"
         if "failed" in result:
             print(f"{label} failed: {result['failed']}")
+            continue
+        if point:
+            print(f"{label}: band {result['band']} at {result['vctrl_v']:.4f} V, "
+                  f"{result['freq_ghz']:.4f} GHz, white {result['ring_white_rad2_s2_hz']:.4e} "
+                  f"rad^2/s^2/Hz, gamma rms {result['gamma_rms']:.3f}, cpu {result['cpu_s']:.0f} s")
             continue
         print(f"{label}: overlap {result['overlap_pct']:.1f} %, cpu {result['cpu_s']:.0f} s, "
               f"points at {', '.join(f'{v:.3f}' for v in result['voltages'])} V")

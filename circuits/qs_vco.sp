@@ -11,18 +11,21 @@
 * temperature at a fixed vctrl. At the same gate voltage the slvt copy falls as the die warms,
 * which offsets the rise of the reference, of the ring itself and of the control device near
 * the bottom of the window.
-* The path and the tails are 5/3 of their first sizes, with the stages and the bank, so every
-* current ratio stays as it was at 5/3 the current. The ring's own noise falls with the larger
-* current and capacitance, and the mirrors' offsets with the larger area.
+* The path and the tails are 10/3 of their first sizes, with the stages and the bank, so every
+* current ratio stays as it was at 10/3 the current. The ring's own noise falls with the larger
+* current and capacitance, and the mirrors' offsets with the larger area. 5/3 was not enough:
+* the layout reserve puts 6.0 GHz at ss on a band with two bank groups on, whose capacitance
+* sits behind the switches, and the ring's white noise stayed where it was (design failure
+* "Ring noise at ss did not fall with 5/3 of the current").
 * The control device, the fixed share, the sum and the copy are each drawn as one instance
 * with m. An instance costs the same at every time point whether it switches or not, and
 * the mismatch decks give it the offset of that many devices in parallel.
-Nctrl pg vctrl sdeg vss nmos_slvt l=40n nfin=8 m=20 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ lowest threshold and 160 fins in all, so it still conducts at the bottom of the window; m=20 for one evaluation a time point and the offset of twenty
-Rdeg sdeg vss {380*rscale} $ 633 ohm over 5/3 with the control device, so the gain follows R rather than the threshold
-Nbias pg rbias vss vss nmos_slvt l=40n nfin=2 m=45 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ the fixed share, three times the floor of each band, 5/3 of its first m=27. nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table); m=45 as Nctrl
-Npsum pg pg vdd vdd pmos_slvt l=40n nfin=4 m=70 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ sums both shares for the tails, which copy it at two (560 fins against 280). pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table); m=70 as Nctrl
-Npcopy ng pg vdd vdd pmos_slvt l=40n nfin=4 m=70 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ copies the sum to the nmos side. pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table); m=70 as Nctrl
-Nnsum ng ng vss vss nmos_lvt l=40n nfin=3 m=60 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ gate of the nmos tails. nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table); m=60 as Nctrl
+Nctrl pg vctrl sdeg vss nmos_slvt l=40n nfin=8 m=40 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ lowest threshold and 320 fins in all, so it still conducts at the bottom of the window; one instance for one evaluation a time point and the offset of forty
+Rdeg sdeg vss {190*rscale} $ 633 ohm over 10/3 with the control device, so the gain follows R rather than the threshold
+Nbias pg rbias vss vss nmos_slvt l=40n nfin=2 m=90 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ the fixed share, three times the floor of each band, 10/3 of its first 27 units. nmos_slvt l=40n at 9.0 uA/fin: 8.8 /V (tt table)
+Npsum pg pg vdd vdd pmos_slvt l=40n nfin=4 m=140 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ sums both shares for the tails, which copy it at two (1120 fins against 560). pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Npcopy ng pg vdd vdd pmos_slvt l=40n nfin=4 m=140 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ copies the sum to the nmos side. pmos_slvt l=40n at 3.8 uA/fin: 11.3 /V (tt table)
+Nnsum ng ng vss vss nmos_lvt l=40n nfin=3 m=120 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ gate of the nmos tails. nmos_lvt l=40n at 5.9 uA/fin: 11.5 /V (tt table)
 
 * band decoder: g<k> is high, and cap group k is connected, while the code is below k.
 * Its devices are slvt because at -40 C the leakage of rvt stacks is too small for ngspice
@@ -70,32 +73,32 @@ Ndec7e g7 h7 vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1
 Ndec7f g7 b0 vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ static, two fins
 
 * stage 1, osc to n1
-Nptail1 sp1 pg vdd vdd pmos_slvt l=40n nfin=560 asej=5.1408e-13 adej=5.1408e-13 psej=3.0308e-05 pdej=3.0308e-05 $ twice the control sum, twice minimum length for flicker noise; 5/3 of the first 336 fins for the ring's own noise at ss
-Npinv1 n1 osc sp1 vdd pmos_slvt l=20n nfin=213 asej=1.9553e-13 adej=1.9553e-13 psej=1.1570e-05 pdej=1.1570e-05 $ strong enough that the tail, not the switch, sets the current; 5/3 of 128 with the tails
-Nninv1 n1 osc sn1 vss nmos_slvt l=20n nfin=213 asej=1.9553e-13 adej=1.9553e-13 psej=1.1570e-05 pdej=1.1570e-05 $ as the pmos
-Nntail1 sn1 ng vss vss nmos_lvt l=40n nfin=360 asej=3.3048e-13 adej=3.3048e-13 psej=1.9508e-05 pdej=1.9508e-05 $ twice Nnsum, so it carries the pmos tail's current
-Cfix1 n1 vss {30f*cscale} $ the layout reserve: with the devices' own it makes the top band reach 1.3 times 7.0 GHz at ss (worst seed at the top of the pump's window), so layout may add about 30 % of each node before band_ceiling fails. Smaller, the band steps widen past the 20 % overlap at ss
-Cbank11 n1 x11 {71.4f*cscale} $ groups sized for equal steps of about 1.26x and 25 % overlap at ss (make ring-sizing). The upper groups are less effective at the higher frequency, so the top two come out nearly equal
-Nbank11 x11 g1 vss vss nmos_lvt l=20n nfin=71 asej=6.5178e-14 adej=6.5178e-14 psej=3.9020e-06 pdej=3.9020e-06 $ one fin a fF keeps the switch near 5 ps of RC
-Cbank12 n1 x12 {58.3f*cscale}
-Nbank12 x12 g2 vss vss nmos_lvt l=20n nfin=58 asej=5.3244e-14 adej=5.3244e-14 psej=3.2000e-06 pdej=3.2000e-06 $ one fin a fF
-Cbank13 n1 x13 {47.3f*cscale}
-Nbank13 x13 g3 vss vss nmos_lvt l=20n nfin=47 asej=4.3146e-14 adej=4.3146e-14 psej=2.6060e-06 pdej=2.6060e-06 $ one fin a fF
-Cbank14 n1 x14 {38.9f*cscale}
-Nbank14 x14 g4 vss vss nmos_lvt l=20n nfin=39 asej=3.5802e-14 adej=3.5802e-14 psej=2.1740e-06 pdej=2.1740e-06 $ one fin a fF
-Cbank15 n1 x15 {32.8f*cscale}
-Nbank15 x15 g5 vss vss nmos_lvt l=20n nfin=33 asej=3.0294e-14 adej=3.0294e-14 psej=1.8500e-06 pdej=1.8500e-06 $ one fin a fF
-Cbank16 n1 x16 {28.6f*cscale}
-Nbank16 x16 g6 vss vss nmos_lvt l=20n nfin=29 asej=2.6622e-14 adej=2.6622e-14 psej=1.6340e-06 pdej=1.6340e-06 $ one fin a fF
-Cbank17 n1 x17 {28.4f*cscale}
-Nbank17 x17 g7 vss vss nmos_lvt l=20n nfin=28 asej=2.5704e-14 adej=2.5704e-14 psej=1.5800e-06 pdej=1.5800e-06 $ one fin a fF
+Nptail1 sp1 pg vdd vdd pmos_slvt l=40n nfin=1120 asej=1.0282e-12 adej=1.0282e-12 psej=6.0548e-05 pdej=6.0548e-05 $ twice the control sum, twice minimum length for flicker noise; 10/3 of the first 336 fins for the ring's own noise at ss
+Npinv1 n1 osc sp1 vdd pmos_slvt l=20n nfin=427 asej=3.9199e-13 adej=3.9199e-13 psej=2.3126e-05 pdej=2.3126e-05 $ strong enough that the tail, not the switch, sets the current; 10/3 of 128 with the tails
+Nninv1 n1 osc sn1 vss nmos_slvt l=20n nfin=427 asej=3.9199e-13 adej=3.9199e-13 psej=2.3126e-05 pdej=2.3126e-05 $ as the pmos
+Nntail1 sn1 ng vss vss nmos_lvt l=40n nfin=720 asej=6.6096e-13 adej=6.6096e-13 psej=3.8948e-05 pdej=3.8948e-05 $ twice Nnsum, so it carries the pmos tail's current
+Cfix1 n1 vss {60f*cscale} $ the layout reserve: with the devices' own it makes the top band reach 1.3 times 7.0 GHz at ss (worst seed at the top of the pump's window), so layout may add about 30 % of each node before band_ceiling fails. Smaller, the band steps widen past the 20 % overlap at ss
+Cbank11 n1 x11 {142.8f*cscale} $ groups sized for equal steps of about 1.26x and 25 % overlap at ss (make ring-sizing). The upper groups are less effective at the higher frequency, so the top two come out nearly equal
+Nbank11 x11 g1 vss vss nmos_lvt l=20n nfin=143 asej=1.3127e-13 adej=1.3127e-13 psej=7.7900e-06 pdej=7.7900e-06 $ one fin a fF keeps the switch near 5 ps of RC
+Cbank12 n1 x12 {116.6f*cscale}
+Nbank12 x12 g2 vss vss nmos_lvt l=20n nfin=117 asej=1.0741e-13 adej=1.0741e-13 psej=6.3860e-06 pdej=6.3860e-06 $ one fin a fF
+Cbank13 n1 x13 {94.6f*cscale}
+Nbank13 x13 g3 vss vss nmos_lvt l=20n nfin=95 asej=8.7210e-14 adej=8.7210e-14 psej=5.1980e-06 pdej=5.1980e-06 $ one fin a fF
+Cbank14 n1 x14 {77.8f*cscale}
+Nbank14 x14 g4 vss vss nmos_lvt l=20n nfin=78 asej=7.1604e-14 adej=7.1604e-14 psej=4.2800e-06 pdej=4.2800e-06 $ one fin a fF
+Cbank15 n1 x15 {65.6f*cscale}
+Nbank15 x15 g5 vss vss nmos_lvt l=20n nfin=66 asej=6.0588e-14 adej=6.0588e-14 psej=3.6320e-06 pdej=3.6320e-06 $ one fin a fF
+Cbank16 n1 x16 {57.2f*cscale}
+Nbank16 x16 g6 vss vss nmos_lvt l=20n nfin=57 asej=5.2326e-14 adej=5.2326e-14 psej=3.1460e-06 pdej=3.1460e-06 $ one fin a fF
+Cbank17 n1 x17 {56.8f*cscale}
+Nbank17 x17 g7 vss vss nmos_lvt l=20n nfin=57 asej=5.2326e-14 adej=5.2326e-14 psej=3.1460e-06 pdej=3.1460e-06 $ one fin a fF
 * off groups' pull-ups: while group k is off its switch node would float and drift cycle by
 * cycle from its DC level, moving the ring by 0.1 % and more over tens of ns (design failure
 * "Ring drifts from its operating-point start at ss"). A minimum pmos held by the group's own
 * decoder line ties the node to vdd through a resistor while the group is off, and draws
 * nothing while it is on.
 Npu11 pu11 g1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ on only while group 1 is off; one fin, since it carries no more than the off switch's leakage
-Rpu11 pu11 x11 {50k*rscale} $ the off switch leaks more while its drain swings above vdd, so a weak pull-up lets the node sag: at 200 kohm the ring ran 1.9 % slower at ss and was still 1300 ppm off 12 ns after its operating point, at 50 kohm within 41 ppm by then; 53 to 134 times the group's reactance at 6 GHz, so it hardly loads the off group
+Rpu11 pu11 x11 {50k*rscale} $ the off switch leaks more while its drain swings above vdd, so a weak pull-up lets the node sag: at 200 kohm the ring ran 1.9 % slower at ss and was still 1300 ppm off 12 ns after its operating point, at 50 kohm within 41 ppm by then; 107 to 270 times the group's reactance at 6 GHz, so it hardly loads the off group
 Npu12 pu12 g2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
 Rpu12 pu12 x12 {50k*rscale} $ as Rpu11
 Npu13 pu13 g3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
@@ -110,25 +113,25 @@ Npu17 pu17 g7 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1
 Rpu17 pu17 x17 {50k*rscale} $ as Rpu11
 
 * stage 2, n1 to n2
-Nptail2 sp2 pg vdd vdd pmos_slvt l=40n nfin=560 asej=5.1408e-13 adej=5.1408e-13 psej=3.0308e-05 pdej=3.0308e-05 $ as stage 1
-Npinv2 n2 n1 sp2 vdd pmos_slvt l=20n nfin=213 asej=1.9553e-13 adej=1.9553e-13 psej=1.1570e-05 pdej=1.1570e-05 $ as stage 1
-Nninv2 n2 n1 sn2 vss nmos_slvt l=20n nfin=213 asej=1.9553e-13 adej=1.9553e-13 psej=1.1570e-05 pdej=1.1570e-05 $ as stage 1
-Nntail2 sn2 ng vss vss nmos_lvt l=40n nfin=360 asej=3.3048e-13 adej=3.3048e-13 psej=1.9508e-05 pdej=1.9508e-05 $ as stage 1
-Cfix2 n2 vss {30f*cscale}
-Cbank21 n2 x21 {71.4f*cscale}
-Nbank21 x21 g1 vss vss nmos_lvt l=20n nfin=71 asej=6.5178e-14 adej=6.5178e-14 psej=3.9020e-06 pdej=3.9020e-06 $ one fin a fF
-Cbank22 n2 x22 {58.3f*cscale}
-Nbank22 x22 g2 vss vss nmos_lvt l=20n nfin=58 asej=5.3244e-14 adej=5.3244e-14 psej=3.2000e-06 pdej=3.2000e-06 $ one fin a fF
-Cbank23 n2 x23 {47.3f*cscale}
-Nbank23 x23 g3 vss vss nmos_lvt l=20n nfin=47 asej=4.3146e-14 adej=4.3146e-14 psej=2.6060e-06 pdej=2.6060e-06 $ one fin a fF
-Cbank24 n2 x24 {38.9f*cscale}
-Nbank24 x24 g4 vss vss nmos_lvt l=20n nfin=39 asej=3.5802e-14 adej=3.5802e-14 psej=2.1740e-06 pdej=2.1740e-06 $ one fin a fF
-Cbank25 n2 x25 {32.8f*cscale}
-Nbank25 x25 g5 vss vss nmos_lvt l=20n nfin=33 asej=3.0294e-14 adej=3.0294e-14 psej=1.8500e-06 pdej=1.8500e-06 $ one fin a fF
-Cbank26 n2 x26 {28.6f*cscale}
-Nbank26 x26 g6 vss vss nmos_lvt l=20n nfin=29 asej=2.6622e-14 adej=2.6622e-14 psej=1.6340e-06 pdej=1.6340e-06 $ one fin a fF
-Cbank27 n2 x27 {28.4f*cscale}
-Nbank27 x27 g7 vss vss nmos_lvt l=20n nfin=28 asej=2.5704e-14 adej=2.5704e-14 psej=1.5800e-06 pdej=1.5800e-06 $ one fin a fF
+Nptail2 sp2 pg vdd vdd pmos_slvt l=40n nfin=1120 asej=1.0282e-12 adej=1.0282e-12 psej=6.0548e-05 pdej=6.0548e-05 $ as stage 1
+Npinv2 n2 n1 sp2 vdd pmos_slvt l=20n nfin=427 asej=3.9199e-13 adej=3.9199e-13 psej=2.3126e-05 pdej=2.3126e-05 $ as stage 1
+Nninv2 n2 n1 sn2 vss nmos_slvt l=20n nfin=427 asej=3.9199e-13 adej=3.9199e-13 psej=2.3126e-05 pdej=2.3126e-05 $ as stage 1
+Nntail2 sn2 ng vss vss nmos_lvt l=40n nfin=720 asej=6.6096e-13 adej=6.6096e-13 psej=3.8948e-05 pdej=3.8948e-05 $ as stage 1
+Cfix2 n2 vss {60f*cscale}
+Cbank21 n2 x21 {142.8f*cscale}
+Nbank21 x21 g1 vss vss nmos_lvt l=20n nfin=143 asej=1.3127e-13 adej=1.3127e-13 psej=7.7900e-06 pdej=7.7900e-06 $ one fin a fF
+Cbank22 n2 x22 {116.6f*cscale}
+Nbank22 x22 g2 vss vss nmos_lvt l=20n nfin=117 asej=1.0741e-13 adej=1.0741e-13 psej=6.3860e-06 pdej=6.3860e-06 $ one fin a fF
+Cbank23 n2 x23 {94.6f*cscale}
+Nbank23 x23 g3 vss vss nmos_lvt l=20n nfin=95 asej=8.7210e-14 adej=8.7210e-14 psej=5.1980e-06 pdej=5.1980e-06 $ one fin a fF
+Cbank24 n2 x24 {77.8f*cscale}
+Nbank24 x24 g4 vss vss nmos_lvt l=20n nfin=78 asej=7.1604e-14 adej=7.1604e-14 psej=4.2800e-06 pdej=4.2800e-06 $ one fin a fF
+Cbank25 n2 x25 {65.6f*cscale}
+Nbank25 x25 g5 vss vss nmos_lvt l=20n nfin=66 asej=6.0588e-14 adej=6.0588e-14 psej=3.6320e-06 pdej=3.6320e-06 $ one fin a fF
+Cbank26 n2 x26 {57.2f*cscale}
+Nbank26 x26 g6 vss vss nmos_lvt l=20n nfin=57 asej=5.2326e-14 adej=5.2326e-14 psej=3.1460e-06 pdej=3.1460e-06 $ one fin a fF
+Cbank27 n2 x27 {56.8f*cscale}
+Nbank27 x27 g7 vss vss nmos_lvt l=20n nfin=57 asej=5.2326e-14 adej=5.2326e-14 psej=3.1460e-06 pdej=3.1460e-06 $ one fin a fF
 Npu21 pu21 g1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
 Rpu21 pu21 x21 {50k*rscale} $ as Rpu11
 Npu22 pu22 g2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
@@ -145,25 +148,25 @@ Npu27 pu27 g7 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1
 Rpu27 pu27 x27 {50k*rscale} $ as Rpu11
 
 * stage 3, n2 to osc
-Nptail3 sp3 pg vdd vdd pmos_slvt l=40n nfin=560 asej=5.1408e-13 adej=5.1408e-13 psej=3.0308e-05 pdej=3.0308e-05 $ as stage 1
-Npinv3 osc n2 sp3 vdd pmos_slvt l=20n nfin=213 asej=1.9553e-13 adej=1.9553e-13 psej=1.1570e-05 pdej=1.1570e-05 $ as stage 1
-Nninv3 osc n2 sn3 vss nmos_slvt l=20n nfin=213 asej=1.9553e-13 adej=1.9553e-13 psej=1.1570e-05 pdej=1.1570e-05 $ as stage 1
-Nntail3 sn3 ng vss vss nmos_lvt l=40n nfin=360 asej=3.3048e-13 adej=3.3048e-13 psej=1.9508e-05 pdej=1.9508e-05 $ as stage 1
-Cfix3 osc vss {30f*cscale}
-Cbank31 osc x31 {71.4f*cscale}
-Nbank31 x31 g1 vss vss nmos_lvt l=20n nfin=71 asej=6.5178e-14 adej=6.5178e-14 psej=3.9020e-06 pdej=3.9020e-06 $ one fin a fF
-Cbank32 osc x32 {58.3f*cscale}
-Nbank32 x32 g2 vss vss nmos_lvt l=20n nfin=58 asej=5.3244e-14 adej=5.3244e-14 psej=3.2000e-06 pdej=3.2000e-06 $ one fin a fF
-Cbank33 osc x33 {47.3f*cscale}
-Nbank33 x33 g3 vss vss nmos_lvt l=20n nfin=47 asej=4.3146e-14 adej=4.3146e-14 psej=2.6060e-06 pdej=2.6060e-06 $ one fin a fF
-Cbank34 osc x34 {38.9f*cscale}
-Nbank34 x34 g4 vss vss nmos_lvt l=20n nfin=39 asej=3.5802e-14 adej=3.5802e-14 psej=2.1740e-06 pdej=2.1740e-06 $ one fin a fF
-Cbank35 osc x35 {32.8f*cscale}
-Nbank35 x35 g5 vss vss nmos_lvt l=20n nfin=33 asej=3.0294e-14 adej=3.0294e-14 psej=1.8500e-06 pdej=1.8500e-06 $ one fin a fF
-Cbank36 osc x36 {28.6f*cscale}
-Nbank36 x36 g6 vss vss nmos_lvt l=20n nfin=29 asej=2.6622e-14 adej=2.6622e-14 psej=1.6340e-06 pdej=1.6340e-06 $ one fin a fF
-Cbank37 osc x37 {28.4f*cscale}
-Nbank37 x37 g7 vss vss nmos_lvt l=20n nfin=28 asej=2.5704e-14 adej=2.5704e-14 psej=1.5800e-06 pdej=1.5800e-06 $ one fin a fF
+Nptail3 sp3 pg vdd vdd pmos_slvt l=40n nfin=1120 asej=1.0282e-12 adej=1.0282e-12 psej=6.0548e-05 pdej=6.0548e-05 $ as stage 1
+Npinv3 osc n2 sp3 vdd pmos_slvt l=20n nfin=427 asej=3.9199e-13 adej=3.9199e-13 psej=2.3126e-05 pdej=2.3126e-05 $ as stage 1
+Nninv3 osc n2 sn3 vss nmos_slvt l=20n nfin=427 asej=3.9199e-13 adej=3.9199e-13 psej=2.3126e-05 pdej=2.3126e-05 $ as stage 1
+Nntail3 sn3 ng vss vss nmos_lvt l=40n nfin=720 asej=6.6096e-13 adej=6.6096e-13 psej=3.8948e-05 pdej=3.8948e-05 $ as stage 1
+Cfix3 osc vss {60f*cscale}
+Cbank31 osc x31 {142.8f*cscale}
+Nbank31 x31 g1 vss vss nmos_lvt l=20n nfin=143 asej=1.3127e-13 adej=1.3127e-13 psej=7.7900e-06 pdej=7.7900e-06 $ one fin a fF
+Cbank32 osc x32 {116.6f*cscale}
+Nbank32 x32 g2 vss vss nmos_lvt l=20n nfin=117 asej=1.0741e-13 adej=1.0741e-13 psej=6.3860e-06 pdej=6.3860e-06 $ one fin a fF
+Cbank33 osc x33 {94.6f*cscale}
+Nbank33 x33 g3 vss vss nmos_lvt l=20n nfin=95 asej=8.7210e-14 adej=8.7210e-14 psej=5.1980e-06 pdej=5.1980e-06 $ one fin a fF
+Cbank34 osc x34 {77.8f*cscale}
+Nbank34 x34 g4 vss vss nmos_lvt l=20n nfin=78 asej=7.1604e-14 adej=7.1604e-14 psej=4.2800e-06 pdej=4.2800e-06 $ one fin a fF
+Cbank35 osc x35 {65.6f*cscale}
+Nbank35 x35 g5 vss vss nmos_lvt l=20n nfin=66 asej=6.0588e-14 adej=6.0588e-14 psej=3.6320e-06 pdej=3.6320e-06 $ one fin a fF
+Cbank36 osc x36 {57.2f*cscale}
+Nbank36 x36 g6 vss vss nmos_lvt l=20n nfin=57 asej=5.2326e-14 adej=5.2326e-14 psej=3.1460e-06 pdej=3.1460e-06 $ one fin a fF
+Cbank37 osc x37 {56.8f*cscale}
+Nbank37 x37 g7 vss vss nmos_lvt l=20n nfin=57 asej=5.2326e-14 adej=5.2326e-14 psej=3.1460e-06 pdej=3.1460e-06 $ one fin a fF
 Npu31 pu31 g1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
 Rpu31 pu31 x31 {50k*rscale} $ as Rpu11
 Npu32 pu32 g2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ as Npu11
