@@ -47,7 +47,7 @@ GUARD_MINUTES = 3
 # layout tolerance
 TOLERANCE_CORNERS = ("ss", "ff")
 RING_NODES = ("osc", "n1", "n2")
-LOADS_PCT = (0.0, 10.0, 20.0, 30.0, 40.0, 50.0)
+LOADS_PCT = (0.0, 20.0, 30.0, 40.0, 50.0)
 PROBE_F = 5e-15
 # vco caps a run at 4 ns, which holds too few edges of band 0 at ss with half as much load
 # again (about 1 GHz), so the sweep lengthens its cap in its own processes

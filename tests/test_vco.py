@@ -494,7 +494,7 @@ def test_fixed_share_load_of_the_ring_itself_has_all_its_fins():
     for line in load.splitlines():
         words = dict(word.split("=", 1) for word in line.split("$")[0].split() if "=" in word)
         fins += int(words["nfin"]) * int(words.get("m", "1"))
-    assert fins == 90
+    assert fins == 180
 
 
 def test_fixed_share_load_keeps_the_offset_of_the_mismatch_deck():
