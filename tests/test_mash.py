@@ -163,23 +163,10 @@ def test_dithered_mean_is_exact(frac):
 
 
 def test_dithered_mean_fails_with_the_dither_held_at_zero(tmp_path):
-    import importlib.util
-    import shutil
-    import subprocess
+    import planted
 
-    root = Path(__file__).resolve().parents[1]
-    copy = tmp_path / "model"
-    copy.mkdir()
-    shutil.copy(root / "model" / "mash.py", copy / "mash.py")
-    patch = root / "tests" / "faults" / "mash_model_dither_zero.patch"
-    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
-    spec = importlib.util.spec_from_file_location("mash_copy", copy / "mash.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules["mash_copy"] = module
-    try:
-        spec.loader.exec_module(module)
-    finally:
-        del sys.modules["mash_copy"]
+    module = planted.patched_module("model/mash.py", "mash_model_dither_zero.patch", tmp_path,
+                                    "mash_copy")
     assert dithered_mean_error(module, 0x6000, edges=20000) != 0
 
 

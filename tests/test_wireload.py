@@ -1,9 +1,7 @@
-import importlib.util
 import json
 import math
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import planted  # noqa: E402
 import wireload  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "wireload"
@@ -318,18 +317,8 @@ def test_reserve_is_a_share_of_the_node_with_its_devices(monkeypatch, tmp_path):
 
 
 def test_reserve_on_the_deck_capacitors_alone_fails(monkeypatch, tmp_path):
-    copy = tmp_path / "benches"
-    copy.mkdir()
-    shutil.copy(ROOT / "benches" / "wireload.py", copy / "wireload.py")
-    patch = ROOT / "tests" / "faults" / "tolerance_deck_base.patch"
-    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
-    spec = importlib.util.spec_from_file_location("wireload_copy", copy / "wireload.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules["wireload_copy"] = module
-    try:
-        spec.loader.exec_module(module)
-    finally:
-        del sys.modules["wireload_copy"]
+    module = planted.patched_module("benches/wireload.py", "tolerance_deck_base.patch", tmp_path,
+                                    "wireload_copy")
     # 36 fF of 63 fF: every load comes out 43 % short
     assert reserve_error(module, monkeypatch, tmp_path) == pytest.approx(27 / 63, rel=1e-3)
 

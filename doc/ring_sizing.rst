@@ -1,0 +1,231 @@
+Ring sizing for the layout reserve
+=================================
+
+The ring's fixed capacitor Cfix is the room its layout will take. Nothing analog is drawn on
+ASAP7, and an extracted ring runs at 0.45 to 0.8 of its schematic, so the band plan must
+still meet band_ceiling at ss when layout adds a good share of each node's capacitance. We
+measure that share with the devices' own capacitance included (the models hold about a third
+of each node), and layout adds the same farads on every band.
+
+The ring keeps its three stages and its 3-bit thermometer bank. We got the range from three
+places, in the proportions the sweeps below chose:
+
+- the overlap the bands had beyond 20 % at ss (30 % before), spent on wider steps of about
+  1.26x at ss, with every pair of bands overlapping by 23 to 25 %,
+- a larger bank against Cfix, so that the top band runs 1.3 times faster at ss while band 0
+  at ff stays where it was,
+- the tails and the control path at 10/3 of their first sizes, with the inverters, bank and
+  Cfix, for the ring's own noise (every current ratio is kept, so the copy ratio stays at two).
+
+Every figure on this page is from schematic transistor runs on the ASAP7 models. Jitter and
+noise figures are estimates.
+
+Sizes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - Now
+     - Why
+   * - Nctrl, Nbias, Npsum, Npcopy, Nnsum (m)
+     - 12, 27, 42, 42, 36
+     - 40, 90, 140, 140, 120
+     - 10/3 with the tails, so the copy ratio and the fixed share's part stay as they were
+   * - Rdeg
+     - 633 ohm
+     - 190 ohm
+     - 633 ohm over 10/3
+   * - Nptail, Nntail (fins)
+     - 336, 216
+     - 1120, 720
+     - the ring's own noise at ss
+   * - Npinv, Nninv (fins)
+     - 128
+     - 427
+     - the tail, not the switch, sets the current
+   * - Cfix
+     - 30 fF
+     - 60 fF
+     - the layout reserve, 18 fF for each 5/3 of the ring
+   * - bank groups 1 to 7
+     - 39, 33, 28, 23.7, 20.1, 17, 14.4 fF
+     - 142.8, 116.6, 94.6, 77.8, 65.6, 57.2, 56.8 fF
+     - equal steps of about 1.26x at ss, one switch fin a fF
+
+Sizing sweep
+------------
+
+``make ring-sizing`` (``python3 benches/ring_sizing.py``) builds a copy of qs_vco for each
+candidate in its table and runs every band at the bottom of the band window, the preset, half
+way between the preset and the top of the window, the top and the supply, at each corner
+given. The window and preset are taken from the vco bench of the CI run of 50c3cc7, because
+the ring does not load the pump. ``--noise BAND:VCTRL`` runs ``ring_noise.ring_noise`` on each
+candidate instead. The runs below used the candidates' values from a file before the table
+was committed with them, on e2e6601 with the sweep script of 3c97e4b (``a2``, ``l30``,
+``l45``) and before it (``today``, ``a``, ``b``). Figures are nominal, without seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Scale
+     - Top band at ss, top of window (GHz)
+     - Least overlap at ss (%)
+     - Band 0 at ff, 0.20 V (GHz)
+     - Outcome
+   * - ``today``
+     - 1
+     - 7.536
+     - 30.6
+     - 3.306
+     - the ring before
+   * - ``a``
+     - 5/3
+     - 9.809
+     - 16.5
+     - 3.447
+     - failed, bands 6 and 7 at ss (design failure "Top bands of the reserve ring overlap too
+       little at ss")
+   * - ``b``
+     - 1
+     - 9.782
+     - 14.0
+     - 3.443
+     - ``a`` unscaled, same frequencies within 0.3 %
+   * - ``a2``
+     - 5/3
+     - 9.777
+     - 24.2
+     - 3.378
+     - met the band rows; the ring's noise did not fall (design failure "Ring noise at ss did
+       not fall with 5/3 of the current")
+   * - ``l30``
+     - 5/3
+     - 8.953
+     - not run to the end
+     - 3.361
+     - failed, current limit (below)
+   * - ``c``
+     - 10/3
+     - 9.755
+     - 23.39
+     - 3.377
+     - the ring now (vco bench figures, next section)
+
+The ring's own noise at the 6.0 GHz point at ss (``--noise``, same runs as the design failure
+note, estimate):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Band, vctrl
+     - White density (rad^2/s^2/Hz)
+     - ISF rms
+   * - ``today``
+     - 6, 0.3559 V
+     - 4.75e5
+     - 1.79
+   * - ``today_53`` (``today`` at 5/3)
+     - 6, 0.3559 V
+     - 2.77e5
+     - 1.75
+   * - ``a2``
+     - 5, 0.3664 V
+     - 4.78e5
+     - 2.28
+   * - ``c``
+     - 5, 0.3664 V
+     - 2.36e5
+     - 2.26
+
+The budget's "ring devices (impulse sensitivity)" line goes as the square root of the white
+density at the same frequency and loop bandwidth, so ``c`` should give about 2.60 ps x
+sqrt(2.36 / 4.75) = 1.83 ps at ss, against 2.60 ps before.
+
+Vco bench on the ring now
+-------------------------
+
+``QS_CORNER=<corner> python3 benches/vco.py`` on the circuits of 6323699 (schematic, worst of
+nominal and eight seeds where the row says so):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band_floor, worst seed (GHz, at most 4.0)
+     - 2.3616
+     - 1.5352
+     - 3.7300
+   * - band_ceiling, worst seed (GHz, at least 7.0)
+     - 13.4775
+     - 9.3412
+     - 18.4716
+   * - band_overlap (%, at least 20)
+     - 39.54
+     - 23.39
+     - 46.62
+   * - hold margin (%)
+     - 6.76
+     - 2.36
+     - 5.49
+   * - 6.0 GHz lock point (band, vctrl)
+     - 4, 0.2899 V
+     - 5, 0.3677 V
+     - 2, 0.3149 V
+   * - gain at 6.0 GHz (GHz/V, from vctrl and from rbias)
+     - 9.023, 39.20
+     - 7.543, 25.60
+     - 8.816, 42.71
+   * - ring and buffer power at 6.0 GHz (mW)
+     - 6.10
+     - 4.98
+     - 8.72
+   * - fastest band met by band search, at the supply (GHz)
+     - 13.20, band 6
+     - 9.12, band 6
+     - 13.40, band 4
+   * - fastest band visited, at the preset (GHz)
+     - 10.03, band 6
+     - 7.02, band 6
+     - 9.65, band 4
+   * - bench CPU (s)
+     - 351
+     - 304
+     - 361
+
+band_ceiling at ss is 1.334 times 7.0 GHz, so layout may add about 33 % of each node's
+capacitance before it fails there. The layout tolerance of the wire-load study measures this
+directly.
+
+Fastest band against the divider
+--------------------------------
+
+A ring faster than the divider drops edges, the detector then sees a slow divider and drives
+vctrl up, and the loop runs away. The vco bench therefore runs every band that band search can
+keep for a target from 4.0 to 7.0 GHz, and every band its binary search visits from band 4 at
+the preset, once more with vctrl at the supply. It prints ``fastest_select_ghz`` with its band
+and corner and ``search_preset_max_ghz``, and fails when either reaches the limit: 10 % under
+the divider's highest working input (12.0 GHz, the top of ``make divider-highest``'s sweep),
+under 12.8 GHz (the flow's 1.25 ns on the divider clock, which is the ring over 16) and under
+16 GHz (the 8-bit edge count over 64 reference cycles), which makes 10.8 GHz today.
+
+The bare ring misses it at tt and ff, and it missed it before the reserve too. At tt a target
+above band 4 sends the search up to band 6, which reaches 13.20 GHz at 0.70 V. At ff the
+search starts on band 4, which reaches 13.40 GHz at 0.735 V. Every visited band stays under
+10.8 GHz at the preset, and at ss every band reached stays under it at the supply.
+
+A limit on the control current must be nearly the same current at every corner to meet this:
+band 7 must still reach 9.75 GHz at ss at the top of the window, while band 6 at tt must stay
+under 10.8 GHz, which it passes at 0.39 V. We tried m units of the fixed share's device on
+rbias under Rdeg (``l30``, ``l45``). With 30 units the knee was far too soft. The device sits in
+its linear region across the window and degenerates the control device, which took band 7 at
+ss at the top of the window from 9.78 to 8.95 GHz, while band 6 at tt still rose to 11.47 GHz
+at the supply and band 4 at ff to 11.30 GHz. This stays open (design failure "Bands met by band
+search run past the divider at the supply").
