@@ -142,9 +142,16 @@ note, estimate):
      - 2.36e5
      - 2.26
 
+At the new design point itself, ``QS_CORNER=ss python3 benches/ring_noise.py`` on 1a3f354 gave
+band 5 at 0.3677 V, 6.0063 GHz, a white density of 2.3612e5 rad^2/s^2/Hz, an ISF rms of 2.265
+and kicks linear within 1.57 % (estimate).
+
 The budget's "ring devices (impulse sensitivity)" line goes as the square root of the white
-density at the same frequency and loop bandwidth, so ``c`` should give about 2.60 ps x
-sqrt(2.36 / 4.75) = 1.83 ps at ss, against 2.60 ps before.
+density at the same frequency and loop bandwidth, so the ring now should give about 2.60 ps x
+sqrt(2.36 / 4.75) = 1.83 ps at ss, against 2.60 ps before. This is a scaled estimate, not a
+budget run: ``benches/budget.py corner`` takes its band and vctrl from
+tests/cases/plant_ss.json, which still holds the ring before (band 6 at 0.356 V, about 7.5 GHz
+on the ring now), and the plant files are regenerated with the integration.
 
 Vco bench on the ring now
 -------------------------
