@@ -210,7 +210,14 @@ then, which the bench no longer does; the figures are the same:
 
 band_ceiling at ss is 1.334 times 7.0 GHz, so layout may add about 33 % of each node's
 capacitance before it fails there. The layout tolerance of the wire-load study measures this
-directly.
+directly (``python3 benches/wireload.py tolerance --corners ss,ff --workers 2`` on 1a3f354,
+schematic, section "Layout tolerance of the ring" of the wire-load study). Each node measures
+158.0 fF at ss and 141.8 fF at ff on the top band at the top of the band window, devices
+included. At ss every band row holds with +30 % (47.4 fF on every node and band:
+band_ceiling 7.1823 GHz, overlap 27.59 %), and band_ceiling fails at +33.6 %, a ring at 0.75
+of its schematic speed. The +50 % aimed for is not reached (6.2263 GHz). At ff every row holds
+to +50 %, and the bare floor is 3.7300 GHz. The sweep took 54.8 CPU-minutes on two
+processes.
 
 Fastest band against the divider
 --------------------------------
