@@ -13,7 +13,7 @@ CONFIG := signoff/quollsynth.toml
 LOOP_RUN ?=
 VCO_RUN ?=
 
-.PHONY: deps check all tables loop vco divider pump spur divider-highest divider-counts crossings sampler vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget spur-long moscap wireload flow flow-image datasheet datasheet-plots power clean
+.PHONY: deps check all tables loop vco divider pump spur divider-highest divider-counts ring-sizing crossings sampler vco-drift test rtl-test cosim signoff model model-bench plant calibrate coldstart logic budget spur-long moscap wireload flow flow-image datasheet datasheet-plots power clean
 
 all: tables cosim test
 
@@ -47,6 +47,11 @@ divider-highest:
 # every divide ratio from power-up at one input, INPUT_GHZ, at CORNER
 divider-counts:
 	QS_CORNER=$(CORNER) $(PYTHON) benches/divider.py counts $(INPUT_GHZ)
+
+# the ring sizing sweep: every band of each candidate at the window's ends, the preset and the
+# supply at every corner, into build/ring_sizing (not in sign-off)
+ring-sizing:
+	$(PYTHON) benches/ring_sizing.py
 
 # each block's shortest bench at the crossings of the corners, into doc/crossings.rst
 crossings:
