@@ -30,12 +30,13 @@ SEEDS = range(1, 9)
 PUMP_CODE = 16
 TARGETS = [4.0e9 + 50e6 * k for k in range(61)]
 BIAS_STEP = 5e-3
-# the divider's highest working input (make divider-highest, the top of its sweep), the
-# flow's divider clock of 1.25 ns at 16 ring periods, and the wrap of the 8-bit count over 64
-# reference cycles
-DIVIDER_HIGHEST = 12.0e9
+# the divider's highest working input at each corner (make divider-highest on 729fec0; at ss
+# the stage copy reaches no higher, so 13.0 GHz is a bound), the flow's divider clock of 1.1 ns
+# at 16 ring periods, and the wrap of the 8-bit count over 64 reference cycles. A corner with no
+# divider figure takes the lowest.
+DIVIDER_HIGHEST = {"tt": 18.0e9, "ss": 13.0e9, "ff": 24.5e9}
 SELECT_MARGIN = 0.10
-CLK_DIV_HZ = 16 / 1.25e-9
+CLK_DIV_HZ = 16 / 1.1e-9
 COUNT_WRAP_HZ = 256 * 16 * 250e6 / 64
 DRIFT_BAND = int(os.environ.get("QS_DRIFT_BAND", "4"))
 DRIFT_VCTRL = float(os.environ.get("QS_DRIFT_VCTRL", "0.35"))
@@ -203,7 +204,7 @@ def search_bands(centres, targets=TARGETS):
     return sorted(kept), sorted(visited)
 
 
-def select_limit_hz(divider_hz=DIVIDER_HIGHEST):
+def select_limit_hz(divider_hz):
     """Highest ring frequency that band search may meet: 10 % under the divider's highest
     working input, under the divider clock's constraint times 16 and under the edge count's
     wrap."""
@@ -799,7 +800,7 @@ def sweep():
         supply[code] = run_band(folder, code, [entry["vdd"]], f"supply{code}", start=line["start"],
                                 pbias=line["start"]["pbias"])[0][0]
         print(f"band{code}_supply_ghz = {supply[code] / 1e9:.4f}")
-    limit = select_limit_hz()
+    limit = select_limit_hz(DIVIDER_HIGHEST.get(entry["name"], min(DIVIDER_HIGHEST.values())))
     select_band, select_top = fastest(supply.items())
     search_band, search_top = fastest((code, centres[code]) for code in visited)
     print(f"select_bands = {''.join(str(code) for code in sorted(supply))}")

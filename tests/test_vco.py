@@ -598,7 +598,8 @@ def test_search_aims_half_way_to_the_trim_point():
 
 def test_select_limit_is_the_lowest_of_three():
     assert vco.select_limit_hz(12.0e9) == pytest.approx(10.8e9)
-    assert vco.select_limit_hz(15.0e9) == pytest.approx(12.8e9)
+    assert vco.select_limit_hz(17.0e9) == pytest.approx(16 / 1.1e-9)
+    assert vco.select_limit_hz(24.5e9) == pytest.approx(16 / 1.1e-9)
     assert vco.COUNT_WRAP_HZ == pytest.approx(16.0e9)
     with pytest.raises(ValueError):
         vco.select_limit_hz(math.nan)
