@@ -38,7 +38,9 @@ RAMP = 50e-12
 # At a given frequency the ring's edge changes little with the band, so the copy runs in the
 # top band, where every cap group is off and it can reach the top of the sweep.
 BAND = 7
+# tail currents of the copy for a tail of 336 fins, scaled to the deck's own tail
 TAIL_GRID = [0.5e-3, 2e-3, 8e-3]
+GRID_FINS = 336
 TAIL_TOLERANCE = 0.01
 TAIL_TRIES = 4
 REPLICA_STOP = 1.2e-9
@@ -181,6 +183,15 @@ def stage_lines(text):
     if missing:
         raise ValueError(f"ring stage lines missing: {' '.join(missing)}")
     return found
+
+
+def tail_grid(text):
+    """TAIL_GRID at the current density of the deck's own pmos tail."""
+    fields = stage_lines(text)["Nptail1"]
+    fins = [int(field.split("=", 1)[1]) for field in fields if field.startswith("nfin=")]
+    if len(fins) != 1 or fins[0] <= 0:
+        raise ValueError("Nptail1 has no single fin count")
+    return [current * fins[0] / GRID_FINS for current in TAIL_GRID]
 
 
 def ring_stage(text):
@@ -389,13 +400,14 @@ end
 
     def reach(self, frequency):
         """Frequency of the copy ring at the largest tail current of the grid."""
-        found = self.replica(f"reach_{frequency / 1e9:.2f}", TAIL_GRID[-1:], frequency)
+        found = self.replica(f"reach_{frequency / 1e9:.2f}", tail_grid(VCO.read_text())[-1:],
+                             frequency)
         return found[0][0]
 
     def tail(self, frequency):
         """Tail current at which a ring of three copies runs at the frequency."""
         name = f"replica_{frequency / 1e9:.2f}"
-        currents = list(TAIL_GRID)
+        currents = tail_grid(VCO.read_text())
         frequencies = [f for f, _ in self.replica(name, currents, frequency)]
         for attempt in range(TAIL_TRIES):
             current = tail_for(frequency, currents, frequencies)

@@ -169,10 +169,10 @@ which is not built yet.
      - minor
      - Binary search from the middle code, and the divider bench finds its highest working
        input.
-     - ``make divider-highest`` gives the divider's highest working input at a corner (at
-       least 12.0 GHz at tt, ss and ff, the top of its sweep), and the model bench prints
-       ``search_max_ghz``, the fastest band that band search visits for any target from 4.0 to
-       7.0 GHz. No row holds the divider above 8.0 GHz; this stays in the pending list.
+     - ``make divider-highest`` gives the divider's highest working input at a corner: 18.0 GHz
+       at tt, at least 13.0 GHz at ss (the stage copy reaches no higher) and 24.5 GHz at ff
+       (doc/divider.rst, schematic). The vco bench prints the fastest band that band search
+       can keep or visit with vctrl at the supply beside its limit (V4).
    * - R16
      - The first filter's figures and the quantization and filter noise budgets were restated
        wrongly. No row failed.
@@ -478,7 +478,13 @@ changed circuits and benches.
      - serious
      - Cfix becomes the layout reserve, with every band row held bare and with at least +30 %
        of each node's capacitance at ss.
-     - Not built yet (the ring's layout reserve). signoff/pending: layout_tolerance.
+     - Cfix (60 fF) is the layout reserve of a ring at 10/3 of its first current and
+       capacitance, with a re-weighted bank (steps of about 1.26 times at ss). ``python3
+       benches/wireload.py tolerance --corners ss,ff`` on 1a3f354 (schematic) adds a share of
+       each node's measured capacitance (158.0 fF at ss) on every band: every band row holds at
+       ss to +33.6 % (band_ceiling 7.1823 GHz at +30 %), short of the +50 % aimed at, and the
+       bare ring meets band_floor at ff (3.7300 GHz). doc/ring_sizing.rst gives the sweep
+       (``make ring-sizing``) and its failed candidates.
    * - U3
      - The fractional spur set missed the worst words: 3/8 gives -19.3 / -21.7 / -17.8 dBc at
        tt / ss / ff in the project's own model, against the printed worst of -22.1 dBc. The
@@ -560,7 +566,15 @@ changed circuits and benches.
      - The fastest band that band search can select, with vctrl at the supply, stays 10 %
        under the divider's highest input, the flow's clock and the count's wrap at every
        corner.
-     - Not built yet (the ring's layout reserve). signoff/pending: review_r15_divider_input.
+     - The vco bench runs every band that band search can keep for 4.0 to 7.0 GHz or visit
+       from band 4 at the preset once more with vctrl at the supply, and prints
+       ``fastest_select_ghz`` against the least of 90 % of the divider's highest input at that
+       corner, the divider clock's constraint and the count's wrap. The flow's clk_div moved
+       from 1.25 to 1.1 ns (14.5 GHz of ring), where setup holds with 69 ps (flow bench on
+       4b859e1). On the ring of 6323699 the fastest is 13.20 GHz at tt (band 6), 9.12 GHz at
+       ss and 13.40 GHz at ff (band 4), against 14.5, 11.7 and 14.5 GHz.
+       ``python3 benches/divider.py counts 13.4`` at ff counts every ratio right
+       (doc/divider.rst).
    * - V5
      - The oscillator's share cannot come within 2.5 ps by the control path alone: the ring's
        own devices give 2.60 ps at ss.
@@ -574,4 +588,8 @@ changed circuits and benches.
      - serious
      - The reserve is a fraction of each node's measured capacitance, device capacitance
        included; a base without it fails a unit test.
-     - Not built yet (the ring's layout reserve). signoff/pending: layout_tolerance.
+     - The tolerance study measures each node at band 7 at the top of the band window from
+       the frequency shift of 5 fF on every node, devices included, and adds the same farads
+       on every band. ``tests/test_wireload.py`` checks the added capacitance against the
+       stated share of the measured node, and fails on the planted copy
+       ``tests/faults/tolerance_deck_base.patch``, whose base is the deck's capacitors alone.

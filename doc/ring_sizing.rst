@@ -227,12 +227,15 @@ vctrl up, and the loop runs away. The vco bench therefore runs every band that b
 keep for a target from 4.0 to 7.0 GHz, and every band its binary search visits from band 4 at
 the preset, once more with vctrl at the supply. It prints ``fastest_select_ghz`` with its band
 and corner, ``search_preset_max_ghz``, and each one's margin to the limit: 10 % under the
-divider's highest working input (12.0 GHz, the top of ``make divider-highest``'s sweep), under
-12.8 GHz (the flow's 1.25 ns on the divider clock, which is the ring over 16) and under 16 GHz
-(the 8-bit edge count over 64 reference cycles), which makes 10.8 GHz today. No row judges
-them yet, so a miss fails nothing and belongs in the pending list.
+divider's highest working input at that corner (18.0 GHz at tt, at least 13.0 GHz at ss and
+24.5 GHz at ff, doc/divider.rst), under 14.5 GHz (the flow's 1.1 ns on the divider clock, which
+is the ring over 16) and under 16 GHz (the 8-bit edge count over 64 reference cycles). That
+makes 14.5, 11.7 and 14.5 GHz at tt, ss and ff. No row judges them, so a miss would fail
+nothing and belong in the pending list.
 
-The bare ring misses it at tt and ff, and it missed it before the reserve too. At tt a target
+The runs above were judged against 10.8 GHz, from the top of the divider's sweep and a
+1.25 ns divider clock at the time, and the bare ring missed that at tt and ff, as the ring
+before the reserve did. At tt a target
 above band 4 sends the search up to band 6, which reaches 13.20 GHz at 0.70 V. At ff the
 search starts on band 4, which reaches 13.40 GHz at 0.735 V. Every visited band stays under
 10.8 GHz at the preset, and at ss every band reached stays under it at the supply.
@@ -243,5 +246,6 @@ under 10.8 GHz, which it passes at 0.39 V. We tried m units of the fixed share's
 rbias under Rdeg (``l30``, ``l45``). With 30 units the knee was far too soft. The device sits in
 its linear region across the window and degenerates the control device, which took band 7 at
 ss at the top of the window from 9.78 to 8.95 GHz, while band 6 at tt still rose to 11.47 GHz
-at the supply and band 4 at ff to 11.30 GHz. This stays open (design failure "Bands met by band
-search run past the divider at the supply").
+at the supply and band 4 at ff to 11.30 GHz. The divider's sweep was then extended and the
+divider clock's constraint moved to 1.1 ns, which the ring meets as it is (design failure
+"Bands met by band search run past the divider at the supply").

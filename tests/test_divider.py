@@ -308,3 +308,15 @@ def test_counts_needs_a_frequency():
         divider.main(["counts", "-12.8"])
     with pytest.raises(ValueError):
         divider.main(["counts"])
+
+
+def test_tail_grid_follows_the_deck_tail():
+    lines = divider.stage_lines(divider.VCO.read_text())
+    fins = int(next(f for f in lines["Nptail1"] if f.startswith("nfin="))[5:])
+    grid = divider.tail_grid(divider.VCO.read_text())
+    assert grid == pytest.approx([c * fins / 336 for c in divider.TAIL_GRID])
+    doubled = divider.VCO.read_text().replace(f"Nptail1 sp1 pg vdd vdd pmos_slvt l=40n nfin={fins} ",
+                                              f"Nptail1 sp1 pg vdd vdd pmos_slvt l=40n nfin={2 * fins} ")
+    assert divider.tail_grid(doubled) == pytest.approx([2 * c for c in grid])
+    with pytest.raises(ValueError):
+        divider.tail_grid(divider.VCO.read_text().replace(f"nfin={fins} ", "", 1))
