@@ -8,8 +8,7 @@ will carry it when that part is built. A later review of the plan added Q1 and Q
 of the remaining plan after the first loop added S1 to S5, and a review of the corners landing
 added T1 to T5. L1 is the repair of the loop gain that the measured ring needed. A review of
 the wire-load and jitter landing added U1 to U5, and a review of the order in which they are
-built added V1 to V6. U2, U5 and V4 to V6 belong to the ring's layout reserve and control path,
-which is not built yet.
+built added V1 to V6.
 
 .. list-table::
    :header-rows: 1
@@ -519,7 +518,13 @@ changed circuits and benches.
        Nbias, undegenerated, gives about 60 % of the mirrors' noise.
      - moderate
      - Degenerate Nbias or filter its share, then move the copy ratio back towards six.
-     - Not built yet (the ring's control path). signoff/pending: oscillator_share.
+     - Three attempts, none within 2.5 ps at ss: the copy ratio from 6 to 2, a degenerated
+       fixed share (doc/control_path.rst; ``benches/budget.py control`` splits the mirrors by
+       device in a few CPU-seconds), and the ring with its control path at 10/3 (V5). The
+       mirrors' noise is white near the loop bandwidth, so a ratio back towards six makes it
+       worse (4.92 ps at ss at six). make budget on the plant files of e1a79ed: oscillator
+       2.20 / 2.61 / 1.67 ps, mirrors 1.76 / 1.80 / 1.37 ps, ring bias line 0.32 / 0.23 /
+       0.34 ps (tt / ss / ff, estimate). signoff/pending: oscillator_share.
    * - V1
      - A dead dither passes every gate: an LFSR cleared with the accumulators or seeded at zero
        sticks at zero and mode 2 becomes mode 1 shifted up; FREQ kept only bit 3 of the mode,
@@ -581,7 +586,10 @@ changed circuits and benches.
      - serious
      - The ring's sizing holds its own devices within 2.0 ps at ss, and the mirrors and bias
        line within 1.0 ps each.
-     - Not built yet (the ring's control path). signoff/pending: oscillator_share.
+     - The ring's stages, bank, Cfix and control path at 10/3 of their first sizes
+       (doc/ring_sizing.rst): the ring's own devices give 1.22 / 1.82 / 0.84 ps (make budget
+       on the plant files of e1a79ed, estimate), within 2.0 ps. The mirrors stay at 1.76 /
+       1.80 / 1.37 ps against 1.0 ps (U5).
    * - V6
      - About 27 fF of each ring node at ss is device capacitance in the models, not in the
        deck, so a reserve taken as a fraction of the deck's capacitors is a few fF.

@@ -153,6 +153,11 @@ budget run: ``benches/budget.py corner`` takes its band and vctrl from
 tests/cases/plant_ss.json, which still holds the ring before (band 6 at 0.356 V, about 7.5 GHz
 on the ring now), and the plant files are regenerated with the integration.
 
+With the plant files regenerated on this ring (``make plant`` and ``make budget`` on e1a79ed,
+estimate), the line gives 1.22 / 1.82 / 0.84 ps at tt / ss / ff, within 2.0 ps. The
+oscillator's whole share is 2.20 / 2.61 / 1.67 ps, because the control mirrors still give
+1.76 / 1.80 / 1.37 ps (doc/control_path.rst).
+
 Vco bench on the ring now
 -------------------------
 
