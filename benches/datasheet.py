@@ -514,14 +514,21 @@ def wireload(path):
     text = section_text(sections, "Layout tolerance of the ring", path)
     header, rows = find_table(sections, "Layout tolerance of the ring",
                               ["Corner", "``band_floor``"], path)
+    nodes_header, nodes = find_table(sections, "Layout tolerance of the ring",
+                                     ["Corner", "Node (fF)"], path)
     lines += paragraph(
-        "Nothing analog can be extracted here, so the study adds capacitance on each of the "
-        "ring's three nodes, in percent of that node's own capacitance, and runs every band "
-        "again (schematic). The table gives the added load at which each band row first fails. "
-        "An extracted ring runs at 0.45 to 0.8 of its schematic speed on other kits, so the "
-        "band plan must gain headroom at ss before any layout. Run: "
+        "Nothing analog can be extracted here, so the study adds the same capacitance on each "
+        "of the ring's three nodes in every band, in percent of the node's capacitance on the "
+        "top band at the top of the band window (devices included, measured from the shift that "
+        "5 fF more gives), and runs every band again (schematic). The fixed capacitor of each "
+        "node is the room that layout may take. The first table gives the added load at which "
+        "each band row first fails, the second the node's capacitance and the farads that each "
+        "load adds. Past the first failure at ss the top band no longer reaches 7.0 GHz, while "
+        "band_floor and band_overlap still hold to +50 %. An extracted ring runs at 0.45 to 0.8 of its schematic "
+        "speed on other kits. Run: "
         + " ".join(run_lines(text, path, "Layout tolerance of the ring")))
     lines += rst.list_table(header, rows)
+    lines += rst.list_table(nodes_header, nodes)
     return lines
 
 

@@ -56,7 +56,7 @@ JITTER_BAND = (1e4, 1e8)
 REPORT_HZ = (1e4, 1e5, 1e6, 1e7)
 
 # operating points at 6.0 GHz, from the loop model's plant files
-DESIGN = {"tt": (4, 0.2899), "ss": (5, 0.3677), "ff": (2, 0.3149)}
+DESIGN = {"tt": (4, 0.3779), "ss": (6, 0.3545), "ff": (2, 0.3632)}
 
 
 # generated copies of the ring

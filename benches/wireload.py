@@ -56,7 +56,7 @@ SIMULATIONS = 2
 
 # coupling cases
 # the 6.0 GHz lock point of each corner: band and vctrl (vco bench, band_6g and vctrl_6g_v)
-LOCK_POINTS = {"tt": (4, 0.2899), "ss": (5, 0.3677), "ff": (2, 0.3149)}
+LOCK_POINTS = {"tt": (4, 0.3779), "ss": (6, 0.3545), "ff": (2, 0.3632)}
 LOCK_TARGET = 6.0e9
 LOCK_TOLERANCE = 0.02
 COUPLINGS_F = (0.1e-15, 1e-15)

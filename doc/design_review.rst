@@ -477,13 +477,14 @@ changed circuits and benches.
      - serious
      - Cfix becomes the layout reserve, with every band row held bare and with at least +30 %
        of each node's capacitance at ss.
-     - Cfix (60 fF) is the layout reserve of a ring at 10/3 of its first current and
-       capacitance, with a re-weighted bank (steps of about 1.26 times at ss). ``python3
-       benches/wireload.py tolerance --corners ss,ff`` on 1a3f354 (schematic) adds a share of
-       each node's measured capacitance (158.0 fF at ss) on every band: every band row holds at
-       ss to +33.6 % (band_ceiling 7.1823 GHz at +30 %), short of the +50 % aimed at, and the
-       bare ring meets band_floor at ff (3.7300 GHz). doc/ring_sizing.rst gives the sweep
-       (``make ring-sizing``) and its failed candidates.
+     - Three band plans were tried (doc/ring_sizing.rst, ``make ring-sizing``). The third,
+       at 10/3 of the first current with Cfix 60 fF and steps of about 1.26x, held every band
+       row at ss to +33.6 % of each node's measured capacitance (158.0 fF) and met band_floor
+       at ff bare (``python3 benches/wireload.py tolerance --corners ss,ff`` on 1a3f354,
+       schematic), but moved a dithered word's lock at ss to 0.24 V, where the pump's
+       mismatch broke fractional_spur (design failure "Layout reserve moves fractional locks
+       to the pump's mismatched end"). The ring kept is the band plan before at 10/3 of its
+       sizes, and the reserve stays open. signoff/pending: layout_tolerance.
    * - U3
      - The fractional spur set missed the worst words: 3/8 gives -19.3 / -21.7 / -17.8 dBc at
        tt / ss / ff in the project's own model, against the printed worst of -22.1 dBc. The

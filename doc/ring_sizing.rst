@@ -1,27 +1,25 @@
 Ring sizing for the layout reserve
 =================================
 
-The ring's fixed capacitor Cfix is the room its layout will take. Nothing analog is drawn on
-ASAP7, and an extracted ring runs at 0.45 to 0.8 of its schematic, so the band plan must
-still meet band_ceiling at ss when layout adds a good share of each node's capacitance. We
+The ring's fixed capacitor Cfix was to become the room its layout will take. Nothing analog is
+drawn on ASAP7, and an extracted ring runs at 0.45 to 0.8 of its schematic, so the band plan
+must still meet band_ceiling at ss when layout adds a good share of each node's capacitance. We
 measure that share with the devices' own capacitance included (the models hold about a third
 of each node), and layout adds the same farads on every band.
 
-The ring keeps its three stages and its 3-bit thermometer bank. We got the range from three
-places, in the proportions the sweeps below chose:
+Three band plans were tried for the reserve (candidates ``a``, ``a2`` and ``c`` below). The
+last, ``c``, held every band row at ss to +33.6 % and kept the ring's own noise within 2.0 ps,
+but it broke fractional_spur at ss in the model bench: its wider band steps moved the 5.0 GHz
+lock of a dithered word to 0.24 V, where the pump's up and down currents differ by 11 % (design
+failure "Layout reserve moves fractional locks to the pump's mismatched end"). The ring that is
+kept is the band plan from before at 10/3 of its sizes (Cfix 100 fF, the bank 130, 110, 93.3,
+79, 67, 56.7 and 48 fF, the tails, inverters and control path at 10/3, the pull-ups at 15
+kohm), which gives the same bands and lock voltages with less noise and leaves the reserve
+open (signoff/pending, layout_tolerance). The sections below record the three attempts as
+they were run, candidate ``c`` included.
 
-- the overlap the bands had beyond 20 % at ss (30 % before), spent on wider steps of about
-  1.26x at ss, with every pair of bands overlapping by 23 to 25 %,
-- a larger bank against Cfix, so that the top band runs 1.3 times faster at ss while band 0
-  at ff stays where it was,
-- the tails and the control path at 10/3 of their first sizes, with the inverters, bank and
-  Cfix, for the ring's own noise (every current ratio is kept, so the copy ratio stays at two).
-
-Every figure on this page is from schematic transistor runs on the ASAP7 models. Jitter and
-noise figures are estimates.
-
-Sizes
------
+Sizes of candidate ``c``
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +111,7 @@ was committed with them, on e2e6601 with the sweep script of 3c97e4b (``a2``, ``
      - 9.755
      - 23.39
      - 3.377
-     - the ring now (vco bench figures, next section)
+     - attempt 3 (vco bench figures below), not kept
 
 The ring's own noise at the 6.0 GHz point at ss (``--noise``, same runs as the design failure
 note, estimate):
@@ -147,19 +145,19 @@ band 5 at 0.3677 V, 6.0063 GHz, a white density of 2.3612e5 rad^2/s^2/Hz, an ISF
 and kicks linear within 1.57 % (estimate).
 
 The budget's "ring devices (impulse sensitivity)" line goes as the square root of the white
-density at the same frequency and loop bandwidth, so the ring now should give about 2.60 ps x
+density at the same frequency and loop bandwidth, so candidate ``c`` should give about 2.60 ps x
 sqrt(2.36 / 4.75) = 1.83 ps at ss, against 2.60 ps before. This is a scaled estimate, not a
 budget run: ``benches/budget.py corner`` takes its band and vctrl from
 tests/cases/plant_ss.json, which still holds the ring before (band 6 at 0.356 V, about 7.5 GHz
-on the ring now), and the plant files are regenerated with the integration.
+on candidate ``c``), and the plant files were regenerated afterwards.
 
 With the plant files regenerated on this ring (``make plant`` and ``make budget`` on e1a79ed,
 estimate), the line gives 1.22 / 1.82 / 0.84 ps at tt / ss / ff, within 2.0 ps. The
 oscillator's whole share is 2.20 / 2.61 / 1.67 ps, because the control mirrors still give
 1.76 / 1.80 / 1.37 ps (doc/control_path.rst).
 
-Vco bench on the ring now
--------------------------
+Vco bench on candidate ``c``
+----------------------------
 
 ``QS_CORNER=<corner> python3 benches/vco.py`` on the circuits of 6323699 (schematic, worst of
 nominal and eight seeds where the row says so). The fastest bands were printed as failures
