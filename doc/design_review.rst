@@ -213,9 +213,9 @@ built added V1 to V6.
      - serious
      - Settle before trim until the remaining phase error is under about 5 ps, and run cold
        start at ss and 7.0 GHz.
-     - The settling wait is 675 cycles: 1.25 times the longest settling to within 5 ps of the
-       settled phase error over cold starts at tt, ss and ff (526 cycles, ss integer 5.0 GHz,
-       ``make calibrate`` on the plant files of ccc4582; design failure "Settling wait judged
+     - The settling wait is 650 cycles: 1.25 times the longest settling to within 5 ps of the
+       settled phase error over cold starts at tt, ss and ff (518 cycles, ss integer 5.0 GHz,
+       ``make calibrate`` on the plant files of 7314327; design failure "Settling wait judged
        from zero phase error"). The model bench
        prints the phase error before the first probe of every cold start; logic bench case
        ``q2_settle`` at 7.0 GHz at tt and ss.
@@ -519,13 +519,15 @@ changed circuits and benches.
        Nbias, undegenerated, gives about 60 % of the mirrors' noise.
      - moderate
      - Degenerate Nbias or filter its share, then move the copy ratio back towards six.
-     - Three attempts, none within 2.5 ps at ss: the copy ratio from 6 to 2, a degenerated
-       fixed share (doc/control_path.rst; ``benches/budget.py control`` splits the mirrors by
-       device in a few CPU-seconds), and the ring with its control path at 10/3 (V5). The
-       mirrors' noise is white near the loop bandwidth, so a ratio back towards six makes it
-       worse (4.92 ps at ss at six). make budget on the plant files of e1a79ed: oscillator
-       2.20 / 2.61 / 1.67 ps, mirrors 1.76 / 1.80 / 1.37 ps, ring bias line 0.32 / 0.23 /
-       0.34 ps (tt / ss / ff, estimate). signoff/pending: oscillator_share.
+     - Three attempts: the copy ratio from 6 to 2, a degenerated fixed share
+       (doc/control_path.rst; ``benches/budget.py control`` splits the mirrors by device in a
+       few CPU-seconds), and the ring with its control path at 10/3 of their first sizes
+       (V5). The mirrors' noise is white near the loop bandwidth, so a ratio back towards six
+       makes it worse (4.92 ps at ss at six on the ring before). make budget on the plant
+       files of 7314327 (estimate): oscillator 1.82 / 2.15 / 1.59 ps at tt / ss / ff, within
+       2.5 ps; mirrors 1.43 / 1.57 / 1.31 ps, above their 1.0 ps; ring bias line 0.24 / 0.20
+       / 0.32 ps. The control path draws 10/3 of its current (power in the README).
+       signoff/pending: control_mirrors.
    * - V1
      - A dead dither passes every gate: an LFSR cleared with the accumulators or seeded at zero
        sticks at zero and mode 2 becomes mode 1 shifted up; FREQ kept only bit 3 of the mode,
@@ -577,9 +579,10 @@ changed circuits and benches.
        ``fastest_select_ghz`` against the least of 90 % of the divider's highest input at that
        corner, the divider clock's constraint and the count's wrap. The flow's clk_div moved
        from 1.25 to 1.1 ns (14.5 GHz of ring), where setup holds with 69 ps (flow bench on
-       4b859e1). On the ring of 6323699 the fastest is 13.20 GHz at tt (band 6), 9.12 GHz at
-       ss and 13.40 GHz at ff (band 4), against 14.5, 11.7 and 14.5 GHz.
-       ``python3 benches/divider.py counts 13.4`` at ff counts every ratio right
+       4b859e1). On the ring kept (vco bench on the circuits of 7314327, schematic, nominal)
+       the fastest is 10.86 GHz at tt (band 6), 8.31 GHz at ss (band 7) and 11.86 GHz at ff
+       (band 4), against 14.5, 11.7 and 14.5 GHz; the reserve plan tried reached 13.40 GHz at
+       ff. ``python3 benches/divider.py counts 13.4`` at ff counts every ratio right
        (doc/divider.rst).
    * - V5
      - The oscillator's share cannot come within 2.5 ps by the control path alone: the ring's
@@ -587,10 +590,10 @@ changed circuits and benches.
      - serious
      - The ring's sizing holds its own devices within 2.0 ps at ss, and the mirrors and bias
        line within 1.0 ps each.
-     - The ring's stages, bank, Cfix and control path at 10/3 of their first sizes
-       (doc/ring_sizing.rst): the ring's own devices give 1.22 / 1.82 / 0.84 ps (make budget
-       on the plant files of e1a79ed, estimate), within 2.0 ps. The mirrors stay at 1.76 /
-       1.80 / 1.37 ps against 1.0 ps (U5).
+     - The ring's stages, bank, Cfix and control path at 10/3 of their first sizes on the
+       band plan before (doc/ring_sizing.rst): the ring's own devices give 1.06 / 1.41 /
+       0.79 ps (make budget on the plant files of 7314327, estimate), within 2.0 ps. The
+       mirrors stay at 1.43 / 1.57 / 1.31 ps against 1.0 ps (U5).
    * - V6
      - About 27 fF of each ring node at ss is device capacitance in the models, not in the
        deck, so a reserve taken as a fraction of the deck's capacitors is a few fF.

@@ -130,12 +130,12 @@ Registers
    * - 3
      - TRIM_TARGET
      - read, write
-     - 0x4042
+     - 0x3f41
      - [7:0] target sum of two probe counts for k_trim 1 to 6, [15:8] the same for k_trim 0
    * - 4
      - SETTLE
      - read, write
-     - 675
+     - 650
      - [11:0] wait before trim, in reference cycles
    * - 5
      - COUNTS
@@ -253,8 +253,8 @@ search once. A second failure raises cal_error.
 The trim target and the wait come from the loop model (``make calibrate``, doc/model.rst). The
 target is the sum that a 4.2 MHz loop gives, fitted over cold starts at tt, ss and ff, and the
 wait is 1.25 times the longest time from the loop's closing to a phase error that stays within
-5 ps of the point the loop settles to (526 cycles, ss at 5.0 GHz integer, on the plant files of
-ccc4582), rounded up to 675. The loop settles where the pump's net charge is zero, which lies up
+5 ps of the point the loop settles to (518 cycles, ss at 5.0 GHz integer, on the plant files of
+7314327), rounded up to 650. The loop settles where the pump's net charge is zero, which lies up
 to 5 ps from zero phase error at ss, so the wait is judged from that point.
 
 Modulator

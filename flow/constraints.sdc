@@ -4,8 +4,9 @@ current_design qs_logic
 # clocks
 create_clock -name clk_ref -period 4000 [get_ports clk_ref]
 
-# Band search runs the divider at N = 16, and a band that band search can meet reaches 13.4 GHz
-# with vctrl at the supply (band 4 at ff), so 1.1 ns times a ring up to 14.5 GHz.
+# Band search runs the divider at N = 16, and a band that band search can meet reaches 11.9 GHz
+# with vctrl at the supply (band 4 at ff), so 1.1 ns times a ring up to 14.5 GHz with room for
+# the seeds and a faster band plan.
 create_clock -name clk_div -period 1100 [get_ports clk_div]
 
 # derate, early and late

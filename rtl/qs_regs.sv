@@ -8,8 +8,8 @@
 `default_nettype none
 
 module qs_regs #(
-    parameter logic [15:0] TRIM_TARGET_RESET = 16'h4042,
-    parameter logic [11:0] SETTLE_RESET      = 12'd675
+    parameter logic [15:0] TRIM_TARGET_RESET = 16'h3f41,
+    parameter logic [11:0] SETTLE_RESET      = 12'd650
 ) (
     input  wire         clk,
     input  wire         rst_n,

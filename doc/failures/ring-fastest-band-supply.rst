@@ -30,9 +30,11 @@ Fix
 The limit of 10.8 GHz came from the top of the divider's sweep at the time. Extended past it,
 ``make divider-highest`` gives 18.0 GHz at tt, at least 13.0 GHz at ss and 24.5 GHz at ff, so
 the flow's divider clock became the limit. It moved from 1.25 to 1.1 ns, which times a ring of
-up to 14.5 GHz and still holds setup with 69 ps at the slow corner. The ring itself is
-unchanged: 13.20 GHz at tt and 13.40 GHz at ff stay under 14.5 GHz, 9.12 GHz at ss under
-11.7 GHz, and the divider counts every ratio right at 13.4 GHz at ff
+up to 14.5 GHz and still holds setup with 69 ps at the slow corner. On this plan 13.20 GHz at
+tt and 13.40 GHz at ff stay under 14.5 GHz, 9.12 GHz at ss under 11.7 GHz, and the divider counts every ratio right at 13.4 GHz at ff
 (``QS_CORNER=ff python3 benches/divider.py counts 13.4``). Two current limits under Rdeg were
 tried first and dropped, because a limit held at rbias degenerates the control device across
 the whole window and took the top band at ss below what the layout reserve needs.
+
+The ring kept in the end is the band plan before the reserve at 10/3 of its sizes, whose
+fastest selectable bands reach 10.86, 8.31 and 11.86 GHz at tt, ss and ff.

@@ -43,7 +43,7 @@ Two commands do everything on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make loop` | installs the Python packages, builds the modulator for ngspice and runs the loop bench at the typical corner, 6.0 GHz integer (`make loop CORNER=ss RATIO=24` for another corner or ratio) |
+| `make loop` | installs the Python packages, builds the modulator for ngspice and runs the loop bench at the typical corner, 6.0 GHz integer (`make loop CORNER=ss RATIO=24` for another corner or ratio); its transient runs print a progress line on stderr every 30 seconds |
 | `make check` | installs, builds everything from source, runs the unit tests and then `signoff run signoff/quollsynth.toml` whole (this is what `.ci/run` calls) |
 
 `make model FREQ=5.3e9` runs one fractional cold start of the logic around the loop model at tt,
@@ -62,7 +62,9 @@ Other targets:
 |---|---|
 | `make tables` | gm/ID and delay tables at each corner, into build/tables/ |
 | `make vco`, `make divider`, `make pump`, `make spur` | one block bench at `CORNER` |
-| `make divider-highest` | the divider's highest working input at `CORNER` (not in sign-off) |
+| `make divider-highest` | the divider's highest working input at `CORNER`, bisected from 8.0 to 32.0 GHz within the stage copy's reach (doc/divider.rst; not in sign-off) |
+| `make divider-counts` | every divide ratio from power-up at one input, `INPUT_GHZ`, at `CORNER`, for the ring's fastest selectable band (not in sign-off) |
+| `make ring-sizing` | the ring sizing sweep: every band of each candidate band plan at the window's ends, the preset and the supply at each corner, or the ring's noise with `--noise` (doc/ring_sizing.rst; not in sign-off) |
 | `make crossings` | each block's shortest bench at the four crossings of the corners, two at a time, into doc/crossings.rst (`python3 benches/crossings.py --workers 3` took 73 minutes beside the wire-load study on 4eabe5e, and three of its runs timed out under that load; `--crossing` and `--block` run a part again, `--out` writes it elsewhere) |
 | `make model-bench` | the model bench at `CORNER`, block runs included |
 | `make logic` | the logic bench: reset test and the cases around the model's plant at tt |
@@ -70,7 +72,7 @@ Other targets:
 | `make calibrate` | the logic's trim target and settling wait from cold starts at every corner |
 | `make coldstart` | cold starts from 4.5 to 7.0 GHz in 50 MHz steps at every corner, into doc/coldstart.rst |
 | `make sampler` | the sampler's switch point going up and down against the pump's zero-charge point, eight seeds at tt, ss, ff and ff 125 C 0.665 V, into doc/sampler.rst (design review R6; about 40 CPU-minutes, not in sign-off) |
-| `make budget` | the jitter estimate by source at tt, ss and ff from the committed plant files, into doc/budget.rst and doc/phase_noise_tt.png (about 8 CPU-minutes a corner, not in sign-off; the model bench prints the same rows at its own trimmed points) |
+| `make budget` | the jitter estimate by source at tt, ss and ff from the committed plant files, into doc/budget.rst and doc/phase_noise_tt.png (about 8 CPU-minutes a corner, not in sign-off; the model bench prints the same rows at its own trimmed points; `QS_CORNER=ss python3 benches/budget.py control` gives the ring's control path lines and its mirrors by device in a few CPU-seconds, doc/control_path.rst) |
 | `make wireload` | the wire-load study: the vco, divider, spur, model and loop benches at every corner with cwire at 0.15 and 0.30 fF, the ring's layout tolerance and the coupling cases, into doc/wireload.rst (about 6 CPU-hours, not in sign-off) |
 | `make spur-long` | the words whose mode-1 lines lie under 30 kHz (near an integer and near one half) in both modes, mode 2 over 2^20 cycles, at every corner on the committed plant files, into doc/runs/spur_long.json (about 22 CPU-minutes, not in sign-off; `make budget` puts them in doc/budget.rst) |
 | `make moscap` | the gate leakage per fF of the kit's thin-oxide MOS capacitors at 0.35 V at every corner, into doc/runs/moscap.json (seconds, not in sign-off; the datasheet says why C1 and Cfilt must be metal capacitors) |
@@ -262,14 +264,15 @@ Other figures:
   ring's bias line gives -48.7 dBc at worst, onto vctrl -48.8 dBc, from the divider output onto
   the bias line -57.0 dBc, and 1 mV of 250 MHz ripple on the ring's supply -45.2 dBc; the
   reference spur row leaves all of these out.
-- `make calibrate` on the plant files of ccc4582 (model, from schematic block figures) gives
-  the trim targets 0x42 (k_trim 1 to 6) and 0x40 (k_trim 0) and a wait of 675 cycles (1.25 times
-  526, ss at 5.0 GHz integer), now the logic's reset values. It first stopped twice, on a fit
-  and on a settling criterion judged from zero phase error (design failure note "Settling wait
-  judged from zero phase error").
-- `make coldstart` (the plant files of ccc4582 and those reset values; RTL around the model):
-  153 cold starts from 4.5 to 7.0 GHz, none missed; the longest lock was 7.95 us, and the
-  trimmed bandwidth ran from 3.71 to 5.00 MHz (doc/coldstart.rst).
+- `make calibrate` on the plant files of 7314327 (model, from schematic block figures) stopped
+  at its first pass's fit from its default start (0x44), because the three k_trim 0 runs gave
+  sums that did not fall with bandwidth; from the last values (`python3 benches/calibrate.py
+  --pair 66 --zero 64`) it gives the trim targets 0x41 (k_trim 1 to 6) and 0x3f (k_trim 0) and
+  a wait of 650 cycles (1.25 times 518, ss at 5.0 GHz integer), now the logic's reset values
+  (0x4042 and 675 before). On candidate c of the reserve it gave 0x3f41 and 850.
+- `make coldstart` (the plant files of 7314327 and those reset values; RTL around the model):
+  153 cold starts from 4.5 to 7.0 GHz, none missed; the longest lock was 7.84 us, and the
+  trimmed bandwidth ran from 3.70 to 5.21 MHz (doc/coldstart.rst).
 - Power by block (`make power` on 064d05b, 8 reference cycles of the in-lock transistor run of
   `make loop` at tt on 6fd1ea6 with each block on its own supply branch, schematic;
   doc/runs/power_tt.json): 2.404 mW in all, of which the ring 2.022, the pump 0.133, the ring's
