@@ -18,6 +18,70 @@ kohm), which gives the same bands and lock voltages with less noise and leaves t
 open (signoff/pending, layout_tolerance). The sections below record the three attempts as
 they were run, candidate ``c`` included.
 
+The ring kept
+-------------
+
+``signoff sim signoff/quollsynth.toml vco --corner <corner>`` on the circuits of 7314327
+(schematic, worst of nominal and eight seeds where the row says so):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band_floor, worst seed (GHz, at most 4.0)
+     - 2.3104
+     - 1.5007
+     - 3.6525
+   * - band_ceiling, worst seed (GHz, at least 7.0)
+     - 10.7823
+     - 7.2711
+     - 15.2971
+   * - band_overlap (%, at least 20)
+     - 49.72
+     - 30.53
+     - 56.95
+   * - hold margin (%)
+     - 6.86
+     - 3.62
+     - 7.51
+   * - lock voltages from 4.0 to 7.0 GHz (V)
+     - 0.256 to 0.429
+     - 0.236 to 0.400
+     - 0.289 to 0.435
+   * - 6.0 GHz lock point (band, vctrl)
+     - 4, 0.3779 V
+     - 6, 0.3545 V
+     - 2, 0.3632 V
+   * - gain at 6.0 GHz (GHz/V, from vctrl and from rbias)
+     - 7.662, 30.22
+     - 6.395, 22.41
+     - 8.416, 37.82
+   * - ring and buffer power at 6.0 GHz (mW)
+     - 6.75
+     - 4.78
+     - 9.26
+   * - fastest band met by band search, at the supply (GHz)
+     - 10.86, band 6
+     - 8.31, band 7
+     - 11.86, band 4
+   * - fastest band visited, at the preset (GHz)
+     - 8.37, band 6
+     - 6.71, band 7
+     - 8.68, band 4
+   * - bench CPU (s)
+     - 307
+     - 277
+     - 334
+
+The bands are those of the ring before within 1.5 % (the plant files of 7314327 against
+those of e2e6601), and the seeds' spread is smaller with the larger devices. Of the 6.75 mW at
+tt, the control path's two pmos diodes carry 3.18 mW and the stages and buffer 3.57 mW (the
+same deck with the diodes on their own supply, ``QS_CORNER=tt python3 benches/ring_power.py 4
+0.3779``; 0.96 and 1.13 mW on the ring before).
+
 Sizes of candidate ``c``
 ------------------------
 
