@@ -201,7 +201,8 @@ def test_cold_start_result_is_complete_and_sane(cold_start):
     assert r["lock_time_s"] < r["lock_flag_s"]
     assert r["slips"] is not None and r["slips"] >= abs(r["slips_net"])
     assert 1e6 < r["bandwidth_hz"] < 20e6 and 30 < r["phase_margin_deg"] < 90
-    assert r["end_s"] == pytest.approx(r["lock_flag_s"] + 2.2e-6, abs=2 * TREF)
+    # the stop follows the flag by the status read, at most two reference cycles, counted whole
+    assert 0 <= round((r["end_s"] - r["lock_flag_s"] - 2.2e-6) / TREF) <= 2
 
     trace = np.load(Path(r["folder"]) / "trace.npz")
     ratios = trace["div_ratio"]

@@ -61,7 +61,7 @@ def test_multiplier_on_a_continuation_line_fails():
 def test_circuit_arrays_draw_the_offset_of_their_count():
     text = spice.mismatch(spice.netlist(["qs_ringbias", "qs_vco"]), 5)
     lines = {line.split()[0]: line for line in text.splitlines() if "delvtrand=" in line}
-    for name, cell_name, count in (("Nbias", "qs_vco", 27), ("Npsum", "qs_vco", 42),
+    for name, cell_name, count in (("Nbias", "qs_vco", 90), ("Npsum", "qs_vco", 140),
                                    ("Ndiode", "qs_ringbias", 64), ("Nbyn", "qs_ringbias", 1)):
         drawn = float(lines[name].split("delvtrand=")[1].split()[0])
         assert drawn == pytest.approx(spice.offset_volts(5, cell_name, name) / np.sqrt(count),
