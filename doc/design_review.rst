@@ -161,8 +161,9 @@ built added V1 to V6.
      - The divider clock runs near 560 MHz during band search at ff, and counts reach 146.
      - minor
      - Divider clock constrained at 1.25 ns, counters of 8 bits or more.
-     - The logic's counters are 8 bits. The flow constrains clk_div at 1.25 ns, and
-       flow_setup holds it at the slow corner with the 5 % derate (doc/flow.rst).
+     - The logic's counters are 8 bits. The flow constrains clk_div at 1.1 ns (1.25 ns
+       before V4), and flow_setup holds it at the slow corner with the 5 % derate
+       (doc/flow.rst).
    * - R15
      - Band search visits up to about 9 GHz at ff, beyond the 8.0 GHz divider bench.
      - minor

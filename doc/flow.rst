@@ -79,9 +79,10 @@ Constraints
      - 4.0 ns
      - the 250 MHz reference
    * - clk_div
-     - 1.25 ns
-     - band search runs the divider near 560 MHz at ff (design review R14), and 1.25 ns still
-       covers a 12.8 GHz ring at N = 16 (V4)
+     - 1.1 ns
+     - band search runs the divider at N = 16, and the fastest band that it can meet reaches
+       11.9 GHz with vctrl at the supply at ff; 1.1 ns covers a 14.5 GHz ring (design review
+       R14 and V4; 1.25 ns before)
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +132,7 @@ reason written above it in the constraints.
      - exception
      - why
    * - clk_ref to the first flops of the word and probe synchronisers
-     - at most 1.25 ns without clock latency, no hold check
+     - at most 1.1 ns without clock latency, no hold check
      - toggles into two-flop synchronisers
    * - clk_ref to run_k, run_frac, run_frac_en, run_dither and the modulator's k register
      - the same

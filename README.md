@@ -253,13 +253,16 @@ Other figures:
   undershoot peaked within the step window's guard, so those cells have no figure (pending,
   wireload_loop; design failure "Ring bias line pulled low by the solver's shunt").
 - Layout tolerance of the ring (`python3 benches/wireload.py tolerance --corners ss,ff` on
-  89519bb, schematic, doc/wireload.rst): with capacitance added on every ring node and the band
-  ends read inside the pump's window (design review U1), band_ceiling fails at ss at +2.5 % of
-  each node's own capacitance, a ring at about 0.98 of its schematic speed (+6.7 % when the ends
-  were read at 0.50 V); at ff every band row holds to +50 %. The band plan therefore tolerates
-  almost no layout parasitic at ss, against the 0.45 to 0.8 of an extracted ring on other kits
-  (pending, layout_tolerance). The wire-load study's vco runs above still read the ends at
-  0.50 V, so its -0.13 GHz at ss is about 79 % of band_ceiling's new margin of 0.16 GHz.
+  7314327, schematic, doc/wireload.rst): the same capacitance is added on every ring node in
+  every band, in percent of the node's capacitance on the top band at the top of the band window
+  with its devices (206.0 fF at ss, 173.9 fF at ff). band_ceiling fails at ss at +4.5 %, while
+  band_floor and band_overlap hold to +50 % and ff holds every band row to +50 %. Three band
+  plans with a reserve were tried (doc/ring_sizing.rst); the best held every band row at ss to
+  +33.6 % but moved a dithered word's lock at ss to where the pump's up and down currents differ
+  by 11 %, and fractional_spur at ss went to -22.2 dBc (design failure "Layout reserve moves
+  fractional locks to the pump's mismatched end"; pending, layout_tolerance). The wire-load
+  study's vco runs above still read the ends at 0.50 V on the ring before (pending,
+  wireload_band_window).
 - Coupling and supply (design review T3, same study, estimate): 1 fF from the reference onto the
   ring's bias line gives -48.7 dBc at worst, onto vctrl -48.8 dBc, from the divider output onto
   the bias line -57.0 dBc, and 1 mV of 250 MHz ripple on the ring's supply -45.2 dBc; the
