@@ -59,6 +59,10 @@ At tt the search ran 18.5 (fails), 13.0, 15.5, 17.0, 17.5 and 18.0 GHz (all pass
 13.29 GHz at 8 mA, so the real highest input there is not found. The ring at ss is the slowest
 of the three corners (band_ceiling 7.16 GHz), so the bound is enough for V4 there.
 
+These runs drove the divider from the ring's stage at its first size. The stage is now 10/3
+of that size at the same current density, and the highest input has not been searched again
+on it; the counts at 11.9 and 13.4 GHz below are on the larger stage.
+
 For V4 the ring's fastest selectable band with vctrl at the supply must therefore stay under
 16.2 GHz at tt, 11.7 GHz at ss and 22.0 GHz at ff, as far as the divider is concerned. The
 flow's divider clock and the count's wrap set their own limits.
@@ -69,8 +73,10 @@ Counting at the ring's fastest frequency
 ``make divider-counts CORNER=ff INPUT_GHZ=12.8`` (``benches/divider.py counts 12.8``) runs
 every word k = 0 to 7 from power-up at one input, two divide periods each, and prints ``counts_k<k>_n<N>`` for each
 and ``counts_every_ratio``, which is 1 only when every ratio counts right. It is meant for the
-ring's fastest selectable band with vctrl at the supply, once that figure is measured. Both
-runs below are on 729fec0, schematic, with cwire at 0.15 fF.
+ring's fastest selectable band with vctrl at the supply (11.86 GHz at ff on the ring kept,
+vco bench on 7314327). The first two runs below are on 729fec0 with the ring's stage at its
+first size, the others on the 10/3 stages, whose copy's tail currents scale with the deck's
+tail fins. All are schematic, with cwire at 0.15 fF.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +93,11 @@ runs below are on 729fec0, schematic, with cwire at 0.15 fF.
      - 12.8
      - yes (copy tail 1.567 mA)
      - 219
+   * - ff
+     - 13.4
+     - yes (copy tail 4.260 mA, the stage of the reserve plan at 10/3, on 0298890 with the tail scaling not yet committed)
+     - 167
+   * - ff
+     - 11.9
+     - yes (copy tail 4.707 mA, the ring kept at 10/3, on 7314327)
+     - 187

@@ -195,11 +195,15 @@ Other figures:
   inside R6's 10 ps but within 0.15 ps of it at ss and at that crossing. No seed showed
   hysteresis at the 1 ps step. The spur's spread over the eight seeds is 22.52 dB (tt),
   22.86 dB (ss) and 32.82 dB (ff) (spur bench, CI).
-- Model bench (CI): the fastest band that band search visits is 8.30 GHz (tt), 6.65 GHz (ss)
-  and 8.63 GHz (ff), against the divider's highest working input of at least 12.0 GHz at every
-  corner (`make divider-highest`, before the arrays with m). The worst-offset target is 5.24 GHz
-  at tt and ss (band 3, code 16, 4.22 MHz; band 5, code 16, 3.91 MHz) and 5.25 GHz at ff
-  (band 1, code 15, 3.81 MHz).
+- Fastest band (design review R15 and V4; vco bench on the circuits of 7314327, schematic): the
+  fastest band that band search can keep or visit, with vctrl at the supply, runs at
+  10.86 GHz at tt (band 6), 8.31 GHz at ss (band 7) and 11.86 GHz at ff (band 4), against
+  14.5, 11.7 and 14.5 GHz: 90 % of the divider's highest working input (18.0 GHz at tt, at
+  least 13.0 GHz at ss where the stage copy reaches no higher, 24.5 GHz at ff; `make
+  divider-highest` on 729fec0, doc/divider.rst), the flow's 1.1 ns divider clock at N = 16 and
+  the 8-bit count's wrap at 16 GHz. At ff the divider counts every ratio right at 11.9 GHz
+  (`QS_CORNER=ff python3 benches/divider.py counts 11.9` on 7314327, schematic, from a copy of
+  the ring's own stage), and at 13.4 GHz from the stage of the reserve plan tried.
 - Crossings (`python3 benches/crossings.py --workers 3` on the circuits of 4eabe5e, outside CI,
   schematic; doc/crossings.rst): every block's shortest bench ran at all four crossings. Three
   runs timed out with the machine loaded near 15 (the vco bench at ss -40 C and at ff 125 C
@@ -211,21 +215,20 @@ Other figures:
   wrong periods, edge 0.066 / 0.083 / 0.048 / 0.121 ps; bias start-up 116 / 40 / 67 / 45 ns
   against the 200 ns wait; settling run 0.588 / 0.212 / 0.578 / 0.213 ps and 10.75 / 3.69 /
   9.68 / 3.70 ppm.
-- Jitter budget (`make budget` on 167d7c0, from the committed plant files, an estimate from
-  schematic .noise and charge kicks through the loop model; doc/budget.rst and
-  doc/phase_noise_tt.png): 3.44 / 4.06 / 2.97 ps rms integer at 6.0 GHz (tt / ss / ff), and at
-  5.3 GHz 4.97 / 5.39 / 4.84 ps in mode 1 and 4.95 / 5.33 / 4.86 ps in mode 2. The oscillator
-  gives 3.31 / 3.92 / 2.85 ps, above its 2.5 ps share: its control mirrors 2.60 / 2.84 / 2.38 ps
-  and its own devices through the impulse sensitivity 1.95 / 2.60 / 1.45 ps. The filter
-  resistors give 0.92 / 1.04 / 0.81 ps, pump and detector 0.22 / 0.27 / 0.19 ps, divider and
-  resync 0.08 / 0.11 / 0.06 ps and the reference 0.07 ps, each within its share. Quantization
-  adds 3.29 / 2.88 / 3.96 ps at 5.3 GHz in mode 1 and 3.25 / 2.78 / 3.98 ps in mode 2, of which
-  the pump's folding (mode 1) is 0.36 / 1.01 / 0.00 ps. The two circuit changes before this
-  revision came from the budget: the ring's bias line (design review T1) went from 500 kohm and
-  2 pF to 10 Mohm and 12 pF behind one 64-unit pair (its share from 2.3 / 1.5 / 3.4 ps in a
-  closed-form check to 0.24 / 0.20 / 0.32 ps), and the ring's control path runs at three times
-  its current with a copy ratio of two (T2; its mirrors from 4.53 to 2.60 ps at tt, for about
-  0.6 mW).
+- Jitter budget (`make budget` on the plant files of 7314327, an estimate from schematic .noise
+  and charge kicks through the loop model; doc/budget.rst and doc/phase_noise_tt.png): 2.06 /
+  2.41 / 1.80 ps rms integer at 6.0 GHz (tt / ss / ff), and at 5.3 GHz 4.00 / 3.91 / 4.18 ps in
+  mode 1 and 3.97 / 3.84 / 4.19 ps in mode 2. The oscillator gives 1.82 / 2.15 / 1.59 ps,
+  within its 2.5 ps share: its own devices through the impulse sensitivity 1.06 / 1.41 /
+  0.79 ps (within the 2.0 ps of design review V5), its control mirrors 1.43 / 1.57 / 1.31 ps
+  (above the 1.0 ps that V5 gives them; pending, control_mirrors), its tails 0.31 / 0.38 /
+  0.27 ps and its bias line 0.24 / 0.20 / 0.32 ps. The filter resistors give 0.92 / 1.05 /
+  0.81 ps, pump and detector 0.22 / 0.27 / 0.19 ps and divider and resync 0.08 / 0.11 /
+  0.06 ps, each within its share. Quantization adds 3.32 / 2.78 / 3.82 ps at 5.3 GHz in mode 1
+  and 3.29 / 2.67 / 3.83 ps in mode 2, of which the pump's folding (mode 1) is 0.36 / 1.01 /
+  0.00 ps. The oscillator's share came down from 3.31 / 3.92 / 2.85 ps with the ring and its
+  control path at 10/3 of their sizes (design review U5 and V5); the control path's other
+  attempts are in doc/control_path.rst.
 - Fractional spurs (same runs, loop model, doc/budget.rst; design review U3): a linear pre-scan
   of 2439 words (a/b with b up to 40, k_int 1 to 5, about 8 CPU-seconds a corner) picks the four
   worst fractions at each corner, and the model takes them with 1/2, 1/8, 3/8, 1/16, 1/32, 1/256
