@@ -7,7 +7,7 @@ FREQ ?= 5.3e9
 # divider input of make divider-counts, for example the ring's fastest band at ff
 INPUT_GHZ ?= 12.8
 # the sign-off run whose figures the datasheet gives
-DATASHEET_RUN ?= doc/runs/ci_50c3cc7.csv
+DATASHEET_RUN ?= doc/runs/ci_5d395a6.csv
 CONFIG := signoff/quollsynth.toml
 # the runs behind make power and make datasheet-plots, for example LOOP_RUN="make loop on 6fd1ea6"
 LOOP_RUN ?=

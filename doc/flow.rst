@@ -159,8 +159,8 @@ no input delay, and the first flop of early's synchroniser as having no hold che
 Results
 -------
 
-From ``signoff sim signoff/quollsynth.toml flow`` on 167d7c0 (extracted layout, one corner at a
-time, 5 % derate):
+From the flow bench in the CI run of 5d395a6 (extracted layout, one corner at a time, 5 %
+derate, clk_div at 1.1 ns):
 
 .. list-table::
    :header-rows: 1
@@ -170,29 +170,25 @@ time, 5 % derate):
      - fast
      - row
    * - setup slack (ns)
-     - 0.2207
-     - 0.5390
-     - flow_setup, worst 0.2207, at least 0
+     - 0.0667
+     - 0.5387
+     - flow_setup, worst 0.0667, at least 0
    * - hold slack (ns)
-     - 0.0422
-     - 0.0222
-     - flow_hold, worst 0.0222, at least 0
+     - 0.0480
+     - 0.0209
+     - flow_hold, worst 0.0209, at least 0
    * - router DRC markers and antenna nets
      - 0
      -
      - flow_route, at most 0
 
 The worst setup path is the modulator's, from the LFSR's top stage ``lfsr[22]`` through the
-dither bit and the three-operand sum to the ``k`` register on clk_div, with 221 ps to spare. The
-run of 37a84e4, before the dithered mode, had its worst at 177 ps on the path from the word
-register with 16-bit accumulators. ABC maps the wider sum into a different netlist, and the two
-extra bits and the LFSR cost no slack there. The reference domain's worst is the combinational
-read to rdata, with 396 ps. The worst hold is between the two flops of a synchroniser (the word
-handshake's acknowledge, on clk_ref) at the fast corner. The block has 4688 cells on 561.9 um², against 4664 cells and 551.9 um² on
-37a84e4. A first version of the dithered mode with four extra bits (f5dd314) gave 0.2032 ns of
-setup and 0.0287 ns of hold on 4758 cells and 568.5 um². The run took 519 s of wall time and
-863 CPU-seconds (the bench's own figures, with other simulations running on the machine), and
-sign-off gives the bench 20 minutes, about twice the slowest of the runs so far.
+dither bit and the three-operand sum to the ``k`` register on clk_div, with 67 ps to spare. With
+clk_div at 1.25 ns (the flow bench on 167d7c0) the same path had 221 ps, and at 1.1 ns on
+4b859e1 69 ps. The next path, from ``acc1[0]`` to ``k[1]``, has 85 ps. The worst hold, 21 ps, is
+at the fast corner. The block has 4691 cells on 561.8 um². The
+run took 586 s of wall time and 976 CPU-seconds in CI, beside the other benches, and sign-off
+gives the bench 20 minutes.
 
 What is not checked
 -------------------

@@ -88,76 +88,73 @@ Other targets:
 Every figure below but the flow rows is from a schematic-level ngspice run on the ASAP7 models,
 at the corner named (tt 0.70 V 25 C, ss 0.665 V 125 C with passives +20%, ff 0.735 V -40 C with passives
 -20%). Nothing is extracted, because no analog layout is drawn on ASAP7. The jitter rows are
-estimates. The CI run of 50c3cc7 ended SIGNOFF PASS: every row below is met at every corner,
+estimates. The CI run of 5d395a6 ended SIGNOFF PASS: every row below is met at every corner,
 the stretch rows included, the flow rows are met on the routed logic, and each of the four
 planted faults is caught. `signoff/pending` still lists the project's own open items (mode 1's
-fractional lines, a near-integer line at ss, the oscillator's share of the jitter budget, the
-ring's layout reserve, the wire-load study's loop misses, the kit's KLayout DRC deck, CI's CPU
-budget and others), none of which is a row that sign-off judges.
+fractional lines, a near-integer line at ss, the ring's control mirrors, the ring's layout
+reserve, the wire-load study's loop misses, the kit's KLayout DRC deck, CI's CPU budget and
+others), none of which is a row that sign-off judges.
 
 fractional_spur now judges mode 2, the dithered modulator, which the datasheet tells a user to
-set, and jitter_fractional the worse of modes 1 and 2 (mode 1 at every corner, by 0.001 to
-0.06 ps). The model bench also prints mode 1's worst line as frac_spur_plain_dbc, which misses
+set, and jitter_fractional the worse of modes 1 and 2 (mode 1 at tt and ss, mode 2 at ff by
+0.003 ps). The model bench also prints mode 1's worst line as frac_spur_plain_dbc, which misses
 -35 dBc and stands in the pending list (frac_spur_plain):
 
-| fractional mode (loop model on schematic block figures, CI run of 50c3cc7) | tt | ss | ff |
+| fractional mode (loop model on schematic block figures, CI run of 5d395a6) | tt | ss | ff |
 |---|---|---|---|
-| mode 2, worst over the scan (fractional_spur, dBc) | -42.14, floor, 1+1/8 at 7.088 MHz | -36.72, line, 3+1/32 at 7.813 MHz | -42.16, floor, 2+1/16 at 2.113 MHz |
-| mode 1, worst over the scan (frac_spur_plain_dbc) | -19.28, 3+3/8 at 15.625 MHz | -20.55, 4+11/32 at 3.906 MHz | -17.79, 2+3/8 at 15.625 MHz |
-| jitter at 5.3 GHz, mode 1 / mode 2 (ps rms, estimate) | 5.019 / 4.997 | 5.411 / 5.350 | 4.527 / 4.526 |
+| mode 2, worst over the scan (fractional_spur, dBc) | -42.11, floor, 1+1/8 at 7.088 MHz | -38.15, line, 2+1/256 at 0.984 MHz | -42.16, floor, 2+1/16 at 2.113 MHz |
+| mode 1, worst over the scan (frac_spur_plain_dbc) | -19.24, 3+3/8 at 15.625 MHz | -20.56, 2+11/32 at 3.906 MHz | -17.73, 2+3/8 at 15.625 MHz |
+| jitter at 5.3 GHz, mode 1 / mode 2 (ps rms, estimate) | 4.106 / 4.080 | 4.171 / 4.091 | 3.944 / 3.947 |
 
 A word is k_int + a/b. "floor" means that the largest bin of mode 2's record is not a line (no
 bin there stands 15 dB over its neighbours, and any line elsewhere is lower), and the figure is
-that bin. The line at ss is most likely the pump's folding of the first accumulator's short
-pattern (see the fractional spurs below). The band rows are read where the
-pump can hold vctrl (design review U1), which moved band_ceiling at ss from 7.4490 to 7.1645 GHz
-and band_overlap at ss from 41.54 to 30.21 %; tt and ff did not move.
+that bin. The line at ss is the pump's folding of the 256-cycle pattern: that word locks at
+0.366 V at ss, where the pump's up and down currents differ by about 2 %, and a band plan that
+put it at 0.24 V (11 %) gave -22.2 dBc (design failure "Layout reserve moves fractional locks to
+the pump's mismatched end").
 
 | row | limit | tt | ss | ff | run |
-|---|---|---|---|---|---|
-| band_floor (GHz) | at most 4.0 | 2.3403 | 1.5165 | 3.7446 | vco bench, worst of nominal and eight seeds, within the pump's window |
-| band_ceiling (GHz) | at least 7.0 | 10.5786 | 7.1645 | 14.9528 | vco bench, worst of nominal and eight seeds, within the pump's window |
-| band_overlap (%) | at least 20 | 49.84 | 30.21 | 57.08 | vco bench, within the pump's window |
+| --- | --- | --- | --- | --- | --- |
+| band_floor (GHz) | at most 4.0 | 2.3104 | 1.5007 | 3.6525 | vco bench, worst of nominal and eight seeds, within the pump's window |
+| band_ceiling (GHz) | at least 7.0 | 10.7823 | 7.2711 | 15.2971 | vco bench, worst of nominal and eight seeds, within the pump's window |
+| band_overlap (%) | at least 20 | 49.72 | 30.53 | 56.95 | vco bench, within the pump's window |
 | divide_ratio (wrong periods) | 0 | 0 | 0 | 0 | divider bench, 8.0 GHz input from a ring stage copy |
-| divider_edge (ps p-p) | at most 2 | 0.074 | 0.122 | 0.050 | divider bench, modulator sequence |
-| reference_spur (dBc) | at most -35 | -105.34 | -107.91 | -100.12 | spur bench, worst of eight seeds |
-| lock phase (ps p-p, last 16 cycles) | at most 5 | 0.505 | 0.646 | 0.238 | loop bench, settling run |
-| lock frequency (ppm) | at most 100 | 7.73 | 10.63 | 3.44 | loop bench, settling run |
+| divider_edge (ps p-p) | at most 2 | 0.077 | 0.122 | 0.059 | divider bench, modulator sequence |
+| reference_spur (dBc) | at most -35 | -105.14 | -108.14 | -100.02 | spur bench, worst of eight seeds |
+| lock phase (ps p-p, last 16 cycles) | at most 5 | 0.515 | 0.619 | 0.218 | loop bench, settling run |
+| lock frequency (ppm) | at most 100 | 8.37 | 10.17 | 2.90 | loop bench, settling run |
 | lock count (wrong periods) | 0 | 0 | 0 | 0 | loop bench, step run |
 | lock correction (wrong cycles) | 0 | 0 | 0 | 0 | loop bench, step run |
-| power (mW) | at most 12 | 2.400 | 1.761 | 3.200 | loop bench, step run |
-| model_agreement (%) | at most 20 | 11.87 | 14.86 | 5.13 | loop bench, step run against the model |
-| bandwidth_low (MHz) | at least 3.0 | 4.193 | 3.908 | 3.790 | model bench |
-| bandwidth_high (MHz) | at most 5.5 | 4.629 | 5.093 | 4.308 | model bench |
-| phase_margin (deg) | at least 50 | 64.34 | 62.06 | 60.86 | model bench |
-| cold_start (us) | at most 10 | 7.372 | 7.852 | 7.208 | model bench, 15 cold starts (two in mode 2) |
-| jitter_integer (ps rms, estimate) | at most 5 | 3.368 | 3.865 | 3.040 | model bench, budget at the trimmed 6.0 GHz loop |
-| jitter_fractional (ps rms, estimate) | at most 30 (stretch 20) | 5.019 | 5.411 | 4.527 | model bench, budget and quantization at the trimmed 5.3 GHz loop, worse of modes 1 and 2 |
-| fractional_spur (dBc, stretch) | at most -35 | -42.14 | -36.72 | -42.16 | model bench, mode 2, worst of eleven words a corner |
-| logic_bench (failed cases) | 0 | 0 | | | logic bench, 23 cases |
-| logic_reset (unknown bits) | 0 | 0 | | | logic bench, reset test |
-| flow_setup (ns) | at least 0 | 0.2207 | | | flow bench, worst of the slow and fast corners, 5 % derate, extracted logic layout |
-| flow_hold (ns) | at least 0 | 0.0222 | | | flow bench, as above (worst at the fast corner) |
-| flow_route (markers) | 0 | 0 | | | flow bench, router DRC markers and antenna nets |
+| power (mW) | at most 12 | 7.080 | 5.062 | 9.628 | loop bench, step run |
+| model_agreement (%) | at most 20 | 11.24 | 14.67 | 5.19 | loop bench, step run against the model |
+| bandwidth_low (MHz) | at least 3.0 | 4.250 | 4.111 | 3.830 | model bench |
+| bandwidth_high (MHz) | at most 5.5 | 4.812 | 5.121 | 4.310 | model bench |
+| phase_margin (deg) | at least 50 | 64.28 | 62.01 | 60.99 | model bench |
+| cold_start (us) | at most 10 | 7.272 | 7.752 | 7.092 | model bench, 15 cold starts (two in mode 2) |
+| jitter_integer (ps rms, estimate) | at most 5 | 2.016 | 2.297 | 1.836 | model bench, budget at the trimmed 6.0 GHz loop |
+| jitter_fractional (ps rms, estimate) | at most 30 (stretch 20) | 4.106 | 4.171 | 3.947 | model bench, budget and quantization at the trimmed 5.3 GHz loop, worse of modes 1 and 2 |
+| fractional_spur (dBc, stretch) | at most -35 | -42.11 | -38.15 | -42.16 | model bench, mode 2, worst of eleven words a corner |
+| logic_bench (failed cases) | 0 | 0 |  |  | logic bench, 23 cases |
+| logic_reset (unknown bits) | 0 | 0 |  |  | logic bench, reset test |
+| flow_setup (ns) | at least 0 | 0.0667 |  |  | flow bench, worst of the slow and fast corners, 5 % derate, extracted logic layout |
+| flow_hold (ns) | at least 0 | 0.0209 |  |  | flow bench, as above (worst at the fast corner) |
+| flow_route (markers) | 0 | 0 |  |  | flow bench, router DRC markers and antenna nets |
 
 The table comes from the CI run of `signoff run signoff/quollsynth.toml` (.ci/run on a clean
-clone of 50c3cc7 with an empty HOME). Against the CI run of e27b7c1 only these moved: the band
-rows at ss (read inside the pump's window), cold_start at tt (7.368 to 7.372 us, the dithered
-cold start at 3+3/8), fractional_spur (now mode 2 over the word scan, from -22.31 / -23.22 /
--22.06 dBc on mode 1's five words) and the flow rows (the dithered mode's logic). Every other
-analog and model figure is the same to the last printed digit as in the CI runs of e27b7c1,
-6156616 and 3fb758a, and the 0.15 fF runs of the wire-load study on 4eabe5e gave them too. The flow rows are the layout's only extracted figures (OpenRCX on the
-routed logic). Against the CI run of 0fcd9f5 the rows moved with the two circuit changes that the
-jitter budget asked for (design review T1 and T2): the ring's bias line now has 10 Mohm and 12 pF
-behind a 64-unit pair, and the ring's control path runs at three times its current with a copy
-ratio of two. The bands moved by under 1 % and the plant files were rebuilt on the new circuits
-(`make plant` on 4eabe5e). Power at tt rose from 1.655 to 2.400 mW, about 0.6 mW of it the control
-path and 0.1 mW the bias line's pair. The seed rows draw new offsets, because the larger arrays
-get the offset of more devices in parallel (the ff floor's margin to 4.0 GHz grew from 174 to
-255 MHz, the ss ceiling's to 7.0 GHz from 351 to 449 MHz). The model rows moved by the new
-plant: bandwidth_high at ss rose from 4.868 to 5.093 MHz, 0.41 MHz inside its limit, and the
-worst hold margin at ss fell from 3.63 to 3.37 % (vco bench). doc/rows_before_after.rst sets the
-run of 60a3eb2 beside that of 7f80e25, before the arrays with m.
+clone of 5d395a6 with an empty HOME). Against the CI run of 50c3cc7 the rows moved with the
+ring and its control path at 10/3 of their sizes on the same band plan, with the plant files
+rebuilt on them (`make plant`), the logic's trim target and wait from `make calibrate` (0x3f41
+and 650 cycles, from 0x4042 and 675) and the divider clock at 1.1 ns in the flow. Power at tt
+rose from 2.400 to 7.080 mW, of which the control path takes 3.18 mW and the ring's stages and
+buffer 3.57 mW (`QS_CORNER=tt python3 benches/ring_power.py 4 0.3779` on 7314327). jitter_integer
+fell from 3.368 / 3.865 / 3.040 ps to 2.016 / 2.297 / 1.836 ps and jitter_fractional from
+5.019 / 5.411 / 4.527 ps to 4.106 / 4.171 / 3.947 ps. The larger devices draw smaller offsets
+in the seeds, so band_ceiling at ss rose from 7.1645 to 7.2711 GHz and band_floor at ff fell from
+3.7446 to 3.6525 GHz. fractional_spur at ss moved from -36.72 dBc (3+1/32) to -38.15 dBc
+(2+1/256). The flow rows are the layout's only extracted figures (OpenRCX on the routed logic),
+and flow_setup fell from 0.2207 to 0.0667 ns with the divider clock at 1.1 ns instead of
+1.25 ns (design review V4). doc/rows_before_after.rst sets the run of 60a3eb2 beside that of
+7f80e25, before the arrays with m.
 
 The settling run holds the ring and divider as an XSPICE oscillator fitted to the transistor
 ring at that corner, and the step run has the whole loop on transistors with the modulator in
@@ -172,15 +169,15 @@ model. The logic bench runs at tt only, around the committed tt block figures.
 
 Other figures:
 
-- The ring's gain near 6 GHz is 7.68 GHz/V from vctrl and 30.02 GHz/V from its own bias line at
-  tt (6.59 and 22.01 at ss, 8.39 and 37.67 at ff; spur bench, CI). The line settles 86, 120 and
+- The ring's gain near 6 GHz is 7.73 GHz/V from vctrl and 30.27 GHz/V from its own bias line at
+  tt (6.69 and 22.40 at ss, 8.42 and 37.88 at ff; spur bench, CI). The line settles 86, 120 and
   55 ns after pd falls (vco bench, CI). The pump's window at code 16 is 0.168 to 0.523 V (tt),
   0.199 to 0.445 V (ss) and 0.138 to 0.598 V (ff), and every lock voltage from 4.0 to 7.0 GHz
   lies inside it (vco bench, CI).
 - The ring drifts by -2.96 to +3.09 % at a fixed code over -40 to 125 C and 0.665 to 0.735 V
   (`make vco-drift` on 93e50a6, tt models, band 4 at 0.35 V, schematic; not run again on the
-  arrays with m or on the control path of 4eabe5e). Every target from 4.0 to 7.0 GHz sits at
-  least 6.79 % (tt), 3.37 % (ss) and 7.87 % (ff) inside the ends, within the pump's window, of the band that band search keeps for
+  arrays with m, on the control path of 4eabe5e or on the ring at 10/3). Every target from 4.0
+  to 7.0 GHz sits at least 6.86 % (tt), 3.62 % (ss) and 7.51 % (ff) inside the ends, within the pump's window, of the band that band search keeps for
   it (vco bench, CI; the band is the one whose frequency at the preset voltage is nearest half
   way between the target and its trim ratio, as band search chooses it). Logic bench case
   q1_drift moves the ring over that whole drift after lock at 4.0 and 7.0 GHz, and lock holds.
@@ -204,7 +201,8 @@ Other figures:
   the 8-bit count's wrap at 16 GHz. At ff the divider counts every ratio right at 11.9 GHz
   (`QS_CORNER=ff python3 benches/divider.py counts 11.9` on 7314327, schematic, from a copy of
   the ring's own stage), and at 13.4 GHz from the stage of the reserve plan tried.
-- Crossings (`python3 benches/crossings.py --workers 3` on the circuits of 4eabe5e, outside CI,
+- Crossings (`python3 benches/crossings.py --workers 3` on the circuits of 4eabe5e, the ring at
+  its first sizes, not run again on the ring at 10/3, outside CI,
   schematic; doc/crossings.rst): every block's shortest bench ran at all four crossings. Three
   runs timed out with the machine loaded near 15 (the vco bench at ss -40 C and at ff 125 C
   0.665 V, the divider bench at ss -40 C) and ran again on a quiet machine (doc/crossings_retry.rst),
@@ -248,7 +246,8 @@ Other figures:
   pmos rvt devices. Drawn that way in slvt, Cfilt (12 pF) would drop 149 mV (tt) and 398 mV
   (ss) across Rfilt, and C1 (240 pF) would draw 0.30 uA (tt) and 0.80 uA (ss) from the loop, so
   both cells and the datasheet ask for MOM or MIM capacitors.
-- Wire-load study (`make wireload` on 4eabe5e, schematic with estimated wire loads, outside CI;
+- Wire-load study (`make wireload` on 4eabe5e, the ring at its first sizes, schematic with
+  estimated wire loads, outside CI, not run again on the ring at 10/3;
   doc/wireload.rst): with cwire doubled to 0.30 fF every row that gave a figure stays met. The
   largest moves: band_ceiling -0.13 GHz at ss (29 % of its margin), bandwidth_high at ss from
   5.093 to 5.495 MHz (99 % of its margin), divider_edge +0.10 ps at ss, the reference spur
@@ -279,19 +278,21 @@ Other figures:
 - `make coldstart` (the plant files of 7314327 and those reset values; RTL around the model):
   153 cold starts from 4.5 to 7.0 GHz, none missed; the longest lock was 7.84 us, and the
   trimmed bandwidth ran from 3.70 to 5.21 MHz (doc/coldstart.rst).
-- Power by block (`make power` on 064d05b, 8 reference cycles of the in-lock transistor run of
-  `make loop` at tt on 6fd1ea6 with each block on its own supply branch, schematic;
-  doc/runs/power_tt.json): 2.404 mW in all, of which the ring 2.022, the pump 0.133, the ring's
-  bias line 0.117, the buffer 0.080, the bias core 0.029 and the divider 0.018 (the current that
-  charges the prescaler's input is booked to the ring, which drives it). The divider bench gives
-  the divider 0.0175 mW at tt on its own.
+- Power by block (`python3 benches/power.py` on 5d395a6, with documents uncommitted, at tt, 8 reference cycles of the
+  in-lock transistor step run of the loop bench in the CI run of 5d395a6, with each block on its
+  own supply branch, schematic; doc/runs/power_tt.json): 7.094 mW in all, of which the ring
+  6.711 (its control path 3.18 and its stages 3.53, from `benches/ring_power.py` at the 6.0 GHz
+  point), the pump 0.134, the ring's bias line 0.117, the buffer 0.080, the bias core 0.029 and
+  the divider 0.018 (the current that charges the prescaler's input is booked to the ring,
+  which drives it). The ring and its control path at 10/3 of their first sizes take 4.69 mW
+  more than the 2.022 mW of before; the power row leaves 4.9 mW of its 12 mW.
 - `make loop` at tt on 6fd1ea6 (the README's main job, outside CI) gave the CI figures again
   (0.505 ps, 7.73 ppm, 0 wrong periods and cycles, 2.400 mW, 11.87 %) in 21 minutes of wall time
   and 30 CPU-minutes.
-- Flow (the flow bench on 167d7c0 and in CI, doc/flow.rst): the logic is 4688 cells on
-  562 um², with the dithered mode's LFSR and two more bits in each accumulator (4664 cells and
-  552 um² before). The worst setup path is the modulator's, from the LFSR's top stage to k on
-  clk_div at the slow corner, with 221 ps to spare. k must arrive inside the 30 to 950 ps window
+- Flow (the flow bench in the CI run of 5d395a6, doc/flow.rst): the logic is 4691 cells on
+  562 um². With the divider clock at 1.1 ns (1.25 ns before design review V4), the worst setup
+  path is still the modulator's, from the LFSR's top stage to k on clk_div at the slow corner,
+  with 67 ps to spare (221 ps at 1.25 ns). k must arrive inside the 30 to 950 ps window
   after the div edge in which the divider bench divides right (design review R13), which the
   output delays of the flow's constraints hold. The kit's KLayout DRC deck is not counted in
   flow_route, because it flags the kit's own cells as installed (179 markers, 27 of them on routing), and LVS is not run
@@ -306,57 +307,57 @@ Other figures:
 
 ## CI time
 
-CPU seconds a corner, from the CI run of 50c3cc7 with one ngspice thread a run. Sign-off runs
+CPU seconds a corner, from the CI run of 5d395a6 with one ngspice thread a run. Sign-off runs
 several benches at once, and the loop bench runs up to three processes of its own, so the machine
 is loaded above its 8 cores for the first ten minutes and the figures include waiting. The CI run
-of e27b7c1 (before the dithered mode) is in brackets where the two differ by more than 10 %.
+of 50c3cc7 (the ring at its first sizes) is in brackets where the two differ by more than 10 %.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| vco (nominal sweep, window, preset, bias line, eight seeds on the end bands) | 283 | 269 | 317 |
-| divider (two runs in parallel) | 256 | 216 | 243 |
-| spur (ring fit and gains, bracketed pump sweep, eight seeds two at a time, 22-cycle sweep and dwell) | 462 | 394 | 569 |
-| loop: band search and fit, beside the pump sweeps and the detector's clearing run | 94 | 91 | 121 |
-| loop: start search (first two passes side by side, 28 ns, then 16 ns from the nearest end state) | 472 | 628 | 445 |
-| loop: settling run | 370 | 365 | 363 |
-| loop: 56-cycle step run | 960 | 909 | 1152 |
-| loop: whole bench | 1907 | 2003 | 2091 |
-| model: block runs | 245 | 260 | 317 |
-| model: pre-scan and 15 cold starts | 81 | 83 | 83 |
-| model: jitter budget (ring noise, loop noise, quantization and spurs of both modes) | 501 | 434 | 583 |
-| model: of which quantization and spurs (25 model records, both modes) | 87 | 83 | 95 |
-| model: whole bench | 827 | 777 | 983 |
-| logic (no corners: 23 cases and the reset test) | 125 (142) | | |
-| flow (no corners: synthesis, place and route on 2 threads, timing at both corners) | 876 | | |
+| vco (nominal sweep, window, preset, bias line, eight seeds on the end bands, the fastest bands at the supply) | 358 (283) | 309 (269) | 381 (317) |
+| divider (two runs in parallel) | 244 | 242 | 272 |
+| spur (ring fit and gains, bracketed pump sweep, eight seeds two at a time, 22-cycle sweep and dwell) | 606 (462) | 544 (394) | 751 (569) |
+| loop: band search and fit, beside the pump sweeps and the detector's clearing run | 139 (94) | 127 (91) | 185 (121) |
+| loop: start search (first two passes side by side, 28 ns, then 16 ns from the nearest end state, ring edges written) | 665 (472) | 815 (628) | 702 (445) |
+| loop: settling run | 488 (370) | 495 (365) | 488 (363) |
+| loop: 56-cycle step run | 1155 (960) | 960 (909) | 1525 (1152) |
+| loop: whole bench | 2462 (1907) | 2413 (2003) | 2915 (2091) |
+| model: block runs | 346 (245) | 373 (260) | 346 (317) |
+| model: pre-scan and 15 cold starts | 64 (81) | 61 (83) | 52 (83) |
+| model: jitter budget (ring noise, loop noise, quantization and spurs of both modes) | 658 (501) | 521 (434) | 550 (583) |
+| model: of which quantization and spurs (25 model records, both modes) | 112 (87) | 99 (83) | 93 (95) |
+| model: whole bench | 1067 (827) | 956 (777) | 949 (983) |
+| logic (no corners: 23 cases and the reset test) | 83 (125) | | |
+| flow (no corners: synthesis, place and route on 2 threads, timing at both corners) | 976 | | |
 
 The faults run after the rest, each at every corner that its row has:
 
 | fault | row | CPU seconds | caught by |
 |---|---|---|---|
-| filter_c1_half | phase_margin | 798 / 752 / 995 (tt / ss / ff) | 43.39 deg at ff (50.79 tt, 54.26 ss) |
-| flow_no_hold_repair | flow_hold | 806 | -0.0881 ns |
-| divider_word_reversed | divide_ratio | 240 / 238 / 265 | 23 wrong periods at every corner |
-| lockdet_wide | logic_bench | 133 | 1 failed case (r7_two_slips) |
+| filter_c1_half | phase_margin | 853 / 755 / 893 (tt / ss / ff) | 44.19 deg at ff (51.43 tt, 54.08 ss) |
+| flow_no_hold_repair | flow_hold | 887 | -0.0931 ns |
+| divider_word_reversed | divide_ratio | 278 / 255 / 289 | 23 wrong periods at every corner |
+| lockdet_wide | logic_bench | 95 | 1 failed case (r7_two_slips) |
 
-The CI run of 50c3cc7 (`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME,
-nothing else of this project running, this 8-core machine) took 52.4 minutes of wall time
-(3146 s) and 286 CPU-minutes (16912 s user, 240 s system), with 1144 unit tests; the spec check
-took 1982 s and the faults 927 s after it. Against the run of e27b7c1 (51.3 minutes, 291
-CPU-minutes) the dithered mode adds about 50 CPU-seconds of pre-scan, quantization and cold
-starts to each model bench; the rest moved with the machine's load. The loop bench at ff is still the
-long pole of the spec check, and the C1 fault's model bench at ff (995 CPU-seconds) that of the
-faults. The first CI attempt, on 3b706eb, passed the unit tests and the spec check (the same
-figures to the last digit) but the C1 fault's patch no longer applied, because the comment on
-C1 had gained the metal-capacitor note. 50c3cc7 mends the patch, and a unit test now applies
-every planted bug in a dry run and fails on any offset or fuzz.
+The CI run of 5d395a6 (`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME,
+nothing else of this project running, this 8-core machine) took 63.7 minutes of wall time
+(3822 s) and 337 CPU-minutes (19954 s user, 276 s system), with 1180 unit tests; the spec check
+took 2663 s and the faults 875 s after it. It ended SIGNOFF PASS, but it is 3.7 minutes over
+the 60 minutes that CI may take on this machine. Against the run of 50c3cc7 (52.4 minutes, 286
+CPU-minutes) every simulating bench took 15 to 40 % more CPU, the loop bench at ff most (2915
+CPU-seconds from 2091, its step run 1525 from 1152), and the loop bench at ff is still the long
+pole of the spec check. The ring and its control path are 10/3 of their sizes, but with the same
+device count, and the start search now writes the ring's own node as well; which of these, or
+the machine's load, costs the time was not measured.
 
-This is above CI's budget of 200 CPU-minutes. A 2-core machine would need at least 143 minutes
-for 286 CPU-minutes, past CI's hard limit of 120, so the next revision must cut about 90
-CPU-minutes before CI runs on a smaller machine (pending, ci_budget). The model rows can't move to
-a cheaper bench, because the locked rows name the model bench's figures, and a fault on a model
-row reruns the whole bench, jitter budget included, at three corners. The places to cut are the
-ring's kicked transients of the budget (348 to 485 CPU-seconds a corner, run twice with the
-fault), the loop bench's start search (445 to 628 a corner) and the step run (909 to 1152).
+This is above CI's budgets of 60 minutes and 200 CPU-minutes. A 2-core machine would need at
+least 169 minutes for 337 CPU-minutes, past CI's hard limit of 120, so the next revision must
+cut about 140 CPU-minutes before CI runs on a smaller machine (pending, ci_budget). The model
+rows can't move to a cheaper bench, because the locked rows name the model bench's figures, and
+a fault on a model row reruns the whole bench, jitter budget included, at three corners. The
+places to cut are the ring's kicked transients of the budget (419 to 543 CPU-seconds a corner,
+run twice with the fault), the loop bench's start search (665 to 815 a corner) and the step run
+(960 to 1525).
 
 Each bench's time-out is about twice its longest corner's wall time: loop 60 minutes (ff, about
 2050 s), model 25 (about 780 s at tt), spur 25 (about 830 s at ff), flow 20 (563 s under
