@@ -791,8 +791,8 @@ def sweep():
         faults.append(f"{target / 1e9:.2f} GHz in band {code} locks {where}, outside the "
                       f"window {window[0]:.3f} to {window[1]:.3f} V")
 
-    # Fastest band that band search meets: every band it can keep with vctrl at the supply,
-    # and every band it visits at the preset.
+    # Fastest band that band search meets: every band it can keep or visit, with vctrl at the
+    # supply, and the visited bands also at the preset, where the search counts them.
     entry = spice.corner()
     kept, visited = search_bands(centres)
     supply = {}

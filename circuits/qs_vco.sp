@@ -11,10 +11,11 @@
 * temperature at a fixed vctrl. At the same gate voltage the slvt copy falls as the die warms,
 * which offsets the rise of the reference, of the ring itself and of the control device near
 * the bottom of the window.
-* The stages, the bank, Cfix and the control path are 10/3 of their first sizes (the pull-ups 3/10 of their resistance), so every current ratio, node
-* voltage and band stays as it was at 10/3 the current. The ring's own noise falls with the
-* larger current and capacitance, the mirrors' noise relative to their current with the square
-* root of it, and the offsets with the larger area.
+* The stages, the bank, Cfix and the control path are 10/3 of their first sizes, and the
+* pull-ups 3/10 of their resistance, so every current ratio, node voltage and band stays as it
+* was at 10/3 the current. The ring's own noise falls with the larger current and capacitance,
+* the mirrors' noise relative to their current with the square root of it, and the offsets
+* with the larger area.
 * The control device, the fixed share, the sum and the copy are each drawn as one instance
 * with m. An instance costs the same at every time point whether it switches or not, and
 * the mismatch decks give it the offset of that many devices in parallel.

@@ -214,7 +214,9 @@ Other figures:
   against the 200 ns wait; settling run 0.588 / 0.212 / 0.578 / 0.213 ps and 10.75 / 3.69 /
   9.68 / 3.70 ppm.
 - Jitter budget (`make budget` on the plant files of 7314327, an estimate from schematic .noise
-  and charge kicks through the loop model; doc/budget.rst and doc/phase_noise_tt.png): 2.06 /
+  and charge kicks through the loop model; doc/budget.rst and doc/phase_noise_tt.png, whose
+  runs read "e1a79ed with uncommitted changes": those changes are the circuits and plant files
+  committed as 7314327): 2.06 /
   2.41 / 1.80 ps rms integer at 6.0 GHz (tt / ss / ff), and at 5.3 GHz 4.00 / 3.91 / 4.18 ps in
   mode 1 and 3.97 / 3.84 / 4.19 ps in mode 2. The oscillator gives 1.82 / 2.15 / 1.59 ps,
   within its 2.5 ps share: its own devices through the impulse sensitivity 1.06 / 1.41 /
